@@ -1,0 +1,9 @@
+* zigringvth {kind} ring: {stages} stages of clkinvkapwr_1, k = {k}, m = {m}
+{models}
+{cells}
+{shift_sources}
+Vdd vdd 0 dc {vdd}
+{instances}
+.ic {initial}
+.save v(s0)
+.end

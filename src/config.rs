@@ -1,0 +1,165 @@
+// Flow configuration
+
+use crate::calibration::Geometry;
+use crate::ring::PeriodRule;
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+pub const DEFAULT: &str = include_str!("../flows/default.toml");
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Config {
+    pub geometry: Geometry,
+    pub grid: GridConfig,
+    pub ring: RingConfig,
+    pub acceptance: AcceptanceConfig,
+    pub ageing: AgeingConfig,
+    pub calibration: CalibrationConfig,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GridConfig {
+    pub min: f64,
+    pub max: f64,
+    pub points: usize,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RingConfig {
+    pub discard: usize,
+    pub average: usize,
+    pub spread: f64,
+    pub max_periods: usize,
+    pub step_divisor: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct AcceptanceConfig {
+    pub states: usize,
+    pub seed: u64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct AgeingConfig {
+    pub a: f64,
+    pub times: Vec<f64>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CalibrationConfig {
+    pub file: PathBuf,
+}
+
+impl Config {
+    /// The built-in configuration, or a file
+    pub fn load(path: Option<&Path>) -> Result<Config> {
+        let (text, origin) = match path {
+            Some(path) => (
+                std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?,
+                path.display().to_string(),
+            ),
+            None => (DEFAULT.to_string(), "the built-in configuration".to_string()),
+        };
+        let config: Config = toml::from_str(&text).with_context(|| format!("parsing {origin}"))?;
+        config.check().with_context(|| format!("in {origin}"))?;
+        Ok(config)
+    }
+
+    fn check(&self) -> Result<()> {
+        let g = &self.geometry;
+        if g.stages < 3 || g.stages % 2 == 0 {
+            bail!("geometry.stages must be odd and at least 3, not {}", g.stages);
+        }
+        if g.k == 0 || g.m == 0 {
+            bail!("geometry.k and geometry.m must be at least 1");
+        }
+        if !(g.vdd > 0.0 && g.vdd <= 1.95) {
+            bail!("geometry.vdd {} V is outside (0, 1.95] V", g.vdd);
+        }
+        if self.grid.points < 3 || !(self.grid.min < self.grid.max) {
+            bail!("grid needs at least 3 points and min < max");
+        }
+        let r = &self.ring;
+        if r.average < 2 || r.max_periods < r.discard + r.average || !(r.spread > 0.0) || !(r.step_divisor >= 1.0) {
+            bail!("ring rule is inconsistent: {r:?}");
+        }
+        if self.acceptance.states == 0 {
+            bail!("acceptance.states must be at least 1");
+        }
+        if !(self.ageing.a >= 0.0) || self.ageing.times.iter().any(|t| !(*t > 0.0)) {
+            bail!("ageing.a must be 0 or more and every stress time positive");
+        }
+        Ok(())
+    }
+
+    pub fn grid_values(&self) -> Vec<f64> {
+        let n = self.grid.points;
+        (0..n)
+            .map(|i| {
+                let value = self.grid.min + (self.grid.max - self.grid.min) * i as f64 / (n - 1) as f64;
+                (value * 1e6).round() / 1e6
+            })
+            .collect()
+    }
+
+    pub fn rule(&self) -> PeriodRule {
+        PeriodRule {
+            discard: self.ring.discard,
+            average: self.ring.average,
+            spread: self.ring.spread,
+            max_periods: self.ring.max_periods,
+        }
+    }
+
+    /// Ageing shifts dVtp = a * t^(1/6), with dVtn = 0
+    pub fn ageing_shifts(&self) -> Vec<(f64, f64)> {
+        self.ageing.times.iter().map(|&t| (t, self.ageing.a * t.powf(1.0 / 6.0))).collect()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn default_configuration_loads() {
+        let config = Config::load(None).unwrap();
+        assert_eq!(config.geometry.k, 20);
+        let grid = config.grid_values();
+        assert_eq!(grid.len(), 9);
+        assert_eq!(grid[0], -0.1);
+        assert_eq!(grid[4], 0.0);
+        assert_eq!(grid[8], 0.1);
+    }
+
+    #[test]
+    fn ageing_shifts_match_a_hand_calculation() {
+        let config = Config::load(None).unwrap();
+        let shifts = config.ageing_shifts();
+
+        // 2 mV * (1e7)^(1/6) = 2 mV * 14.678 = 29.36 mV
+        assert!((shifts[1].1 - 0.029356).abs() < 2e-6, "{shifts:?}");
+        assert!((shifts[2].1 - 0.052).abs() < 5e-4, "{shifts:?}");
+    }
+
+    #[test]
+    fn garbled_and_unknown_keys_fail() {
+        let dir = std::env::temp_dir().join(format!("zigringvth-config-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let bad = dir.join("bad.toml");
+        std::fs::write(&bad, DEFAULT.replace("stages = 11", "stages = 12")).unwrap();
+        assert!(Config::load(Some(&bad)).is_err());
+        std::fs::write(&bad, format!("{DEFAULT}\n[extra]\nx = 1\n")).unwrap();
+        assert!(Config::load(Some(&bad)).is_err());
+        std::fs::write(&bad, "geometry = [").unwrap();
+        assert!(Config::load(Some(&bad)).is_err());
+        assert!(Config::load(Some(&dir.join("missing.toml"))).is_err());
+    }
+}

@@ -1,0 +1,11 @@
+pub mod cache;
+pub mod calibration;
+pub mod config;
+pub mod fit;
+pub mod invert;
+pub mod kit;
+pub mod pool;
+pub mod ring;
+pub mod shift;
+pub mod spice;
+pub mod states;

@@ -1,0 +1,1 @@
+// Id-Vg shift-method study

@@ -1,0 +1,118 @@
+// Ring and deck tests against ngspice
+
+use zigringvth::calibration::Geometry;
+use zigringvth::kit::{CELLS, Kit};
+use zigringvth::pool::{Job, Measure, Pool};
+use zigringvth::ring::{self, KINDS, PeriodRule, RingKind, RingPlan};
+use zigringvth::states::State;
+
+fn scratch(name: &str) -> std::path::PathBuf {
+    let dir = std::env::temp_dir().join(format!("zigringvth-it-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn pool(workers: usize, name: &str) -> Pool {
+    // SAFETY: set before any worker starts, to the same value in every test
+    unsafe { std::env::set_var("ZIGRINGVTH_EXE", env!("CARGO_BIN_EXE_zigringvth")) };
+    Pool::new(workers, None, &scratch(name)).unwrap()
+}
+
+fn geometry(k: usize) -> Geometry {
+    Geometry { stages: 11, k, m: 30, vdd: 1.8 }
+}
+
+#[test]
+fn load_cell_matches_separate_loads() {
+    eprintln!("stage delay: load cell of m = 20 against 20 separate loads");
+    let kit = Kit::locate().unwrap();
+    let pool = pool(2, "stage");
+    let jobs: Vec<Job> = [false, true]
+        .iter()
+        .map(|&separate| Job {
+            label: format!("stage, separate loads {separate}"),
+            deck: ring::stage_deck(&kit, &geometry(20), separate).unwrap(),
+            alters: vec![],
+            measure: Measure::Vectors {
+                analysis: "tran 1p 3.2n 0 1p".into(),
+                vectors: vec!["time".into(), "v(a)".into(), "v(y)".into()],
+            },
+        })
+        .collect();
+    let outcomes = pool.run("stage delay", &jobs).unwrap();
+    let cell = ring::stage_delays(&outcomes[0], 1.8).unwrap();
+    let separate = ring::stage_delays(&outcomes[1], 1.8).unwrap();
+    eprintln!("  load cell rise {:.2} ps fall {:.2} ps", cell.0 * 1e12, cell.1 * 1e12);
+    eprintln!("  separate  rise {:.2} ps fall {:.2} ps", separate.0 * 1e12, separate.1 * 1e12);
+    assert!(((cell.0 - separate.0) / separate.0).abs() < 0.005);
+    assert!(((cell.1 - separate.1) / separate.1).abs() < 0.005);
+
+    // A single base-size load would be several times faster
+    assert!(separate.0 > 50e-12 && separate.1 > 50e-12);
+}
+
+#[test]
+fn every_cell_loads_with_the_include_set() {
+    let kit = Kit::locate().unwrap();
+    let pool = pool(3, "cells");
+    let mut jobs = Vec::new();
+    for name in CELLS {
+        eprintln!("include set: loading {name}");
+        let cell = kit.cell(name).unwrap();
+        let ports: Vec<String> = cell.ports.iter().map(|p| format!("n_{}", p.to_lowercase())).collect();
+        let ties: String = ports.iter().map(|p| format!("R{p} {p} 0 1meg\n")).collect();
+        let deck = format!(
+            "* include set check: {name}\n{}{}\nX1 {} {name}\n{ties}Vsupply n_vpwr 0 dc 1.8\n.end\n",
+            kit.include_lines(),
+            cell.render(),
+            ports.join(" ")
+        );
+        jobs.push(Job {
+            label: name.to_string(),
+            deck,
+            alters: vec![],
+            measure: Measure::Vectors { analysis: "op".into(), vectors: vec!["v(n_vpwr)".into()] },
+        });
+    }
+    let outcomes = pool.run("include set", &jobs).unwrap();
+    for outcome in outcomes {
+        assert_eq!(outcome.vectors().unwrap()["v(n_vpwr)"], vec![1.8]);
+    }
+}
+
+#[test]
+fn ring_frequencies_follow_k_and_m() {
+    let kit = Kit::locate().unwrap();
+    let pool = pool(4, "frequencies");
+    let fresh = State { dvtp: 0.0, dvtn: 0.0 };
+    let plan20 = RingPlan::new(&kit, &geometry(20), PeriodRule::default(), 500.0, &pool).unwrap();
+    let plan10 = RingPlan::new(&kit, &geometry(10), PeriodRule::default(), 500.0, &pool).unwrap();
+    let p20 = plan20.periods(&pool, "k = 20 rings", &[fresh]).unwrap()[0];
+    let p10 = plan10.periods(&pool, "k = 10 rings", &[fresh]).unwrap()[0];
+    eprintln!("  k = 20 periods {:?} ns", p20.map(|p| p * 1e9));
+    eprintln!("  k = 10 periods {:?} ns", p10.map(|p| p * 1e9));
+    assert!((p20[0] - 9.79e-9).abs() < 0.1e-9, "base period {:e}", p20[0]);
+    assert!(p20[0] / p10[0] > 1.6);
+    for i in 1..3 {
+        assert!((p20[i] - p20[0]).abs() / p20[0] > 0.05);
+    }
+}
+
+#[test]
+fn results_do_not_depend_on_worker_count() {
+    let kit = Kit::locate().unwrap();
+    let single = pool(1, "one-worker");
+    let four = pool(4, "four-workers");
+    let plan = RingPlan::new(&kit, &geometry(20), PeriodRule::default(), 500.0, &single).unwrap();
+    let states = [
+        State { dvtp: 0.05, dvtn: -0.05 },
+        State { dvtp: -0.1, dvtn: 0.1 },
+        State { dvtp: 0.0, dvtn: 0.0 },
+    ];
+    let jobs: Vec<Job> = states.iter().flat_map(|s| KINDS.map(|kind| plan.job(kind, s))).collect();
+    let one = single.run("one worker", &jobs).unwrap();
+    let many = four.run("four workers", &jobs).unwrap();
+    assert_eq!(one, many);
+    let _ = RingKind::Base;
+}
