@@ -75,7 +75,7 @@ impl Calibration {
             .with_context(|| format!("refusing to write calibration file {}", path.display()))?;
         let body = toml::to_string(self).with_context(|| format!("serializing calibration file {}", path.display()))?;
         let mut text = String::new();
-        text.push_str("# This file is generated. Do not edit it by hand.\n");
+        text.push_str("# Generated file. Run the generator below again to change it.\n");
         for line in self.generator.lines() {
             text.push_str(&format!("# Generator: {line}\n"));
         }
@@ -205,7 +205,7 @@ mod tests {
         let calibration = sample();
         calibration.write(&path).unwrap();
         let text = fs::read_to_string(&path).unwrap();
-        assert!(text.starts_with("# This file is generated. Do not edit it by hand.\n"));
+        assert!(text.starts_with("# Generated file. Run the generator below again to change it.\n"));
         assert!(text.contains("# Generator: zigringvth calibrate --stages 11"));
         assert!(text.contains("# Run: run 7"));
         assert_eq!(Calibration::read(&path).unwrap(), calibration);

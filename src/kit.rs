@@ -20,6 +20,8 @@ pub const RING_CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub root: PathBuf,
+    /// Netlist that stands in for the kit's SPICE of the cells, such as the one signoff hands a bench
+    pub netlist: Option<PathBuf>,
 }
 
 impl Kit {
@@ -31,7 +33,7 @@ impl Kit {
     }
 
     pub fn at(root: &Path) -> Result<Kit> {
-        let kit = Kit { root: root.to_path_buf() };
+        let kit = Kit { root: root.to_path_buf(), netlist: None };
         for path in kit.include_files().iter().chain([kit.cell_spice_file()].iter()) {
             if !path.is_file() {
                 bail!(
@@ -89,7 +91,7 @@ impl Kit {
 
     /// One cell's subcircuit from the kit's SPICE
     pub fn cell(&self, name: &str) -> Result<Subckt> {
-        let path = self.cell_spice_file();
+        let path = self.netlist.clone().unwrap_or_else(|| self.cell_spice_file());
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
         Subckt::find(&text, name).with_context(|| format!("in {}", path.display()))
     }

@@ -1,6 +1,8 @@
+pub mod accept;
 pub mod cache;
 pub mod calibration;
 pub mod config;
+pub mod convergence;
 pub mod fit;
 pub mod invert;
 pub mod kit;

@@ -138,7 +138,11 @@ impl Worker {
             let status = self.child.wait().map(|s| s.to_string()).unwrap_or_default();
             bail!("worker died ({status})");
         }
-        match serde_json::from_str::<Reply>(&line).with_context(|| format!("garbled worker reply `{line}`"))? {
+        let reply = serde_json::from_str::<Reply>(&line).with_context(|| {
+            let shown: String = line.chars().take(200).collect();
+            format!("garbled worker reply `{shown}`")
+        })?;
+        match reply {
             Reply::Ok(outcome) => Ok(outcome),
             Reply::Error(message) => Err(anyhow!(message)),
         }
@@ -158,6 +162,8 @@ pub struct Pool {
     pub exe: PathBuf,
     pub run_dir: PathBuf,
     pub quiet: bool,
+    /// Jobs simulated, not read from the cache, since the pool was made
+    pub simulated: std::sync::atomic::AtomicUsize,
 }
 
 struct Schedule {
@@ -172,7 +178,14 @@ impl Pool {
             Some(path) => PathBuf::from(path),
             None => std::env::current_exe()?,
         };
-        Ok(Pool { workers: workers.max(1), cache, exe, run_dir: run_dir.to_path_buf(), quiet: false })
+        Ok(Pool {
+            workers: workers.max(1),
+            cache,
+            exe,
+            run_dir: run_dir.to_path_buf(),
+            quiet: false,
+            simulated: Default::default(),
+        })
     }
 
     pub fn default_workers() -> usize {
@@ -272,6 +285,7 @@ impl Pool {
                             cache.put(&keys[index], &jobs[index].label, &outcome)?;
                         }
                         results[index] = Some(outcome);
+                        self.simulated.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
                         done += 1;
                         if !self.quiet && (last_report.elapsed() > Duration::from_secs(5) || done == total) {
                             last_report = Instant::now();

@@ -82,7 +82,7 @@ pub struct RingRequest {
     pub tmax: f64,
     pub tstop: f64,
     pub rule: PeriodRule,
-    /// Record max_periods periods and judge nothing (convergence study)
+    /// Record max_periods periods and average all past the discarded ones (convergence study)
     pub collect: bool,
 }
 
@@ -134,7 +134,11 @@ impl Detector {
                 self.periods.push(crossing - previous);
                 self.verdict = if self.collect {
                     if self.periods.len() >= self.rule.max_periods {
-                        Verdict::Accept { period: f64::NAN, spread: f64::NAN }
+                        let kept = &self.periods[self.rule.discard.min(self.periods.len() - 1)..];
+                        let period = kept.iter().sum::<f64>() / kept.len() as f64;
+                        let low = kept.iter().cloned().fold(f64::INFINITY, f64::min);
+                        let high = kept.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+                        Verdict::Accept { period, spread: (high - low) / period }
                     } else {
                         Verdict::Wait
                     }
@@ -164,10 +168,7 @@ pub fn measure(session: &Session, request: &RingRequest) -> Result<RingResult> {
     let analysis = format!("tran {:e} {:e} 0 {:e}", request.tmax, request.tstop, request.tmax);
     let detector = session.run_probed(&analysis, Detector::new(request))?;
     match detector.verdict {
-        Verdict::Accept { period, spread } => {
-            let period = if request.collect { f64::NAN } else { period };
-            Ok(RingResult { period, spread, periods: detector.periods.clone() })
-        }
+        Verdict::Accept { period, spread } => Ok(RingResult { period, spread, periods: detector.periods.clone() }),
         Verdict::Fail(message) => bail!("{message}"),
         Verdict::Wait if detector.periods.is_empty() => {
             bail!("the ring does not oscillate (no full period by {:e} s)", request.tstop)

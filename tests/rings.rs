@@ -3,7 +3,7 @@
 use zigringvth::calibration::Geometry;
 use zigringvth::kit::{CELLS, Kit};
 use zigringvth::pool::{Job, Measure, Pool};
-use zigringvth::ring::{self, KINDS, PeriodRule, RingKind, RingPlan};
+use zigringvth::ring::{self, KINDS, PeriodRule, RingPlan};
 use zigringvth::states::State;
 
 fn scratch(name: &str) -> std::path::PathBuf {
@@ -114,5 +114,27 @@ fn results_do_not_depend_on_worker_count() {
     let one = single.run("one worker", &jobs).unwrap();
     let many = four.run("four workers", &jobs).unwrap();
     assert_eq!(one, many);
-    let _ = RingKind::Base;
+}
+
+#[test]
+fn grid_corners_converge_under_the_rule() {
+    // One corner of the grid per ring kind, at the flow's step and stop rule
+    let kit = Kit::locate().unwrap();
+    let pool = pool(3, "corners");
+    let plan = RingPlan::new(&kit, &geometry(20), PeriodRule::default(), 500.0, &pool).unwrap();
+    let corner = State { dvtp: 0.1, dvtn: -0.1 };
+    let jobs: Vec<Job> = KINDS.iter().map(|&kind| plan.job(kind, &corner)).collect();
+    let outcomes = pool.run("grid corner", &jobs).unwrap();
+    for (kind, outcome) in KINDS.iter().zip(outcomes) {
+        let result = outcome.ring().unwrap();
+        eprintln!(
+            "  {} ring: {} periods, spread {:.1e}, period {:.4} ns",
+            kind.name(),
+            result.periods.len(),
+            result.spread,
+            result.period * 1e9
+        );
+        assert!(result.spread < 5e-4);
+        assert!(result.periods.len() <= 40);
+    }
 }

@@ -1,0 +1,69 @@
+# zigringvth
+
+zigringvth infers the pMOS and nMOS threshold shifts (ΔVtp, ΔVtn) of a sky130 die from the frequencies of three ring oscillators, and is growing towards ageing-aware Liberty for the sky130_fd_sc_hd lpflow kapwr clock and isolation cells. Every number comes from ngspice runs that the tool drives itself through libngspice's shared API.
+
+The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 11 stages, and each stage is loaded by k = 20 base-size inverters. In the pMOS-scaled ring only the stage's pMOS devices are multiplied by m = 30, and in the nMOS-scaled ring only its nMOS device. From the frequencies F0, F1 and F2 the tool forms T0 = 1/(n·F0) and T12 = 1/(n·F1) − 1/(n·F2), and inverts the pair with a committed calibration. The calibration holds nested quadratic fits of T0 and T12 over a 9×9 grid of shifts from −100 mV to +100 mV, and Newton's method with a uniqueness check solves for the shifts. The method follows section 3 of "A transistor threshold measurement method that uses no measuring instrument".
+
+## Set-up
+
+You need Rust (cargo), ngspice 45 with its shared library (libngspice.so in /usr/local/lib, or set NGSPICE_LIB_DIR when you build), and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Sign-off needs the `signoff` command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off.
+
+Two commands do the whole set-up on a fresh machine:
+
+```
+cargo run --release -- flow      # the main job on the built-in configuration
+bash tests/run.sh                # build, tests, flow and signoff, as CI runs them
+```
+
+The flow prints its progress per step and writes its reports under build/reports/. A killed run loses nothing, because every simulation result is cached under build/cache as it lands and the next run reads it back.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `zigringvth flow` | shift-method study, ring pilots and grid, calibration check, acceptance run |
+| `zigringvth calibrate` | simulates the ring grid and writes the calibration file named in the configuration |
+| `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv` and `unsolved_states` |
+| `zigringvth invert --f0 F0 --f1 F1 --f2 F2` | infers (ΔVtp, ΔVtn) in mV from three measured frequencies in Hz |
+| `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
+| `zigringvth convergence` | ring periods at the grid corners for three time steps |
+| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core |
+
+Every simulating command takes `-j N` (default one worker per core), `--config FILE` (default the built-in flows/default.toml), `--build DIR` (default build) and `--no-cache`.
+
+An inversion that cannot be trusted is an error with the frequencies named. The tool refuses a root outside the calibrated grid (it never extrapolates), a Newton run that does not converge in 50 iterations, and a root that the four corner starts and the centre start do not all reach within 10 µV.
+
+## Calibration
+
+The calibration is a generated file under calibration/, whose header names the command and the run that made it. Every inversion reads the committed file. The flow rebuilds the calibration from its fresh grid into build/calibration/ and stops when the two invert the grid's own frequencies more than 0.1 mV apart. If you change the rings, the models or the ring rule on purpose, run `zigringvth calibrate` and commit the new file.
+
+## How shifts are applied
+
+A shift is applied by a voltage source in series with each gate: the internal pMOS gate is the external gate plus ΔVtp, and the internal nMOS gate is the external gate minus ΔVtn. The Id–Vg study in reports/shift_method.md shows that this source moves the constant-current and maximum-gm thresholds by the applied shift, and compares it with BSIM4 `delvto`. Note that the sky130 models already set a `delvto` inside each device subcircuit, so a `delvto` shift must be added to the kit's value and never written over it.
+
+Device multipliers are written on the device lines of derived cells, never on an instance of a kit cell. ngspice 45 ignores `m=` on an instance of a cell whose devices are themselves subcircuits, so a load written that way would count as one inverter whatever k is.
+
+## Ring frequency
+
+The frequency is taken from rising crossings of vdd/2 at one stage output, received through libngspice's data callback and interpolated between accepted time points. The first 3 periods are discarded and the next 10 are averaged. The run is accepted when those 10 periods spread by less than 5e-4 of their mean, and otherwise extended period by period up to 40 periods, after which it fails with the state named. The maximum time step is 1/500 of the ring kind's fresh period. reports/ring_convergence.md gives the study at the grid corners that supports these numbers.
+
+## Workers and cache
+
+The flow starts one `zigringvth worker` process per core, each with its own libngspice, `set num_threads=1` and its own folder under build/run/. A worker loads a deck once and changes only the shift sources with `alter` between runs. Results are cached under build/cache by a SHA-256 of the deck, the alter commands, the measurement request, the contents of every included model file, the ngspice version and the tool version. Entries are written to a temporary file and renamed, and a damaged entry is simulated again. Results do not depend on the worker count, which a test checks with one worker against four.
+
+## Sign-off
+
+signoff/rings.toml configures `signoff` for the ring monitor. It includes signoff/rings.limits.toml, a copy of the specification's locked limits that must never be edited (refresh it with `rsync -rl --exclude pending ../shared/lock/ .`). Its only bench, `inversion`, is the acceptance run. CI runs `signoff run signoff/rings.toml` whole and fails unless it ends in SIGNOFF PASS or in SIGNOFF OPEN on rows of signoff/pending.
+
+signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
+
+## Reports
+
+| report | contents |
+|---|---|
+| reports/shift_method.md | threshold error of each shift method, the strong-inversion caveat |
+| reports/ring_convergence.md | period spread and step bias at the grid corners |
+| reports/inversion.md | per-state inversion errors of the acceptance run |
+| reports/benchmark.md | ring grid wall time with one worker and with every core |
+
+Each report names the command and the run that made it.
