@@ -2,8 +2,8 @@ Design review
 =============
 
 Before any design work, the plan and the requirements were given to reviewers who had no part in the plan and
-requirements and the plan. Each finding below is a failing case that they showed, with the fix made in the plan and
-the test or run that now covers it. A finding whose part is not built yet says so and has a row in signoff/pending.
+who were asked to break it. Each finding below is a failing case that they showed, with the fix made in the plan
+and the test or run that now covers it. A finding whose part is not built yet says so and has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -16,6 +16,8 @@ pub struct GridData {
     pub tn: Vec<f64>,
     /// periods[i][j] at (tp[i], tn[j])
     pub periods: Vec<Vec<[f64; 3]>>,
+    /// Ring periods simulated over the whole grid, discarded ones included
+    pub simulated_periods: usize,
 }
 
 /// (T0, T12) in ns from the three periods
@@ -31,9 +33,11 @@ pub fn run_grid(config: &Config, plan: &RingPlan, pool: &Pool) -> Result<GridDat
             states.push(State { dvtp, dvtn });
         }
     }
-    let flat = plan.periods(pool, "ring grid", &states)?;
+    let results = plan.results(pool, "ring grid", &states)?;
+    let simulated_periods = results.iter().flatten().map(|r| r.periods.len()).sum();
+    let flat: Vec<[f64; 3]> = results.iter().map(|r| [r[0].period, r[1].period, r[2].period]).collect();
     let periods = flat.chunks(values.len()).map(|row| row.to_vec()).collect();
-    Ok(GridData { tp: values.clone(), tn: values, periods })
+    Ok(GridData { tp: values.clone(), tn: values, periods, simulated_periods })
 }
 
 pub fn calibrate(config: &Config, grid: &GridData, generator: &str, run: &str) -> Result<Calibration> {

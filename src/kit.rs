@@ -17,6 +17,9 @@ pub const CELLS: [&str; 6] = [
 
 pub const RING_CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 
+/// Temperature of the kit's tt_025C_1v80 library, in degrees Celsius
+pub const TEMP_C: f64 = 25.0;
+
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub root: PathBuf,
@@ -66,10 +69,10 @@ impl Kit {
         ]
     }
 
-    /// Deck lines that load the model set
+    /// Deck lines that load the model set at the tt corner's temperature
     pub fn include_lines(&self) -> String {
-        let mut text = String::from(
-            ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n",
+        let mut text = format!(
+            ".temp {TEMP_C}\n.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
         );
         for path in self.include_files() {
             text.push_str(&format!(".include \"{}\"\n", path.display()));

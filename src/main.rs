@@ -274,21 +274,29 @@ fn benchmark(common: &Common, report: &Path) -> Result<()> {
         let started = Instant::now();
         let grid = accept::run_grid(&context.config, &plan, &context.pool)?;
         let wall = started.elapsed().as_secs_f64();
-        let simulated: usize = grid.periods.len() * grid.periods[0].len() * 3;
-        rows.push((workers, wall, simulated, run_line_of(&context)));
+        let runs: usize = grid.periods.len() * grid.periods[0].len() * 3;
+        rows.push((workers, wall, runs, grid.simulated_periods, run_line_of(&context)));
         eprintln!("benchmark: grid with {workers} workers in {wall:.0} s");
     }
     let mut text = String::from("# Ring grid benchmark\n\n");
     text.push_str(
         "The ring grid (81 states, three rings each) was simulated with the cache off, first with one worker \
-         and then with one worker per core. The ring pilots ran before the timer started.\n\n",
+         and then with one worker per core. The ring pilots ran before the timer started. The time per period \
+         is the wall time times the worker count over every period simulated, discarded ones included, so it \
+         also carries the start-up before the first crossing and the model load of each worker.\n\n",
     );
-    text.push_str("| workers | ring runs | wall time (s) | per run (s) |\n|---|---|---|---|\n");
-    for (workers, wall, runs, _) in &rows {
-        text.push_str(&format!("| {workers} | {runs} | {wall:.0} | {:.2} |\n", wall / *runs as f64 * *workers as f64));
+    text.push_str("| workers | ring runs | periods | wall time (s) | core time per run (s) | core time per period (s) |\n");
+    text.push_str("|---|---|---|---|---|---|\n");
+    for (workers, wall, runs, periods, _) in &rows {
+        let core = wall * *workers as f64;
+        text.push_str(&format!(
+            "| {workers} | {runs} | {periods} | {wall:.0} | {:.2} | {:.3} |\n",
+            core / *runs as f64,
+            core / *periods as f64
+        ));
     }
     text.push_str("\nRuns:\n\n");
-    for (_, _, _, run) in &rows {
+    for (_, _, _, _, run) in &rows {
         text.push_str(&format!("- {run}\n"));
     }
     write_file(report, &text)

@@ -98,7 +98,8 @@ pub fn serve() -> Result<()> {
                 Ok(outcome) => Reply::Ok(outcome),
                 Err(error) => {
                     loaded = None;
-                    Reply::Error(format!("{error:#}"))
+                    let title = job.deck.lines().next().unwrap_or("").trim();
+                    Reply::Error(format!("{error:#} (deck `{title}`)"))
                 }
             },
         };

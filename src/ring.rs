@@ -299,7 +299,10 @@ pub fn crossing(time: &[f64], value: &[f64], level: f64, rising: bool, after: f6
         let (a, b) = (value[i - 1], value[i]);
         let crosses = if rising { a < level && b >= level } else { a > level && b <= level };
         if crosses {
-            return Ok(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a));
+            let at = time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a);
+            if at > after {
+                return Ok(at);
+            }
         }
     }
     bail!("no {} crossing of {level} V after {after:e} s", if rising { "rising" } else { "falling" })
@@ -384,8 +387,8 @@ impl RingPlan {
         }
     }
 
-    /// Periods of all three rings at each state, in seconds: [base, pmos-scaled, nmos-scaled]
-    pub fn periods(&self, pool: &Pool, title: &str, states: &[State]) -> Result<Vec<[f64; 3]>> {
+    /// Results of all three rings at each state: [base, pmos-scaled, nmos-scaled]
+    pub fn results(&self, pool: &Pool, title: &str, states: &[State]) -> Result<Vec<[RingResult; 3]>> {
         let mut jobs = Vec::new();
         for state in states {
             for kind in KINDS {
@@ -393,11 +396,16 @@ impl RingPlan {
             }
         }
         let outcomes = pool.run(title, &jobs)?;
-        let mut periods = Vec::new();
+        let mut results = Vec::new();
         for chunk in outcomes.chunks(3) {
-            periods.push([chunk[0].ring()?.period, chunk[1].ring()?.period, chunk[2].ring()?.period]);
+            results.push([chunk[0].ring()?.clone(), chunk[1].ring()?.clone(), chunk[2].ring()?.clone()]);
         }
-        Ok(periods)
+        Ok(results)
+    }
+
+    /// Mean periods of all three rings at each state, in seconds
+    pub fn periods(&self, pool: &Pool, title: &str, states: &[State]) -> Result<Vec<[f64; 3]>> {
+        Ok(self.results(pool, title, states)?.iter().map(|r| [r[0].period, r[1].period, r[2].period]).collect())
     }
 }
 
@@ -504,6 +512,8 @@ mod tests {
         assert_eq!(crossing(&time, &value, 0.25, true, 0.0).unwrap(), 0.25);
         assert_eq!(crossing(&time, &value, 0.25, false, 0.0).unwrap(), 1.75);
         assert_eq!(crossing(&time, &value, 0.25, true, 1.0).unwrap(), 2.25);
+        assert_eq!(crossing(&time, &value, 0.25, true, 0.25).unwrap(), 2.25);
+        assert_eq!(crossing(&time, &value, 0.25, true, 0.2).unwrap(), 0.25);
         assert!(crossing(&time, &value, 2.0, true, 0.0).is_err());
     }
 

@@ -138,3 +138,32 @@ fn grid_corners_converge_under_the_rule() {
         assert!(result.periods.len() <= 40);
     }
 }
+
+#[test]
+fn callback_period_matches_the_stored_waveform() {
+    // Second evaluation: the same deck run to a fixed end, with crossings taken from the saved vector
+    let kit = Kit::locate().unwrap();
+    let pool = pool(2, "waveform");
+    let plan = RingPlan::new(&kit, &geometry(20), PeriodRule::default(), 500.0, &pool).unwrap();
+    let fresh = State { dvtp: 0.0, dvtn: 0.0 };
+    let ring_job = plan.job(KINDS[0], &fresh);
+    let request = plan.request(KINDS[0]);
+    let mut wave_job = ring_job.clone();
+    wave_job.label = "base ring waveform".into();
+    wave_job.measure = Measure::Vectors {
+        analysis: format!("tran {:e} {:e} 0 {:e}", request.tmax, 16.0 * plan.expected[0], request.tmax),
+        vectors: vec!["time".into(), "v(s0)".into()],
+    };
+    let outcomes = pool.run("ring and waveform", &[ring_job, wave_job]).unwrap();
+    let callback = outcomes[0].ring().unwrap().period;
+    let values = outcomes[1].vectors().unwrap();
+    let (time, node) = (&values["time"], &values["v(s0)"]);
+    let mut crossings = vec![ring::crossing(time, node, 0.9, true, 0.0).unwrap()];
+    for _ in 0..13 {
+        let last = *crossings.last().unwrap();
+        crossings.push(ring::crossing(time, node, 0.9, true, last).unwrap());
+    }
+    let stored = (crossings[13] - crossings[3]) / 10.0;
+    eprintln!("  period from the callback {:.5} ns, from the stored waveform {:.5} ns", callback * 1e9, stored * 1e9);
+    assert!((callback / stored - 1.0).abs() < 1e-4);
+}

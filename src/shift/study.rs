@@ -729,7 +729,7 @@ impl StudyResult {
             text,
             "A single sky130_fd_pr__pfet_01v8_hvt (W = {pfet_width} µm, L = {pfet_length} µm) and a single \
              sky130_fd_pr__nfet_01v8 (W = {nfet_width} µm, L = {nfet_length} µm) are swept in Id–Vg with the tt \
-             models at the ngspice default temperature (27 °C). Source and bulk are tied to the rail (0 V for the \
+             models at 25 °C, the temperature of the kit's tt_025C_1v80 library. Source and bulk are tied to the rail (0 V for the \
              nMOS, {VDD} V for the pMOS), and the gate is swept from 0 to {VDD} V in {:.0} mV steps at |Vds| = {} V \
              and {} V. Each device is swept fresh and at shifts of {shift_list} mV with each method. The sweeps \
              were simulated on {}.\n",
@@ -933,7 +933,7 @@ impl StudyResult {
         let _ = writeln!(text, "## Scope\n");
         let _ = writeln!(
             text,
-            "Only the tt models at 27 °C and the two device sizes above were simulated. Other corners, \
+            "Only the tt models at 25 °C and the two device sizes above were simulated. Other corners, \
              temperatures, sizes and bulk biases were not run. The {:+.0} mV sweeps enter the NBTI comparison \
              only.\n",
             NBTI_SHIFT * 1e3
