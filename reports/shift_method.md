@@ -4,7 +4,7 @@ A threshold shift is applied to a transistor with a voltage source in series wit
 
 ## Study
 
-A single sky130_fd_pr__pfet_01v8_hvt (W = 0.84 µm, L = 0.15 µm) and a single sky130_fd_pr__nfet_01v8 (W = 0.42 µm, L = 0.15 µm) are swept in Id–Vg with the tt models at the ngspice default temperature (27 °C). Source and bulk are tied to the rail (0 V for the nMOS, 1.8 V for the pMOS), and the gate is swept from 0 to 1.8 V in 1 mV steps at |Vds| = 0.05 V and 1.8 V. Each device is swept fresh and at shifts of -100, -50, +50 and +100 mV with each method. The sweeps were simulated on 2026-12-20.
+A single sky130_fd_pr__pfet_01v8_hvt (W = 0.84 µm, L = 0.15 µm) and a single sky130_fd_pr__nfet_01v8 (W = 0.42 µm, L = 0.15 µm) are swept in Id–Vg with the tt models at 25 °C, the temperature of the kit's tt_025C_1v80 library. Source and bulk are tied to the rail (0 V for the nMOS, 1.8 V for the pMOS), and the gate is swept from 0 to 1.8 V in 1 mV steps at |Vds| = 0.05 V and 1.8 V. Each device is swept fresh and at shifts of -100, -50, +50 and +100 mV with each method. The sweeps were simulated on 2026-12-20.
 
 The kit already sets a `delvto` in each device subcircuit. The `delvto` method therefore reads the kit value from the device and alters it to the kit value minus ΔVtp for the pMOS (vth0 is negative) and to the kit value plus ΔVtn for the nMOS. The circuit is reset before each `delvto` sweep, and the altered value is read back during the sweep and checked against the kit value and the shift. The kit values read were as follows.
 
@@ -24,10 +24,10 @@ The fresh thresholds are:
 
 | device | \|Vds\| (V) | constant current (V) | maximum gm (V) |
 |---|---|---|---|
-| pfet_01v8_hvt | 0.05 | 0.8812 | 0.8711 |
-| pfet_01v8_hvt | 1.8 | 0.7590 | 1.0687 |
-| nfet_01v8 | 0.05 | 0.6995 | 0.7670 |
-| nfet_01v8 | 1.8 | 0.6057 | 0.8454 |
+| pfet_01v8_hvt | 0.05 | 0.8853 | 0.8749 |
+| pfet_01v8_hvt | 1.8 | 0.7635 | 1.0712 |
+| nfet_01v8 | 0.05 | 0.7012 | 0.7686 |
+| nfet_01v8 | 1.8 | 0.6075 | 0.8464 |
 
 ## Threshold errors
 
@@ -37,19 +37,19 @@ The error is the change of the threshold magnitude minus the applied shift. A po
 
 | device | \|Vds\| (V) | constant current (mV) | at shift (mV) | maximum gm (mV) | at shift (mV) |
 |---|---|---|---|---|---|
-| pfet_01v8_hvt | 0.05 | +0.000 | -100 | +0.000 | +100 |
-| pfet_01v8_hvt | 1.8 | +0.000 | +50 | +0.000 | -100 |
+| pfet_01v8_hvt | 0.05 | +0.000 | -100 | +0.000 | -50 |
+| pfet_01v8_hvt | 1.8 | +0.000 | -100 | +0.000 | -100 |
 | nfet_01v8 | 0.05 | +0.000 | +100 | +0.000 | +100 |
-| nfet_01v8 | 1.8 | +0.000 | -100 | +0.000 | -50 |
+| nfet_01v8 | 1.8 | +0.000 | -100 | +0.000 | +50 |
 
 ### BSIM4 delvto
 
 | device | \|Vds\| (V) | constant current (mV) | at shift (mV) | maximum gm (mV) | at shift (mV) |
 |---|---|---|---|---|---|
-| pfet_01v8_hvt | 0.05 | +10.180 | -100 | +18.333 | -100 |
-| pfet_01v8_hvt | 1.8 | +9.742 | -100 | +50.255 | -100 |
-| nfet_01v8 | 0.05 | +2.527 | +100 | +1.070 | -100 |
-| nfet_01v8 | 1.8 | +2.135 | +100 | +3.440 | +100 |
+| pfet_01v8_hvt | 0.05 | +10.103 | -100 | +18.118 | -100 |
+| pfet_01v8_hvt | 1.8 | +9.691 | -100 | +50.108 | -100 |
+| nfet_01v8 | 0.05 | +2.520 | +100 | +1.054 | -100 |
+| nfet_01v8 | 1.8 | +2.126 | +100 | +3.468 | +100 |
 
 ## Verdict
 
@@ -57,8 +57,8 @@ A method is equivalent to a threshold shift when every error above, for every sh
 
 | method | worst error (mV) | equivalent |
 |---|---|---|
-| gate-series source | 6.8e-9 | yes |
-| BSIM4 delvto | 50.255 | no |
+| gate-series source | 2.9e-9 | yes |
+| BSIM4 delvto | 50.108 | no |
 
 The gate-series source is selected.
 Note that the gate-series shifts are whole multiples of the sweep step, so each shifted curve samples the fresh device at the same internal gate voltages.
@@ -69,22 +69,22 @@ BSIM4 adds `delvto` to vth0 and also to the flat-band voltage, which other terms
 
 | device | \|Vgs\| (V) | shift (mV) | gate-series source | delvto | delvto minus gate-series |
 |---|---|---|---|---|---|
-| pfet_01v8_hvt | 1.8 | -100 | +13.15 % | +16.14 % | +2.99 % |
-| pfet_01v8_hvt | 1.8 | -50 | +6.64 % | +8.08 % | +1.44 % |
-| pfet_01v8_hvt | 1.8 | +50 | -6.74 % | -8.06 % | -1.33 % |
-| pfet_01v8_hvt | 1.8 | +100 | -13.54 % | -16.05 % | -2.51 % |
-| pfet_01v8_hvt | 1.2 | -100 | +46.06 % | +37.22 % | -8.84 % |
-| pfet_01v8_hvt | 1.2 | -50 | +22.21 % | +18.37 % | -3.84 % |
-| pfet_01v8_hvt | 1.2 | +50 | -20.35 % | -17.65 % | +2.70 % |
-| pfet_01v8_hvt | 1.2 | +100 | -38.63 % | -34.33 % | +4.31 % |
-| nfet_01v8 | 1.8 | -100 | +10.34 % | +13.95 % | +3.61 % |
-| nfet_01v8 | 1.8 | -50 | +5.18 % | +6.94 % | +1.76 % |
-| nfet_01v8 | 1.8 | +50 | -5.20 % | -6.86 % | -1.66 % |
-| nfet_01v8 | 1.8 | +100 | -10.41 % | -13.62 % | -3.20 % |
-| nfet_01v8 | 1.2 | -100 | +27.19 % | +31.59 % | +4.39 % |
-| nfet_01v8 | 1.2 | -50 | +13.52 % | +15.57 % | +2.04 % |
-| nfet_01v8 | 1.2 | +50 | -13.33 % | -15.02 % | -1.69 % |
-| nfet_01v8 | 1.2 | +100 | -26.40 % | -29.39 % | -2.99 % |
+| pfet_01v8_hvt | 1.8 | -100 | +13.20 % | +16.23 % | +3.04 % |
+| pfet_01v8_hvt | 1.8 | -50 | +6.66 % | +8.13 % | +1.47 % |
+| pfet_01v8_hvt | 1.8 | +50 | -6.76 % | -8.11 % | -1.35 % |
+| pfet_01v8_hvt | 1.8 | +100 | -13.59 % | -16.14 % | -2.55 % |
+| pfet_01v8_hvt | 1.2 | -100 | +46.54 % | +37.67 % | -8.87 % |
+| pfet_01v8_hvt | 1.2 | -50 | +22.44 % | +18.58 % | -3.85 % |
+| pfet_01v8_hvt | 1.2 | +50 | -20.54 % | -17.84 % | +2.69 % |
+| pfet_01v8_hvt | 1.2 | +100 | -38.96 % | -34.67 % | +4.29 % |
+| nfet_01v8 | 1.8 | -100 | +10.35 % | +13.94 % | +3.59 % |
+| nfet_01v8 | 1.8 | -50 | +5.19 % | +6.94 % | +1.75 % |
+| nfet_01v8 | 1.8 | +50 | -5.21 % | -6.85 % | -1.65 % |
+| nfet_01v8 | 1.8 | +100 | -10.43 % | -13.62 % | -3.19 % |
+| nfet_01v8 | 1.2 | -100 | +27.27 % | +31.65 % | +4.38 % |
+| nfet_01v8 | 1.2 | -50 | +13.56 % | +15.60 % | +2.03 % |
+| nfet_01v8 | 1.2 | +50 | -13.37 % | -15.05 % | -1.68 % |
+| nfet_01v8 | 1.2 | +100 | -26.47 % | -29.45 % | -2.98 % |
 
 ## Comparison with the NBTI reference
 
@@ -92,14 +92,14 @@ This comparison is for orientation only and is never judged. Table 1 of "NBTI De
 
 | current | \|Vgs\| (V) | fresh \|Id\| | reference \|ΔI/I\| | gate-series source ΔI/I | delvto ΔI/I |
 |---|---|---|---|---|---|
-| on-current | 1.8 | 112.94 µA | 1.73 % | -2.68 % | -3.23 % |
-| leakage current | 0 | 3.28 pA | 31.3 % | +4.53 % | -0.09 % |
-| subthreshold current | 0.4 | 682.10 pA | 31.3 % | -41.01 % | -39.44 % |
+| on-current | 1.8 | 112.66 µA | 1.73 % | -2.69 % | -3.25 % |
+| leakage current | 0 | 3.28 pA | 31.3 % | +4.55 % | -0.07 % |
+| subthreshold current | 0.4 | 592.00 pA | 31.3 % | -41.35 % | -39.79 % |
 
 Note that the drain current at Vgs = 0 sits on the leakage floor of the curve, so it barely follows the threshold. It is the whole drain current, which contains junction and gate-dependent leakage as well as channel current, and the gate-series source moves the gate voltage that the gate-dependent part follows. The subthreshold current at |Vgs| = 0.4 V is far above that floor and is the channel current that the reference's leakage measurement relies on.
 
 ## Scope
 
-Only the tt models at 27 °C and the two device sizes above were simulated. Other corners, temperatures, sizes and bulk biases were not run. The +20 mV sweeps enter the NBTI comparison only.
+Only the tt models at 25 °C and the two device sizes above were simulated. Other corners, temperatures, sizes and bulk biases were not run. The +20 mV sweeps enter the NBTI comparison only.
 
-Run: `zigringvth shift-study --no-cache --report reports/shift_method.md`, zigringvth 0.1.0 at commit 64c660e, ngspice-45, 8 workers, 2026-12-20 16:47 UTC
+Run: `zigringvth shift-study --report reports/shift_method.md`, zigringvth 0.1.0 at commit f801477-dirty, ngspice-45, 8 workers, 2026-12-20 16:58 UTC
