@@ -1,7 +1,7 @@
 // Ring period convergence study
 
 use crate::pool::{Measure, Pool};
-use crate::ring::{KINDS, PeriodRule, RingKind, RingPlan, Verdict, judge, round3};
+use crate::ring::{KINDS, PeriodRule, RingKind, RingPlan, Verdict, judge, round3, window_stats};
 use crate::states::State;
 use anyhow::Result;
 use std::fmt::Write as _;
@@ -18,10 +18,7 @@ pub struct Case {
 
 /// Spread of one window of periods, relative to its mean
 pub fn spread(window: &[f64]) -> f64 {
-    let mean = window.iter().sum::<f64>() / window.len() as f64;
-    let low = window.iter().cloned().fold(f64::INFINITY, f64::min);
-    let high = window.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    (high - low) / mean
+    window_stats(window).1
 }
 
 /// Periods simulated until the rule accepts, and the accepted mean

@@ -53,15 +53,19 @@ pub enum Verdict {
     Fail(String),
 }
 
+/// Mean of a window of periods and its spread relative to the mean
+pub fn window_stats(window: &[f64]) -> (f64, f64) {
+    let mean = window.iter().sum::<f64>() / window.len() as f64;
+    let low = window.iter().cloned().fold(f64::INFINITY, f64::min);
+    let high = window.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+    (mean, (high - low) / mean)
+}
+
 /// Judge the periods seen so far: the newest window after the discarded ones
 pub fn judge(rule: &PeriodRule, periods: &[f64]) -> Verdict {
     let count = periods.len();
     if count >= rule.discard + rule.average {
-        let window = &periods[count - rule.average..];
-        let mean = window.iter().sum::<f64>() / window.len() as f64;
-        let low = window.iter().cloned().fold(f64::INFINITY, f64::min);
-        let high = window.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-        let spread = (high - low) / mean;
+        let (mean, spread) = window_stats(&periods[count - rule.average..]);
         if spread < rule.spread {
             return Verdict::Accept { period: mean, spread };
         }
@@ -134,11 +138,9 @@ impl Detector {
                 self.periods.push(crossing - previous);
                 self.verdict = if self.collect {
                     if self.periods.len() >= self.rule.max_periods {
-                        let kept = &self.periods[self.rule.discard.min(self.periods.len() - 1)..];
-                        let period = kept.iter().sum::<f64>() / kept.len() as f64;
-                        let low = kept.iter().cloned().fold(f64::INFINITY, f64::min);
-                        let high = kept.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-                        Verdict::Accept { period, spread: (high - low) / period }
+                        let (period, spread) =
+                            window_stats(&self.periods[self.rule.discard.min(self.periods.len() - 1)..]);
+                        Verdict::Accept { period, spread }
                     } else {
                         Verdict::Wait
                     }

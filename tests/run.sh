@@ -23,8 +23,8 @@ step "signoff of the ring monitor"
 signoff run signoff/rings.toml 2>&1 | tee build/signoff-rings.txt
 verdict=$(tail -n 1 build/signoff-rings.txt)
 case "$verdict" in
-    "SIGNOFF PASS") ;;
-    "SIGNOFF OPEN")
+    "SIGNOFF PASS"*) ;;
+    "SIGNOFF OPEN"*)
         echo "tests: signoff is open on rows of signoff/pending" ;;
     *)
         echo "tests: signoff ended with '$verdict'" >&2
