@@ -53,7 +53,7 @@ The flow starts one `zigringvth worker` process per core, each with its own libn
 
 ## Sign-off
 
-signoff/rings.toml configures `signoff` for the ring monitor. It includes signoff/rings.limits.toml, a copy of the specification's locked limits that must never be edited (refresh it with `rsync -rl --exclude pending ../shared/lock/ .`). Its only bench, `inversion`, is the acceptance run. CI runs `signoff run signoff/rings.toml` whole and fails unless it ends in SIGNOFF PASS or in SIGNOFF OPEN on rows of signoff/pending.
+signoff/rings.toml configures `signoff` for the ring monitor. It includes signoff/rings.limits.toml, a copy of the specification's locked limits that must never be edited (copy it again from the specification's lock folder when the lock changes). Its only bench, `inversion`, is the acceptance run. CI runs `signoff run signoff/rings.toml` whole and fails unless it ends in SIGNOFF PASS or in SIGNOFF OPEN on rows of signoff/pending.
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
 
