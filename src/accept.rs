@@ -81,6 +81,22 @@ pub fn calibration_agreement(config: &Config, grid: &GridData, first: &Calibrati
     Ok(worst)
 }
 
+/// Largest disagreement allowed between the committed and the rebuilt calibration, in volts
+pub const AGREEMENT_LIMIT: f64 = 1e-4;
+
+pub fn check_agreement(worst: f64, committed: &std::path::Path) -> Result<()> {
+    if !(worst <= AGREEMENT_LIMIT) {
+        bail!(
+            "the committed calibration {} disagrees with the one rebuilt from this grid by {:.4} mV \
+             (limit {:.1} mV); run `zigringvth calibrate` and commit the file if the change is intended",
+            committed.display(),
+            worst * 1e3,
+            AGREEMENT_LIMIT * 1e3
+        );
+    }
+    Ok(())
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Origin {
     OffGrid,
@@ -267,10 +283,8 @@ pub fn run_line(command: &str, ngspice: &str, workers: usize) -> String {
         .filter(|o| o.status.success())
         .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
         .unwrap_or_else(|| "no git commit".to_string());
-    format!(
-        "`{command}`, zigringvth {} at commit {commit}, {ngspice}, {workers} workers, {date}",
-        env!("CARGO_PKG_VERSION")
-    )
+    let workers = if workers == 1 { "1 worker".to_string() } else { format!("{workers} workers") };
+    format!("`{command}`, zigringvth {} at commit {commit}, {ngspice}, {workers}, {date}", env!("CARGO_PKG_VERSION"))
 }
 
 pub fn write_file(path: &std::path::Path, text: &str) -> Result<()> {
@@ -338,6 +352,50 @@ mod tests {
         assert!((t0 - 1.0).abs() < 1e-12);
         assert!((t12 - 1.5).abs() < 1e-12);
         assert!(t0_t12(11, &[11e-9, f64::NAN, 5.5e-9]).is_err());
+    }
+
+    /// Grid periods of two known quadratic surfaces, moved along dVtp by an offset
+    fn synthetic_grid(config: &Config, offset: f64) -> GridData {
+        let values = config.grid_values();
+        let n = config.geometry.stages as f64;
+        let periods = values
+            .iter()
+            .map(|&tp| {
+                values
+                    .iter()
+                    .map(|&tn| {
+                        let (p, q) = (tp + offset, tn);
+                        let t0 = 0.89 + 0.52 * p + 0.58 * q + 0.66 * p * p + 0.09 * p * q + 0.37 * q * q;
+                        let t12 = 0.32 - 0.64 * p + 0.43 * q + 0.21 * p * q - 0.94 * p * p + 0.45 * q * q;
+                        let p2 = 5.3e-9;
+                        [n * t0 * 1e-9, n * t12 * 1e-9 + p2, p2]
+                    })
+                    .collect()
+            })
+            .collect();
+        GridData { tp: values.clone(), tn: values, periods, simulated_periods: 0 }
+    }
+
+    #[test]
+    fn agreement_measures_a_known_offset() {
+        let config = Config::load(None).unwrap();
+        let grid = synthetic_grid(&config, 0.0);
+        let moved = synthetic_grid(&config, 5e-5);
+        let first = calibrate(&config, &grid, "test", "test").unwrap();
+        let second = calibrate(&config, &moved, "test", "test").unwrap();
+        assert!(calibration_agreement(&config, &grid, &first, &first).unwrap() < 1e-9);
+        let worst = calibration_agreement(&config, &grid, &first, &second).unwrap();
+        assert!((worst - 5e-5).abs() < 1e-7, "{worst}");
+        let worst = calibration_agreement(&config, &grid, &second, &first).unwrap();
+        assert!((worst - 5e-5).abs() < 1e-7, "{worst}");
+    }
+
+    #[test]
+    fn agreement_limit_is_0_1_mv() {
+        let path = std::path::Path::new("calibration/test.toml");
+        assert!(check_agreement(0.0999e-3, path).is_ok());
+        assert!(check_agreement(0.1001e-3, path).is_err());
+        assert!(check_agreement(f64::NAN, path).is_err());
     }
 
     #[test]

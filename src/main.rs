@@ -16,9 +16,6 @@ use zigringvth::ring::RingPlan;
 use zigringvth::shift::study;
 use zigringvth::spice::Session;
 
-/// Largest disagreement allowed between the committed and the rebuilt calibration
-const AGREEMENT_LIMIT_V: f64 = 1e-4;
-
 #[derive(Parser)]
 #[command(
     name = "zigringvth",
@@ -210,16 +207,9 @@ fn flow(common: &Common) -> Result<()> {
     eprintln!(
         "calibration: committed and rebuilt invert the grid within {:.4} mV of each other (limit {:.1} mV)",
         agreement * 1e3,
-        AGREEMENT_LIMIT_V * 1e3
+        accept::AGREEMENT_LIMIT * 1e3
     );
-    if agreement > AGREEMENT_LIMIT_V {
-        bail!(
-            "the committed calibration {} disagrees with the one rebuilt from this grid by {:.4} mV; \
-             run `zigringvth calibrate` and commit the file if the change is intended",
-            committed_path.display(),
-            agreement * 1e3
-        );
-    }
+    accept::check_agreement(agreement, &committed_path)?;
 
     eprintln!("step 4: acceptance states against the committed calibration");
     accept_step(&context, &plan, &committed_path, &reports.join("inversion.md"))?;

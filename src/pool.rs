@@ -83,10 +83,10 @@ pub fn execute(session: &Session, loaded: &mut Option<String>, job: &Job) -> Res
 
 /// Body of `zigringvth worker`: JSON lines in, JSON lines out
 pub fn serve() -> Result<()> {
+    let mut replies = std::io::BufWriter::new(private_stdout()?);
     let session = Session::start()?;
     let mut loaded = None;
     let stdin = std::io::stdin();
-    let mut stdout = std::io::stdout();
     for line in stdin.lock().lines() {
         let line = line?;
         if line.trim().is_empty() {
@@ -103,10 +103,27 @@ pub fn serve() -> Result<()> {
                 }
             },
         };
-        writeln!(stdout, "{}", serde_json::to_string(&reply)?)?;
-        stdout.flush()?;
+        writeln!(replies, "{}", serde_json::to_string(&reply)?)?;
+        replies.flush()?;
     }
     Ok(())
+}
+
+unsafe extern "C" {
+    fn dup(fd: i32) -> i32;
+    fn dup2(old: i32, new: i32) -> i32;
+}
+
+/// Keep stdout for replies and send file descriptor 1 to stderr, so a stray print from libngspice
+/// cannot break the JSON lines
+fn private_stdout() -> Result<std::fs::File> {
+    use std::os::fd::FromRawFd;
+    std::io::stdout().flush()?;
+    let copy = unsafe { dup(1) };
+    if copy < 0 || unsafe { dup2(2, 1) } < 0 {
+        bail!("worker could not set aside its stdout");
+    }
+    Ok(unsafe { std::fs::File::from_raw_fd(copy) })
 }
 
 struct Worker {
