@@ -236,27 +236,18 @@ impl Acceptance {
         let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
         for row in &self.rows {
             let last = if row.last_interval { "yes" } else { "no" };
+            let head = format!("| {} | {:+.2} | {:+.2} | {last} |", row.name, row.truth.dvtp * 1e3, row.truth.dvtn * 1e3);
             match (&row.inferred, row.errors_mv()) {
                 (Ok(s), Some((ep, en))) => {
                     let _ = writeln!(
                         text,
-                        "| {} | {:+.2} | {:+.2} | {last} | {:+.3} | {:+.3} | {ep:+.3} | {en:+.3} |",
-                        row.name,
-                        row.truth.dvtp * 1e3,
-                        row.truth.dvtn * 1e3,
+                        "{head} {:+.3} | {:+.3} | {ep:+.3} | {en:+.3} |",
                         s.dvtp * 1e3,
                         s.dvtn * 1e3
                     );
                 }
                 (Err(message), _) => {
-                    let _ = writeln!(
-                        text,
-                        "| {} | {:+.2} | {:+.2} | {last} | unsolved: {} | | | |",
-                        row.name,
-                        row.truth.dvtp * 1e3,
-                        row.truth.dvtn * 1e3,
-                        message.replace('|', "/")
-                    );
+                    let _ = writeln!(text, "{head} unsolved: {} | | | |", message.replace('|', "/"));
                 }
                 (Ok(_), None) => {}
             }
