@@ -240,8 +240,6 @@ pub struct NbtiRow {
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StudyResult {
-    /// UTC date of the sweeps
-    pub date: String,
     pub step: f64,
     pub kit_delvto: Vec<KitDelvto>,
     pub shifts: Vec<ThresholdShift>,
@@ -422,7 +420,6 @@ fn relative(fresh: f64, shifted: f64) -> f64 {
 
 /// Run every sweep in one pool call and judge both methods
 pub fn run(kit: &Kit, pool: &Pool) -> Result<StudyResult> {
-    let date = today();
     let mut shifts = vec![0.0];
     shifts.extend(SHIFTS);
     shifts.push(NBTI_SHIFT);
@@ -528,7 +525,6 @@ pub fn run(kit: &Kit, pool: &Pool) -> Result<StudyResult> {
     }
 
     let mut result = StudyResult {
-        date,
         step: STEP,
         kit_delvto: kit_values,
         shifts: rows,
@@ -639,30 +635,6 @@ fn current_at(vg: &[f64], id: &[f64], at: f64) -> Result<f64> {
     Ok(id[index] + fraction * (id[index + 1] - id[index]))
 }
 
-/// Today's UTC date as YYYY-MM-DD
-fn today() -> String {
-    let seconds = std::time::SystemTime::now()
-        .duration_since(std::time::UNIX_EPOCH)
-        .map(|d| d.as_secs())
-        .unwrap_or(0);
-    let (year, month, day) = civil_date((seconds / 86_400) as i64);
-    format!("{year:04}-{month:02}-{day:02}")
-}
-
-/// Gregorian date of a day count from 1970-01-01
-fn civil_date(days: i64) -> (i64, u32, u32) {
-    let shifted = days + 719_468;
-    let era = shifted.div_euclid(146_097);
-    let day_of_era = shifted.rem_euclid(146_097);
-    let year_of_era = (day_of_era - day_of_era / 1460 + day_of_era / 36_524 - day_of_era / 146_096) / 365;
-    let day_of_year = day_of_era - (365 * year_of_era + year_of_era / 4 - year_of_era / 100);
-    let month_index = (5 * day_of_year + 2) / 153;
-    let day = (day_of_year - (153 * month_index + 2) / 5 + 1) as u32;
-    let month = if month_index < 10 { month_index + 3 } else { month_index - 9 } as u32;
-    let year = year_of_era + era * 400 + i64::from(month <= 2);
-    (year, month, day)
-}
-
 impl StudyResult {
     /// Largest error magnitude of a method over every case, in volts
     pub fn worst_of(&self, method: Method) -> Option<f64> {
@@ -731,12 +703,10 @@ impl StudyResult {
              sky130_fd_pr__nfet_01v8 (W = {nfet_width} µm, L = {nfet_length} µm) are swept in Id–Vg with the tt \
              models at 25 °C, the temperature of the kit's tt_025C_1v80 library. Source and bulk are tied to the rail (0 V for the \
              nMOS, {VDD} V for the pMOS), and the gate is swept from 0 to {VDD} V in {:.0} mV steps at |Vds| = {} V \
-             and {} V. Each device is swept fresh and at shifts of {shift_list} mV with each method. The sweeps \
-             were simulated on {}.\n",
+             and {} V. Each device is swept fresh and at shifts of {shift_list} mV with each method.\n",
             self.step * 1e3,
             DRAINS[0],
-            DRAINS[1],
-            self.date
+            DRAINS[1]
         );
         let _ = writeln!(
             text,
@@ -1070,13 +1040,6 @@ mod tests {
         assert!(threshold_max_gm(&vg, &vec![1e-9; vg.len()]).is_err());
     }
 
-    #[test]
-    fn date_conversion() {
-        assert_eq!(civil_date(0), (1970, 1, 1));
-        assert_eq!(civil_date(11_016), (2000, 2, 29));
-        assert_eq!(civil_date(20_454), (2026, 1, 1));
-    }
-
     fn result(gate_series: f64, delvto: f64) -> StudyResult {
         let mut worst = Vec::new();
         for (method, error) in [(Method::GateSeries, gate_series), (Method::Delvto, delvto)] {
@@ -1093,7 +1056,6 @@ mod tests {
             worst[index].error = if method == Method::GateSeries { error } else { -error };
         }
         StudyResult {
-            date: "2026-01-01".into(),
             step: STEP,
             kit_delvto: vec![],
             shifts: vec![],
