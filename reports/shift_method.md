@@ -4,7 +4,7 @@ A threshold shift is applied to a transistor with a voltage source in series wit
 
 ## Study
 
-A single sky130_fd_pr__pfet_01v8_hvt (W = 0.84 µm, L = 0.15 µm) and a single sky130_fd_pr__nfet_01v8 (W = 0.42 µm, L = 0.15 µm) are swept in Id–Vg with the tt models at 25 °C, the temperature of the kit's tt_025C_1v80 library. Source and bulk are tied to the rail (0 V for the nMOS, 1.8 V for the pMOS), and the gate is swept from 0 to 1.8 V in 1 mV steps at |Vds| = 0.05 V and 1.8 V. Each device is swept fresh and at shifts of -100, -50, +50 and +100 mV with each method. The sweeps were simulated on 2026-12-20.
+A single sky130_fd_pr__pfet_01v8_hvt (W = 0.84 µm, L = 0.15 µm) and a single sky130_fd_pr__nfet_01v8 (W = 0.42 µm, L = 0.15 µm) are swept in Id–Vg with the tt models at 25 °C, the temperature of the kit's tt_025C_1v80 library. Source and bulk are tied to the rail (0 V for the nMOS, 1.8 V for the pMOS), and the gate is swept from 0 to 1.8 V in 1 mV steps at |Vds| = 0.05 V and 1.8 V. Each device is swept fresh and at shifts of -100, -50, +50 and +100 mV with each method.
 
 The kit already sets a `delvto` in each device subcircuit. The `delvto` method therefore reads the kit value from the device and alters it to the kit value minus ΔVtp for the pMOS (vth0 is negative) and to the kit value plus ΔVtn for the nMOS. The circuit is reset before each `delvto` sweep, and the altered value is read back during the sweep and checked against the kit value and the shift. The kit values read were as follows.
 
@@ -102,4 +102,4 @@ Note that the drain current at Vgs = 0 sits on the leakage floor of the curve, s
 
 Only the tt models at 25 °C and the two device sizes above were simulated. Other corners, temperatures, sizes and bulk biases were not run. The +20 mV sweeps enter the NBTI comparison only.
 
-Run: `zigringvth shift-study --report reports/shift_method.md`, zigringvth 0.1.0 at commit f801477-dirty, ngspice-45, 8 workers, 2026-12-20 16:58 UTC
+Run: `zigringvth shift-study --report reports/shift_method.md`, zigringvth 0.1.0 at commit ffc97c9, ngspice-45, 8 workers, 2026-12-20 17:36 UTC
