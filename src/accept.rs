@@ -1,13 +1,15 @@
 // Ring grid, calibration and acceptance
 
-use crate::calibration::{Calibration, Domain};
+use crate::calibration::{Calibration, Domain, Half};
 use crate::config::Config;
-use crate::invert::{self, InversionError};
+use crate::invert;
 use crate::pool::Pool;
 use crate::ring::RingPlan;
 use crate::states::{self, State};
 use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
 use std::fmt::Write as _;
+use std::path::Path;
 
 /// Simulated periods of the three rings over the grid, in seconds
 #[derive(Debug, Clone)]
@@ -52,30 +54,43 @@ pub fn calibrate(config: &Config, grid: &GridData, generator: &str, run: &str) -
     Calibration::from_grid(config.geometry.clone(), grid.tp.clone(), grid.tn.clone(), &t0, &t12, generator, run)
 }
 
-/// Largest disagreement, in volts, between two calibrations over the grid's own periods
-pub fn calibration_agreement(config: &Config, grid: &GridData, first: &Calibration, second: &Calibration) -> Result<f64> {
-    if first.geometry != second.geometry {
-        bail!("the calibrations are for different geometries: {:?} and {:?}", first.geometry, second.geometry);
-    }
-
-    // Widen the domain by 10 mV so the grid's edge points, whose roots can sit just past the edge, solve
+/// Both fits' roots of one reading, on domains widened so that the grid's own edge points solve
+fn grid_roots(calibration: &Calibration, target: (f64, f64)) -> Result<[(f64, f64); 2], invert::InversionError> {
+    // Widen by 10 mV, because the grid's edge points can invert just past the guard band
     let widen = |d: Domain| Domain {
         tp_min: d.tp_min - 0.01,
         tp_max: d.tp_max + 0.01,
         tn_min: d.tn_min - 0.01,
         tn_max: d.tn_max + 0.01,
+        ..d
     };
+    let single = invert::newton(&calibration.t0, &calibration.t12, &widen(calibration.domain()), target, (0.0, 0.0))?;
+    let half = calibration.choose_half(single.0);
+    let starts = calibration.half_grid(half);
+    let centre = (0.5 * (starts.tp_min + starts.tp_max), 0.5 * (starts.tn_min + starts.tn_max));
+    let surfaces = calibration.half(half);
+    let split = invert::newton(&surfaces.t0, &surfaces.t12, &widen(calibration.half_domain(half)), target, centre)?;
+    Ok([(single.0, single.1), (split.0, split.1)])
+}
+
+/// Largest disagreement, in volts, between two calibrations over the grid's own periods, single and split fit
+pub fn calibration_agreement(config: &Config, grid: &GridData, first: &Calibration, second: &Calibration) -> Result<f64> {
+    if first.geometry != second.geometry {
+        bail!("the calibrations are for different geometries: {:?} and {:?}", first.geometry, second.geometry);
+    }
     let mut worst: f64 = 0.0;
     for (i, row) in grid.periods.iter().enumerate() {
         for (j, periods) in row.iter().enumerate() {
             let target = t0_t12(config.geometry.stages, periods)?;
             let solve = |c: &Calibration| {
-                invert::newton(&c.t0, &c.t12, &widen(c.domain()), target, (0.0, 0.0)).map_err(|e| {
+                grid_roots(c, target).map_err(|e| {
                     anyhow::anyhow!("grid point ({:.0}, {:.0}) mV: {e}", grid.tp[i] * 1e3, grid.tn[j] * 1e3)
                 })
             };
             let (a, b) = (solve(first)?, solve(second)?);
-            worst = worst.max((a.0 - b.0).abs()).max((a.1 - b.1).abs());
+            for (x, y) in a.iter().zip(&b) {
+                worst = worst.max((x.0 - y.0).abs()).max((x.1 - y.1).abs());
+            }
         }
     }
     Ok(worst)
@@ -97,34 +112,54 @@ pub fn check_agreement(worst: f64, committed: &std::path::Path) -> Result<()> {
     Ok(())
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Origin {
     OffGrid,
     Fresh,
     Aged { seconds_e: i32 },
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Row {
     pub name: String,
     pub origin: Origin,
     pub truth: State,
     pub periods: [f64; 3],
     pub last_interval: bool,
-    pub inferred: Result<State, String>,
+    pub single: Result<State, String>,
+    pub split: Result<(Half, State), String>,
 }
 
 impl Row {
-    pub fn errors_mv(&self) -> Option<(f64, f64)> {
-        self.inferred
-            .as_ref()
-            .ok()
-            .map(|s| ((s.dvtp - self.truth.dvtp) * 1e3, (s.dvtn - self.truth.dvtn) * 1e3))
+    fn errors_mv(&self, inferred: Option<&State>) -> Option<(f64, f64)> {
+        inferred.map(|s| ((s.dvtp - self.truth.dvtp) * 1e3, (s.dvtn - self.truth.dvtn) * 1e3))
+    }
+
+    pub fn single_errors_mv(&self) -> Option<(f64, f64)> {
+        self.errors_mv(self.single.as_ref().ok())
+    }
+
+    pub fn split_errors_mv(&self) -> Option<(f64, f64)> {
+        self.errors_mv(self.split.as_ref().ok().map(|(_, state)| state))
+    }
+
+    /// Solved by both fits
+    pub fn solved(&self) -> bool {
+        self.single.is_ok() && self.split.is_ok()
     }
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Fit {
+    Single,
+    Split,
+}
+
+/// One acceptance run: the states read against a calibration file
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Acceptance {
+    pub run: String,
+    pub calibration: String,
     pub rows: Vec<Row>,
 }
 
@@ -145,8 +180,31 @@ pub fn acceptance_states(config: &Config) -> Vec<(String, Origin, State)> {
     states
 }
 
+/// One state's periods read with both fits
+pub fn read_row(calibration: &Calibration, stages: usize, periods: [f64; 3]) -> (Result<State, String>, Result<(Half, State), String>) {
+    let (t0, t12) = match t0_t12(stages, &periods) {
+        Ok(pair) => pair,
+        Err(error) => {
+            let message = format!("{error:#}");
+            return (Err(message.clone()), Err(message));
+        }
+    };
+    let reading = invert::read(calibration, t0, t12);
+    (
+        reading.single.map(|s| State { dvtp: s.dvtp, dvtn: s.dvtn }).map_err(|e| e.to_string()),
+        reading.split.map(|(half, s)| (half, State { dvtp: s.dvtp, dvtn: s.dvtn })).map_err(|e| e.to_string()),
+    )
+}
+
 /// Simulate the rings at the acceptance states and read them against a calibration
-pub fn run_acceptance(config: &Config, plan: &RingPlan, pool: &Pool, calibration: &Calibration) -> Result<Acceptance> {
+pub fn run_acceptance(
+    config: &Config,
+    plan: &RingPlan,
+    pool: &Pool,
+    calibration: &Calibration,
+    calibration_file: &str,
+    run: &str,
+) -> Result<Acceptance> {
     if calibration.geometry != config.geometry {
         bail!(
             "the calibration is for {:?}, the configuration asks for {:?}",
@@ -162,16 +220,12 @@ pub fn run_acceptance(config: &Config, plan: &RingPlan, pool: &Pool, calibration
         .into_iter()
         .zip(periods)
         .map(|((name, origin, truth), periods)| {
-            let inferred = match t0_t12(config.geometry.stages, &periods) {
-                Err(error) => Err(format!("{error:#}")),
-                Ok((t0, t12)) => invert::invert(calibration, t0, t12)
-                    .map(|s| State { dvtp: s.dvtp, dvtn: s.dvtn })
-                    .map_err(|e: InversionError| e.to_string()),
-            };
-            Row { name, origin, truth, periods, last_interval: states::in_last_interval(truth, &grid, &grid), inferred }
+            let (single, split) = read_row(calibration, config.geometry.stages, periods);
+            let last_interval = states::in_last_interval(truth, &grid, &grid);
+            Row { name, origin, truth, periods, last_interval, single, split }
         })
         .collect();
-    Ok(Acceptance { rows })
+    Ok(Acceptance { run: run.to_string(), calibration: calibration_file.to_string(), rows })
 }
 
 /// Greatest absolute value, None for an empty list
@@ -180,123 +234,69 @@ pub fn worst(values: impl IntoIterator<Item = f64>) -> Option<f64> {
 }
 
 impl Acceptance {
-    pub fn unsolved(&self) -> usize {
-        self.rows.iter().filter(|r| r.inferred.is_err()).count()
+    pub fn write_json(&self, path: &Path) -> Result<()> {
+        crate::report::write_file(path, &serde_json::to_string_pretty(self)?)
     }
 
-    /// Worst single-fit errors over the solved off-grid states, in mV
-    pub fn worst_mv(&self) -> (Option<f64>, Option<f64>) {
-        let errors: Vec<(f64, f64)> = self
-            .rows
+    pub fn read_json(path: &Path) -> Result<Acceptance> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("{} is not an acceptance record", path.display()))
+    }
+
+    /// States that either fit could not invert
+    pub fn unsolved(&self) -> usize {
+        self.rows.iter().filter(|r| !r.solved()).count()
+    }
+
+    /// Errors of one fit over the solved off-grid states, in mV
+    pub fn off_grid_errors_mv(&self, fit: Fit) -> Vec<(f64, f64)> {
+        self.rows
             .iter()
             .filter(|r| r.origin == Origin::OffGrid)
-            .filter_map(|r| r.errors_mv())
-            .collect();
+            .filter_map(|r| match fit {
+                Fit::Single => r.single_errors_mv(),
+                Fit::Split => r.split_errors_mv(),
+            })
+            .collect()
+    }
+
+    /// Worst errors of one fit over the solved off-grid states, in mV
+    pub fn worst_mv(&self, fit: Fit) -> (Option<f64>, Option<f64>) {
+        let errors = self.off_grid_errors_mv(fit);
         (worst(errors.iter().map(|e| e.0)), worst(errors.iter().map(|e| e.1)))
     }
 
     /// Figure lines for signoff, as name = number
     pub fn figures(&self) -> String {
         let mut text = String::new();
-        let (dvtp, dvtn) = self.worst_mv();
-        if let Some(value) = dvtp {
-            let _ = writeln!(text, "single_worst_dvtp_mv = {value:.4}");
-        }
-        if let Some(value) = dvtn {
-            let _ = writeln!(text, "single_worst_dvtn_mv = {value:.4}");
+        for (fit, prefix) in [(Fit::Single, "single"), (Fit::Split, "split")] {
+            let (dvtp, dvtn) = self.worst_mv(fit);
+            if let Some(value) = dvtp {
+                let _ = writeln!(text, "{prefix}_worst_dvtp_mv = {value:.4}");
+            }
+            if let Some(value) = dvtn {
+                let _ = writeln!(text, "{prefix}_worst_dvtn_mv = {value:.4}");
+            }
         }
         let _ = writeln!(text, "unsolved_states = {}", self.unsolved());
         text
     }
-
-    pub fn markdown(&self, config: &Config, calibration_file: &str, run: &str) -> String {
-        let g = &config.geometry;
-        let (dvtp, dvtn) = self.worst_mv();
-        let show = |v: Option<f64>| v.map_or("none solved".to_string(), |v| format!("{v:.3} mV"));
-        let off_grid = self.rows.iter().filter(|r| r.origin == Origin::OffGrid).count();
-        let mut text = String::new();
-        let _ = writeln!(text, "# Threshold inversion\n");
-        let _ = writeln!(
-            text,
-            "The rings ({} stages, k = {}, m = {}, {} V) were simulated at {} off-grid states and at the \
-             named states, and each state was read against the committed calibration `{}` with the single \
-             nested quadratic fit and Newton's method. The off-grid states never enter the fit. The \
-             specification's limit is 10 mV on each shift.\n",
-            g.stages, g.k, g.m, g.vdd, off_grid, calibration_file
-        );
-        let _ = writeln!(text, "| figure | value |\n|---|---|");
-        let _ = writeln!(text, "| single_worst_dvtp_mv | {} |", show(dvtp));
-        let _ = writeln!(text, "| single_worst_dvtn_mv | {} |", show(dvtn));
-        let _ = writeln!(text, "| unsolved_states | {} |\n", self.unsolved());
-        let _ = writeln!(text, "## States\n");
-        let _ = writeln!(
-            text,
-            "| state | true ΔVtp (mV) | true ΔVtn (mV) | last interval | inferred ΔVtp (mV) | inferred ΔVtn (mV) | error ΔVtp (mV) | error ΔVtn (mV) |"
-        );
-        let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
-        for row in &self.rows {
-            let last = if row.last_interval { "yes" } else { "no" };
-            let head = format!("| {} | {:+.2} | {:+.2} | {last} |", row.name, row.truth.dvtp * 1e3, row.truth.dvtn * 1e3);
-            match (&row.inferred, row.errors_mv()) {
-                (Ok(s), Some((ep, en))) => {
-                    let _ = writeln!(
-                        text,
-                        "{head} {:+.3} | {:+.3} | {ep:+.3} | {en:+.3} |",
-                        s.dvtp * 1e3,
-                        s.dvtn * 1e3
-                    );
-                }
-                (Err(message), _) => {
-                    let _ = writeln!(text, "{head} unsolved: {} | | | |", message.replace('|', "/"));
-                }
-                (Ok(_), None) => {}
-            }
-        }
-        let _ = writeln!(text, "\nThe named states lie on ΔVtn = 0 and are not part of the worst figures, which cover the off-grid states only. Every state counts in unsolved_states.\n");
-        let _ = writeln!(text, "Run: {run}");
-        text
-    }
-}
-
-/// One line naming a run: command, tool version, ngspice, workers, date and commit
-pub fn run_line(command: &str, ngspice: &str, workers: usize) -> String {
-    let date = std::process::Command::new("date")
-        .arg("-u")
-        .arg("+%Y-%m-%d %H:%M UTC")
-        .output()
-        .ok()
-        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
-        .unwrap_or_default();
-    let commit = std::process::Command::new("git")
-        .args(["describe", "--always", "--dirty", "--abbrev=7"])
-        .output()
-        .ok()
-        .filter(|o| o.status.success())
-        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
-        .unwrap_or_else(|| "no git commit".to_string());
-    let workers = if workers == 1 { "1 worker".to_string() } else { format!("{workers} workers") };
-    format!("`{command}`, zigringvth {} at commit {commit}, {ngspice}, {workers}, {date}", env!("CARGO_PKG_VERSION"))
-}
-
-pub fn write_file(path: &std::path::Path, text: &str) -> Result<()> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
-    }
-    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn row(origin: Origin, truth: (f64, f64), inferred: Result<(f64, f64), &str>) -> Row {
+    fn row(origin: Origin, truth: (f64, f64), single: Result<(f64, f64), &str>, split: Result<(f64, f64), &str>) -> Row {
+        let state = |s: (f64, f64)| State { dvtp: s.0, dvtn: s.1 };
         Row {
             name: "s".into(),
             origin,
-            truth: State { dvtp: truth.0, dvtn: truth.1 },
+            truth: state(truth),
             periods: [1.0; 3],
             last_interval: false,
-            inferred: inferred.map(|s| State { dvtp: s.0, dvtn: s.1 }).map_err(|e| e.to_string()),
+            single: single.map(state).map_err(|e| e.to_string()),
+            split: split.map(|s| (Half::Upper, state(s))).map_err(|e| e.to_string()),
         }
     }
 
@@ -311,26 +311,38 @@ mod tests {
     #[test]
     fn figures_cover_off_grid_states_and_count_every_unsolved_one() {
         let acceptance = Acceptance {
+            run: "test".into(),
+            calibration: "test".into(),
             rows: vec![
-                row(Origin::OffGrid, (0.01, 0.02), Ok((0.0105, 0.0180))),
-                row(Origin::OffGrid, (0.03, -0.02), Ok((0.0290, -0.0201))),
-                row(Origin::Fresh, (0.0, 0.0), Ok((0.009, 0.0))),
-                row(Origin::Aged { seconds_e: 7 }, (0.029, 0.0), Err("outside")),
+                row(Origin::OffGrid, (0.01, 0.02), Ok((0.0105, 0.0180)), Ok((0.0097, 0.0203))),
+                row(Origin::OffGrid, (0.03, -0.02), Ok((0.0290, -0.0201)), Ok((0.0304, -0.0196))),
+                row(Origin::Fresh, (0.0, 0.0), Ok((0.009, 0.0)), Ok((0.0, 0.008))),
+                row(Origin::Aged { seconds_e: 7 }, (0.029, 0.0), Err("outside"), Err("no half")),
+                row(Origin::OffGrid, (-0.05, 0.01), Ok((-0.0493, 0.0098)), Err("not unique")),
             ],
         };
-        let (p, n) = acceptance.worst_mv();
+        let (p, n) = acceptance.worst_mv(Fit::Single);
         assert!((p.unwrap() - 1.0).abs() < 1e-9);
         assert!((n.unwrap() - 2.0).abs() < 1e-9);
-        assert_eq!(acceptance.unsolved(), 1);
+        let (p, n) = acceptance.worst_mv(Fit::Split);
+        assert!((p.unwrap() - 0.4).abs() < 1e-9, "{p:?}");
+        assert!((n.unwrap() - 0.4).abs() < 1e-9, "{n:?}");
+        assert_eq!(acceptance.unsolved(), 2);
         let figures = acceptance.figures();
         assert!(figures.contains("single_worst_dvtp_mv = 1.0000\n"), "{figures}");
         assert!(figures.contains("single_worst_dvtn_mv = 2.0000\n"));
-        assert!(figures.contains("unsolved_states = 1\n"));
+        assert!(figures.contains("split_worst_dvtp_mv = 0.4000\n"), "{figures}");
+        assert!(figures.contains("split_worst_dvtn_mv = 0.4000\n"));
+        assert!(figures.contains("unsolved_states = 2\n"));
     }
 
     #[test]
     fn no_solved_state_prints_no_worst_figure() {
-        let acceptance = Acceptance { rows: vec![row(Origin::OffGrid, (0.01, 0.02), Err("no convergence"))] };
+        let acceptance = Acceptance {
+            run: "test".into(),
+            calibration: "test".into(),
+            rows: vec![row(Origin::OffGrid, (0.01, 0.02), Err("no convergence"), Err("no half"))],
+        };
         let figures = acceptance.figures();
         assert!(!figures.contains("worst"), "{figures}");
         assert!(figures.contains("unsolved_states = 1"));
@@ -379,6 +391,38 @@ mod tests {
         assert!((worst - 5e-5).abs() < 1e-7, "{worst}");
         let worst = calibration_agreement(&config, &grid, &second, &first).unwrap();
         assert!((worst - 5e-5).abs() < 1e-7, "{worst}");
+    }
+
+    #[test]
+    fn agreement_covers_the_split_fit() {
+        let config = Config::load(None).unwrap();
+        let grid = synthetic_grid(&config, 0.0);
+        let first = calibrate(&config, &grid, "test", "test").unwrap();
+        let mut second = first.clone();
+        second.split.lower.t0.b[0][0] += 1e-4;
+        let worst = calibration_agreement(&config, &grid, &first, &second).unwrap();
+        assert!(worst > 1e-5, "{worst}");
+        let worst = calibration_agreement(&config, &grid, &second, &first).unwrap();
+        assert!(worst > 1e-5, "{worst}");
+    }
+
+    #[test]
+    fn acceptance_record_round_trips_and_garbled_fails() {
+        let acceptance = Acceptance {
+            run: "run".into(),
+            calibration: "calibration/x.toml".into(),
+            rows: vec![
+                row(Origin::OffGrid, (0.01, 0.02), Ok((0.0105, 0.0180)), Ok((0.0097, 0.0203))),
+                row(Origin::Aged { seconds_e: 7 }, (0.029, 0.0), Err("outside"), Err("no half")),
+            ],
+        };
+        let dir = std::env::temp_dir().join(format!("zigringvth-accept-{}", std::process::id()));
+        let path = dir.join("inversion.json");
+        acceptance.write_json(&path).unwrap();
+        assert_eq!(Acceptance::read_json(&path).unwrap(), acceptance);
+        std::fs::write(&path, "{\"run\": 3}").unwrap();
+        assert!(Acceptance::read_json(&path).is_err());
+        assert!(Acceptance::read_json(&dir.join("absent.json")).is_err());
     }
 
     #[test]

@@ -8,6 +8,9 @@ use std::path::{Path, PathBuf};
 
 pub const DEFAULT: &str = include_str!("../flows/default.toml");
 
+/// The committed calibration that the built-in configuration names, built in so `invert` works from any folder
+pub const DEFAULT_CALIBRATION: &str = include_str!("../calibration/sky130_tt_1v80_n11_k20_m30.toml");
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
@@ -137,6 +140,13 @@ mod tests {
         assert_eq!(grid[0], -0.1);
         assert_eq!(grid[4], 0.0);
         assert_eq!(grid[8], 0.1);
+    }
+
+    #[test]
+    fn built_in_calibration_is_the_one_the_configuration_names() {
+        let config = Config::load(None).unwrap();
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(&config.calibration.file);
+        assert_eq!(std::fs::read_to_string(path).unwrap(), DEFAULT_CALIBRATION);
     }
 
     #[test]

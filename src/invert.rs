@@ -4,7 +4,7 @@ use std::fmt;
 
 use anyhow::{Result, bail};
 
-use crate::calibration::{Calibration, Domain};
+use crate::calibration::{Calibration, Domain, Half, Surfaces};
 use crate::fit::Nested;
 
 pub const MAX_ITERATIONS: usize = 50;
@@ -33,21 +33,35 @@ pub fn periods(stages: usize, f0: f64, f1: f64, f2: f64) -> Result<(f64, f64)> {
 #[derive(Debug, Clone, PartialEq)]
 pub enum InversionError {
     Garbled(String),
-    OutsideDomain { dvtp: f64, dvtn: f64 },
+    OutsideDomain {
+        dvtp: f64,
+        dvtn: f64,
+        /// Newton converged there, or stopped there without converging
+        converged: bool,
+        domain: &'static str,
+        edge: String,
+    },
     NoConvergence { iterations: usize, dvtp: f64, dvtn: f64 },
     NotUnique(String),
+    NoHalf(String),
 }
 
 impl fmt::Display for InversionError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
             InversionError::Garbled(message) => write!(f, "The measurement is garbled ({message})."),
-            InversionError::OutsideDomain { dvtp, dvtn } => write!(
-                f,
-                "The solution ΔVtp = {:.4} mV, ΔVtn = {:.4} mV lies outside the calibrated grid.",
-                dvtp * 1e3,
-                dvtn * 1e3
-            ),
+            InversionError::OutsideDomain { dvtp, dvtn, converged, domain, edge } => {
+                let place = format!("ΔVtp = {:.4} mV, ΔVtn = {:.4} mV", dvtp * 1e3, dvtn * 1e3);
+                if *converged {
+                    write!(f, "The reading lies outside the {domain}: its root {place} is beyond {edge}.")
+                } else {
+                    write!(
+                        f,
+                        "The reading lies outside the {domain}: Newton's method stopped without converging at \
+                         {place}, beyond {edge}."
+                    )
+                }
+            }
             InversionError::NoConvergence { iterations, dvtp, dvtn } => write!(
                 f,
                 "Newton's method did not converge after {iterations} iterations. \
@@ -56,6 +70,7 @@ impl fmt::Display for InversionError {
                 dvtn * 1e3
             ),
             InversionError::NotUnique(message) => write!(f, "The solution is not unique. {message}"),
+            InversionError::NoHalf(message) => write!(f, "No half of the split fit can be chosen: {message}"),
         }
     }
 }
@@ -67,6 +82,13 @@ pub struct Solution {
     pub dvtp: f64,
     pub dvtn: f64,
     pub iterations: usize,
+}
+
+/// Both fits' answers to one reading
+#[derive(Debug, Clone, PartialEq)]
+pub struct Reading {
+    pub single: Result<Solution, InversionError>,
+    pub split: Result<(Half, Solution), InversionError>,
 }
 
 /// Determinant of the (T0, T12) Jacobian, the size of its two products and the Jacobian itself.
@@ -92,6 +114,17 @@ fn limit_step(step: (f64, f64), domain: &Domain) -> (f64, f64) {
     (step.0 * factor, step.1 * factor)
 }
 
+fn outside(domain: &Domain, tp: f64, tn: f64, converged: bool) -> InversionError {
+    InversionError::OutsideDomain {
+        dvtp: tp,
+        dvtn: tn,
+        converged,
+        domain: domain.what,
+        edge: domain.nearest_edge(tp, tn),
+    }
+}
+
+/// Newton's method on one pair of surfaces; a run that ends beyond the domain says so, converged or not
 pub fn newton(
     t0: &Nested,
     t12: &Nested,
@@ -100,25 +133,26 @@ pub fn newton(
     start: (f64, f64),
 ) -> Result<(f64, f64, usize), InversionError> {
     let (mut tp, mut tn) = start;
+    let stalled = |iterations: usize, tp: f64, tn: f64| {
+        if tp.is_finite() && tn.is_finite() && !domain.contains(tp, tn) {
+            outside(domain, tp, tn, false)
+        } else {
+            InversionError::NoConvergence { iterations, dvtp: tp, dvtn: tn }
+        }
+    };
     for iteration in 1..=MAX_ITERATIONS {
-        let stalled = |tp, tn| InversionError::NoConvergence {
-            iterations: iteration,
-            dvtp: tp,
-            dvtn: tn,
-        };
-
         // solve J·step = -residual
         let residual = (t0.value(tp, tn) - target.0, t12.value(tp, tn) - target.1);
         let (det, scale, [[a, b], [c, d]]) = determinant(t0, t12, tp, tn);
         if is_singular(det, scale) {
-            return Err(stalled(tp, tn));
+            return Err(stalled(iteration, tp, tn));
         }
         let full = (
             (-d * residual.0 + b * residual.1) / det,
             (c * residual.0 - a * residual.1) / det,
         );
         if !full.0.is_finite() || !full.1.is_finite() {
-            return Err(stalled(tp, tn));
+            return Err(stalled(iteration, tp, tn));
         }
 
         // take the limited step
@@ -129,28 +163,23 @@ pub fn newton(
         // stop once the step is below tolerance
         if step.0.abs().max(step.1.abs()) < STEP_TOLERANCE {
             if !domain.contains(tp, tn) {
-                return Err(InversionError::OutsideDomain { dvtp: tp, dvtn: tn });
+                return Err(outside(domain, tp, tn, true));
             }
             return Ok((tp, tn, iteration));
         }
     }
-    Err(InversionError::NoConvergence {
-        iterations: MAX_ITERATIONS,
-        dvtp: tp,
-        dvtn: tn,
-    })
+    Err(stalled(MAX_ITERATIONS, tp, tn))
 }
 
-/// Refuses a calibration whose Jacobian determinant is zero or changes sign on the domain.
-pub fn jacobian_sign_check(cal: &Calibration) -> Result<(), InversionError> {
-    let domain = cal.domain();
+/// Refuses a pair of surfaces whose Jacobian determinant is zero or changes sign on the domain.
+pub fn jacobian_sign_check(t0: &Nested, t12: &Nested, domain: &Domain) -> Result<(), InversionError> {
     let last = (SIGN_LATTICE - 1) as f64;
     let mut first_sign = 0.0;
     for row in 0..SIGN_LATTICE {
         let tp = domain.tp_min + (domain.tp_max - domain.tp_min) * row as f64 / last;
         for column in 0..SIGN_LATTICE {
             let tn = domain.tn_min + (domain.tn_max - domain.tn_min) * column as f64 / last;
-            let (det, scale, _) = determinant(&cal.t0, &cal.t12, tp, tn);
+            let (det, scale, _) = determinant(t0, t12, tp, tn);
             let place = format!("ΔVtp = {:.3} mV, ΔVtn = {:.3} mV", tp * 1e3, tn * 1e3);
             if is_singular(det, scale) {
                 return Err(InversionError::NotUnique(format!(
@@ -169,33 +198,45 @@ pub fn jacobian_sign_check(cal: &Calibration) -> Result<(), InversionError> {
     Ok(())
 }
 
-/// Solves for (ΔVtp, ΔVtn) and confirms that Newton reaches the same root from every corner.
-pub fn invert(cal: &Calibration, t0_ns: f64, t12_ns: f64) -> Result<Solution, InversionError> {
-    if !t0_ns.is_finite() || !t12_ns.is_finite() {
-        return Err(InversionError::Garbled(format!("T0 = {t0_ns} ns, T12 = {t12_ns} ns")));
+/// Refuses a calibration whose single fit or either half has a Jacobian sign change on its domain.
+pub fn check_calibration(cal: &Calibration) -> Result<(), InversionError> {
+    jacobian_sign_check(&cal.t0, &cal.t12, &cal.domain())?;
+    for half in [Half::Lower, Half::Upper] {
+        let surfaces = cal.half(half);
+        jacobian_sign_check(&surfaces.t0, &surfaces.t12, &cal.half_domain(half)).map_err(|error| {
+            InversionError::NotUnique(format!("In the {} half of the split fit: {error}", half.name()))
+        })?;
     }
-    jacobian_sign_check(cal)?;
+    Ok(())
+}
 
-    // solve from the grid centre
-    let domain = cal.domain();
-    let target = (t0_ns, t12_ns);
+/// Solves one pair of surfaces from the centre of `starts`, then confirms the root from its corners.
+pub fn solve(
+    surfaces: &Surfaces,
+    starts: &Domain,
+    domain: &Domain,
+    target: (f64, f64),
+) -> Result<Solution, InversionError> {
+    let (t0, t12) = (&surfaces.t0, &surfaces.t12);
+    jacobian_sign_check(t0, t12, domain)?;
+
+    // solve from the centre
     let centre = (
-        0.5 * (domain.tp_min + domain.tp_max),
-        0.5 * (domain.tn_min + domain.tn_max),
+        0.5 * (starts.tp_min + starts.tp_max),
+        0.5 * (starts.tn_min + starts.tn_max),
     );
-    let (dvtp, dvtn, iterations) = newton(&cal.t0, &cal.t12, &domain, target, centre)?;
+    let (dvtp, dvtn, iterations) = newton(t0, t12, domain, target, centre)?;
 
     // repeat from the corners
-    let starts = [
-        centre,
-        (domain.tp_min, domain.tn_min),
-        (domain.tp_min, domain.tn_max),
-        (domain.tp_max, domain.tn_min),
-        (domain.tp_max, domain.tn_max),
+    let corners = [
+        (starts.tp_min, starts.tn_min),
+        (starts.tp_min, starts.tn_max),
+        (starts.tp_max, starts.tn_min),
+        (starts.tp_max, starts.tn_max),
     ];
-    let mut roots = Vec::with_capacity(starts.len());
-    for start in starts {
-        match newton(&cal.t0, &cal.t12, &domain, target, start) {
+    let mut roots = vec![(dvtp, dvtn)];
+    for start in corners {
+        match newton(t0, t12, domain, target, start) {
             Ok((tp, tn, _)) => roots.push((tp, tn)),
             Err(error) => {
                 return Err(InversionError::NotUnique(format!(
@@ -225,16 +266,55 @@ pub fn invert(cal: &Calibration, t0_ns: f64, t12_ns: f64) -> Result<Solution, In
     Ok(Solution { dvtp, dvtn, iterations })
 }
 
+fn check_target(t0_ns: f64, t12_ns: f64) -> Result<(f64, f64), InversionError> {
+    if !t0_ns.is_finite() || !t12_ns.is_finite() {
+        return Err(InversionError::Garbled(format!("T0 = {t0_ns} ns, T12 = {t12_ns} ns")));
+    }
+    Ok((t0_ns, t12_ns))
+}
+
+/// Solves the single fit for (ΔVtp, ΔVtn) over the calibrated domain.
+pub fn invert(cal: &Calibration, t0_ns: f64, t12_ns: f64) -> Result<Solution, InversionError> {
+    let target = check_target(t0_ns, t12_ns)?;
+    let single = Surfaces { t0: cal.t0.clone(), t12: cal.t12.clone() };
+    solve(&single, &cal.grid_domain(), &cal.domain(), target)
+}
+
+/// Solves the half of the split fit that the single-fit root picks; there is no second hand-off.
+pub fn invert_split(cal: &Calibration, single_dvtp: f64, t0_ns: f64, t12_ns: f64) -> Result<(Half, Solution), InversionError> {
+    let target = check_target(t0_ns, t12_ns)?;
+    let half = cal.choose_half(single_dvtp);
+    solve(cal.half(half), &cal.half_grid(half), &cal.half_domain(half), target)
+        .map(|solution| (half, solution))
+        .map_err(|error| match error {
+            InversionError::NotUnique(message) => {
+                InversionError::NotUnique(format!("In the {} half of the split fit: {message}", half.name()))
+            }
+            other => other,
+        })
+}
+
+/// Reads (T0, T12) with the single fit and with the half of the split fit that its root picks.
+pub fn read(cal: &Calibration, t0_ns: f64, t12_ns: f64) -> Reading {
+    let single = invert(cal, t0_ns, t12_ns);
+    let split = match &single {
+        Ok(solution) => invert_split(cal, solution.dvtp, t0_ns, t12_ns),
+        Err(error) => Err(InversionError::NoHalf(format!("the single fit has no root ({error})"))),
+    };
+    Reading { single, split }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::calibration::Geometry;
+    use crate::calibration::{Geometry, Split};
 
     const GRID: Domain = Domain {
         tp_min: -0.1,
         tp_max: 0.1,
         tn_min: -0.1,
         tn_max: 0.1,
+        what: "test grid",
     };
 
     fn t0_surface() -> Nested {
@@ -249,7 +329,19 @@ mod tests {
         }
     }
 
-    fn calibration(t0: Nested, t12: Nested) -> Calibration {
+    /// The surface moved along ΔVtp, so that its value at tp is the original's at tp + offset
+    fn moved(surface: &Nested, offset: f64) -> Nested {
+        Nested {
+            b: surface.b.map(|[c0, c1, c2]| [c0 + c1 * offset + c2 * offset * offset, c1 + 2.0 * c2 * offset, c2]),
+        }
+    }
+
+    fn pair(offset: f64) -> Surfaces {
+        Surfaces { t0: moved(&t0_surface(), offset), t12: moved(&t12_surface(), offset) }
+    }
+
+    /// Single fit on the known pair; the lower half's roots lie `lower` and the upper's `upper` above the single's
+    fn calibration(t0: Nested, t12: Nested, lower: f64, upper: f64) -> Calibration {
         let axis: Vec<f64> = (-4..=4).map(|k| k as f64 * 0.025).collect();
         Calibration {
             generator: "test".into(),
@@ -264,7 +356,12 @@ mod tests {
             tn: axis,
             t0,
             t12,
+            split: Split { row: 4, lower: pair(-lower), upper: pair(-upper) },
         }
+    }
+
+    fn known() -> Calibration {
+        calibration(t0_surface(), t12_surface(), 0.0, 0.0)
     }
 
     fn target_at(tp: f64, tn: f64) -> (f64, f64) {
@@ -309,7 +406,7 @@ mod tests {
         for (tp, tn) in [(0.1001, 0.02), (-0.1001, 0.02), (0.03, 0.1001), (0.03, -0.1001)] {
             let result = newton(&t0_surface(), &t12_surface(), &GRID, target_at(tp, tn), (0.0, 0.0));
             match result {
-                Err(InversionError::OutsideDomain { dvtp, dvtn }) => {
+                Err(InversionError::OutsideDomain { dvtp, dvtn, converged: true, .. }) => {
                     assert!((dvtp - tp).abs() < 1e-9 && (dvtn - tn).abs() < 1e-9);
                 }
                 other => panic!("expected OutsideDomain for ({tp}, {tn}), got {other:?}"),
@@ -344,6 +441,27 @@ mod tests {
     }
 
     #[test]
+    fn newton_stopped_outside_says_outside() {
+        eprintln!("invert: Newton stopped beyond the domain");
+        // T0 = ΔVtp and T12 = ΔVtn put the root at ΔVtn = -10 V, which the step limit never reaches in 50 steps
+        let t0 = Nested {
+            b: [[0.0, 1.0, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, 0.0]],
+        };
+        let t12 = Nested {
+            b: [[0.0, 0.0, 0.0], [1.0, 0.0, 0.0], [0.0, 0.0, 0.0]],
+        };
+        let error = newton(&t0, &t12, &GRID, (0.0, -10.0), (0.0, 0.0)).unwrap_err();
+        let message = error.to_string();
+        eprintln!("invert: refused with: {message}");
+        assert!(
+            matches!(error, InversionError::OutsideDomain { converged: false, .. }),
+            "{error:?}"
+        );
+        assert!(message.contains("outside the test grid"), "{message}");
+        assert!(message.contains("the edge ΔVtn = -100.0 mV"), "{message}");
+    }
+
+    #[test]
     fn newton_limits_the_step() {
         eprintln!("invert: step limit");
         assert_eq!(limit_step((0.04, -0.03), &GRID), (0.04, -0.03));
@@ -356,6 +474,7 @@ mod tests {
                 tp_max: 0.1,
                 tn_min: 0.0,
                 tn_max: 0.1,
+                what: "test grid",
             },
         );
         assert!(
@@ -380,7 +499,8 @@ mod tests {
     #[test]
     fn sign_check_passes_monotone_pair() {
         eprintln!("invert: Jacobian sign check on a monotone pair");
-        assert_eq!(jacobian_sign_check(&calibration(t0_surface(), t12_surface())), Ok(()));
+        assert_eq!(jacobian_sign_check(&t0_surface(), &t12_surface(), &GRID), Ok(()));
+        assert_eq!(check_calibration(&known()), Ok(()));
     }
 
     #[test]
@@ -393,20 +513,24 @@ mod tests {
         let t12 = Nested {
             b: [[0.0, 0.0, 15.0], [1.0, 0.0, 0.0], [0.0, 0.0, 0.0]],
         };
-        let result = jacobian_sign_check(&calibration(t0, t12));
-        match result {
-            Err(InversionError::NotUnique(message)) => {
-                eprintln!("invert: refused with: {message}");
-                assert!(message.contains("changes sign"), "{message}");
+        for result in [
+            jacobian_sign_check(&t0, &t12, &GRID),
+            check_calibration(&calibration(t0.clone(), t12.clone(), 0.0, 0.0)),
+        ] {
+            match result {
+                Err(InversionError::NotUnique(message)) => {
+                    eprintln!("invert: refused with: {message}");
+                    assert!(message.contains("changes sign"), "{message}");
+                }
+                other => panic!("expected NotUnique, got {other:?}"),
             }
-            other => panic!("expected NotUnique, got {other:?}"),
         }
     }
 
     #[test]
     fn invert_solves_and_refuses_garbled() {
         eprintln!("invert: full inversion");
-        let cal = calibration(t0_surface(), t12_surface());
+        let cal = known();
         let (t0, t12) = target_at(-0.0433, 0.0581);
         let solution = invert(&cal, t0, t12).unwrap();
         assert!((solution.dvtp + 0.0433).abs() < 1e-9 && (solution.dvtn - 0.0581).abs() < 1e-9);
@@ -414,6 +538,87 @@ mod tests {
         for (t0, t12) in [(f64::NAN, t12), (t0, f64::INFINITY), (f64::NEG_INFINITY, f64::NAN)] {
             let result = invert(&cal, t0, t12);
             assert!(matches!(result, Err(InversionError::Garbled(_))), "{result:?}");
+            let reading = read(&cal, t0, t12);
+            assert!(matches!(reading.split, Err(InversionError::NoHalf(_))), "{reading:?}");
+        }
+    }
+
+    #[test]
+    fn guard_band_edges() {
+        eprintln!("invert: roots just inside and just outside the 2 mV guard band");
+        let cal = known();
+        for (tp, tn) in [(0.1019, 0.03), (-0.1019, 0.03), (0.03, 0.1019), (0.03, -0.1019)] {
+            let (t0, t12) = target_at(tp, tn);
+            let solution = invert(&cal, t0, t12).unwrap_or_else(|e| panic!("({tp}, {tn}): {e}"));
+            assert!((solution.dvtp - tp).abs() < 1e-9 && (solution.dvtn - tn).abs() < 1e-9);
+        }
+        for ((tp, tn), edge) in [
+            ((0.1021, 0.03), "the edge ΔVtp = +102.0 mV"),
+            ((-0.1021, 0.03), "the edge ΔVtp = -102.0 mV"),
+            ((0.03, 0.1021), "the edge ΔVtn = +102.0 mV"),
+            ((0.03, -0.1021), "the edge ΔVtn = -102.0 mV"),
+        ] {
+            let (t0, t12) = target_at(tp, tn);
+            let error = invert(&cal, t0, t12).unwrap_err();
+            let message = error.to_string();
+            assert!(
+                matches!(error, InversionError::OutsideDomain { .. }),
+                "({tp}, {tn}): {message}"
+            );
+            assert!(message.contains("outside the calibrated domain"), "{message}");
+            assert!(message.contains(edge), "{message}");
+        }
+    }
+
+    #[test]
+    fn split_reads_the_half_of_the_single_root() {
+        eprintln!("invert: split fit on halves moved 1 mV apart");
+        // The lower half puts every root 1 mV above the single fit's, the upper half 1 mV below it
+        let cal = calibration(t0_surface(), t12_surface(), 0.001, -0.001);
+        for (tp, half, expected) in [(-0.05, Half::Lower, -0.049), (0.05, Half::Upper, 0.049)] {
+            let (t0, t12) = target_at(tp, 0.02);
+            let reading = read(&cal, t0, t12);
+            assert!((reading.single.as_ref().unwrap().dvtp - tp).abs() < 1e-9);
+            let (got_half, solution) = reading.split.unwrap();
+            assert_eq!(got_half, half);
+            assert!((solution.dvtp - expected).abs() < 1e-9, "{solution:?}");
+            assert!((solution.dvtn - 0.02).abs() < 1e-9, "{solution:?}");
+        }
+    }
+
+    #[test]
+    fn seam_states_solve_from_either_side() {
+        eprintln!("invert: fresh and shared-row states across the seam");
+        // The upper half puts the fresh die at ΔVtp = -0.08 mV, and the lower half puts a root
+        // 0.01 mV below the seam at +0.05 mV
+        let cal = calibration(t0_surface(), t12_surface(), 0.00006, -0.00008);
+        for (tp, tn, half, expected) in [
+            (0.0, 0.0, Half::Upper, -0.00008),
+            (0.0, 0.04, Half::Upper, -0.00008),
+            (-0.00001, 0.0, Half::Lower, 0.00005),
+            (-0.00001, -0.06, Half::Lower, 0.00005),
+        ] {
+            let (t0, t12) = target_at(tp, tn);
+            let (got_half, solution) = read(&cal, t0, t12).split.unwrap_or_else(|e| panic!("({tp}, {tn}): {e}"));
+            assert_eq!(got_half, half, "({tp}, {tn})");
+            assert!((solution.dvtp - expected).abs() < 1e-9, "({tp}, {tn}): {solution:?}");
+            assert!((solution.dvtn - tn).abs() < 1e-9, "({tp}, {tn}): {solution:?}");
+        }
+    }
+
+    #[test]
+    fn split_refuses_a_root_past_one_step_across_the_seam() {
+        eprintln!("invert: half roots 24.9 and 25.1 mV across the seam");
+        for (offset, solved) in [(-0.0249, true), (-0.0251, false)] {
+            let cal = calibration(t0_surface(), t12_surface(), 0.0, offset);
+            let (t0, t12) = target_at(0.0, 0.01);
+            let split = read(&cal, t0, t12).split;
+            assert_eq!(split.is_ok(), solved, "offset {offset}: {split:?}");
+            if let Err(error) = split {
+                let message = error.to_string();
+                assert!(message.contains("upper half's domain"), "{message}");
+                assert!(message.contains("the edge ΔVtp = -25.0 mV"), "{message}");
+            }
         }
     }
 }

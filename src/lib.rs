@@ -1,12 +1,17 @@
 pub mod accept;
+pub mod benchmark;
 pub mod cache;
 pub mod calibration;
 pub mod config;
 pub mod convergence;
 pub mod fit;
+pub mod flow;
+pub mod histogram;
 pub mod invert;
+pub mod inversion_report;
 pub mod kit;
 pub mod pool;
+pub mod report;
 pub mod ring;
 pub mod shift;
 pub mod spice;

@@ -5,9 +5,13 @@ use zigringvth::calibration::Calibration;
 use zigringvth::config::Config;
 
 fn zigringvth(args: &[&str]) -> (bool, String, String) {
+    zigringvth_in(std::path::Path::new(env!("CARGO_MANIFEST_DIR")), args)
+}
+
+fn zigringvth_in(folder: &std::path::Path, args: &[&str]) -> (bool, String, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_zigringvth"))
         .args(args)
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .current_dir(folder)
         .output()
         .unwrap();
     (
@@ -40,24 +44,67 @@ fn invert_recovers_a_state_of_the_calibration() {
     let (ok, stdout, stderr) = zigringvth(&["invert", "--f0", &f0, "--f1", &f1, "--f2", &f2]);
     eprintln!("invert: {stdout}{stderr}");
     assert!(ok, "{stderr}");
-    assert!(stdout.contains("dvtp_mv = 20.000\n"), "{stdout}");
-    assert!(stdout.contains("dvtn_mv = -30.000\n"), "{stdout}");
+    assert!(stdout.contains("single_dvtp_mv = 20.000\n"), "{stdout}");
+    assert!(stdout.contains("single_dvtn_mv = -30.000\n"), "{stdout}");
+    assert!(stdout.contains("split_half = upper\n"), "{stdout}");
+    assert!(stdout.contains("split_dvtp_mv = "), "{stdout}");
+    assert!(stdout.contains("split_dvtn_mv = "), "{stdout}");
 }
 
 #[test]
-fn invert_refuses_a_state_past_the_domain_edge() {
+fn invert_works_from_any_folder() {
     let calibration = committed();
-    let [f0, f1, f2] = frequencies(&calibration, 0.1002, 0.0);
-    let (ok, _, stderr) = zigringvth(&["invert", "--f0", &f0, "--f1", &f1, "--f2", &f2]);
-    eprintln!("invert past the edge: {stderr}");
-    assert!(!ok);
-    assert!(stderr.contains("outside the calibrated grid"), "{stderr}");
+    let [f0, f1, f2] = frequencies(&calibration, -0.045, 0.060);
+    let elsewhere = std::env::temp_dir().join(format!("zigringvth-cli-{}", std::process::id()));
+    std::fs::create_dir_all(&elsewhere).unwrap();
+    let (ok, stdout, stderr) = zigringvth_in(&elsewhere, &["invert", "--f0", &f0, "--f1", &f1, "--f2", &f2]);
+    eprintln!("invert from {}: {stdout}{stderr}", elsewhere.display());
+    assert!(ok, "{stderr}");
+    assert!(stdout.contains("single_dvtp_mv = -45.000\n"), "{stdout}");
+    assert!(stdout.contains("split_half = lower\n"), "{stdout}");
 
-    // Just inside the same edge solves
-    let [f0, f1, f2] = frequencies(&calibration, 0.0998, 0.0);
+    // a named file is read from that folder
+    let file = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(&Config::load(None).unwrap().calibration.file);
+    let (ok, stdout, stderr) = zigringvth_in(
+        &elsewhere,
+        &["invert", "--f0", &f0, "--f1", &f1, "--f2", &f2, "--calibration", file.to_str().unwrap()],
+    );
+    assert!(ok && stdout.contains("single_dvtn_mv = 60.000\n"), "{stdout}{stderr}");
+}
+
+#[test]
+fn invert_refuses_a_state_past_the_guard_band() {
+    let calibration = committed();
+    let [f0, f1, f2] = frequencies(&calibration, 0.0, -0.1022);
+    let (ok, _, stderr) = zigringvth(&["invert", "--f0", &f0, "--f1", &f1, "--f2", &f2]);
+    eprintln!("invert past the guard band: {stderr}");
+    assert!(!ok);
+    assert!(stderr.contains("outside the calibrated domain"), "{stderr}");
+    assert!(stderr.contains("the edge ΔVtn = -102.0 mV"), "{stderr}");
+    assert!(stderr.contains(&format!("F0 = {:e} Hz", f0.parse::<f64>().unwrap())), "{stderr}");
+
+    // Just inside the guard band solves
+    let [f0, f1, f2] = frequencies(&calibration, 0.0, -0.1018);
     let (ok, stdout, stderr) = zigringvth(&["invert", "--f0", &f0, "--f1", &f1, "--f2", &f2]);
     assert!(ok, "{stderr}");
-    assert!(stdout.contains("dvtp_mv = 99.800"), "{stdout}");
+    assert!(stdout.contains("single_dvtn_mv = -101.800"), "{stdout}");
+}
+
+#[test]
+fn invert_refuses_a_calibration_without_the_split_fit() {
+    let (ok, _, stderr) = zigringvth(&[
+        "invert",
+        "--f0",
+        "1e8",
+        "--f1",
+        "1e8",
+        "--f2",
+        "1e8",
+        "--calibration",
+        "tests/cases/calibration_without_split.toml",
+    ]);
+    eprintln!("invert with an old calibration: {stderr}");
+    assert!(!ok && stderr.contains("no split-fit coefficients"), "{stderr}");
 }
 
 #[test]

@@ -167,3 +167,23 @@ fn callback_period_matches_the_stored_waveform() {
     eprintln!("  period from the callback {:.5} ns, from the stored waveform {:.5} ns", callback * 1e9, stored * 1e9);
     assert!((callback / stored - 1.0).abs() < 1e-4);
 }
+
+#[test]
+fn dies_beyond_the_grid_read_as_outside_the_domain() {
+    // Rings simulated 100 mV past the grid edge, read against the committed calibration
+    let kit = Kit::locate().unwrap();
+    let pool = pool(3, "beyond");
+    let config = zigringvth::config::Config::load(None).unwrap();
+    let calibration = zigringvth::calibration::Calibration::parse(zigringvth::config::DEFAULT_CALIBRATION).unwrap();
+    let plan = RingPlan::new(&kit, &config.geometry, config.rule(), config.ring.step_divisor, &pool).unwrap();
+    let states = [State { dvtp: 0.0, dvtn: -0.2 }, State { dvtp: 0.2, dvtn: 0.0 }];
+    let periods = plan.periods(&pool, "rings beyond the grid", &states).unwrap();
+    for ((state, periods), edge) in states.iter().zip(periods).zip(["ΔVtn = -102.0 mV", "ΔVtp = +102.0 mV"]) {
+        let (single, split) = zigringvth::accept::read_row(&calibration, config.geometry.stages, periods);
+        eprintln!("  ({:+.0}, {:+.0}) mV: {single:?}", state.dvtp * 1e3, state.dvtn * 1e3);
+        let message = single.unwrap_err();
+        assert!(message.contains("outside the calibrated domain"), "{message}");
+        assert!(message.contains(edge), "{message}");
+        assert!(split.is_err());
+    }
+}
