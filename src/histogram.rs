@@ -79,16 +79,16 @@ impl Histogram {
         let failed = |error: &dyn std::fmt::Display| anyhow!("drawing {}: {error}", path.display());
 
         let width = 320 * names.len() as u32;
-        let root = SVGBackend::new(path, (width, 260)).into_drawing_area();
+        let root = SVGBackend::new(path, (width, 280)).into_drawing_area();
         root.fill(&WHITE).map_err(|e| failed(&e))?;
-        let root = root.titled(title, ("sans-serif", 16)).map_err(|e| failed(&e))?;
+        let root = root.margin(8, 0, 0, 0).titled(title, ("sans-serif", 16)).map_err(|e| failed(&e))?;
         let panels = root.split_evenly((1, names.len()));
         for ((panel, name), counts) in panels.iter().zip(names).zip(&self.counts) {
             let mut chart = ChartBuilder::on(panel)
                 .caption(*name, ("sans-serif", 14))
                 .margin(8)
-                .x_label_area_size(32)
-                .y_label_area_size(32)
+                .x_label_area_size(44)
+                .y_label_area_size(40)
                 .build_cartesian_2d(low..high, 0u32..tallest)
                 .map_err(|e| failed(&e))?;
             chart

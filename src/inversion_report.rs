@@ -214,7 +214,7 @@ pub fn markdown(
         "The rings ({} stages, k = {}, m = {}, {} V) were simulated at {off_grid} off-grid states and at the named \
          states, and each state was read against the committed calibration `{}` with the single nested quadratic fit \
          and with the two-piece split fit. The split fit solves only the half that the single-fit root falls in, the \
-         upper half from ΔVtp = {:+.0} mV up. The off-grid states never enter either fit. The specification's limit \
+         upper half from ΔVtp = {:.0} mV up. The off-grid states never enter either fit. The specification's limit \
          is 10 mV on each shift for each fit, and no state may be left unsolved.\n",
         g.stages,
         g.k,
@@ -235,7 +235,7 @@ pub fn markdown(
     text.push_str(&table(&["figure", "value"], &rows));
     let _ = writeln!(
         text,
-        "\nOn the shared row ΔVtp = {:+.0} mV the two halves differ by at most {:.1} fs in T0 and {:.1} fs in T12 over \
+        "\nOn the shared row ΔVtp = {:.0} mV the two halves differ by at most {:.1} fs in T0 and {:.1} fs in T12 over \
          the ΔVtn span.\n",
         calibration.seam() * 1e3,
         gap_t0 * 1e6,
