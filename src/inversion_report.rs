@@ -121,7 +121,7 @@ pub fn fault_state(clean: &Acceptance, faulted: &Acceptance) -> Option<usize> {
 fn reading(result: &Result<State, String>) -> String {
     match result {
         Ok(state) => format!("({}, {}) mV", mv(state.dvtp), mv(state.dvtn)),
-        Err(_) => "unsolved".to_string(),
+        Err(message) => format!("unsolved: {message}"),
     }
 }
 
@@ -371,6 +371,7 @@ pub fn load_signoff(folder: &Path, project: &Path) -> Result<(Acceptance, Faults
     if runs.is_empty() {
         bail!("{} lists no fault", path.display());
     }
+    runs.sort_by(|a, b| a.name.cmp(&b.name));
     Ok((clean, Faults { signoff, runs }))
 }
 

@@ -2,7 +2,7 @@
 
 zigringvth infers the pMOS and nMOS threshold shifts (ΔVtp, ΔVtn) of a sky130 die from the frequencies of three ring oscillators, and is growing towards ageing-aware Liberty for the sky130_fd_sc_hd lpflow kapwr clock and isolation cells. Every number comes from ngspice runs that the tool drives itself through libngspice's shared API.
 
-The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 11 stages, and each stage is loaded by k = 20 base-size inverters. In the pMOS-scaled ring only the stage's pMOS devices are multiplied by m = 30, and in the nMOS-scaled ring only its nMOS device. From the frequencies F0, F1 and F2 the tool forms T0 = 1/(n·F0) and T12 = 1/(n·F1) − 1/(n·F2), and inverts the pair with a committed calibration. The calibration holds nested quadratic fits of T0 and T12 over a 9×9 grid of shifts from −100 mV to +100 mV, and Newton's method with a uniqueness check solves for the shifts. The method follows section 3 of "A transistor threshold measurement method that uses no measuring instrument".
+The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 11 stages, and each stage is loaded by k = 20 base-size inverters. In the pMOS-scaled ring only the stage's pMOS devices are multiplied by m = 30, and in the nMOS-scaled ring only its nMOS device. From the frequencies F0, F1 and F2 the tool forms T0 = 1/(n·F0) and T12 = 1/(n·F1) − 1/(n·F2), and inverts the pair with a committed calibration. The calibration holds nested quadratic fits of T0 and T12 over a 9×9 grid of shifts from −100 mV to +100 mV, once over the whole grid (the single fit) and once over each half of it (the split fit). Newton's method with a uniqueness check solves for the shifts with both. The method follows section 3 of "A transistor threshold measurement method that uses no measuring instrument".
 
 ## Set-up
 
@@ -23,19 +23,33 @@ The flow prints its progress per step and writes its reports under build/reports
 |---|---|
 | `zigringvth flow` | shift-method study, ring pilots and grid, calibration check, acceptance run |
 | `zigringvth calibrate` | simulates the ring grid and writes the calibration file named in the configuration |
-| `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv` and `unsolved_states` |
-| `zigringvth invert --f0 F0 --f1 F1 --f2 F2` | infers (ΔVtp, ΔVtn) in mV from three measured frequencies in Hz |
+| `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv`, `split_worst_dvtp_mv`, `split_worst_dvtn_mv` and `unsolved_states`, and writes its report, a JSON record and two histograms |
+| `zigringvth invert --f0 F0 --f1 F1 --f2 F2` | infers (ΔVtp, ΔVtn) in mV from three measured frequencies in Hz, with the single and the split fit |
+| `zigringvth inversion-report` | writes reports/inversion.md from a signoff run of signoff/rings.toml, with the planted faults |
 | `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
 | `zigringvth convergence` | ring periods at the grid corners for three time steps |
 | `zigringvth benchmark` | wall time of the ring grid with one worker and with every core |
 
 Every simulating command takes `-j N` (default one worker per core), `--config FILE` (default the built-in flows/default.toml), `--build DIR` (default build) and `--no-cache`.
 
-An inversion that cannot be trusted is an error with the frequencies named. The tool refuses a root outside the calibrated grid (it never extrapolates), a Newton run that does not converge in 50 iterations, and a root that the four corner starts and the centre start do not all reach within 10 µV.
+`zigringvth invert` works from any folder, because the committed calibration of the built-in configuration is built into the binary. `--calibration FILE` reads another file, and `--config FILE` reads the calibration that the configuration names. The answer gives both fits and the half that the split fit used:
+
+```
+$ zigringvth invert --f0 9.2845e6 --f1 7.1e6 --f2 1.05e7
+single_dvtp_mv = ...
+single_dvtn_mv = ...
+split_half = upper
+split_dvtp_mv = ...
+split_dvtn_mv = ...
+```
+
+An inversion that cannot be trusted is an error with the frequencies named. The domain of a reading is the calibrated grid widened by a guard band of 2 mV on every outer edge, because a die exactly on an edge can invert a fraction of a millivolt beyond it. The tool refuses a root beyond the guard band (it never extrapolates), and a Newton run that stops beyond it, converged or not, with an error that says the reading lies outside the calibrated domain and names the nearest edge. It also refuses a Newton run that does not converge in 50 iterations inside the domain, and a root that the four corner starts and the centre start do not all reach within 10 µV.
 
 ## Calibration
 
-The calibration is a generated file under calibration/, whose header names the command and the run that made it. Every inversion reads the committed file. The flow rebuilds the calibration from its fresh grid into build/calibration/ and stops when the two invert the grid's own frequencies more than 0.1 mV apart. If you change the rings, the models or the ring rule on purpose, run `zigringvth calibrate` and commit the new file.
+The calibration is a generated file under calibration/, whose header names the command and the run that made it. It holds the single fit (`[t0]`, `[t12]`) and the split fit (`[split]`), whose halves cover grid rows 0 to 4 and 4 to 8 and share the row ΔVtp = 0 (`row = 4`). Every inversion reads the committed file, and a file without the split fit is refused. The flow rebuilds the calibration from its fresh grid into build/calibration/ and stops when the two invert the grid's own frequencies more than 0.1 mV apart with either fit. If you change the rings, the models or the ring rule on purpose, run `zigringvth calibrate` and commit the new file.
+
+The split fit solves only the half that the single-fit root falls in, the upper half for ΔVtp ≥ 0, and there is no second hand-off. A half accepts a root up to one grid step (25 mV) across the shared row, because the fresh die sits on that row and the upper half's fit puts it at ΔVtp = −0.08 mV. `zigringvth calibrate` prints the largest gap between the halves along the shared row, and reports/inversion.md gives it too.
 
 ## How shifts are applied
 
@@ -53,7 +67,17 @@ The flow starts one `zigringvth worker` process per core, each with its own libn
 
 ## Sign-off
 
-signoff/rings.toml configures `signoff` for the ring monitor. It includes signoff/rings.limits.toml, a copy of the specification's locked limits that must never be edited (copy it again from the specification's lock folder when the lock changes). Its only bench, `inversion`, is the acceptance run. CI runs `signoff run signoff/rings.toml` whole and fails unless it ends in SIGNOFF PASS or in SIGNOFF OPEN on rows of signoff/pending.
+signoff/rings.toml configures `signoff` for the ring monitor. It includes signoff/rings.limits.toml, a copy of the specification's locked limits that must never be edited (copy it again from the specification's lock folder when the lock changes). Its only bench, `inversion`, is the acceptance run, which writes its report and JSON record into the signoff run folder. CI runs `signoff run signoff/rings.toml` whole and fails unless it ends in SIGNOFF PASS or in SIGNOFF OPEN on rows of signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off.
+
+The configuration plants three faults, each a patch under tests/faults/ that signoff applies to a copy of the project before it rebuilds the tool and runs the bench again. Each must fail an inversion row.
+
+| fault | patch | row it fails |
+|---|---|---|
+| F1 | f1_exchanged_frequencies.patch: F1 and F2 exchanged where T12 is formed | inversion_unsolved |
+| F2 | f2_stage_count.patch: the base ring built with 13 stages | inversion_unsolved |
+| F3 | f3_long_scaled_device.patch: the scaled nMOS of one stage of the nMOS-scaled ring at twice its length | inversion_single_dvtn |
+
+A fault run copies build/cache, so it simulates again only the rings whose decks the patch changes, and it reads them against the committed calibration, just as a faulty die is read against a good calibration. After a signoff run, `zigringvth inversion-report` writes reports/inversion.md from its folder build/signoff/rings, with the figures that each fault moved.
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
 
@@ -63,7 +87,7 @@ signoff/pending lists every part of the requirements that is not built yet, one 
 |---|---|
 | reports/shift_method.md | threshold error of each shift method, the strong-inversion caveat |
 | reports/ring_convergence.md | period spread and step bias at the grid corners |
-| reports/inversion.md | per-state inversion errors of the acceptance run |
+| reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
 | reports/benchmark.md | ring grid wall time with one worker and with every core |
 
 Each report names the command and the run that made it.
