@@ -48,15 +48,20 @@ and the test or run that now covers it. A finding whose part is not built yet sa
        a state out of the domain crashed the bench instead of failing a figure.
      - high
      - The calibration is a committed generated file that every inversion reads. An unsolved acceptance state counts
-       in ``unsolved_states``, which must be 0.
-     - The flow rebuilds the calibration and stops when it inverts the grid more than 0.1 mV away from the committed
-       one. The fault entries F1 to F3 are not built yet (``zigringvth:fault-f1`` to ``f3``).
+       in ``unsolved_states``, which must be 0. Fault runs reuse the copied cache and simulate only the rings whose
+       decks the patch changes.
+     - The flow rebuilds the calibration and stops when either fit inverts the grid more than 0.1 mV away from the
+       committed one (``agreement_measures_a_known_offset`` and ``agreement_covers_the_split_fit`` in src/accept.rs).
+       The fault entries F1, F2 and F3 in signoff/rings.toml are each caught by an inversion row in the signoff run
+       named in reports/inversion.md, which gives the figures that each moved.
    * - DR6
      - The split-fit hand-off can loop, and no acceptance state lay on ΔVtn = 0, where every ageing state sits.
      - medium
-     - The half is chosen once from the single-fit root. The fresh state and every ageing state are inverted and
-       reported beside the random states.
-     - reports/inversion.md lists the named states. The half choice is not built yet (``zigringvth:split-fit``).
+     - The half is chosen once from the single-fit root, with the shared row in the upper half. The fresh state and
+       every ageing state are inverted and reported beside the random states.
+     - ``shared_row_goes_to_the_upper_half`` in src/calibration.rs (a root on the shared row and 1 nV either side of
+       it), ``split_reads_the_half_of_the_single_root`` in src/invert.rs, and the split-fit table of
+       reports/inversion.md, which lists the named states with the half that solved each.
    * - DR7
      - ``delvto`` and the gate-series source give different strong-inversion currents, so matching curves picks
        neither.
@@ -95,9 +100,11 @@ A second reading of the plan and the specification raised two more cases.
      - The locked limits have rows for the single fit only. A split fit whose lower half is wrong by 15 mV at
        (−80, +40) mV passes every locked row, and no ageing state reaches the lower half.
      - high
-     - Spec rows ``inversion_split_dvtp`` and ``inversion_split_dvtn`` at 10 mV are added to signoff/rings.toml
-       with the split fit.
-     - Not built yet (``zigringvth:split-fit``).
+     - The specification's locked limits now hold ``inversion_split_dvtp`` and ``inversion_split_dvtn`` at 10 mV,
+       and the inversion bench prints both split figures over the 20 off-grid states, of which 11 are read in the
+       lower half.
+     - The split rows of ``signoff run signoff/rings.toml`` and ``split_recovers_halves_that_differ`` in
+       src/calibration.rs (two halves of different shape, each recovered by its own fit).
    * - R2.2
      - Latch setup taken at the last D arrival for which Q still settles lets Q arrive several regeneration time
        constants late, so OpenSTA uses a D to Q delay that no longer holds.
@@ -105,3 +112,50 @@ A second reading of the plan and the specification raised two more cases.
      - Setup is defined by a bounded D to Q delay push-out and hold by a bound on the disturbance of Q, and a bench
        simulates the latch at the written limits.
      - Not built yet (``zigringvth:latch-constraints``).
+
+Review of the changes after the first landing
+---------------------------------------------
+
+The changes to the plan after the ring monitor landed were read again against the requirements, with the 9×9 ring grid
+rebuilt. Four more cases were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR10
+     - A strict half domain refuses the fresh die. The upper half's fit puts (0, 0) at ΔVtp = −0.080 mV, just below
+       the shared row, and the die at (0, −100 mV) inverts to −100.5 mV, just past the grid.
+     - high
+     - A half accepts a root up to one grid step (25 mV) across the shared row. The domain of a reading is the grid
+       widened by 2 mV on every outer edge, and a reading whose root or last Newton iterate lies beyond it is refused
+       as outside the calibrated domain, with the nearest edge named.
+     - ``seam_states_solve_from_either_side``, ``split_refuses_a_root_past_one_step_across_the_seam`` and
+       ``guard_band_edges`` in src/invert.rs, ``invert_refuses_a_state_past_the_guard_band`` in tests/cli.rs and
+       ``dies_beyond_the_grid_read_as_outside_the_domain`` in tests/rings.rs (rings simulated at (0, −200 mV) and
+       (+200 mV, 0)). The fresh state of reports/inversion.md is solved by the upper half at ΔVtp = −0.080 mV.
+   * - DR11
+     - The locked split rows have no figure until the split fit prints one, so ``signoff run signoff/rings.toml``
+       fails on main, and listing them as pending would put an accuracy check on the list.
+     - high
+     - The lock copy and the split fit land together, and the inversion bench prints ``split_worst_dvtp_mv`` and
+       ``split_worst_dvtn_mv``.
+     - The clean-clone CI run of that landing, which runs ``signoff run signoff/rings.toml`` whole.
+   * - DR12
+     - Setup and hold searched on one side of the falling SLEEP_B only return 0 ps for a hold that is really negative
+       (the kit's hold_falling fall_constraint is −0.2 to −0.58 ns).
+     - high
+     - Setup and hold are signed offsets searched over ±(D ramp + SLEEP_B ramp + 1 ns), and a window that does not
+       bracket the edge is an error.
+     - Not built yet (``zigringvth:latch-constraints``).
+   * - DR13
+     - The wide reach map samples every 62.5 mV, so the ±150 and ±200 mV span edges fall between its points and an
+       unreadable span edge could be accepted.
+     - medium
+     - A candidate span is judged on its own 9×9 grid, every point of which must be readable.
+     - Not built yet (``zigringvth:geometry-study``).

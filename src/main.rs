@@ -3,6 +3,7 @@
 use anyhow::{Result, bail};
 use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
+use std::process::ExitCode;
 use zigringvth::calibration::Calibration;
 use zigringvth::config::{Config, DEFAULT_CALIBRATION};
 use zigringvth::flow::{self, Options, Setup};
@@ -159,8 +160,18 @@ fn inversion_report_command(signoff: &Path, output: &Path) -> Result<()> {
     Ok(())
 }
 
-fn main() -> Result<()> {
-    let cli = Cli::parse();
+/// Print an error as one chain of causes, with no backtrace, and exit 1
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("error: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Commands::Worker => zigringvth::pool::serve(),
         Commands::Flow(common) => flow::flow(&common.options()),

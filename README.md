@@ -8,6 +8,8 @@ The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 1
 
 You need Rust (cargo), ngspice 45 with its shared library (libngspice.so in /usr/local/lib, or set NGSPICE_LIB_DIR when you build), and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Sign-off needs the `signoff` command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off.
 
+The error histograms are drawn with the plotters crate, built with its SVG backend only, so they need no font or graphics library.
+
 Two commands do the whole set-up on a fresh machine:
 
 ```
@@ -35,13 +37,15 @@ Every simulating command takes `-j N` (default one worker per core), `--config F
 `zigringvth invert` works from any folder, because the committed calibration of the built-in configuration is built into the binary. `--calibration FILE` reads another file, and `--config FILE` reads the calibration that the configuration names. The answer gives both fits and the half that the split fit used:
 
 ```
-$ zigringvth invert --f0 9.2845e6 --f1 7.1e6 --f2 1.05e7
-single_dvtp_mv = ...
-single_dvtn_mv = ...
+$ zigringvth invert --f0 1.004694e8 --f1 1.109668e8 --f2 1.819496e8
+single_dvtp_mv = 28.779
+single_dvtn_mv = 0.310
 split_half = upper
-split_dvtp_mv = ...
-split_dvtn_mv = ...
+split_dvtp_mv = 29.486
+split_dvtn_mv = -0.039
 ```
+
+These are the simulated frequencies of the acceptance state aged 1e7 s (ΔVtp = 29.356 mV, ΔVtn = 0) in reports/inversion.md.
 
 An inversion that cannot be trusted is an error with the frequencies named. The domain of a reading is the calibrated grid widened by a guard band of 2 mV on every outer edge, because a die exactly on an edge can invert a fraction of a millivolt beyond it. The tool refuses a root beyond the guard band (it never extrapolates), and a Newton run that stops beyond it, converged or not, with an error that says the reading lies outside the calibrated domain and names the nearest edge. It also refuses a Newton run that does not converge in 50 iterations inside the domain, and a root that the four corner starts and the centre start do not all reach within 10 µV.
 
