@@ -321,7 +321,7 @@ impl Calibration {
 
 /// Fit each half of the grid on its own; the halves share the middle row
 pub fn fit_split(tp: &[f64], tn: &[f64], t0_ns: &[Vec<f64>], t12_ns: &[Vec<f64>]) -> Result<Split> {
-    if tp.len() < 5 || tp.len() % 2 == 0 {
+    if tp.len() < 5 || tp.len().is_multiple_of(2) {
         bail!("the split fit needs an odd number of tp rows, at least 5, not {}", tp.len());
     }
     let row = (tp.len() - 1) / 2;

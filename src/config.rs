@@ -89,6 +89,12 @@ impl Config {
         if self.grid.points < 3 || !(self.grid.min < self.grid.max) {
             bail!("grid needs at least 3 points and min < max");
         }
+        if self.grid.points < 5 || self.grid.points.is_multiple_of(2) {
+            bail!(
+                "grid.points must be odd and at least 5, so that each half of the split fit has 3 rows, not {}",
+                self.grid.points
+            );
+        }
         let r = &self.ring;
         if r.average < 2 || r.max_periods < r.discard + r.average || !(r.spread > 0.0) || !(r.step_divisor >= 1.0) {
             bail!("ring rule is inconsistent: {r:?}");
@@ -166,6 +172,13 @@ mod tests {
         let bad = dir.join("bad.toml");
         std::fs::write(&bad, DEFAULT.replace("stages = 11", "stages = 12")).unwrap();
         assert!(Config::load(Some(&bad)).is_err());
+        for points in ["points = 8", "points = 3"] {
+            std::fs::write(&bad, DEFAULT.replace("points = 9", points)).unwrap();
+            let error = format!("{:#}", Config::load(Some(&bad)).unwrap_err());
+            assert!(error.contains("split fit"), "{error}");
+        }
+        std::fs::write(&bad, DEFAULT.replace("points = 9", "points = 5")).unwrap();
+        assert!(Config::load(Some(&bad)).is_ok());
         std::fs::write(&bad, format!("{DEFAULT}\n[extra]\nx = 1\n")).unwrap();
         assert!(Config::load(Some(&bad)).is_err());
         std::fs::write(&bad, "geometry = [").unwrap();

@@ -90,19 +90,14 @@ fn invert_refuses_a_state_past_the_guard_band() {
     assert!(stdout.contains("single_dvtn_mv = -101.800"), "{stdout}");
 }
 
+/// Invert equal frequencies against a calibration file
+fn invert_against(calibration: &str) -> (bool, String, String) {
+    zigringvth(&["invert", "--f0", "1e8", "--f1", "1e8", "--f2", "1e8", "--calibration", calibration])
+}
+
 #[test]
 fn invert_refuses_a_calibration_without_the_split_fit() {
-    let (ok, _, stderr) = zigringvth(&[
-        "invert",
-        "--f0",
-        "1e8",
-        "--f1",
-        "1e8",
-        "--f2",
-        "1e8",
-        "--calibration",
-        "tests/cases/calibration_without_split.toml",
-    ]);
+    let (ok, _, stderr) = invert_against("tests/cases/calibration_without_split.toml");
     eprintln!("invert with an old calibration: {stderr}");
     assert!(!ok && stderr.contains("no split-fit coefficients"), "{stderr}");
 }
@@ -115,20 +110,9 @@ fn invert_refuses_garbled_and_missing_input() {
     assert!(!ok && stderr.contains("F1"), "{stderr}");
     let (ok, _, stderr) = zigringvth(&["invert", "--f0", "1e8", "--f1", "1e8"]);
     assert!(!ok && stderr.contains("--f2"), "{stderr}");
-    let (ok, _, stderr) =
-        zigringvth(&["invert", "--f0", "1e8", "--f1", "1e8", "--f2", "1e8", "--calibration", "tests/cases/nokit.toml"]);
+    let (ok, _, stderr) = invert_against("tests/cases/nokit.toml");
     assert!(!ok && stderr.contains("tests/cases/nokit.toml"), "{stderr}");
-    let (ok, _, stderr) = zigringvth(&[
-        "invert",
-        "--f0",
-        "1e8",
-        "--f1",
-        "1e8",
-        "--f2",
-        "1e8",
-        "--calibration",
-        "tests/cases/calibration_garbled.toml",
-    ]);
+    let (ok, _, stderr) = invert_against("tests/cases/calibration_garbled.toml");
     eprintln!("invert with a garbled calibration: {stderr}");
     assert!(!ok && stderr.contains("calibration_garbled.toml"), "{stderr}");
 }
