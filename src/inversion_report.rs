@@ -167,7 +167,10 @@ fn faults_section(clean: &Acceptance, faults: &Faults) -> Result<String> {
                 format!("({}, {}) mV", mv(clean_row.truth.dvtp), mv(clean_row.truth.dvtn)),
                 reading(&clean_row.single),
                 reading(&faulted_row.single),
-                reading(&faulted_row.split.clone().map(|(_, state)| state)),
+                match &faulted_row.single {
+                    Ok(_) => reading(&faulted_row.split.clone().map(|(_, state)| state)),
+                    Err(_) => "unsolved: no half is chosen without a single-fit root".to_string(),
+                },
             ]);
         }
     }
@@ -334,10 +337,11 @@ pub fn load_signoff(folder: &Path, project: &Path) -> Result<(Acceptance, Faults
             .with_context(|| format!("{} has no text field `{key}`", path.display()))
     };
     let signoff = format!(
-        "`signoff run` of configuration {}, signoff {}, verdict {}",
+        "`signoff run` of configuration {}, signoff {}, verdict {}, read from {} by `zigringvth inversion-report`",
         field(&report, "name")?,
         field(&report, "version")?,
-        field(&report, "verdict")?
+        field(&report, "verdict")?,
+        folder.display()
     );
     let clean = Acceptance::read_json(&bench_record(folder)?)?;
 
