@@ -132,6 +132,17 @@ fn change(before: Option<f64>, after: Option<f64>) -> String {
     }
 }
 
+/// Refuse a faulted run whose states are not the clean run's, in the same order
+fn check_same_states(clean: &Acceptance, faulted: &Acceptance) -> Result<()> {
+    if faulted.rows.len() != clean.rows.len() {
+        bail!("it read {} states, the clean run {}", faulted.rows.len(), clean.rows.len());
+    }
+    if let Some((a, b)) = clean.rows.iter().zip(&faulted.rows).find(|(a, b)| a.name != b.name || a.truth != b.truth) {
+        bail!("its state {} stands where the clean run has {}", b.name, a.name);
+    }
+    Ok(())
+}
+
 fn faults_section(clean: &Acceptance, faults: &Faults) -> Result<String> {
     let mut text = String::from("## Planted faults\n\n");
     text.push_str(
@@ -143,9 +154,7 @@ fn faults_section(clean: &Acceptance, faults: &Faults) -> Result<String> {
     let mut figures = Vec::new();
     let mut states = Vec::new();
     for run in &faults.runs {
-        if run.acceptance.rows.len() != clean.rows.len() {
-            bail!("fault {} read {} states, the clean run {}", run.name, run.acceptance.rows.len(), clean.rows.len());
-        }
+        check_same_states(clean, &run.acceptance).with_context(|| format!("fault {}", run.name))?;
         let (single, split) = (Fit::Single, Fit::Split);
         let (before, after) = (clean, &run.acceptance);
         figures.push(vec![
@@ -209,7 +218,7 @@ pub fn markdown(
     faults: Option<&Faults>,
 ) -> Result<String> {
     let g = &calibration.geometry;
-    let off_grid = acceptance.rows.iter().filter(|r| r.origin == Origin::OffGrid).count();
+    let off_grid = acceptance_off_grid(acceptance);
     let (gap_t0, gap_t12) = calibration.seam_gap();
     let mut text = String::from("# Threshold inversion\n\n");
     let _ = writeln!(
@@ -424,6 +433,17 @@ mod tests {
         assert_eq!(fault_state(&clean, &unsolved), Some(1));
         let edge = run(vec![row("edge", (0.04, 0.01), Some((0.04, 0.01)))]);
         assert_eq!(fault_state(&edge, &edge), None);
+    }
+
+    #[test]
+    fn faulted_states_must_match_the_clean_ones() {
+        let clean = run(vec![row("a", (0.02, 0.01), Some((0.02, 0.01))), row("b", (0.05, -0.01), None)]);
+        assert!(check_same_states(&clean, &clean).is_ok());
+        let swapped = run(clean.rows.iter().rev().cloned().collect());
+        assert!(check_same_states(&clean, &swapped).is_err());
+        assert!(check_same_states(&swapped, &clean).is_err());
+        let short = run(clean.rows[..1].to_vec());
+        assert!(check_same_states(&clean, &short).is_err());
     }
 
     #[test]

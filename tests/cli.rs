@@ -32,9 +32,12 @@ fn frequencies(calibration: &Calibration, dvtp: f64, dvtn: f64) -> [String; 3] {
     [f0, f1, f2].map(|f| format!("{f:.12e}"))
 }
 
+fn committed_path() -> std::path::PathBuf {
+    std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(Config::load(None).unwrap().calibration.file)
+}
+
 fn committed() -> Calibration {
-    let config = Config::load(None).unwrap();
-    Calibration::read(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(&config.calibration.file)).unwrap()
+    Calibration::read(committed_path()).unwrap()
 }
 
 #[test]
@@ -64,7 +67,7 @@ fn invert_works_from_any_folder() {
     assert!(stdout.contains("split_half = lower\n"), "{stdout}");
 
     // a named file is read from that folder
-    let file = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(&Config::load(None).unwrap().calibration.file);
+    let file = committed_path();
     let (ok, stdout, stderr) = zigringvth_in(
         &elsewhere,
         &["invert", "--f0", &f0, "--f1", &f1, "--f2", &f2, "--calibration", file.to_str().unwrap()],
