@@ -1,4 +1,4 @@
-* zigringvth {kind} ring: {stages} stages of clkinvkapwr_1, k = {k}, m = {m}
+* zigringvth {kind} ring: {stages} stages of clkinvkapwr_1, {sizes}
 {models}
 {cells}
 {shift_sources}

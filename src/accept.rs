@@ -42,15 +42,20 @@ pub fn run_grid(config: &Config, plan: &RingPlan, pool: &Pool) -> Result<GridDat
     Ok(GridData { tp: values.clone(), tn: values, periods, simulated_periods })
 }
 
-pub fn calibrate(config: &Config, grid: &GridData, generator: &str, run: &str) -> Result<Calibration> {
-    let stages = config.geometry.stages;
+/// T0 and T12 in ns over a grid of ring periods
+pub fn surfaces(stages: usize, periods: &[Vec<[f64; 3]>]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
     let mut t0 = Vec::new();
     let mut t12 = Vec::new();
-    for row in &grid.periods {
+    for row in periods {
         let pairs = row.iter().map(|p| t0_t12(stages, p)).collect::<Result<Vec<_>>>()?;
         t0.push(pairs.iter().map(|p| p.0).collect());
         t12.push(pairs.iter().map(|p| p.1).collect());
     }
+    Ok((t0, t12))
+}
+
+pub fn calibrate(config: &Config, grid: &GridData, generator: &str, run: &str) -> Result<Calibration> {
+    let (t0, t12) = surfaces(config.geometry.stages, &grid.periods)?;
     Calibration::from_grid(config.geometry.clone(), grid.tp.clone(), grid.tn.clone(), &t0, &t12, generator, run)
 }
 

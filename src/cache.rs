@@ -1,6 +1,6 @@
 // Result cache
 
-use crate::pool::{Job, Outcome};
+use crate::job::{Job, Outcome};
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
@@ -142,7 +142,7 @@ pub fn include_paths(text: &str, base: Option<&Path>) -> Vec<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::pool::Measure;
+    use crate::job::Measure;
 
     fn job(deck: &str) -> Job {
         Job {

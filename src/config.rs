@@ -60,17 +60,23 @@ pub struct CalibrationConfig {
     pub file: PathBuf,
 }
 
+/// Parse a TOML file, or the built-in text when no file is named; also say where it came from
+pub fn load_toml<T: serde::de::DeserializeOwned>(path: Option<&Path>, built_in: &str, name: &str) -> Result<(T, String)> {
+    let (text, origin) = match path {
+        Some(path) => (
+            std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?,
+            path.display().to_string(),
+        ),
+        None => (built_in.to_string(), name.to_string()),
+    };
+    let value = toml::from_str(&text).with_context(|| format!("parsing {origin}"))?;
+    Ok((value, origin))
+}
+
 impl Config {
     /// The built-in configuration, or a file
     pub fn load(path: Option<&Path>) -> Result<Config> {
-        let (text, origin) = match path {
-            Some(path) => (
-                std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?,
-                path.display().to_string(),
-            ),
-            None => (DEFAULT.to_string(), "the built-in configuration".to_string()),
-        };
-        let config: Config = toml::from_str(&text).with_context(|| format!("parsing {origin}"))?;
+        let (config, origin): (Config, String) = load_toml(path, DEFAULT, "the built-in configuration")?;
         config.check().with_context(|| format!("in {origin}"))?;
         Ok(config)
     }

@@ -1,6 +1,7 @@
 // Ring period convergence study
 
-use crate::pool::{Measure, Pool};
+use crate::job::Measure;
+use crate::pool::Pool;
 use crate::ring::{KINDS, PeriodRule, RingKind, RingPlan, Verdict, judge, round3, window_stats};
 use crate::states::State;
 use anyhow::Result;

@@ -122,6 +122,26 @@ pub fn calibrate(setup: &Setup, output: Option<&Path>) -> Result<()> {
     Ok(())
 }
 
+/// Run the geometry study, keep its record and write its report
+pub fn geometry(setup: &Setup, study: Option<&Path>, results: &Path, report: &Path) -> Result<()> {
+    let study = crate::geometry::StudyConfig::load(study)?;
+    let record = crate::geometry::run_study(setup, &study)?;
+    record.write_json(results)?;
+    eprintln!("geometry: record in {}", results.display());
+
+    // Keep every geometry's calibration beside the record
+    let folder = results.parent().unwrap_or(Path::new(".")).join("calibration");
+    for figures in crate::geometry_choice::geometry_figures(&record)? {
+        let supply = format!("{:.2}", record.vdd).replace('.', "v");
+        let path = folder.join(format!("sky130_tt_{supply}_n{}_k{}_m{}.toml", record.stages, figures.k, figures.m));
+        figures.grid.calibration.write(&path)?;
+    }
+    eprintln!("geometry: calibrations in {}", folder.display());
+    crate::geometry_report::write(report, &record)?;
+    eprintln!("geometry: report in {}", report.display());
+    Ok(())
+}
+
 /// The main job
 pub fn flow(options: &Options) -> Result<()> {
     let started = Instant::now();

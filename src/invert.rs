@@ -82,6 +82,8 @@ pub struct Solution {
     pub dvtp: f64,
     pub dvtn: f64,
     pub iterations: usize,
+    /// Corner starts that ended outside the domain or did not converge; they do not fail the check
+    pub starts_outside: usize,
 }
 
 /// Both fits' answers to one reading
@@ -211,6 +213,10 @@ pub fn check_calibration(cal: &Calibration) -> Result<(), InversionError> {
 }
 
 /// Solves one pair of surfaces from the centre of `starts`, then confirms the root from its corners.
+///
+/// A corner start that leaves the domain, stops without converging or converges outside it is counted in
+/// `starts_outside` and does not fail the check, because the fitted surfaces are only defined on the grid.
+/// A corner start that converges inside the domain to another root does.
 pub fn solve(
     surfaces: &Surfaces,
     starts: &Domain,
@@ -234,36 +240,30 @@ pub fn solve(
         (starts.tp_max, starts.tn_min),
         (starts.tp_max, starts.tn_max),
     ];
-    let mut roots = vec![(dvtp, dvtn)];
+    let mut starts_outside = 0;
     for start in corners {
-        match newton(t0, t12, domain, target, start) {
-            Ok((tp, tn, _)) => roots.push((tp, tn)),
-            Err(error) => {
-                return Err(InversionError::NotUnique(format!(
-                    "Newton started at ΔVtp = {:.1} mV, ΔVtn = {:.1} mV fails although the start at the centre converges. {error}",
-                    start.0 * 1e3,
-                    start.1 * 1e3
-                )));
-            }
+        let Ok((tp, tn, _)) = newton(t0, t12, domain, target, start) else {
+            starts_outside += 1;
+            continue;
+        };
+
+        // compare with the centre's root
+        let (apart_tp, apart_tn) = ((tp - dvtp).abs(), (tn - dvtn).abs());
+        if apart_tp > ROOT_AGREEMENT || apart_tn > ROOT_AGREEMENT {
+            return Err(InversionError::NotUnique(format!(
+                "Two roots lie inside the {}: ΔVtp = {:.4} mV, ΔVtn = {:.4} mV from the centre start and \
+                 ΔVtp = {:.4} mV, ΔVtn = {:.4} mV from the start at ΔVtp = {:.1} mV, ΔVtn = {:.1} mV.",
+                domain.what,
+                dvtp * 1e3,
+                dvtn * 1e3,
+                tp * 1e3,
+                tn * 1e3,
+                start.0 * 1e3,
+                start.1 * 1e3
+            )));
         }
     }
-
-    // compare the roots
-    let spread = |pick: fn(&(f64, f64)) -> f64| {
-        let low = roots.iter().map(pick).fold(f64::INFINITY, f64::min);
-        let high = roots.iter().map(pick).fold(f64::NEG_INFINITY, f64::max);
-        high - low
-    };
-    let (spread_tp, spread_tn) = (spread(|root| root.0), spread(|root| root.1));
-    if spread_tp > ROOT_AGREEMENT || spread_tn > ROOT_AGREEMENT {
-        return Err(InversionError::NotUnique(format!(
-            "Newton started at the centre and the corners reaches roots spread over {:.4} mV in ΔVtp \
-             and {:.4} mV in ΔVtn.",
-            spread_tp * 1e3,
-            spread_tn * 1e3
-        )));
-    }
-    Ok(Solution { dvtp, dvtn, iterations })
+    Ok(Solution { dvtp, dvtn, iterations, starts_outside })
 }
 
 fn check_target(t0_ns: f64, t12_ns: f64) -> Result<(f64, f64), InversionError> {
@@ -619,6 +619,46 @@ mod tests {
                 assert!(message.contains("upper half's domain"), "{message}");
                 assert!(message.contains("the edge ΔVtp = -25.0 mV"), "{message}");
             }
+        }
+    }
+
+    /// (T0, T12) = ((ΔVtp - a) + i(ΔVtn - b))², which has two roots z0 ± w and a determinant 4|z - z0|² that keeps
+    /// its sign on the lattice as long as z0 lies between lattice points
+    fn square(a: f64, b: f64) -> Surfaces {
+        Surfaces {
+            t0: Nested { b: [[a * a - b * b, -2.0 * a, 1.0], [2.0 * b, 0.0, 0.0], [-1.0, 0.0, 0.0]] },
+            t12: Nested { b: [[2.0 * a * b, -2.0 * b, 0.0], [-2.0 * a, 2.0, 0.0], [0.0, 0.0, 0.0]] },
+        }
+    }
+
+    fn square_target(w: (f64, f64)) -> (f64, f64) {
+        (w.0 * w.0 - w.1 * w.1, 2.0 * w.0 * w.1)
+    }
+
+    #[test]
+    fn corner_start_converging_outside_does_not_fail_uniqueness() {
+        eprintln!("invert: second root at ΔVtp = 120 mV, outside the domain");
+        let surfaces = square(0.03, 0.007);
+        let target = square_target((0.09, 0.0));
+        let solution = solve(&surfaces, &GRID, &GRID, target).unwrap();
+        assert!((solution.dvtp + 0.06).abs() < 1e-9 && (solution.dvtn - 0.007).abs() < 1e-9, "{solution:?}");
+        assert!(solution.starts_outside >= 1, "{solution:?}");
+
+        // the far corner alone reaches the outside root
+        match newton(&surfaces.t0, &surfaces.t12, &GRID, target, (0.1, 0.1)) {
+            Err(InversionError::OutsideDomain { dvtp, converged: true, .. }) => assert!((dvtp - 0.12).abs() < 1e-9),
+            other => panic!("expected a root outside, got {other:?}"),
+        }
+    }
+
+    #[test]
+    fn two_roots_inside_the_domain_fail_uniqueness() {
+        eprintln!("invert: roots at z0 ± (50, 20) mV, both inside");
+        let surfaces = square(0.0123, 0.0071);
+        jacobian_sign_check(&surfaces.t0, &surfaces.t12, &GRID).unwrap();
+        match solve(&surfaces, &GRID, &GRID, square_target((0.05, 0.02))) {
+            Err(InversionError::NotUnique(message)) => assert!(message.contains("Two roots"), "{message}"),
+            other => panic!("expected NotUnique, got {other:?}"),
         }
     }
 }

@@ -92,12 +92,63 @@ impl Kit {
         self.root.join(format!("libs.ref/{LIBRARY}/lib/{LIBRARY}__tt_025C_1v80.lib"))
     }
 
+    fn liberty_text(&self) -> Result<String> {
+        let path = self.liberty_tt();
+        std::fs::read_to_string(&path).with_context(|| format!("reading the kit's tt Liberty {}", path.display()))
+    }
+
+    /// Nominal voltage of the kit's tt Liberty header, in volts
+    pub fn nominal_voltage(&self) -> Result<f64> {
+        let text = self.liberty_text()?;
+        header_number(&text, "nom_voltage").with_context(|| format!("in {}", self.liberty_tt().display()))
+    }
+
+    /// Area of one cell in the kit's tt Liberty, in square micrometres
+    pub fn cell_area(&self, name: &str) -> Result<f64> {
+        let text = self.liberty_text()?;
+        cell_number(&text, name, "area").with_context(|| format!("in {}", self.liberty_tt().display()))
+    }
+
     /// One cell's subcircuit from the kit's SPICE
     pub fn cell(&self, name: &str) -> Result<Subckt> {
         let path = self.netlist.clone().unwrap_or_else(|| self.cell_spice_file());
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
         Subckt::find(&text, name).with_context(|| format!("in {}", path.display()))
     }
+}
+
+/// Value of a simple attribute line `name : value;`
+fn attribute(line: &str, name: &str) -> Option<Result<f64>> {
+    let (key, rest) = line.trim().split_once(':')?;
+    if key.trim() != name {
+        return None;
+    }
+    let value = rest.trim().trim_end_matches(';').trim();
+    Some(value.parse::<f64>().map_err(|_| anyhow::anyhow!("attribute {name} has the garbled value `{value}`")))
+}
+
+/// A number of the library header, which ends at the first cell group
+pub fn header_number(text: &str, name: &str) -> Result<f64> {
+    let header = text.find("cell (").map_or(text, |end| &text[..end]);
+    if !header.trim_start().starts_with("library") {
+        bail!("the Liberty text does not begin with a library group");
+    }
+    header
+        .lines()
+        .find_map(|line| attribute(line, name))
+        .unwrap_or_else(|| bail!("the library header has no {name}"))
+}
+
+/// A number of one cell group, taken before the cell's first pin or pg_pin
+pub fn cell_number(text: &str, cell: &str, name: &str) -> Result<f64> {
+    let opening = format!("cell (\"{cell}\")");
+    let start = text.find(&opening).with_context(|| format!("no cell {cell}"))?;
+    let body = &text[start + opening.len()..];
+    let end = ["pin (", "pg_pin (", "cell ("].iter().filter_map(|group| body.find(group)).min().unwrap_or(body.len());
+    body[..end]
+        .lines()
+        .find_map(|line| attribute(line, name))
+        .unwrap_or_else(|| bail!("cell {cell} has no {name}"))
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -207,6 +258,35 @@ mod tests {
     fn missing_or_cut_subckt_fails() {
         assert!(Subckt::find(TEXT, "nand2").is_err());
         assert!(Subckt::find(".subckt inv A Y\nX0 Y A 0 0 m w=1\n", "inv").is_err());
+    }
+
+    const LIBERTY: &str = "library (\"nokit_lib\") {\n    nom_voltage : 1.8000000000;\n    nom_temperature : 25.0;\n\
+        cell (\"nokit_inv\") {\n        area : 3.7536000000;\n        pg_pin (\"VPWR\") {\n        }\n    }\n\
+        cell (\"nokit_buf\") {\n        pin (\"A\") {\n            area : 9.0;\n        }\n    }\n}\n";
+
+    #[test]
+    fn header_and_cell_numbers_are_read() {
+        eprintln!("kit: Liberty header and cell area");
+        assert_eq!(header_number(LIBERTY, "nom_voltage").unwrap(), 1.8);
+        assert_eq!(cell_number(LIBERTY, "nokit_inv", "area").unwrap(), 3.7536);
+    }
+
+    #[test]
+    fn missing_or_garbled_liberty_numbers_fail() {
+        eprintln!("kit: missing and garbled Liberty numbers");
+        let error = format!("{:#}", header_number(LIBERTY, "nom_process").unwrap_err());
+        assert!(error.contains("no nom_process"), "{error}");
+        let garbled = LIBERTY.replace("1.8000000000", "1.8V");
+        let error = format!("{:#}", header_number(&garbled, "nom_voltage").unwrap_err());
+        assert!(error.contains("garbled"), "{error}");
+        assert!(header_number("cell (\"x\") {}", "nom_voltage").is_err());
+        assert!(header_number("", "nom_voltage").is_err());
+        let error = format!("{:#}", cell_number(LIBERTY, "nokit_nand", "area").unwrap_err());
+        assert!(error.contains("no cell nokit_nand"), "{error}");
+
+        // an area inside a pin group is not the cell's
+        let error = format!("{:#}", cell_number(LIBERTY, "nokit_buf", "area").unwrap_err());
+        assert!(error.contains("has no area"), "{error}");
     }
 
     #[test]

@@ -116,6 +116,27 @@ enum Commands {
         #[arg(long, default_value = "build/reports/benchmark.md")]
         report: PathBuf,
     },
+    /// Study the ring geometries (k, m) and the calibrated span, and choose them
+    Geometry {
+        #[command(flatten)]
+        common: Common,
+        /// Study settings (default: the built-in one, flows/geometry.toml)
+        #[arg(long)]
+        study: Option<PathBuf>,
+        /// Record of every simulated period, from which the report can be rebuilt
+        #[arg(long, default_value = "build/geometry/study.json")]
+        results: PathBuf,
+        /// Report file; the figures are written beside it
+        #[arg(long, default_value = "build/reports/geometry.md")]
+        report: PathBuf,
+    },
+    /// Write the geometry report from a study record, without simulating
+    GeometryReport {
+        #[arg(long, default_value = "build/geometry/study.json")]
+        results: PathBuf,
+        #[arg(long, default_value = "reports/geometry.md")]
+        output: PathBuf,
+    },
     /// Serve jobs on stdin and stdout (started by the other commands)
     #[command(hide = true)]
     Worker,
@@ -145,10 +166,12 @@ fn invert_command(f0: f64, f1: f64, f2: f64, calibration: Option<&Path>, config:
     let single = reading.single.map_err(|e| refused("single", &e))?;
     println!("single_dvtp_mv = {:.3}", single.dvtp * 1e3);
     println!("single_dvtn_mv = {:.3}", single.dvtn * 1e3);
+    println!("single_starts_outside = {}", single.starts_outside);
     let (half, split) = reading.split.map_err(|e| refused("split", &e))?;
     println!("split_half = {}", half.name());
     println!("split_dvtp_mv = {:.3}", split.dvtp * 1e3);
     println!("split_dvtn_mv = {:.3}", split.dvtn * 1e3);
+    println!("split_starts_outside = {}", split.starts_outside);
     Ok(())
 }
 
@@ -202,6 +225,16 @@ fn run(cli: Cli) -> Result<()> {
             let cases = convergence::run(&plan, &setup.pool, &setup.config.grid_values())?;
             write_file(&report, &convergence::markdown(&cases, &setup.config.rule(), &setup.run_line()))?;
             eprintln!("convergence: report in {}", report.display());
+            Ok(())
+        }
+        Commands::Geometry { common, study, results, report } => {
+            let setup = Setup::new(&common.options())?;
+            flow::geometry(&setup, study.as_deref(), &results, &report)
+        }
+        Commands::GeometryReport { results, output } => {
+            let record = zigringvth::geometry::StudyRun::read_json(&results)?;
+            zigringvth::geometry_report::write(&output, &record)?;
+            eprintln!("geometry report: wrote {} from {}", output.display(), results.display());
             Ok(())
         }
         Commands::Benchmark { common, report } => {

@@ -1,84 +1,20 @@
 // Worker processes
 
 use crate::cache::{Cache, sha256_hex};
-use crate::ring::{RingRequest, RingResult};
+use crate::job::{Job, Outcome, execute};
 use crate::spice::Session;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::{Arc, Mutex, mpsc};
 use std::time::{Duration, Instant};
 
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(tag = "kind", rename_all = "snake_case")]
-pub enum Measure {
-    Ring(RingRequest),
-    Vectors { analysis: String, vectors: Vec<String> },
-}
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(tag = "kind", rename_all = "snake_case")]
-pub enum Outcome {
-    Ring(RingResult),
-    Vectors { values: BTreeMap<String, Vec<f64>> },
-}
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct Job {
-    pub label: String,
-    pub deck: String,
-    pub alters: Vec<String>,
-    pub measure: Measure,
-}
-
 #[derive(Debug, Serialize, Deserialize)]
 enum Reply {
     Ok(Outcome),
     Error(String),
-}
-
-impl Outcome {
-    pub fn ring(&self) -> Result<&RingResult> {
-        match self {
-            Outcome::Ring(result) => Ok(result),
-            other => Err(anyhow!("expected a ring result, got {other:?}")),
-        }
-    }
-
-    pub fn vectors(&self) -> Result<&BTreeMap<String, Vec<f64>>> {
-        match self {
-            Outcome::Vectors { values } => Ok(values),
-            other => Err(anyhow!("expected vectors, got {other:?}")),
-        }
-    }
-}
-
-/// Run one job in this process's ngspice
-pub fn execute(session: &Session, loaded: &mut Option<String>, job: &Job) -> Result<Outcome> {
-    if loaded.as_deref() != Some(job.deck.as_str()) {
-        *loaded = None;
-        session.load(&job.deck)?;
-        *loaded = Some(job.deck.clone());
-    }
-    for alter in &job.alters {
-        session.command(alter)?;
-    }
-    let outcome = match &job.measure {
-        Measure::Ring(request) => Outcome::Ring(crate::ring::measure(session, request)?),
-        Measure::Vectors { analysis, vectors } => {
-            session.run(analysis)?;
-            let mut values = BTreeMap::new();
-            for name in vectors {
-                values.insert(name.clone(), session.vector(name)?);
-            }
-            Outcome::Vectors { values }
-        }
-    };
-    session.command("destroy all")?;
-    Ok(outcome)
 }
 
 /// Body of `zigringvth worker`: JSON lines in, JSON lines out
@@ -212,6 +148,11 @@ impl Pool {
 
     /// Run jobs, from the cache where it holds them; results keep the jobs' order
     pub fn run(&self, title: &str, jobs: &[Job]) -> Result<Vec<Outcome>> {
+        Ok(self.run_noting(title, jobs)?.0)
+    }
+
+    /// Run jobs as `run` does, and say which of them were simulated rather than read from the cache
+    pub fn run_noting(&self, title: &str, jobs: &[Job]) -> Result<(Vec<Outcome>, Vec<bool>)> {
         let started = Instant::now();
         let mut results: Vec<Option<Outcome>> = vec![None; jobs.len()];
         let mut keys = vec![String::new(); jobs.len()];
@@ -227,12 +168,16 @@ impl Pool {
             missing.push(index);
         }
         let cached = jobs.len() - missing.len();
+        let mut simulated = vec![false; jobs.len()];
+        for &index in &missing {
+            simulated[index] = true;
+        }
         if !missing.is_empty() {
             self.simulate(title, jobs, &keys, missing, &mut results, cached, started)?;
         } else if !self.quiet {
             eprintln!("{title}: {} jobs, all from the cache", jobs.len());
         }
-        Ok(results.into_iter().map(|r| r.unwrap()).collect())
+        Ok((results.into_iter().map(|r| r.unwrap()).collect(), simulated))
     }
 
     #[allow(clippy::too_many_arguments)]

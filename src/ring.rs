@@ -2,7 +2,8 @@
 
 use crate::calibration::Geometry;
 use crate::kit::{Kit, RING_CELL};
-use crate::pool::{Job, Measure, Outcome, Pool};
+use crate::job::{Job, Measure, Outcome};
+use crate::pool::Pool;
 use crate::shift::{self, Shift};
 use crate::spice::{Probe, Session};
 use crate::states::State;
@@ -224,6 +225,12 @@ pub fn ring_deck(kit: &Kit, geometry: &Geometry, kind: RingKind) -> Result<Strin
         instances.push_str(&format!("Xl{i} {output} vdd 0 0 vdd vdd nl{i} zr_load\n"));
     }
 
+    // Name m only where it sizes the stage, so the base ring of one k is one deck for every m
+    let sizes = match kind {
+        RingKind::Base => format!("k = {}", geometry.k),
+        RingKind::PScaled | RingKind::NScaled => format!("k = {}, m = {}", geometry.k, geometry.m),
+    };
+
     // Start from alternating levels so the ring needs no kick
     let initial: Vec<String> = (0..n)
         .map(|i| format!("v(s{i})={}", if i % 2 == 1 { geometry.vdd } else { 0.0 }))
@@ -233,8 +240,7 @@ pub fn ring_deck(kit: &Kit, geometry: &Geometry, kind: RingKind) -> Result<Strin
         &[
             ("kind", kind.name().to_string()),
             ("stages", n.to_string()),
-            ("k", geometry.k.to_string()),
-            ("m", geometry.m.to_string()),
+            ("sizes", sizes),
             ("models", kit.include_lines()),
             ("cells", ring_cells(kit, geometry, kind)?),
             ("shift_sources", shift::shift_sources()),

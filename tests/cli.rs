@@ -52,6 +52,10 @@ fn invert_recovers_a_state_of_the_calibration() {
     assert!(stdout.contains("split_half = upper\n"), "{stdout}");
     assert!(stdout.contains("split_dvtp_mv = "), "{stdout}");
     assert!(stdout.contains("split_dvtn_mv = "), "{stdout}");
+
+    // corner starts that end outside the domain are counted, not refused
+    assert!(stdout.contains("single_starts_outside = "), "{stdout}");
+    assert!(stdout.contains("split_starts_outside = "), "{stdout}");
 }
 
 #[test]

@@ -2,7 +2,8 @@
 
 use std::sync::atomic::Ordering;
 use zigringvth::cache::Cache;
-use zigringvth::pool::{Job, Measure, Pool};
+use zigringvth::job::{Job, Measure};
+use zigringvth::pool::Pool;
 use zigringvth::ring::{PeriodRule, RingRequest};
 
 fn scratch(name: &str) -> std::path::PathBuf {

@@ -2,7 +2,8 @@
 
 use zigringvth::calibration::Geometry;
 use zigringvth::kit::{CELLS, Kit};
-use zigringvth::pool::{Job, Measure, Pool};
+use zigringvth::job::{Job, Measure};
+use zigringvth::pool::Pool;
 use zigringvth::ring::{self, KINDS, PeriodRule, RingPlan};
 use zigringvth::states::State;
 

@@ -1,7 +1,8 @@
 // Id-Vg shift-method study
 
 use crate::kit::{Device, Kit, Subckt};
-use crate::pool::{Job, Measure, Outcome, Pool};
+use crate::job::{Job, Measure, Outcome};
+use crate::pool::Pool;
 use crate::ring::render;
 use crate::shift::{self, Shift};
 use anyhow::{Context, Result, anyhow, bail};

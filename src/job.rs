@@ -1,0 +1,71 @@
+// Job kinds
+
+use crate::ring::{RingRequest, RingResult};
+use crate::spice::Session;
+use anyhow::{Result, anyhow};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(tag = "kind", rename_all = "snake_case")]
+pub enum Measure {
+    Ring(RingRequest),
+    Vectors { analysis: String, vectors: Vec<String> },
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(tag = "kind", rename_all = "snake_case")]
+pub enum Outcome {
+    Ring(RingResult),
+    Vectors { values: BTreeMap<String, Vec<f64>> },
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Job {
+    pub label: String,
+    pub deck: String,
+    pub alters: Vec<String>,
+    pub measure: Measure,
+}
+
+impl Outcome {
+    pub fn ring(&self) -> Result<&RingResult> {
+        match self {
+            Outcome::Ring(result) => Ok(result),
+            other => Err(anyhow!("expected a ring result, got {other:?}")),
+        }
+    }
+
+    pub fn vectors(&self) -> Result<&BTreeMap<String, Vec<f64>>> {
+        match self {
+            Outcome::Vectors { values } => Ok(values),
+            other => Err(anyhow!("expected vectors, got {other:?}")),
+        }
+    }
+}
+
+/// Run one job in this process's ngspice
+pub fn execute(session: &Session, loaded: &mut Option<String>, job: &Job) -> Result<Outcome> {
+    if loaded.as_deref() != Some(job.deck.as_str()) {
+        *loaded = None;
+        session.load(&job.deck)?;
+        *loaded = Some(job.deck.clone());
+    }
+    for alter in &job.alters {
+        session.command(alter)?;
+    }
+    let outcome = match &job.measure {
+        Measure::Ring(request) => Outcome::Ring(crate::ring::measure(session, request)?),
+        Measure::Vectors { analysis, vectors } => {
+            session.run(analysis)?;
+            let mut values = BTreeMap::new();
+            for name in vectors {
+                values.insert(name.clone(), session.vector(name)?);
+            }
+            Outcome::Vectors { values }
+        }
+    };
+    session.command("destroy all")?;
+    Ok(outcome)
+}
+

@@ -31,6 +31,8 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
 | `zigringvth convergence` | ring periods at the grid corners for three time steps |
 | `zigringvth benchmark` | wall time of the ring grid with one worker and with every core |
+| `zigringvth geometry` | the ring geometry study over k and m, the reach maps and the choice of k, m and span |
+| `zigringvth geometry-report --results FILE` | writes the geometry report and its figures again from a study record, without simulating |
 
 Every simulating command takes `-j N` (default one worker per core), `--config FILE` (default the built-in flows/default.toml), `--build DIR` (default build) and `--no-cache`.
 
@@ -40,14 +42,26 @@ Every simulating command takes `-j N` (default one worker per core), `--config F
 $ zigringvth invert --f0 1.004694e8 --f1 1.109668e8 --f2 1.819496e8
 single_dvtp_mv = 28.779
 single_dvtn_mv = 0.310
+single_starts_outside = 0
 split_half = upper
 split_dvtp_mv = 29.486
 split_dvtn_mv = -0.039
+split_starts_outside = 0
 ```
 
 These are the simulated frequencies of the acceptance state aged 1e7 s (ΔVtp = 29.356 mV, ΔVtn = 0) in reports/inversion.md.
 
-An inversion that cannot be trusted is an error with the frequencies named. The domain of a reading is the calibrated grid widened by a guard band of 2 mV on every outer edge, because a die exactly on an edge can invert a fraction of a millivolt beyond it. The tool refuses a root beyond the guard band (it never extrapolates), and a Newton run that stops beyond it, converged or not, with an error that says the reading lies outside the calibrated domain and names the nearest edge. It also refuses a Newton run that does not converge in 50 iterations inside the domain, and a root that the four corner starts and the centre start do not all reach within 10 µV.
+An inversion that cannot be trusted is an error with the frequencies named. The domain of a reading is the calibrated grid widened by a guard band of 2 mV on every outer edge, because a die exactly on an edge can invert a fraction of a millivolt beyond it. The tool refuses a root beyond the guard band (it never extrapolates), and a Newton run that stops beyond it, converged or not, with an error that says the reading lies outside the calibrated domain and names the nearest edge. It also refuses a Newton run from the centre that does not converge in 50 iterations inside the domain, and a reading for which a start from one of the four corners converges inside the domain to a root more than 10 µV from the centre's. A corner start that leaves the domain, stops or converges outside it is not a second root of the calibration, because the fitted surfaces are only defined on the grid, so it does not fail the reading. `invert` prints how many corner starts ended that way (`single_starts_outside`, `split_starts_outside`).
+
+## Geometry study
+
+`zigringvth geometry` chooses the ring geometry. It simulates the three rings for every k in {10, 20, 30} and m in {30, 40} (flows/geometry.toml) at the nominal voltage of the kit's tt Liberty header, which it reads from the header and never takes from a configuration. The base ring depends on k only, so the study has 15 ring kinds. Each geometry gets its own 9×9 grid over ±100 mV, its own single and split calibration, and the flow's 20 off-grid acceptance states. Every ring kind is also simulated on a wide 9×9 grid over ±250 mV, the reach map.
+
+Two figures decide. The contour angle is the angle between the gradients of T0 and T12, each divided by its own function's value, and a grid point is readable where the Jacobian determinant of (T0, T12) has the sign it has at (0, 0) and the angle is at least 20°. Angles and determinants on the simulated grids come from finite differences, not from a fit. The chosen k and m are those of the smallest ring area whose two fits solve every acceptance state and whose worst split-fit error is below 5 mV, half of the 10 mV inversion limit (the derate table that will set a tighter limit is not built yet). The calibrated span of that geometry is then the widest of ±100, ±150, ±200 and ±250 mV whose own 9×9 grid is readable at every point and on which both fits read every acceptance state of that span within 5 mV, so the study simulates those span grids too.
+
+The study writes a record of every simulated period (build/geometry/study.json), the six calibrations under build/geometry/calibration/, and its report with an iso-line figure and the angle maps. `zigringvth geometry-report` rebuilds the report from a record and refuses a garbled record or one that lacks a geometry. The study takes about 3,300 ring runs and runs outside CI. CI runs the same code in tests/geometry.rs on one k, both m, 5×5 grids and a 3×3 reach map (tests/cases/geometry_small.toml), because the split fit needs 5 rows.
+
+reports/geometry.md gives the figures of the committed run. k = 10 and m = 30 have the smallest area, 3,757 µm², and a worst split-fit error of 0.45 mV, so the flow uses them. No candidate span passes, because 8 of the 81 points of the ±100 mV grid fall below 20°, at fast pMOS and slow nMOS (least 14.7° at (−100, +100) mV). The flow keeps the ±100 mV grid, and signoff/pending lists the miss.
 
 ## Calibration
 
@@ -93,5 +107,6 @@ signoff/pending lists every part of the requirements that is not built yet, one 
 | reports/ring_convergence.md | period spread and step bias at the grid corners |
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
 | reports/benchmark.md | ring grid wall time with one worker and with every core |
+| reports/geometry.md | orthogonality, inversion error and area of the six geometries, reach maps, candidate spans and the choice, with reports/geometry_iso_lines.svg and reports/geometry_angles.svg |
 
 Each report names the command and the run that made it.
