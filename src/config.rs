@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 pub const DEFAULT: &str = include_str!("../flows/default.toml");
 
 /// The committed calibration that the built-in configuration names, built in so `invert` works from any folder
-pub const DEFAULT_CALIBRATION: &str = include_str!("../calibration/sky130_tt_1v80_n11_k20_m30.toml");
+pub const DEFAULT_CALIBRATION: &str = include_str!("../calibration/sky130_tt_1v80_n11_k10_m30.toml");
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -146,7 +146,7 @@ mod tests {
     #[test]
     fn default_configuration_loads() {
         let config = Config::load(None).unwrap();
-        assert_eq!(config.geometry.k, 20);
+        assert_eq!(config.geometry.k, 10);
         let grid = config.grid_values();
         assert_eq!(grid.len(), 9);
         assert_eq!(grid[0], -0.1);
