@@ -138,7 +138,8 @@ rebuilt. Four more cases were raised.
      - ``seam_states_solve_from_either_side``, ``split_refuses_a_root_past_one_step_across_the_seam`` and
        ``guard_band_edges`` in src/invert.rs, ``invert_refuses_a_state_past_the_guard_band`` in tests/cli.rs and
        ``dies_beyond_the_grid_read_as_outside_the_domain`` in tests/rings.rs (rings simulated at (0, −200 mV) and
-       (+200 mV, 0)). The fresh state of reports/inversion.md is solved by the upper half at ΔVtp = −0.080 mV.
+       (+200 mV, 0)). The fresh state of reports/inversion.md is solved by the upper half at ΔVtp = −0.077 mV
+       (k = 10, m = 30).
    * - DR11
      - The locked split rows have no figure until the split fit prints one, so ``signoff run signoff/rings.toml``
        fails on main, and listing them as pending would put an accuracy check on the list.
@@ -158,4 +159,8 @@ rebuilt. Four more cases were raised.
        unreadable span edge could be accepted.
      - medium
      - A candidate span is judged on its own 9×9 grid, every point of which must be readable.
-     - Not built yet (``zigringvth:geometry-study``).
+     - The span table of reports/geometry.md and its angle tables of the ±100, ±150, ±200 and ±250 mV grids, each
+       simulated and judged on its own 9×9 grid, from the run of ``zigringvth geometry`` at commit 5d22a61. No span
+       of k = 10, m = 30 passes, and that miss stands in signoff/pending (``zigringvth:geometry-span``). The rule
+       itself is tested by ``readable_region_of_a_made_up_map`` in src/orthogonality.rs and exercised on simulated
+       5×5 grids by tests/geometry.rs in CI.

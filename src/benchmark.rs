@@ -13,6 +13,7 @@ pub struct Timing {
     pub runs: usize,
     pub periods: usize,
     pub run: String,
+    pub geometry: String,
 }
 
 /// Time the grid with one worker and with every core, the cache off
@@ -30,19 +31,22 @@ pub fn run(options: &Options) -> Result<Vec<Timing>> {
         let wall = started.elapsed().as_secs_f64();
         let runs = grid.periods.len() * grid.periods[0].len() * 3;
         eprintln!("benchmark: grid with {workers} workers in {wall:.0} s");
-        timings.push(Timing { workers, wall, runs, periods: grid.simulated_periods, run: setup.run_line() });
+        let g = &setup.config.geometry;
+        let geometry = format!("k = {}, m = {}, {} stages", g.k, g.m, g.stages);
+        timings.push(Timing { workers, wall, runs, periods: grid.simulated_periods, run: setup.run_line(), geometry });
     }
     Ok(timings)
 }
 
 pub fn markdown(timings: &[Timing]) -> String {
     let mut text = String::from("# Ring grid benchmark\n\n");
-    text.push_str(
-        "The ring grid (81 states, three rings each) was simulated with the cache off, first with one worker \
+    let geometry = timings.first().map_or(String::new(), |t| format!(" of the geometry {}", t.geometry));
+    text.push_str(&format!(
+        "The ring grid{geometry} (81 states, three rings each) was simulated with the cache off, first with one worker \
          and then with one worker per core. The ring pilots ran before the timer started. The time per period \
          is the wall time times the worker count over every period simulated, discarded ones included, so it \
          also carries the start-up before the first crossing and the model load of each worker.\n\n",
-    );
+    ));
     text.push_str("| workers | ring runs | periods | wall time (s) | core time per run (s) | core time per period (s) |\n");
     text.push_str("|---|---|---|---|---|---|\n");
     for timing in timings {

@@ -1,5 +1,6 @@
 // Ring period convergence study
 
+use crate::calibration::Geometry;
 use crate::job::Measure;
 use crate::pool::Pool;
 use crate::ring::{KINDS, PeriodRule, RingKind, RingPlan, Verdict, judge, round3, window_stats};
@@ -66,16 +67,20 @@ pub fn run(plan: &RingPlan, pool: &Pool, grid: &[f64]) -> Result<Vec<Case>> {
     Ok(cases)
 }
 
-pub fn markdown(cases: &[Case], rule: &PeriodRule, run: &str) -> String {
+pub fn markdown(cases: &[Case], rule: &PeriodRule, geometry: &Geometry, run: &str) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "# Ring period convergence\n");
     let _ = writeln!(
         text,
-        "Each ring kind was simulated at the four corners of the shift grid for {} periods, with the maximum \
+        "Each ring kind of the geometry k = {}, m = {} ({} stages, {} V) was simulated at the four corners of the shift grid for {} periods, with the maximum \
          time step set to 1/200, 1/500 and 1/1000 of the kind's fresh period. The table gives the spread of \
          the first window of {} periods after {} discarded ones, the smallest spread of any later window, the \
          number of periods the rule (spread below {:.0e}) needs, and the accepted mean period against the \
          1/1000 run's, in parts per million.\n",
+        geometry.k,
+        geometry.m,
+        geometry.stages,
+        geometry.vdd,
         cases.first().map_or(0, |c| c.periods.len()),
         rule.average,
         rule.discard,

@@ -223,7 +223,10 @@ fn run(cli: Cli) -> Result<()> {
             let setup = Setup::new(&common.options())?;
             let plan = setup.plan()?;
             let cases = convergence::run(&plan, &setup.pool, &setup.config.grid_values())?;
-            write_file(&report, &convergence::markdown(&cases, &setup.config.rule(), &setup.run_line()))?;
+            write_file(
+                &report,
+                &convergence::markdown(&cases, &setup.config.rule(), &setup.config.geometry, &setup.run_line()),
+            )?;
             eprintln!("convergence: report in {}", report.display());
             Ok(())
         }

@@ -2,7 +2,7 @@
 
 zigringvth infers the pMOS and nMOS threshold shifts (ΔVtp, ΔVtn) of a sky130 die from the frequencies of three ring oscillators, and is growing towards ageing-aware Liberty for the sky130_fd_sc_hd lpflow kapwr clock and isolation cells. Every number comes from ngspice runs that the tool drives itself through libngspice's shared API.
 
-The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 11 stages, and each stage is loaded by k = 20 base-size inverters. In the pMOS-scaled ring only the stage's pMOS devices are multiplied by m = 30, and in the nMOS-scaled ring only its nMOS device. From the frequencies F0, F1 and F2 the tool forms T0 = 1/(n·F0) and T12 = 1/(n·F1) − 1/(n·F2), and inverts the pair with a committed calibration. The calibration holds nested quadratic fits of T0 and T12 over a 9×9 grid of shifts from −100 mV to +100 mV, once over the whole grid (the single fit) and once over each half of it (the split fit). Newton's method with a uniqueness check solves for the shifts with both. The method follows section 3 of "A transistor threshold measurement method that uses no measuring instrument".
+The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 11 stages, and each stage is loaded by k = 10 base-size inverters. In the pMOS-scaled ring only the stage's pMOS devices are multiplied by m = 30, and in the nMOS-scaled ring only its nMOS device. The geometry study below chose k and m. From the frequencies F0, F1 and F2 the tool forms T0 = 1/(n·F0) and T12 = 1/(n·F1) − 1/(n·F2), and inverts the pair with a committed calibration. The calibration holds nested quadratic fits of T0 and T12 over a 9×9 grid of shifts from −100 mV to +100 mV, once over the whole grid (the single fit) and once over each half of it (the split fit). Newton's method with a uniqueness check solves for the shifts with both. The method follows section 3 of "A transistor threshold measurement method that uses no measuring instrument".
 
 ## Set-up
 
@@ -39,13 +39,13 @@ Every simulating command takes `-j N` (default one worker per core), `--config F
 `zigringvth invert` works from any folder, because the committed calibration of the built-in configuration is built into the binary. `--calibration FILE` reads another file, and `--config FILE` reads the calibration that the configuration names. The answer gives both fits and the half that the split fit used:
 
 ```
-$ zigringvth invert --f0 1.004694e8 --f1 1.109668e8 --f2 1.819496e8
-single_dvtp_mv = 28.779
-single_dvtn_mv = 0.310
+$ zigringvth invert --f0 1.893763e8 --f1 1.390621e8 --f2 2.753963e8
+single_dvtp_mv = 28.785
+single_dvtn_mv = 0.286
 single_starts_outside = 0
 split_half = upper
-split_dvtp_mv = 29.486
-split_dvtn_mv = -0.039
+split_dvtp_mv = 29.492
+split_dvtn_mv = -0.042
 split_starts_outside = 0
 ```
 
@@ -67,7 +67,7 @@ reports/geometry.md gives the figures of the committed run. k = 10 and m = 30 ha
 
 The calibration is a generated file under calibration/, whose header names the command and the run that made it. It holds the single fit (`[t0]`, `[t12]`) and the split fit (`[split]`), whose halves cover grid rows 0 to 4 and 4 to 8 and share the row ΔVtp = 0 (`row = 4`). Every inversion reads the committed file, and a file without the split fit is refused. The flow rebuilds the calibration from its fresh grid into build/calibration/ and stops when the two invert the grid's own frequencies more than 0.1 mV apart with either fit. If you change the rings, the models or the ring rule on purpose, run `zigringvth calibrate` and commit the new file.
 
-The split fit solves only the half that the single-fit root falls in, the upper half for ΔVtp ≥ 0, and there is no second hand-off. A half accepts a root up to one grid step (25 mV) across the shared row, because the fresh die sits on that row and the upper half's fit puts it at ΔVtp = −0.08 mV. `zigringvth calibrate` prints the largest gap between the halves along the shared row, and reports/inversion.md gives it too.
+The split fit solves only the half that the single-fit root falls in, the upper half for ΔVtp ≥ 0, and there is no second hand-off. A half accepts a root up to one grid step (25 mV) across the shared row, because the fresh die sits on that row and the upper half's fit puts it at ΔVtp = −0.077 mV. `zigringvth calibrate` prints the largest gap between the halves along the shared row, and reports/inversion.md gives it too.
 
 ## How shifts are applied
 
