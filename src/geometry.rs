@@ -81,10 +81,6 @@ pub struct GridRun {
 }
 
 impl GridRun {
-    pub fn span(&self) -> f64 {
-        self.tp.last().copied().unwrap_or(0.0)
-    }
-
     /// T0 and T12 in ns over the grid
     pub fn surfaces(&self, stages: usize) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
         if self.periods.len() != self.tp.len() || self.periods.iter().any(|row| row.len() != self.tn.len()) {

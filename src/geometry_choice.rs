@@ -95,7 +95,7 @@ pub fn grid_figures(record: &StudyRun, k: usize, m: usize, grid: &GridRun, accep
         &record.generator,
         &record.run,
     )
-    .with_context(|| format!("calibrating k = {k}, m = {m} on ±{:.0} mV", grid.span() * 1e3))?;
+    .with_context(|| format!("calibrating k = {k}, m = {m} on the grid up to {:?} V", grid.tp.last()))?;
     let check = invert::check_calibration(&calibration).map_err(|e| e.to_string());
     let reach = orthogonality::reach(&grid.tp, &grid.tn, &t0, &t12, MIN_ANGLE_DEG)?;
     let inversion = inversion(&calibration, record.stages, acceptance);
@@ -140,7 +140,10 @@ fn fit_figures(calibration: &Calibration, grid: &GridRun, stages: usize) -> Resu
         for (j, &tn) in grid.tn.iter().enumerate() {
             let (g0, g12) = (calibration.t0.gradient(tp, tn), calibration.t12.gradient(tp, tn));
             let (v0, v12) = (calibration.t0.value(tp, tn), calibration.t12.value(tp, tn));
-            angles.push(orthogonality::angle_deg(g0, v0, g12, v12).unwrap_or(f64::NAN));
+            let angle = orthogonality::angle_deg(g0, v0, g12, v12).with_context(|| {
+                format!("the fitted T0 or T12 has no gradient at ({:.1}, {:.1}) mV", tp * 1e3, tn * 1e3)
+            })?;
+            angles.push(angle);
 
             // Per-stage periods in ns, as T0 and T12 are formed
             let per_stage = grid.periods[i][j].map(|p| p * 1e9 / stages as f64);
@@ -168,7 +171,7 @@ pub fn geometry_figures(record: &StudyRun) -> Result<Vec<GeometryFigures>> {
             m,
             area_um2: ring_area(record.cell_area_um2, record.stages, k, m),
             angle_min: angles.iter().copied().fold(f64::INFINITY, f64::min),
-            angle_median: median(&angles).unwrap_or(f64::NAN),
+            angle_median: median(&angles).context("the grid has no points")?,
             propagated_mv,
             grid,
             wide,

@@ -62,11 +62,7 @@ fn angle_at(reach: &Reach, tp: f64, tn: f64) -> Option<f64> {
 fn reach_table(reach: &Reach) -> String {
     let mut head = vec!["ΔVtp \\ ΔVtn (mV)".to_string()];
     head.extend(reach.tn.iter().map(|tn| format!("{:.1}", tn * 1e3)));
-    let origin_sign = {
-        let i = reach.tp.iter().position(|v| v.abs() < 1e-9).unwrap_or(0);
-        let j = reach.tn.iter().position(|v| v.abs() < 1e-9).unwrap_or(0);
-        reach.det[i][j].signum()
-    };
+    let origin_sign = reach.det[reach.origin.0][reach.origin.1].signum();
     let rows: Vec<Vec<String>> = reach
         .tp
         .iter()
@@ -147,7 +143,7 @@ fn reach_summary(findings: &Findings) -> String {
             vec![
                 g.k.to_string(),
                 g.m.to_string(),
-                degrees(angle_at(&g.wide, 0.0, 0.0).unwrap_or(f64::NAN)),
+                degrees(g.wide.angle[g.wide.origin.0][g.wide.origin.1]),
                 degrees(g.wide.min_angle()),
                 format!("{} of {}", g.wide.readable_points(), g.wide.points()),
                 g.wide.sign_changes().len().to_string(),

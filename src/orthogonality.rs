@@ -98,6 +98,8 @@ pub struct Reach {
     pub angle: Vec<Vec<f64>>,
     pub det: Vec<Vec<f64>>,
     pub readable: Vec<Vec<bool>>,
+    /// Indices of the point (0, 0), where the determinant's sign is taken
+    pub origin: (usize, usize),
 }
 
 /// Points whose determinant has the sign it has at the origin point and whose angle is at least `min_angle`
@@ -133,6 +135,7 @@ pub fn reach(tp: &[f64], tn: &[f64], t0: &[Vec<f64>], t12: &[Vec<f64>], min_angl
         angle: vec![vec![f64::NAN; tn.len()]; tp.len()],
         det: vec![vec![0.0; tn.len()]; tp.len()],
         readable: vec![vec![false; tn.len()]; tp.len()],
+        origin: (i0, j0),
     };
     for i in 0..tp.len() {
         for j in 0..tn.len() {
@@ -163,11 +166,7 @@ impl Reach {
 
     /// Points where the determinant's sign differs from its sign at (0, 0)
     pub fn sign_changes(&self) -> Vec<(f64, f64)> {
-        let (i0, j0) = (
-            self.tp.iter().position(|v| v.abs() < 1e-9).unwrap_or(0),
-            self.tn.iter().position(|v| v.abs() < 1e-9).unwrap_or(0),
-        );
-        let reference = self.det[i0][j0].signum();
+        let reference = self.det[self.origin.0][self.origin.1].signum();
         let mut found = Vec::new();
         for (i, row) in self.det.iter().enumerate() {
             for (j, det) in row.iter().enumerate() {
