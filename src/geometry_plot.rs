@@ -79,6 +79,10 @@ pub fn iso_lines_svg(
             .configure_mesh()
             .disable_x_mesh()
             .disable_y_mesh()
+            .x_labels(6)
+            .y_labels(6)
+            .x_label_formatter(&|v| format!("{v:.0}"))
+            .y_label_formatter(&|v| format!("{v:.0}"))
             .x_desc("ΔVtp (mV)")
             .y_desc("ΔVtn (mV)")
             .draw()
@@ -293,7 +297,17 @@ fn draw_angle_panel(
         .x_label_area_size(40)
         .y_label_area_size(56)
         .build_cartesian_2d(x_edges[0]..x_edges[x_edges.len() - 1], y_edges[0]..y_edges[y_edges.len() - 1])?;
-    chart.configure_mesh().disable_x_mesh().disable_y_mesh().x_desc("ΔVtp (mV)").y_desc("ΔVtn (mV)").draw()?;
+    chart
+        .configure_mesh()
+        .disable_x_mesh()
+        .disable_y_mesh()
+        .x_labels(6)
+        .y_labels(6)
+        .x_label_formatter(&|v| format!("{v:.0}"))
+        .y_label_formatter(&|v| format!("{v:.0}"))
+        .x_desc("ΔVtp (mV)")
+        .y_desc("ΔVtn (mV)")
+        .draw()?;
     let cells: Vec<(usize, usize)> = (0..map.tp.len()).flat_map(|i| (0..map.tn.len()).map(move |j| (i, j))).collect();
 
     // Fill cells
