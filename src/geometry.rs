@@ -256,7 +256,7 @@ impl<'a> Runner<'a> {
         Ok(())
     }
 
-    fn take(&mut self, ticket: &Ticket) -> Result<Vec<[f64; 3]>> {
+    fn take(&self, ticket: &Ticket) -> Result<Vec<[f64; 3]>> {
         let period = |index: usize| self.results[index].context("a ring job of the study was never run");
         let mut periods = Vec::new();
         for indices in ticket {
