@@ -255,6 +255,25 @@ fn choice_paragraph(record: &StudyRun, findings: &Findings) -> String {
     }
     text.push('\n');
     let Some(chosen) = chosen else { return text };
+
+    // Say what the rule does not weigh
+    let widest = findings.geometries.iter().filter(|g| g.eligible()).max_by(|a, b| a.angle_median.total_cmp(&b.angle_median));
+    if let Some(best) = widest.filter(|b| !std::ptr::eq(*b, chosen)) {
+        let _ = writeln!(
+            text,
+            "Note that the rule does not weigh orthogonality. The chosen geometry has a median angle of {:.1}° and \
+             propagated errors of {:.2} mV (ΔVtp) and {:.2} mV (ΔVtn), while {} has the largest median angle, \
+             {:.1}°, with {:.2} mV and {:.2} mV, at {:.0} µm².\n",
+            chosen.angle_median,
+            chosen.propagated_mv.0,
+            chosen.propagated_mv.1,
+            geometry_name(best),
+            best.angle_median,
+            best.propagated_mv.0,
+            best.propagated_mv.1,
+            best.area_um2
+        );
+    }
     match findings.span {
         Some(index) => {
             let _ = writeln!(
