@@ -132,6 +132,16 @@ pub fn ring_area(cell_area: f64, stages: usize, k: usize, m: usize) -> f64 {
     cells as f64 * cell_area
 }
 
+/// Worst shift errors in volts at one point for PERIOD_NOISE on each ring period (in seconds), through the
+/// single fit's Jacobian there
+pub fn propagated_at(calibration: &Calibration, periods: [f64; 3], stages: usize, at: (f64, f64)) -> Result<(f64, f64)> {
+    let (g0, g12) = (calibration.t0.gradient(at.0, at.1), calibration.t12.gradient(at.0, at.1));
+
+    // Per-stage periods in ns, as T0 and T12 are formed
+    let per_stage = periods.map(|p| p * 1e9 / stages as f64);
+    orthogonality::propagated_error([[g0.0, g0.1], [g12.0, g12.1]], per_stage, PERIOD_NOISE)
+}
+
 /// Angles of the single fit and the worst propagated error over the calibration grid
 fn fit_figures(calibration: &Calibration, grid: &GridRun, stages: usize) -> Result<(Vec<f64>, (f64, f64))> {
     let mut angles = Vec::new();
@@ -145,11 +155,8 @@ fn fit_figures(calibration: &Calibration, grid: &GridRun, stages: usize) -> Resu
             })?;
             angles.push(angle);
 
-            // Per-stage periods in ns, as T0 and T12 are formed
-            let per_stage = grid.periods[i][j].map(|p| p * 1e9 / stages as f64);
-            let (tp_error, tn_error) =
-                orthogonality::propagated_error([[g0.0, g0.1], [g12.0, g12.1]], per_stage, PERIOD_NOISE)
-                    .with_context(|| format!("at ({:.1}, {:.1}) mV", tp * 1e3, tn * 1e3))?;
+            let (tp_error, tn_error) = propagated_at(calibration, grid.periods[i][j], stages, (tp, tn))
+                .with_context(|| format!("at ({:.1}, {:.1}) mV", tp * 1e3, tn * 1e3))?;
             propagated = (propagated.0.max(tp_error * 1e3), propagated.1.max(tn_error * 1e3));
         }
     }

@@ -5,6 +5,7 @@ use zigringvth::calibration::Calibration;
 use zigringvth::flow::{self, Options, Setup};
 use zigringvth::geometry::StudyRun;
 use zigringvth::geometry_report;
+use zigringvth::{geometry_choice, invert};
 use zigringvth::orthogonality;
 
 fn scratch(name: &str) -> std::path::PathBuf {
@@ -56,6 +57,37 @@ fn small_study_simulates_chooses_and_reports() {
         assert!((fit - centre).abs() < 2.0, "{fit} against {centre}");
         assert!(fit > 20.0 && fit < 80.0, "{fit}");
     }
+
+    // Compare the propagated error at (0, 0) with readings of the periods moved by the noise
+    let figures = &findings.geometries[0];
+    let run = record.geometry(figures.k, figures.m).unwrap();
+    let centre = run.grid.periods[run.grid.tp.len() / 2][run.grid.tn.len() / 2];
+    let calibration = &figures.grid.calibration;
+    let (by_jacobian_tp, by_jacobian_tn) =
+        geometry_choice::propagated_at(calibration, centre, record.stages, (0.0, 0.0)).unwrap();
+    let read = |periods: [f64; 3]| {
+        let (t0, t12) = zigringvth::accept::t0_t12(record.stages, &periods).unwrap();
+        invert::invert(calibration, t0, t12).unwrap()
+    };
+    let plain = read(centre);
+    let mut by_reading: (f64, f64) = (0.0, 0.0);
+    for signs in 0..8 {
+        let moved: [f64; 3] = std::array::from_fn(|ring| {
+            let sign = if signs & (1 << ring) == 0 { 1.0 } else { -1.0 };
+            centre[ring] * (1.0 + sign * geometry_choice::PERIOD_NOISE)
+        });
+        let solution = read(moved);
+        by_reading = (by_reading.0.max((solution.dvtp - plain.dvtp).abs()), by_reading.1.max((solution.dvtn - plain.dvtn).abs()));
+    }
+    eprintln!(
+        "  propagated error at (0, 0): {:.3} / {:.3} mV by the Jacobian, {:.3} / {:.3} mV by reading moved periods",
+        by_jacobian_tp * 1e3,
+        by_jacobian_tn * 1e3,
+        by_reading.0 * 1e3,
+        by_reading.1 * 1e3
+    );
+    assert!((by_jacobian_tp / by_reading.0 - 1.0).abs() < 0.05, "{by_jacobian_tp} against {}", by_reading.0);
+    assert!((by_jacobian_tn / by_reading.1 - 1.0).abs() < 0.05, "{by_jacobian_tn} against {}", by_reading.1);
 
     // Check the report and its figures
     let text = std::fs::read_to_string(&report).unwrap();
