@@ -351,6 +351,44 @@ fn run_paragraph(record: &StudyRun) -> String {
     )
 }
 
+/// The reference document's findings beside this study's, never gated
+fn comparison(findings: &Findings) -> String {
+    let median_of = |k: usize| {
+        findings.geometries.iter().filter(|g| g.k == k).map(|g| g.angle_median).fold(f64::NAN, f64::max)
+    };
+    let split: Vec<f64> = findings.geometries.iter().filter_map(|g| g.grid.inversion.split_worst_mv()).collect();
+    let low = split.iter().copied().fold(f64::INFINITY, f64::min);
+    let high = split.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+
+    // Compare the m values of each k by the worst split-fit error
+    let mut m_order = Vec::new();
+    for &k in &findings.geometries.iter().map(|g| g.k).collect::<std::collections::BTreeSet<_>>() {
+        let errors: Vec<(usize, f64)> = findings
+            .geometries
+            .iter()
+            .filter(|g| g.k == k)
+            .filter_map(|g| g.grid.inversion.split_worst_mv().map(|e| (g.m, e)))
+            .collect();
+        if let Some(best) = errors.iter().min_by(|a, b| a.1.total_cmp(&b.1)) {
+            m_order.push(format!("m = {} at k = {k}", best.0));
+        }
+    }
+    format!(
+        "\"A transistor threshold measurement method that uses no measuring instrument\" (section 3.4) found the \
+         contours of k = 10 too close to parallel at 45 nm and 1.4 V, good orthogonality from k = 20, and chose \
+         k = 20 for its smaller area. With the split fit it reached errors under 5 mV at m = 40 (section 3.6). \
+         Here the greatest median angle is {}° for k = 10 and {}° for k = 20, {}. The worst split-fit errors of all geometries lie between {low:.2} and {high:.2} mV, and the \
+         smallest error of each k comes with {}. These simulated rings carry no measurement noise, which is why \
+         the error rule alone does not penalise the flatter angles of k = 10 (the propagated errors above show \
+         what noise would do). The comparison is for orientation only and gates nothing, because the process, \
+         the supply and the threshold ranges differ.\n",
+        degrees(median_of(10)),
+        degrees(median_of(20)),
+        if median_of(20) > median_of(10) { "so orthogonality grows with k as it did there" } else { "unlike there" },
+        m_order.join(", ")
+    )
+}
+
 /// The geometry whose iso-lines are drawn: the chosen one, or the study's first
 fn shown(findings: &Findings) -> &GeometryFigures {
     &findings.geometries[findings.chosen.unwrap_or(0)]
@@ -447,19 +485,7 @@ pub fn markdown(record: &StudyRun, findings: &Findings, iso_lines: &str, angles:
     }
 
     text.push_str("\n## Comparison with the 45 nm results\n\n");
-    let k20 = findings.geometries.iter().filter(|g| g.k == 20).map(|g| g.angle_median).fold(f64::NAN, f64::max);
-    let k10 = findings.geometries.iter().filter(|g| g.k == 10).map(|g| g.angle_median).fold(f64::NAN, f64::max);
-    let _ = writeln!(
-        text,
-        "\"A transistor threshold measurement method that uses no measuring instrument\" (section 3.4) found \
-         the contours of k = 10 too close to parallel at 45 nm and 1.4 V, good orthogonality from k = 20, and \
-         chose k = 20 for its smaller area. With the split fit it reached errors under 5 mV at m = 40 \
-         (section 3.6). Here the greatest median angle is {}° for k = 10 and {}° for k = 20. The comparison \
-         is for orientation only and gates nothing, because the process, the supply and the threshold ranges \
-         differ.\n",
-        degrees(k10),
-        degrees(k20)
-    );
+    text.push_str(&comparison(findings));
 
     text.push_str("\n## Figures\n\n");
     let _ = writeln!(

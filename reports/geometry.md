@@ -198,7 +198,7 @@ Each candidate span has its own 9×9 grid, calibration and 20 acceptance states 
 
 ## Comparison with the 45 nm results
 
-"A transistor threshold measurement method that uses no measuring instrument" (section 3.4) found the contours of k = 10 too close to parallel at 45 nm and 1.4 V, good orthogonality from k = 20, and chose k = 20 for its smaller area. With the split fit it reached errors under 5 mV at m = 40 (section 3.6). Here the greatest median angle is 36.8° for k = 10 and 44.4° for k = 20. The comparison is for orientation only and gates nothing, because the process, the supply and the threshold ranges differ.
+"A transistor threshold measurement method that uses no measuring instrument" (section 3.4) found the contours of k = 10 too close to parallel at 45 nm and 1.4 V, good orthogonality from k = 20, and chose k = 20 for its smaller area. With the split fit it reached errors under 5 mV at m = 40 (section 3.6). Here the greatest median angle is 36.8° for k = 10 and 44.4° for k = 20, so orthogonality grows with k as it did there. The worst split-fit errors of all geometries lie between 0.45 and 0.54 mV, and the smallest error of each k comes with m = 30 at k = 10, m = 30 at k = 20, m = 30 at k = 30. These simulated rings carry no measurement noise, which is why the error rule alone does not penalise the flatter angles of k = 10 (the propagated errors above show what noise would do). The comparison is for orientation only and gates nothing, because the process, the supply and the threshold ranges differ.
 
 ## Figures
 
