@@ -22,7 +22,7 @@ fn small_study_simulates_chooses_and_reports() {
     // SAFETY: set before any worker starts, to the same value in every test
     unsafe { std::env::set_var("ZIGRINGVTH_EXE", env!("CARGO_BIN_EXE_zigringvth")) };
     let dir = scratch("geometry");
-    let options = Options { config: None, jobs: Some(3), build: dir.clone(), no_cache: false };
+    let options = Options { config: None, jobs: None, build: dir.clone(), no_cache: false };
     let setup = Setup::new(&options).unwrap();
     let study = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/geometry_small.toml");
     let (results, report) = (dir.join("geometry/study.json"), dir.join("reports/geometry.md"));
