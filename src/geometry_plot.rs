@@ -2,6 +2,7 @@
 
 use anyhow::{Result, anyhow, bail};
 use plotters::coord::Shift;
+use plotters::coord::types::RangedCoordf64;
 use plotters::element::DashedPathElement;
 use plotters::prelude::*;
 use plotters::style::text_anchor::{HPos, Pos, VPos};
@@ -75,18 +76,7 @@ pub fn iso_lines_svg(
             .y_label_area_size(60)
             .build_cartesian_2d(x_range, y_range)
             .map_err(&failed)?;
-        chart
-            .configure_mesh()
-            .disable_x_mesh()
-            .disable_y_mesh()
-            .x_labels(6)
-            .y_labels(6)
-            .x_label_formatter(&|v| format!("{v:.0}"))
-            .y_label_formatter(&|v| format!("{v:.0}"))
-            .x_desc("ΔVtp (mV)")
-            .y_desc("ΔVtn (mV)")
-            .draw()
-            .map_err(&failed)?;
+        draw_axes(&mut chart).map_err(&failed)?;
 
         // Draw T0 solid
         let t0_style = T0_COLOUR.stroke_width(2);
@@ -284,6 +274,23 @@ fn iso_levels(name: &str, tp: &[f64], tn: &[f64], values: &[Vec<f64>], levels: u
     Ok(result)
 }
 
+/// Shift axes in whole millivolts, without grid lines
+fn draw_axes(
+    chart: &mut ChartContext<'_, SVGBackend<'_>, Cartesian2d<RangedCoordf64, RangedCoordf64>>,
+) -> Result<(), DrawingAreaErrorKind<std::io::Error>> {
+    chart
+        .configure_mesh()
+        .disable_x_mesh()
+        .disable_y_mesh()
+        .x_labels(6)
+        .y_labels(6)
+        .x_label_formatter(&|v| format!("{v:.0}"))
+        .y_label_formatter(&|v| format!("{v:.0}"))
+        .x_desc("ΔVtp (mV)")
+        .y_desc("ΔVtn (mV)")
+        .draw()
+}
+
 /// One heat map panel with the angle written in every cell
 fn draw_angle_panel(
     panel: &DrawingArea<SVGBackend<'_>, Shift>,
@@ -297,17 +304,7 @@ fn draw_angle_panel(
         .x_label_area_size(40)
         .y_label_area_size(56)
         .build_cartesian_2d(x_edges[0]..x_edges[x_edges.len() - 1], y_edges[0]..y_edges[y_edges.len() - 1])?;
-    chart
-        .configure_mesh()
-        .disable_x_mesh()
-        .disable_y_mesh()
-        .x_labels(6)
-        .y_labels(6)
-        .x_label_formatter(&|v| format!("{v:.0}"))
-        .y_label_formatter(&|v| format!("{v:.0}"))
-        .x_desc("ΔVtp (mV)")
-        .y_desc("ΔVtn (mV)")
-        .draw()?;
+    draw_axes(&mut chart)?;
     let cells: Vec<(usize, usize)> = (0..map.tp.len()).flat_map(|i| (0..map.tn.len()).map(move |j| (i, j))).collect();
 
     // Fill cells
