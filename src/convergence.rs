@@ -72,8 +72,9 @@ pub fn markdown(cases: &[Case], rule: &PeriodRule, geometry: &Geometry, run: &st
     let _ = writeln!(text, "# Ring period convergence\n");
     let _ = writeln!(
         text,
-        "Each ring kind of the geometry k = {}, m = {} ({} stages, {} V) was simulated at the four corners of the shift grid for {} periods, with the maximum \
-         time step set to 1/200, 1/500 and 1/1000 of the kind's fresh period. The table gives the spread of \
+        "Each ring kind of the geometry k = {}, m = {} ({} stages, {} V) was simulated at the four corners of \
+         the shift grid for {} periods, with the maximum time step set to 1/200, 1/500 and 1/1000 of the \
+         kind's fresh period. The table gives the spread of \
          the first window of {} periods after {} discarded ones, the smallest spread of any later window, the \
          number of periods the rule (spread below {:.0e}) needs, and the accepted mean period against the \
          1/1000 run's, in parts per million.\n",

@@ -129,16 +129,17 @@ pub fn geometry(setup: &Setup, study: Option<&Path>, results: &Path, report: &Pa
     record.write_json(results)?;
     eprintln!("geometry: record in {}", results.display());
 
+    let findings = crate::geometry_report::write(report, &record)?;
+    eprintln!("geometry: report in {}", report.display());
+
     // Keep every geometry's calibration beside the record
     let folder = results.parent().unwrap_or(Path::new(".")).join("calibration");
-    for figures in crate::geometry_choice::geometry_figures(&record)? {
+    for figures in &findings.geometries {
         let supply = format!("{:.2}", record.vdd).replace('.', "v");
         let path = folder.join(format!("sky130_tt_{supply}_n{}_k{}_m{}.toml", record.stages, figures.k, figures.m));
         figures.grid.calibration.write(&path)?;
     }
     eprintln!("geometry: calibrations in {}", folder.display());
-    crate::geometry_report::write(report, &record)?;
-    eprintln!("geometry: report in {}", report.display());
     Ok(())
 }
 

@@ -503,8 +503,8 @@ pub fn markdown(record: &StudyRun, findings: &Findings, iso_lines: &str, angles:
     text
 }
 
-/// Write the report with its two figures beside it
-pub fn write(path: &Path, record: &StudyRun) -> Result<()> {
+/// Write the report with its two figures beside it, and hand back the figures it was written from
+pub fn write(path: &Path, record: &StudyRun) -> Result<Findings> {
     let findings = findings(record)?;
     let chosen = shown(&findings);
     let run = record.geometry(chosen.k, chosen.m).expect("checked by findings");
@@ -534,5 +534,6 @@ pub fn write(path: &Path, record: &StudyRun) -> Result<()> {
     let (iso_name, angle_name) = (format!("{stem}_iso_lines.svg"), format!("{stem}_angles.svg"));
     write_file(&folder.join(&iso_name), &iso_lines)?;
     write_file(&folder.join(&angle_name), &angles)?;
-    write_file(path, &markdown(record, &findings, &iso_name, &angle_name))
+    write_file(path, &markdown(record, &findings, &iso_name, &angle_name))?;
+    Ok(findings)
 }
