@@ -2,6 +2,7 @@ pub mod accept;
 pub mod benchmark;
 pub mod cache;
 pub mod calibration;
+pub mod charz;
 pub mod config;
 pub mod convergence;
 pub mod fit;

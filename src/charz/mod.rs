@@ -1,0 +1,4 @@
+// Cell characterisation
+
+pub mod refine;
+pub mod table;
