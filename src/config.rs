@@ -20,6 +20,7 @@ pub struct Config {
     pub acceptance: AcceptanceConfig,
     pub ageing: AgeingConfig,
     pub calibration: CalibrationConfig,
+    pub liberty: LibertyConfig,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -58,6 +59,35 @@ pub struct AgeingConfig {
 #[serde(deny_unknown_fields)]
 pub struct CalibrationConfig {
     pub file: PathBuf,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LibertyConfig {
+    pub cells: Vec<String>,
+    /// Cells whose plain netlist comes from the kit's CDL
+    pub cdl: Vec<String>,
+    /// Refinement limits: points per table axis and rounds
+    pub max_points: usize,
+    pub max_rounds: usize,
+}
+
+impl LibertyConfig {
+    pub fn sources(&self) -> Vec<(String, crate::charz::netlist::Source)> {
+        use crate::charz::netlist::Source;
+        self.cells
+            .iter()
+            .map(|c| (c.clone(), if self.cdl.contains(c) { Source::KitCdl } else { Source::KitSpice }))
+            .collect()
+    }
+
+    pub fn limits(&self) -> crate::charz::refine::Limits {
+        crate::charz::refine::Limits {
+            max_points_1: self.max_points,
+            max_points_2: self.max_points,
+            max_rounds: self.max_rounds,
+        }
+    }
 }
 
 /// Parse a TOML file, or the built-in text when no file is named; also say where it came from
@@ -107,6 +137,16 @@ impl Config {
         }
         if self.acceptance.states == 0 {
             bail!("acceptance.states must be at least 1");
+        }
+        let liberty = &self.liberty;
+        if liberty.cells.is_empty() {
+            bail!("liberty.cells names no cell");
+        }
+        if let Some(cell) = liberty.cdl.iter().find(|c| !liberty.cells.contains(c)) {
+            bail!("liberty.cdl names {cell}, which liberty.cells does not list");
+        }
+        if liberty.max_points < 2 || liberty.max_rounds == 0 {
+            bail!("liberty.max_points must be at least 2 and liberty.max_rounds at least 1");
         }
         if !(self.ageing.a >= 0.0) || self.ageing.times.iter().any(|t| !(*t > 0.0)) {
             bail!("ageing.a must be 0 or more and every stress time positive");

@@ -1,5 +1,6 @@
 // Job kinds
 
+use crate::charz::edge::{EdgeRequest, EdgeResult};
 use crate::ring::{RingRequest, RingResult};
 use crate::spice::Session;
 use anyhow::{Result, anyhow};
@@ -10,6 +11,7 @@ use std::collections::BTreeMap;
 #[serde(tag = "kind", rename_all = "snake_case")]
 pub enum Measure {
     Ring(RingRequest),
+    Edge(EdgeRequest),
     Vectors { analysis: String, vectors: Vec<String> },
 }
 
@@ -17,6 +19,7 @@ pub enum Measure {
 #[serde(tag = "kind", rename_all = "snake_case")]
 pub enum Outcome {
     Ring(RingResult),
+    Edge(EdgeResult),
     Vectors { values: BTreeMap<String, Vec<f64>> },
 }
 
@@ -33,6 +36,13 @@ impl Outcome {
         match self {
             Outcome::Ring(result) => Ok(result),
             other => Err(anyhow!("expected a ring result, got {other:?}")),
+        }
+    }
+
+    pub fn edge(&self) -> Result<&EdgeResult> {
+        match self {
+            Outcome::Edge(result) => Ok(result),
+            other => Err(anyhow!("expected an edge result, got {other:?}")),
         }
     }
 
@@ -56,6 +66,7 @@ pub fn execute(session: &Session, loaded: &mut Option<String>, job: &Job) -> Res
     }
     let outcome = match &job.measure {
         Measure::Ring(request) => Outcome::Ring(crate::ring::measure(session, request)?),
+        Measure::Edge(request) => Outcome::Edge(crate::charz::edge::measure(session, request)?),
         Measure::Vectors { analysis, vectors } => {
             session.run(analysis)?;
             let mut values = BTreeMap::new();

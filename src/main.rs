@@ -47,6 +47,8 @@ impl Common {
 enum Commands {
     /// Run the main job: shift study, ring grid, calibration check and acceptance
     Flow(Common),
+    /// Check and characterise the lpflow cells, and write the fresh Liberty
+    Liberty(Common),
     /// Simulate the ring grid and write a calibration file with the single and the split fit
     Calibrate {
         #[command(flatten)]
@@ -137,6 +139,17 @@ enum Commands {
         #[arg(long, default_value = "reports/geometry.md")]
         output: PathBuf,
     },
+    /// Map the isolation design onto a Liberty file with Yosys and prove it equal to its source
+    Mapping {
+        /// Liberty file whose cells the design is mapped onto
+        #[arg(long)]
+        liberty: PathBuf,
+        #[arg(long, default_value = "tests/cases/isolation.v")]
+        design: PathBuf,
+        /// Folder for the script, the mapped netlist and the Yosys log
+        #[arg(long, default_value = "build/mapping")]
+        work: PathBuf,
+    },
     /// Serve jobs on stdin and stdout (started by the other commands)
     #[command(hide = true)]
     Worker,
@@ -183,6 +196,12 @@ fn inversion_report_command(signoff: &Path, output: &Path) -> Result<()> {
     Ok(())
 }
 
+fn mapping_command(liberty: &Path, design: &Path, work: &Path) -> Result<()> {
+    let report = zigringvth::mapping::check(liberty, design, work)?;
+    print!("{}", report.summary());
+    Ok(())
+}
+
 /// Print an error as one chain of causes, with no backtrace, and exit 1
 fn main() -> ExitCode {
     match run(Cli::parse()) {
@@ -198,6 +217,10 @@ fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Commands::Worker => zigringvth::pool::serve(),
         Commands::Flow(common) => flow::flow(&common.options()),
+        Commands::Liberty(common) => {
+            let setup = Setup::new(&common.options())?;
+            zigringvth::lpflow::fresh(&setup, &common.build).map(|_| ())
+        }
         Commands::Calibrate { common, output } => flow::calibrate(&Setup::new(&common.options())?, output.as_deref()),
         Commands::Accept { common, calibration, report, netlist } => {
             let mut setup = Setup::new(&common.options())?;
@@ -240,6 +263,7 @@ fn run(cli: Cli) -> Result<()> {
             eprintln!("geometry report: wrote {} from {}", output.display(), results.display());
             Ok(())
         }
+        Commands::Mapping { liberty, design, work } => mapping_command(&liberty, &design, &work),
         Commands::Benchmark { common, report } => {
             let timings = benchmark::run(&common.options())?;
             write_file(&report, &benchmark::markdown(&timings))

@@ -1,0 +1,193 @@
+// NLDM tables and pin capacitance
+
+use crate::charz::cell::{ArcPlan, CellPlan};
+use crate::charz::edge::{EdgeRequest, EdgeResult, Thresholds};
+use crate::charz::function::Sense;
+use crate::charz::refine::{self, Limits, Refinement};
+use crate::charz::table::Bound;
+use crate::job::{Job, Measure};
+use crate::kit::Kit;
+use crate::kit_liberty::Header;
+use crate::pool::Pool;
+use anyhow::{Context, Result, bail};
+use std::collections::HashMap;
+
+/// Tables of an arc in the order the refinement keeps them
+pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// Start of the rising input ramp, in seconds
+const INPUT_START: f64 = 20e-12;
+
+#[derive(Debug, Clone)]
+pub struct ArcTables {
+    pub arc: ArcPlan,
+    pub refinement: Refinement,
+}
+
+/// Pin capacitance as charge over swing, in pF
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+    /// Table point it was taken at: input slew in ns and load in pF
+    pub point: (f64, f64),
+}
+
+#[derive(Debug, Clone)]
+pub struct CellTables {
+    pub plan: CellPlan,
+    pub arcs: Vec<ArcTables>,
+    pub capacitance: Vec<PinCapacitance>,
+}
+
+pub fn thresholds(header: &Header) -> Thresholds {
+    Thresholds {
+        input_rise: header.input_threshold_pct_rise / 100.0,
+        input_fall: header.input_threshold_pct_fall / 100.0,
+        output_rise: header.output_threshold_pct_rise / 100.0,
+        output_fall: header.output_threshold_pct_fall / 100.0,
+        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+        slew_derate: header.slew_derate_from_library,
+    }
+}
+
+/// Time for the output to settle after a ramp, in seconds: generous, because the measurement refuses an unsettled edge
+fn settle_time(ramp: f64, load_pf: f64) -> f64 {
+    1e-9 + 1.5 * ramp + 40e-9 * load_pf
+}
+
+/// The job of one table point: input slew in ns, load in pF
+pub fn point_job(header: &Header, plan: &CellPlan, arc: &ArcPlan, deck: &str, slew: f64, load: f64) -> Result<Job> {
+    if !(slew > 0.0 && load > 0.0) {
+        bail!("{} {}: table point ({slew} ns, {load} pF) is not positive", plan.name(), arc.name());
+    }
+    let swing = plan.level(&arc.related)?;
+    let rise_ramp = header.ramp_time(slew, true) * 1e-9;
+    let fall_ramp = header.ramp_time(slew, false) * 1e-9;
+    let settle = settle_time(rise_ramp.max(fall_ramp), load);
+    let fall_start = INPUT_START + rise_ramp + settle;
+    let tstop = fall_start + fall_ramp + settle;
+
+    // Keep the step below a tenth of the ramp, within 2 to 10 ps
+    let tmax = crate::ring::round3((rise_ramp.min(fall_ramp) / 10.0).clamp(2e-12, 10e-12));
+    let request = EdgeRequest {
+        input: arc.related.to_lowercase(),
+        output: arc.output.to_lowercase(),
+        source: "vin".into(),
+        input_swing: swing,
+        output_swing: plan.level(&arc.output)?,
+        thresholds: thresholds(header),
+        rise_start: INPUT_START,
+        fall_start,
+        tstop,
+        tmax,
+        follows: arc.sense == Sense::Positive,
+    };
+    Ok(Job {
+        label: format!("{} {} at {slew} ns, {load} pF", plan.name(), arc.name()),
+        deck: deck.to_string(),
+        alters: vec![
+            format!(
+                "alter @vin[pulse] = [ 0 {swing} {INPUT_START:e} {rise_ramp:e} {fall_ramp:e} {settle:e} {:e} ]",
+                2.0 * tstop
+            ),
+            format!("alter cload = {:e}", load * 1e-12),
+        ],
+        measure: Measure::Edge(request),
+    })
+}
+
+fn values_ns(result: &EdgeResult) -> Vec<f64> {
+    [result.cell_rise, result.cell_fall, result.rise_transition, result.fall_transition]
+        .iter()
+        .map(|v| v * 1e9)
+        .collect()
+}
+
+/// Simulate one arc on its kit grid and add points until interpolation meets the bound
+pub fn arc_tables(
+    kit: &Kit,
+    header: &Header,
+    pool: &Pool,
+    plan: &CellPlan,
+    arc: &ArcPlan,
+    bound: Bound,
+    limits: &Limits,
+) -> Result<(ArcTables, HashMap<(u64, u64), EdgeResult>)> {
+    let deck = plan.arc_deck(kit, arc)?;
+    let mut results: HashMap<(u64, u64), EdgeResult> = HashMap::new();
+    let title = format!("{} {}", plan.name(), arc.name());
+    let mut round = 0;
+    let refinement = refine::refine(&arc.grid, TABLES.len(), bound, limits, |points| {
+        round += 1;
+        let jobs = points
+            .iter()
+            .map(|&(slew, load)| point_job(header, plan, arc, &deck, slew, load))
+            .collect::<Result<Vec<_>>>()?;
+        let outcomes = pool.run(&format!("{title}, batch {round}"), &jobs)?;
+        let mut values = Vec::new();
+        for (&(slew, load), outcome) in points.iter().zip(outcomes) {
+            let edge = outcome.edge()?.clone();
+            values.push(values_ns(&edge));
+            results.insert((slew.to_bits(), load.to_bits()), edge);
+        }
+        Ok(values)
+    })
+    .with_context(|| title.clone())?;
+    Ok((ArcTables { arc: arc.clone(), refinement }, results))
+}
+
+/// Pin capacitance from the run at the middle input slew and the smallest load of the kit grid
+fn capacitance(
+    plan: &CellPlan,
+    arc: &ArcPlan,
+    results: &HashMap<(u64, u64), EdgeResult>,
+) -> Result<PinCapacitance> {
+    let slew = arc.grid.index_1[arc.grid.index_1.len() / 2];
+    let load = arc.grid.index_2[0];
+    let Some(edge) = results.get(&(slew.to_bits(), load.to_bits())) else {
+        bail!("{} {}: no run at ({slew} ns, {load} pF) for the pin capacitance", plan.name(), arc.name());
+    };
+    let swing = plan.level(&arc.related)?;
+    let rise = edge.charge_rise / swing * 1e12;
+    let fall = edge.charge_fall / swing * 1e12;
+    if !(rise > 0.0 && fall > 0.0) {
+        bail!("{} pin {}: input charge is not positive ({rise:.3e} pF rising, {fall:.3e} pF falling)", plan.name(), arc.related);
+    }
+    Ok(PinCapacitance { pin: arc.related.clone(), rise, fall, point: (slew, load) })
+}
+
+/// Every arc and input pin of one cell
+pub fn cell_tables(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, bound: Bound, limits: &Limits) -> Result<CellTables> {
+    let mut arcs = Vec::new();
+    let mut capacitances = Vec::new();
+    for arc in &plan.arcs {
+        let (tables, results) = arc_tables(kit, header, pool, plan, arc, bound, limits)?;
+        if !capacitances.iter().any(|c: &PinCapacitance| c.pin == arc.related) {
+            capacitances.push(capacitance(plan, arc, &results)?);
+        }
+        arcs.push(tables);
+    }
+    for pin in plan.inputs() {
+        if !capacitances.iter().any(|c| c.pin == pin) {
+            bail!("{}: input {pin} starts no arc, so it has no capacitance run", plan.name());
+        }
+    }
+    Ok(CellTables { plan: plan.clone(), arcs, capacitance: capacitances })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn settle_time_grows_with_ramp_and_load() {
+        assert!((settle_time(0.0, 0.0) - 1e-9).abs() < 1e-21);
+        assert!(settle_time(1e-9, 0.1) > settle_time(1e-9, 0.01));
+        assert!(settle_time(2e-9, 0.1) > settle_time(1e-9, 0.1));
+    }
+}

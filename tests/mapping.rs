@@ -1,0 +1,144 @@
+// Yosys mapping of the written Liberty
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Duration;
+use zigringvth::mapping::{self, ProofFailure};
+
+const WRITTEN: &str = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib";
+const ISOLATION_CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4"];
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// The flow's written library, or the one ZIGRINGVTH_LIBERTY names; a missing file fails the test
+fn liberty() -> PathBuf {
+    let path = std::env::var_os("ZIGRINGVTH_LIBERTY").map(PathBuf::from).unwrap_or_else(|| root().join(WRITTEN));
+    assert!(
+        path.is_file(),
+        "Liberty file {} does not exist; run `zigringvth flow` to write it before these tests",
+        path.display()
+    );
+    path
+}
+
+fn design() -> PathBuf {
+    root().join("tests/cases/isolation.v")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("zigringvth-mapping-{}-{name}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// Exchange two pin names in a Liberty function expression
+fn swap_pins(function: &str, first: &str, second: &str) -> String {
+    let mut swapped = String::new();
+    let mut word = String::new();
+    for character in function.chars().chain(std::iter::once(' ')) {
+        if character.is_alphanumeric() || character == '_' {
+            word.push(character);
+            continue;
+        }
+        swapped.push_str(match word.as_str() {
+            name if name == first => second,
+            name if name == second => first,
+            name => name,
+        });
+        word.clear();
+        swapped.push(character);
+    }
+    swapped.pop();
+    swapped
+}
+
+/// Copy of the library text with the pins of one cell's function exchanged
+fn swapped_function(text: &str, cell: &str) -> String {
+    let start = text.find(&format!("cell (\"{cell}\")")).unwrap_or_else(|| panic!("no cell {cell}"));
+    let offset = start + text[start..].find("function").unwrap_or_else(|| panic!("cell {cell} has no function"));
+    let line_end = offset + text[offset..].find('\n').unwrap();
+    let line = &text[offset..line_end];
+    let changed = swap_pins(line, "A", "SLEEP");
+    assert_ne!(changed, line, "the function line `{line}` names neither A nor SLEEP");
+    eprintln!("mapping: {cell} `{}` becomes `{}`", line.trim(), changed.trim());
+    format!("{}{changed}{}", &text[..offset], &text[line_end..])
+}
+
+#[test]
+fn written_library_maps_and_proves() {
+    let liberty = liberty();
+    eprintln!("mapping: isolation design onto {}", liberty.display());
+    let report = mapping::check(&liberty, &design(), &scratch("clean")).unwrap_or_else(|e| panic!("{e:#}"));
+    eprint!("{}", report.summary());
+    assert_eq!(report.top, "isolation");
+    assert!(report.cells.contains_key("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), "{:?}", report.cells);
+    assert!(ISOLATION_CELLS.iter().any(|cell| report.cells.contains_key(*cell)), "{:?}", report.cells);
+    assert!(!report.cells.keys().any(|cell| cell.contains("lsbuf")), "{:?}", report.cells);
+}
+
+#[test]
+fn changed_function_fails_the_proof() {
+    let liberty = liberty();
+
+    // Find the isolation cell that abc chooses
+    let clean = mapping::check(&liberty, &design(), &scratch("reference")).unwrap_or_else(|e| panic!("{e:#}"));
+    let used: Vec<&str> = ISOLATION_CELLS.into_iter().filter(|cell| clean.cells.contains_key(*cell)).collect();
+    assert_eq!(used.len(), 1, "{:?}", clean.cells);
+    let cell = used[0];
+
+    // Exchange A and SLEEP in its function
+    let work = scratch("changed");
+    let changed = work.join("changed.lib");
+    let text = std::fs::read_to_string(&liberty).unwrap();
+    std::fs::write(&changed, swapped_function(&text, cell)).unwrap();
+
+    eprintln!("mapping: isolation design onto {}", changed.display());
+    let error = mapping::check(&changed, &design(), &work.join("yosys")).unwrap_err();
+    eprintln!("mapping: {error:#}");
+    let failure = error
+        .downcast_ref::<ProofFailure>()
+        .unwrap_or_else(|| panic!("the check failed before the proof: {error:#}"));
+    assert!(failure.counterexample.contains("\\in_sleep"), "{}", failure.counterexample);
+
+    // The failing netlist still uses the changed cell
+    let json = std::fs::read_to_string(work.join("yosys/mapped.json")).unwrap();
+    let (_, cells) = mapping::netlist_cells(&json).unwrap();
+    assert!(cells.contains_key(cell), "{cell} is not in the mapping: {cells:?}");
+}
+
+#[test]
+fn missing_library_fails() {
+    let missing = scratch("missing").join("nokit.lib");
+    eprintln!("mapping: missing Liberty file {}", missing.display());
+    let error = mapping::check(&missing, &design(), &scratch("missing")).unwrap_err().to_string();
+    assert!(error.contains("does not exist") && error.contains("nokit.lib"), "{error}");
+
+    let output = Command::new(env!("CARGO_BIN_EXE_zigringvth"))
+        .args(["mapping", "--liberty", missing.to_str().unwrap(), "--work"])
+        .arg(scratch("missing-cli"))
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    eprintln!("mapping: command line said {stderr}");
+    assert_eq!(output.status.code(), Some(1));
+    assert!(stderr.starts_with("error: Liberty file ") && stderr.contains("nokit.lib"), "{stderr}");
+}
+
+#[test]
+fn time_out_fails() {
+    let liberty = liberty();
+    eprintln!("mapping: Yosys stopped after 1 ms");
+    let error = mapping::check_within(&liberty, &design(), &scratch("time-out"), Duration::from_millis(1))
+        .unwrap_err()
+        .to_string();
+    assert!(error.contains("did not finish within"), "{error}");
+}
+
+#[test]
+fn pin_swap_keeps_other_names() {
+    assert_eq!(swap_pins("function : \"(!SLEEP&A)\";", "A", "SLEEP"), "function : \"(!A&SLEEP)\";");
+    assert_eq!(swap_pins("(A_N & AB) | A", "A", "SLEEP"), "(A_N & AB) | SLEEP");
+}
