@@ -16,6 +16,9 @@ use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
+/// The small isolation design that Yosys maps onto every written library
+pub const ISOLATION_DESIGN: &str = "tests/cases/isolation.v";
+
 /// Options that every simulating command shares
 #[derive(Debug, Clone)]
 pub struct Options {
@@ -175,9 +178,17 @@ pub fn flow(options: &Options) -> Result<()> {
     eprintln!("step 4: acceptance states against the committed calibration");
     accept(&setup, &plan, &committed_path, &reports.join("inversion.md"))?;
 
+    eprintln!("step 5: DC logic check, characterisation and the fresh Liberty");
+    crate::lpflow::fresh(&setup, &options.build)?;
+
+    eprintln!("step 6: Yosys mapping of the isolation design onto the fresh Liberty");
+    let library = crate::lpflow::fresh_library_path(&options.build);
+    let mapping = crate::mapping::check(&library, Path::new(ISOLATION_DESIGN), &options.build.join("mapping"))?;
+    eprint!("{}", mapping.summary());
+
     eprintln!(
-        "flow: done in {:.0} s. Ageing states, characterisation, Liberty and the timing checks are not built yet \
-         (see signoff/pending).",
+        "flow: done in {:.0} s. Ageing states, their Liberty files and derates, extraction and the OpenSTA path check \
+         are not built yet (see signoff/pending).",
         started.elapsed().as_secs_f64()
     );
     Ok(())

@@ -71,15 +71,27 @@ impl std::fmt::Display for ProofFailure {
 impl std::error::Error for ProofFailure {}
 
 /// Cell names of a Liberty file, and which of them are level shifters
-#[derive(Debug, Clone, Default)]
+#[derive(Debug, Clone, Default, PartialEq)]
 pub struct LibraryCells {
     pub names: BTreeSet<String>,
     pub level_shifters: BTreeSet<String>,
 }
 
+/// Text after any comments that precede the library group
+fn strip_leading_comments(text: &str) -> &str {
+    let mut rest = text.trim_start();
+    while let Some(after) = rest.strip_prefix("/*") {
+        match after.find("*/") {
+            Some(end) => rest = after[end + 2..].trim_start(),
+            None => return after,
+        }
+    }
+    rest
+}
+
 impl LibraryCells {
     pub fn parse(text: &str) -> Result<LibraryCells> {
-        if !text.trim_start().starts_with("library") {
+        if !strip_leading_comments(text).starts_with("library") {
             bail!("the Liberty text does not begin with a library group");
         }
         let mut cells = LibraryCells::default();
@@ -349,6 +361,9 @@ mod tests {
         let library = LibraryCells::parse(LIBERTY).unwrap();
         assert_eq!(library.names.iter().collect::<Vec<_>>(), ["nokit_inv", "nokit_iso", "nokit_ls"]);
         assert_eq!(library.level_shifters.iter().collect::<Vec<_>>(), ["nokit_ls"]);
+        let commented = format!("/* written by nokit */\n/* run: none */\n{LIBERTY}");
+        assert_eq!(LibraryCells::parse(&commented).unwrap(), library);
+        assert!(LibraryCells::parse("/* unterminated").is_err());
         assert!(LibraryCells::parse("").is_err());
         assert!(LibraryCells::parse("library (\"nokit_lib\") {\n}\n").is_err());
         assert!(LibraryCells::parse("cell (\"nokit_inv\") {\n}\n").is_err());

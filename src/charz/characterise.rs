@@ -18,6 +18,9 @@ pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fal
 /// Start of the rising input ramp, in seconds
 const INPUT_START: f64 = 20e-12;
 
+/// Largest transient time step, in seconds
+pub const MAX_STEP: f64 = 2e-12;
+
 #[derive(Debug, Clone)]
 pub struct ArcTables {
     pub arc: ArcPlan,
@@ -57,7 +60,7 @@ pub fn thresholds(header: &Header) -> Thresholds {
 
 /// Time for the output to settle after a ramp, in seconds: generous, because the measurement refuses an unsettled edge
 fn settle_time(ramp: f64, load_pf: f64) -> f64 {
-    1e-9 + 1.5 * ramp + 40e-9 * load_pf
+    1e-9 + 1.5 * ramp + 25e-9 * load_pf
 }
 
 /// The job of one table point: input slew in ns, load in pF
@@ -72,8 +75,8 @@ pub fn point_job(header: &Header, plan: &CellPlan, arc: &ArcPlan, deck: &str, sl
     let fall_start = INPUT_START + rise_ramp + settle;
     let tstop = fall_start + fall_ramp + settle;
 
-    // Keep the step below a tenth of the ramp, within 2 to 10 ps
-    let tmax = crate::ring::round3((rise_ramp.min(fall_ramp) / 10.0).clamp(2e-12, 10e-12));
+    // Hold the step to 2 ps: a fast output edge after a slow input ramp reads up to 2 ps slow at a 10 ps step
+    let tmax = crate::ring::round3((rise_ramp.min(fall_ramp) / 10.0).min(MAX_STEP));
     let request = EdgeRequest {
         input: arc.related.to_lowercase(),
         output: arc.output.to_lowercase(),
