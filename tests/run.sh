@@ -13,22 +13,25 @@ started=$(date +%s)
 step "build"
 cargo build --release --locked
 
-step "unit and ngspice tests"
-cargo test --release --locked -- --test-threads 2
-
 step "flow on the built-in configuration"
 target/release/zigringvth flow
 
-step "signoff of the ring monitor"
-signoff run signoff/rings.toml 2>&1 | tee build/signoff-rings.txt
-verdict=$(tail -n 1 build/signoff-rings.txt)
-case "$verdict" in
-    "SIGNOFF PASS"*) ;;
-    "SIGNOFF OPEN"*)
-        echo "tests: signoff is open on rows of signoff/pending" ;;
-    *)
-        echo "tests: signoff ended with '$verdict'" >&2
-        exit 1 ;;
-esac
+# The tests read the Liberty that the flow has just written
+step "unit and ngspice tests"
+cargo test --release --locked -- --test-threads 2
+
+for config in rings lpflow_plain; do
+    step "signoff of $config"
+    signoff run "signoff/$config.toml" 2>&1 | tee "build/signoff-$config.txt"
+    verdict=$(tail -n 1 "build/signoff-$config.txt")
+    case "$verdict" in
+        "SIGNOFF PASS"*) ;;
+        "SIGNOFF OPEN"*)
+            echo "tests: signoff of $config is open on rows of signoff/pending" ;;
+        *)
+            echo "tests: signoff of $config ended with '$verdict'" >&2
+            exit 1 ;;
+    esac
+done
 
 step "done"

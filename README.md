@@ -1,12 +1,14 @@
 # zigringvth
 
-zigringvth infers the pMOS and nMOS threshold shifts (ΔVtp, ΔVtn) of a sky130 die from the frequencies of three ring oscillators, and is growing towards ageing-aware Liberty for the sky130_fd_sc_hd lpflow kapwr clock and isolation cells. Every number comes from ngspice runs that the tool drives itself through libngspice's shared API.
+zigringvth infers the pMOS and nMOS threshold shifts (ΔVtp, ΔVtn) of a sky130 die from the frequencies of three ring oscillators, and writes Liberty for the sky130_fd_sc_hd lpflow kapwr clock and isolation cells, so far at the fresh state. Every number comes from ngspice runs that the tool drives itself through libngspice's shared API.
 
 The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 11 stages, and each stage is loaded by k = 10 base-size inverters. In the pMOS-scaled ring only the stage's pMOS devices are multiplied by m = 30, and in the nMOS-scaled ring only its nMOS device. The geometry study below chose k and m. From the frequencies F0, F1 and F2 the tool forms T0 = 1/(n·F0) and T12 = 1/(n·F1) − 1/(n·F2), and inverts the pair with a committed calibration. The calibration holds nested quadratic fits of T0 and T12 over a 9×9 grid of shifts from −100 mV to +100 mV, once over the whole grid (the single fit) and once over each half of it (the split fit). Newton's method with a uniqueness check solves for the shifts with both. The method follows section 3 of "A transistor threshold measurement method that uses no measuring instrument".
 
 ## Set-up
 
-You need Rust (cargo), ngspice 45 with its shared library (libngspice.so in /usr/local/lib, or set NGSPICE_LIB_DIR when you build), and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Sign-off needs the `signoff` command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off.
+You need Rust (cargo), ngspice 45 with its shared library (libngspice.so in /usr/local/lib, or set NGSPICE_LIB_DIR when you build), Yosys on PATH, and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Sign-off needs the `signoff` command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off.
+
+The kit's Liberty is read with the liberty-db crate, which is on crates.io under that name.
 
 The error histograms are drawn with the plotters crate, built with its SVG backend only, so they need no font or graphics library.
 
@@ -23,14 +25,17 @@ The flow prints its progress per step and writes its reports under build/reports
 
 | command | what it does |
 |---|---|
-| `zigringvth flow` | shift-method study, ring pilots and grid, calibration check, acceptance run |
+| `zigringvth flow` | shift-method study, ring pilots and grid, calibration check, acceptance run, then the fresh Liberty and its Yosys mapping check |
+| `zigringvth liberty` | DC logic check and characterisation of the lpflow cells, and the fresh Liberty file |
+| `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result equivalent to the source |
+| `zigringvth liberty-report` | writes reports/liberty.md and the one-cell sample from a signoff run of signoff/lpflow_plain.toml |
 | `zigringvth calibrate` | simulates the ring grid and writes the calibration file named in the configuration |
 | `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv`, `split_worst_dvtp_mv`, `split_worst_dvtn_mv` and `unsolved_states`, and writes its report, a JSON record and two histograms |
 | `zigringvth invert --f0 F0 --f1 F1 --f2 F2` | infers (ΔVtp, ΔVtn) in mV from three measured frequencies in Hz, with the single and the split fit |
 | `zigringvth inversion-report` | writes reports/inversion.md from a signoff run of signoff/rings.toml, with the planted faults |
 | `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
 | `zigringvth convergence` | ring periods at the grid corners for three time steps |
-| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core |
+| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core, and cell table points per core-second |
 | `zigringvth geometry` | the ring geometry study over k and m, the reach maps and the choice of k, m and span |
 | `zigringvth geometry-report --results FILE` | writes the geometry report and its figures again from a study record, without simulating |
 
@@ -83,6 +88,30 @@ The frequency is taken from rising crossings of vdd/2 at one stage output, recei
 
 The flow starts one `zigringvth worker` process per core, each with its own libngspice, `set num_threads=1` and its own folder under build/run/. A worker loads a deck once and changes only the shift sources with `alter` between runs. Results are cached under build/cache by a SHA-256 of the deck, the alter commands, the measurement request, the contents of every included model file, the ngspice version and the tool version. Entries are written to a temporary file and renamed, and a damaged entry is simulated again. Results do not depend on the worker count, which a test checks with one worker against four.
 
+## Characterisation and Liberty
+
+`zigringvth liberty` (step 5 of the flow) writes build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib for five cells:
+
+| cell | arcs | notes |
+|---|---|---|
+| lpflow_clkinvkapwr_1 | A→Y | KAPWR is backup_power and powers Y |
+| lpflow_clkbufkapwr_2 | A→X | KAPWR is backup_power |
+| lpflow_isobufsrc_4 | A→X, SLEEP→X | X = A & !SLEEP, is_isolation_cell, SLEEP is the enable pin |
+| lpflow_inputiso0p_1 | A→X, SLEEP→X | X = !SLEEP & A, is_isolation_cell |
+| lpflow_lsbuf_lh_isowell_4 | A→X | A swings to LOWLVPWR, X to VPWR; level-shifter attributes |
+
+The kit's tt Liberty is read for its header (units, thresholds, slew derate, voltage_map, operating conditions and nominal values), for each cell's pins, pg_pins, functions and isolation or level-shifter attributes, and for the index grids of each cell's own delay tables. No table value is taken from it. The cells and the netlist source of each are listed in the `[liberty]` section of flows/default.toml.
+
+Each cell netlist is written to build/tt/CELL.spice, and that file is both what the tool characterises and what signoff simulates. Before any table, the netlist is checked at DC through every input state against the cell's function, and a cell whose output is not within 10 % of a rail is refused with the failing state. The kit's plain SPICE of lpflow_lsbuf_lh_isowell_4 fails this check: its output nMOS stack ends on net a_424_82#, which never reaches VGND, so X sits at 0.43 V with A low. The kit's CDL connects that stack to VGND, so the plain netlist of this cell is taken from the CDL. Its M devices become calls of the kit's fet subcircuits with w, l and m kept, and the CDL's layout parameters (mult, sa, sb, sd, topography, area, perim) are dropped, as the kit's SPICE has none of them.
+
+Every table point is one transient of decks/cell_arc.sp with both output edges. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. The time step is at most 2 ps, and a run whose output does not start and end at its rails is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
+
+Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 5 % or 2 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds, after which the arc would be left out of the file with its measured error. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid.
+
+The written file carries the kit header's values, pg_pin groups with the kit's pg_types, related_power_pin and related_ground_pin on every signal pin, function, power_down_function, area, cell_footprint, the isolation and level-shifter attributes, pin capacitances and the NLDM tables cell_rise, cell_fall, rise_transition and fall_transition with timing_sense. A JSON record beside it gives the DC states, the grids, the between-point errors and the capacitances.
+
+The flow then maps tests/cases/isolation.v (an AND with a sleep input, a buffer and an inverter) onto the written file with tcl/map_isolation.tcl. The check fails unless the mapped netlist uses only cells of that file and Yosys proves it equivalent to the source. In the proof each cell behaves as the kit's functional Verilog says and never as the Liberty under test says, so a wrong function in the file is caught. Level shifters are kept out of the mapping.
+
 ## Sign-off
 
 signoff/rings.toml configures `signoff` for the ring monitor. It includes signoff/rings.limits.toml, a copy of the specification's locked limits that must never be edited (copy it again from the specification's lock folder when the lock changes). Its only bench, `inversion`, is the acceptance run, which writes its report and JSON record into the signoff run folder. CI runs `signoff run signoff/rings.toml` whole and fails unless it ends in SIGNOFF PASS or in SIGNOFF OPEN on rows of signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off.
@@ -97,6 +126,15 @@ The configuration plants three faults, each a patch under tests/faults/ that sig
 
 A fault run copies build/cache, so it simulates again only the rings whose decks the patch changes, and it reads them against the committed calibration, just as a faulty die is read against a good calibration. After a signoff run, `zigringvth inversion-report` writes reports/inversion.md from its folder build/signoff/rings, with the figures that each fault moved.
 
+signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It includes signoff/lpflow_plain.limits.toml from the specification's lock, lists the five cells, names the fresh file as the `lib` of the tt corner, and sets each cell's netlist to the file characterised (`netlist = "build/{corner}/{cell}.spice"`). signoff reads the file with OpenSTA and Yosys, runs its own logic check, simulates every table at a grid point and a between point, and compares the delays and slews with the kit's tables (a median of at most 25 % on plain netlists; the project's goal is 15 %). A cell or arc that missed a bound would be left out of the file and listed as signoff documents it. Two faults patch the Liberty writer, and each build writes the library again from the cached runs, so nothing is simulated:
+
+| fault | patch | check it fails |
+|---|---|---|
+| F4 | f4_load_index_scaled.patch: the last load index of every table scaled by 1000 | arcs |
+| F5 | f5_isobufsrc_rise_fall_swapped.patch: rise and fall exchanged on the A→X arc of isobufsrc_4 | arcs |
+
+After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the flow's record, and a one-cell excerpt of the written file beside it.
+
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
 
 ## Reports
@@ -106,7 +144,8 @@ signoff/pending lists every part of the requirements that is not built yet, one 
 | reports/shift_method.md | threshold error of each shift method, the strong-inversion caveat |
 | reports/ring_convergence.md | period spread and step bias at the grid corners |
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
-| reports/benchmark.md | ring grid wall time with one worker and with every core |
+| reports/benchmark.md | ring grid wall time with one worker and with every core, and cell table points per core-second against fresh ngspice processes |
+| reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, from a signoff run; reports/sky130_fd_sc_hd_lpflow__tt_025C_1v80.sample.lib is one cell of the written file |
 | reports/geometry.md | orthogonality, inversion error and area of the six geometries, reach maps, candidate spans and the choice, with reports/geometry_iso_lines.svg and reports/geometry_angles.svg |
 
 Each report names the command and the run that made it.
