@@ -218,3 +218,156 @@ pub fn library(header: &Header, name: &str, comment: &str, cells: &[CellTables])
     text.close();
     text.out
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::charz::cell::{ArcPlan, CellPlan};
+    use crate::charz::characterise::{ArcTables, PinCapacitance};
+    use crate::charz::function::{Expr, Sense};
+    use crate::charz::netlist::Source;
+    use crate::charz::refine::{Grid, Refinement};
+    use crate::charz::table::ARC_BOUND;
+    use crate::kit::Subckt;
+    use crate::kit_liberty::{self, KitLibrary, OperatingConditions, PgPin, Pin};
+
+    fn header() -> Header {
+        Header {
+            name: "nokit_tt".into(),
+            delay_model: "table_lookup".into(),
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            leakage_power_unit: "1nW".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            nom_process: 1.0,
+            nom_voltage: 1.8,
+            nom_temperature: 25.0,
+            voltage_map: vec![("VPWR".into(), 1.8), ("VGND".into(), 0.0)],
+            operating_conditions: OperatingConditions {
+                name: "nokit_typ".into(),
+                process: 1.0,
+                voltage: 1.8,
+                temperature: 25.0,
+                tree_type: Some("balanced_tree".into()),
+            },
+        }
+    }
+
+    fn pin(name: &str, direction: &str, function: Option<&str>) -> Pin {
+        Pin {
+            name: name.into(),
+            direction: direction.into(),
+            function: function.map(str::to_string),
+            related_power_pin: "VPWR".into(),
+            related_ground_pin: "VGND".into(),
+            power_down_function: None,
+            clock: None,
+            isolation_cell_data_pin: false,
+            isolation_cell_enable_pin: false,
+            level_shifter_data_pin: false,
+            input_signal_level: None,
+        }
+    }
+
+    /// A made-up inverter whose four tables and their corners all differ
+    fn inverter() -> CellTables {
+        let kit = kit_liberty::Cell {
+            name: "nokit_inv".into(),
+            area: 3.75,
+            cell_footprint: Some("nokit_inv".into()),
+            always_on: false,
+            is_isolation_cell: true,
+            is_level_shifter: false,
+            level_shifter_type: None,
+            input_voltage_range: None,
+            output_voltage_range: None,
+            pg_pins: vec![
+                PgPin { name: "VPWR".into(), pg_type: "primary_power".into(), voltage_name: "VPWR".into() },
+                PgPin { name: "VGND".into(), pg_type: "primary_ground".into(), voltage_name: "VGND".into() },
+            ],
+            pins: vec![pin("A", "input", None), pin("Y", "output", Some("!A"))],
+            arcs: vec![],
+        };
+        let grid = Grid { index_1: vec![0.01, 0.1, 1.0], index_2: vec![0.001, 0.01] };
+        let arc = ArcPlan {
+            related: "A".into(),
+            output: "Y".into(),
+            side: Default::default(),
+            sense: Sense::Negative,
+            grid: grid.clone(),
+        };
+        let tables = (0..4)
+            .map(|t| {
+                let values = (0..6).map(|k| 0.01 * (t * 10 + k + 1) as f64).collect();
+                Table::new(grid.index_1.clone(), grid.index_2.clone(), values).unwrap()
+            })
+            .collect();
+        let refinement = Refinement { grid, tables, bound: ARC_BOUND, checks: vec![], rounds: 1, misses: vec![] };
+        let plan = CellPlan {
+            kit,
+            subckt: Subckt { name: "nokit_inv".into(), ports: vec![], devices: vec![] },
+            source: Source::KitSpice,
+            netlist: "nokit_inv.spice".into(),
+            output: "Y".into(),
+            function: Expr::parse("!A").unwrap(),
+            arcs: vec![arc.clone()],
+            nodes: vec![],
+            supplies: vec![],
+            levels: Default::default(),
+        };
+        CellTables {
+            plan,
+            arcs: vec![ArcTables { arc, refinement }],
+            capacitance: vec![PinCapacitance { pin: "A".into(), rise: 0.0021, fall: 0.0019, point: (0.1, 0.001) }],
+        }
+    }
+
+    #[test]
+    fn written_library_reads_back() {
+        eprintln!("liberty: a made-up inverter written and read back with liberty-db");
+        let text = library(&header(), "nokit_lpflow", "nokit test library", &[inverter()]);
+        let read = KitLibrary::parse(&text).unwrap();
+        let mut expected = header();
+        expected.name = "nokit_lpflow".into();
+        expected.voltage_map.sort_by(|a, b| a.0.cmp(&b.0));
+        assert_eq!(read.header, expected);
+        let cell = read.cell("nokit_inv").unwrap();
+        assert_eq!(cell.area, 3.75);
+        assert!(cell.is_isolation_cell);
+        assert_eq!(cell.pin("Y").unwrap().function.as_deref(), Some("!A"));
+        assert_eq!(cell.pin("A").unwrap().related_power_pin, "VPWR");
+        assert_eq!(cell.arcs[0].timing_sense.as_deref(), Some("negative_unate"));
+        assert_eq!(cell.arcs[0].index_1, vec![0.01, 0.1, 1.0]);
+        assert_eq!(cell.arcs[0].index_2, vec![0.001, 0.01]);
+    }
+
+    #[test]
+    fn tables_keep_their_groups_and_rows() {
+        eprintln!("liberty: each table under its own group, rows in index_1 order");
+        let text = library(&header(), "nokit_lpflow", "nokit test library", &[inverter()]);
+
+        // cell_rise holds 0.01..0.06 row by row, cell_fall 0.11..0.16
+        let rise = text.find("cell_rise (").unwrap();
+        let fall = text.find("cell_fall (").unwrap();
+        assert!(text[rise..fall].contains("values (\"0.0100000, 0.0200000\", \\\n"), "{}", &text[rise..fall]);
+        assert!(text[rise..fall].contains("\"0.0500000, 0.0600000\");"));
+        assert!(text[fall..].starts_with("cell_fall (\"zr_delay_3x2\")"));
+        assert!(text[fall..].contains("\"0.1100000, 0.1200000\""));
+        assert!(text.contains("rise_capacitance : 0.0021000;"));
+        assert!(text.contains("capacitance : 0.0020000;"));
+        assert!(text.contains("max_capacitance : 0.01;"));
+        assert!(text.contains("max_transition : 1;"));
+        assert!(text.contains("lu_table_template (\"zr_delay_3x2\")"));
+    }
+}
