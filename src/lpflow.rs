@@ -181,3 +181,38 @@ pub fn fresh(setup: &Setup, build: &Path) -> Result<LibraryRecord> {
     eprintln!("liberty: wrote {} ({} cells)", path.display(), cells.len());
     Ok(record)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::charz::made_up::inverter;
+    use crate::charz::refine::Check;
+
+    fn miss(slew: f64, simulated: f64, interpolated: f64) -> Check {
+        Check { point: (slew, 0.005), table: 1, simulated, interpolated }
+    }
+
+    #[test]
+    fn an_arc_with_misses_is_left_out_with_its_worst() {
+        eprintln!("lpflow: an arc with refinement misses is left out, named by its worst miss in either order");
+        let small = miss(0.05, 0.100, 0.1060);
+        let large = miss(0.5, 0.200, 0.2300);
+        for misses in [vec![small, large], vec![large, small]] {
+            let mut cell = inverter();
+            cell.arcs[0].refinement.misses = misses;
+            let (kept, left_out) = screen(vec![cell]);
+            assert!(kept.is_empty());
+            assert_eq!(left_out.len(), 2, "{left_out:?}");
+            assert!(left_out[0].reason.starts_with("cell_fall misses"), "{}", left_out[0].reason);
+            assert!(left_out[0].reason.contains("15.00 % (30.00 ps) at (0.5 ns"), "{}", left_out[0].reason);
+            assert_eq!(left_out[1].arc, "every arc");
+        }
+    }
+
+    #[test]
+    fn a_clean_arc_is_kept() {
+        let (kept, left_out) = screen(vec![inverter()]);
+        assert_eq!(kept.len(), 1);
+        assert!(left_out.is_empty());
+    }
+}

@@ -5,6 +5,8 @@ pub mod characterise;
 pub mod edge;
 pub mod function;
 pub mod logic;
+#[cfg(test)]
+pub mod made_up;
 pub mod netlist;
 pub mod refine;
 pub mod table;
