@@ -29,7 +29,9 @@ and the test or run that now covers it. A finding whose part is not built yet sa
      - high
      - A DC logic check of every netlist before characterisation, and the plain lsbuf netlist taken from the kit's
        CDL.
-     - Not built yet (signoff/pending row ``zigringvth:lsbuf-cdl``).
+     - ``dc_logic_check_refuses_the_kit_spice_of_the_level_shifter`` in tests/cells.rs (the case
+       tests/cases/lsbuf_kit_spice.toml): the kit's SPICE is refused at A=0 with X at 0.428 V, and the CDL netlist
+       passes. signoff's logic check of signoff/lpflow_plain.toml runs on the CDL netlist.
    * - DR3
      - A derate taken as a ratio at every table point turns negative where the fresh delay is a small difference of
        two edges (18 ps fresh and −3 ps aged for clkinvkapwr_1 at a 1.5 ns input slew).
@@ -74,7 +76,9 @@ and the test or run that now covers it. A finding whose part is not built yet sa
      - medium
      - The include set adds the special nfet and pfet model files. They also need their mismatch-slope parameter
        files, without which ngspice stops on an undefined parameter.
-     - ``every_cell_loads_with_the_include_set`` in tests/rings.rs.
+     - ``every_cell_loads_with_the_include_set`` in tests/rings.rs, and ``every_cell_deck_loads_with_the_include_set``
+       in tests/cells.rs, which also holds each output at its rail (the latch transparent) and fails the latch's deck
+       without the two special model files.
    * - DR9
      - The budget assumed a cheaper ring and fault runs that repeated the grid.
      - medium

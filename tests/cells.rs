@@ -1,0 +1,713 @@
+// Cell characterisation against ngspice and the kit's Liberty
+
+use liberty_db::{DefaultCtx, Library};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use zigringvth::charz::cell::{self, CellPlan};
+use zigringvth::charz::characterise::{self, point_job};
+use zigringvth::charz::function::Expr;
+use zigringvth::charz::logic;
+use zigringvth::charz::netlist::{self, Source};
+use zigringvth::charz::table::ARC_BOUND;
+use zigringvth::config::Config;
+use zigringvth::job::{Job, Measure};
+use zigringvth::kit::{CELLS, Kit, Subckt};
+use zigringvth::kit_liberty::KitLibrary;
+use zigringvth::lpflow;
+use zigringvth::pool::Pool;
+
+const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+const CLOCK_BUFFER: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
+const ISOLATION_BUFFER: &str = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+
+/// The four delay tables every written arc carries
+const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("zigringvth-cells-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn pool(workers: usize, folder: &Path) -> Pool {
+    // SAFETY: set before any worker starts, to the same value in every test
+    unsafe { std::env::set_var("ZIGRINGVTH_EXE", env!("CARGO_BIN_EXE_zigringvth")) };
+    Pool::new(workers, None, &folder.join("run")).unwrap()
+}
+
+fn kit() -> (Kit, KitLibrary) {
+    let kit = Kit::locate().unwrap();
+    let library = KitLibrary::read(&kit.liberty_tt()).unwrap();
+    (kit, library)
+}
+
+/// Netlist source of a cell as the flow configuration chooses it, or the kit's SPICE for a cell outside the flow
+fn source(name: &str) -> Source {
+    let config = Config::load(None).unwrap();
+    config.liberty.sources().into_iter().find(|(cell, _)| cell == name).map_or(Source::KitSpice, |(_, source)| source)
+}
+
+fn plan(kit: &Kit, library: &KitLibrary, name: &str, source: Source, folder: &Path) -> CellPlan {
+    let mut plans = cell::plans(kit, library, &[(name.to_string(), source)], folder, lpflow::FRESH_STATE).unwrap();
+    plans.remove(0)
+}
+
+/// High level of a signal pin, from its related power pin
+fn level(library: &KitLibrary, name: &str, pin: &str) -> f64 {
+    let cell = library.cell(name).unwrap();
+    let power = &cell.pin(pin).unwrap().related_power_pin;
+    let pg = cell.pg_pins.iter().find(|p| &p.name == power).unwrap();
+    library.voltage(&pg.voltage_name).unwrap()
+}
+
+/// Deck start with the models, the subcircuit, a source on every pg_pin and the instance
+fn bench(kit: &Kit, library: &KitLibrary, title: &str, subckt: &Subckt) -> String {
+    let cell = library.cell(&subckt.name).unwrap();
+    let mut deck = format!("* {title}\n{}{}", kit.include_lines(), subckt.render());
+    for pg in &cell.pg_pins {
+        let volts = library.voltage(&pg.voltage_name).unwrap();
+        deck.push_str(&format!("V{0} {0} 0 dc {volts}\n", pg.name.to_lowercase()));
+    }
+    for port in &subckt.ports {
+        let known = cell.pins.iter().any(|p| &p.name == port) || cell.pg_pins.iter().any(|p| &p.name == port);
+        assert!(known, "port {port} of {} is neither a pin nor a pg_pin of its Liberty cell", subckt.name);
+    }
+    let nodes: Vec<String> = subckt.ports.iter().map(|p| p.to_lowercase()).collect();
+    deck.push_str(&format!("Xdut {} {}\n", nodes.join(" "), subckt.name));
+    deck
+}
+
+fn operating_point(label: &str, deck: String, node: &str) -> Job {
+    Job {
+        label: label.to_string(),
+        deck,
+        alters: vec![],
+        measure: Measure::Vectors { analysis: "op".into(), vectors: vec![format!("v({node})")] },
+    }
+}
+
+/// Run a deck with `ngspice -b` in its own folder and read its .meas results
+fn batch(folder: &Path, name: &str, deck: &str, results: &[&str]) -> BTreeMap<String, f64> {
+    let path = folder.join(format!("{name}.sp"));
+    std::fs::write(&path, deck).unwrap();
+    let output = std::process::Command::new("ngspice")
+        .arg("-b")
+        .arg(&path)
+        .current_dir(folder)
+        .output()
+        .unwrap_or_else(|error| panic!("ngspice -b {} did not start: {error}", path.display()));
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join(format!("{name}.log")), &text).unwrap();
+    let errors: Vec<&str> = text.lines().filter(|l| zigringvth::spice::is_error_line(l)).collect();
+    assert!(
+        output.status.success() && errors.is_empty(),
+        "ngspice -b {}: {}, {errors:?}",
+        path.display(),
+        output.status
+    );
+    let mut values = BTreeMap::new();
+    for result in results {
+        let value = text
+            .lines()
+            .filter_map(|l| l.split_once('='))
+            .find(|(key, _)| key.trim() == *result)
+            .and_then(|(_, rest)| rest.split_whitespace().next()?.parse::<f64>().ok())
+            .unwrap_or_else(|| panic!("ngspice -b {} printed no measurement {result}", path.display()));
+        values.insert(result.to_string(), value);
+    }
+    values
+}
+
+#[derive(Debug, Deserialize)]
+struct LogicCase {
+    cell: String,
+    netlist: Source,
+    state: String,
+    reason: String,
+}
+
+#[test]
+fn dc_logic_check_refuses_the_kit_spice_of_the_level_shifter() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/lsbuf_kit_spice.toml");
+    let case: LogicCase = toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    eprintln!("logic: {} from {} must fail at {} ({})", case.cell, case.netlist.describe(), case.state, case.reason);
+    let (kit, library) = kit();
+    let folder = scratch("logic");
+    let pool = pool(2, &folder);
+
+    // Refuse the kit's SPICE at the named state
+    let refused = plan(&kit, &library, &case.cell, case.netlist, &folder.join("spice"));
+    let error = format!("{:#}", logic::check(&kit, &pool, &refused).unwrap_err());
+    eprintln!("  {error}");
+    assert!(error.contains("fails the DC logic check"), "{error}");
+    assert!(error.contains(&format!("at {} the function gives", case.state)), "{error}");
+
+    // Pass the same cell from the kit's CDL
+    let passed = plan(&kit, &library, &case.cell, Source::KitCdl, &folder.join("cdl"));
+    let results = logic::check(&kit, &pool, &passed).unwrap();
+    for result in &results {
+        eprintln!("  CDL at {}: {:.4} V", result.describe(), result.volts);
+    }
+    assert_eq!(results.len(), 2);
+}
+
+#[test]
+fn every_cell_deck_loads_with_the_include_set() {
+    let (kit, library) = kit();
+    let folder = scratch("include");
+    let pool = pool(2, &folder);
+    let mut jobs = Vec::new();
+    let mut expected = Vec::new();
+    for name in CELLS {
+        let source = source(name);
+        eprintln!("include set: {name} from {}", source.describe());
+        let subckt = netlist::subckt(&kit, name, source).unwrap();
+        let cell = library.cell(name).unwrap();
+        let output = cell.outputs()[0].name.clone();
+        let output_level = level(&library, name, &output);
+
+        // Hold the latch transparent and drive D both ways, and set every input of a combinational cell high
+        let states: Vec<BTreeMap<String, bool>> = if name == LATCH {
+            [false, true].iter().map(|&d| [("D".to_string(), d), ("SLEEP_B".to_string(), true)].into()).collect()
+        } else {
+            vec![cell.inputs().iter().map(|p| (p.name.clone(), true)).collect()]
+        };
+        for state in states {
+            let mut deck = bench(&kit, &library, &format!("include set check: {name}"), &subckt);
+            for (pin, high) in &state {
+                let volts = if *high { level(&library, name, pin) } else { 0.0 };
+                deck.push_str(&format!("V{0} {0} 0 dc {volts}\n", pin.to_lowercase()));
+            }
+            deck.push_str(".end\n");
+            let high = if name == LATCH {
+                state["D"]
+            } else {
+                Expr::parse(cell.pin(&output).unwrap().function.as_ref().unwrap()).unwrap().eval(&state).unwrap()
+            };
+            let describe: Vec<String> = state.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
+            jobs.push(operating_point(&format!("{name} at {}", describe.join(" ")), deck, &output.to_lowercase()));
+            expected.push((output.to_lowercase(), if high { output_level } else { 0.0 }, output_level));
+        }
+    }
+    let outcomes = pool.run("include set", &jobs).unwrap();
+    for ((job, outcome), (node, rail, swing)) in jobs.iter().zip(&outcomes).zip(&expected) {
+        let volts = outcome.vectors().unwrap()[&format!("v({node})")][0];
+        eprintln!("  {}: {node} at {volts:.4} V, rail {rail} V", job.label);
+        assert!((volts - rail).abs() < 0.1 * swing, "{}: {node} at {volts} V, not within 10 % of {rail} V", job.label);
+    }
+
+    // Drop the special model files, which leaves the latch's devices unknown
+    let mut bare = jobs.iter().find(|j| j.label.starts_with(LATCH)).unwrap().clone();
+    bare.label = format!("{LATCH} without the special models");
+    bare.deck = bare
+        .deck
+        .lines()
+        .filter(|l| !(l.starts_with(".include") && l.contains("special_")))
+        .collect::<Vec<_>>()
+        .join("\n");
+    assert!(bare.deck.contains("sky130_fd_pr__special_nfet_01v8 "));
+    let error = format!("{:#}", pool.run("latch without the special models", &[bare]).unwrap_err());
+    eprintln!("  without the special models: {}", error.chars().take(300).collect::<String>());
+    assert!(error.contains("without the special models") && error.contains("special_nfet_01v8"), "{error}");
+}
+
+#[test]
+fn pin_capacitance_agrees_with_a_small_signal_analysis() {
+    let (kit, library) = kit();
+    let folder = scratch("capacitance");
+    let pool = pool(2, &folder);
+    let plan = plan(&kit, &library, CLOCK_BUFFER, source(CLOCK_BUFFER), &folder.join("netlists"));
+    let arc = plan.arcs.iter().find(|a| a.related == "A").unwrap();
+    let load = arc.grid.index_2[0];
+    let swing = plan.level("A").unwrap();
+
+    // Characterise the cell for its charge-over-swing capacitance
+    eprintln!("capacitance: characterising {CLOCK_BUFFER}");
+    let limits = Config::load(None).unwrap().liberty.limits();
+    let tables = characterise::cell_tables(&kit, &library.header, &pool, &plan, ARC_BOUND, &limits).unwrap();
+    let pin = tables.capacitance.iter().find(|c| c.pin == "A").unwrap();
+    assert_eq!(pin.point, (arc.grid.index_1[arc.grid.index_1.len() / 2], load));
+
+    // Measure the small-signal capacitance at both input rails, output loaded as in the charge run
+    let frequency = 1e6;
+    let mut small_signal = Vec::new();
+    for (name, volts) in [("low", 0.0), ("high", swing)] {
+        let mut deck =
+            bench(&kit, &library, &format!("{CLOCK_BUFFER} A small-signal capacitance, A {name}"), &plan.subckt);
+        deck.push_str(&format!("Va a 0 dc {volts} ac 1\nHsense sense 0 va 1\nCload x 0 {load}p\n"));
+        deck.push_str(&format!(".ac lin 3 {:e} {:e}\n", 0.5 * frequency, 1.5 * frequency));
+
+        // Save every vector, because with .meas alone batch mode saves nothing for the analysis
+        deck.push_str(&format!(".meas ac input_imag find vi(sense) at={frequency:e}\n.save all\n.end\n"));
+        let values = batch(&folder, &format!("ac_{name}"), &deck, &["input_imag"]);
+
+        // The source current flows into its positive terminal, so the input draws -i(va)
+        small_signal.push(-values["input_imag"] / (2.0 * std::f64::consts::PI * frequency) * 1e12);
+    }
+    let average = 0.5 * (small_signal[0] + small_signal[1]);
+    eprintln!(
+        "  at ({} ns, {load} pF): charge over swing {:.4} fF rising, {:.4} fF falling",
+        pin.point.0,
+        pin.rise * 1e3,
+        pin.fall * 1e3
+    );
+    eprintln!(
+        "  small signal at {frequency:e} Hz: {:.4} fF with A low, {:.4} fF with A high, {:.4} fF on average",
+        small_signal[0] * 1e3,
+        small_signal[1] * 1e3,
+        average * 1e3
+    );
+
+    // The swing adds the first stage's Miller charge and the mid-swing channel charge to the rail average,
+    // so the ratio lies between 1.0 and 1.5 and a factor of 2 either way falls outside
+    for (edge, capacitance) in [("rising", pin.rise), ("falling", pin.fall)] {
+        let ratio = capacitance / average;
+        eprintln!("  {edge}: charge over swing / small signal = {ratio:.3}, allowed 1.0 to 1.5");
+        assert!(
+            (1.0..=1.5).contains(&ratio),
+            "{edge} pin capacitance {capacitance} pF against {average} pF small signal"
+        );
+    }
+}
+
+/// Allowed difference between a table figure and its hand measurement, 1 % or 0.5 ps, whichever is larger
+fn edge_tolerance(hand: f64) -> f64 {
+    (0.01 * hand.abs()).max(0.5e-12)
+}
+
+#[test]
+fn rise_and_fall_match_a_hand_measurement() {
+    let (kit, library) = kit();
+    let folder = scratch("edges");
+    let pool = pool(1, &folder);
+    let plan = plan(&kit, &library, ISOLATION_BUFFER, source(ISOLATION_BUFFER), &folder.join("netlists"));
+    let arc = plan.arcs.iter().find(|a| a.related == "A").unwrap();
+    assert_eq!(arc.timing_sense(), "positive_unate");
+    assert_eq!(arc.side_text(), "SLEEP=0");
+    let slew = arc.grid.index_1[arc.grid.index_1.len() / 2];
+    let load = arc.grid.index_2[arc.grid.index_2.len() / 2];
+    eprintln!("edges: {ISOLATION_BUFFER} A->X at ({slew} ns, {load} pF)");
+
+    // Run the product's point job
+    let deck = plan.arc_deck(&kit, arc).unwrap();
+    let job = point_job(&library.header, &plan, arc, &deck, slew, load).unwrap();
+    let table = pool.run("point job", &[job]).unwrap()[0].edge().unwrap().clone();
+
+    // Check the thresholds the hand deck assumes, 50 % for delays and 20 to 80 % for slews
+    let header = &library.header;
+    let thresholds = [
+        header.input_threshold_pct_rise,
+        header.input_threshold_pct_fall,
+        header.output_threshold_pct_rise,
+        header.output_threshold_pct_fall,
+    ];
+    assert_eq!(thresholds, [50.0; 4]);
+    assert_eq!([header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall], [20.0; 2]);
+    assert_eq!([header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall], [80.0; 2]);
+    assert_eq!(header.slew_derate_from_library, 1.0);
+
+    // Ramp the input straight so that its 20 to 80 % time is the slew, with 3 ns for the output to settle
+    let vdd = level(&library, ISOLATION_BUFFER, "A");
+    assert_eq!(level(&library, ISOLATION_BUFFER, "X"), vdd);
+    let ramp = slew / 0.6;
+    let rise_at = 0.1;
+    let fall_at = rise_at + ramp + 3.0;
+    let stop = fall_at + ramp + 3.0;
+    let mut deck = bench(&kit, &library, &format!("{ISOLATION_BUFFER} A->X by hand"), &plan.subckt);
+    deck.push_str(&format!(
+        "Va a 0 pwl(0 0 {rise_at}n 0 {}n {vdd} {fall_at}n {vdd} {}n 0)\nVsleep sleep 0 dc 0\nCload x 0 {load}p\n",
+        rise_at + ramp,
+        fall_at + ramp
+    ));
+    deck.push_str(&format!(".tran 1p {stop}n 0 1p\n"));
+    let (half, low, high) = (0.5 * vdd, 0.2 * vdd, 0.8 * vdd);
+    deck.push_str(&format!(".meas tran cell_rise trig v(a) val={half} rise=1 targ v(x) val={half} rise=1\n"));
+    deck.push_str(&format!(".meas tran cell_fall trig v(a) val={half} fall=1 targ v(x) val={half} fall=1\n"));
+    deck.push_str(&format!(".meas tran rise_transition trig v(x) val={low} rise=1 targ v(x) val={high} rise=1\n"));
+    deck.push_str(&format!(
+        ".meas tran fall_transition trig v(x) val={high} fall=1 targ v(x) val={low} fall=1\n.end\n"
+    ));
+    let hand = batch(&folder, "hand", &deck, &["cell_rise", "cell_fall", "rise_transition", "fall_transition"]);
+
+    // Compare each table figure with the hand measurement of the same output edge
+    let figures = [
+        ("cell_rise", table.cell_rise),
+        ("cell_fall", table.cell_fall),
+        ("rise_transition", table.rise_transition),
+        ("fall_transition", table.fall_transition),
+    ];
+    for (name, value) in figures {
+        let by_hand = hand[name];
+        let tolerance = edge_tolerance(by_hand);
+        eprintln!(
+            "  {name}: point job {:.3} ps, by hand {:.3} ps, difference {:.3} ps, allowed {:.3} ps",
+            value * 1e12,
+            by_hand * 1e12,
+            (value - by_hand) * 1e12,
+            tolerance * 1e12
+        );
+        assert!((value - by_hand).abs() <= tolerance, "{name}: point job {value:e} s, by hand {by_hand:e} s");
+    }
+
+    // Require rise and fall to differ widely, so that a swap fails the comparison
+    let (rise, fall) = (hand["cell_rise"], hand["cell_fall"]);
+    let tolerance = edge_tolerance(rise).max(edge_tolerance(fall));
+    eprintln!(
+        "  cell_rise - cell_fall = {:.3} ps by hand, {:.1} times the tolerance",
+        (rise - fall) * 1e12,
+        (rise - fall).abs() / tolerance
+    );
+    assert!(
+        (rise - fall).abs() > 5.0 * tolerance,
+        "cell_rise {rise:e} s and cell_fall {fall:e} s are too close to tell a swap"
+    );
+    let (rise, fall) = (hand["rise_transition"], hand["fall_transition"]);
+    let tolerance = edge_tolerance(rise).max(edge_tolerance(fall));
+    eprintln!(
+        "  rise_transition - fall_transition = {:.3} ps by hand, {:.1} times the tolerance",
+        (rise - fall) * 1e12,
+        (rise - fall).abs() / tolerance
+    );
+    assert!(
+        (rise - fall).abs() > 5.0 * tolerance,
+        "rise_transition {rise:e} s and fall_transition {fall:e} s are too close to tell a swap"
+    );
+}
+
+/// One table of a library: where it sits, its index and its rows
+#[derive(Debug, Clone)]
+struct Grid {
+    cell: String,
+    place: String,
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+    rows: Vec<Vec<f64>>,
+}
+
+fn rows(values: &[f64], columns: usize) -> Vec<Vec<f64>> {
+    values.chunks(columns.max(1)).map(|r| r.to_vec()).collect()
+}
+
+fn written_library() -> (PathBuf, String) {
+    let path = lpflow::fresh_library_path(&Path::new(env!("CARGO_MANIFEST_DIR")).join("build"));
+    match std::fs::read_to_string(&path) {
+        Ok(text) => (path, text),
+        Err(error) => {
+            panic!("the written library {} cannot be read ({error}); run `zigringvth flow` first", path.display())
+        }
+    }
+}
+
+fn parse(text: &str, origin: &str) -> Library<DefaultCtx> {
+    Library::<DefaultCtx>::parse_lib(text, None).unwrap_or_else(|error| panic!("{origin} cannot be parsed: {error:?}"))
+}
+
+/// Timing tables of one cell by arc and group, then its internal power tables
+fn library_tables(library: &Library<DefaultCtx>, name: &str) -> Vec<Grid> {
+    let cell = library.cell.get(name).unwrap_or_else(|| panic!("no cell {name}"));
+    let mut found = Vec::new();
+    for pin in cell.pin.iter() {
+        for timing in pin.timing.iter() {
+            let related: Vec<&str> = timing.related_pin.inner.iter().map(|p| p.as_str()).collect();
+            let kind = timing.timing_type.map_or("combinational".to_string(), |t| t.to_string());
+            let groups = [
+                ("cell_rise", &timing.cell_rise),
+                ("cell_fall", &timing.cell_fall),
+                ("rise_transition", &timing.rise_transition),
+                ("fall_transition", &timing.fall_transition),
+                ("rise_constraint", &timing.rise_constraint),
+                ("fall_constraint", &timing.fall_constraint),
+            ];
+            for (group, table) in groups {
+                let Some(table) = table else { continue };
+                found.push(Grid {
+                    cell: name.to_string(),
+                    place: format!("{name} {}->{} {kind} {group}", related.join(" "), pin.name),
+                    index_1: table.index_1.clone(),
+                    index_2: table.index_2.clone(),
+                    rows: rows(&table.values, table.index_2.len()),
+                });
+            }
+        }
+        for power in pin.internal_power.iter() {
+            let related: Vec<&str> = power.related_pin.inner.iter().map(|p| p.as_str()).collect();
+            for (group, table) in
+                [("rise_power", &power.rise_power), ("fall_power", &power.fall_power), ("power", &power.power)]
+            {
+                let Some(table) = table else { continue };
+                found.push(Grid {
+                    cell: name.to_string(),
+                    place: format!("{name} {} internal_power ({}) {group}", pin.name, related.join(" ")),
+                    index_1: table.index_1.clone(),
+                    index_2: table.index_2.clone(),
+                    rows: table.values.inner.chunks(table.values.chunk_size.max(1)).map(|r| r.to_vec()).collect(),
+                });
+            }
+        }
+    }
+    found
+}
+
+/// Every table of a written library, each checked to fill its index
+fn written_tables(library: &Library<DefaultCtx>) -> Vec<Grid> {
+    let mut found = Vec::new();
+    for cell in library.cell.iter() {
+        for grid in library_tables(library, &cell.name) {
+            let filled =
+                grid.rows.len() == grid.index_1.len() && grid.rows.iter().all(|r| r.len() == grid.index_2.len());
+            assert!(
+                filled,
+                "{}: the values do not fill the {}x{} index",
+                grid.place,
+                grid.index_1.len(),
+                grid.index_2.len()
+            );
+            found.push(grid);
+        }
+    }
+    found
+}
+
+/// Written tables that repeat a whole kit table or one of its rows, compared as parsed numbers
+fn copies(kit: &[Grid], written: &[Grid]) -> Vec<String> {
+    let mut found = Vec::new();
+    for table in written {
+        for original in kit {
+            if table.rows == original.rows {
+                found.push(format!("{} repeats the whole kit table {}", table.place, original.place));
+                continue;
+            }
+            for (i, row) in table.rows.iter().enumerate() {
+                if let Some(j) = original.rows.iter().position(|r| r == row) {
+                    found.push(format!("row {i} of {} repeats row {j} of the kit's {}", table.place, original.place));
+                }
+            }
+        }
+    }
+    found
+}
+
+/// Kit tables of every cell that the written library holds
+fn kit_tables_of(kit: &Library<DefaultCtx>, written: &Library<DefaultCtx>) -> Vec<Grid> {
+    let mut found = Vec::new();
+    for cell in written.cell.iter() {
+        assert!(kit.cell.get(cell.name.as_str()).is_some(), "written cell {} is not in the kit's Liberty", cell.name);
+        found.extend(library_tables(kit, &cell.name));
+    }
+    found
+}
+
+/// The written library text with the values of one table replaced
+fn paste(text: &str, grid: &Grid, rows: &[Vec<f64>]) -> String {
+    let (_, arc) = grid.place.split_once(' ').unwrap();
+    let (related, _) = arc.split_once("->").unwrap();
+    let group = grid.place.rsplit(' ').next().unwrap();
+    let cell = text.find(&format!("cell (\"{}\")", grid.cell)).unwrap();
+    let end = text[cell + 1..].find("\n    cell (").map_or(text.len(), |e| cell + 1 + e);
+    let timing = cell + text[cell..end].find(&format!("related_pin : \"{related}\";")).unwrap();
+    let table = timing + text[timing..end].find(&format!("{group} (\"")).unwrap();
+    let values = table + text[table..end].find("values (").unwrap();
+    let close = values + text[values..end].find(");").unwrap() + 2;
+    let body: Vec<String> = rows
+        .iter()
+        .map(|r| format!("\"{}\"", r.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ")))
+        .collect();
+    format!("{}values ({});{}", &text[..values], body.join(", "), &text[close..])
+}
+
+#[test]
+fn no_kit_table_body_is_written() {
+    let (kit, _) = kit();
+    let (path, text) = written_library();
+    eprintln!("copies: {} against the kit's {}", path.display(), kit.liberty_tt().display());
+    let kit_library = parse(&std::fs::read_to_string(kit.liberty_tt()).unwrap(), "the kit's Liberty");
+    let written = parse(&text, &path.display().to_string());
+    let originals = kit_tables_of(&kit_library, &written);
+    let tables = written_tables(&written);
+    let kit_rows: usize = originals.iter().map(|g| g.rows.len()).sum();
+    let written_rows: usize = tables.iter().map(|g| g.rows.len()).sum();
+    eprintln!(
+        "  {} kit tables ({kit_rows} rows) of {} written cells against {} written tables ({written_rows} rows)",
+        originals.len(),
+        written.cell.len(),
+        tables.len()
+    );
+    assert!(!originals.is_empty() && !tables.is_empty());
+    let found = copies(&originals, &tables);
+    assert!(found.is_empty(), "the written library repeats kit tables:\n  {}", found.join("\n  "));
+
+    // Paste one kit row into a written table of the same shape, then the whole kit table
+    let target = tables
+        .iter()
+        .find(|t| {
+            originals
+                .iter()
+                .any(|o| o.place == t.place && o.rows.len() == t.rows.len() && o.index_2.len() == t.index_2.len())
+        })
+        .expect("no written table has the shape of its kit table, so the paste check cannot run");
+    let original = originals.iter().find(|o| o.place == target.place).unwrap();
+    let mut pasted_row = target.rows.clone();
+    pasted_row[2] = original.rows[2].clone();
+    for (what, rows) in [("one kit row", pasted_row), ("the whole kit table", original.rows.clone())] {
+        let mutated = paste(&text, target, &rows);
+        let found = copies(&originals, &written_tables(&parse(&mutated, "the pasted copy")));
+        eprintln!("  {what} pasted into {}: {}", target.place, found.join("; "));
+        assert_eq!(found.len(), 1, "{found:?}");
+        assert!(found[0].contains(&target.place), "{found:?}");
+    }
+}
+
+/// Differences between the written library and the kit's views of its cells, with the written table count
+fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) -> (Vec<String>, usize) {
+    let written =
+        KitLibrary::parse(text).unwrap_or_else(|error| panic!("the written library cannot be read: {error:#}"));
+    let names = written.cell_names();
+    assert!(!names.is_empty(), "the written library holds no cell");
+    let mut problems = Vec::new();
+    let mut differ = |what: String, ours: String, theirs: String| {
+        if ours != theirs {
+            problems.push(format!("{what}: written {ours}, kit {theirs}"));
+        }
+    };
+    let mut arcs = 0;
+    for name in &names {
+        let ours = written.cell(name).unwrap();
+        let theirs = kit.cell(name).unwrap();
+
+        // Compare cell attributes and power pins
+        differ(format!("{name} area"), ours.area.to_string(), theirs.area.to_string());
+        differ(
+            format!("{name} cell_footprint"),
+            format!("{:?}", ours.cell_footprint),
+            format!("{:?}", theirs.cell_footprint),
+        );
+        let pg = |pins: &[zigringvth::kit_liberty::PgPin]| {
+            let mut pins: Vec<String> =
+                pins.iter().map(|p| format!("{} {} {}", p.name, p.pg_type, p.voltage_name)).collect();
+            pins.sort();
+            pins.join(", ")
+        };
+        differ(format!("{name} pg_pins"), pg(&ours.pg_pins), pg(&theirs.pg_pins));
+
+        // Compare signal pins
+        let pins = |cell: &zigringvth::kit_liberty::Cell| {
+            let mut pins: Vec<String> = cell.pins.iter().map(|p| p.name.clone()).collect();
+            pins.sort();
+            pins.join(", ")
+        };
+        differ(format!("{name} pins"), pins(&ours), pins(&theirs));
+        for pin in &ours.pins {
+            let Ok(original) = theirs.pin(&pin.name) else { continue };
+            let what = |attribute: &str| format!("{name}/{} {attribute}", pin.name);
+            differ(what("direction"), pin.direction.clone(), original.direction.clone());
+            differ(what("related_power_pin"), pin.related_power_pin.clone(), original.related_power_pin.clone());
+            differ(what("related_ground_pin"), pin.related_ground_pin.clone(), original.related_ground_pin.clone());
+            differ(what("function"), format!("{:?}", pin.function), format!("{:?}", original.function));
+            if pin.direction == "output" && pin.function.is_none() {
+                differ(what("function"), "none".into(), "a function".into());
+            }
+        }
+
+        // Match every written arc to the kit's
+        if ours.arcs.is_empty() {
+            differ(format!("{name} arcs"), "none".into(), "at least one".into());
+        }
+        for arc in &ours.arcs {
+            let what = format!("{name} {}->{} timing_sense", arc.related_pin, arc.pin);
+            match theirs
+                .arcs
+                .iter()
+                .find(|a| a.pin == arc.pin && a.related_pin == arc.related_pin && a.timing_type == arc.timing_type)
+            {
+                Some(original) => {
+                    differ(what, format!("{:?}", arc.timing_sense), format!("{:?}", original.timing_sense))
+                }
+                None => differ(what, format!("{:?}", arc.timing_sense), "no such arc".into()),
+            }
+            if arc.timing_sense.is_none() {
+                differ(
+                    format!("{name} {}->{} timing_sense", arc.related_pin, arc.pin),
+                    "none".into(),
+                    "a sense".into(),
+                );
+            }
+        }
+        arcs += ours.arcs.len();
+    }
+
+    // Check every written table's index against the kit's table of the same arc and group
+    let written_parsed = parse(text, "the written library");
+    let originals = kit_tables_of(kit_parsed, &written_parsed);
+    let tables = written_tables(&written_parsed);
+    if tables.len() != DELAY_TABLES.len() * arcs {
+        problems.push(format!("{} tables for {arcs} arcs, not the four delay tables of each", tables.len()));
+    }
+    for table in &tables {
+        let group = table.place.rsplit(' ').next().unwrap();
+        if !DELAY_TABLES.contains(&group) {
+            problems.push(format!("{} is not a delay table", table.place));
+        }
+        let Some(original) = originals.iter().find(|o| o.place == table.place) else {
+            problems.push(format!("the kit has no table {}", table.place));
+            continue;
+        };
+        for (axis, index, kit_index) in
+            [("index_1", &table.index_1, &original.index_1), ("index_2", &table.index_2, &original.index_2)]
+        {
+            if !strictly_increasing(index) {
+                problems.push(format!("{} {axis} {index:?} is not strictly increasing", table.place));
+            }
+            let missing: Vec<&f64> = kit_index.iter().filter(|v| !index.contains(v)).collect();
+            if !missing.is_empty() {
+                problems.push(format!("{} {axis} lacks the kit's values {missing:?}", table.place));
+            }
+        }
+        if !table.rows.iter().flatten().all(|v| v.is_finite()) {
+            problems.push(format!("{} holds a value that is not finite", table.place));
+        }
+    }
+    (problems, tables.len())
+}
+
+fn strictly_increasing(values: &[f64]) -> bool {
+    values.len() >= 2 && values.windows(2).all(|w| w[0] < w[1])
+}
+
+#[test]
+fn written_library_reads_back_with_the_kit_cell_views() {
+    let (kit, kit_library) = kit();
+    let (path, text) = written_library();
+    eprintln!("round trip: {} against the kit's cell views", path.display());
+    let kit_parsed = parse(&std::fs::read_to_string(kit.liberty_tt()).unwrap(), "the kit's Liberty");
+    let (problems, tables) = round_trip(&text, &kit_library, &kit_parsed);
+    assert!(problems.is_empty(), "{}:\n  {}", path.display(), problems.join("\n  "));
+    let written = KitLibrary::parse(&text).unwrap();
+    for name in written.cell_names() {
+        let cell = written.cell(&name).unwrap();
+        let senses: Vec<String> = cell
+            .arcs
+            .iter()
+            .map(|a| format!("{}->{} {}", a.related_pin, a.pin, a.timing_sense.clone().unwrap_or_default()))
+            .collect();
+        eprintln!("  {name}: {} pg_pins, {} pins, {}", cell.pg_pins.len(), cell.pins.len(), senses.join(", "));
+    }
+    eprintln!("  {tables} tables hold the kit's index values on strictly increasing axes");
+
+    // Catch each single change to a copy
+    let changes = [
+        ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "timing_sense"),
+        ("related_power_pin : \"KAPWR\";", "related_power_pin : \"VPWR\";", "related_power_pin"),
+        ("pg_type : backup_power;", "pg_type : primary_power;", "pg_pins"),
+        ("function : \"!A\";", "function : \"A\";", "function"),
+        ("area : 3.7536;", "area : 3.7537;", "area"),
+        ("index_1 (\"0.01, ", "index_1 (\"0.011, ", "lacks the kit's values"),
+    ];
+    for (from, to, named) in changes {
+        assert!(text.contains(from), "the written library has no `{from}` to change");
+        let (problems, _) = round_trip(&text.replacen(from, to, 1), &kit_library, &kit_parsed);
+        eprintln!("  `{from}` changed to `{to}`: {}", problems.join("; "));
+        assert!(problems.iter().any(|p| p.contains(named)), "`{to}` was not caught: {problems:?}");
+    }
+}
