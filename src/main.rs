@@ -111,10 +111,13 @@ enum Commands {
         #[arg(long, default_value = "build/reports/ring_convergence.md")]
         report: PathBuf,
     },
-    /// Time the ring grid with one worker and with every core, without the cache
+    /// Time the ring grid and the cell tables without the cache, and write their sections of the report
     Benchmark {
         #[command(flatten)]
         common: Common,
+        /// Part to run; a single part keeps the other part's section of the existing report
+        #[arg(long, value_enum, default_value = "all")]
+        part: benchmark::Part,
         #[arg(long, default_value = "build/reports/benchmark.md")]
         report: PathBuf,
     },
@@ -149,6 +152,23 @@ enum Commands {
         /// Folder for the script, the mapped netlist and the Yosys log
         #[arg(long, default_value = "build/mapping")]
         work: PathBuf,
+    },
+    /// Write the Liberty report from a signoff run and the library record, and a one-cell sample
+    LibertyReport {
+        /// The signoff run folder of the lpflow configuration
+        #[arg(long, default_value = "build/signoff/lpflow_plain")]
+        signoff: PathBuf,
+        /// JSON record of the written library
+        #[arg(long, default_value = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.json")]
+        record: PathBuf,
+        #[arg(long, default_value = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib")]
+        library: PathBuf,
+        #[arg(long, default_value = "reports/liberty.md")]
+        output: PathBuf,
+        #[arg(long, default_value = "reports/sky130_fd_sc_hd_lpflow__tt_025C_1v80.sample.lib")]
+        sample: PathBuf,
+        #[arg(long, default_value = "sky130_fd_sc_hd__lpflow_isobufsrc_4")]
+        sample_cell: String,
     },
     /// Serve jobs on stdin and stdout (started by the other commands)
     #[command(hide = true)]
@@ -264,9 +284,16 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Commands::Mapping { liberty, design, work } => mapping_command(&liberty, &design, &work),
-        Commands::Benchmark { common, report } => {
-            let timings = benchmark::run(&common.options())?;
-            write_file(&report, &benchmark::markdown(&timings))
+        Commands::LibertyReport { signoff, record, library, output, sample, sample_cell } => {
+            zigringvth::liberty_report::run(&zigringvth::liberty_report::Paths {
+                signoff,
+                record,
+                library,
+                output,
+                sample,
+                sample_cell,
+            })
         }
+        Commands::Benchmark { common, part, report } => benchmark::command(&common.options(), part, &report),
     }
 }
