@@ -532,7 +532,6 @@ pub fn markdown(benchmark: &CellBenchmark) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::charz::edge::Thresholds;
 
     fn request(follows: bool) -> EdgeRequest {
         EdgeRequest {
@@ -541,17 +540,7 @@ mod tests {
             source: "vin".into(),
             input_swing: 1.8,
             output_swing: 1.8,
-            thresholds: Thresholds {
-                input_rise: 0.5,
-                input_fall: 0.5,
-                output_rise: 0.5,
-                output_fall: 0.5,
-                slew_lower_rise: 0.2,
-                slew_upper_rise: 0.8,
-                slew_lower_fall: 0.2,
-                slew_upper_fall: 0.8,
-                slew_derate: 1.0,
-            },
+            thresholds: crate::charz::made_up::thresholds(),
             rise_start: 2e-11,
             fall_start: 3e-9,
             tstop: 6e-9,

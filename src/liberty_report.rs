@@ -1,13 +1,14 @@
 // Fresh Liberty report
 
+use crate::cache::sha256_hex;
 use crate::charz::table::ARC_BOUND;
 use crate::kit_liberty::KitLibrary;
 use crate::lpflow::FRESH_STATE;
+use crate::orthogonality::median;
 use crate::report::{table, write_file};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 use serde_json::Value;
-use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
 use std::time::{SystemTime, UNIX_EPOCH};
 
@@ -375,17 +376,6 @@ pub fn parse_reference(text: &str, source: &str) -> Result<Vec<ReferenceRow>> {
     Ok(rows)
 }
 
-pub fn median(values: &[f64]) -> Option<f64> {
-    let mut sorted = values.to_vec();
-    sorted.sort_by(f64::total_cmp);
-    let middle = sorted.len() / 2;
-    match sorted.len() {
-        0 => None,
-        n if n % 2 == 1 => Some(sorted[middle]),
-        _ => Some(0.5 * (sorted[middle - 1] + sorted[middle])),
-    }
-}
-
 /// Signoff writes an arc as A-X where the record writes A->X
 pub fn signoff_arc(arc: &str) -> String {
     arc.replace("->", "-")
@@ -511,22 +501,22 @@ pub fn markdown(library: &Path, record: &Record, signoff: &Signoff, rows: &[Refe
         all.len(),
         overall
     ));
-    let cell_median = |cell: &str| {
+    let cell_median = |cell: &str| -> Result<f64> {
         let errors: Vec<f64> = rows.iter().filter(|r| r.cell == cell).map(ReferenceRow::error_pct).collect();
-        median(&errors).unwrap_or(f64::NAN)
+        median(&errors).ok_or_else(|| anyhow!("the reference CSV has no row of {cell}"))
     };
     let reference_rows: Vec<Vec<String>> = views
         .iter()
         .map(|v| {
-            vec![
+            Ok(vec![
                 v.record.cell.clone(),
                 v.record.arc.clone(),
                 v.rows.to_string(),
                 format!("{:.2}", v.median_pct),
-                format!("{:.2}", cell_median(&v.record.cell)),
-            ]
+                format!("{:.2}", cell_median(&v.record.cell)?),
+            ])
         })
-        .collect();
+        .collect::<Result<_>>()?;
     text.push_str(&table(&["cell", "arc", "rows", "arc median (%)", "cell median (%)"], &reference_rows));
 
     // Compare lookups with ngspice
@@ -717,10 +707,6 @@ fn utc_text(time: SystemTime) -> Result<String> {
     let month = if month_index < 10 { month_index + 3 } else { month_index - 9 };
     let year = year_of_era + era * 400 + i64::from(month <= 2);
     Ok(format!("{year:04}-{month:02}-{day:02} {:02}:{:02} UTC", rest / 3600, rest % 3600 / 60))
-}
-
-fn sha256_hex(bytes: &[u8]) -> String {
-    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
 }
 
 /// Paths the report reads and writes

@@ -2,6 +2,7 @@
 
 use crate::charz::cell::{ArcPlan, CellPlan};
 use crate::charz::characterise::{ArcTables, CellTables, PinCapacitance};
+use crate::charz::edge::Thresholds;
 use crate::charz::function::{Expr, Sense};
 use crate::charz::netlist::Source;
 use crate::charz::refine::{Grid, Refinement};
@@ -111,3 +112,18 @@ pub fn inverter() -> CellTables {
     }
 }
 
+
+/// Delay thresholds at 50 % and slew thresholds at 20 and 80 %, with no derate
+pub fn thresholds() -> Thresholds {
+    Thresholds {
+        input_rise: 0.5,
+        input_fall: 0.5,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        slew_lower_rise: 0.2,
+        slew_upper_rise: 0.8,
+        slew_lower_fall: 0.2,
+        slew_upper_fall: 0.8,
+        slew_derate: 1.0,
+    }
+}
