@@ -518,9 +518,9 @@ pub fn markdown(benchmark: &CellBenchmark) -> Result<String> {
         "\nThe one-minute load average of the machine was {before:.2} before the worker started and {after:.2} after \
          the last child ended."
     ));
-    if before >= 0.5 || after >= 1.5 {
-        text.push_str(" The machine was therefore shared with other processes, and what they were is unknown.");
-    }
+    text.push_str(
+        " The load average decays over about a minute, so it also carries work that ended just before the run.",
+    );
     text.push_str(&format!(
         " The child processes ran `ngspice -b` of {} from the PATH. You can time this part alone with \
          `zigringvth benchmark --part cells`, which keeps the ring section of the report.\n\nRun:\n\n- {}\n",
