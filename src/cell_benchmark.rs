@@ -534,19 +534,7 @@ mod tests {
     use super::*;
 
     fn request(follows: bool) -> EdgeRequest {
-        EdgeRequest {
-            input: "a".into(),
-            output: "x".into(),
-            source: "vin".into(),
-            input_swing: 1.8,
-            output_swing: 1.8,
-            thresholds: crate::charz::made_up::thresholds(),
-            rise_start: 2e-11,
-            fall_start: 3e-9,
-            tstop: 6e-9,
-            tmax: 2e-12,
-            follows,
-        }
+        crate::charz::made_up::edge_request(follows, 1.8, [2e-11, 3e-9, 6e-9, 2e-12])
     }
 
     const MODELS: &str = ".temp 25\n.include \"nokit/models.spice\"\n";

@@ -1,13 +1,13 @@
 // Fresh Liberty report
 
 use crate::cache::sha256_hex;
+use crate::charz::characterise::TABLES;
 use crate::charz::table::ARC_BOUND;
 use crate::kit_liberty::KitLibrary;
-use crate::lpflow::FRESH_STATE;
+use crate::lpflow::{ArcSummary as RecordArc, FRESH_STATE, LibraryRecord as Record};
 use crate::orthogonality::median;
 use crate::report::{table, write_file};
 use anyhow::{Context, Result, anyhow, bail};
-use serde::Deserialize;
 use serde_json::Value;
 use std::path::{Path, PathBuf};
 use std::time::{SystemTime, UNIX_EPOCH};
@@ -18,44 +18,6 @@ pub const SPEC_KIT_MEDIAN_PCT: f64 = 25.0;
 pub const GOAL_KIT_MEDIAN_PCT: f64 = 15.0;
 
 const MEDIAN_FIGURE: &str = "kit_median_error_tt_plain_pct";
-const TABLE_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
-
-/// The flow's record of a written library, as far as the report reads it
-#[derive(Debug, Clone, Deserialize)]
-pub struct Record {
-    pub run: String,
-    pub library: String,
-    pub arcs: Vec<RecordArc>,
-    /// Cell, pin, rise and fall capacitance in pF
-    pub capacitance: Vec<(String, String, f64, f64)>,
-    pub left_out: Vec<LeftOut>,
-}
-
-#[derive(Debug, Clone, Deserialize)]
-pub struct RecordArc {
-    pub cell: String,
-    pub arc: String,
-    pub kit_points: (usize, usize),
-    pub points: (usize, usize),
-    pub rounds: usize,
-    pub between_points: usize,
-    /// Table, error in percent, error in ps
-    pub worst_between: Vec<(String, f64, f64)>,
-}
-
-#[derive(Debug, Clone, Deserialize)]
-pub struct LeftOut {
-    pub cell: String,
-    pub arc: String,
-    pub reason: String,
-}
-
-impl Record {
-    pub fn read(path: &Path) -> Result<Record> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading the library record {}", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("the library record {} is garbled", path.display()))
-    }
-}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Quantity {
@@ -580,7 +542,7 @@ pub fn markdown(library: &Path, record: &Record, signoff: &Signoff, rows: &[Refe
             arc.rounds.to_string(),
             arc.between_points.to_string(),
         ];
-        for name in TABLE_NAMES {
+        for name in TABLES {
             let (_, pct, ps) = arc
                 .worst_between
                 .iter()
@@ -591,7 +553,7 @@ pub fn markdown(library: &Path, record: &Record, signoff: &Signoff, rows: &[Refe
         refinement_rows.push(row);
     }
     let mut head = vec!["cell", "arc", "kit grid", "written grid", "rounds", "between points"];
-    head.extend(TABLE_NAMES);
+    head.extend(TABLES);
     text.push_str(&table(&head, &refinement_rows));
 
     // List pin capacitances

@@ -9,7 +9,7 @@ use crate::kit_liberty::KitLibrary;
 use crate::liberty;
 use crate::report::write_file;
 use anyhow::{Context, Result};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
 /// Name of the fresh library and its file
@@ -22,7 +22,7 @@ pub fn fresh_library_path(build: &Path) -> PathBuf {
 }
 
 /// A table or arc that is not written, with its measured error
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LeftOut {
     pub cell: String,
     pub arc: String,
@@ -30,7 +30,7 @@ pub struct LeftOut {
 }
 
 /// Figures of one written arc
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct ArcSummary {
     pub cell: String,
     pub arc: String,
@@ -43,7 +43,7 @@ pub struct ArcSummary {
     pub worst_between: Vec<(String, f64, f64)>,
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LibraryRecord {
     pub run: String,
     pub library: String,
@@ -51,6 +51,13 @@ pub struct LibraryRecord {
     pub arcs: Vec<ArcSummary>,
     pub capacitance: Vec<(String, String, f64, f64)>,
     pub left_out: Vec<LeftOut>,
+}
+
+impl LibraryRecord {
+    pub fn read(path: &Path) -> Result<LibraryRecord> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading the library record {}", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("the library record {} is garbled", path.display()))
+    }
 }
 
 /// DC check every cell, then characterise the ones that pass

@@ -157,19 +157,7 @@ mod tests {
     use super::*;
 
     fn request(follows: bool) -> EdgeRequest {
-        EdgeRequest {
-            input: "a".into(),
-            output: "x".into(),
-            source: "vin".into(),
-            input_swing: 1.0,
-            output_swing: 1.0,
-            thresholds: crate::charz::made_up::thresholds(),
-            rise_start: 1.0,
-            fall_start: 11.0,
-            tstop: 21.0,
-            tmax: 0.01,
-            follows,
-        }
+        crate::charz::made_up::edge_request(follows, 1.0, [1.0, 11.0, 21.0, 0.01])
     }
 
     /// Piecewise-linear ramp from 0 to 1 starting at `at` lasting `width`, and back down at `back`

@@ -2,7 +2,7 @@
 
 use crate::charz::cell::{ArcPlan, CellPlan};
 use crate::charz::characterise::{ArcTables, CellTables, PinCapacitance};
-use crate::charz::edge::Thresholds;
+use crate::charz::edge::{EdgeRequest, Thresholds};
 use crate::charz::function::{Expr, Sense};
 use crate::charz::netlist::Source;
 use crate::charz::refine::{Grid, Refinement};
@@ -125,5 +125,22 @@ pub fn thresholds() -> Thresholds {
         slew_lower_fall: 0.2,
         slew_upper_fall: 0.8,
         slew_derate: 1.0,
+    }
+}
+
+/// An edge request from node a to node x through source vin; times are rise start, fall start, stop and step
+pub fn edge_request(follows: bool, swing: f64, times: [f64; 4]) -> EdgeRequest {
+    EdgeRequest {
+        input: "a".into(),
+        output: "x".into(),
+        source: "vin".into(),
+        input_swing: swing,
+        output_swing: swing,
+        thresholds: thresholds(),
+        rise_start: times[0],
+        fall_start: times[1],
+        tstop: times[2],
+        tmax: times[3],
+        follows,
     }
 }
