@@ -39,6 +39,8 @@ pub struct Lookup {
     pub quantity: Quantity,
     pub edge: Edge,
     pub between: bool,
+    /// Number of a sharp-bend check, which signoff adds where a table bends
+    pub bend: Option<u32>,
     pub status: String,
     pub table_ps: f64,
     pub ngspice_ps: Vec<f64>,
@@ -77,7 +79,11 @@ impl Lookup {
             Edge::Rise => "rise",
             Edge::Fall => "fall",
         };
-        let point = if self.between { "between point" } else { "grid point" };
+        let point = match (self.bend, self.between) {
+            (Some(bend), _) => format!("bend {bend}"),
+            (None, true) => "between point".to_string(),
+            (None, false) => "grid point".to_string(),
+        };
         format!("{quantity} {edge}, {point}")
     }
 }
@@ -182,10 +188,13 @@ fn arcs_item(item: &Value, lookups: &mut Vec<Lookup>, capacitance: &mut Vec<Capa
                 "fall" => Edge::Fall,
                 other => bail!("{place} has the edge `{other}`, neither rise nor fall"),
             };
-            let between = match rest {
-                [] => false,
-                ["between"] => true,
-                _ => bail!("{place} ends in neither the edge nor `between`"),
+            let (between, bend) = match rest {
+                [] => (false, None),
+                ["between"] => (true, None),
+                [last] if last.strip_prefix("bend").is_some_and(|n| n.parse::<u32>().is_ok()) => {
+                    (false, last.strip_prefix("bend").and_then(|n| n.parse().ok()))
+                }
+                _ => bail!("{place} ends in neither the edge, `between` nor `bendN`"),
             };
             lookups.push(Lookup {
                 cell,
@@ -193,6 +202,7 @@ fn arcs_item(item: &Value, lookups: &mut Vec<Lookup>, capacitance: &mut Vec<Capa
                 quantity,
                 edge,
                 between,
+                bend,
                 status,
                 table_ps: number(item, "table_ps", &place)?,
                 ngspice_ps: ngspice_values(item, &place)?,
@@ -349,6 +359,8 @@ pub struct ArcView<'a> {
     pub record: &'a RecordArc,
     /// Indexed by quantity, edge and point (grid, between)
     pub lookups: [[[&'a Lookup; 2]; 2]; 2],
+    /// Sharp-bend checks of the arc, where signoff made any
+    pub bends: Vec<&'a Lookup>,
     pub rows: usize,
     pub median_pct: f64,
 }
@@ -374,7 +386,12 @@ pub fn arc_views<'a>(record: &'a Record, signoff: &'a Signoff, rows: &[Reference
     for (arc, (cell, name)) in record.arcs.iter().zip(&named) {
         let find = |quantity: Quantity, edge: Edge, between: bool| -> Result<&'a Lookup> {
             let mut found = signoff.lookups.iter().filter(|l| {
-                &l.cell == cell && &l.arc == name && l.quantity == quantity && l.edge == edge && l.between == between
+                &l.cell == cell
+                    && &l.arc == name
+                    && l.quantity == quantity
+                    && l.edge == edge
+                    && l.between == between
+                    && l.bend.is_none()
             });
             let first = found.next();
             if found.next().is_some() {
@@ -402,7 +419,8 @@ pub fn arc_views<'a>(record: &'a Record, signoff: &'a Signoff, rows: &[Reference
             rows.iter().filter(|r| &r.cell == cell && &r.arc == name).map(ReferenceRow::error_pct).collect();
         let median_pct = median(&errors)
             .ok_or_else(|| anyhow!("the reference CSV has no row of {cell} {name}, an arc that the library record lists"))?;
-        views.push(ArcView { record: arc, lookups: [lookups[0], lookups[1]], rows: errors.len(), median_pct });
+        let bends = signoff.lookups.iter().filter(|l| &l.cell == cell && &l.arc == name && l.bend.is_some()).collect();
+        views.push(ArcView { record: arc, lookups: [lookups[0], lookups[1]], bends, rows: errors.len(), median_pct });
     }
     Ok(views)
 }
@@ -511,7 +529,8 @@ pub fn markdown(library: &Path, record: &Record, signoff: &Signoff, rows: &[Refe
     let worst_rows: Vec<Vec<String>> = views
         .iter()
         .map(|view| {
-            let lookup = worst(view.lookups.iter().flatten().flatten().copied()).expect("eight lookups per arc");
+            let lookup = worst(view.lookups.iter().flatten().flatten().chain(&view.bends).copied())
+                .expect("eight lookups per arc");
             vec![
                 view.record.cell.clone(),
                 view.record.arc.clone(),
@@ -747,6 +766,7 @@ mod tests {
             quantity: Quantity::Delay,
             edge: Edge::Rise,
             between: false,
+            bend: None,
             status: "pass".into(),
             table_ps,
             ngspice_ps: vec![ngspice_ps],
@@ -920,6 +940,19 @@ mod tests {
         assert!(text.contains("| nokit_buf_1 | A->X | 7x7 | 8x7 | 2 | 130 | 3.50 % (4.25 ps) |"), "{text}");
         assert!(text.contains("| nokit_buf_1 | A | 2.000 | 2.100 | pass: capacitance is 2 fF"), "{text}");
         assert!(text.contains("No arc or cell was left out"), "{text}");
+
+        // A sharp-bend check is read, and its larger share becomes the arc's worst
+        let mut bent = report_json(true, true);
+        let items = bent["checks"]["arcs"]["items"].as_array_mut().unwrap();
+        items.push(arcs_item("nokit_buf_1/tt/delay/A-X/fall/bend3", 120.0, 110.0));
+        let folder = signoff_folder("bend", Some(&bent.to_string()));
+        let with_bend = read_signoff(&folder).unwrap();
+        let text = markdown(Path::new("nokit.lib"), &record(), &with_bend, &rows, &"0".repeat(64)).unwrap();
+        assert!(text.contains("| nokit_buf_1 | A->X | delay fall, bend 3 | 10.00 ps (9.09 %) | 182 % | pass |"), "{text}");
+        let items = bent["checks"]["arcs"]["items"].as_array_mut().unwrap();
+        items.push(arcs_item("nokit_buf_1/tt/delay/A-X/fall/bendy", 120.0, 110.0));
+        let folder = signoff_folder("garbled-bend", Some(&bent.to_string()));
+        assert!(read_signoff(&folder).is_err());
 
         // An arc that report.json lacks
         let mut extra = record();
