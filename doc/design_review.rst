@@ -53,7 +53,7 @@ and the test or run that now covers it. A finding whose part is not built yet sa
        in ``unsolved_states``, which must be 0. Fault runs reuse the copied cache and simulate only the rings whose
        decks the patch changes.
      - The flow rebuilds the calibration and stops when either fit inverts the grid more than 0.1 mV away from the
-       committed one (``agreement_measures_a_known_offset`` and ``agreement_covers_the_split_fit`` in src/accept.rs).
+       committed one (``agreement_measures_a_known_offset`` and ``agreement_covers_the_split_fit`` in src/monitor/grid.rs).
        The fault entries F1, F2 and F3 in signoff/rings.toml are each caught by an inversion row in the signoff run
        named in reports/inversion.md, which gives the figures that each moved.
    * - DR6
@@ -61,8 +61,8 @@ and the test or run that now covers it. A finding whose part is not built yet sa
      - medium
      - The half is chosen once from the single-fit root, with the shared row in the upper half. The fresh state and
        every ageing state are inverted and reported beside the random states.
-     - ``shared_row_goes_to_the_upper_half`` in src/calibration.rs (a root on the shared row and 1 nV either side of
-       it), ``split_reads_the_half_of_the_single_root`` in src/invert.rs, and the split-fit table of
+     - ``shared_row_goes_to_the_upper_half`` in src/monitor/calibration.rs (a root on the shared row and 1 nV either side of
+       it), ``split_reads_the_half_of_the_single_root`` in src/monitor/invert.rs, and the split-fit table of
        reports/inversion.md, which lists the named states with the half that solved each.
    * - DR7
      - ``delvto`` and the gate-series source give different strong-inversion currents, so matching curves picks
@@ -108,7 +108,7 @@ A second reading of the plan and the specification raised two more cases.
        and the inversion bench prints both split figures over the 20 off-grid states, of which 11 are read in the
        lower half.
      - The split rows of ``signoff run signoff/rings.toml`` and ``split_recovers_halves_that_differ`` in
-       src/calibration.rs (two halves of different shape, each recovered by its own fit).
+       src/monitor/calibration.rs (two halves of different shape, each recovered by its own fit).
    * - R2.2
      - Latch setup taken at the last D arrival for which Q still settles lets Q arrive several regeneration time
        constants late, so OpenSTA uses a D to Q delay that no longer holds.
@@ -140,7 +140,7 @@ rebuilt. Four more cases were raised.
        widened by 2 mV on every outer edge, and a reading whose root or last Newton iterate lies beyond it is refused
        as outside the calibrated domain, with the nearest edge named.
      - ``seam_states_solve_from_either_side``, ``split_refuses_a_root_past_one_step_across_the_seam`` and
-       ``guard_band_edges`` in src/invert.rs, ``invert_refuses_a_state_past_the_guard_band`` in tests/cli.rs and
+       ``guard_band_edges`` in src/monitor/invert.rs, ``invert_refuses_a_state_past_the_guard_band`` in tests/cli.rs and
        ``dies_beyond_the_grid_read_as_outside_the_domain`` in tests/rings.rs (rings simulated at (0, −200 mV) and
        (+200 mV, 0)). The fresh state of reports/inversion.md is solved by the upper half at ΔVtp = −0.077 mV
        (k = 10, m = 30).
@@ -166,5 +166,5 @@ rebuilt. Four more cases were raised.
      - The span table of reports/geometry.md and its angle tables of the ±100, ±150, ±200 and ±250 mV grids, each
        simulated and judged on its own 9×9 grid, from the run of ``zigringvth geometry`` at commit 5d22a61. No span
        of k = 10, m = 30 passes, and that miss stands in signoff/pending (``zigringvth:geometry-span``). The rule
-       itself is tested by ``readable_region_of_a_made_up_map`` in src/orthogonality.rs and exercised on simulated
+       itself is tested by ``readable_region_of_a_made_up_map`` in src/geometry/orthogonality.rs and exercised on simulated
        5×5 grids by tests/geometry.rs in CI.

@@ -1,7 +1,8 @@
 // Flow configuration
 
-use crate::calibration::Geometry;
-use crate::ring::PeriodRule;
+use crate::monitor::accept::AcceptanceSet;
+use crate::monitor::calibration::Geometry;
+use crate::sim::period::PeriodRule;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
@@ -173,6 +174,16 @@ impl Config {
         }
     }
 
+    /// The acceptance states' grid, draw and ageing shifts
+    pub fn acceptance_set(&self) -> AcceptanceSet {
+        AcceptanceSet {
+            grid: self.grid_values(),
+            count: self.acceptance.states,
+            seed: self.acceptance.seed,
+            ageing: self.ageing_shifts(),
+        }
+    }
+
     /// Ageing shifts dVtp = a * t^(1/6), with dVtn = 0
     pub fn ageing_shifts(&self) -> Vec<(f64, f64)> {
         self.ageing.times.iter().map(|&t| (t, self.ageing.a * t.powf(1.0 / 6.0))).collect()
@@ -182,6 +193,8 @@ impl Config {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::monitor::accept::acceptance_states;
+    use crate::monitor::states::{State, in_last_interval};
 
     #[test]
     fn default_configuration_loads() {
@@ -209,6 +222,18 @@ mod tests {
         // 2 mV * (1e7)^(1/6) = 2 mV * 14.678 = 29.36 mV
         assert!((shifts[1].1 - 0.029356).abs() < 2e-6, "{shifts:?}");
         assert!((shifts[2].1 - 0.052).abs() < 5e-4, "{shifts:?}");
+    }
+
+    #[test]
+    fn acceptance_states_include_the_named_ones() {
+        let config = Config::load(None).unwrap();
+        let states = acceptance_states(&config.acceptance_set());
+        assert_eq!(states.len(), 20 + 1 + 3);
+        assert_eq!(states[20].2, State { dvtp: 0.0, dvtn: 0.0 });
+        assert!(states[21..].iter().all(|s| s.2.dvtn == 0.0 && s.2.dvtp > 0.0));
+        let grid = config.grid_values();
+        let last = states[..20].iter().filter(|s| in_last_interval(s.2, &grid, &grid)).count();
+        assert!(last >= 4, "{last} states in a last interval");
     }
 
     #[test]

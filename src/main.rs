@@ -4,11 +4,13 @@ use anyhow::{Result, bail};
 use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
-use zigringvth::calibration::Calibration;
+use zigringvth::benchmark;
 use zigringvth::config::{Config, DEFAULT_CALIBRATION};
-use zigringvth::flow::{self, Options, Setup};
+use zigringvth::flow;
+use zigringvth::monitor::calibration::Calibration;
+use zigringvth::monitor::{convergence, inversion_report, invert};
 use zigringvth::report::write_file;
-use zigringvth::{benchmark, convergence, invert, inversion_report};
+use zigringvth::setup::{Options, Setup};
 
 #[derive(Parser)]
 #[command(
@@ -217,7 +219,7 @@ fn inversion_report_command(signoff: &Path, output: &Path) -> Result<()> {
 }
 
 fn mapping_command(liberty: &Path, design: &Path, work: &Path) -> Result<()> {
-    let report = zigringvth::mapping::check(liberty, design, work)?;
+    let report = zigringvth::liberty::mapping::check(liberty, design, work)?;
     print!("{}", report.summary());
     Ok(())
 }
@@ -235,11 +237,11 @@ fn main() -> ExitCode {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Commands::Worker => zigringvth::pool::serve(),
+        Commands::Worker => zigringvth::sim::pool::serve(),
         Commands::Flow(common) => flow::flow(&common.options()),
         Commands::Liberty(common) => {
             let setup = Setup::new(&common.options())?;
-            zigringvth::lpflow::fresh(&setup, &common.build).map(|_| ())
+            zigringvth::liberty::lpflow::fresh(&setup, &common.build).map(|_| ())
         }
         Commands::Calibrate { common, output } => flow::calibrate(&Setup::new(&common.options())?, output.as_deref()),
         Commands::Accept { common, calibration, report, netlist } => {
@@ -278,14 +280,14 @@ fn run(cli: Cli) -> Result<()> {
             flow::geometry(&setup, study.as_deref(), &results, &report)
         }
         Commands::GeometryReport { results, output } => {
-            let record = zigringvth::geometry::StudyRun::read_json(&results)?;
-            zigringvth::geometry_report::write(&output, &record)?;
+            let record = zigringvth::geometry::record::StudyRun::read_json(&results)?;
+            zigringvth::geometry::report::write(&output, &record)?;
             eprintln!("geometry report: wrote {} from {}", output.display(), results.display());
             Ok(())
         }
         Commands::Mapping { liberty, design, work } => mapping_command(&liberty, &design, &work),
         Commands::LibertyReport { signoff, record, library, output, sample, sample_cell } => {
-            zigringvth::liberty_report::run(&zigringvth::liberty_report::Paths {
+            zigringvth::liberty::report::run(&zigringvth::liberty::report::Paths {
                 signoff,
                 record,
                 library,

@@ -11,11 +11,11 @@ use zigringvth::charz::logic;
 use zigringvth::charz::netlist::{self, Source};
 use zigringvth::charz::table::ARC_BOUND;
 use zigringvth::config::Config;
-use zigringvth::job::{Job, Measure};
+use zigringvth::kit::liberty::KitLibrary;
 use zigringvth::kit::{CELLS, Kit, Subckt};
-use zigringvth::kit_liberty::KitLibrary;
-use zigringvth::lpflow;
-use zigringvth::pool::Pool;
+use zigringvth::liberty::lpflow;
+use zigringvth::sim::job::{Job, Measure};
+use zigringvth::sim::pool::Pool;
 
 const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 const CLOCK_BUFFER: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
@@ -100,7 +100,7 @@ fn batch(folder: &Path, name: &str, deck: &str, results: &[&str]) -> BTreeMap<St
         .unwrap_or_else(|error| panic!("ngspice -b {} did not start: {error}", path.display()));
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     std::fs::write(folder.join(format!("{name}.log")), &text).unwrap();
-    let errors: Vec<&str> = text.lines().filter(|l| zigringvth::spice::is_error_line(l)).collect();
+    let errors: Vec<&str> = text.lines().filter(|l| zigringvth::sim::session::is_error_line(l)).collect();
     assert!(
         output.status.success() && errors.is_empty(),
         "ngspice -b {}: {}, {errors:?}",
@@ -583,7 +583,7 @@ fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) ->
             format!("{:?}", ours.cell_footprint),
             format!("{:?}", theirs.cell_footprint),
         );
-        let pg = |pins: &[zigringvth::kit_liberty::PgPin]| {
+        let pg = |pins: &[zigringvth::kit::liberty::PgPin]| {
             let mut pins: Vec<String> =
                 pins.iter().map(|p| format!("{} {} {}", p.name, p.pg_type, p.voltage_name)).collect();
             pins.sort();
@@ -592,7 +592,7 @@ fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) ->
         differ(format!("{name} pg_pins"), pg(&ours.pg_pins), pg(&theirs.pg_pins));
 
         // Compare signal pins
-        let pins = |cell: &zigringvth::kit_liberty::Cell| {
+        let pins = |cell: &zigringvth::kit::liberty::Cell| {
             let mut pins: Vec<String> = cell.pins.iter().map(|p| p.name.clone()).collect();
             pins.sort();
             pins.join(", ")

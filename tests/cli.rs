@@ -1,8 +1,8 @@
 // Command-line inversion
 
 use std::process::Command;
-use zigringvth::calibration::Calibration;
 use zigringvth::config::Config;
+use zigringvth::monitor::calibration::Calibration;
 
 fn zigringvth(args: &[&str]) -> (bool, String, String) {
     zigringvth_in(std::path::Path::new(env!("CARGO_MANIFEST_DIR")), args)

@@ -1,12 +1,12 @@
 // Geometry study on a small grid against ngspice
 
 use std::path::Path;
-use zigringvth::calibration::Calibration;
-use zigringvth::flow::{self, Options, Setup};
-use zigringvth::geometry::StudyRun;
-use zigringvth::geometry_report;
-use zigringvth::{geometry_choice, invert};
-use zigringvth::orthogonality;
+use zigringvth::flow;
+use zigringvth::geometry::record::StudyRun;
+use zigringvth::geometry::{choice, orthogonality, report};
+use zigringvth::monitor::calibration::Calibration;
+use zigringvth::monitor::invert;
+use zigringvth::setup::{Options, Setup};
 
 fn scratch(name: &str) -> std::path::PathBuf {
     let dir = std::env::temp_dir().join(format!("zigringvth-it-{name}-{}", std::process::id()));
@@ -41,7 +41,7 @@ fn small_study_simulates_chooses_and_reports() {
     }
 
     // Compare the fit's angle at (0, 0) with the finite-difference one of the same grid
-    let findings = geometry_report::findings(&record).unwrap();
+    let findings = report::findings(&record).unwrap();
     for figures in &findings.geometries {
         let calibration = &figures.grid.calibration;
         let fit = orthogonality::angle_deg(
@@ -64,9 +64,9 @@ fn small_study_simulates_chooses_and_reports() {
     let centre = run.grid.periods[run.grid.tp.len() / 2][run.grid.tn.len() / 2];
     let calibration = &figures.grid.calibration;
     let (by_jacobian_tp, by_jacobian_tn) =
-        geometry_choice::propagated_at(calibration, centre, record.stages, (0.0, 0.0)).unwrap();
+        choice::propagated_at(calibration, centre, record.stages, (0.0, 0.0)).unwrap();
     let read = |periods: [f64; 3]| {
-        let (t0, t12) = zigringvth::accept::t0_t12(record.stages, &periods).unwrap();
+        let (t0, t12) = zigringvth::monitor::grid::t0_t12(record.stages, &periods).unwrap();
         invert::invert(calibration, t0, t12).unwrap()
     };
     let plain = read(centre);
@@ -74,7 +74,7 @@ fn small_study_simulates_chooses_and_reports() {
     for signs in 0..8 {
         let moved: [f64; 3] = std::array::from_fn(|ring| {
             let sign = if signs & (1 << ring) == 0 { 1.0 } else { -1.0 };
-            centre[ring] * (1.0 + sign * geometry_choice::PERIOD_NOISE)
+            centre[ring] * (1.0 + sign * choice::PERIOD_NOISE)
         });
         let solution = read(moved);
         by_reading = (by_reading.0.max((solution.dvtp - plain.dvtp).abs()), by_reading.1.max((solution.dvtn - plain.dvtn).abs()));

@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Duration;
-use zigringvth::mapping::{self, ProofFailure};
+use zigringvth::liberty::mapping::{self, ProofFailure};
 
 const WRITTEN: &str = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib";
 const ISOLATION_CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4"];

@@ -1,10 +1,10 @@
 // Worker pool and cache against ngspice
 
 use std::sync::atomic::Ordering;
-use zigringvth::cache::Cache;
-use zigringvth::job::{Job, Measure};
-use zigringvth::pool::Pool;
-use zigringvth::ring::{PeriodRule, RingRequest};
+use zigringvth::sim::cache::Cache;
+use zigringvth::sim::job::{Job, Measure};
+use zigringvth::sim::period::{PeriodRequest, PeriodRule};
+use zigringvth::sim::pool::Pool;
 
 fn scratch(name: &str) -> std::path::PathBuf {
     let dir = std::env::temp_dir().join(format!("zigringvth-pool-{name}-{}", std::process::id()));
@@ -74,7 +74,7 @@ fn a_still_circuit_is_not_a_ring() {
         label: "still ring at dVtp +0 mV".into(),
         deck: "* still\nV1 s0 0 dc 1\nR1 s0 0 1k\n.end\n".into(),
         alters: vec![],
-        measure: Measure::Ring(RingRequest {
+        measure: Measure::Period(PeriodRequest {
             node: "v(s0)".into(),
             vdd: 1.8,
             tmax: 1e-11,

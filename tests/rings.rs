@@ -1,11 +1,13 @@
 // Ring and deck tests against ngspice
 
-use zigringvth::calibration::Geometry;
 use zigringvth::kit::{CELLS, Kit};
-use zigringvth::job::{Job, Measure};
-use zigringvth::pool::Pool;
-use zigringvth::ring::{self, KINDS, PeriodRule, RingPlan};
-use zigringvth::states::State;
+use zigringvth::monitor::calibration::Geometry;
+use zigringvth::monitor::ring::{self, KINDS, RingPlan};
+use zigringvth::monitor::states::State;
+use zigringvth::sim::job::{Job, Measure};
+use zigringvth::sim::period::PeriodRule;
+use zigringvth::sim::pool::Pool;
+use zigringvth::sim::waveform::crossing;
 
 fn scratch(name: &str) -> std::path::PathBuf {
     let dir = std::env::temp_dir().join(format!("zigringvth-it-{name}-{}", std::process::id()));
@@ -127,7 +129,7 @@ fn grid_corners_converge_under_the_rule() {
     let jobs: Vec<Job> = KINDS.iter().map(|&kind| plan.job(kind, &corner)).collect();
     let outcomes = pool.run("grid corner", &jobs).unwrap();
     for (kind, outcome) in KINDS.iter().zip(outcomes) {
-        let result = outcome.ring().unwrap();
+        let result = outcome.period().unwrap();
         eprintln!(
             "  {} ring: {} periods, spread {:.1e}, period {:.4} ns",
             kind.name(),
@@ -156,13 +158,13 @@ fn callback_period_matches_the_stored_waveform() {
         vectors: vec!["time".into(), "v(s0)".into()],
     };
     let outcomes = pool.run("ring and waveform", &[ring_job, wave_job]).unwrap();
-    let callback = outcomes[0].ring().unwrap().period;
+    let callback = outcomes[0].period().unwrap().period;
     let values = outcomes[1].vectors().unwrap();
     let (time, node) = (&values["time"], &values["v(s0)"]);
-    let mut crossings = vec![ring::crossing(time, node, 0.9, true, 0.0).unwrap()];
+    let mut crossings = vec![crossing(time, node, 0.9, true, 0.0).unwrap()];
     for _ in 0..13 {
         let last = *crossings.last().unwrap();
-        crossings.push(ring::crossing(time, node, 0.9, true, last).unwrap());
+        crossings.push(crossing(time, node, 0.9, true, last).unwrap());
     }
     let stored = (crossings[13] - crossings[3]) / 10.0;
     eprintln!("  period from the callback {:.5} ns, from the stored waveform {:.5} ns", callback * 1e9, stored * 1e9);
@@ -175,12 +177,12 @@ fn dies_beyond_the_grid_read_as_outside_the_domain() {
     let kit = Kit::locate().unwrap();
     let pool = pool(3, "beyond");
     let config = zigringvth::config::Config::load(None).unwrap();
-    let calibration = zigringvth::calibration::Calibration::parse(zigringvth::config::DEFAULT_CALIBRATION).unwrap();
+    let calibration = zigringvth::monitor::calibration::Calibration::parse(zigringvth::config::DEFAULT_CALIBRATION).unwrap();
     let plan = RingPlan::new(&kit, &config.geometry, config.rule(), config.ring.step_divisor, &pool).unwrap();
     let states = [State { dvtp: 0.0, dvtn: -0.2 }, State { dvtp: 0.2, dvtn: 0.0 }];
     let periods = plan.periods(&pool, "rings beyond the grid", &states).unwrap();
     for ((state, periods), edge) in states.iter().zip(periods).zip(["ΔVtn = -102.0 mV", "ΔVtp = +102.0 mV"]) {
-        let (single, split) = zigringvth::accept::read_row(&calibration, config.geometry.stages, periods);
+        let (single, split) = zigringvth::monitor::accept::read_row(&calibration, config.geometry.stages, periods);
         eprintln!("  ({:+.0}, {:+.0}) mV: {single:?}", state.dvtp * 1e3, state.dvtn * 1e3);
         let message = single.unwrap_err();
         assert!(message.contains("outside the calibrated domain"), "{message}");

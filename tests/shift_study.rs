@@ -1,8 +1,8 @@
 // Shift-method study against ngspice
 
 use zigringvth::kit::Kit;
-use zigringvth::pool::Pool;
-use zigringvth::shift::study::{self, LIMIT, Method};
+use zigringvth::monitor::shift_study::{self as study, LIMIT, Method};
+use zigringvth::sim::pool::Pool;
 
 #[test]
 fn gate_series_source_moves_the_threshold_by_the_shift() {

@@ -3,9 +3,9 @@
 use crate::charz::function::{self, Expr, Sense};
 use crate::charz::netlist::Source;
 use crate::charz::refine::Grid;
+use crate::kit::liberty::{self as kit_liberty, KitLibrary};
 use crate::kit::{Kit, Subckt};
-use crate::kit_liberty::{self, KitLibrary};
-use crate::ring::render;
+use crate::sim::deck::render;
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};

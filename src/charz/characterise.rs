@@ -1,14 +1,14 @@
 // NLDM tables and pin capacitance
 
 use crate::charz::cell::{ArcPlan, CellPlan};
-use crate::charz::edge::{EdgeRequest, EdgeResult, Thresholds};
 use crate::charz::function::Sense;
 use crate::charz::refine::{self, Limits, Refinement};
 use crate::charz::table::Bound;
-use crate::job::{Job, Measure};
 use crate::kit::Kit;
-use crate::kit_liberty::Header;
-use crate::pool::Pool;
+use crate::kit::liberty::Header;
+use crate::sim::edge::{EdgeRequest, EdgeResult, Thresholds};
+use crate::sim::job::{Job, Measure};
+use crate::sim::pool::Pool;
 use anyhow::{Context, Result, bail};
 use std::collections::HashMap;
 
@@ -76,7 +76,7 @@ pub fn point_job(header: &Header, plan: &CellPlan, arc: &ArcPlan, deck: &str, sl
     let tstop = fall_start + fall_ramp + settle;
 
     // Hold the step to 2 ps: a fast output edge after a slow input ramp reads up to 2 ps slow at a 10 ps step
-    let tmax = crate::ring::round3((rise_ramp.min(fall_ramp) / 10.0).min(MAX_STEP));
+    let tmax = crate::sim::deck::round3((rise_ramp.min(fall_ramp) / 10.0).min(MAX_STEP));
     let request = EdgeRequest {
         input: arc.related.to_lowercase(),
         output: arc.output.to_lowercase(),

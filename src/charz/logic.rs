@@ -2,9 +2,9 @@
 
 use crate::charz::cell::CellPlan;
 use crate::charz::function;
-use crate::job::{Job, Measure};
 use crate::kit::Kit;
-use crate::pool::Pool;
+use crate::sim::job::{Job, Measure};
+use crate::sim::pool::Pool;
 use anyhow::{Result, anyhow, bail};
 use std::collections::BTreeMap;
 

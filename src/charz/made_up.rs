@@ -2,13 +2,12 @@
 
 use crate::charz::cell::{ArcPlan, CellPlan};
 use crate::charz::characterise::{ArcTables, CellTables, PinCapacitance};
-use crate::charz::edge::{EdgeRequest, Thresholds};
 use crate::charz::function::{Expr, Sense};
 use crate::charz::netlist::Source;
 use crate::charz::refine::{Grid, Refinement};
 use crate::charz::table::{ARC_BOUND, Table};
 use crate::kit::Subckt;
-use crate::kit_liberty::{self, Header, OperatingConditions, PgPin, Pin};
+use crate::kit::liberty::{self as kit_liberty, Header, OperatingConditions, PgPin, Pin};
 
 pub fn header() -> Header {
     Header {
@@ -109,38 +108,5 @@ pub fn inverter() -> CellTables {
         plan,
         arcs: vec![ArcTables { arc, refinement }],
         capacitance: vec![PinCapacitance { pin: "A".into(), rise: 0.0021, fall: 0.0019, point: (0.1, 0.001) }],
-    }
-}
-
-
-/// Delay thresholds at 50 % and slew thresholds at 20 and 80 %, with no derate
-pub fn thresholds() -> Thresholds {
-    Thresholds {
-        input_rise: 0.5,
-        input_fall: 0.5,
-        output_rise: 0.5,
-        output_fall: 0.5,
-        slew_lower_rise: 0.2,
-        slew_upper_rise: 0.8,
-        slew_lower_fall: 0.2,
-        slew_upper_fall: 0.8,
-        slew_derate: 1.0,
-    }
-}
-
-/// An edge request from node a to node x through source vin; times are rise start, fall start, stop and step
-pub fn edge_request(follows: bool, swing: f64, times: [f64; 4]) -> EdgeRequest {
-    EdgeRequest {
-        input: "a".into(),
-        output: "x".into(),
-        source: "vin".into(),
-        input_swing: swing,
-        output_swing: swing,
-        thresholds: thresholds(),
-        rise_start: times[0],
-        fall_start: times[1],
-        tstop: times[2],
-        tmax: times[3],
-        follows,
     }
 }

@@ -2,7 +2,6 @@
 
 pub mod cell;
 pub mod characterise;
-pub mod edge;
 pub mod function;
 pub mod logic;
 #[cfg(test)]

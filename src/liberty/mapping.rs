@@ -1,0 +1,431 @@
+// Yosys mapping check
+
+use crate::kit::{Kit, LIBRARY};
+use anyhow::{Context, Result, bail};
+use serde_json::Value;
+use std::collections::{BTreeMap, BTreeSet};
+use std::fs::File;
+use std::os::unix::process::CommandExt;
+use std::path::{Path, PathBuf};
+use std::process::{Command, ExitStatus, Stdio};
+use std::time::{Duration, Instant};
+
+/// The small isolation design that Yosys maps onto every written library
+pub const ISOLATION_DESIGN: &str = "tests/cases/isolation.v";
+
+pub const SCRIPT: &str = include_str!("../../tcl/map_isolation.tcl");
+
+/// Longest Yosys run accepted; the isolation design maps and proves in about a second
+pub const TIME_LIMIT: Duration = Duration::from_secs(120);
+
+const PROOF_PASSED: &str = "SAT proof finished - no model found: SUCCESS!";
+const PROOF_FAILED: &str = "proof did fail";
+
+#[derive(Debug, Clone)]
+pub struct MappingReport {
+    pub liberty: PathBuf,
+    pub design: PathBuf,
+    pub top: String,
+    pub cells: BTreeMap<String, usize>,
+    pub netlist: PathBuf,
+    pub log: PathBuf,
+}
+
+impl MappingReport {
+    pub fn summary(&self) -> String {
+        let total: usize = self.cells.values().sum();
+        let mut text = format!(
+            "mapping of {} ({}) onto {}\n",
+            self.top,
+            self.design.display(),
+            self.liberty.display()
+        );
+        text.push_str(&format!("cells: {total}\n"));
+        for (name, count) in &self.cells {
+            text.push_str(&format!("  {count:>4}  {name}\n"));
+        }
+        text.push_str("equivalence with the source, cells from the kit's Verilog models: proved\n");
+        text.push_str(&format!("netlist: {}\nlog: {}\n", self.netlist.display(), self.log.display()));
+        text
+    }
+}
+
+/// The mapped netlist differs from its source; carries Yosys's counterexample
+#[derive(Debug, Clone)]
+pub struct ProofFailure {
+    pub liberty: PathBuf,
+    pub counterexample: String,
+    pub log: PathBuf,
+}
+
+impl std::fmt::Display for ProofFailure {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(
+            f,
+            "equivalence proof failed: the netlist mapped onto {} differs from the source design \
+             (see {}); counterexample:\n{}",
+            self.liberty.display(),
+            self.log.display(),
+            self.counterexample
+        )
+    }
+}
+
+impl std::error::Error for ProofFailure {}
+
+/// Cell names of a Liberty file, and which of them are level shifters
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct LibraryCells {
+    pub names: BTreeSet<String>,
+    pub level_shifters: BTreeSet<String>,
+}
+
+/// Text after any comments that precede the library group
+fn strip_leading_comments(text: &str) -> &str {
+    let mut rest = text.trim_start();
+    while let Some(after) = rest.strip_prefix("/*") {
+        match after.find("*/") {
+            Some(end) => rest = after[end + 2..].trim_start(),
+            None => return after,
+        }
+    }
+    rest
+}
+
+impl LibraryCells {
+    pub fn parse(text: &str) -> Result<LibraryCells> {
+        if !strip_leading_comments(text).starts_with("library") {
+            bail!("the Liberty text does not begin with a library group");
+        }
+        let mut cells = LibraryCells::default();
+        let mut current: Option<String> = None;
+        for line in text.lines() {
+            let line = line.trim();
+            if let Some(rest) = line.strip_prefix("cell")
+                && rest.trim_start().starts_with('(')
+            {
+                let name = rest.trim_start()[1..].split(')').next().unwrap_or("").trim().trim_matches('"');
+                if name.is_empty() {
+                    bail!("cell group without a name: `{line}`");
+                }
+                if !cells.names.insert(name.to_string()) {
+                    bail!("cell {name} is defined twice");
+                }
+                current = Some(name.to_string());
+            } else if let Some((key, value)) = line.split_once(':')
+                && key.trim() == "is_level_shifter"
+                && value.trim().trim_end_matches(';').trim().trim_matches('"') == "true"
+            {
+                let cell = current.clone().with_context(|| format!("is_level_shifter outside a cell: `{line}`"))?;
+                cells.level_shifters.insert(cell);
+            }
+        }
+        if cells.names.is_empty() {
+            bail!("the library has no cell groups");
+        }
+        Ok(cells)
+    }
+}
+
+/// Top module name and its cell counts by type, from Yosys's JSON netlist
+pub fn netlist_cells(json: &str) -> Result<(String, BTreeMap<String, usize>)> {
+    let netlist: Value = serde_json::from_str(json).context("the mapped netlist is not valid JSON")?;
+    let modules = netlist
+        .get("modules")
+        .and_then(Value::as_object)
+        .context("the mapped netlist has no modules object")?;
+
+    // Find the one module that is not a library blackbox
+    let mut designs = Vec::new();
+    for (name, module) in modules {
+        let attributes = module.get("attributes").and_then(Value::as_object);
+        let flag = |key: &str| attributes.and_then(|a| a.get(key)).is_some_and(attribute_set);
+        if !flag("blackbox") {
+            designs.push((name, module, flag("top")));
+        }
+    }
+    let (top, module) = match designs.as_slice() {
+        [(name, module, true)] => (name.to_string(), *module),
+        [(name, _, false)] => bail!("module {name} of the mapped netlist is not marked as top"),
+        [] => bail!("the mapped netlist has no design module"),
+        _ => bail!(
+            "the mapped netlist is not flat: modules {}",
+            designs.iter().map(|(name, _, _)| name.as_str()).collect::<Vec<_>>().join(", ")
+        ),
+    };
+
+    // Count cells by type
+    let cells = module
+        .get("cells")
+        .and_then(Value::as_object)
+        .with_context(|| format!("module {top} of the mapped netlist has no cells object"))?;
+    let mut counts = BTreeMap::new();
+    for (name, cell) in cells {
+        let kind = cell
+            .get("type")
+            .and_then(Value::as_str)
+            .with_context(|| format!("cell {name} of module {top} has no type"))?;
+        *counts.entry(kind.to_string()).or_insert(0) += 1;
+    }
+    Ok((top, counts))
+}
+
+/// Yosys writes attributes as bit strings or integers
+fn attribute_set(value: &Value) -> bool {
+    match value {
+        Value::String(bits) => bits.contains('1'),
+        Value::Number(number) => number.as_u64().is_some_and(|n| n != 0),
+        _ => false,
+    }
+}
+
+/// Refuse generic gates, cells of another library, level shifters and an empty netlist
+pub fn check_cells(counts: &BTreeMap<String, usize>, library: &LibraryCells) -> Result<()> {
+    if counts.values().sum::<usize>() == 0 {
+        bail!("the mapped netlist has no cells");
+    }
+    let generic: Vec<&str> = counts.keys().filter(|kind| kind.starts_with('$')).map(String::as_str).collect();
+    if !generic.is_empty() {
+        bail!("the mapped netlist keeps generic cells: {}", generic.join(", "));
+    }
+    let foreign: Vec<&str> =
+        counts.keys().filter(|kind| !library.names.contains(*kind)).map(String::as_str).collect();
+    if !foreign.is_empty() {
+        bail!("the mapped netlist uses cells that are not in the library: {}", foreign.join(", "));
+    }
+    let shifters: Vec<&str> =
+        counts.keys().filter(|kind| library.level_shifters.contains(*kind)).map(String::as_str).collect();
+    if !shifters.is_empty() {
+        bail!("the mapped netlist uses level shifters as plain buffers: {}", shifters.join(", "));
+    }
+    Ok(())
+}
+
+/// The kit's functional Verilog models of the standard cells
+pub fn reference_models() -> Result<PathBuf> {
+    let path = Kit::locate()?.root.join(format!("libs.ref/{LIBRARY}/verilog/{LIBRARY}.v"));
+    if !path.is_file() {
+        bail!("the kit's Verilog models {} are missing", path.display());
+    }
+    Ok(path)
+}
+
+/// Map the design onto the Liberty cells and prove the result equal to the source
+pub fn check(liberty: &Path, design: &Path, work: &Path) -> Result<MappingReport> {
+    check_within(liberty, design, work, TIME_LIMIT)
+}
+
+pub fn check_within(liberty: &Path, design: &Path, work: &Path, limit: Duration) -> Result<MappingReport> {
+    if !liberty.is_file() {
+        bail!("Liberty file {} does not exist", liberty.display());
+    }
+    if !design.is_file() {
+        bail!("design {} does not exist", design.display());
+    }
+    let text =
+        std::fs::read_to_string(liberty).with_context(|| format!("reading the Liberty file {}", liberty.display()))?;
+    let library = LibraryCells::parse(&text).with_context(|| format!("in {}", liberty.display()))?;
+    let reference = reference_models()?;
+
+    // Clear the outputs of an earlier run
+    std::fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
+    let script = work.join("map_isolation.tcl");
+    let netlist = work.join("mapped.json");
+    let log = work.join("yosys.log");
+    for stale in [&netlist, &work.join("mapped.v"), &work.join("stat.txt"), &log] {
+        if stale.exists() {
+            std::fs::remove_file(stale).with_context(|| format!("removing {}", stale.display()))?;
+        }
+    }
+    std::fs::write(&script, SCRIPT).with_context(|| format!("writing {}", script.display()))?;
+
+    // Run Yosys
+    let status = run_yosys(&script, &[liberty, design, &reference, work], &log, limit)?;
+    let output = std::fs::read_to_string(&log).with_context(|| format!("reading {}", log.display()))?;
+    if output.contains(PROOF_FAILED) {
+        return Err(ProofFailure {
+            liberty: liberty.to_path_buf(),
+            counterexample: counterexample(&output),
+            log: log.clone(),
+        }
+        .into());
+    }
+    if !status.success() {
+        let reason = output.lines().find(|line| line.starts_with("ERROR")).unwrap_or("no ERROR line");
+        bail!("yosys failed ({status}) on {}: {reason} (see {})", liberty.display(), log.display());
+    }
+    if !output.contains(PROOF_PASSED) {
+        bail!("yosys ended without a passed equivalence proof (see {})", log.display());
+    }
+
+    // Check the written netlist's cells
+    let json = std::fs::read_to_string(&netlist).with_context(|| format!("reading {}", netlist.display()))?;
+    let (top, cells) = netlist_cells(&json).with_context(|| format!("in {}", netlist.display()))?;
+    check_cells(&cells, &library).with_context(|| format!("in {}", netlist.display()))?;
+
+    Ok(MappingReport {
+        liberty: liberty.to_path_buf(),
+        design: design.to_path_buf(),
+        top,
+        cells,
+        netlist,
+        log,
+    })
+}
+
+/// Run `yosys -c script -- args` with its output in the log, and kill it at the time limit
+fn run_yosys(script: &Path, args: &[&Path], log: &Path, limit: Duration) -> Result<ExitStatus> {
+    let file = File::create(log).with_context(|| format!("creating {}", log.display()))?;
+    let mut command = Command::new("yosys");
+    command
+        .arg("-Q")
+        .arg("-c")
+        .arg(script)
+        .arg("--")
+        .args(args)
+        .stdin(Stdio::null())
+        .stdout(file.try_clone()?)
+        .stderr(file)
+        .env("TMPDIR", "/tmp")
+        .process_group(0);
+
+    // Yosys's abc can hang where TERM is unset or dumb
+    if std::env::var("TERM").map_or(true, |term| term.is_empty() || term == "dumb") {
+        command.env("TERM", "xterm");
+    }
+
+    let mut child = command.spawn().map_err(|error| match error.kind() {
+        std::io::ErrorKind::NotFound => anyhow::anyhow!("yosys was not found on PATH"),
+        _ => anyhow::anyhow!("starting yosys: {error}"),
+    })?;
+    let started = Instant::now();
+    loop {
+        if let Some(status) = child.try_wait()? {
+            return Ok(status);
+        }
+        if started.elapsed() > limit {
+            // Kill the whole group, because a hung abc is a child of Yosys and would outlive it
+            Command::new("kill").args(["-KILL", "--", &format!("-{}", child.id())]).status().ok();
+            child.kill().ok();
+            child.wait().ok();
+            bail!("yosys did not finish within {limit:?} (see {})", log.display());
+        }
+        std::thread::sleep(Duration::from_millis(50));
+    }
+}
+
+/// The signal table that `sat -show-inputs -show-outputs` prints for a failed proof
+fn counterexample(output: &str) -> String {
+    let mut lines = output.lines().skip_while(|line| !line.trim_start().starts_with("Signal Name"));
+    let mut table = Vec::new();
+    for line in lines.by_ref() {
+        if line.trim().is_empty() {
+            break;
+        }
+        table.push(line);
+    }
+    if table.is_empty() { "(Yosys printed no signal table)".to_string() } else { table.join("\n") }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIBERTY: &str = "library (\"nokit_lib\") {\n    nom_voltage : 1.8;\n\
+        cell (\"nokit_inv\") {\n        area : 3.75;\n        pin (\"Y\") {\n            function : \"(!A)\";\n        }\n    }\n\
+        cell (\"nokit_iso\") {\n        is_isolation_cell : \"true\";\n    }\n\
+        cell (\"nokit_ls\") {\n        is_level_shifter : \"true\";\n    }\n}\n";
+
+    fn netlist(cells: &[(&str, &str)]) -> String {
+        let cells: serde_json::Map<String, Value> = cells
+            .iter()
+            .map(|(name, kind)| (name.to_string(), serde_json::json!({ "type": kind, "connections": {} })))
+            .collect();
+        serde_json::json!({
+            "creator": "Yosys",
+            "modules": {
+                "isolation": { "attributes": { "top": "00000000000000000000000000000001" }, "cells": cells },
+                "nokit_inv": { "attributes": { "blackbox": "00000000000000000000000000000001" }, "cells": {} },
+            }
+        })
+        .to_string()
+    }
+
+    fn verdict(cells: &[(&str, &str)]) -> Result<()> {
+        let library = LibraryCells::parse(LIBERTY)?;
+        let (top, counts) = netlist_cells(&netlist(cells))?;
+        assert_eq!(top, "isolation");
+        check_cells(&counts, &library)
+    }
+
+    #[test]
+    fn library_cells_are_read() {
+        eprintln!("mapping: cell names and level shifters of a Liberty text");
+        let library = LibraryCells::parse(LIBERTY).unwrap();
+        assert_eq!(library.names.iter().collect::<Vec<_>>(), ["nokit_inv", "nokit_iso", "nokit_ls"]);
+        assert_eq!(library.level_shifters.iter().collect::<Vec<_>>(), ["nokit_ls"]);
+        let commented = format!("/* written by nokit */\n/* run: none */\n{LIBERTY}");
+        assert_eq!(LibraryCells::parse(&commented).unwrap(), library);
+        assert!(LibraryCells::parse("/* unterminated").is_err());
+        assert!(LibraryCells::parse("").is_err());
+        assert!(LibraryCells::parse("library (\"nokit_lib\") {\n}\n").is_err());
+        assert!(LibraryCells::parse("cell (\"nokit_inv\") {\n}\n").is_err());
+    }
+
+    #[test]
+    fn clean_netlist_passes() {
+        eprintln!("mapping: a netlist of library cells");
+        verdict(&[("_0_", "nokit_inv"), ("_1_", "nokit_iso"), ("_2_", "nokit_inv")]).unwrap();
+        let (_, counts) = netlist_cells(&netlist(&[("_0_", "nokit_inv"), ("_1_", "nokit_inv")])).unwrap();
+        assert_eq!(counts["nokit_inv"], 2);
+    }
+
+    #[test]
+    fn foreign_cell_fails() {
+        eprintln!("mapping: a cell of another library");
+        let error = verdict(&[("_0_", "nokit_inv"), ("_1_", "sky130_fd_sc_hd__inv_1")]).unwrap_err().to_string();
+        assert!(error.contains("not in the library: sky130_fd_sc_hd__inv_1"), "{error}");
+    }
+
+    #[test]
+    fn generic_gate_fails() {
+        eprintln!("mapping: a generic gate left by synthesis");
+        let error = verdict(&[("_0_", "nokit_inv"), ("_1_", "$_AND_")]).unwrap_err().to_string();
+        assert!(error.contains("generic cells: $_AND_"), "{error}");
+    }
+
+    #[test]
+    fn level_shifter_and_empty_netlist_fail() {
+        eprintln!("mapping: a level shifter used as a buffer, and no cells");
+        let error = verdict(&[("_0_", "nokit_ls")]).unwrap_err().to_string();
+        assert!(error.contains("level shifters"), "{error}");
+        let error = verdict(&[]).unwrap_err().to_string();
+        assert!(error.contains("no cells"), "{error}");
+    }
+
+    #[test]
+    fn garbled_netlist_fails() {
+        eprintln!("mapping: garbled and incomplete netlists");
+        let clean = netlist(&[("_0_", "nokit_inv")]);
+        assert!(netlist_cells(&clean[..clean.len() / 2]).is_err());
+        assert!(netlist_cells("{\"creator\": \"Yosys\"}").is_err());
+        let untyped = clean.replace("\"type\":\"nokit_inv\"", "\"kind\":\"nokit_inv\"");
+        assert_ne!(untyped, clean);
+        let error = format!("{:#}", netlist_cells(&untyped).unwrap_err());
+        assert!(error.contains("has no type"), "{error}");
+
+        // a second design module means the netlist was not flattened
+        let hierarchical = clean.replace("\"blackbox\"", "\"keep\"");
+        let error = format!("{:#}", netlist_cells(&hierarchical).unwrap_err());
+        assert!(error.contains("not flat"), "{error}");
+    }
+
+    #[test]
+    fn counterexample_table_is_cut_from_the_log() {
+        let log = "Solving problem\nERROR: Called with -verify and proof did fail!\n\n  Signal Name   Dec\n  \
+                   ------------- ---\n  \\in_data        1\n\nEnd of script.\n";
+        let table = counterexample(log);
+        assert!(table.starts_with("  Signal Name") && table.ends_with("\\in_data        1"), "{table}");
+        assert!(counterexample("no table").contains("no signal table"));
+    }
+}

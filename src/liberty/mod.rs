@@ -1,0 +1,6 @@
+// Liberty files
+
+pub mod lpflow;
+pub mod mapping;
+pub mod report;
+pub mod writer;

@@ -1,0 +1,11 @@
+// Simulation engine
+
+pub mod cache;
+pub mod deck;
+pub mod edge;
+mod ffi;
+pub mod job;
+pub mod period;
+pub mod pool;
+pub mod session;
+pub mod waveform;

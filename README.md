@@ -137,6 +137,25 @@ After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from 
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
 
+## Source layout
+
+The source tree has one folder for each part of the method, and a module imports only from parts below its own: sim, kit and report know nothing of rings or cells, and no step imports the flow.
+
+| folder | contents |
+|---|---|
+| src/sim/ | libngspice session, worker pool, job kinds, result cache, deck rendering, the period and edge measurements that run inside a worker, waveform crossings |
+| src/kit/ | kit paths and netlists, the kit's tt Liberty reader |
+| src/report/ | run line, file writing, Markdown tables, median and worst, histograms |
+| src/monitor/ | rings, shift sources and the shift study, fits, calibration, inversion, states, the ring grid, acceptance, convergence and the inversion report |
+| src/charz/ | cell plans, DC logic check, characterisation, grid refinement, tables |
+| src/geometry/ | the geometry study, its record, choice rules, orthogonality and reach, figures and report |
+| src/liberty/ | Liberty writer, the flow's Liberty step, Yosys mapping check, Liberty report |
+| src/benchmark/ | ring grid and cell table benchmarks |
+| src/config.rs, src/setup.rs | the configuration, and the set-up that the commands share |
+| src/flow.rs, src/main.rs | the flow's steps and the command line |
+
+A new measurement is a request and result type in src/sim/ and a variant of `Measure` in src/sim/job.rs. The pool runs it without change.
+
 ## Reports
 
 | report | contents |
