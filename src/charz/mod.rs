@@ -1,5 +1,6 @@
 // Cell characterisation
 
+pub mod capacitance_check;
 pub mod cell;
 pub mod characterise;
 pub mod function;
