@@ -1,10 +1,12 @@
 // Cell characterisation against ngspice and the kit's Liberty
 
+use liberty_db::pin::Direction;
 use liberty_db::{DefaultCtx, Library};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use zigringvth::charz::cell::{self, CellPlan};
+use zigringvth::charz::capacitance_check::{self, CAPACITANCE_BOUND, Comparison};
+use zigringvth::charz::cell::{self, ArcPlan, CellPlan};
 use zigringvth::charz::characterise::{self, point_job};
 use zigringvth::charz::function::Expr;
 use zigringvth::charz::logic;
@@ -20,6 +22,15 @@ use zigringvth::sim::pool::Pool;
 const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 const CLOCK_BUFFER: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
 const ISOLATION_BUFFER: &str = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+
+/// Cells that the written library must hold
+const CHARACTERISED: [&str; 5] = [
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+    CLOCK_BUFFER,
+    ISOLATION_BUFFER,
+    "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",
+];
 
 /// The four delay tables every written arc carries
 const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
@@ -64,8 +75,13 @@ fn level(library: &KitLibrary, name: &str, pin: &str) -> f64 {
 
 /// Deck start with the models, the subcircuit, a source on every pg_pin and the instance
 fn bench(kit: &Kit, library: &KitLibrary, title: &str, subckt: &Subckt) -> String {
+    bench_with(kit, library, title, subckt, &subckt.render())
+}
+
+/// Deck start as `bench` gives it, with the subcircuit brought in by `netlist`
+fn bench_with(kit: &Kit, library: &KitLibrary, title: &str, subckt: &Subckt, netlist: &str) -> String {
     let cell = library.cell(&subckt.name).unwrap();
-    let mut deck = format!("* {title}\n{}{}", kit.include_lines(), subckt.render());
+    let mut deck = format!("* {title}\n{}{netlist}", kit.include_lines());
     for pg in &cell.pg_pins {
         let volts = library.voltage(&pg.voltage_name).unwrap();
         deck.push_str(&format!("V{0} {0} 0 dc {volts}\n", pg.name.to_lowercase()));
@@ -88,10 +104,14 @@ fn operating_point(label: &str, deck: String, node: &str) -> Job {
     }
 }
 
-/// Run a deck with `ngspice -b` in its own folder and read its .meas results
+/// Control block added to every batch deck, because ngspice otherwise runs the BSIM4 devices on two OpenMP threads
+const ONE_THREAD: &str = ".control\nset num_threads=1\necho threads set to $num_threads\n.endc\n";
+
+/// Run a deck with `ngspice -b` in its own folder, on one thread, and read its .meas results
 fn batch(folder: &Path, name: &str, deck: &str, results: &[&str]) -> BTreeMap<String, f64> {
     let path = folder.join(format!("{name}.sp"));
-    std::fs::write(&path, deck).unwrap();
+    let body = deck.trim_end().strip_suffix(".end").unwrap_or_else(|| panic!("the {name} deck does not end with .end"));
+    std::fs::write(&path, format!("{body}{ONE_THREAD}.end\n")).unwrap();
     let output = std::process::Command::new("ngspice")
         .arg("-b")
         .arg(&path)
@@ -107,14 +127,15 @@ fn batch(folder: &Path, name: &str, deck: &str, results: &[&str]) -> BTreeMap<St
         path.display(),
         output.status
     );
+    assert!(
+        text.lines().any(|l| l.trim() == "threads set to 1"),
+        "ngspice -b {} did not echo num_threads as 1",
+        path.display()
+    );
     let mut values = BTreeMap::new();
     for result in results {
-        let value = text
-            .lines()
-            .filter_map(|l| l.split_once('='))
-            .find(|(key, _)| key.trim() == *result)
-            .and_then(|(_, rest)| rest.split_whitespace().next()?.parse::<f64>().ok())
-            .unwrap_or_else(|| panic!("ngspice -b {} printed no measurement {result}", path.display()));
+        let value = capacitance_check::measured(&text, result)
+            .unwrap_or_else(|error| panic!("ngspice -b {}: {error:#}", path.display()));
         values.insert(result.to_string(), value);
     }
     values
@@ -270,6 +291,118 @@ fn pin_capacitance_agrees_with_a_small_signal_analysis() {
             "{edge} pin capacitance {capacitance} pF against {average} pF small signal"
         );
     }
+}
+
+/// Charge over swing of one input pin by a batch run of its own, rising and falling, in farads
+fn second_simulation(kit: &Kit, library: &KitLibrary, plan: &CellPlan, arc: &ArcPlan, folder: &Path) -> (f64, f64) {
+    let name = plan.name();
+    let build = Path::new(env!("CARGO_MANIFEST_DIR")).join("build");
+    let netlist = build.join(lpflow::FRESH_STATE).join(format!("{name}.spice"));
+    let text = std::fs::read_to_string(&netlist)
+        .unwrap_or_else(|error| panic!("the flow's netlist {} cannot be read ({error})", netlist.display()));
+    let subckt = Subckt::find(&text, name).unwrap();
+
+    // Take the middle slew and the smallest load of the kit grid, and ramp straight over the full swing
+    let slew = arc.grid.index_1[arc.grid.index_1.len() / 2];
+    let load = arc.grid.index_2[0];
+    let header = &library.header;
+    let rise_ramp = slew * header.slew_derate_from_library
+        / ((header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0);
+    let fall_ramp = slew * header.slew_derate_from_library
+        / ((header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall) / 100.0);
+    let swing = level(library, name, &arc.related);
+    let rise_at = 0.1;
+    let fall_at = rise_at + rise_ramp + 3.0;
+    let stop = fall_at + fall_ramp + 3.0;
+
+    // Build the deck on the flow's netlist file
+    let pin = arc.related.to_lowercase();
+    let title = format!("{name} {} charge over swing, second simulation", arc.related);
+    let mut deck = bench_with(kit, library, &title, &subckt, &format!(".include \"{}\"\n", netlist.display()));
+    for (side, high) in &arc.side {
+        let volts = if *high { level(library, name, side) } else { 0.0 };
+        deck.push_str(&format!("V{0} {0} 0 dc {volts}\n", side.to_lowercase()));
+    }
+    deck.push_str(&format!(
+        "V{pin} {pin} 0 pwl(0 0 {rise_at}n 0 {}n {swing} {fall_at}n {swing} {}n 0)\nCload {} 0 {load}p\n",
+        rise_at + rise_ramp,
+        fall_at + fall_ramp,
+        arc.output.to_lowercase()
+    ));
+    deck.push_str(&format!(".tran 1p {stop}n 0 1p\n"));
+    deck.push_str(&format!(".meas tran charge_rise integ i(v{pin}) from={rise_at}n to={fall_at}n\n"));
+    deck.push_str(&format!(".meas tran charge_fall integ i(v{pin}) from={fall_at}n to={stop}n\n.end\n"));
+    eprintln!(
+        "  {name} {}: {} at ({slew} ns, {load} pF), {swing} V swing, ramps of {:.4} and {:.4} ns",
+        arc.related,
+        arc.side_text(),
+        rise_ramp,
+        fall_ramp
+    );
+    let values = batch(folder, &format!("{name}_{pin}"), &deck, &["charge_rise", "charge_fall"]);
+
+    // The source current flows into its positive terminal, so the rising input draws -i
+    (-values["charge_rise"] / swing, values["charge_fall"] / swing)
+}
+
+#[test]
+fn pin_capacitance_agrees_with_a_second_simulation() {
+    let (kit, library) = kit();
+    let (path, text) = written_library();
+    eprintln!(
+        "pin capacitance: {} against a second simulation of every input pin, bound {} %",
+        path.display(),
+        CAPACITANCE_BOUND * 100.0
+    );
+    let written = parse(&text, &path.display().to_string());
+    let unit = written
+        .capacitive_load_unit
+        .unwrap_or_else(|| panic!("{} has no capacitive_load_unit", path.display()))
+        .value();
+    let names: Vec<&str> = written.cell.iter().map(|c| c.name.as_str()).collect();
+    for name in CHARACTERISED {
+        assert!(names.contains(&name), "{} holds no cell {name}", path.display());
+    }
+    let folder = scratch("pin-capacitance");
+
+    // Simulate every input pin again and compare both edges
+    let mut rows: Vec<(String, Comparison)> = Vec::new();
+    for cell in written.cell.iter() {
+        let plan = plan(&kit, &library, &cell.name, source(&cell.name), &folder.join("netlists"));
+        let inputs: Vec<_> = cell.pin.iter().filter(|p| p.direction == Some(Direction::Input)).collect();
+        assert!(!inputs.is_empty(), "{} has no input pin in the written library", cell.name);
+        for pin in inputs {
+            let arc = plan
+                .arcs
+                .iter()
+                .find(|a| a.related == pin.name)
+                .unwrap_or_else(|| panic!("{} pin {} starts no arc, so it has no charge run", cell.name, pin.name));
+            let (rise, fall) = second_simulation(&kit, &library, &plan, arc, &folder);
+            for (attribute, value, second) in
+                [("rise_capacitance", pin.rise_capacitance, rise), ("fall_capacitance", pin.fall_capacitance, fall)]
+            {
+                let place = format!("{} {} {attribute}", cell.name, pin.name);
+                let comparison = capacitance_check::compare(value.map(|v| v * unit), Some(second))
+                    .unwrap_or_else(|error| panic!("{place}: {error:#}"));
+                eprintln!(
+                    "    {attribute}: written {:.4} fF, second simulation {:.4} fF, difference {:+.3} %",
+                    comparison.written * 1e15,
+                    comparison.second * 1e15,
+                    comparison.difference * 100.0
+                );
+                rows.push((place, comparison));
+            }
+        }
+    }
+
+    // Report every miss at once
+    let misses: Vec<String> = rows
+        .iter()
+        .filter(|(_, c)| !c.passes())
+        .map(|(place, c)| format!("{place}: {:+.3} %", c.difference * 100.0))
+        .collect();
+    eprintln!("  {} values compared, {} past {} %", rows.len(), misses.len(), CAPACITANCE_BOUND * 100.0);
+    assert!(misses.is_empty(), "pin capacitance past the bound:\n  {}", misses.join("\n  "));
 }
 
 /// Allowed difference between a table figure and its hand measurement, 1 % or 0.5 ps, whichever is larger

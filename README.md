@@ -106,7 +106,7 @@ Each cell netlist is written to build/tt/CELL.spice, and that file is both what 
 
 Every table point is one transient of decks/cell_arc.sp with both output edges. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. The time step is at most 2 ps, and a run whose output does not start and end at its rails is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
 
-Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 5 % or 2 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds, after which the arc would be left out of the file with its measured error. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid.
+Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 5 % or 2 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds, after which the arc would be left out of the file with its measured error. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid. A test in tests/cells.rs simulates every input pin again in a separate `ngspice -b` run on build/tt/CELL.spice and integrates the input source's current with `.meas tran ... INTEG`. Each written rise_capacitance and fall_capacitance must agree with that run within 2 %.
 
 The written file carries the kit header's values, pg_pin groups with the kit's pg_types, related_power_pin and related_ground_pin on every signal pin, function, power_down_function, area, cell_footprint, the isolation and level-shifter attributes, pin capacitances and the NLDM tables cell_rise, cell_fall, rise_transition and fall_transition with timing_sense. A JSON record beside it gives the DC states, the grids, the between-point errors and the capacitances.
 
