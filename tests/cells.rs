@@ -32,6 +32,10 @@ const CHARACTERISED: [&str; 5] = [
     "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",
 ];
 
+/// X of the kit's SPICE of the level shifter at the refused state, and the allowed difference, in volts
+const KIT_SPICE_X_VOLTS: f64 = 0.428;
+const KIT_SPICE_X_TOLERANCE: f64 = 0.010;
+
 /// The four delay tables every written arc carries
 const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
@@ -164,6 +168,24 @@ fn dc_logic_check_refuses_the_kit_spice_of_the_level_shifter() {
     eprintln!("  {error}");
     assert!(error.contains("fails the DC logic check"), "{error}");
     assert!(error.contains(&format!("at {} the function gives", case.state)), "{error}");
+
+    // Check where X sits at that state
+    let results = logic::simulate(&kit, &pool, &refused).unwrap();
+    let at_state = results
+        .iter()
+        .find(|r| r.describe() == case.state)
+        .unwrap_or_else(|| panic!("the DC logic check ran no state {}", case.state));
+    eprintln!(
+        "  kit SPICE at {}: X at {:.4} V, expected {KIT_SPICE_X_VOLTS} V within {:.0} mV",
+        case.state,
+        at_state.volts,
+        KIT_SPICE_X_TOLERANCE * 1e3
+    );
+    assert!(
+        (at_state.volts - KIT_SPICE_X_VOLTS).abs() <= KIT_SPICE_X_TOLERANCE,
+        "X at {} V, not within {KIT_SPICE_X_TOLERANCE} V of {KIT_SPICE_X_VOLTS} V",
+        at_state.volts
+    );
 
     // Pass the same cell from the kit's CDL
     let passed = plan(&kit, &library, &case.cell, Source::KitCdl, &folder.join("cdl"));
