@@ -10,6 +10,9 @@ use std::sync::Mutex;
 
 const FORMAT: &str = "zigringvth-cache-1";
 
+/// Digest of the measurement sources, made by build.rs
+pub const MEASUREMENT: &str = env!("ZIGRINGVTH_MEASUREMENT");
+
 #[derive(Serialize, Deserialize)]
 struct Entry {
     key: String,
@@ -28,14 +31,22 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
 }
 
 impl Cache {
-    /// Open a cache folder; salt holds the ngspice and tool versions
+    /// Open a cache folder for this build's measurement code
     pub fn open(dir: &Path, ngspice_version: &str) -> Result<Cache> {
+        Cache::open_for(dir, ngspice_version, MEASUREMENT)
+    }
+
+    /// Open a cache folder; salt holds the ngspice and tool versions and the measurement digest
+    pub fn open_for(dir: &Path, ngspice_version: &str, measurement: &str) -> Result<Cache> {
         std::fs::create_dir_all(dir).with_context(|| format!("creating cache {}", dir.display()))?;
-        let salt = format!("{FORMAT}\nngspice {ngspice_version}\nzigringvth {}\n", env!("CARGO_PKG_VERSION"));
+        let salt = format!(
+            "{FORMAT}\nngspice {ngspice_version}\nzigringvth {}\nmeasurement {measurement}\n",
+            env!("CARGO_PKG_VERSION")
+        );
         Ok(Cache { dir: dir.to_path_buf(), salt, files: Mutex::new(HashMap::new()) })
     }
 
-    /// Key of a job: deck, alters, request, model file contents and versions
+    /// Key of a job: deck, alters, request, model file contents, versions and measurement code
     pub fn key(&self, job: &Job) -> Result<String> {
         let mut hasher = Sha256::new();
         hasher.update(self.salt.as_bytes());
@@ -173,6 +184,34 @@ mod tests {
         assert_ne!(first, fresh.key(&job(&deck)).unwrap());
         let other_version = Cache::open(&dir.join("cache"), "44").unwrap();
         assert_ne!(fresh.key(&job(&deck)).unwrap(), other_version.key(&job(&deck)).unwrap());
+    }
+
+    #[test]
+    fn key_follows_measurement_code() {
+        eprintln!("cache: keys under two measurement digests");
+        let dir = scratch("measurement");
+        let before = Cache::open_for(&dir, "45", "aaaa").unwrap();
+        let after = Cache::open_for(&dir, "45", "aaab").unwrap();
+        let mut period = job("* ring\n");
+        period.measure = Measure::Period(crate::sim::period::PeriodRequest {
+            node: "v(s0)".into(),
+            vdd: 1.8,
+            tmax: 1e-11,
+            tstop: 1e-9,
+            rule: Default::default(),
+            collect: false,
+        });
+        for job in [job("* t\n"), job("* other\n"), period] {
+            let first = before.key(&job).unwrap();
+            assert_eq!(first, before.key(&job).unwrap());
+            assert_ne!(first, after.key(&job).unwrap(), "{}", job.deck);
+        }
+
+        // Open uses this build's digest
+        assert_eq!(MEASUREMENT.len(), 64);
+        let built = Cache::open(&dir, "45").unwrap();
+        let same = Cache::open_for(&dir, "45", MEASUREMENT).unwrap();
+        assert_eq!(built.key(&job("* t\n")).unwrap(), same.key(&job("* t\n")).unwrap());
     }
 
     #[test]
