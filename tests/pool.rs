@@ -87,3 +87,84 @@ fn a_still_circuit_is_not_a_ring() {
     eprintln!("pool: {error}");
     assert!(error.contains("still ring at dVtp +0 mV") && error.contains("does not oscillate"), "{error}");
 }
+
+/// A ring job whose source asks for a callback that the tool never installs, so ngspice's
+/// background thread takes its error exit during the transient
+fn exiting_ring() -> Job {
+    Job {
+        label: "exiting ring at dVtp +0 mV".into(),
+        deck: include_str!("cases/external_source.sp").into(),
+        alters: vec![],
+        measure: Measure::Period(PeriodRequest {
+            node: "v(s0)".into(),
+            vdd: 1.8,
+            tmax: 1e-11,
+            tstop: 1e-9,
+            rule: PeriodRule::default(),
+            collect: false,
+        }),
+    }
+}
+
+/// Replies of one worker process to the jobs in order
+fn worker_replies(name: &str, jobs: &[Job]) -> Vec<serde_json::Value> {
+    use std::io::{BufRead, Write};
+    let dir = scratch(name);
+    let mut child = std::process::Command::new(env!("CARGO_BIN_EXE_zigringvth"))
+        .arg("worker")
+        .current_dir(&dir)
+        .stdin(std::process::Stdio::piped())
+        .stdout(std::process::Stdio::piped())
+        .spawn()
+        .unwrap();
+    let mut stdin = child.stdin.take().unwrap();
+    for job in jobs {
+        writeln!(stdin, "{}", serde_json::to_string(job).unwrap()).unwrap();
+    }
+    drop(stdin);
+    let stdout = std::io::BufReader::new(child.stdout.take().unwrap());
+    let replies: Vec<serde_json::Value> = stdout.lines().map(|l| serde_json::from_str(&l.unwrap()).unwrap()).collect();
+    let status = child.wait().unwrap();
+    assert!(status.success(), "worker ended with {status}");
+    assert_eq!(replies.len(), jobs.len(), "{replies:?}");
+    replies
+}
+
+#[test]
+fn an_ngspice_exit_fails_its_own_job() {
+    eprintln!("pool: a ring whose transient makes ngspice exit, then a divider");
+    let pool = pool(1, "exit", true);
+    let error = format!("{:#}", pool.run("exit", &[exiting_ring()]).unwrap_err());
+    eprintln!("pool: {error}");
+    assert!(error.contains("exiting ring at dVtp +0 mV"), "{error}");
+    assert!(error.contains("ngspice asked to exit (error") && error.contains("during analysis `tran"), "{error}");
+    let outcomes = pool.run("after the exit", &[divider("divider 1", 1.0)]).unwrap();
+    assert!((outcomes[0].vectors().unwrap()["v(b)"][0] - 0.75).abs() < 1e-9);
+}
+
+#[test]
+fn a_worker_runs_on_after_an_exit_in_the_background() {
+    eprintln!("pool: one worker, the exiting ring then two dividers");
+    let jobs = [exiting_ring(), divider("divider 1", 1.0), divider("divider 2", 2.0)];
+    let replies = worker_replies("exit-worker", &jobs);
+    let error = replies[0]["Error"].as_str().unwrap_or_default();
+    eprintln!("pool: {error}");
+    assert!(error.contains("ngspice asked to exit (error") && error.contains("`* external source`"), "{error}");
+    for (reply, volts) in replies[1..].iter().zip([0.75, 1.5]) {
+        let value = reply["Ok"]["values"]["v(b)"][0].as_f64();
+        assert!(value.is_some_and(|v| (v - volts).abs() < 1e-9), "{reply}");
+    }
+}
+
+#[test]
+fn a_worker_refuses_work_after_quit() {
+    eprintln!("pool: one worker, a job that quits ngspice then a divider");
+    let mut quit = divider("quitting divider", 1.0);
+    quit.measure = Measure::Vectors { analysis: "quit".into(), vectors: vec!["v(b)".into()] };
+    let replies = worker_replies("quit-worker", &[quit, divider("divider 1", 1.0)]);
+    let first = replies[0]["Error"].as_str().unwrap_or_default();
+    let second = replies[1]["Error"].as_str().unwrap_or_default();
+    eprintln!("pool: {first}\npool: {second}");
+    assert!(first.contains("ngspice asked to exit (quit") && first.contains("during command `quit`"), "{first}");
+    assert!(second.contains("ngspice quit earlier in this process"), "{second}");
+}

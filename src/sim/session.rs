@@ -18,6 +18,7 @@ pub trait Probe: std::any::Any + Send {
 struct Shared {
     output: Vec<String>,
     exit: Option<String>,
+    quit: bool,
     probe: Option<Box<dyn Probe>>,
     probe_index: Option<Vec<usize>>,
     probe_error: Option<String>,
@@ -26,6 +27,7 @@ struct Shared {
 static SHARED: Mutex<Shared> = Mutex::new(Shared {
     output: Vec::new(),
     exit: None,
+    quit: false,
     probe: None,
     probe_index: None,
     probe_error: None,
@@ -58,7 +60,9 @@ unsafe extern "C" fn controlled_exit(
     _user: *mut c_void,
 ) -> c_int {
     let why = if on_quit { "quit" } else { "error" };
-    shared().exit = Some(format!("ngspice asked to exit ({why}, status {status})"));
+    let mut state = shared();
+    state.exit = Some(format!("ngspice asked to exit ({why}, status {status})"));
+    state.quit |= on_quit;
     0
 }
 
@@ -162,11 +166,18 @@ impl Session {
 
     /// Send one command and fail on any error line it prints
     pub fn command(&self, command: &str) -> Result<Vec<String>> {
-        take_output();
+        let lines = self.send(command)?;
+        check_lines(&lines).with_context(|| format!("ngspice command `{command}`"))?;
+        Ok(lines)
+    }
+
+    /// Send one command and fail only when ngspice asked to exit during it or refused it
+    fn send(&self, command: &str) -> Result<Vec<String>> {
+        begin(&format!("command `{command}`"))?;
         let text = CString::new(command)?;
         let code = unsafe { ffi::ngSpice_Command(text.as_ptr() as *mut c_char) };
         let lines = take_output();
-        check_lines(&lines).with_context(|| format!("ngspice command `{command}`"))?;
+        charge_exit(&format!("command `{command}`"), &lines)?;
         if code != 0 {
             bail!("ngspice command `{command}` returned {code}: {}", lines.join(" | "));
         }
@@ -175,17 +186,20 @@ impl Session {
 
     /// Load a circuit from deck text, replacing any loaded one
     pub fn load(&self, deck: &str) -> Result<()> {
-        let _ = self.command("remcirc");
-        let _ = self.command("destroy all");
-        take_output();
+        // Clear the old circuit. An empty session complains here, so only an exit fails the load
+        self.send("remcirc")?;
+        self.send("destroy all")?;
+
         let lines: Vec<CString> = deck
             .lines()
             .map(|l| CString::new(l).map_err(|e| anyhow!("deck line with NUL: {e}")))
             .collect::<Result<_>>()?;
         let mut pointers: Vec<*mut c_char> = lines.iter().map(|l| l.as_ptr() as *mut c_char).collect();
         pointers.push(std::ptr::null_mut());
+        begin("loading the deck")?;
         let code = unsafe { ffi::ngSpice_Circ(pointers.as_mut_ptr()) };
         let output = take_output();
+        charge_exit("loading the deck", &output)?;
         check_lines(&output).context("ngspice could not load the deck")?;
         if code != 0 {
             bail!("ngSpice_Circ returned {code}: {}", output.join(" | "));
@@ -200,12 +214,12 @@ impl Session {
 
     /// Run an analysis in ngspice's thread, feeding each accepted point to the probe
     pub fn run_probed<P: Probe>(&self, analysis: &str, probe: P) -> Result<P> {
+        begin(&format!("analysis `{analysis}`"))?;
         {
             let mut state = shared();
             state.probe = Some(Box::new(probe));
             state.probe_index = None;
             state.probe_error = None;
-            state.output.clear();
         }
         HALT.store(false, Ordering::SeqCst);
         BG_ENDED.store(false, Ordering::SeqCst);
@@ -214,7 +228,9 @@ impl Session {
         if code != 0 {
             BG_ENDED.store(true, Ordering::SeqCst);
             shared().probe = None;
-            bail!("ngspice refused `bg_{analysis}` (code {code}): {}", take_output().join(" | "));
+            let lines = take_output();
+            charge_exit(&format!("`bg_{analysis}`"), &lines)?;
+            bail!("ngspice refused `bg_{analysis}` (code {code}): {}", lines.join(" | "));
         }
 
         // Wait for the thread's end, halting it once the probe has what it needs
@@ -231,10 +247,20 @@ impl Session {
             std::thread::sleep(Duration::from_millis(1));
         }
 
-        let (probe, probe_error, lines) = {
+        // Join the ended thread before looking for an exit. In ngspice's sources the thread
+        // reports its end before it calls the exit callback, and the request would otherwise
+        // land on the next command.
+        if !halted {
+            let join = CString::new("bg_halt")?;
+            unsafe { ffi::ngSpice_Command(join.as_ptr() as *mut c_char) };
+        }
+
+        let lines = take_output();
+        let (probe, probe_error) = {
             let mut state = shared();
-            (state.probe.take(), state.probe_error.take(), std::mem::take(&mut state.output))
+            (state.probe.take(), state.probe_error.take())
         };
+        charge_exit(&format!("analysis `{analysis}`"), &lines)?;
         if let Some(message) = probe_error {
             bail!("{message}");
         }
@@ -245,6 +271,7 @@ impl Session {
 
     /// Copy a real vector of the current plot
     pub fn vector(&self, name: &str) -> Result<Vec<f64>> {
+        begin(&format!("reading vector {name}"))?;
         let text = CString::new(name)?;
         let info = unsafe { ffi::ngGet_Vec_Info(text.as_ptr() as *mut c_char) };
         take_output();
@@ -272,12 +299,34 @@ impl Session {
 }
 
 fn take_output() -> Vec<String> {
+    std::mem::take(&mut shared().output)
+}
+
+/// Drop lines left from before a call, and refuse to start past an exit that no call has taken
+fn begin(call: &str) -> Result<()> {
     let mut state = shared();
-    let mut lines = std::mem::take(&mut state.output);
-    if let Some(exit) = state.exit.take() {
-        lines.push(format!("stderr Error: {exit}"));
+    state.output.clear();
+
+    // ngspice frees its data on quit, and a deck loaded after one corrupted the heap with
+    // ngspice 45, so this process runs nothing more
+    if state.quit {
+        bail!("ngspice quit earlier in this process, so {call} is refused");
     }
-    lines
+    if let Some(exit) = state.exit.take() {
+        bail!("{exit} outside any call, found before {call}");
+    }
+    Ok(())
+}
+
+/// Fail with ngspice's exit request if one came during the call that printed these lines
+fn charge_exit(call: &str, lines: &[String]) -> Result<()> {
+    let Some(exit) = shared().exit.take() else {
+        return Ok(());
+    };
+    match summary(lines) {
+        Some(errors) => bail!("{exit} during {call}: {errors}"),
+        None => bail!("{exit} during {call}"),
+    }
 }
 
 fn strip_stream(line: &str) -> &str {
@@ -300,14 +349,15 @@ pub fn is_error_line(line: &str) -> bool {
         || lower.contains("failed")
 }
 
-fn check_lines(lines: &[String]) -> Result<()> {
+/// The error lines among ngspice's output, shortened
+fn summary(lines: &[String]) -> Option<String> {
     let errors: Vec<String> = lines
         .iter()
         .filter(|l| is_error_line(l))
         .map(|l| strip_stream(l).chars().take(240).collect())
         .collect();
     if errors.is_empty() {
-        return Ok(());
+        return None;
     }
 
     // Keep the message short: a model error can echo a whole parameter line
@@ -315,7 +365,14 @@ fn check_lines(lines: &[String]) -> Result<()> {
     if errors.len() > 6 {
         shown.push_str(&format!(" | and {} more", errors.len() - 6));
     }
-    bail!("ngspice reported: {shown}")
+    Some(shown)
+}
+
+fn check_lines(lines: &[String]) -> Result<()> {
+    match summary(lines) {
+        Some(shown) => bail!("ngspice reported: {shown}"),
+        None => Ok(()),
+    }
 }
 
 #[cfg(test)]
@@ -329,5 +386,27 @@ mod tests {
         assert!(is_error_line("stdout meas t1 failed!"));
         assert!(!is_error_line("stdout Circuit: * ring"));
         assert!(!is_error_line("stderr Warning: vdd has no dc value"));
+    }
+
+    #[test]
+    fn an_exit_is_charged_once() {
+        eprintln!("session: an exit request with and without error lines, and one left between calls");
+        let lines = vec!["stderr Error: No callback supplied for source v1".to_string(), "stdout Circuit: * t".into()];
+        shared().exit = Some("ngspice asked to exit (error, status 1)".into());
+        let error = charge_exit("analysis `tran 1e-11 1e-9`", &lines).unwrap_err().to_string();
+        assert_eq!(
+            error,
+            "ngspice asked to exit (error, status 1) during analysis `tran 1e-11 1e-9`: \
+             Error: No callback supplied for source v1"
+        );
+        assert!(charge_exit("command `op`", &lines).is_ok());
+
+        shared().exit = Some("ngspice asked to exit (error, status 1)".into());
+        assert!(charge_exit("command `op`", &[]).unwrap_err().to_string().ends_with("during command `op`"));
+
+        shared().exit = Some("ngspice asked to exit (error, status 1)".into());
+        let error = begin("command `op`").unwrap_err().to_string();
+        assert!(error.contains("outside any call, found before command `op`"), "{error}");
+        assert!(begin("command `op`").is_ok());
     }
 }
