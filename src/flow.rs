@@ -15,7 +15,7 @@ use std::time::Instant;
 /// Run the Id–Vg study and refuse any choice but the gate-series source, which the decks are built with
 pub fn shift_study(setup: &Setup, report: &Path) -> Result<study::Method> {
     let result = study::run(&setup.kit, &setup.pool)?;
-    write_file(report, &result.markdown(&setup.run_line()))?;
+    write_file(report, &result.markdown(&setup.run_line()?))?;
     eprintln!("shift study: report in {}", report.display());
     let method = result.selected()?;
     if method != study::Method::GateSeries {
@@ -33,7 +33,7 @@ pub fn accept(setup: &Setup, plan: &RingPlan, calibration: &Path, report: &Path)
         &setup.pool,
         &committed,
         &calibration.display().to_string(),
-        &setup.run_line(),
+        &setup.run_line()?,
     )?;
     acceptance.write_json(&report.with_extension("json"))?;
     inversion_report::write(report, &acceptance, &committed, None)?;
@@ -47,7 +47,7 @@ pub fn calibrate(setup: &Setup, output: Option<&Path>) -> Result<()> {
     let output = setup.calibration_path(output);
     let plan = setup.plan()?;
     let grid = grid::run_grid(&setup.config.grid_values(), &plan, &setup.pool)?;
-    let calibration = grid::calibrate(&setup.config.geometry, &grid, "zigringvth calibrate", &setup.run_line())?;
+    let calibration = grid::calibrate(&setup.config.geometry, &grid, "zigringvth calibrate", &setup.run_line()?)?;
     invert::check_calibration(&calibration).map_err(|e| anyhow::anyhow!("new calibration: {e}"))?;
     calibration.write(&output)?;
     let (gap_t0, gap_t12) = calibration.seam_gap();
@@ -98,7 +98,7 @@ pub fn flow(options: &Options) -> Result<()> {
     let committed_path = setup.calibration_path(None);
     let file_name = committed_path.file_name().context("calibration file has no name")?;
     let rebuilt_path = options.build.join("calibration").join(file_name);
-    let rebuilt = grid::calibrate(&setup.config.geometry, &grid, "zigringvth flow", &setup.run_line())?;
+    let rebuilt = grid::calibrate(&setup.config.geometry, &grid, "zigringvth flow", &setup.run_line()?)?;
     rebuilt.write(&rebuilt_path)?;
     let committed = Calibration::read(&committed_path)?;
     let agreement = grid::calibration_agreement(&grid, &committed, &rebuilt)?;

@@ -270,7 +270,7 @@ fn run(cli: Cli) -> Result<()> {
             let cases = convergence::run(&plan, &setup.pool, &setup.config.grid_values())?;
             write_file(
                 &report,
-                &convergence::markdown(&cases, &setup.config.rule(), &setup.config.geometry, &setup.run_line()),
+                &convergence::markdown(&cases, &setup.config.rule(), &setup.config.geometry, &setup.run_line()?),
             )?;
             eprintln!("convergence: report in {}", report.display());
             Ok(())

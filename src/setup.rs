@@ -48,7 +48,7 @@ impl Setup {
         Ok(Setup { config, kit, pool, ngspice, command })
     }
 
-    pub fn run_line(&self) -> String {
+    pub fn run_line(&self) -> Result<String> {
         run_line(&self.command, &self.ngspice, self.pool.workers)
     }
 

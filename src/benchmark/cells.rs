@@ -430,7 +430,7 @@ pub fn run(options: &Options) -> Result<CellBenchmark> {
         child_ngspice,
         full_library,
         load_average: (load_before, load_after),
-        run: run_line(&setup.command, &setup.ngspice, 1),
+        run: run_line(&setup.command, &setup.ngspice, 1)?,
     })
 }
 

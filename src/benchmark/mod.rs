@@ -51,7 +51,7 @@ pub fn run(options: &Options) -> Result<Vec<Timing>> {
         eprintln!("benchmark: grid with {workers} workers in {wall:.0} s");
         let g = &setup.config.geometry;
         let geometry = format!("k = {}, m = {}, {} stages", g.k, g.m, g.stages);
-        timings.push(Timing { workers, wall, runs, periods: grid.simulated_periods, run: setup.run_line(), geometry });
+        timings.push(Timing { workers, wall, runs, periods: grid.simulated_periods, run: setup.run_line()?, geometry });
     }
     Ok(timings)
 }

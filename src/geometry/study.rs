@@ -110,7 +110,7 @@ fn span_states(study: &StudyConfig, low: f64, high: f64, seed: u64) -> SpanState
 /// Simulate every geometry, choose one, then simulate its candidate spans
 pub fn run_study(setup: &Setup, study: &StudyConfig) -> Result<StudyRun> {
     let started = Instant::now();
-    let run = setup.run_line();
+    let run = setup.run_line()?;
     let config = &setup.config;
     let kit = &setup.kit;
     let vdd = kit.nominal_voltage()?;

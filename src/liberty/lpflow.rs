@@ -175,7 +175,7 @@ pub fn fresh(setup: &Setup, build: &Path) -> Result<LibraryRecord> {
     }
     let header = KitLibrary::read(&setup.kit.liberty_tt())?.header;
     let path = fresh_library_path(build);
-    let run = setup.run_line();
+    let run = setup.run_line()?;
     let comment = format!(
         "{FRESH_LIBRARY}: lpflow cells at the fresh state on plain netlists.\n\
          Written by zigringvth from its own ngspice runs; header values are read from the kit's {}.\n\

@@ -5,12 +5,11 @@ use crate::charz::table::ARC_BOUND;
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::lpflow::{ArcSummary as RecordArc, FRESH_STATE, LibraryRecord as Record};
 use crate::report::stats::median;
-use crate::report::{table, write_file};
+use crate::report::{table, utc_text, write_file};
 use crate::sim::cache::sha256_hex;
 use anyhow::{Context, Result, anyhow, bail};
 use serde_json::Value;
 use std::path::{Path, PathBuf};
-use std::time::{SystemTime, UNIX_EPOCH};
 
 /// Specification's bound on the median error against the kit, plain netlists
 pub const SPEC_KIT_MEDIAN_PCT: f64 = 25.0;
@@ -672,24 +671,6 @@ pub fn sample(text: &str, cell: &str, comment: &str) -> Result<String> {
     Ok(format!("/* {comment} */\n{}{}\n}}\n", &text[..first], &text[*start..*end]))
 }
 
-/// Seconds since 1970 as a UTC date and time
-fn utc_text(time: SystemTime) -> Result<String> {
-    let seconds = time.duration_since(UNIX_EPOCH).context("a file time before 1970")?.as_secs() as i64;
-    let (days, rest) = (seconds.div_euclid(86_400), seconds.rem_euclid(86_400));
-
-    // Convert days to a civil date, counting years from March
-    let shifted = days + 719_468;
-    let era = shifted.div_euclid(146_097);
-    let day_of_era = shifted - era * 146_097;
-    let year_of_era = (day_of_era - day_of_era / 1460 + day_of_era / 36_524 - day_of_era / 146_096) / 365;
-    let day_of_year = day_of_era - (365 * year_of_era + year_of_era / 4 - year_of_era / 100);
-    let month_index = (5 * day_of_year + 2) / 153;
-    let day = day_of_year - (153 * month_index + 2) / 5 + 1;
-    let month = if month_index < 10 { month_index + 3 } else { month_index - 9 };
-    let year = year_of_era + era * 400 + i64::from(month <= 2);
-    Ok(format!("{year:04}-{month:02}-{day:02} {:02}:{:02} UTC", rest / 3600, rest % 3600 / 60))
-}
-
 /// Paths the report reads and writes
 pub struct Paths {
     pub signoff: PathBuf,
@@ -1084,14 +1065,5 @@ library ("nokit_tt") {
         let error = format!("{:#}", run(&paths).unwrap_err());
         assert!(error.contains("was not written by the run"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
-    }
-
-    #[test]
-    fn file_times_read_as_utc_dates() {
-        eprintln!("liberty report: file time as a UTC date");
-        let at = |seconds: u64| utc_text(UNIX_EPOCH + std::time::Duration::from_secs(seconds)).unwrap();
-        assert_eq!(at(0), "1970-01-01 00:00 UTC");
-        assert_eq!(at(951_782_400), "2000-02-29 00:00 UTC");
-        assert_eq!(at(1_800_000_000), "2027-01-15 08:00 UTC");
     }
 }
