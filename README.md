@@ -86,7 +86,11 @@ The frequency is taken from rising crossings of vdd/2 at one stage output, recei
 
 ## Workers and cache
 
-The flow starts one `zigringvth worker` process per core, each with its own libngspice, `set num_threads=1` and its own folder under build/run/. A worker loads a deck once and changes only the shift sources with `alter` between runs. Results are cached under build/cache by a SHA-256 of the deck, the alter commands, the measurement request, the contents of every included model file, the ngspice version and the tool version. Entries are written to a temporary file and renamed, and a damaged entry is simulated again. Results do not depend on the worker count, which a test checks with one worker against four.
+The flow starts one `zigringvth worker` process per core, each with its own libngspice, `set num_threads=1` and its own folder under build/run/. A worker loads a deck once and changes only the shift sources with `alter` between runs. Results are cached under build/cache by a SHA-256 of the deck, the alter commands, the measurement request, the contents of every included model file, the ngspice version, the tool version and the measurement code. The measurement code is a digest of src/sim/period.rs, edge.rs, job.rs, waveform.rs and session.rs that build.rs takes at build time. If you change any of these files, every result is simulated again, in your tree and in the copies that signoff makes for its faults. Entries are written to a temporary file and renamed, and a damaged entry is simulated again. Results do not depend on the worker count, which a test checks with one worker against four.
+
+When ngspice asks to exit during a job (a fatal error, or `quit`), that job fails with the exit request and ngspice's error lines, and the batch stops. A worker can still run jobs after an error exit, but it refuses every job after a `quit`, because ngspice has freed its data by then.
+
+Every report and generated file names the run that made it in one line: the command, the tool version, the commit, the ngspice version, the worker count and the UTC date. The commit is the `git describe --always --dirty --abbrev=7` of the tree when the binary was built, so a binary built from uncommitted changes says `-dirty`, and one built outside a git checkout says so instead of naming a commit.
 
 ## Characterisation and Liberty
 
