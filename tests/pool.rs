@@ -126,7 +126,6 @@ fn worker_replies(name: &str, jobs: &[Job]) -> Vec<serde_json::Value> {
     let replies: Vec<serde_json::Value> = stdout.lines().map(|l| serde_json::from_str(&l.unwrap()).unwrap()).collect();
     let status = child.wait().unwrap();
     assert!(status.success(), "worker ended with {status}");
-    assert_eq!(replies.len(), jobs.len(), "{replies:?}");
     replies
 }
 
@@ -143,28 +142,23 @@ fn an_ngspice_exit_fails_its_own_job() {
 }
 
 #[test]
-fn a_worker_runs_on_after_an_exit_in_the_background() {
-    eprintln!("pool: one worker, the exiting ring then two dividers");
-    let jobs = [exiting_ring(), divider("divider 1", 1.0), divider("divider 2", 2.0)];
-    let replies = worker_replies("exit-worker", &jobs);
+fn a_worker_ends_after_an_exit_in_the_background() {
+    eprintln!("pool: one worker, the exiting ring then a divider");
+    let replies = worker_replies("exit-worker", &[exiting_ring(), divider("divider 1", 1.0)]);
+    assert_eq!(replies.len(), 1, "{replies:?}");
     let error = replies[0]["Error"].as_str().unwrap_or_default();
     eprintln!("pool: {error}");
     assert!(error.contains("ngspice asked to exit (error") && error.contains("`* external source`"), "{error}");
-    for (reply, volts) in replies[1..].iter().zip([0.75, 1.5]) {
-        let value = reply["Ok"]["values"]["v(b)"][0].as_f64();
-        assert!(value.is_some_and(|v| (v - volts).abs() < 1e-9), "{reply}");
-    }
 }
 
 #[test]
-fn a_worker_refuses_work_after_quit() {
+fn a_worker_ends_after_quit() {
     eprintln!("pool: one worker, a job that quits ngspice then a divider");
     let mut quit = divider("quitting divider", 1.0);
     quit.measure = Measure::Vectors { analysis: "quit".into(), vectors: vec!["v(b)".into()] };
     let replies = worker_replies("quit-worker", &[quit, divider("divider 1", 1.0)]);
-    let first = replies[0]["Error"].as_str().unwrap_or_default();
-    let second = replies[1]["Error"].as_str().unwrap_or_default();
-    eprintln!("pool: {first}\npool: {second}");
-    assert!(first.contains("ngspice asked to exit (quit") && first.contains("during command `quit`"), "{first}");
-    assert!(second.contains("ngspice quit earlier in this process"), "{second}");
+    assert_eq!(replies.len(), 1, "{replies:?}");
+    let error = replies[0]["Error"].as_str().unwrap_or_default();
+    eprintln!("pool: {error}");
+    assert!(error.contains("ngspice asked to exit (quit") && error.contains("during command `quit`"), "{error}");
 }

@@ -41,6 +41,11 @@ pub fn serve() -> Result<()> {
         };
         writeln!(replies, "{}", serde_json::to_string(&reply)?)?;
         replies.flush()?;
+
+        // ngspice cannot recover after an exit request, so the worker ends and the pool starts a new one
+        if session.exited() {
+            break;
+        }
     }
     Ok(())
 }

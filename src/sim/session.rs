@@ -18,6 +18,7 @@ pub trait Probe: std::any::Any + Send {
 struct Shared {
     output: Vec<String>,
     exit: Option<String>,
+    exited: bool,
     quit: bool,
     probe: Option<Box<dyn Probe>>,
     probe_index: Option<Vec<usize>>,
@@ -27,6 +28,7 @@ struct Shared {
 static SHARED: Mutex<Shared> = Mutex::new(Shared {
     output: Vec::new(),
     exit: None,
+    exited: false,
     quit: false,
     probe: None,
     probe_index: None,
@@ -62,6 +64,7 @@ unsafe extern "C" fn controlled_exit(
     let why = if on_quit { "quit" } else { "error" };
     let mut state = shared();
     state.exit = Some(format!("ngspice asked to exit ({why}, status {status})"));
+    state.exited = true;
     state.quit |= on_quit;
     0
 }
@@ -162,6 +165,11 @@ impl Session {
         let session = Session { _private: () };
         session.command("set num_threads=1")?;
         Ok(session)
+    }
+
+    /// True once ngspice has asked to exit in this process, for any reason
+    pub fn exited(&self) -> bool {
+        shared().exited
     }
 
     /// Send one command and fail on any error line it prints
