@@ -1,14 +1,14 @@
 // Fresh lpflow library
 
 use crate::charz::cell::{self, CellPlan};
-use crate::charz::characterise::{self, CellTables, TABLES};
+use crate::charz::characterise::{self, ArcTables, CellTables, TABLES};
 use crate::charz::logic::{self, StateResult};
 use crate::charz::table::ARC_BOUND;
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::writer;
 use crate::report::write_file;
 use crate::setup::Setup;
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
@@ -17,16 +17,112 @@ pub const FRESH_LIBRARY: &str = "sky130_fd_sc_hd_lpflow__tt_025C_1v80";
 /// State name that the netlist folder and the signoff corner share
 pub const FRESH_STATE: &str = "tt";
 
+/// Name of the signoff configuration that judges the fresh library
+pub const SIGNOFF_NAME: &str = "lpflow_plain";
+/// Open items, relative to the project's root
+pub const PENDING: &str = "signoff/pending";
+/// Arc name of a left-out entry that stands for the whole cell
+pub const WHOLE_CELL: &str = "every arc";
+
 pub fn fresh_library_path(build: &Path) -> PathBuf {
     build.join("lib/fresh").join(format!("{FRESH_LIBRARY}.lib"))
 }
 
-/// A table or arc that is not written, with its measured error
+/// Signoff writes an arc as A-X where the record writes A->X
+pub fn signoff_arc(arc: &str) -> String {
+    arc.replace("->", "-")
+}
+
+/// An arc or cell that is not written, with its measured error
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LeftOut {
     pub cell: String,
     pub arc: String,
     pub reason: String,
+    /// Worst miss in percent and ps, as the reason gives it
+    pub error: String,
+}
+
+impl LeftOut {
+    /// Key of the part's row in signoff/pending
+    pub fn pending_key(&self) -> String {
+        // `signoff help models` says to list a left-out cell "as NAME:liberty:CELL/CORNER/present" and "an arc under
+        // a key without NAME". The arc key is therefore the cell key with NAME dropped and signoff's arc name in
+        // place of `present`. Kind models only notes a missing arc, so a NAME row would have nothing failing under it.
+        if self.arc == WHOLE_CELL {
+            format!("{SIGNOFF_NAME}:liberty:{}/{FRESH_STATE}/present", self.cell)
+        } else {
+            format!("liberty:{}/{FRESH_STATE}/{}", self.cell, signoff_arc(&self.arc))
+        }
+    }
+
+    pub fn pending_row(&self) -> String {
+        format!("{}  {}", self.pending_key(), self.reason)
+    }
+}
+
+/// One row of a pending list
+#[derive(Debug, Clone, PartialEq)]
+pub struct PendingRow {
+    pub key: String,
+    pub reason: String,
+}
+
+/// Rows of a pending list, each a key, white space and a reason; `#` lines are comments
+pub fn parse_pending(text: &str, source: &str) -> Result<Vec<PendingRow>> {
+    let mut rows: Vec<PendingRow> = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let place = format!("{source} line {}", index + 1);
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.starts_with('#') {
+            continue;
+        }
+        if line.starts_with(char::is_whitespace) {
+            bail!("{place} is indented, so it is neither a row nor a comment: `{line}`");
+        }
+        let Some((key, reason)) = trimmed.split_once(char::is_whitespace) else {
+            bail!("{place} has a key and no reason: `{line}`");
+        };
+        if !key.contains(':') || key.split(':').any(str::is_empty) {
+            bail!("{place} does not begin with a key NAME:CHECK or NAME:CHECK:ITEM: `{line}`");
+        }
+        if rows.iter().any(|row| row.key == key) {
+            bail!("{place} repeats the key {key}");
+        }
+        rows.push(PendingRow { key: key.to_string(), reason: reason.trim().to_string() });
+    }
+    Ok(rows)
+}
+
+/// Fail unless every left-out part stands in the pending list with its measured error
+pub fn check_pending(left_out: &[LeftOut], pending: &Path) -> Result<usize> {
+    let text = std::fs::read_to_string(pending).with_context(|| format!("reading the pending list {}", pending.display()))?;
+    let rows = parse_pending(&text, &pending.display().to_string())?;
+
+    // Collect every missing or incomplete row
+    let mut problems = Vec::new();
+    for item in left_out {
+        let key = item.pending_key();
+        match rows.iter().find(|row| row.key == key) {
+            None => problems.push(format!("no row {key}, so add\n    {}", item.pending_row())),
+            Some(row) if !row.reason.contains(&item.error) => problems.push(format!(
+                "the row {key} lacks the measured error {}, so write it as\n    {}",
+                item.error,
+                item.pending_row()
+            )),
+            Some(_) => {}
+        }
+    }
+    if !problems.is_empty() {
+        bail!(
+            "{} of {} left-out parts of {FRESH_LIBRARY} do not stand in {} with their measured error:\n  {}",
+            problems.len(),
+            left_out.len(),
+            pending.display(),
+            problems.join("\n  ")
+        );
+    }
+    Ok(rows.len())
 }
 
 /// Figures of one written arc
@@ -84,39 +180,57 @@ pub fn characterise(setup: &Setup, build: &Path) -> Result<(Vec<CellTables>, Vec
     Ok((cells, logic_results))
 }
 
+/// Worst miss of an arc's last refinement, as its ratio to the bound and the arc's left-out entry
+fn arc_miss(cell: &str, arc: &ArcTables) -> Option<(f64, LeftOut)> {
+    let refinement = &arc.refinement;
+    let worst = refinement
+        .misses
+        .iter()
+        .max_by(|a, b| a.ratio(refinement.bound).total_cmp(&b.ratio(refinement.bound)))?;
+    let error = format!(
+        "{:.2} % ({:.2} ps)",
+        refinement.bound.error_pct(worst.simulated, worst.interpolated),
+        (worst.interpolated - worst.simulated).abs() * 1e3
+    );
+    let reason = format!(
+        "{} misses between points after {} rounds on a {}x{} grid: {error} at ({} ns, {} pF)",
+        TABLES[worst.table],
+        refinement.rounds,
+        refinement.grid.index_1.len(),
+        refinement.grid.index_2.len(),
+        worst.point.0,
+        worst.point.1
+    );
+    Some((worst.ratio(refinement.bound), LeftOut { cell: cell.to_string(), arc: arc.arc.name(), reason, error }))
+}
+
 /// Drop arcs whose refinement left misses, and cells with no arc left
 pub fn screen(cells: Vec<CellTables>) -> (Vec<CellTables>, Vec<LeftOut>) {
     let mut kept = Vec::new();
     let mut left_out = Vec::new();
     for mut cell in cells {
         let name = cell.plan.name().to_string();
+        let mut worst: Option<(f64, LeftOut)> = None;
         cell.arcs.retain(|arc| {
-            let Some(worst) = arc.refinement.misses.iter().max_by(|a, b| {
-                a.ratio(arc.refinement.bound).total_cmp(&b.ratio(arc.refinement.bound))
-            }) else {
+            let Some((ratio, item)) = arc_miss(&name, arc) else {
                 return true;
             };
-            left_out.push(LeftOut {
-                cell: name.clone(),
-                arc: arc.arc.name(),
-                reason: format!(
-                    "{} misses between points after {} rounds on a {}x{} grid: {:.2} % ({:.2} ps) at ({} ns, {} pF)",
-                    TABLES[worst.table],
-                    arc.refinement.rounds,
-                    arc.refinement.grid.index_1.len(),
-                    arc.refinement.grid.index_2.len(),
-                    arc.refinement.bound.error_pct(worst.simulated, worst.interpolated),
-                    (worst.interpolated - worst.simulated).abs() * 1e3,
-                    worst.point.0,
-                    worst.point.1
-                ),
-            });
+            if worst.as_ref().is_none_or(|(largest, _)| ratio > *largest) {
+                worst = Some((ratio, item.clone()));
+            }
+            left_out.push(item);
             false
         });
-        if cell.arcs.is_empty() {
-            left_out.push(LeftOut { cell: name, arc: "every arc".into(), reason: "no arc of the cell is written".into() });
-        } else {
-            kept.push(cell);
+
+        // Leave out a cell whose every arc missed
+        match worst {
+            Some((_, arc)) if cell.arcs.is_empty() => left_out.push(LeftOut {
+                cell: name,
+                arc: WHOLE_CELL.into(),
+                reason: format!("no arc of the cell is written, and the worst is {}, where {}", arc.arc, arc.reason),
+                error: arc.error,
+            }),
+            _ => kept.push(cell),
         }
     }
     (kept, left_out)
@@ -186,6 +300,14 @@ pub fn fresh(setup: &Setup, build: &Path) -> Result<LibraryRecord> {
     let record = record(&run, &path, &cells, &logic, &left_out);
     write_file(&path.with_extension("json"), &serde_json::to_string_pretty(&record)?)?;
     eprintln!("liberty: wrote {} ({} cells)", path.display(), cells.len());
+
+    // Hold each left-out part to its pending row
+    let rows = check_pending(&left_out, Path::new(PENDING))?;
+    if left_out.is_empty() {
+        eprintln!("liberty: nothing is left out ({rows} rows read from {PENDING})");
+    } else {
+        eprintln!("liberty: each of the {} left-out parts stands in {PENDING} with its measured error", left_out.len());
+    }
     Ok(record)
 }
 
@@ -197,6 +319,28 @@ mod tests {
 
     fn miss(slew: f64, simulated: f64, interpolated: f64) -> Check {
         Check { point: (slew, 0.005), table: 1, simulated, interpolated }
+    }
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    /// The made-up inverter with a second arc from B, each arc with its own misses
+    fn two_arcs(from_a: Vec<Check>, from_b: Vec<Check>) -> CellTables {
+        let mut cell = inverter();
+        let mut second = cell.arcs[0].clone();
+        second.arc.related = "B".into();
+        second.refinement.misses = from_b;
+        cell.arcs[0].refinement.misses = from_a;
+        cell.arcs.push(second);
+        cell
+    }
+
+    /// The made-up inverter left out whole, by a 15 % miss on its only arc
+    fn left_out_cell() -> Vec<LeftOut> {
+        let mut cell = inverter();
+        cell.arcs[0].refinement.misses = vec![miss(0.5, 0.200, 0.2300)];
+        screen(vec![cell]).1
     }
 
     #[test]
@@ -212,14 +356,110 @@ mod tests {
             assert_eq!(left_out.len(), 2, "{left_out:?}");
             assert!(left_out[0].reason.starts_with("cell_fall misses"), "{}", left_out[0].reason);
             assert!(left_out[0].reason.contains("15.00 % (30.00 ps) at (0.5 ns"), "{}", left_out[0].reason);
-            assert_eq!(left_out[1].arc, "every arc");
+            assert_eq!(left_out[0].error, "15.00 % (30.00 ps)");
+            assert_eq!(left_out[1].arc, WHOLE_CELL);
+        }
+    }
+
+    #[test]
+    fn a_left_out_cell_carries_its_worst_arc() {
+        eprintln!("lpflow: a cell whose every arc missed carries the worse arc's error, in either order");
+        let small = miss(0.05, 0.100, 0.1060);
+        let large = miss(0.5, 0.200, 0.2300);
+        for (from_a, from_b, worse) in [(small, large, "B->Y"), (large, small, "A->Y")] {
+            let (kept, left_out) = screen(vec![two_arcs(vec![from_a], vec![from_b])]);
+            assert!(kept.is_empty());
+            assert_eq!(left_out.len(), 3, "{left_out:?}");
+            let cell = &left_out[2];
+            assert_eq!(cell.arc, WHOLE_CELL);
+            assert_eq!(cell.error, "15.00 % (30.00 ps)");
+            assert!(cell.reason.contains(&format!("the worst is {worse}, where cell_fall")), "{}", cell.reason);
         }
     }
 
     #[test]
     fn a_clean_arc_is_kept() {
+        eprintln!("lpflow: a cell without misses is kept whole");
         let (kept, left_out) = screen(vec![inverter()]);
         assert_eq!(kept.len(), 1);
         assert!(left_out.is_empty());
+    }
+
+    #[test]
+    fn pending_keys_follow_signoff() {
+        eprintln!("lpflow: pending keys of a left-out arc and cell");
+        let left_out = left_out_cell();
+        assert_eq!(left_out[0].pending_key(), "liberty:nokit_inv/tt/A-Y");
+        assert_eq!(left_out[1].pending_key(), "lpflow_plain:liberty:nokit_inv/tt/present");
+        assert!(left_out[1].pending_row().starts_with("lpflow_plain:liberty:nokit_inv/tt/present  no arc"));
+    }
+
+    #[test]
+    fn a_left_out_arc_needs_its_row() {
+        eprintln!("lpflow: a left-out arc of a kept cell, with and without its pending row");
+        let (kept, left_out) = screen(vec![two_arcs(vec![], vec![miss(0.5, 0.200, 0.2300)])]);
+        assert_eq!(kept.len(), 1);
+        assert_eq!(left_out.len(), 1, "{left_out:?}");
+        assert_eq!(check_pending(&left_out, &case("pending_left_out")).unwrap(), 4);
+
+        let error = check_pending(&left_out, &case("pending_arc_only")).unwrap_err().to_string();
+        eprintln!("lpflow: {error}");
+        assert!(error.contains("1 of 1 left-out parts"), "{error}");
+        assert!(error.contains("no row liberty:nokit_inv/tt/B-Y, so add"), "{error}");
+        assert!(error.contains("\n    liberty:nokit_inv/tt/B-Y  cell_fall misses between points after 1 rounds"), "{error}");
+        assert!(error.contains("15.00 % (30.00 ps) at (0.5 ns, 0.005 pF)"), "{error}");
+    }
+
+    #[test]
+    fn a_left_out_cell_needs_its_row() {
+        eprintln!("lpflow: a left-out cell, with and without its pending row");
+        let left_out = left_out_cell();
+        assert_eq!(check_pending(&left_out, &case("pending_left_out")).unwrap(), 4);
+
+        let error = check_pending(&left_out, &case("pending_arc_only")).unwrap_err().to_string();
+        eprintln!("lpflow: {error}");
+        assert!(error.contains("1 of 2 left-out parts"), "{error}");
+        assert!(error.contains("no row lpflow_plain:liberty:nokit_inv/tt/present, so add"), "{error}");
+        assert!(error.contains("no arc of the cell is written, and the worst is A->Y"), "{error}");
+        assert!(!error.contains("no row liberty:nokit_inv/tt/A-Y"), "{error}");
+    }
+
+    #[test]
+    fn a_row_without_the_measured_error_fails() {
+        eprintln!("lpflow: a pending row whose reason lacks the measured error");
+        let error = check_pending(&left_out_cell(), &case("pending_without_error")).unwrap_err().to_string();
+        eprintln!("lpflow: {error}");
+        assert!(error.contains("1 of 2 left-out parts"), "{error}");
+        assert!(error.contains("the row liberty:nokit_inv/tt/A-Y lacks the measured error 15.00 % (30.00 ps)"), "{error}");
+    }
+
+    #[test]
+    fn nothing_left_out_passes_on_the_project_list() {
+        eprintln!("lpflow: nothing left out, against the project's own {PENDING}");
+        let rows = check_pending(&[], &Path::new(env!("CARGO_MANIFEST_DIR")).join(PENDING)).unwrap();
+        assert!(rows > 0);
+    }
+
+    #[test]
+    fn missing_or_garbled_pending_list_fails() {
+        eprintln!("lpflow: missing and garbled pending lists");
+        let error = format!("{:#}", check_pending(&[], &case("pending_nokit")).unwrap_err());
+        assert!(error.contains("reading the pending list") && error.contains("pending_nokit"), "{error}");
+
+        let error = check_pending(&left_out_cell(), &case("pending_garbled")).unwrap_err().to_string();
+        assert!(error.contains("pending_garbled line 3 has a key and no reason"), "{error}");
+
+        let garbled = [
+            ("  liberty:nokit_inv/tt/A-Y  indented", "is indented"),
+            ("nokit_inv  a reason without a key", "does not begin with a key"),
+            ("lpflow_plain::nokit_inv  an empty check", "does not begin with a key"),
+            ("zigringvth:a  first\nzigringvth:a  second", "line 2 repeats the key zigringvth:a"),
+        ];
+        for (text, expected) in garbled {
+            let error = parse_pending(text, "made-up list").unwrap_err().to_string();
+            assert!(error.contains(expected), "{error}");
+        }
+        let rows = parse_pending("# comment\n\nzigringvth:a \t first reason \n", "made-up list").unwrap();
+        assert_eq!(rows, [PendingRow { key: "zigringvth:a".into(), reason: "first reason".into() }]);
     }
 }

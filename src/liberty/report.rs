@@ -3,7 +3,7 @@
 use crate::charz::characterise::TABLES;
 use crate::charz::table::ARC_BOUND;
 use crate::kit::liberty::KitLibrary;
-use crate::liberty::lpflow::{ArcSummary as RecordArc, FRESH_STATE, LibraryRecord as Record};
+use crate::liberty::lpflow::{ArcSummary as RecordArc, FRESH_STATE, LibraryRecord as Record, signoff_arc};
 use crate::report::stats::median;
 use crate::report::{table, write_file};
 use crate::sim::cache::sha256_hex;
@@ -346,11 +346,6 @@ pub fn parse_reference(text: &str, source: &str) -> Result<Vec<ReferenceRow>> {
         bail!("{source} holds no row");
     }
     Ok(rows)
-}
-
-/// Signoff writes an arc as A-X where the record writes A->X
-pub fn signoff_arc(arc: &str) -> String {
-    arc.replace("->", "-")
 }
 
 /// Everything the report shows of one written arc
