@@ -3,7 +3,8 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Duration;
-use zigringvth::liberty::mapping::{self, ProofFailure};
+use zigringvth::liberty::mapping::{self, LibraryCells, ProofFailure};
+use zigringvth::liberty::report;
 
 const WRITTEN: &str = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib";
 const ISOLATION_CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4"];
@@ -135,6 +136,32 @@ fn time_out_fails() {
         .unwrap_err()
         .to_string();
     assert!(error.contains("did not finish within"), "{error}");
+}
+
+#[test]
+fn written_library_is_read_by_liberty_db() {
+    let liberty = liberty();
+    eprintln!("mapping: cells of {} as liberty-db reads them", liberty.display());
+    let text = std::fs::read_to_string(&liberty).unwrap();
+    let cells = LibraryCells::parse(&text).unwrap_or_else(|e| panic!("{e:#}"));
+    assert_eq!(cells.names.len(), 5, "{:?}", cells.names);
+    assert!(cells.names.contains("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), "{:?}", cells.names);
+    assert_eq!(cells.level_shifters.iter().collect::<Vec<_>>(), ["sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"]);
+}
+
+#[test]
+fn sample_is_the_written_text() {
+    let liberty = liberty();
+    let text = std::fs::read_to_string(&liberty).unwrap();
+    for cell in ISOLATION_CELLS {
+        eprintln!("mapping: sample of {cell} cut from {}", liberty.display());
+        let sample = report::sample(&text, cell, "Excerpt").unwrap_or_else(|e| panic!("{e:#}"));
+        let body = sample.strip_prefix("/* Excerpt */\n").unwrap().strip_suffix("\n}\n").unwrap();
+        assert!(text.starts_with(&body[..body.find("    cell (").unwrap()]), "the sample's header is not the file's");
+        let cell_text = &body[body.find("    cell (").unwrap()..];
+        assert!(cell_text.starts_with(&format!("    cell (\"{cell}\") {{")), "{cell_text}");
+        assert_eq!(text.matches(cell_text).count(), 1, "the sample's cell group is not the file's own text");
+    }
 }
 
 #[test]

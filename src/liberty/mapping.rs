@@ -1,7 +1,8 @@
 // Yosys mapping check
 
 use crate::kit::{Kit, LIBRARY};
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
+use liberty_db::{DefaultCtx, Library};
 use serde_json::Value;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs::File;
@@ -73,6 +74,128 @@ impl std::fmt::Display for ProofFailure {
 
 impl std::error::Error for ProofFailure {}
 
+/// A Liberty text as liberty-db reads it, with the place of each cell group in the text
+pub struct LibraryText<'a> {
+    pub text: &'a str,
+    pub library: Library<DefaultCtx>,
+    /// Name and byte offset of each cell's `cell` keyword, in the order of the text
+    pub cells: Vec<(String, usize)>,
+}
+
+impl<'a> LibraryText<'a> {
+    pub fn parse(text: &'a str) -> Result<LibraryText<'a>> {
+        let library = Library::<DefaultCtx>::parse_lib(text, None)
+            .map_err(|error| anyhow!("the Liberty text cannot be parsed: {error}"))?;
+
+        // liberty-db stops at the library's closing brace, so anything after it is refused here
+        let start = text.len() - after_comments(text)?.len();
+        if !text[start..].starts_with("library") {
+            bail!("the Liberty text does not begin with a library group");
+        }
+        let open = start + text[start..].find('{').ok_or_else(|| anyhow!("the library group has no body"))?;
+        let end = group_end(text, open)?;
+        if let Some(rest) = after_comments(&text[end..])?.lines().next() {
+            bail!("text follows the library group: `{rest}`");
+        }
+
+        // Place each cell, because liberty-db keeps only the first of two cells with one name
+        let headers = cell_headers(text);
+        let mut cells = Vec::new();
+        for cell in library.cell.iter() {
+            let places: Vec<usize> = headers.iter().filter(|(name, _)| *name == cell.name).map(|(_, at)| *at).collect();
+            match places.as_slice() {
+                [at] => cells.push((cell.name.clone(), *at)),
+                [] => bail!("liberty-db reads a cell {} whose group is not found in the text", cell.name),
+                _ => bail!("cell {} is defined {} times", cell.name, places.len()),
+            }
+        }
+        if cells.is_empty() {
+            bail!("the library has no cell groups");
+        }
+        cells.sort_by_key(|(_, at)| *at);
+        Ok(LibraryText { text, library, cells })
+    }
+
+    /// Text of one cell group, from the start of its line to its closing brace
+    pub fn cell_text(&self, name: &str) -> Result<&'a str> {
+        let (_, at) = self.cells.iter().find(|(cell, _)| cell == name).ok_or_else(|| {
+            let names: Vec<&str> = self.cells.iter().map(|(cell, _)| cell.as_str()).collect();
+            anyhow!("the library has no cell {name}, only {}", names.join(", "))
+        })?;
+        let open = at + self.text[*at..].find('{').ok_or_else(|| anyhow!("cell {name} has no body"))?;
+        Ok(&self.text[self.line_start(*at)?..group_end(self.text, open)?])
+    }
+
+    /// Text ahead of the first cell group's line
+    pub fn header(&self) -> Result<&'a str> {
+        Ok(&self.text[..self.line_start(self.cells[0].1)?])
+    }
+
+    fn line_start(&self, at: usize) -> Result<usize> {
+        let start = self.text[..at].rfind('\n').map_or(0, |n| n + 1);
+        if !self.text[start..at].trim().is_empty() {
+            bail!("a cell group does not begin its line: `{}`", &self.text[start..at]);
+        }
+        Ok(start)
+    }
+}
+
+/// Text after white space and comments
+fn after_comments(text: &str) -> Result<&str> {
+    let mut rest = text.trim_start();
+    while let Some(after) = rest.strip_prefix("/*") {
+        let end = after.find("*/").ok_or_else(|| anyhow!("a comment is not closed"))?;
+        rest = after[end + 2..].trim_start();
+    }
+    Ok(rest)
+}
+
+/// Byte offset just past the brace that closes the group opened at `open`, with comments and strings skipped
+fn group_end(text: &str, open: usize) -> Result<usize> {
+    let bytes = text.as_bytes();
+    let mut depth = 0usize;
+    let mut at = open;
+    while at < bytes.len() {
+        match bytes[at] {
+            b'/' if bytes.get(at + 1) == Some(&b'*') => {
+                at += text[at + 2..].find("*/").ok_or_else(|| anyhow!("a comment is not closed"))? + 4;
+                continue;
+            }
+            b'"' => {
+                at += text[at + 1..].find('"').ok_or_else(|| anyhow!("a string is not closed"))? + 2;
+                continue;
+            }
+            b'{' => depth += 1,
+            b'}' => {
+                depth = depth.checked_sub(1).ok_or_else(|| anyhow!("a closing brace has no group"))?;
+                if depth == 0 {
+                    return Ok(at + 1);
+                }
+            }
+            _ => {}
+        }
+        at += 1;
+    }
+    bail!("the group opened at byte {open} is not closed")
+}
+
+/// Name and byte offset of every `cell (NAME)` in the text, quoted or not
+fn cell_headers(text: &str) -> Vec<(&str, usize)> {
+    let mut headers = Vec::new();
+    for (at, _) in text.match_indices("cell") {
+        if text[..at].chars().next_back().is_some_and(|c| c.is_alphanumeric() || c == '_') {
+            continue;
+        }
+        let Some(rest) = text[at + 4..].trim_start().strip_prefix('(') else {
+            continue;
+        };
+        if let Some(close) = rest.find(')') {
+            headers.push((rest[..close].trim().trim_matches('"'), at));
+        }
+    }
+    headers
+}
+
 /// Cell names of a Liberty file, and which of them are level shifters
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct LibraryCells {
@@ -80,48 +203,15 @@ pub struct LibraryCells {
     pub level_shifters: BTreeSet<String>,
 }
 
-/// Text after any comments that precede the library group
-fn strip_leading_comments(text: &str) -> &str {
-    let mut rest = text.trim_start();
-    while let Some(after) = rest.strip_prefix("/*") {
-        match after.find("*/") {
-            Some(end) => rest = after[end + 2..].trim_start(),
-            None => return after,
-        }
-    }
-    rest
-}
-
 impl LibraryCells {
     pub fn parse(text: &str) -> Result<LibraryCells> {
-        if !strip_leading_comments(text).starts_with("library") {
-            bail!("the Liberty text does not begin with a library group");
-        }
+        let library = LibraryText::parse(text)?;
         let mut cells = LibraryCells::default();
-        let mut current: Option<String> = None;
-        for line in text.lines() {
-            let line = line.trim();
-            if let Some(rest) = line.strip_prefix("cell")
-                && rest.trim_start().starts_with('(')
-            {
-                let name = rest.trim_start()[1..].split(')').next().unwrap_or("").trim().trim_matches('"');
-                if name.is_empty() {
-                    bail!("cell group without a name: `{line}`");
-                }
-                if !cells.names.insert(name.to_string()) {
-                    bail!("cell {name} is defined twice");
-                }
-                current = Some(name.to_string());
-            } else if let Some((key, value)) = line.split_once(':')
-                && key.trim() == "is_level_shifter"
-                && value.trim().trim_end_matches(';').trim().trim_matches('"') == "true"
-            {
-                let cell = current.clone().with_context(|| format!("is_level_shifter outside a cell: `{line}`"))?;
-                cells.level_shifters.insert(cell);
+        for cell in library.library.cell.iter() {
+            cells.names.insert(cell.name.clone());
+            if cell.is_level_shifter == Some(true) {
+                cells.level_shifters.insert(cell.name.clone());
             }
-        }
-        if cells.names.is_empty() {
-            bail!("the library has no cell groups");
         }
         Ok(cells)
     }
@@ -370,6 +460,39 @@ mod tests {
         assert!(LibraryCells::parse("").is_err());
         assert!(LibraryCells::parse("library (\"nokit_lib\") {\n}\n").is_err());
         assert!(LibraryCells::parse("cell (\"nokit_inv\") {\n}\n").is_err());
+    }
+
+    #[test]
+    fn garbled_library_fails() {
+        eprintln!("mapping: a cell defined twice, text after the library and unbalanced braces");
+        let twice = LIBERTY.replace("cell (\"nokit_iso\")", "cell (nokit_inv)");
+        let error = LibraryCells::parse(&twice).unwrap_err().to_string();
+        assert!(error.contains("cell nokit_inv is defined 2 times"), "{error}");
+
+        let trailing = format!("{LIBERTY}}}\n");
+        let error = LibraryCells::parse(&trailing).unwrap_err().to_string();
+        assert!(error.contains("text follows the library group: `}`"), "{error}");
+        let error = LibraryCells::parse(&format!("{LIBERTY}/* end */ nokit\n")).unwrap_err().to_string();
+        assert!(error.contains("text follows the library group: `nokit`"), "{error}");
+        LibraryCells::parse(&format!("{LIBERTY}/* end */\n")).unwrap();
+
+        let open = LIBERTY.replacen("    }\n}\n", "    }\n", 1);
+        assert_ne!(open, LIBERTY);
+        assert!(LibraryCells::parse(&open).is_err());
+        assert!(LibraryCells::parse(&LIBERTY.replace("\"(!A)\"", "\"(!A)")).is_err());
+    }
+
+    #[test]
+    fn cell_text_is_cut_at_its_own_brace() {
+        eprintln!("mapping: the text of one cell group and the header before the first");
+        let library = LibraryText::parse(LIBERTY).unwrap();
+        assert_eq!(library.header().unwrap(), "library (\"nokit_lib\") {\n    nom_voltage : 1.8;\n");
+        let inverter = library.cell_text("nokit_inv").unwrap();
+        assert!(inverter.starts_with("cell (\"nokit_inv\") {\n        area : 3.75;"), "{inverter}");
+        assert!(inverter.ends_with("        }\n    }"), "{inverter}");
+        assert_eq!(library.cell_text("nokit_ls").unwrap(), "cell (\"nokit_ls\") {\n        is_level_shifter : \"true\";\n    }");
+        let error = library.cell_text("nokit_and2").unwrap_err().to_string();
+        assert!(error.contains("no cell nokit_and2, only nokit_inv, nokit_iso, nokit_ls"), "{error}");
     }
 
     #[test]

@@ -4,6 +4,7 @@ use crate::charz::characterise::TABLES;
 use crate::charz::table::ARC_BOUND;
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::lpflow::{ArcSummary as RecordArc, FRESH_STATE, LibraryRecord as Record, signoff_arc};
+use crate::liberty::mapping::LibraryText;
 use crate::report::stats::median;
 use crate::report::{table, write_file};
 use crate::sim::cache::sha256_hex;
@@ -605,66 +606,28 @@ pub fn markdown(library: &Path, record: &Record, signoff: &Signoff, rows: &[Refe
     Ok(text)
 }
 
-/// Byte spans of the top-level cell groups, with their names
-fn cell_groups(text: &str) -> Result<Vec<(String, usize, usize)>> {
-    let bytes = text.as_bytes();
-    let mut groups = Vec::new();
-    let mut depth = 0usize;
-    let mut open: Option<(String, usize)> = None;
-    let mut i = 0;
-    while i < bytes.len() {
-        match bytes[i] {
-            b'/' if bytes.get(i + 1) == Some(&b'*') => {
-                let end = text[i + 2..].find("*/").ok_or_else(|| anyhow!("a comment is not closed"))?;
-                i += end + 4;
-                continue;
-            }
-            b'"' => {
-                let end = text[i + 1..].find('"').ok_or_else(|| anyhow!("a string is not closed"))?;
-                i += end + 2;
-                continue;
-            }
-            b'{' => depth += 1,
-            b'}' => {
-                depth = depth.checked_sub(1).ok_or_else(|| anyhow!("a closing brace has no group"))?;
-                if depth == 1 {
-                    if let Some((name, start)) = open.take() {
-                        groups.push((name, start, i + 1));
-                    }
-                }
-            }
-            b'c' if depth == 1 && open.is_none() && text[i..].starts_with("cell") => {
-                let before = if i == 0 { b' ' } else { bytes[i - 1] };
-                let after = text[i + 4..].trim_start();
-                if !(before.is_ascii_alphanumeric() || before == b'_') && after.starts_with('(') {
-                    let close = after.find(')').ok_or_else(|| anyhow!("a cell group name is not closed"))?;
-                    let name = after[1..close].trim().trim_matches('"').to_string();
-                    let line_start = text[..i].rfind('\n').map_or(0, |n| n + 1);
-                    open = Some((name, line_start));
-                }
-            }
-            _ => {}
-        }
-        i += 1;
-    }
-    if depth != 0 || open.is_some() {
-        bail!("the library's braces do not balance");
-    }
-    Ok(groups)
-}
-
 /// The library header, one cell group and the closing brace, under a first comment line
 pub fn sample(text: &str, cell: &str, comment: &str) -> Result<String> {
     if comment.contains("*/") || comment.contains('\n') {
         bail!("the sample comment must be one line without `*/`");
     }
-    let groups = cell_groups(text)?;
-    let first = groups.first().ok_or_else(|| anyhow!("the library has no cell group"))?.1;
-    let (_, start, end) = groups.iter().find(|(name, _, _)| name == cell).ok_or_else(|| {
-        let names: Vec<&str> = groups.iter().map(|g| g.0.as_str()).collect();
-        anyhow!("the library has no cell {cell}, only {}", names.join(", "))
-    })?;
-    Ok(format!("/* {comment} */\n{}{}\n}}\n", &text[..first], &text[*start..*end]))
+    let library = LibraryText::parse(text)?;
+
+    // Copy the cell's own text rather than write it back with liberty-db, which would reformat its numbers and
+    // drop its comments, so the sample would no longer show what the flow wrote
+    let text = format!("/* {comment} */\n{}{}\n}}\n", library.header()?, library.cell_text(cell)?);
+
+    // Read the sample back and compare its cell with the library's
+    let cut = LibraryText::parse(&text).context("the sample does not parse as Liberty")?;
+    let names: Vec<&str> = cut.cells.iter().map(|(name, _)| name.as_str()).collect();
+    if names != [cell] {
+        bail!("the sample holds the cells {names:?}, not only {cell}");
+    }
+    let view = |library: &LibraryText| serde_json::to_value(library.library.cell.get(cell)).map_err(anyhow::Error::from);
+    if view(&cut)? != view(&library)? {
+        bail!("liberty-db reads the cell {cell} of the sample differently from the library's");
+    }
+    Ok(text)
 }
 
 /// Seconds since 1970 as a UTC date and time
