@@ -106,11 +106,20 @@ Each cell netlist is written to build/tt/CELL.spice, and that file is both what 
 
 Every table point is one transient of decks/cell_arc.sp with both output edges. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. The time step is at most 2 ps, and a run whose output does not start and end at its rails is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
 
-Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 5 % or 2 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds, after which the arc would be left out of the file with its measured error. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid.
+Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 5 % or 2 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid.
+
+An arc that still misses after the last round is left out of the file, and a cell with no arc left is left out whole, which needs its own row beside the rows of its arcs. The step then reads signoff/pending and fails unless each left-out part stands in it, under the key that `signoff help models` gives, with its worst miss in the reason exactly as the step prints it (for example `15.00 % (30.00 ps)`).
+
+| part | key in signoff/pending |
+|---|---|
+| cell | `lpflow_plain:liberty:CELL/tt/present` |
+| arc | `liberty:CELL/tt/A-X` |
+
+The arc key carries no configuration name, because signoff only notes a missing arc in a models library and a row under `lpflow_plain` would have nothing failing under it. When a row is missing or lacks the figure, the error names the key and gives the whole row to add. A missing or garbled signoff/pending fails the step even when nothing is left out.
 
 The written file carries the kit header's values, pg_pin groups with the kit's pg_types, related_power_pin and related_ground_pin on every signal pin, function, power_down_function, area, cell_footprint, the isolation and level-shifter attributes, pin capacitances and the NLDM tables cell_rise, cell_fall, rise_transition and fall_transition with timing_sense. A JSON record beside it gives the DC states, the grids, the between-point errors and the capacitances.
 
-The flow then maps tests/cases/isolation.v (an AND with a sleep input, a buffer and an inverter) onto the written file with tcl/map_isolation.tcl. The check fails unless the mapped netlist uses only cells of that file and Yosys proves it equivalent to the source. In the proof each cell behaves as the kit's functional Verilog says and never as the Liberty under test says, so a wrong function in the file is caught. Level shifters are kept out of the mapping.
+The flow then maps tests/cases/isolation.v (an AND with a sleep input, a buffer and an inverter) onto the written file with tcl/map_isolation.tcl. The cell names and level shifters of the file are read with liberty-db, and a file that liberty-db can't read, that defines a cell twice or that has text after its library group fails the check. The check also fails unless the mapped netlist uses only cells of that file and Yosys proves it equivalent to the source. In the proof each cell behaves as the kit's functional Verilog says and never as the Liberty under test says, so a wrong function in the file is caught. Level shifters are kept out of the mapping.
 
 ## Sign-off
 
@@ -126,7 +135,7 @@ The configuration plants three faults, each a patch under tests/faults/ that sig
 
 A fault run copies build/cache, so it simulates again only the rings whose decks the patch changes, and it reads them against the committed calibration, just as a faulty die is read against a good calibration. After a signoff run, `zigringvth inversion-report` writes reports/inversion.md from its folder build/signoff/rings, with the figures that each fault moved.
 
-signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It includes signoff/lpflow_plain.limits.toml from the specification's lock, lists the five cells, names the fresh file as the `lib` of the tt corner, and sets each cell's netlist to the file characterised (`netlist = "build/{corner}/{cell}.spice"`). signoff reads the file with OpenSTA and Yosys, runs its own logic check, simulates every table at a grid point and a between point, and compares the delays and slews with the kit's tables (a median of at most 25 % on plain netlists; the project's goal is 15 %). A cell or arc that missed a bound would be left out of the file and listed as signoff documents it. Two faults patch the Liberty writer, and each build writes the library again from the cached runs, so nothing is simulated:
+signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It includes signoff/lpflow_plain.limits.toml from the specification's lock, lists the five cells, names the fresh file as the `lib` of the tt corner, and sets each cell's netlist to the file characterised (`netlist = "build/{corner}/{cell}.spice"`). signoff reads the file with OpenSTA and Yosys, runs its own logic check, simulates every table at a grid point and a between point, and compares the delays and slews with the kit's tables (a median of at most 25 % on plain netlists; the project's goal is 15 %). A cell or arc left out of the file must stand in signoff/pending as described above. Two faults patch the Liberty writer, and each build writes the library again from the cached runs, so nothing is simulated:
 
 | fault | patch | check it fails |
 |---|---|---|
