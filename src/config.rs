@@ -174,6 +174,11 @@ impl Config {
         }
     }
 
+    /// Draw the off-grid acceptance states with another seed
+    pub fn set_acceptance_seed(&mut self, seed: u64) {
+        self.acceptance.seed = seed;
+    }
+
     /// The acceptance states' grid, draw and ageing shifts
     pub fn acceptance_set(&self) -> AcceptanceSet {
         AcceptanceSet {
@@ -234,6 +239,43 @@ mod tests {
         let grid = config.grid_values();
         let last = states[..20].iter().filter(|s| in_last_interval(s.2, &grid, &grid)).count();
         assert!(last >= 4, "{last} states in a last interval");
+    }
+
+    #[test]
+    fn default_seed_draws_the_reported_states() {
+        eprintln!("config: off-grid states of the built-in seed");
+        let config = Config::load(None).unwrap();
+        assert_eq!(config.acceptance.seed, crate::monitor::states::DEFAULT_SEED);
+
+        // random 01, 10 and 20 of the committed inversion report, in mV to three places
+        let states = acceptance_states(&config.acceptance_set());
+        for (index, dvtp, dvtn) in [(0, -64.546, 55.779), (9, -47.741, 85.183), (19, -37.929, -80.302)] {
+            let state = states[index].2;
+            assert_eq!(states[index].0, format!("random {:02}", index + 1));
+            assert!((state.dvtp * 1e3 - dvtp).abs() < 5e-4 && (state.dvtn * 1e3 - dvtn).abs() < 5e-4, "{state:?}");
+        }
+    }
+
+    #[test]
+    fn another_seed_draws_other_states() {
+        eprintln!("config: off-grid states of two other seeds");
+        let built_in = Config::load(None).unwrap();
+        let default_states = acceptance_states(&built_in.acceptance_set());
+        let draw = |seed: u64| {
+            let mut config = built_in.clone();
+            config.set_acceptance_seed(seed);
+            assert_eq!(config.acceptance_set().seed, seed);
+            acceptance_states(&config.acceptance_set())
+        };
+        let (first, second) = (draw(1), draw(2));
+        assert_eq!(first.len(), default_states.len());
+        for (index, ((a, b), c)) in first.iter().zip(&second).zip(&default_states).take(20).enumerate() {
+            assert!(a.2 != b.2 && a.2 != c.2 && b.2 != c.2, "state {index}: {a:?} {b:?} {c:?}");
+        }
+
+        // Only the off-grid draw changes
+        assert_eq!(first[20..], default_states[20..]);
+        assert_eq!(draw(built_in.acceptance.seed), default_states);
     }
 
     #[test]

@@ -72,6 +72,9 @@ enum Commands {
         /// Read the ring cell from this netlist in place of the kit's SPICE
         #[arg(long)]
         netlist: Option<PathBuf>,
+        /// Draw the off-grid states with this seed in place of the configuration's
+        #[arg(long)]
+        seed: Option<u64>,
     },
     /// Infer (dVtp, dVtn) from three measured ring frequencies, with the single and the split fit
     Invert {
@@ -244,13 +247,17 @@ fn run(cli: Cli) -> Result<()> {
             zigringvth::liberty::lpflow::fresh(&setup, &common.build).map(|_| ())
         }
         Commands::Calibrate { common, output } => flow::calibrate(&Setup::new(&common.options())?, output.as_deref()),
-        Commands::Accept { common, calibration, report, netlist } => {
+        Commands::Accept { common, calibration, report, netlist, seed } => {
             let mut setup = Setup::new(&common.options())?;
             if let Some(netlist) = netlist {
                 if !netlist.is_file() {
                     bail!("netlist {} does not exist", netlist.display());
                 }
                 setup.kit.netlist = Some(netlist);
+            }
+            if let Some(seed) = seed {
+                eprintln!("acceptance: off-grid states drawn with seed {seed}");
+                setup.config.set_acceptance_seed(seed);
             }
             let path = setup.calibration_path(calibration.as_deref());
             let plan = setup.plan()?;

@@ -60,6 +60,8 @@ pub enum Fit {
 pub struct Acceptance {
     pub run: String,
     pub calibration: String,
+    /// Seed of the off-grid draw
+    pub seed: u64,
     pub rows: Vec<Row>,
 }
 
@@ -134,7 +136,7 @@ pub fn run_acceptance(
             Row { name, origin, truth, periods, last_interval, single, split }
         })
         .collect();
-    Ok(Acceptance { run: run.to_string(), calibration: calibration_file.to_string(), rows })
+    Ok(Acceptance { run: run.to_string(), calibration: calibration_file.to_string(), seed: set.seed, rows })
 }
 
 impl Acceptance {
@@ -210,6 +212,7 @@ mod tests {
         let acceptance = Acceptance {
             run: "test".into(),
             calibration: "test".into(),
+            seed: 1,
             rows: vec![
                 row(Origin::OffGrid, (0.01, 0.02), Ok((0.0105, 0.0180)), Ok((0.0097, 0.0203))),
                 row(Origin::OffGrid, (0.03, -0.02), Ok((0.0290, -0.0201)), Ok((0.0304, -0.0196))),
@@ -238,6 +241,7 @@ mod tests {
         let acceptance = Acceptance {
             run: "test".into(),
             calibration: "test".into(),
+            seed: 1,
             rows: vec![row(Origin::OffGrid, (0.01, 0.02), Err("no convergence"), Err("no half"))],
         };
         let figures = acceptance.figures();
@@ -250,6 +254,7 @@ mod tests {
         let acceptance = Acceptance {
             run: "run".into(),
             calibration: "calibration/x.toml".into(),
+            seed: 17,
             rows: vec![
                 row(Origin::OffGrid, (0.01, 0.02), Ok((0.0105, 0.0180)), Ok((0.0097, 0.0203))),
                 row(Origin::Aged { seconds_e: 7 }, (0.029, 0.0), Err("outside"), Err("no half")),
@@ -259,6 +264,10 @@ mod tests {
         let path = dir.join("inversion.json");
         acceptance.write_json(&path).unwrap();
         assert_eq!(Acceptance::read_json(&path).unwrap(), acceptance);
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("\"seed\": 17"), "{text}");
+        std::fs::write(&path, text.replace("\"seed\": 17,", "")).unwrap();
+        assert!(Acceptance::read_json(&path).is_err(), "a record without its seed");
         std::fs::write(&path, "{\"run\": 3}").unwrap();
         assert!(Acceptance::read_json(&path).is_err());
         assert!(Acceptance::read_json(&dir.join("absent.json")).is_err());

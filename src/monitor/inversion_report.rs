@@ -2,7 +2,7 @@
 
 use crate::monitor::accept::{Acceptance, Fit, Origin, Row};
 use crate::monitor::calibration::Calibration;
-use crate::monitor::states::State;
+use crate::monitor::states::{DEFAULT_SEED, State};
 use crate::report::histogram::{Histogram, histogram};
 use crate::report::{table, write_file};
 use anyhow::{Context, Result, bail};
@@ -74,17 +74,22 @@ fn fit_rows(acceptance: &Acceptance, fit: Fit) -> Vec<Vec<String>> {
         .collect()
 }
 
-/// The error histogram of both fits over the solved off-grid states
-pub fn error_histogram(acceptance: &Acceptance) -> Result<Histogram> {
+/// The error histogram of both fits over the solved off-grid states, or None when neither fit solved one
+pub fn error_histogram(acceptance: &Acceptance) -> Result<Option<Histogram>> {
     let single = acceptance.off_grid_errors_mv(Fit::Single);
     let split = acceptance.off_grid_errors_mv(Fit::Split);
+    if single.is_empty() && split.is_empty() {
+        return Ok(None);
+    }
     let columns: [Vec<f64>; 4] = [
         single.iter().map(|e| e.0).collect(),
         single.iter().map(|e| e.1).collect(),
         split.iter().map(|e| e.0).collect(),
         split.iter().map(|e| e.1).collect(),
     ];
-    histogram(&columns.iter().map(Vec::as_slice).collect::<Vec<_>>())
+    let histogram = histogram(&columns.iter().map(Vec::as_slice).collect::<Vec<_>>())
+        .context("binning the inversion errors of the off-grid states")?;
+    Ok(Some(histogram))
 }
 
 fn histogram_table(histogram: &Histogram) -> String {
@@ -176,10 +181,7 @@ fn faults_section(clean: &Acceptance, faults: &Faults) -> Result<String> {
                 format!("({}, {}) mV", mv(clean_row.truth.dvtp), mv(clean_row.truth.dvtn)),
                 reading(&clean_row.single),
                 reading(&faulted_row.single),
-                match &faulted_row.single {
-                    Ok(_) => reading(&faulted_row.split.clone().map(|(_, state)| state)),
-                    Err(_) => "unsolved: no half is chosen without a single-fit root".to_string(),
-                },
+                reading(&faulted_row.split.clone().map(|(_, state)| state)),
             ]);
         }
     }
@@ -210,6 +212,21 @@ fn faults_section(clean: &Acceptance, faults: &Faults) -> Result<String> {
     Ok(text)
 }
 
+/// Where the off-grid states come from, and whether they took part in the choice of the geometry
+fn seed_sentence(seed: u64, off_grid: usize) -> String {
+    if seed == DEFAULT_SEED {
+        format!(
+            "They were drawn with the built-in seed {seed}, and the same {off_grid} states took part in the choice \
+             of the ring geometry, because the geometry study's choice rule reads the inversion error over them."
+        )
+    } else {
+        format!(
+            "They were drawn with seed {seed} in place of the built-in seed {DEFAULT_SEED}, whose states the \
+             geometry study read to choose the ring geometry, so these states took part in no choice."
+        )
+    }
+}
+
 /// The report text; histograms are drawn beside it under the names given
 pub fn markdown(
     acceptance: &Acceptance,
@@ -226,14 +243,15 @@ pub fn markdown(
         "The rings ({} stages, k = {}, m = {}, {} V) were simulated at {off_grid} off-grid states and at the named \
          states, and each state was read against the committed calibration `{}` with the single nested quadratic fit \
          and with the two-piece split fit. The split fit solves only the half that the single-fit root falls in, the \
-         upper half from ΔVtp = {:.0} mV up. The off-grid states never enter either fit. The specification's limit \
-         is 10 mV on each shift for each fit, and no state may be left unsolved.\n",
+         upper half from ΔVtp = {:.0} mV up. The off-grid states never enter either fit. {} The specification's \
+         limit is 10 mV on each shift for each fit, and no state may be left unsolved.\n",
         g.stages,
         g.k,
         g.m,
         g.vdd,
         acceptance.calibration,
-        calibration.seam() * 1e3
+        calibration.seam() * 1e3,
+        seed_sentence(acceptance.seed, off_grid)
     );
 
     // figures
@@ -267,8 +285,8 @@ pub fn markdown(
     );
 
     // histograms
-    match error_histogram(acceptance) {
-        Ok(histogram) => {
+    match error_histogram(acceptance)? {
+        Some(histogram) => {
             let _ = writeln!(
                 text,
                 "## Error histograms\n\nCounts of the off-grid states by inversion error, in bins of {} mV. A value on \
@@ -278,8 +296,12 @@ pub fn markdown(
             text.push_str(&histogram_table(&histogram));
             let _ = writeln!(text, "\n![single fit]({})\n![split fit]({})\n", histograms[0], histograms[1]);
         }
-        Err(error) => {
-            let _ = writeln!(text, "## Error histograms\n\nNo histogram is drawn: {error:#}.\n");
+        None => {
+            let _ = writeln!(
+                text,
+                "## Error histograms\n\nNeither fit solved any of the {off_grid} off-grid states, so there is no \
+                 error to draw. The figure unsolved_states counts them.\n"
+            );
         }
     }
 
@@ -297,11 +319,23 @@ pub fn write(path: &Path, acceptance: &Acceptance, calibration: &Calibration, fa
     let names = [format!("{stem}_single.svg"), format!("{stem}_split.svg")];
     let folder = path.parent().unwrap_or(Path::new("."));
     std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
-    if let Ok(histogram) = error_histogram(acceptance) {
-        for (fit, (name, columns)) in ["single", "split"].iter().zip(names.iter().zip([0..2, 2..4])) {
-            let part = Histogram { counts: histogram.counts[columns].to_vec(), ..histogram.clone() };
-            let title = format!("Inversion error, {fit} fit, {} off-grid states", acceptance_off_grid(acceptance));
-            part.svg(&folder.join(name), &title, &["ΔVtp", "ΔVtn"], "mV")?;
+
+    // Draw both fits, or remove drawings of an earlier run that the report no longer shows
+    match error_histogram(acceptance)? {
+        Some(histogram) => {
+            for (fit, (name, columns)) in ["single", "split"].iter().zip(names.iter().zip([0..2, 2..4])) {
+                let part = Histogram { counts: histogram.counts[columns].to_vec(), ..histogram.clone() };
+                let title = format!("Inversion error, {fit} fit, {} off-grid states", acceptance_off_grid(acceptance));
+                part.svg(&folder.join(name), &title, &["ΔVtp", "ΔVtn"], "mV")?;
+            }
+        }
+        None => {
+            for name in &names {
+                let stale = folder.join(name);
+                if stale.exists() {
+                    std::fs::remove_file(&stale).with_context(|| format!("removing {}", stale.display()))?;
+                }
+            }
         }
     }
     write_file(path, &markdown(acceptance, calibration, [&names[0], &names[1]], faults)?)
@@ -407,7 +441,18 @@ mod tests {
     }
 
     fn run(rows: Vec<Row>) -> Acceptance {
-        Acceptance { run: "test".into(), calibration: "test".into(), rows }
+        Acceptance { run: "test".into(), calibration: "test".into(), seed: DEFAULT_SEED, rows }
+    }
+
+    fn calibration() -> Calibration {
+        Calibration::parse(include_str!("../../calibration/sky130_tt_1v80_n11_k10_m30.toml")).unwrap()
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("zigringvth-inversion-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
     }
 
     #[test]
@@ -463,5 +508,89 @@ mod tests {
         std::fs::write(dir.join("report.json"), "{\"name\": \"rings\", \"version\": \"1\", \"verdict\": \"PASS\"}")
             .unwrap();
         assert!(load_signoff(&dir, Path::new(".")).is_err());
+    }
+
+    #[test]
+    fn report_says_which_seed_drew_the_states_and_what_they_chose() {
+        eprintln!("inversion report: off-grid states of the built-in seed and of another");
+        let rows = vec![row("a", (0.02, 0.01), Some((0.0203, 0.0098))), row("b", (-0.05, 0.04), Some((-0.0497, 0.04)))];
+        let built_in = markdown(&run(rows.clone()), &calibration(), ["s.svg", "p.svg"], None).unwrap();
+        assert!(built_in.contains("The off-grid states never enter either fit."), "{built_in}");
+        assert!(built_in.contains(&format!("built-in seed {DEFAULT_SEED}, and the same 2 states took part in the choice of the ring geometry")), "{built_in}");
+
+        let other = Acceptance { seed: 5, ..run(rows) };
+        let text = markdown(&other, &calibration(), ["s.svg", "p.svg"], None).unwrap();
+        assert!(text.contains("The off-grid states never enter either fit."), "{text}");
+        assert!(text.contains(&format!("seed 5 in place of the built-in seed {DEFAULT_SEED}")), "{text}");
+        assert!(text.contains("took part in no choice"), "{text}");
+        assert!(!text.contains("the same 2 states"), "{text}");
+    }
+
+    #[test]
+    fn histogram_failure_fails_the_report() {
+        eprintln!("inversion report: errors too wide to bin");
+        let dir = scratch("histogram");
+        let path = dir.join("inversion.md");
+
+        // Errors of 0 and 16.1 V need 17 bins of the widest width, 1 V, one past the limit
+        let exact = row("a", (0.02, 0.01), Some((0.02, 0.01)));
+        let wide = run(vec![exact.clone(), row("b", (0.02, 0.01), Some((16.12, 0.01)))]);
+        let error = markdown(&wide, &calibration(), ["s.svg", "p.svg"], None).unwrap_err();
+        assert!(format!("{error:#}").contains("binning the inversion errors"), "{error:#}");
+        assert!(write(&path, &wide, &calibration(), None).is_err());
+        assert!(!path.exists());
+
+        // 15.9 V fills the 16th bin and is drawn
+        let widest = run(vec![exact, row("b", (0.02, 0.01), Some((15.92, 0.01)))]);
+        write(&path, &widest, &calibration(), None).unwrap();
+        assert!(std::fs::read_to_string(&path).unwrap().contains("in bins of 1000 mV"));
+        assert!(dir.join("inversion_single.svg").is_file() && dir.join("inversion_split.svg").is_file());
+    }
+
+    #[test]
+    fn no_solved_state_is_stated_and_leaves_no_drawing() {
+        eprintln!("inversion report: every off-grid state unsolved");
+        let dir = scratch("unsolved");
+        let path = dir.join("inversion.md");
+        let solved = run(vec![row("a", (0.02, 0.01), Some((0.0203, 0.0098)))]);
+        write(&path, &solved, &calibration(), None).unwrap();
+        assert!(dir.join("inversion_single.svg").is_file());
+
+        let unsolved = run(vec![row("a", (0.02, 0.01), None), row("b", (0.05, -0.01), None)]);
+        write(&path, &unsolved, &calibration(), None).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("Neither fit solved any of the 2 off-grid states"), "{text}");
+        assert!(!text.contains("inversion_single.svg"), "{text}");
+        assert!(!dir.join("inversion_single.svg").exists() && !dir.join("inversion_split.svg").exists());
+    }
+
+    #[test]
+    fn faulted_split_fit_shows_its_recorded_error() {
+        eprintln!("inversion report: split-fit error of a fault run");
+        let clean = run(vec![row("a", (0.05, -0.01), Some((0.0502, -0.0101))), row("b", (-0.05, 0.04), Some((-0.05, 0.04)))]);
+        let mut faulted = clean.clone();
+        faulted.rows[0].single = Err("outside the calibrated domain".into());
+        faulted.rows[0].split = Err("No half of the split fit can be chosen: recorded in the fault run".into());
+        faulted.rows[1].split = Err("split fit of b did not converge".into());
+        let faults = Faults {
+            signoff: "test".into(),
+            runs: vec![FaultRun {
+                name: "f0".into(),
+                about: "test fault".into(),
+                status: "pass".into(),
+                text: "caught".into(),
+                acceptance: faulted.clone(),
+            }],
+        };
+        let text = faults_section(&clean, &faults).unwrap();
+        assert!(text.contains("| unsolved: No half of the split fit can be chosen: recorded in the fault run |"), "{text}");
+        assert!(!text.contains("no half is chosen without a single-fit root"), "{text}");
+
+        // With a single-fit root the split error is shown too
+        faulted.rows[0].single = Ok(State { dvtp: 0.02, dvtn: -0.01 });
+        faulted.rows[0].split = Err("split fit of a did not converge".into());
+        let faults = Faults { runs: vec![FaultRun { acceptance: faulted, ..faults.runs[0].clone() }], ..faults };
+        let text = faults_section(&clean, &faults).unwrap();
+        assert!(text.contains("| unsolved: split fit of a did not converge |"), "{text}");
     }
 }
