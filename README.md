@@ -31,6 +31,7 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth liberty-report` | writes reports/liberty.md and the one-cell sample from a signoff run of signoff/lpflow_plain.toml |
 | `zigringvth calibrate` | simulates the ring grid and writes the calibration file named in the configuration |
 | `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv`, `split_worst_dvtp_mv`, `split_worst_dvtn_mv` and `unsolved_states`, and writes its report, a JSON record and two histograms |
+| `zigringvth accept --seed N` | the same with the off-grid states drawn from seed N in place of the configuration's, so you can read the monitor on states that entered no fit and chose nothing (the report and the JSON record name the seed) |
 | `zigringvth invert --f0 F0 --f1 F1 --f2 F2` | infers (ΔVtp, ΔVtn) in mV from three measured frequencies in Hz, with the single and the split fit |
 | `zigringvth inversion-report` | writes reports/inversion.md from a signoff run of signoff/rings.toml, with the planted faults |
 | `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
