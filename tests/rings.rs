@@ -125,6 +125,7 @@ fn ring_frequencies_follow_k_and_m() {
     eprintln!("  k = {} periods {:?} ns", doubled.k, heavy.map(|p| p * 1e9));
 
     // Compare the base ring with the committed calibration's T0 at (0, 0)
+    // The fresh base ring is a grid point of that calibration, so only the fit's residual separates the two.
     let calibration = Calibration::parse(DEFAULT_CALIBRATION).unwrap();
     assert_eq!(&calibration.geometry, geometry);
     let fitted = calibration.t0.value(0.0, 0.0) * 1e-9 * geometry.stages as f64;
@@ -181,12 +182,15 @@ fn grid_corners_settle_and_follow_the_shifts() {
     let accepted = plan.results(&pool, "grid corners", &corners).unwrap();
 
     // Record twice the rule's most periods at the same states
-    let long = RingPlan { rule: PeriodRule { max_periods: 2 * plan.rule.max_periods, ..plan.rule }, ..plan.clone() };
+    // The plan sizes each transient's stop time from max_periods, so the doubled rule goes into a copy of the plan
+    // rather than into the requests alone.
+    let rule = PeriodRule { max_periods: 2 * plan.rule.max_periods, ..plan.rule };
+    let extended = RingPlan { rule, ..plan.clone() };
     let mut jobs = Vec::new();
     for corner in &corners {
         for kind in KINDS {
-            let mut job = long.job(kind, corner);
-            let mut request = long.request(kind);
+            let mut job = extended.job(kind, corner);
+            let mut request = extended.request(kind);
             request.collect = true;
             job.label = format!("{} over {} periods", job.label, request.rule.max_periods);
             job.measure = Measure::Period(request);
