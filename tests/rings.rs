@@ -174,23 +174,22 @@ fn grid_corners_settle_and_follow_the_shifts() {
     let plan = flow_plan(&config, &config.geometry, &pool);
     let corners = corners(&config.grid_values());
     eprintln!(
-        "grid corners: {} corners of each ring kind at step P/{:.0}, against runs of {} periods",
+        "grid corners: {} corners of each ring kind at step P/{:.0}, each against a run of twice its periods",
         corners.len(),
-        plan.step_divisor,
-        2 * plan.rule.max_periods
+        plan.step_divisor
     );
     let accepted = plan.results(&pool, "grid corners", &corners).unwrap();
 
-    // Record twice the rule's most periods at the same states
-    // The plan sizes each transient's stop time from max_periods, so the doubled rule goes into a copy of the plan
-    // rather than into the requests alone.
-    let rule = PeriodRule { max_periods: 2 * plan.rule.max_periods, ..plan.rule };
-    let extended = RingPlan { rule, ..plan.clone() };
+    // Record twice as many periods as each accepted run took, at the same state
+    // The plan sizes each transient's stop time from max_periods, so the longer rule goes into a copy of the plan
+    // rather than into the request alone.
     let mut jobs = Vec::new();
-    for corner in &corners {
-        for kind in KINDS {
-            let mut job = extended.job(kind, corner);
-            let mut request = extended.request(kind);
+    for (corner, results) in corners.iter().zip(&accepted) {
+        for (kind, short) in KINDS.into_iter().zip(results) {
+            let rule = PeriodRule { max_periods: 2 * short.periods.len(), ..plan.rule };
+            let longer = RingPlan { rule, ..plan.clone() };
+            let mut job = longer.job(kind, corner);
+            let mut request = longer.request(kind);
             request.collect = true;
             job.label = format!("{} over {} periods", job.label, request.rule.max_periods);
             job.measure = Measure::Period(request);
