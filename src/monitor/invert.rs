@@ -30,44 +30,89 @@ pub fn periods(stages: usize, f0: f64, f1: f64, f2: f64) -> Result<(f64, f64)> {
     Ok((t0, t12))
 }
 
+/// What ended a Newton run that did not converge
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Stop {
+    IterationLimit,
+    SingularJacobian,
+    NonFiniteStep,
+}
+
+/// A Newton run that ended without converging: why, after how many steps, and how many of them the step limit cut
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Stall {
+    pub stop: Stop,
+    pub steps: usize,
+    pub limited_steps: usize,
+}
+
+impl Stall {
+    fn cause(&self) -> String {
+        let steps = match self.steps {
+            0 => "at its start".to_string(),
+            1 => "after 1 step".to_string(),
+            n => format!("after {n} steps"),
+        };
+        match self.stop {
+            Stop::IterationLimit => format!("did not converge in {} iterations", self.steps),
+            Stop::SingularJacobian => format!("stopped at a singular Jacobian {steps}"),
+            Stop::NonFiniteStep => format!("stopped at a step that is not finite {steps}"),
+        }
+    }
+
+    /// The sentence on the step limit, with a leading space, or nothing when no step was cut
+    fn limited(&self) -> String {
+        let verb = if self.limited_steps == 1 { "was" } else { "were" };
+        match (self.limited_steps, self.steps) {
+            (0, _) => String::new(),
+            (1, 1) => " Its only step was cut by the step limit, so the last iterate is not a reading.".to_string(),
+            (cut, all) if cut == all => {
+                format!(" All {all} steps were cut by the step limit, so the last iterate is not a reading.")
+            }
+            (cut, all) => format!(" {cut} of its {all} steps {verb} cut by the step limit."),
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub enum InversionError {
     Garbled(String),
     OutsideDomain {
         dvtp: f64,
         dvtn: f64,
-        /// Newton converged there, or stopped there without converging
-        converged: bool,
+        /// None when Newton converged there
+        stall: Option<Stall>,
         domain: &'static str,
         edge: String,
     },
-    NoConvergence { iterations: usize, dvtp: f64, dvtn: f64 },
+    NoConvergence { dvtp: f64, dvtn: f64, stall: Stall },
     NotUnique(String),
     NoHalf(String),
 }
 
 impl fmt::Display for InversionError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        let place = |dvtp: f64, dvtn: f64| format!("ΔVtp = {:.4} mV, ΔVtn = {:.4} mV", dvtp * 1e3, dvtn * 1e3);
         match self {
             InversionError::Garbled(message) => write!(f, "The measurement is garbled ({message})."),
-            InversionError::OutsideDomain { dvtp, dvtn, converged, domain, edge } => {
-                let place = format!("ΔVtp = {:.4} mV, ΔVtn = {:.4} mV", dvtp * 1e3, dvtn * 1e3);
-                if *converged {
-                    write!(f, "The reading lies outside the {domain}: its root {place} is beyond {edge}.")
-                } else {
-                    write!(
-                        f,
-                        "The reading lies outside the {domain}: Newton's method stopped without converging at \
-                         {place}, beyond {edge}."
-                    )
-                }
-            }
-            InversionError::NoConvergence { iterations, dvtp, dvtn } => write!(
+            InversionError::OutsideDomain { dvtp, dvtn, stall: None, domain, edge } => write!(
                 f,
-                "Newton's method did not converge after {iterations} iterations. \
-                 The last estimate was ΔVtp = {:.4} mV, ΔVtn = {:.4} mV.",
-                dvtp * 1e3,
-                dvtn * 1e3
+                "The reading lies outside the {domain}: its root {} is beyond {edge}.",
+                place(*dvtp, *dvtn)
+            ),
+            InversionError::OutsideDomain { dvtp, dvtn, stall: Some(stall), domain, edge } => write!(
+                f,
+                "The reading lies outside the {domain}: Newton's method {}, and its last iterate {} lies beyond {edge}.{}",
+                stall.cause(),
+                place(*dvtp, *dvtn),
+                stall.limited()
+            ),
+            InversionError::NoConvergence { dvtp, dvtn, stall } => write!(
+                f,
+                "Newton's method {}. Its last iterate was {}.{}",
+                stall.cause(),
+                place(*dvtp, *dvtn),
+                stall.limited()
             ),
             InversionError::NotUnique(message) => write!(f, "The solution is not unique. {message}"),
             InversionError::NoHalf(message) => write!(f, "No half of the split fit can be chosen: {message}"),
@@ -116,13 +161,21 @@ fn limit_step(step: (f64, f64), domain: &Domain) -> (f64, f64) {
     (step.0 * factor, step.1 * factor)
 }
 
-fn outside(domain: &Domain, tp: f64, tn: f64, converged: bool) -> InversionError {
+fn outside(domain: &Domain, tp: f64, tn: f64, stall: Option<Stall>) -> InversionError {
     InversionError::OutsideDomain {
         dvtp: tp,
         dvtn: tn,
-        converged,
+        stall,
         domain: domain.what,
         edge: domain.nearest_edge(tp, tn),
+    }
+}
+
+fn stalled(domain: &Domain, stall: Stall, tp: f64, tn: f64) -> InversionError {
+    if tp.is_finite() && tn.is_finite() && !domain.contains(tp, tn) {
+        outside(domain, tp, tn, Some(stall))
+    } else {
+        InversionError::NoConvergence { dvtp: tp, dvtn: tn, stall }
     }
 }
 
@@ -135,42 +188,42 @@ pub fn newton(
     start: (f64, f64),
 ) -> Result<(f64, f64, usize), InversionError> {
     let (mut tp, mut tn) = start;
-    let stalled = |iterations: usize, tp: f64, tn: f64| {
-        if tp.is_finite() && tn.is_finite() && !domain.contains(tp, tn) {
-            outside(domain, tp, tn, false)
-        } else {
-            InversionError::NoConvergence { iterations, dvtp: tp, dvtn: tn }
-        }
-    };
+    let mut limited_steps = 0;
     for iteration in 1..=MAX_ITERATIONS {
+        let stall = |stop| Stall { stop, steps: iteration - 1, limited_steps };
+
         // solve J·step = -residual
         let residual = (t0.value(tp, tn) - target.0, t12.value(tp, tn) - target.1);
         let (det, scale, [[a, b], [c, d]]) = determinant(t0, t12, tp, tn);
         if is_singular(det, scale) {
-            return Err(stalled(iteration, tp, tn));
+            return Err(stalled(domain, stall(Stop::SingularJacobian), tp, tn));
         }
         let full = (
             (-d * residual.0 + b * residual.1) / det,
             (c * residual.0 - a * residual.1) / det,
         );
         if !full.0.is_finite() || !full.1.is_finite() {
-            return Err(stalled(iteration, tp, tn));
+            return Err(stalled(domain, stall(Stop::NonFiniteStep), tp, tn));
         }
 
         // take the limited step
         let step = limit_step(full, domain);
+        if step != full {
+            limited_steps += 1;
+        }
         tp += step.0;
         tn += step.1;
 
         // stop once the step is below tolerance
         if step.0.abs().max(step.1.abs()) < STEP_TOLERANCE {
             if !domain.contains(tp, tn) {
-                return Err(outside(domain, tp, tn, true));
+                return Err(outside(domain, tp, tn, None));
             }
             return Ok((tp, tn, iteration));
         }
     }
-    Err(stalled(MAX_ITERATIONS, tp, tn))
+    let stall = Stall { stop: Stop::IterationLimit, steps: MAX_ITERATIONS, limited_steps };
+    Err(stalled(domain, stall, tp, tn))
 }
 
 /// Refuses a pair of surfaces whose Jacobian determinant is zero or changes sign on the domain.
@@ -299,7 +352,7 @@ pub fn read(cal: &Calibration, t0_ns: f64, t12_ns: f64) -> Reading {
     let single = invert(cal, t0_ns, t12_ns);
     let split = match &single {
         Ok(solution) => invert_split(cal, solution.dvtp, t0_ns, t12_ns),
-        Err(error) => Err(InversionError::NoHalf(format!("the single fit has no root ({error})"))),
+        Err(_) => Err(InversionError::NoHalf("the single fit, whose root chooses the half, refused the reading".into())),
     };
     Reading { single, split }
 }
@@ -406,7 +459,7 @@ mod tests {
         for (tp, tn) in [(0.1001, 0.02), (-0.1001, 0.02), (0.03, 0.1001), (0.03, -0.1001)] {
             let result = newton(&t0_surface(), &t12_surface(), &GRID, target_at(tp, tn), (0.0, 0.0));
             match result {
-                Err(InversionError::OutsideDomain { dvtp, dvtn, converged: true, .. }) => {
+                Err(InversionError::OutsideDomain { dvtp, dvtn, stall: None, .. }) => {
                     assert!((dvtp - tp).abs() < 1e-9 && (dvtn - tn).abs() < 1e-9);
                 }
                 other => panic!("expected OutsideDomain for ({tp}, {tn}), got {other:?}"),
@@ -454,11 +507,59 @@ mod tests {
         let message = error.to_string();
         eprintln!("invert: refused with: {message}");
         assert!(
-            matches!(error, InversionError::OutsideDomain { converged: false, .. }),
+            matches!(error, InversionError::OutsideDomain { stall: Some(_), .. }),
             "{error:?}"
         );
         assert!(message.contains("outside the test grid"), "{message}");
-        assert!(message.contains("the edge ΔVtn = -100.0 mV"), "{message}");
+        assert!(message.contains("did not converge in 50 iterations"), "{message}");
+        assert!(
+            message.contains("its last iterate ΔVtp = 0.0000 mV, ΔVtn = -5000.0000 mV lies beyond the edge ΔVtn = -100.0 mV."),
+            "{message}"
+        );
+        assert!(message.contains("All 50 steps were cut by the step limit"), "{message}");
+    }
+
+    /// T0 = ΔVtp and T12 = ΔVtn
+    fn linear() -> (Nested, Nested) {
+        (
+            Nested { b: [[0.0, 1.0, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, 0.0]] },
+            Nested { b: [[0.0, 0.0, 0.0], [1.0, 0.0, 0.0], [0.0, 0.0, 0.0]] },
+        )
+    }
+
+    #[test]
+    fn unconverged_run_names_its_last_iterate() {
+        eprintln!("invert: text of a run stopped inside the domain");
+        let (t0, t12) = linear();
+
+        // every step cut, ending 140 mV short of the root
+        let error = newton(&t0, &t12, &GRID, (0.09, 0.0), (-5.05, 0.0)).unwrap_err();
+        let message = error.to_string();
+        eprintln!("invert: refused with: {message}");
+        assert!(matches!(error, InversionError::NoConvergence { .. }), "{error:?}");
+        assert!(message.contains("Its last iterate was ΔVtp = -50.0000 mV, ΔVtn = 0.0000 mV."), "{message}");
+        assert!(
+            message.ends_with(" All 50 steps were cut by the step limit, so the last iterate is not a reading."),
+            "{message}"
+        );
+
+        // singular at the start, and after one cut step
+        let flat = Nested { b: [[1.0, 0.0, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, 0.0]] };
+        let message = newton(&flat, &t12, &GRID, (0.0, 0.0), (0.0, 0.0)).unwrap_err().to_string();
+        eprintln!("invert: refused with: {message}");
+        assert_eq!(
+            message,
+            "Newton's method stopped at a singular Jacobian at its start. Its last iterate was ΔVtp = 0.0000 mV, \
+             ΔVtn = 0.0000 mV."
+        );
+        let stall = Stall { stop: Stop::SingularJacobian, steps: 1, limited_steps: 1 };
+        let message = InversionError::NoConvergence { dvtp: 0.1, dvtn: 0.0, stall }.to_string();
+        assert!(message.contains("a singular Jacobian after 1 step. "), "{message}");
+        assert!(message.ends_with(" Its only step was cut by the step limit, so the last iterate is not a reading."));
+        let stall = Stall { stop: Stop::NonFiniteStep, steps: 3, limited_steps: 1 };
+        let message = InversionError::NoConvergence { dvtp: 0.1, dvtn: 0.0, stall }.to_string();
+        assert!(message.contains("a step that is not finite after 3 steps. "), "{message}");
+        assert!(message.ends_with(" 1 of its 3 steps was cut by the step limit."), "{message}");
     }
 
     #[test]
@@ -646,7 +747,7 @@ mod tests {
 
         // the far corner alone reaches the outside root
         match newton(&surfaces.t0, &surfaces.t12, &GRID, target, (0.1, 0.1)) {
-            Err(InversionError::OutsideDomain { dvtp, converged: true, .. }) => assert!((dvtp - 0.12).abs() < 1e-9),
+            Err(InversionError::OutsideDomain { dvtp, stall: None, .. }) => assert!((dvtp - 0.12).abs() < 1e-9),
             other => panic!("expected a root outside, got {other:?}"),
         }
     }
