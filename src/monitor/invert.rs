@@ -528,6 +528,31 @@ mod tests {
     }
 
     #[test]
+    fn newton_converges_at_the_iteration_limit_and_not_past_it() {
+        eprintln!("invert: Newton converging at iteration 50 and 51");
+        // A full step lands on the root of the linear pair, so a start 4.85 V below it takes 48 steps cut to
+        // 0.1 V, one full step and one null step (50 iterations), and a start 4.95 V below it takes 51.
+        let (t0, t12) = linear();
+        let root = (0.05, 0.02);
+        let (tp, tn, iterations) = newton(&t0, &t12, &GRID, root, (root.0 - 4.85, root.1)).unwrap();
+        assert_eq!(iterations, MAX_ITERATIONS);
+        assert!((tp - root.0).abs() < 1e-12 && (tn - root.1).abs() < 1e-12, "({tp}, {tn})");
+
+        let error = newton(&t0, &t12, &GRID, root, (root.0 - 4.95, root.1)).unwrap_err();
+        let message = error.to_string();
+        eprintln!("invert: refused with: {message}");
+        match error {
+            InversionError::NoConvergence { stall, .. } => assert_eq!(
+                stall,
+                Stall { stop: Stop::IterationLimit, steps: MAX_ITERATIONS, limited_steps: MAX_ITERATIONS - 1 }
+            ),
+            other => panic!("expected NoConvergence, got {other:?}"),
+        }
+        assert!(message.starts_with("Newton's method did not converge in 50 iterations. Its last iterate was "), "{message}");
+        assert!(message.ends_with(" 49 of its 50 steps were cut by the step limit."), "{message}");
+    }
+
+    #[test]
     fn unconverged_run_names_its_last_iterate() {
         eprintln!("invert: text of a run stopped inside the domain");
         let (t0, t12) = linear();
@@ -749,6 +774,52 @@ mod tests {
         match newton(&surfaces.t0, &surfaces.t12, &GRID, target, (0.1, 0.1)) {
             Err(InversionError::OutsideDomain { dvtp, stall: None, .. }) => assert!((dvtp - 0.12).abs() < 1e-9),
             other => panic!("expected a root outside, got {other:?}"),
+        }
+    }
+
+    #[test]
+    fn corner_roots_agree_within_ten_microvolts() {
+        // The centre start and the corners on the far side of z0 reach roots 9 or 11 µV apart along one axis.
+        for (separation, agrees) in [(9e-6, true), (11e-6, false)] {
+            for (centre, half) in [
+                ((0.0347, 0.0219), (0.5 * separation, 0.0)),
+                ((-0.0347, 0.0219), (0.5 * separation, 0.0)),
+                ((0.0347, 0.0219), (0.0, 0.5 * separation)),
+                ((0.0347, -0.0219), (0.0, 0.5 * separation)),
+            ] {
+                eprintln!(
+                    "invert: roots {:.0} µV apart around z0 = ({:.1}, {:.1}) mV, split along {}",
+                    separation * 1e6,
+                    centre.0 * 1e3,
+                    centre.1 * 1e3,
+                    if half.0 > 0.0 { "ΔVtp" } else { "ΔVtn" }
+                );
+                let surfaces = square(centre.0, centre.1);
+                let target = square_target(half);
+
+                // confirm the two roots that the starts reach
+                let (centre_tp, centre_tn, _) = newton(&surfaces.t0, &surfaces.t12, &GRID, target, (0.0, 0.0)).unwrap();
+                let far = (0.1 * centre.0.signum(), 0.1 * centre.1.signum());
+                let (far_tp, far_tn, _) = newton(&surfaces.t0, &surfaces.t12, &GRID, target, far).unwrap();
+                let apart = (far_tp - centre_tp, far_tn - centre_tn);
+                let expected = (2.0 * half.0 * centre.0.signum(), 2.0 * half.1 * centre.1.signum());
+                assert!(
+                    (apart.0 - expected.0).abs() < 5e-7 && (apart.1 - expected.1).abs() < 5e-7,
+                    "apart {apart:?}, expected {expected:?}"
+                );
+
+                match solve(&surfaces, &GRID, &GRID, target) {
+                    Ok(solution) => {
+                        assert!(agrees, "{solution:?}");
+                        assert_eq!((solution.dvtp, solution.dvtn), (centre_tp, centre_tn));
+                    }
+                    Err(InversionError::NotUnique(message)) => {
+                        assert!(!agrees, "{message}");
+                        assert!(message.contains("Two roots"), "{message}");
+                    }
+                    Err(other) => panic!("expected a solution or NotUnique, got {other:?}"),
+                }
+            }
         }
     }
 
