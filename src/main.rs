@@ -193,20 +193,34 @@ fn invert_command(f0: f64, f1: f64, f2: f64, calibration: Option<&Path>, config:
     let (calibration, source) = user_calibration(calibration, config)?;
     let (t0, t12) = invert::periods(calibration.geometry.stages, f0, f1, f2)?;
     let reading = invert::read(&calibration, t0, t12);
-    let refused = |fit: &str, error: &invert::InversionError| {
-        anyhow::anyhow!(
-            "F0 = {f0:e} Hz, F1 = {f1:e} Hz, F2 = {f2:e} Hz cannot be inverted with the {fit} fit of {source}: {error}"
-        )
-    };
-    let single = reading.single.map_err(|e| refused("single", &e))?;
-    println!("single_dvtp_mv = {:.3}", single.dvtp * 1e3);
-    println!("single_dvtn_mv = {:.3}", single.dvtn * 1e3);
-    println!("single_starts_outside = {}", single.starts_outside);
-    let (half, split) = reading.split.map_err(|e| refused("split", &e))?;
-    println!("split_half = {}", half.name());
-    println!("split_dvtp_mv = {:.3}", split.dvtp * 1e3);
-    println!("split_dvtn_mv = {:.3}", split.dvtn * 1e3);
-    println!("split_starts_outside = {}", split.starts_outside);
+
+    // print each fit's answer
+    let mut refusals = Vec::new();
+    match &reading.single {
+        Ok(single) => {
+            println!("single_dvtp_mv = {:.3}", single.dvtp * 1e3);
+            println!("single_dvtn_mv = {:.3}", single.dvtn * 1e3);
+            println!("single_starts_outside = {}", single.starts_outside);
+        }
+        Err(error) => refusals.push(format!("single fit: {error}")),
+    }
+    match &reading.split {
+        Ok((half, split)) => {
+            println!("split_half = {}", half.name());
+            println!("split_dvtp_mv = {:.3}", split.dvtp * 1e3);
+            println!("split_dvtn_mv = {:.3}", split.dvtn * 1e3);
+            println!("split_starts_outside = {}", split.starts_outside);
+        }
+        Err(error) => refusals.push(format!("split fit: {error}")),
+    }
+
+    // fail when either fit refuses
+    if !refusals.is_empty() {
+        bail!(
+            "F0 = {f0:e} Hz, F1 = {f1:e} Hz, F2 = {f2:e} Hz cannot be inverted with {source}:\n{}",
+            refusals.join("\n")
+        );
+    }
     Ok(())
 }
 

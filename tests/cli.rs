@@ -3,6 +3,7 @@
 use std::process::Command;
 use zigringvth::config::Config;
 use zigringvth::monitor::calibration::Calibration;
+use zigringvth::monitor::invert;
 
 fn zigringvth(args: &[&str]) -> (bool, String, String) {
     zigringvth_in(std::path::Path::new(env!("CARGO_MANIFEST_DIR")), args)
@@ -89,6 +90,7 @@ fn invert_refuses_a_state_past_the_guard_band() {
     assert!(stderr.contains("outside the calibrated domain"), "{stderr}");
     assert!(stderr.contains("the edge ΔVtn = -102.0 mV"), "{stderr}");
     assert!(stderr.contains(&format!("F0 = {:e} Hz", f0.parse::<f64>().unwrap())), "{stderr}");
+    assert!(stderr.contains("\nsplit fit: No half of the split fit can be chosen"), "{stderr}");
 
     // Just inside the guard band solves
     let [f0, f1, f2] = frequencies(&calibration, 0.0, -0.1018);
@@ -122,4 +124,93 @@ fn invert_refuses_garbled_and_missing_input() {
     let (ok, _, stderr) = invert_against("tests/cases/calibration_garbled.toml");
     eprintln!("invert with a garbled calibration: {stderr}");
     assert!(!ok && stderr.contains("calibration_garbled.toml"), "{stderr}");
+}
+
+/// The value that `invert` printed for a key
+fn printed(stdout: &str, key: &str) -> f64 {
+    let prefix = format!("{key} = ");
+    let line = stdout.lines().find(|line| line.starts_with(&prefix)).unwrap_or_else(|| panic!("no {key} in {stdout}"));
+    line[prefix.len()..].parse().unwrap_or_else(|error| panic!("{line}: {error}"))
+}
+
+#[test]
+fn invert_prints_the_readme_example_as_read_in_process() {
+    eprintln!("invert: README example frequencies against an in-process reading of the committed calibration");
+    let (f0, f1, f2) = (1.893763e8, 1.390621e8, 2.753963e8);
+    let (ok, stdout, stderr) = zigringvth(&["invert", "--f0", "1.893763e8", "--f1", "1.390621e8", "--f2", "2.753963e8"]);
+    assert!(ok, "{stderr}");
+
+    // read the same frequencies in process
+    let calibration = committed();
+    let (t0, t12) = invert::periods(calibration.geometry.stages, f0, f1, f2).unwrap();
+    let reading = invert::read(&calibration, t0, t12);
+    let single = reading.single.unwrap();
+    let (half, split) = reading.split.unwrap();
+    assert!(stdout.contains(&format!("split_half = {}\n", half.name())), "{stdout}");
+
+    // compare with the process and with the simulated state
+    let truth = (29.356, 0.0);
+    for (key, in_process, true_value) in [
+        ("single_dvtp_mv", single.dvtp * 1e3, truth.0),
+        ("single_dvtn_mv", single.dvtn * 1e3, truth.1),
+        ("split_dvtp_mv", split.dvtp * 1e3, truth.0),
+        ("split_dvtn_mv", split.dvtn * 1e3, truth.1),
+    ] {
+        let value = printed(&stdout, key);
+        eprintln!("invert: {key} printed {value:.3}, in process {in_process:.6}, true {true_value:.3}");
+        assert!((value - in_process).abs() <= 1e-3, "{key}: printed {value}, in process {in_process}");
+        assert!((value - true_value).abs() <= 10.0, "{key}: printed {value}, true {true_value}");
+    }
+
+    // the README shows this answer
+    let readme = std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("README.md")).unwrap();
+    assert!(
+        readme.contains(&format!("$ zigringvth invert --f0 1.893763e8 --f1 1.390621e8 --f2 2.753963e8\n{stdout}```")),
+        "README example differs from {stdout}"
+    );
+}
+
+#[test]
+fn invert_gives_both_verdicts_when_the_single_fit_refuses() {
+    eprintln!("invert: F0 far above the calibrated range, where the single fit refuses");
+    let (ok, stdout, stderr) = zigringvth(&["invert", "--f0", "3e8", "--f1", "1.390621e8", "--f2", "2.753963e8"]);
+    eprintln!("invert: {stderr}");
+    assert!(!ok);
+    assert!(stdout.is_empty(), "{stdout}");
+    assert!(stderr.contains("F0 = 3e8 Hz, F1 = 1.390621e8 Hz, F2 = 2.753963e8 Hz cannot be inverted"), "{stderr}");
+    assert!(stderr.contains("\nsingle fit: The reading lies outside the calibrated domain"), "{stderr}");
+    assert!(stderr.contains("did not converge in 50 iterations, and its last iterate ΔVtp = "), "{stderr}");
+    assert!(stderr.contains("All 50 steps were cut by the step limit, so the last iterate is not a reading."), "{stderr}");
+    assert!(
+        stderr.contains(
+            "\nsplit fit: No half of the split fit can be chosen: the single fit, whose root chooses the half, refused \
+             the reading."
+        ),
+        "{stderr}"
+    );
+}
+
+#[test]
+fn invert_prints_the_single_fit_when_the_split_fit_refuses() {
+    eprintln!("invert: upper half moved 40 mV, so its root for ΔVtp = +10 mV lies past the seam");
+    let [f0, f1, f2] = frequencies(&committed(), 0.010, 0.020);
+    let (ok, stdout, stderr) = zigringvth(&[
+        "invert",
+        "--f0",
+        &f0,
+        "--f1",
+        &f1,
+        "--f2",
+        &f2,
+        "--calibration",
+        "tests/cases/calibration_upper_half_moved.toml",
+    ]);
+    eprintln!("invert: {stdout}{stderr}");
+    assert!(!ok);
+    assert!(stdout.contains("single_dvtp_mv = 10.000\n"), "{stdout}");
+    assert!(stdout.contains("single_dvtn_mv = 20.000\n"), "{stdout}");
+    assert!(!stdout.contains("split_"), "{stdout}");
+    assert!(!stderr.contains("single fit:"), "{stderr}");
+    assert!(stderr.contains("\nsplit fit: The reading lies outside the upper half's domain"), "{stderr}");
+    assert!(stderr.contains("the edge ΔVtp = -25.0 mV"), "{stderr}");
 }

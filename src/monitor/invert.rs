@@ -352,7 +352,7 @@ pub fn read(cal: &Calibration, t0_ns: f64, t12_ns: f64) -> Reading {
     let single = invert(cal, t0_ns, t12_ns);
     let split = match &single {
         Ok(solution) => invert_split(cal, solution.dvtp, t0_ns, t12_ns),
-        Err(_) => Err(InversionError::NoHalf("the single fit, whose root chooses the half, refused the reading".into())),
+        Err(_) => Err(InversionError::NoHalf("the single fit, whose root chooses the half, refused the reading.".into())),
     };
     Reading { single, split }
 }
