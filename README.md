@@ -58,6 +58,15 @@ These are the simulated frequencies of the acceptance state aged 1e7 s (ΔVtp = 
 
 An inversion that cannot be trusted is an error with the frequencies named. The domain of a reading is the calibrated grid widened by a guard band of 2 mV on every outer edge, because a die exactly on an edge can invert a fraction of a millivolt beyond it. The tool refuses a root beyond the guard band (it never extrapolates), and a Newton run that stops beyond it, converged or not, with an error that says the reading lies outside the calibrated domain and names the nearest edge. It also refuses a Newton run from the centre that does not converge in 50 iterations inside the domain, and a reading for which a start from one of the four corners converges inside the domain to a root more than 10 µV from the centre's. A corner start that leaves the domain, stops or converges outside it is not a second root of the calibration, because the fitted surfaces are only defined on the grid, so it does not fail the reading. `invert` prints how many corner starts ended that way (`single_starts_outside`, `split_starts_outside`).
 
+When either fit refuses a reading, `invert` prints the answer of the other fit, if it has one, and exits with an error that gives each refusal on its own line. The split fit needs the single-fit root to choose its half, so a single-fit refusal always comes with a split-fit line saying that no half could be chosen. A Newton run that did not converge is reported with its last iterate, which is not a reading, and with how many of its steps were cut by the step limit of half the domain span. When the limit cut every step, as it does for frequencies far outside the calibration, the last iterate only shows how far the run was allowed to go:
+
+```
+$ zigringvth invert --f0 3e8 --f1 1.390621e8 --f2 2.753963e8
+error: F0 = 3e8 Hz, F1 = 1.390621e8 Hz, F2 = 2.753963e8 Hz cannot be inverted with the built-in calibration:
+single fit: The reading lies outside the calibrated domain: Newton's method did not converge in 50 iterations, and its last iterate ΔVtp = -204.0000 mV, ΔVtn = -108.4220 mV lies beyond the corner ΔVtp = -102.0 mV, ΔVtn = -102.0 mV. All 50 steps were cut by the step limit, so the last iterate is not a reading.
+split fit: No half of the split fit can be chosen: the single fit, whose root chooses the half, refused the reading.
+```
+
 ## Geometry study
 
 `zigringvth geometry` chooses the ring geometry. It simulates the three rings for every k in {10, 20, 30} and m in {30, 40} (flows/geometry.toml) at the nominal voltage of the kit's tt Liberty header, which it reads from the header and never takes from a configuration. The base ring depends on k only, so the study has 15 ring kinds. Each geometry gets its own 9×9 grid over ±100 mV, its own single and split calibration, and the flow's 20 off-grid acceptance states. Every ring kind is also simulated on a wide 9×9 grid over ±250 mV, the reach map.
