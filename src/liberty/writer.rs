@@ -145,8 +145,8 @@ fn write_cell(text: &mut Text, cell: &CellTables) {
             .filter(|a| a.arc.related == pin.name)
             .filter_map(|a| a.refinement.grid.index_1.last().copied())
             .collect();
-        if let Some(max) = slews.iter().copied().reduce(f64::min) {
-            text.line(&format!("max_transition : {max};"));
+        if let Some(least_max_transition) = slews.iter().copied().reduce(f64::min) {
+            text.line(&format!("max_transition : {least_max_transition};"));
         }
         text.line(&format!("related_power_pin : \"{}\";", pin.related_power_pin));
         text.line(&format!("related_ground_pin : \"{}\";", pin.related_ground_pin));
@@ -180,8 +180,8 @@ fn write_cell(text: &mut Text, cell: &CellTables) {
             .filter(|a| a.arc.output == pin.name)
             .filter_map(|a| a.refinement.grid.index_2.last().copied())
             .collect();
-        if let Some(max) = loads.iter().copied().reduce(f64::min) {
-            text.line(&format!("max_capacitance : {max};"));
+        if let Some(least_max_capacitance) = loads.iter().copied().reduce(f64::min) {
+            text.line(&format!("max_capacitance : {least_max_capacitance};"));
         }
         for arc in cell.arcs.iter().filter(|a| a.arc.output == pin.name) {
             text.open("timing ()");
@@ -223,6 +223,7 @@ pub fn library(header: &Header, name: &str, comment: &str, cells: &[CellTables])
 mod tests {
     use super::*;
     use crate::charz::made_up::{header, inverter};
+    use crate::charz::table::Table;
     use crate::kit::liberty::KitLibrary;
 
     #[test]
@@ -261,5 +262,76 @@ mod tests {
         assert!(text.contains("max_capacitance : 0.01;"));
         assert!(text.contains("max_transition : 1;"));
         assert!(text.contains("lu_table_template (\"zr_delay_3x2\")"));
+    }
+
+    /// The made-up inverter's tables on arcs (related, output, last slew, last load), with pins for every name
+    fn cell_with_arcs(arcs: &[(&str, &str, f64, f64)]) -> CellTables {
+        let mut cell = inverter();
+        let template = cell.arcs[0].clone();
+        let input = cell.plan.kit.pins[0].clone();
+        let output = cell.plan.kit.pins[1].clone();
+        cell.plan.kit.pins.clear();
+        cell.arcs.clear();
+        for &(related, output_name, slew, load) in arcs {
+            // add the pins once
+            for (name, pin) in [(related, &input), (output_name, &output)] {
+                if !cell.plan.kit.pins.iter().any(|p| p.name == name) {
+                    let mut pin = pin.clone();
+                    pin.name = name.into();
+                    cell.plan.kit.pins.push(pin);
+                }
+            }
+
+            // move the last index of each axis
+            let mut arc = template.clone();
+            arc.arc.related = related.into();
+            arc.arc.output = output_name.into();
+            let grid = &mut arc.refinement.grid;
+            *grid.index_1.last_mut().unwrap() = slew;
+            *grid.index_2.last_mut().unwrap() = load;
+            arc.arc.grid = grid.clone();
+            let (index_1, index_2) = (grid.index_1.clone(), grid.index_2.clone());
+            for table in arc.refinement.tables.iter_mut() {
+                *table = Table::new(index_1.clone(), index_2.clone(), table.values.clone()).unwrap();
+            }
+            cell.arcs.push(arc);
+        }
+        cell
+    }
+
+    /// The attribute lines of one pin group
+    fn pin_group(text: &str, pin: &str) -> String {
+        let start = text.find(&format!("pin (\"{pin}\")")).unwrap_or_else(|| panic!("no pin {pin} in {text}"));
+        let rest = &text[start..];
+        let end = rest.find("timing ()").or_else(|| rest[1..].find("pin (").map(|k| k + 1)).unwrap_or(rest.len());
+        rest[..end].to_string()
+    }
+
+    #[test]
+    fn max_capacitance_is_the_least_last_load_of_the_output_arcs() {
+        for (first, second) in [(0.1, 0.2), (0.2, 0.1)] {
+            eprintln!("liberty: max_capacitance of X with arcs A→X and B→X ending at {first} and {second} pF");
+            let cell = cell_with_arcs(&[("A", "X", 1.0, first), ("B", "X", 1.5, second)]);
+            let text = library(&header(), "nokit_lpflow", "nokit test library", &[cell]);
+            let group = pin_group(&text, "X");
+            assert!(group.contains("max_capacitance : 0.1;\n"), "{group}");
+            assert_eq!(group.matches("max_capacitance").count(), 1, "{group}");
+        }
+    }
+
+    #[test]
+    fn max_transition_is_the_least_last_slew_of_the_input_arcs() {
+        for (first, second) in [(1.0, 1.5), (1.5, 1.0)] {
+            eprintln!("liberty: max_transition of A with arcs A→X and A→Y ending at {first} and {second} ns");
+            let cell = cell_with_arcs(&[("A", "X", first, 0.1), ("A", "Y", second, 0.2)]);
+            let text = library(&header(), "nokit_lpflow", "nokit test library", &[cell]);
+            let group = pin_group(&text, "A");
+            assert!(group.contains("max_transition : 1;\n"), "{group}");
+            assert_eq!(group.matches("max_transition").count(), 1, "{group}");
+
+            // each output keeps its own arc's load
+            assert!(pin_group(&text, "X").contains("max_capacitance : 0.1;\n"), "{text}");
+            assert!(pin_group(&text, "Y").contains("max_capacitance : 0.2;\n"), "{text}");
+        }
     }
 }
