@@ -16,35 +16,40 @@ and the test or run that now covers it. A finding whose part is not built yet sa
      - covered by
    * - DR1
      - A ring load written as one clkinvkapwr_1 instance with ``m=20`` is ignored by ngspice 45, because the cell's
-       devices are subcircuits. The 11-stage ring then runs at 1.087 ns for every k instead of 9.79 ns at k = 20.
+       devices are subcircuits. The 11-stage ring then runs at 1.087 ns for every k instead of 9.79 ns at k = 20
+       (both from the plan review's probe runs with ngspice-45, before the project had code).
      - high
      - Multipliers are written on the device lines of derived cells (load cell with every device at ``m=k``, scaled
        stage with only the pMOS or only the nMOS at ``m=`` m).
-     - ``load_cell_matches_separate_loads`` (one stage with the load cell against 20 separate loads, within 0.5 %) and
-       ``ring_frequencies_follow_k_and_m`` (base period 9.79 ns at k = 20, F0 differs between k = 10 and 20, F1 and
-       F2 differ from F0), both in tests/rings.rs.
+     - ``load_cell_matches_separate_loads`` (one stage with the load cell against k separate loads, within 0.5 %,
+       at the flow's k) and ``ring_frequencies_follow_k_and_m`` (every ring slows when k doubles, the base ring by a
+       period ratio above 1.6, and F1 and F2 differ from F0 by more than 5 %), both in tests/rings.rs.
    * - DR2
      - The kit's plain SPICE of lpflow_lsbuf_lh_isowell_4 leaves its output nMOS stack on a net that never reaches
        VGND, so X sits at 0.43 V with A low.
      - high
      - A DC logic check of every netlist before characterisation, and the plain lsbuf netlist taken from the kit's
-       CDL.
+       CDL. The 0.43 V is the plan review's figure, and the project's own run gives 0.428 V.
      - ``dc_logic_check_refuses_the_kit_spice_of_the_level_shifter`` in tests/cells.rs (the case
-       tests/cases/lsbuf_kit_spice.toml): the kit's SPICE is refused at A=0 with X at 0.428 V, and the CDL netlist
-       passes. signoff's logic check of signoff/lpflow_plain.toml runs on the CDL netlist.
+       tests/cases/lsbuf_kit_spice.toml): the kit's SPICE is refused at A=0, with X asserted at 0.428 V within
+       10 mV, and the CDL netlist passes. signoff's logic check of signoff/lpflow_plain.toml runs on the CDL netlist.
    * - DR3
      - A derate taken as a ratio at every table point turns negative where the fresh delay is a small difference of
-       two edges (18 ps fresh and −3 ps aged for clkinvkapwr_1 at a 1.5 ns input slew).
+       two edges (18 ps fresh and −3 ps aged at ΔVtp = 52 mV for clkinvkapwr_1 at a 1.5 ns input slew and 0.5 fF,
+       from the plan review's probe runs; the project has not simulated aged cells yet).
      - high
      - One least-squares ratio per arc and edge over points whose fresh delay is at least 10 % of the input slew and
        at least 5 ps.
      - Not built yet (``zigringvth:ageing-derates``).
    * - DR4
-     - A stop rule of a 5-period spread under 1e-4 at a step of P/200 never converges at 30 % of the grid points.
+     - A stop rule of a 5-period spread under 1e-4 at a step of P/200 never converges at 30 % of the grid points
+       (the plan review's probe of the k = 20, m = 30 grid; reports/ring_convergence.md gives the project's own
+       spreads at the corners).
      - high
      - Step P/500, 3 periods discarded, 10 averaged, spread limit 5e-4, extension up to 40 periods.
      - reports/ring_convergence.md (every corner of every ring kind accepts at 13 periods at P/500) and
-       ``grid_corners_converge_under_the_rule`` in tests/rings.rs, which runs one grid corner per ring kind in CI.
+       ``grid_corners_settle_and_follow_the_shifts`` in tests/rings.rs, which runs all four grid corners of every ring
+       kind in CI and compares each accepted period with a run of twice its periods.
    * - DR5
      - The ring faults cancel when the grid is simulated again with the fault and refitted, and a fault that drives
        a state out of the domain crashed the bench instead of failing a figure.
@@ -134,7 +139,8 @@ rebuilt. Four more cases were raised.
      - covered by
    * - DR10
      - A strict half domain refuses the fresh die. The upper half's fit puts (0, 0) at ΔVtp = −0.080 mV, just below
-       the shared row, and the die at (0, −100 mV) inverts to −100.5 mV, just past the grid.
+       the shared row, and the die at (0, −100 mV) inverts to −100.5 mV, just past the grid (both from the
+       reviewer's rebuilt k = 20, m = 30 grid).
      - high
      - A half accepts a root up to one grid step (25 mV) across the shared row. The domain of a reading is the grid
        widened by 2 mV on every outer edge, and a reading whose root or last Newton iterate lies beyond it is refused
@@ -166,5 +172,59 @@ rebuilt. Four more cases were raised.
      - The span table of reports/geometry.md and its angle tables of the ±100, ±150, ±200 and ±250 mV grids, each
        simulated and judged on its own 9×9 grid, from the run of ``zigringvth geometry`` at commit 5d22a61. No span
        of k = 10, m = 30 passes, and that miss stands in signoff/pending (``zigringvth:geometry-span``). The rule
-       itself is tested by ``readable_region_of_a_made_up_map`` in src/geometry/orthogonality.rs and exercised on simulated
-       5×5 grids by tests/geometry.rs in CI.
+       itself is tested by ``readable_region_of_a_made_up_map`` in src/geometry/orthogonality.rs, and tests/geometry.rs
+       runs the reach code in CI on the nine-point sample of the committed grid.
+
+Review of the changes after three landings
+------------------------------------------
+
+The changes to the plan after the fresh Liberty landed were read again against the requirements and the landed
+tree, with one OpenSTA probe on the kit library. Five more cases were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR14
+     - The CI budget did not add up from its measured rows. A clean clone took 68 min on two cores, and the ageing
+       states at 1.52 table points per core-second would add about 37 min of cell runs.
+     - high
+     - The budget is rebuilt from measured rows with the fault rebuilds counted. CI checks a nine-point sample of
+       the ring grid instead of simulating the whole grid, and the geometry test runs on stored periods. The table
+       point speed-up to 4.5 points per core-second is measured by the benchmark before the ageing states are added,
+       and an aged latch search starts from the fresh constraint.
+     - The two-core time of the clean-clone CI of this landing, and the per-step times that tests/run.sh prints. The
+       speed-up is not built yet (``zigringvth:ageing-derates``).
+   * - DR15
+     - A fall capacitance matched by delay can sit 28 % below the whole-swing charge (clkinvkapwr_1 A), which fails
+       signoff's factor of 1.35 on every landing.
+     - high
+     - The lpflow configurations declare the definition in ``[models] differs``, and the project's own second
+       simulation checks the whole-swing value and each edge's value at one point.
+     - The whole-swing values are held to 2 % on every input pin by ``pin_capacitance_agrees_with_a_second_simulation``
+       in tests/cells.rs. The delay-matched edge values and the ``differs`` declaration are not built yet
+       (``zigringvth:edge-capacitance``).
+   * - DR16
+     - Refinement to signoff's own 5 % or 2 ps leaves no room for the faster step rule or the differences between
+       the tool's decks and signoff's (up to 0.77 % at a grid point, reported by the reviewer).
+     - medium
+     - The project refines to 3.5 % or 1.4 ps.
+     - Not built yet: the refinement bound is still 5 % or 2 ps (``zigringvth:refinement-bound``).
+   * - DR17
+     - A 3×3 geometry study cannot form the split fit, and a 5×5 study with ring runs is far over a two-minute test.
+     - medium
+     - The fit, split and choice code is tested on a 5×5 sub-grid of the periods stored in the committed
+       calibration, and the reach and angle code on the nine-point sample.
+     - tests/geometry.rs, with no ring run of its own.
+   * - DR18
+     - Moving the source tree into folders orphans the fault patches, and a sample check inside the acceptance bench
+       would turn fault F1 into a crash of the bench.
+     - low
+     - The patches are made again with the move, and the sample check runs in the flow's calibration step.
+     - ``signoff run`` of signoff/rings.toml (F1 to F3) and of signoff/lpflow_plain.toml (F4 and F5) in the clean-clone
+       CI of this landing. The sample check is step 3 of ``zigringvth flow``.
