@@ -81,26 +81,25 @@ pub fn geometry(setup: &Setup, study: Option<&Path>, results: &Path, report: &Pa
     Ok(())
 }
 
-/// The main job
-pub fn flow(options: &Options) -> Result<()> {
-    let started = Instant::now();
-    let setup = Setup::new(options)?;
-    let reports = options.build.join("reports");
+/// How the flow checks the committed calibration
+#[derive(Debug, Clone, Copy, PartialEq, Eq, clap::ValueEnum)]
+pub enum CalibrationCheck {
+    /// Rebuild the calibration from the whole grid and compare the two inversions
+    Full,
+    /// Simulate nine grid points against the stored periods and refit the stored periods
+    Sample,
+}
 
-    eprintln!("step 1: shift-method study");
-    shift_study(&setup, &reports.join("shift_method.md"))?;
-
-    eprintln!("step 2: ring pilots and grid");
-    let plan = setup.plan()?;
-    let grid = grid::run_grid(&setup.config.grid_values(), &plan, &setup.pool)?;
+/// Rebuild the calibration from the whole grid and require it to invert the grid as the committed one does
+fn full_check(setup: &Setup, plan: &RingPlan, committed_path: &Path, build: &Path) -> Result<()> {
+    let grid = grid::run_grid(&setup.config.grid_values(), plan, &setup.pool)?;
 
     eprintln!("step 3: calibration rebuilt from the grid");
-    let committed_path = setup.calibration_path(None);
     let file_name = committed_path.file_name().context("calibration file has no name")?;
-    let rebuilt_path = options.build.join("calibration").join(file_name);
+    let rebuilt_path = build.join("calibration").join(file_name);
     let rebuilt = grid::calibrate(&setup.config.geometry, &grid, "zigringvth flow", &setup.run_line())?;
     rebuilt.write(&rebuilt_path)?;
-    let committed = Calibration::read(&committed_path)?;
+    let committed = Calibration::read(committed_path)?;
     let agreement = grid::calibration_agreement(&grid, &committed, &rebuilt)?;
     eprintln!(
         "calibration: committed and rebuilt invert the grid within {:.4} mV of each other, single and split fit \
@@ -108,7 +107,53 @@ pub fn flow(options: &Options) -> Result<()> {
         agreement * 1e3,
         grid::AGREEMENT_LIMIT * 1e3
     );
-    grid::check_agreement(agreement, &committed_path)?;
+    grid::check_agreement(agreement, committed_path)
+}
+
+/// Simulate the sample points against the stored periods, then refit the stored periods
+fn sample_check(setup: &Setup, plan: &RingPlan, committed_path: &Path) -> Result<()> {
+    let committed = Calibration::read(committed_path)?;
+    grid::check_layout(&committed, &setup.config.geometry, &setup.config.grid_values(), committed_path)?;
+    let sample = grid::run_sample(&committed, plan, &setup.pool)?;
+
+    eprintln!("step 3: calibration sample and refit of the stored periods");
+    grid::check_sample(&committed, &sample, committed_path)?;
+    eprintln!(
+        "calibration: {} ring periods at {} grid points within {:e} of the stored ones",
+        3 * sample.len(),
+        sample.len(),
+        grid::SAMPLE_LIMIT
+    );
+    let stored = grid::stored_grid(&committed);
+    let refit = grid::calibrate(&committed.geometry, &stored, "zigringvth flow", &setup.run_line())?;
+    grid::check_refit(&committed, &refit, committed_path)?;
+    eprintln!(
+        "calibration: the stored periods refit to the committed coefficients within {:e} of each",
+        grid::REFIT_LIMIT
+    );
+    Ok(())
+}
+
+/// The main job
+pub fn flow(options: &Options, check: CalibrationCheck) -> Result<()> {
+    let started = Instant::now();
+    let setup = Setup::new(options)?;
+    let reports = options.build.join("reports");
+
+    eprintln!("step 1: shift-method study");
+    shift_study(&setup, &reports.join("shift_method.md"))?;
+
+    let rings = match check {
+        CalibrationCheck::Full => "grid",
+        CalibrationCheck::Sample => "the nine-point sample of the calibration grid",
+    };
+    eprintln!("step 2: ring pilots and {rings}");
+    let plan = setup.plan()?;
+    let committed_path = setup.calibration_path(None);
+    match check {
+        CalibrationCheck::Full => full_check(&setup, &plan, &committed_path, &options.build)?,
+        CalibrationCheck::Sample => sample_check(&setup, &plan, &committed_path)?,
+    }
 
     eprintln!("step 4: acceptance states against the committed calibration");
     accept(&setup, &plan, &committed_path, &reports.join("inversion.md"))?;

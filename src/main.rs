@@ -48,7 +48,14 @@ impl Common {
 #[derive(Subcommand)]
 enum Commands {
     /// Run the main job: shift study, ring grid, calibration check and acceptance
-    Flow(Common),
+    Flow {
+        #[command(flatten)]
+        common: Common,
+        /// Calibration check: rebuild the whole grid (full), or simulate nine grid points against the periods
+        /// stored in the calibration and refit those periods (sample)
+        #[arg(long, value_enum, default_value = "full")]
+        calibration_check: flow::CalibrationCheck,
+    },
     /// Check and characterise the lpflow cells, and write the fresh Liberty
     Liberty(Common),
     /// Simulate the ring grid and write a calibration file with the single and the split fit
@@ -238,7 +245,7 @@ fn main() -> ExitCode {
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Commands::Worker => zigringvth::sim::pool::serve(),
-        Commands::Flow(common) => flow::flow(&common.options()),
+        Commands::Flow { common, calibration_check } => flow::flow(&common.options(), calibration_check),
         Commands::Liberty(common) => {
             let setup = Setup::new(&common.options())?;
             zigringvth::liberty::lpflow::fresh(&setup, &common.build).map(|_| ())

@@ -91,6 +91,7 @@ pub fn grid_figures(record: &StudyRun, k: usize, m: usize, grid: &GridRun, accep
         record.ring_geometry(k, m),
         grid.tp.clone(),
         grid.tn.clone(),
+        grid.periods.clone(),
         &t0,
         &t12,
         &record.generator,

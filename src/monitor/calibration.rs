@@ -25,6 +25,8 @@ pub struct Calibration {
     pub geometry: Geometry,
     pub tp: Vec<f64>,
     pub tn: Vec<f64>,
+    /// Simulated ring periods in seconds, [base, pMOS-scaled, nMOS-scaled] at (tp[i], tn[j]) in periods[i][j]
+    pub periods: Vec<Vec<[f64; 3]>>,
     pub t0: Nested,
     pub t12: Nested,
     pub split: Split,
@@ -110,11 +112,13 @@ impl Domain {
 }
 
 impl Calibration {
-    /// Fits T0 and T12 (ns) sampled at values[i][j] = (tp[i], tn[j]).
+    /// Fits T0 and T12 (ns) sampled at values[i][j] = (tp[i], tn[j]), and keeps the periods they came from.
+    #[allow(clippy::too_many_arguments)]
     pub fn from_grid(
         geometry: Geometry,
         tp: Vec<f64>,
         tn: Vec<f64>,
+        periods: Vec<Vec<[f64; 3]>>,
         t0_ns: &[Vec<f64>],
         t12_ns: &[Vec<f64>],
         generator: &str,
@@ -129,6 +133,7 @@ impl Calibration {
             geometry,
             tp,
             tn,
+            periods,
             t0,
             t12,
             split,
@@ -151,8 +156,41 @@ impl Calibration {
             text.push_str(&format!("# Run: {line}\n"));
         }
         text.push('\n');
-        text.push_str(&body);
+
+        // Lay the period table out by grid point in place of the serializer's single line
+        let mut replaced = 0;
+        for line in body.lines() {
+            if line.starts_with("periods = ") {
+                text.push_str(&self.period_table());
+                replaced += 1;
+            } else {
+                text.push_str(line);
+                text.push('\n');
+            }
+        }
+        if replaced != 1 {
+            bail!("serializing calibration file {} gave {replaced} period lines, not 1", path.display());
+        }
         crate::report::write_file(path, &text).with_context(|| format!("writing calibration file {}", path.display()))
+    }
+
+    /// The period table, one grid point a line
+    fn period_table(&self) -> String {
+        // Write `{:e}`, the shortest form that reads back to the same bits, because the flow's sample check
+        // compares simulated periods with these
+        let mut text = String::from(
+            "# Ring periods in seconds (base, pMOS-scaled, nMOS-scaled), row i at tp[i] and column j at tn[j]\n\
+             periods = [\n",
+        );
+        for (row, tp) in self.periods.iter().zip(&self.tp) {
+            text.push_str(&format!("    # tp = {tp}\n    [\n"));
+            for [base, p_scaled, n_scaled] in row {
+                text.push_str(&format!("        [{base:e}, {p_scaled:e}, {n_scaled:e}],\n"));
+            }
+            text.push_str("    ],\n");
+        }
+        text.push_str("]\n");
+        text
     }
 
     pub fn read(path: impl AsRef<Path>) -> Result<Self> {
@@ -163,15 +201,22 @@ impl Calibration {
 
     /// Read a calibration from its text
     pub fn parse(text: &str) -> Result<Self> {
-        // Name a missing split fit plainly, because files written before it existed lack only that part
+        // Name a missing split fit or period table plainly, because files written before them lack only those parts
         if let Ok(table) = text.parse::<toml::Table>()
             && table.contains_key("t0")
-            && !table.contains_key("split")
         {
-            bail!(
-                "it holds no split-fit coefficients ([split] section); run `zigringvth calibrate` to write a \
-                 calibration with both fits"
-            );
+            if !table.contains_key("split") {
+                bail!(
+                    "it holds no split-fit coefficients ([split] section); run `zigringvth calibrate` to write a \
+                     calibration with both fits"
+                );
+            }
+            if !table.contains_key("periods") {
+                bail!(
+                    "it holds no period table (`periods`); run `zigringvth calibrate` to write a calibration with \
+                     the periods of its grid"
+                );
+            }
         }
         let calibration: Calibration = match toml::from_str(text) {
             Ok(calibration) => calibration,
@@ -265,6 +310,18 @@ impl Calibration {
         gap
     }
 
+    /// Every fitted surface with its name in the file
+    pub fn surfaces(&self) -> [(&'static str, &Nested); 6] {
+        [
+            ("t0", &self.t0),
+            ("t12", &self.t12),
+            ("split.lower.t0", &self.split.lower.t0),
+            ("split.lower.t12", &self.split.lower.t12),
+            ("split.upper.t0", &self.split.upper.t0),
+            ("split.upper.t12", &self.split.upper.t12),
+        ]
+    }
+
     fn check(&self) -> Result<()> {
         // check the geometry
         let geometry = &self.geometry;
@@ -292,6 +349,17 @@ impl Calibration {
             }
         }
 
+        // check the period table
+        if self.periods.len() != self.tp.len() {
+            bail!("the period table has {} rows for the {} values of tp", self.periods.len(), self.tp.len());
+        }
+        if let Some((row, points)) = self.periods.iter().enumerate().find(|(_, points)| points.len() != self.tn.len()) {
+            bail!("row {row} of the period table has {} points for the {} values of tn", points.len(), self.tn.len());
+        }
+        if let Some(value) = self.periods.iter().flatten().flatten().find(|v| !(v.is_finite() && **v > 0.0)) {
+            bail!("the period table holds {value:e}, which is not a positive period");
+        }
+
         // check the shared row
         let row = self.split.row;
         if row < 2 || row + 2 >= self.tp.len() {
@@ -302,15 +370,7 @@ impl Calibration {
         }
 
         // check the coefficients
-        let surfaces = [
-            ("t0", &self.t0),
-            ("t12", &self.t12),
-            ("split.lower.t0", &self.split.lower.t0),
-            ("split.lower.t12", &self.split.lower.t12),
-            ("split.upper.t0", &self.split.upper.t0),
-            ("split.upper.t12", &self.split.upper.t12),
-        ];
-        for (name, surface) in surfaces {
+        for (name, surface) in self.surfaces() {
             if let Some(value) = surface.b.iter().flatten().find(|v| !v.is_finite()) {
                 bail!("{name}.b holds the non-finite value {value}");
             }
@@ -378,7 +438,22 @@ mod tests {
             m: 4,
             vdd: 1.8,
         };
-        Calibration::from_grid(geometry, tp, tn, &t0, &t12, "zigringvth calibrate --stages 11", "run 7").unwrap()
+        let periods = awkward_periods(&tp, &tn);
+        Calibration::from_grid(geometry, tp, tn, periods, &t0, &t12, "zigringvth calibrate --stages 11", "run 7")
+            .unwrap()
+    }
+
+    /// Periods whose decimal forms need all 17 digits
+    fn awkward_periods(tp: &[f64], tn: &[f64]) -> Vec<Vec<[f64; 3]>> {
+        tp.iter()
+            .map(|&p| {
+                tn.iter()
+                    .map(|&n| {
+                        [(5.0 + p + n / 3.0) * 1e-9, 7e-9 / 3.0 * (1.0 + p), 2f64.sqrt() * 1e-9 * (1.0 + n).exp()]
+                    })
+                    .collect()
+            })
+            .collect()
     }
 
     fn assert_mentions(error: anyhow::Error, path: &Path, problem: &str) {
@@ -398,7 +473,94 @@ mod tests {
         assert!(text.starts_with("# Generated file. Run the generator below again to change it.\n"));
         assert!(text.contains("# Generator: zigringvth calibrate --stages 11"));
         assert!(text.contains("# Run: run 7"));
-        assert_eq!(Calibration::read(&path).unwrap(), calibration);
+        assert!(text.contains("\nperiods = [\n"));
+        let read = Calibration::read(&path).unwrap();
+        assert_eq!(read, calibration);
+        let bits =
+            |c: &Calibration| -> Vec<u64> { c.periods.iter().flatten().flatten().map(|v| v.to_bits()).collect() };
+        assert_eq!(bits(&read), bits(&calibration));
+        assert_eq!(bits(&read).len(), 243);
+    }
+
+    /// The sample written to a file, with its text changed
+    fn edited(name: &str, edit: impl Fn(&str) -> String) -> PathBuf {
+        let path = scratch(name);
+        sample().write(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        fs::write(&path, edit(&text)).unwrap();
+        path
+    }
+
+    /// The text with the period table cut out, from its comment to its closing bracket
+    fn without_periods(text: &str) -> String {
+        let start = text.find("# Ring periods").unwrap();
+        let end = start + text[start..].find("\n]\n").unwrap() + 3;
+        format!("{}{}", &text[..start], &text[end..])
+    }
+
+    /// Byte range of the first point's line in one row of the period table
+    fn first_point(text: &str, row: usize) -> (usize, usize) {
+        let mut start = 0;
+        for _ in 0..=row {
+            start += text[start..].find("    # tp = ").unwrap() + 1;
+        }
+        start += text[start..].find("    [\n").unwrap() + "    [\n".len();
+        (start, start + text[start..].find('\n').unwrap() + 1)
+    }
+
+    #[test]
+    fn refuses_missing_period_table() {
+        eprintln!("calibration: file without the period table");
+        let path = edited("no-periods.toml", without_periods);
+        assert!(!fs::read_to_string(&path).unwrap().contains("periods"));
+        assert_mentions(Calibration::read(&path).unwrap_err(), &path, "no period table");
+    }
+
+    #[test]
+    fn refuses_ragged_or_wrongly_sized_period_table() {
+        eprintln!("calibration: ragged and wrongly sized period tables");
+
+        // one point fewer in one row
+        let path = edited("ragged.toml", |text| {
+            let (start, end) = first_point(text, 1);
+            format!("{}{}", &text[..start], &text[end..])
+        });
+        assert_mentions(Calibration::read(&path).unwrap_err(), &path, "row 1 of the period table has 8 points");
+
+        // one row more
+        let path = edited("long.toml", |text| {
+            let row_end = text.find("    ],\n").unwrap() + "    ],\n".len();
+            let first_row = &text[text.find("    # tp = ").unwrap()..row_end];
+            format!("{}{first_row}{}", &text[..row_end], &text[row_end..])
+        });
+        assert_mentions(Calibration::read(&path).unwrap_err(), &path, "10 rows for the 9 values of tp");
+
+        // two periods at one point
+        let path = edited("short-point.toml", |text| {
+            let (start, end) = first_point(text, 1);
+            let numbers: Vec<&str> = text[start..end].trim().trim_start_matches('[').split(", ").collect();
+            format!("{}        [{}, {}],\n{}", &text[..start], numbers[0], numbers[1], &text[end..])
+        });
+        assert_mentions(Calibration::read(&path).unwrap_err(), &path, "not valid");
+
+        // a negative period
+        let mut calibration = sample();
+        calibration.periods[3][5][2] = -calibration.periods[3][5][2];
+        let path = scratch("negative.toml");
+        fs::write(&path, toml::to_string(&calibration).unwrap()).unwrap();
+        assert_mentions(Calibration::read(&path).unwrap_err(), &path, "not a positive period");
+    }
+
+    #[test]
+    fn refuses_garbled_period() {
+        eprintln!("calibration: garbled number in the period table");
+        let path = edited("garbled-period.toml", |text| {
+            let (start, _) = first_point(text, 4);
+            let number = start + "        [".len();
+            format!("{}5.2.1e-9{}", &text[..number], &text[number + text[number..].find(',').unwrap()..])
+        });
+        assert!(fs::read_to_string(&path).unwrap().contains("[5.2.1e-9, "));
+        assert_mentions(Calibration::read(&path).unwrap_err(), &path, "not valid");
     }
 
     #[test]
@@ -482,7 +644,9 @@ mod tests {
         let single = fit_nested(&tp, &tn, &t0).unwrap();
         assert!((single.value(0.09, 0.09) - piecewise(0.09, 0.09).0).abs() > 1e-4);
         let geometry = Geometry { stages: 11, k: 4, m: 4, vdd: 1.8 };
-        let calibration = Calibration::from_grid(geometry, tp.clone(), tn.clone(), &t0, &t12, "test", "test").unwrap();
+        let periods = awkward_periods(&tp, &tn);
+        let calibration =
+            Calibration::from_grid(geometry, tp.clone(), tn.clone(), periods, &t0, &t12, "test", "test").unwrap();
         let (gap0, gap12) = calibration.seam_gap();
         assert!(gap0 < 1e-12 && gap12 < 1e-12, "{gap0} {gap12}");
     }

@@ -52,7 +52,8 @@ pub fn surfaces(stages: usize, periods: &[Vec<[f64; 3]>]) -> Result<(Vec<Vec<f64
 
 pub fn calibrate(geometry: &Geometry, grid: &GridData, generator: &str, run: &str) -> Result<Calibration> {
     let (t0, t12) = surfaces(geometry.stages, &grid.periods)?;
-    Calibration::from_grid(geometry.clone(), grid.tp.clone(), grid.tn.clone(), &t0, &t12, generator, run)
+    let (tp, tn, periods) = (grid.tp.clone(), grid.tn.clone(), grid.periods.clone());
+    Calibration::from_grid(geometry.clone(), tp, tn, periods, &t0, &t12, generator, run)
 }
 
 /// Both fits' roots of one reading, on domains widened so that the grid's own edge points solve
@@ -109,6 +110,126 @@ pub fn check_agreement(worst: f64, committed: &std::path::Path) -> Result<()> {
             worst * 1e3,
             AGREEMENT_LIMIT * 1e3
         );
+    }
+    Ok(())
+}
+
+/// The grid of the periods stored in a calibration
+pub fn stored_grid(calibration: &Calibration) -> GridData {
+    GridData {
+        tp: calibration.tp.clone(),
+        tn: calibration.tn.clone(),
+        periods: calibration.periods.clone(),
+        simulated_periods: 0,
+    }
+}
+
+/// The committed calibration must be of the configured geometry and grid, or the sample would compare other rings
+pub fn check_layout(
+    calibration: &Calibration,
+    geometry: &Geometry,
+    values: &[f64],
+    committed: &std::path::Path,
+) -> Result<()> {
+    if calibration.geometry != *geometry {
+        bail!(
+            "{} is a calibration of {:?}, but the configuration asks for {:?}",
+            committed.display(),
+            calibration.geometry,
+            geometry
+        );
+    }
+    if calibration.tp != values || calibration.tn != values {
+        bail!(
+            "the grid of {} (tp {:?}, tn {:?}) is not the configuration's ({values:?} on both axes)",
+            committed.display(),
+            calibration.tp,
+            calibration.tn
+        );
+    }
+    Ok(())
+}
+
+/// Grid indices (row, column) of the sample: the four corners, the four edge midpoints and the centre
+pub fn sample_points(rows: usize, columns: usize) -> Vec<(usize, usize)> {
+    let picks = |count: usize| [0, count / 2, count - 1];
+    picks(rows).into_iter().flat_map(|row| picks(columns).map(|column| (row, column))).collect()
+}
+
+/// Ring periods simulated at one grid point of the sample, in seconds
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SamplePoint {
+    pub row: usize,
+    pub column: usize,
+    pub periods: [f64; 3],
+}
+
+/// Simulate the three rings at the sample points of a calibration's grid
+pub fn run_sample(calibration: &Calibration, plan: &RingPlan, pool: &Pool) -> Result<Vec<SamplePoint>> {
+    let points = sample_points(calibration.tp.len(), calibration.tn.len());
+    let states: Vec<State> =
+        points.iter().map(|&(row, column)| State { dvtp: calibration.tp[row], dvtn: calibration.tn[column] }).collect();
+    let periods = plan.periods(pool, "calibration sample", &states)?;
+    Ok(points.into_iter().zip(periods).map(|((row, column), periods)| SamplePoint { row, column, periods }).collect())
+}
+
+/// Largest relative difference allowed between a period of the sample and the stored one
+pub const SAMPLE_LIMIT: f64 = 1e-5;
+
+pub fn check_sample(calibration: &Calibration, sample: &[SamplePoint], committed: &std::path::Path) -> Result<()> {
+    for (row, column) in sample_points(calibration.tp.len(), calibration.tn.len()) {
+        let place = format!("({:+.0}, {:+.0}) mV", calibration.tp[row] * 1e3, calibration.tn[column] * 1e3);
+        let Some(point) = sample.iter().find(|p| (p.row, p.column) == (row, column)) else {
+            bail!("the calibration sample has no run at the grid point {place}");
+        };
+        for (ring, kind) in crate::monitor::ring::KINDS.into_iter().enumerate() {
+            let (simulated, stored) = (point.periods[ring], calibration.periods[row][column][ring]);
+            let difference = (simulated - stored).abs() / stored;
+            if !(difference <= SAMPLE_LIMIT) {
+                bail!(
+                    "the {} ring at the grid point {place} has a period of {simulated:e} s, but {} stores {stored:e} s \
+                     (relative difference {difference:.3e}, limit {SAMPLE_LIMIT:e}); run `zigringvth calibrate` and \
+                     commit the file if the change is intended",
+                    kind.name(),
+                    committed.display()
+                );
+            }
+        }
+    }
+    Ok(())
+}
+
+// Allow 1e-12 of each coefficient. The refit matches exactly on this build, but another compiler or library
+// may round an ulp or so differently, and a change in the data shows about 800 times larger in the most
+// sensitive coefficient. Moving any one stored period of the committed calibration by 1e-11 of itself moves
+// some coefficient by 8e-9 of itself or more, so such a change still fails.
+/// Largest relative difference allowed between a refit coefficient and the committed one
+pub const REFIT_LIMIT: f64 = 1e-12;
+
+pub fn check_refit(committed: &Calibration, refit: &Calibration, path: &std::path::Path) -> Result<()> {
+    if committed.split.row != refit.split.row {
+        bail!(
+            "refitting the periods stored in {} shares row {} between the halves, but the file names row {}",
+            path.display(),
+            refit.split.row,
+            committed.split.row
+        );
+    }
+    for ((name, kept), (_, fresh)) in committed.surfaces().into_iter().zip(refit.surfaces()) {
+        for (j, (kept_row, fresh_row)) in kept.b.iter().zip(&fresh.b).enumerate() {
+            for (i, (&kept, &fresh)) in kept_row.iter().zip(fresh_row).enumerate() {
+                let scale = kept.abs().max(fresh.abs());
+                if !((fresh - kept).abs() <= REFIT_LIMIT * scale) {
+                    bail!(
+                        "refitting the periods stored in {} gives {name}.b[{j}][{i}] = {fresh:e}, but the file holds \
+                         {kept:e} (relative difference {:.1e}, limit {REFIT_LIMIT:e}); run `zigringvth calibrate` and \
+                         commit the file if the change is intended",
+                        path.display(),
+                        (fresh - kept).abs() / scale
+                    );
+                }
+            }
+        }
     }
     Ok(())
 }
@@ -175,6 +296,135 @@ mod tests {
         assert!(worst > 1e-5, "{worst}");
         let worst = calibration_agreement(&grid, &second, &first).unwrap();
         assert!(worst > 1e-5, "{worst}");
+    }
+
+    fn synthetic_calibration() -> Calibration {
+        calibrate(&geometry(), &synthetic_grid(0.0), "test", "test").unwrap()
+    }
+
+    /// The stored periods at the sample points, each scaled by its own factor
+    fn scaled_sample(calibration: &Calibration, factor: impl Fn(usize, usize, usize) -> f64) -> Vec<SamplePoint> {
+        sample_points(calibration.tp.len(), calibration.tn.len())
+            .into_iter()
+            .map(|(row, column)| SamplePoint {
+                row,
+                column,
+                periods: std::array::from_fn(|ring| calibration.periods[row][column][ring] * factor(row, column, ring)),
+            })
+            .collect()
+    }
+
+    #[test]
+    fn sample_is_the_corners_the_edge_midpoints_and_the_centre() {
+        eprintln!("grid: sample points of a 9×9 and a 5×7 grid");
+        let points = sample_points(9, 9);
+        assert_eq!(points, [(0, 0), (0, 4), (0, 8), (4, 0), (4, 4), (4, 8), (8, 0), (8, 4), (8, 8)]);
+        assert_eq!(sample_points(5, 7), [(0, 0), (0, 3), (0, 6), (2, 0), (2, 3), (2, 6), (4, 0), (4, 3), (4, 6)]);
+    }
+
+    #[test]
+    fn sample_period_just_inside_and_just_past_the_limit() {
+        eprintln!("grid: sample periods 0.999e-5 and 1.001e-5 from the stored ones, both signs, every ring");
+        let calibration = synthetic_calibration();
+        let path = std::path::Path::new("calibration/test.toml");
+        check_sample(&calibration, &scaled_sample(&calibration, |_, _, _| 1.0), path).unwrap();
+        for sign in [1.0, -1.0] {
+            let inside = scaled_sample(&calibration, |_, _, _| 1.0 + sign * 0.999e-5);
+            check_sample(&calibration, &inside, path).unwrap();
+            for (ring, name) in ["base", "pmos-scaled", "nmos-scaled"].into_iter().enumerate() {
+                let past = scaled_sample(&calibration, |row, column, moved| {
+                    if (row, column, moved) == (8, 4, ring) { 1.0 + sign * 1.001e-5 } else { 1.0 }
+                });
+                let message = check_sample(&calibration, &past, path).unwrap_err().to_string();
+                eprintln!("  refused: {message}");
+                let stored = calibration.periods[8][4][ring];
+                for part in [
+                    format!("the {name} ring at the grid point (+100, +0) mV"),
+                    format!("{:e} s", past[7].periods[ring]),
+                    format!("stores {stored:e} s"),
+                    "calibration/test.toml".to_string(),
+                    "run `zigringvth calibrate`".to_string(),
+                ] {
+                    assert!(message.contains(&part), "{message} lacks {part}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn sample_with_a_missing_or_garbled_point_fails() {
+        eprintln!("grid: sample without the centre, and with a NaN period");
+        let calibration = synthetic_calibration();
+        let path = std::path::Path::new("calibration/test.toml");
+        let mut sample = scaled_sample(&calibration, |_, _, _| 1.0);
+        sample.remove(4);
+        let message = check_sample(&calibration, &sample, path).unwrap_err().to_string();
+        assert!(message.contains("no run at the grid point (+0, +0) mV"), "{message}");
+        assert!(check_sample(&calibration, &[], path).is_err());
+
+        let garbled =
+            scaled_sample(&calibration, |row, column, ring| if (row, column, ring) == (0, 8, 1) { f64::NAN } else { 1.0 });
+        assert!(check_sample(&calibration, &garbled, path).is_err());
+    }
+
+    #[test]
+    fn refit_of_the_stored_periods_must_give_the_committed_coefficients() {
+        eprintln!("grid: refit of unchanged and of moved stored periods, both orders");
+        let path = std::path::Path::new("calibration/test.toml");
+        let committed = synthetic_calibration();
+        let refit = calibrate(&committed.geometry, &stored_grid(&committed), "refit", "refit").unwrap();
+        check_refit(&committed, &refit, path).unwrap();
+
+        // one stored period moved by 1e-9 of itself
+        let mut moved = stored_grid(&committed);
+        moved.periods[6][2][1] *= 1.0 + 1e-9;
+        let refit = calibrate(&committed.geometry, &moved, "refit", "refit").unwrap();
+        for (first, second) in [(&committed, &refit), (&refit, &committed)] {
+            let message = check_refit(first, second, path).unwrap_err().to_string();
+            eprintln!("  refused: {message}");
+            assert!(message.contains("calibration/test.toml"), "{message}");
+            assert!(message.contains("run `zigringvth calibrate`"), "{message}");
+        }
+    }
+
+    #[test]
+    fn refit_coefficient_just_inside_and_just_past_the_limit() {
+        eprintln!("grid: one coefficient 0.9e-12 and 1.1e-12 from the committed one, both orders");
+        let path = std::path::Path::new("calibration/test.toml");
+        let committed = synthetic_calibration();
+        let mut inside = committed.clone();
+        inside.split.upper.t12.b[1][2] *= 1.0 + 0.9e-12;
+        check_refit(&committed, &inside, path).unwrap();
+        check_refit(&inside, &committed, path).unwrap();
+        let mut past = committed.clone();
+        past.split.upper.t12.b[1][2] *= 1.0 + 1.1e-12;
+        for (first, second) in [(&committed, &past), (&past, &committed)] {
+            let message = check_refit(first, second, path).unwrap_err().to_string();
+            assert!(message.contains("split.upper.t12.b[1][2]"), "{message}");
+        }
+        let mut garbled = committed.clone();
+        garbled.t0.b[0][0] = f64::NAN;
+        assert!(check_refit(&committed, &garbled, path).is_err());
+        let mut other_row = committed.clone();
+        other_row.split.row = 3;
+        assert!(check_refit(&committed, &other_row, path).is_err());
+    }
+
+    #[test]
+    fn calibration_of_another_geometry_or_grid_fails_the_layout_check() {
+        eprintln!("grid: calibration against another geometry and another grid");
+        let path = std::path::Path::new("calibration/test.toml");
+        let calibration = synthetic_calibration();
+        let values = calibration.tp.clone();
+        check_layout(&calibration, &geometry(), &values, path).unwrap();
+        let other = Geometry { m: 40, ..geometry() };
+        let message = check_layout(&calibration, &other, &values, path).unwrap_err().to_string();
+        assert!(message.contains("configuration asks"), "{message}");
+        let shorter: Vec<f64> = values.iter().copied().step_by(2).collect();
+        assert!(check_layout(&calibration, &geometry(), &shorter, path).is_err());
+        let mut moved = values.clone();
+        moved[3] += 1e-6;
+        assert!(check_layout(&calibration, &geometry(), &moved, path).is_err());
     }
 
     #[test]

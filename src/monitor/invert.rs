@@ -354,6 +354,7 @@ mod tests {
             },
             tp: axis.clone(),
             tn: axis,
+            periods: vec![vec![[1e-8; 3]; 9]; 9],
             t0,
             t12,
             split: Split { row: 4, lower: pair(-lower), upper: pair(-upper) },
