@@ -117,9 +117,10 @@ fn sample_check(setup: &Setup, plan: &RingPlan, committed_path: &Path) -> Result
     let sample = grid::run_sample(&committed, plan, &setup.pool)?;
 
     eprintln!("step 3: calibration sample and refit of the stored periods");
-    grid::check_sample(&committed, &sample, committed_path)?;
+    let worst = grid::check_sample(&committed, &sample, committed_path)?;
     eprintln!(
-        "calibration: {} ring periods at {} grid points within {:e} of the stored ones",
+        "calibration: {} ring periods at {} grid points, largest relative difference from the stored ones {worst:.1e} \
+         (limit {:e})",
         3 * sample.len(),
         sample.len(),
         grid::SAMPLE_LIMIT

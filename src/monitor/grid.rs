@@ -176,7 +176,9 @@ pub fn run_sample(calibration: &Calibration, plan: &RingPlan, pool: &Pool) -> Re
 /// Largest relative difference allowed between a period of the sample and the stored one
 pub const SAMPLE_LIMIT: f64 = 1e-5;
 
-pub fn check_sample(calibration: &Calibration, sample: &[SamplePoint], committed: &std::path::Path) -> Result<()> {
+/// Largest relative difference of the sample from the stored periods, if every one is within the limit
+pub fn check_sample(calibration: &Calibration, sample: &[SamplePoint], committed: &std::path::Path) -> Result<f64> {
+    let mut worst: f64 = 0.0;
     for (row, column) in sample_points(calibration.tp.len(), calibration.tn.len()) {
         let place = format!("({:+.0}, {:+.0}) mV", calibration.tp[row] * 1e3, calibration.tn[column] * 1e3);
         let Some(point) = sample.iter().find(|p| (p.row, p.column) == (row, column)) else {
@@ -194,9 +196,10 @@ pub fn check_sample(calibration: &Calibration, sample: &[SamplePoint], committed
                     committed.display()
                 );
             }
+            worst = worst.max(difference);
         }
     }
-    Ok(())
+    Ok(worst)
 }
 
 // Allow 1e-12 of each coefficient. The refit matches exactly on this build, but another compiler or library
@@ -348,6 +351,22 @@ mod tests {
                     assert!(message.contains(&part), "{message} lacks {part}");
                 }
             }
+        }
+    }
+
+    #[test]
+    fn sample_difference_is_the_largest_in_either_order() {
+        eprintln!("grid: largest sample difference with 3e-6 and 5e-6 at two points, both orders");
+        let calibration = synthetic_calibration();
+        let path = std::path::Path::new("calibration/test.toml");
+        for (first, second) in [(3e-6, 5e-6), (5e-6, 3e-6)] {
+            let sample = scaled_sample(&calibration, |row, column, ring| match (row, column, ring) {
+                (0, 0, 2) => 1.0 + first,
+                (8, 8, 0) => 1.0 - second,
+                _ => 1.0,
+            });
+            let worst = check_sample(&calibration, &sample, path).unwrap();
+            assert!((worst - 5e-6).abs() < 1e-12, "{worst}");
         }
     }
 
