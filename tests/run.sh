@@ -5,16 +5,30 @@ cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=${PDK:-sky130A}
 
-step() {
-    echo "tests: $1 ($(( $(date +%s) - started )) s)"
-}
+# Time each step, and the step that fails too
 started=$(date +%s)
+current=""
+end_step() {
+    if [ -n "$current" ]; then
+        now=$(date +%s)
+        echo "tests: $current took $(( now - step_started )) s ($(( now - started )) s in all)"
+        current=""
+    fi
+}
+step() {
+    end_step
+    current=$1
+    step_started=$(date +%s)
+    echo "tests: $current"
+}
+trap end_step EXIT
 
 step "build"
 cargo build --release --locked
 
-step "flow on the built-in configuration"
-target/release/zigringvth flow
+# CI checks the calibration on its nine-point sample; the whole grid is left to a user's flow
+step "flow on the built-in configuration, calibration checked on the sample"
+target/release/zigringvth flow --calibration-check sample
 
 # The tests read the Liberty that the flow has just written
 step "unit and ngspice tests"
@@ -34,4 +48,5 @@ for config in rings lpflow_plain; do
     esac
 done
 
-step "done"
+end_step
+echo "tests: done in $(( $(date +%s) - started )) s"

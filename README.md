@@ -64,13 +64,22 @@ An inversion that cannot be trusted is an error with the frequencies named. The 
 
 The contour angle is the angle between the gradients of T0 and T12, each divided by its own function's value, and a grid point is readable where the Jacobian determinant of (T0, T12) has the sign it has at (0, 0) and the angle is at least 20°. Angles and determinants on the simulated grids come from finite differences, not from a fit. The chosen k and m are those of the smallest ring area whose two fits solve every acceptance state and whose worst split-fit error is below 5 mV, half of the 10 mV inversion limit (the derate table, which sets the error that the Liberty tolerates, is not built yet). The calibrated span of that geometry is then the widest of ±100, ±150, ±200 and ±250 mV whose own 9×9 grid is readable at every point and on which both fits read every acceptance state of that span within 5 mV, so the study simulates those span grids too.
 
-The study writes a record of every simulated period (build/geometry/study.json), the six calibrations under build/geometry/calibration/, and its report with an iso-line figure and the angle maps. `zigringvth geometry-report` rebuilds the report from a record and refuses a garbled record or one that lacks a geometry. The study takes about 3,300 ring runs (45 min on 8 workers in the run that reports/geometry.md names) and runs outside CI. CI runs the same code in tests/geometry.rs on one k, both m, 5×5 grids and a 3×3 reach map (tests/cases/geometry_small.toml), because the split fit needs 5 rows.
+The study writes a record of every simulated period (build/geometry/study.json), the six calibrations under build/geometry/calibration/, and its report with an iso-line figure and the angle maps. `zigringvth geometry-report` rebuilds the report from a record and refuses a garbled record or one that lacks a geometry. The study takes about 3,300 ring runs (45 min on 8 workers in the run that reports/geometry.md names) and runs outside CI. CI tests the study's fit, split and choice code in tests/geometry.rs without simulating, on the 5×5 sub-grid (every other row and column) of the periods stored in the committed calibration, because the split fit needs 5 rows. The 16 stored points that lie off the sub-grid's lines serve as its acceptance states. The reach and angle code runs on the nine points of the flow's calibration sample, read from the stored periods.
 
 reports/geometry.md gives the figures of the committed run. k = 10 and m = 30 have the smallest area, 3,757 µm², and a worst split-fit error of 0.45 mV, so the flow uses them. No candidate span passes, because 8 of the 81 points of the ±100 mV grid fall below 20°, at fast pMOS and slow nMOS (least 14.7° at (−100, +100) mV). The flow keeps the ±100 mV grid, and signoff/pending lists the miss.
 
 ## Calibration
 
-The calibration is a generated file under calibration/, whose header names the command and the run that made it. It holds the single fit (`[t0]`, `[t12]`) and the split fit (`[split]`), whose halves cover grid rows 0 to 4 and 4 to 8 and share the row ΔVtp = 0 (`row = 4`). Every inversion reads the committed file, and a file without the split fit is refused. The flow rebuilds the calibration from its fresh grid into build/calibration/ and stops when the two invert the grid's own frequencies more than 0.1 mV apart with either fit. If you change the rings, the models or the ring rule on purpose, run `zigringvth calibrate` and commit the new file.
+The calibration is a generated file under calibration/, whose header names the command and the run that made it. It holds the simulated periods of its grid (`periods`, in seconds, for the base, pMOS-scaled and nMOS-scaled ring at each of the 81 grid points), the single fit (`[t0]`, `[t12]`) and the split fit (`[split]`), whose halves cover grid rows 0 to 4 and 4 to 8 and share the row ΔVtp = 0 (`row = 4`). The periods are written in the shortest form that reads back to the same number, bit for bit. Every inversion reads the committed file, and a file without the split fit or the period table, or with a period table of the wrong shape, is refused.
+
+`zigringvth flow` checks the committed calibration in one of two ways, selected with `--calibration-check`:
+
+| check | rings simulated | requirement |
+|---|---|---|
+| `full` (default) | the whole 9×9 grid, 243 ring runs (about 13 min on two cores) | the calibration rebuilt from that grid into build/calibration/ and the committed one invert the grid's own frequencies within 0.1 mV of each other, with either fit |
+| `sample` | the four corners, the four edge midpoints and the centre of the grid, 27 ring runs (about 1.5 min on two cores) | every simulated period within 1e-5 of the stored one (relative), and a refit of the stored periods equal to the committed coefficients within 1e-12 of each (relative) |
+
+CI (tests/run.sh) runs the sample check. A change of the models, the decks or the ring rule moves every period, so the sample catches it without the whole grid. The refit runs the same fitting code as `zigringvth calibrate` and catches a period table that does not belong to the coefficients beside it. A failed check names the grid point and ring, or the coefficient, that missed. If you change the rings, the models or the ring rule on purpose, run `zigringvth calibrate` and commit the new file.
 
 The split fit solves only the half that the single-fit root falls in, the upper half for ΔVtp ≥ 0, and there is no second hand-off. A half accepts a root up to one grid step (25 mV) across the shared row, because the fresh die sits on that row and the upper half's fit puts it at ΔVtp = −0.077 mV. `zigringvth calibrate` prints the largest gap between the halves along the shared row, and reports/inversion.md gives it too.
 
