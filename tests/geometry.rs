@@ -239,8 +239,6 @@ fn report_sections_and_figures_of_the_stored_record() {
 }
 
 #[test]
-#[ignore = "listed miss: serde_json is built without float_roundtrip, so a stored period such as \
-            3.4199939502650732e-9 reads back from the record one ulp off"]
 fn record_reads_back_exactly() {
     eprintln!("geometry: study record of the stored periods written and read back");
     let record = stored_record(&committed());

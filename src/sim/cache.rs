@@ -227,7 +227,8 @@ mod tests {
         let cache = Cache::open(&dir, "45").unwrap();
         let key = cache.key(&job("* t\n")).unwrap();
         assert!(cache.get(&key).is_none());
-        let outcome = Outcome::Vectors { values: [("v(a)".to_string(), vec![1.0, 2.5])].into() };
+        // A value that a parser without exact float reading returns one ulp off
+        let outcome = Outcome::Vectors { values: [("v(a)".to_string(), vec![1.0, 2.5, 3.4199939502650732e-9])].into() };
         cache.put(&key, "test", &outcome).unwrap();
         assert_eq!(cache.get(&key), Some(outcome));
 
