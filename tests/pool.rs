@@ -67,33 +67,11 @@ fn an_ngspice_error_fails_the_job_by_name() {
     assert_eq!(pool.simulated.load(Ordering::SeqCst), 0);
 }
 
-#[test]
-fn a_still_circuit_is_not_a_ring() {
-    let pool = pool(1, "still", false);
-    let job = Job {
-        label: "still ring at dVtp +0 mV".into(),
-        deck: "* still\nV1 s0 0 dc 1\nR1 s0 0 1k\n.end\n".into(),
-        alters: vec![],
-        measure: Measure::Period(PeriodRequest {
-            node: "v(s0)".into(),
-            vdd: 1.8,
-            tmax: 1e-11,
-            tstop: 1e-9,
-            rule: PeriodRule::default(),
-            collect: false,
-        }),
-    };
-    let error = format!("{:#}", pool.run("still", &[job]).unwrap_err());
-    eprintln!("pool: {error}");
-    assert!(error.contains("still ring at dVtp +0 mV") && error.contains("does not oscillate"), "{error}");
-}
-
-/// A ring job whose source asks for a callback that the tool never installs, so ngspice's
-/// background thread takes its error exit during the transient
-fn exiting_ring() -> Job {
+/// A period measurement of node s0 over 1 ns
+fn period_job(label: &str, deck: &str) -> Job {
     Job {
-        label: "exiting ring at dVtp +0 mV".into(),
-        deck: include_str!("cases/external_source.sp").into(),
+        label: label.into(),
+        deck: deck.into(),
         alters: vec![],
         measure: Measure::Period(PeriodRequest {
             node: "v(s0)".into(),
@@ -104,6 +82,21 @@ fn exiting_ring() -> Job {
             collect: false,
         }),
     }
+}
+
+#[test]
+fn a_still_circuit_is_not_a_ring() {
+    let pool = pool(1, "still", false);
+    let job = period_job("still ring at dVtp +0 mV", "* still\nV1 s0 0 dc 1\nR1 s0 0 1k\n.end\n");
+    let error = format!("{:#}", pool.run("still", &[job]).unwrap_err());
+    eprintln!("pool: {error}");
+    assert!(error.contains("still ring at dVtp +0 mV") && error.contains("does not oscillate"), "{error}");
+}
+
+/// A ring job whose source asks for a callback that the tool never installs, so ngspice's
+/// background thread takes its error exit during the transient
+fn exiting_ring() -> Job {
+    period_job("exiting ring at dVtp +0 mV", include_str!("cases/external_source.sp"))
 }
 
 /// Replies of one worker process to the jobs in order
