@@ -25,7 +25,7 @@ The flow prints its progress per step and writes its reports under build/reports
 
 | command | what it does |
 |---|---|
-| `zigringvth flow` | shift-method study, ring pilots and grid, calibration check, acceptance run, then the fresh Liberty and its Yosys mapping check |
+| `zigringvth flow` | shift-method study, ring pilots, the calibration check on the whole grid (or with `--calibration-check sample` on nine grid points), acceptance run, then the fresh Liberty and its Yosys mapping check |
 | `zigringvth liberty` | DC logic check and characterisation of the lpflow cells, and the fresh Liberty file |
 | `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result equivalent to the source |
 | `zigringvth liberty-report` | writes reports/liberty.md and the one-cell sample from a signoff run of signoff/lpflow_plain.toml |
@@ -105,9 +105,9 @@ The frequency is taken from rising crossings of vdd/2 at one stage output, recei
 
 ## Workers and cache
 
-The flow starts one `zigringvth worker` process per core, each with its own libngspice, `set num_threads=1` and its own folder under build/run/. A worker loads a deck once and changes only the shift sources with `alter` between runs. Results are cached under build/cache by a SHA-256 of the deck, the alter commands, the measurement request, the contents of every included model file, the ngspice version, the tool version and the measurement code. The measurement code is a digest of src/sim/period.rs, edge.rs, job.rs, waveform.rs and session.rs that build.rs takes at build time. If you change any of these files, every result is simulated again, in your tree and in the copies that signoff makes for its faults. Entries are written to a temporary file and renamed, and a damaged entry is simulated again. Results do not depend on the worker count, which a test checks with one worker against four.
+The flow starts one `zigringvth worker` process per core, each with its own libngspice, `set num_threads=1` and its own folder under build/run/. A worker loads a deck once and changes only the shift sources with `alter` between runs. Results are cached under build/cache by a SHA-256 of the deck, the alter commands, the measurement request, the contents of every included model file, the ngspice version, the tool version and the measurement code. The measurement code is a digest of src/sim/period.rs, edge.rs, job.rs, waveform.rs and session.rs that build.rs takes at build time. If you change any of these files, every result is simulated again, in your tree and in the copies that signoff makes for its faults. Entries are written to a temporary file and renamed, and a damaged entry is simulated again. Results do not depend on the worker count, which a test checks with one worker against two.
 
-When ngspice asks to exit during a job (a fatal error, or `quit`), that job fails with the exit request and ngspice's error lines, and the batch stops. A worker can still run jobs after an error exit, but it refuses every job after a `quit`, because ngspice has freed its data by then.
+When ngspice asks to exit during a job (a fatal error, or `quit`), that job fails with the exit request and ngspice's error lines, and the batch stops. The worker then ends, because ngspice cannot recover in that process, and the next batch starts new workers.
 
 Every report and generated file names the run that made it in one line: the command, the tool version, the commit, the ngspice version, the worker count and the UTC date. The commit is the `git describe --always --dirty --abbrev=7` of the tree when the binary was built, so a binary built from uncommitted changes says `-dirty`, and one built outside a git checkout says so instead of naming a commit.
 
