@@ -1,6 +1,6 @@
 # Threshold inversion
 
-The rings (11 stages, k = 10, m = 30, 1.8 V) were simulated at 20 off-grid states and at the named states, and each state was read against the committed calibration `calibration/sky130_tt_1v80_n11_k10_m30.toml` with the single nested quadratic fit and with the two-piece split fit. The split fit solves only the half that the single-fit root falls in, the upper half from ΔVtp = 0 mV up. The off-grid states never enter either fit. The specification's limit is 10 mV on each shift for each fit, and no state may be left unsolved.
+The rings (11 stages, k = 10, m = 30, 1.8 V) were simulated at 20 off-grid states and at the named states, and each state was read against the committed calibration `calibration/sky130_tt_1v80_n11_k10_m30.toml` with the single nested quadratic fit and with the two-piece split fit. The split fit solves only the half that the single-fit root falls in, the upper half from ΔVtp = 0 mV up. The off-grid states never enter either fit. They were drawn with the built-in seed 126905431962416, and the same 20 states took part in the choice of the ring geometry, because the geometry study's choice rule reads the inversion error over them. The specification's limit is 10 mV on each shift for each fit, and no state may be left unsolved.
 
 | figure | value |
 |---|---|
@@ -106,10 +106,10 @@ The table below shows each fault at the off-grid state with |ΔVtp − ΔVtn| ab
 
 | fault | state | ΔVtp − ΔVtn (mV) | true | clean single fit | faulted single fit | faulted split fit |
 |---|---|---|---|---|---|---|
-| f1_exchanged_frequencies | random 01 | -120.325 | (-64.546, +55.779) mV | (-63.270, +54.965) mV | unsolved: The reading lies outside the calibrated domain: Newton's method stopped without converging at ΔVtp = 414.2026 mV, ΔVtn = -192.0468 mV, beyond the corner ΔVtp = +102.0 mV, ΔVtn = -102.0 mV. | unsolved: no half is chosen without a single-fit root |
-| f2_stage_count | random 01 | -120.325 | (-64.546, +55.779) mV | (-63.270, +54.965) mV | unsolved: The reading lies outside the calibrated domain: its root ΔVtp = 194.0277 mV, ΔVtn = 63.1063 mV is beyond the edge ΔVtp = +102.0 mV. | unsolved: no half is chosen without a single-fit root |
-| f3_long_scaled_device | random 12 | +55.205 | (-21.961, -77.167) mV | (-21.404, -77.337) mV | unsolved: The reading lies outside the calibrated domain: its root ΔVtp = 5.0815 mV, ΔVtn = -104.3500 mV is beyond the edge ΔVtn = -102.0 mV. | unsolved: no half is chosen without a single-fit root |
+| f1_exchanged_frequencies | random 01 | -120.325 | (-64.546, +55.779) mV | (-63.270, +54.965) mV | unsolved: The reading lies outside the calibrated domain: Newton's method did not converge in 50 iterations, and its last iterate ΔVtp = 414.2026 mV, ΔVtn = -192.0468 mV lies beyond the corner ΔVtp = +102.0 mV, ΔVtn = -102.0 mV. All 50 steps were cut by the step limit, so the last iterate is not a reading. | unsolved: No half of the split fit can be chosen: the single fit, whose root chooses the half, refused the reading. |
+| f2_stage_count | random 01 | -120.325 | (-64.546, +55.779) mV | (-63.270, +54.965) mV | unsolved: The reading lies outside the calibrated domain: its root ΔVtp = 194.0277 mV, ΔVtn = 63.1063 mV is beyond the edge ΔVtp = +102.0 mV. | unsolved: No half of the split fit can be chosen: the single fit, whose root chooses the half, refused the reading. |
+| f3_long_scaled_device | random 12 | +55.205 | (-21.961, -77.167) mV | (-21.404, -77.337) mV | unsolved: The reading lies outside the calibrated domain: its root ΔVtp = 5.0815 mV, ΔVtn = -104.3500 mV is beyond the edge ΔVtn = -102.0 mV. | unsolved: No half of the split fit can be chosen: the single fit, whose root chooses the half, refused the reading. |
 
 Signoff: `signoff run` of configuration rings, signoff 1.6c, verdict PASS, read from build/signoff/rings by `zigringvth inversion-report`
 
-Acceptance run: `zigringvth accept --netlist /tmp/zr/ci/build/signoff/rings/spec/inversion/tt/cells.spice --report /tmp/zr/ci/build/signoff/rings/spec/inversion/tt/inversion.md`, zigringvth 0.1.0 at commit 8a799b8, ngspice-45, 8 workers, 2026-12-20 23:47 UTC
+Acceptance run: `zigringvth accept --netlist /work/ci1/build/signoff/rings/spec/inversion/tt/cells.spice --report /work/ci1/build/signoff/rings/spec/inversion/tt/inversion.md`, zigringvth 0.1.0 at commit 6aeca53, ngspice-45, 2 workers, 2026-12-21 07:56 UTC

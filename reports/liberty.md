@@ -1,6 +1,6 @@
 # Fresh lpflow Liberty
 
-The library `build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` holds the lpflow cells at the fresh state, characterised on the kit's plain netlists. It was written by the run `zigringvth flow`, zigringvth 0.1.0 at commit fefd652, ngspice-45, 8 workers, 2026-12-21 02:23 UTC. The signoff figures below were read from report.json of the signoff run `lpflow_plain` in `build/signoff/lpflow_plain` (signoff 1.6c, verdict PASS). That run is dated 2026-12-21 02:38 UTC from the modification time of report.json, and it read this very library file (sha256 beginning 100306c717dd). Grid sizes, refinement rounds, between-point errors and pin capacitances come from the library's JSON record. The per-arc medians against the kit were computed by `zigringvth liberty-report` from signoff's `models/reference.tt.csv`, not by signoff. A table lookup must agree with ngspice within 5 % or 2 ps, whichever is larger, and an error is given in percent of the ngspice value.
+The library `build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` holds the lpflow cells at the fresh state, characterised on the kit's plain netlists. It was written by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 6aeca53, ngspice-45, 2 workers, 2026-12-21 07:51 UTC. The signoff figures below were read from report.json of the signoff run `lpflow_plain` in `build/signoff/lpflow_plain` (signoff 1.6c, verdict PASS). That run is dated 2026-12-21 08:07 UTC from the modification time of report.json, and it read this very library file (sha256 beginning 0a1935eb5f75). Grid sizes, refinement rounds, between-point errors and pin capacitances come from the library's JSON record. The per-arc medians against the kit were computed by `zigringvth liberty-report` from signoff's `models/reference.tt.csv`, not by signoff. A table lookup must agree with ngspice within 5 % or 2 ps, whichever is larger, and an error is given in percent of the ngspice value.
 
 ## Kit reference
 
