@@ -4,8 +4,14 @@ use sha2::{Digest, Sha256};
 use std::process::Command;
 
 // Files whose code decides a simulated result, and so takes part in every cache key
-const MEASUREMENT_SOURCES: [&str; 5] =
-    ["src/sim/period.rs", "src/sim/edge.rs", "src/sim/job.rs", "src/sim/waveform.rs", "src/sim/session.rs"];
+const MEASUREMENT_SOURCES: [&str; 6] = [
+    "src/sim/period.rs",
+    "src/sim/edge.rs",
+    "src/sim/probe.rs",
+    "src/sim/job.rs",
+    "src/sim/waveform.rs",
+    "src/sim/session.rs",
+];
 
 fn main() {
     link_ngspice();

@@ -1,29 +1,53 @@
 // Cells as the characteriser sees them
 
 use crate::charz::function::{self, Expr, Sense};
+use crate::charz::latch::LatchPlan;
 use crate::charz::netlist::Source;
 use crate::charz::refine::Grid;
 use crate::kit::liberty::{self as kit_liberty, KitLibrary};
 use crate::kit::{Kit, Subckt};
 use crate::sim::deck::render;
 use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 const DC_TEMPLATE: &str = include_str!("../../decks/cell_dc.sp");
 const ARC_TEMPLATE: &str = include_str!("../../decks/cell_arc.sp");
 
-/// A combinational arc with the side inputs that let it switch
+/// Liberty timing_type of a delay arc
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum ArcKind {
+    Combinational,
+    /// The output follows the data when the enable rises, as a latch opens
+    RisingEdge,
+}
+
+impl ArcKind {
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::RisingEdge => "rising_edge",
+        }
+    }
+}
+
+/// A delay arc with the side inputs that let it switch
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcPlan {
     pub related: String,
     pub output: String,
     pub side: BTreeMap<String, bool>,
     pub sense: Sense,
+    pub kind: ArcKind,
     pub grid: Grid,
 }
 
 impl ArcPlan {
+    pub fn timing_type(&self) -> &'static str {
+        self.kind.timing_type()
+    }
+
     pub fn timing_sense(&self) -> &'static str {
         match self.sense {
             Sense::Positive => "positive_unate",
@@ -59,6 +83,8 @@ pub struct CellPlan {
     pub supplies: Vec<(String, f64)>,
     /// High level of each signal pin, from its related power pin
     pub levels: BTreeMap<String, f64>,
+    /// Latch group, enable and constraint grids of a level-sensitive cell
+    pub latch: Option<LatchPlan>,
 }
 
 impl CellPlan {
@@ -120,6 +146,7 @@ impl CellPlan {
             nodes,
             supplies,
             levels,
+            latch: None,
         })
     }
 
@@ -215,6 +242,7 @@ fn arcs(kit: &kit_liberty::Cell, output: &str, function: &Expr) -> Result<Vec<Ar
             output: output.to_string(),
             side,
             sense,
+            kind: ArcKind::Combinational,
             grid: Grid { index_1: arc.index_1.clone(), index_2: arc.index_2.clone() },
         };
         if let Some(kit_sense) = &arc.timing_sense

@@ -2,6 +2,7 @@
 
 use crate::charz::cell::{ArcPlan, CellPlan};
 use crate::charz::function::Sense;
+use crate::charz::latch::LatchTables;
 use crate::charz::refine::{self, Limits, Refinement};
 use crate::charz::table::Bound;
 use crate::kit::Kit;
@@ -42,6 +43,8 @@ pub struct CellTables {
     pub plan: CellPlan,
     pub arcs: Vec<ArcTables>,
     pub capacitance: Vec<PinCapacitance>,
+    /// Setup, hold and pulse width of a latch
+    pub latch: Option<LatchTables>,
 }
 
 pub fn thresholds(header: &Header) -> Thresholds {
@@ -180,7 +183,7 @@ pub fn cell_tables(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, bou
             bail!("{}: input {pin} starts no arc, so it has no capacitance run", plan.name());
         }
     }
-    Ok(CellTables { plan: plan.clone(), arcs, capacitance: capacitances })
+    Ok(CellTables { plan: plan.clone(), arcs, capacitance: capacitances, latch: None })
 }
 
 #[cfg(test)]

@@ -1,6 +1,6 @@
 // Made-up cells for unit tests
 
-use crate::charz::cell::{ArcPlan, CellPlan};
+use crate::charz::cell::{ArcKind, ArcPlan, CellPlan};
 use crate::charz::characterise::{ArcTables, CellTables, PinCapacitance};
 use crate::charz::function::{Expr, Sense};
 use crate::charz::netlist::Source;
@@ -76,6 +76,7 @@ pub fn inverter() -> CellTables {
         ],
         pins: vec![pin("A", "input", None), pin("Y", "output", Some("!A"))],
         arcs: vec![],
+        latch: None,
     };
     let grid = Grid { index_1: vec![0.01, 0.1, 1.0], index_2: vec![0.001, 0.01] };
     let arc = ArcPlan {
@@ -83,6 +84,7 @@ pub fn inverter() -> CellTables {
         output: "Y".into(),
         side: Default::default(),
         sense: Sense::Negative,
+        kind: ArcKind::Combinational,
         grid: grid.clone(),
     };
     let tables = (0..4)
@@ -103,10 +105,12 @@ pub fn inverter() -> CellTables {
         nodes: vec![],
         supplies: vec![],
         levels: Default::default(),
+        latch: None,
     };
     CellTables {
         plan,
         arcs: vec![ArcTables { arc, refinement }],
         capacitance: vec![PinCapacitance { pin: "A".into(), rise: 0.0021, fall: 0.0019, point: (0.1, 0.001) }],
+        latch: None,
     }
 }

@@ -4,6 +4,7 @@ pub mod capacitance_check;
 pub mod cell;
 pub mod characterise;
 pub mod function;
+pub mod latch;
 pub mod logic;
 #[cfg(test)]
 pub mod made_up;

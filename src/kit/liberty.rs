@@ -74,6 +74,15 @@ pub struct Arc {
     pub index_2: Vec<f64>,
 }
 
+/// The latch group of a level-sensitive cell
+#[derive(Debug, Clone, PartialEq)]
+pub struct LatchGroup {
+    pub variable1: String,
+    pub variable2: String,
+    pub enable: String,
+    pub data_in: String,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cell {
     pub name: String,
@@ -88,6 +97,7 @@ pub struct Cell {
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<Pin>,
     pub arcs: Vec<Arc>,
+    pub latch: Option<LatchGroup>,
 }
 
 impl Cell {
@@ -177,6 +187,24 @@ impl KitLibrary {
                 });
             }
         }
+        let latch = match cell.latch.iter().collect::<Vec<_>>().as_slice() {
+            [] => None,
+            [group] => {
+                let expression = |what: &str, value: &Option<_>| -> Result<String> {
+                    value
+                        .as_ref()
+                        .map(|v: &liberty_db::expression::LogicBooleanExpression| v.to_string())
+                        .ok_or_else(|| anyhow!("the latch group of {name} has no {what}"))
+                };
+                Some(LatchGroup {
+                    variable1: group.variable1.clone(),
+                    variable2: group.variable2.clone(),
+                    enable: expression("enable", &group.enable)?,
+                    data_in: expression("data_in", &group.data_in)?,
+                })
+            }
+            groups => bail!("cell {name} has {} latch groups; the characteriser takes one", groups.len()),
+        };
         Ok(Cell {
             name: name.to_string(),
             area,
@@ -190,6 +218,7 @@ impl KitLibrary {
             pg_pins,
             pins,
             arcs,
+            latch,
         })
     }
 

@@ -187,7 +187,7 @@ fn write_cell(text: &mut Text, cell: &CellTables) {
             text.open("timing ()");
             text.line(&format!("related_pin : \"{}\";", arc.arc.related));
             text.line(&format!("timing_sense : {};", arc.arc.timing_sense()));
-            text.line("timing_type : combinational;");
+            text.line(&format!("timing_type : {};", arc.arc.timing_type()));
             for (group, table) in TABLES.iter().zip(&arc.refinement.tables) {
                 write_table(text, group, table);
             }

@@ -2,6 +2,7 @@
 
 use crate::sim::edge::{self, EdgeRequest, EdgeResult};
 use crate::sim::period::{self, PeriodRequest, PeriodResult};
+use crate::sim::probe::{self, ProbeRequest, ProbeResult};
 use crate::sim::session::Session;
 use anyhow::{Result, anyhow};
 use serde::{Deserialize, Serialize};
@@ -12,6 +13,7 @@ use std::collections::BTreeMap;
 pub enum Measure {
     Period(PeriodRequest),
     Edge(EdgeRequest),
+    Probe(ProbeRequest),
     Vectors { analysis: String, vectors: Vec<String> },
 }
 
@@ -20,6 +22,7 @@ pub enum Measure {
 pub enum Outcome {
     Period(PeriodResult),
     Edge(EdgeResult),
+    Probe(ProbeResult),
     Vectors { values: BTreeMap<String, Vec<f64>> },
 }
 
@@ -46,6 +49,13 @@ impl Outcome {
         }
     }
 
+    pub fn probe(&self) -> Result<&ProbeResult> {
+        match self {
+            Outcome::Probe(result) => Ok(result),
+            other => Err(anyhow!("expected probe values, got {other:?}")),
+        }
+    }
+
     pub fn vectors(&self) -> Result<&BTreeMap<String, Vec<f64>>> {
         match self {
             Outcome::Vectors { values } => Ok(values),
@@ -67,6 +77,7 @@ pub fn execute(session: &Session, loaded: &mut Option<String>, job: &Job) -> Res
     let outcome = match &job.measure {
         Measure::Period(request) => Outcome::Period(period::measure(session, request)?),
         Measure::Edge(request) => Outcome::Edge(edge::measure(session, request)?),
+        Measure::Probe(request) => Outcome::Probe(probe::measure(session, request)?),
         Measure::Vectors { analysis, vectors } => {
             session.run(analysis)?;
             let mut values = BTreeMap::new();

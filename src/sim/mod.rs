@@ -7,5 +7,6 @@ mod ffi;
 pub mod job;
 pub mod period;
 pub mod pool;
+pub mod probe;
 pub mod session;
 pub mod waveform;
