@@ -164,7 +164,7 @@ fn dc_logic_check_refuses_the_kit_spice_of_the_level_shifter() {
 
     // Refuse the kit's SPICE at the named state
     let refused = plan(&kit, &library, &case.cell, case.netlist, &folder.join("spice"));
-    let error = format!("{:#}", logic::check(&kit, &pool, &refused).unwrap_err());
+    let error = format!("{:#}", logic::check(&kit, &library.header, &pool, &refused).unwrap_err());
     eprintln!("  {error}");
     assert!(error.contains("fails the DC logic check"), "{error}");
     assert!(error.contains(&format!("at {} the function gives", case.state)), "{error}");
@@ -189,7 +189,7 @@ fn dc_logic_check_refuses_the_kit_spice_of_the_level_shifter() {
 
     // Pass the same cell from the kit's CDL
     let passed = plan(&kit, &library, &case.cell, Source::KitCdl, &folder.join("cdl"));
-    let results = logic::check(&kit, &pool, &passed).unwrap();
+    let results = logic::check(&kit, &library.header, &pool, &passed).unwrap();
     for result in &results {
         eprintln!("  CDL at {}: {:.4} V", result.describe(), result.volts);
     }

@@ -1,7 +1,7 @@
 // Cells as the characteriser sees them
 
 use crate::charz::function::{self, Expr, Sense};
-use crate::charz::latch::LatchPlan;
+use crate::charz::latch::{self, LatchPlan};
 use crate::charz::netlist::Source;
 use crate::charz::refine::Grid;
 use crate::kit::liberty::{self as kit_liberty, KitLibrary};
@@ -14,6 +14,7 @@ use std::path::{Path, PathBuf};
 
 const DC_TEMPLATE: &str = include_str!("../../decks/cell_dc.sp");
 const ARC_TEMPLATE: &str = include_str!("../../decks/cell_arc.sp");
+const LATCH_TEMPLATE: &str = include_str!("../../decks/latch.sp");
 
 /// Liberty timing_type of a delay arc
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -97,7 +98,16 @@ impl CellPlan {
         }
         let output = outputs[0].name.clone();
         let text = outputs[0].function.clone().ok_or_else(|| anyhow!("output {name}/{output} has no function"))?;
-        let function = Expr::parse(&text)?;
+        let latch = match &kit.latch {
+            Some(group) => Some(latch::plan(&kit, group, &output, &text)?),
+            None => None,
+        };
+
+        // A latch is judged open, where the output follows the data
+        let function = match &latch {
+            Some(latch) => Expr::Pin(latch.data.clone()),
+            None => Expr::parse(&text)?,
+        };
 
         // Map ports to nodes and supplies
         let mut nodes = Vec::new();
@@ -134,7 +144,10 @@ impl CellPlan {
             levels.insert(pin.name.clone(), *volts);
         }
 
-        let arcs = arcs(&kit, &output, &function)?;
+        let arcs = match &latch {
+            Some(latch) => latch::arcs(&kit, latch, &output)?,
+            None => arcs(&kit, &output, &function)?,
+        };
         Ok(CellPlan {
             kit,
             subckt,
@@ -146,7 +159,7 @@ impl CellPlan {
             nodes,
             supplies,
             levels,
-            latch: None,
+            latch,
         })
     }
 
@@ -214,6 +227,26 @@ impl CellPlan {
                 ("side_inputs", side),
                 ("instance", self.instance()),
                 ("output", arc.output.to_lowercase()),
+            ],
+        )
+    }
+}
+
+impl CellPlan {
+    /// Deck with piecewise-linear sources on a latch's data and enable
+    pub fn latch_deck(&self, kit: &Kit, latch: &LatchPlan) -> Result<String> {
+        render(
+            LATCH_TEMPLATE,
+            &[
+                ("cell", self.name().to_string()),
+                ("models", kit.include_lines()),
+                ("path", self.netlist.display().to_string()),
+                ("netlist", self.netlist_text()?),
+                ("supplies", self.supply_lines()),
+                ("data", latch.data.to_lowercase()),
+                ("enable", latch.enable.to_lowercase()),
+                ("instance", self.instance()),
+                ("output", self.output.to_lowercase()),
             ],
         )
     }

@@ -1,13 +1,15 @@
 // NLDM tables and pin capacitance
 
-use crate::charz::cell::{ArcPlan, CellPlan};
+use crate::charz::cell::{ArcKind, ArcPlan, CellPlan};
+use crate::charz::constraint;
 use crate::charz::function::Sense;
-use crate::charz::latch::LatchTables;
+use crate::charz::latch::{self, LatchTables};
 use crate::charz::refine::{self, Limits, Refinement};
 use crate::charz::table::Bound;
 use crate::kit::Kit;
 use crate::kit::liberty::Header;
-use crate::sim::edge::{EdgeRequest, EdgeResult, Thresholds};
+use crate::charz::timing::{MAX_STEP, settle_time, thresholds};
+use crate::sim::edge::{EdgeRequest, EdgeResult};
 use crate::sim::job::{Job, Measure};
 use crate::sim::pool::Pool;
 use anyhow::{Context, Result, bail};
@@ -18,9 +20,6 @@ pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fal
 
 /// Start of the rising input ramp, in seconds
 const INPUT_START: f64 = 20e-12;
-
-/// Largest transient time step, in seconds
-pub const MAX_STEP: f64 = 2e-12;
 
 #[derive(Debug, Clone)]
 pub struct ArcTables {
@@ -45,25 +44,6 @@ pub struct CellTables {
     pub capacitance: Vec<PinCapacitance>,
     /// Setup, hold and pulse width of a latch
     pub latch: Option<LatchTables>,
-}
-
-pub fn thresholds(header: &Header) -> Thresholds {
-    Thresholds {
-        input_rise: header.input_threshold_pct_rise / 100.0,
-        input_fall: header.input_threshold_pct_fall / 100.0,
-        output_rise: header.output_threshold_pct_rise / 100.0,
-        output_fall: header.output_threshold_pct_fall / 100.0,
-        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
-        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
-        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
-        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
-        slew_derate: header.slew_derate_from_library,
-    }
-}
-
-/// Time for the output to settle after a ramp, in seconds: generous, because the measurement refuses an unsettled edge
-fn settle_time(ramp: f64, load_pf: f64) -> f64 {
-    1e-9 + 1.5 * ramp + 25e-9 * load_pf
 }
 
 /// The job of one table point: input slew in ns, load in pF
@@ -124,7 +104,15 @@ pub fn arc_tables(
     bound: Bound,
     limits: &Limits,
 ) -> Result<(ArcTables, HashMap<(u64, u64), EdgeResult>)> {
-    let deck = plan.arc_deck(kit, arc)?;
+    let latch = match (arc.kind, &plan.latch) {
+        (ArcKind::Combinational, _) => None,
+        (ArcKind::RisingEdge, Some(latch)) => Some(latch),
+        (ArcKind::RisingEdge, None) => bail!("{} {}: a rising_edge arc needs a latch", plan.name(), arc.name()),
+    };
+    let deck = match latch {
+        Some(latch) => plan.latch_deck(kit, latch)?,
+        None => plan.arc_deck(kit, arc)?,
+    };
     let mut results: HashMap<(u64, u64), EdgeResult> = HashMap::new();
     let title = format!("{} {}", plan.name(), arc.name());
     let mut round = 0;
@@ -132,12 +120,19 @@ pub fn arc_tables(
         round += 1;
         let jobs = points
             .iter()
-            .map(|&(slew, load)| point_job(header, plan, arc, &deck, slew, load))
+            .map(|&(slew, load)| match latch {
+                Some(latch) => latch::opening_job(header, plan, latch, &deck, slew, load),
+                None => point_job(header, plan, arc, &deck, slew, load),
+            })
             .collect::<Result<Vec<_>>>()?;
         let outcomes = pool.run(&format!("{title}, batch {round}"), &jobs)?;
         let mut values = Vec::new();
         for (&(slew, load), outcome) in points.iter().zip(outcomes) {
-            let edge = outcome.edge()?.clone();
+            let edge = match latch {
+                Some(_) => latch::opening_result(header, plan, outcome.probe()?)
+                    .with_context(|| format!("{title} at ({slew} ns, {load} pF)"))?,
+                None => outcome.edge()?.clone(),
+            };
             values.push(values_ns(&edge));
             results.insert((slew.to_bits(), load.to_bits()), edge);
         }
@@ -183,17 +178,9 @@ pub fn cell_tables(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, bou
             bail!("{}: input {pin} starts no arc, so it has no capacitance run", plan.name());
         }
     }
-    Ok(CellTables { plan: plan.clone(), arcs, capacitance: capacitances, latch: None })
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn settle_time_grows_with_ramp_and_load() {
-        assert!((settle_time(0.0, 0.0) - 1e-9).abs() < 1e-21);
-        assert!(settle_time(1e-9, 0.1) > settle_time(1e-9, 0.01));
-        assert!(settle_time(2e-9, 0.1) > settle_time(1e-9, 0.1));
-    }
+    let latch = match &plan.latch {
+        Some(latch) => Some(constraint::latch_tables(kit, header, pool, plan, latch)?),
+        None => None,
+    };
+    Ok(CellTables { plan: plan.clone(), arcs, capacitance: capacitances, latch })
 }

@@ -1,7 +1,15 @@
 // Latch setup, hold and pulse width
 
+use crate::charz::cell::{ArcKind, ArcPlan, CellPlan};
+use crate::charz::timing::{MAX_STEP, settle_time, thresholds};
+use crate::charz::function::Sense;
 use crate::charz::refine::Grid;
 use crate::charz::table::Table;
+use crate::kit::liberty::{self as kit_liberty, Header, LatchGroup};
+use crate::sim::edge::EdgeResult;
+use crate::sim::job::{Job, Measure};
+use crate::sim::probe::{Probe, ProbeRequest, ProbeResult};
+use anyhow::{Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
 /// The latch of a level-sensitive cell as the characteriser sees it
@@ -73,4 +81,311 @@ pub struct LatchTables {
     /// Setup rising and falling, then hold rising and falling
     pub constraints: Vec<ConstraintTable>,
     pub pulse_width: PulseWidth,
+}
+
+/// Gap between one settled edge and the next edge of a sequence, in ns
+pub const GAP: f64 = 1.0;
+
+/// Start of the first edge of a sequence, in ns
+pub const LEAD: f64 = 0.05;
+
+/// Read the latch group and the kit's constraint grids
+pub fn plan(kit: &kit_liberty::Cell, group: &LatchGroup, output: &str, function: &str) -> Result<LatchPlan> {
+    let name = &kit.name;
+    if function.trim() != group.variable1 {
+        bail!("{name}: output {output} has function {function}, not the latch variable {}", group.variable1);
+    }
+    for pin in [&group.data_in, &group.enable] {
+        let known = kit.inputs().iter().any(|p| &p.name == pin);
+        if !known {
+            bail!("{name}: the latch group names {pin}, which is no input pin (an inverted enable is not supported)");
+        }
+    }
+    let setup = kit
+        .arcs
+        .iter()
+        .find(|a| a.pin == group.data_in && a.related_pin == group.enable && a.timing_type == "setup_falling")
+        .ok_or_else(|| anyhow!("{name}: the kit's Liberty has no setup_falling of {} to {}", group.data_in, group.enable))?;
+    let pulse = kit
+        .arcs
+        .iter()
+        .find(|a| a.pin == group.enable && a.timing_type == "min_pulse_width")
+        .ok_or_else(|| anyhow!("{name}: the kit's Liberty has no min_pulse_width on {}", group.enable))?;
+    let data_to_output = kit
+        .arcs
+        .iter()
+        .find(|a| a.pin == output && a.related_pin == group.data_in)
+        .ok_or_else(|| anyhow!("{name}: the kit's Liberty has no arc from {} to {output}", group.data_in))?;
+    let constraint_grid = Grid { index_1: setup.index_1.clone(), index_2: setup.index_2.clone() };
+    crate::charz::table::check_axis("the constraint grid's index_1", &constraint_grid.index_1)?;
+    crate::charz::table::check_axis("the constraint grid's index_2", &constraint_grid.index_2)?;
+    if pulse.index_1.is_empty() {
+        bail!("{name}: the kit's min_pulse_width has no index");
+    }
+    let load = *data_to_output
+        .index_2
+        .first()
+        .ok_or_else(|| anyhow!("{name}: the kit's {} to {output} tables have no load index", group.data_in))?;
+    Ok(LatchPlan {
+        variables: (group.variable1.clone(), group.variable2.clone()),
+        data: group.data_in.clone(),
+        enable: group.enable.clone(),
+        constraint_grid,
+        pulse_slews: pulse.index_1.clone(),
+        load,
+    })
+}
+
+/// Data to output while the latch is open, and enable to output as it opens
+pub fn arcs(kit: &kit_liberty::Cell, latch: &LatchPlan, output: &str) -> Result<Vec<ArcPlan>> {
+    let name = &kit.name;
+    let grid_of = |related: &str, timing_type: &str| -> Result<Grid> {
+        let arc = kit
+            .arcs
+            .iter()
+            .find(|a| a.pin == output && a.related_pin == related && a.timing_type == timing_type)
+            .ok_or_else(|| anyhow!("{name}: the kit's Liberty has no {timing_type} arc from {related} to {output}"))?;
+        if arc.index_1.len() < 2 || arc.index_2.len() < 2 {
+            bail!("{name} {related}->{output}: the kit's tables have no two-axis index grid");
+        }
+        Ok(Grid { index_1: arc.index_1.clone(), index_2: arc.index_2.clone() })
+    };
+    let data = ArcPlan {
+        related: latch.data.clone(),
+        output: output.to_string(),
+        side: [(latch.enable.clone(), true)].into_iter().collect(),
+        sense: Sense::Positive,
+        kind: ArcKind::Combinational,
+        grid: grid_of(&latch.data, "combinational")?,
+    };
+    let enable = ArcPlan {
+        related: latch.enable.clone(),
+        output: output.to_string(),
+        side: Default::default(),
+        sense: Sense::None,
+        kind: ArcKind::RisingEdge,
+        grid: grid_of(&latch.enable, "rising_edge")?,
+    };
+    Ok(vec![data, enable])
+}
+
+/// A piecewise-linear source built from ramps, times in ns
+#[derive(Debug, Clone, PartialEq)]
+pub struct Wave {
+    points: Vec<(f64, f64)>,
+}
+
+impl Wave {
+    pub fn new(volts: f64) -> Wave {
+        Wave { points: vec![(0.0, volts)] }
+    }
+
+    pub fn level(&self) -> f64 {
+        self.points[self.points.len() - 1].1
+    }
+
+    /// Ramp to `volts` over `ramp` ns with its middle at `middle`
+    pub fn ramp(mut self, middle: f64, ramp: f64, volts: f64) -> Result<Wave> {
+        let (start, end) = (middle - ramp / 2.0, middle + ramp / 2.0);
+        let last = self.points[self.points.len() - 1].0;
+        if !(ramp > 0.0) || start < last {
+            bail!("a ramp of {ramp} ns around {middle} ns overlaps the previous edge, which ends at {last} ns");
+        }
+        let from = self.level();
+        if start > last {
+            self.points.push((start, from));
+        }
+        self.points.push((end, volts));
+        Ok(self)
+    }
+
+    /// The alter command that loads this wave into a source
+    pub fn alter(&self, source: &str) -> String {
+        let points: Vec<String> = self.points.iter().map(|(t, v)| format!("{:e} {v}", t / 1e9)).collect();
+        format!("alter @{source}[pwl] = [ {} ]", points.join(" "))
+    }
+}
+
+/// Ramp times in ns of one slew, rising and falling
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Ramps {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl Ramps {
+    pub fn of(header: &Header, slew: f64) -> Ramps {
+        Ramps { rise: header.ramp_time(slew, true), fall: header.ramp_time(slew, false) }
+    }
+
+    pub fn longer(&self) -> f64 {
+        self.rise.max(self.fall)
+    }
+
+    pub fn toward(&self, rising: bool) -> f64 {
+        if rising { self.rise } else { self.fall }
+    }
+}
+
+/// Step limit of a sequence: a tenth of its fastest ramp, and never above the table points' step
+pub fn step_limit(ramps: &[Ramps]) -> f64 {
+    let fastest = ramps.iter().map(|r| r.rise.min(r.fall)).fold(f64::INFINITY, f64::min);
+    crate::sim::deck::round3((fastest * 1e-9 / 10.0).min(MAX_STEP))
+}
+
+/// Source names of the latch deck
+fn source(pin: &str) -> String {
+    format!("v{}", pin.to_lowercase())
+}
+
+/// The enable-to-output sequence of one table point: the latch stores the old data, the data moves while it is
+/// closed, and the enable opens it, once for a rising and once for a falling output
+pub fn opening_job(header: &Header, plan: &CellPlan, latch: &LatchPlan, deck: &str, slew: f64, load: f64) -> Result<Job> {
+    if !(slew > 0.0 && load > 0.0) {
+        bail!("{} {}->{}: table point ({slew} ns, {load} pF) is not positive", plan.name(), latch.enable, plan.output);
+    }
+    let high = plan.level(&latch.data)?;
+    let enable_high = plan.level(&latch.enable)?;
+    let enable = Ramps::of(header, slew);
+    let data = Ramps::of(header, latch.constraint_grid.index_2[0]);
+    let settle = settle_time(enable.longer() * 1e-9, load) * 1e9;
+
+    // Store 0, raise the data, open
+    let close_1 = LEAD + enable.fall / 2.0;
+    let data_up = close_1 + enable.fall / 2.0 + GAP + data.rise / 2.0;
+    let open_1 = data_up + data.rise / 2.0 + GAP + enable.rise / 2.0;
+
+    // Store 1, lower the data, open again
+    let close_2 = open_1 + enable.rise / 2.0 + settle + enable.fall / 2.0;
+    let data_down = close_2 + enable.fall / 2.0 + GAP + data.fall / 2.0;
+    let open_2 = data_down + data.fall / 2.0 + GAP + enable.rise / 2.0;
+    let stop = open_2 + enable.rise / 2.0 + settle;
+
+    let enable_wave = Wave::new(enable_high)
+        .ramp(close_1, enable.fall, 0.0)?
+        .ramp(open_1, enable.rise, enable_high)?
+        .ramp(close_2, enable.fall, 0.0)?
+        .ramp(open_2, enable.rise, enable_high)?;
+    let data_wave = Wave::new(0.0).ramp(data_up, data.rise, high)?.ramp(data_down, data.fall, 0.0)?;
+
+    let request = ProbeRequest {
+        tstop: stop * 1e-9,
+        tmax: step_limit(&[enable, data]),
+        probes: opening_probes(header, plan, latch, [open_1, close_2, data_down - data.fall / 2.0, open_2, stop], enable)?,
+    };
+    Ok(Job {
+        label: format!("{} {}->{} at {slew} ns, {load} pF", plan.name(), latch.enable, plan.output),
+        deck: deck.to_string(),
+        alters: vec![
+            enable_wave.alter(&source(&latch.enable)),
+            data_wave.alter(&source(&latch.data)),
+            format!("alter cload = {:e}", load * 1e-12),
+        ],
+        measure: Measure::Probe(request),
+    })
+}
+
+/// Probes of the opening sequence, in the order `opening_result` reads them
+fn opening_probes(header: &Header, plan: &CellPlan, latch: &LatchPlan, times: [f64; 5], enable: Ramps) -> Result<Vec<Probe>> {
+    let [open_1, close_2, data_start, open_2, stop] = times.map(|t| t * 1e-9);
+    let t = thresholds(header);
+    let output = plan.output.to_lowercase();
+    let out_swing = plan.level(&plan.output)?;
+    let in_swing = plan.level(&latch.enable)?;
+    let enable_node = latch.enable.to_lowercase();
+    let crossing = |node: &str, level: f64, rising: bool, after: f64| Probe::Crossing {
+        node: node.to_string(),
+        level,
+        rising,
+        after,
+    };
+    let start_1 = open_1 - enable.rise * 0.5e-9;
+    let start_2 = open_2 - enable.rise * 0.5e-9;
+    let end_1 = close_2 - enable.fall * 0.5e-9;
+    Ok(vec![
+        crossing(&enable_node, in_swing * t.input_rise, true, start_1),
+        crossing(&output, out_swing * t.output_rise, true, start_1),
+        crossing(&output, out_swing * t.slew_lower_rise, true, start_1),
+        crossing(&output, out_swing * t.slew_upper_rise, true, start_1),
+        Probe::Value { node: output.clone(), at: start_1 },
+        Probe::Value { node: output.clone(), at: end_1 },
+        crossing(&enable_node, in_swing * t.input_rise, true, start_2),
+        crossing(&output, out_swing * t.output_fall, false, start_2),
+        crossing(&output, out_swing * t.slew_upper_fall, false, start_2),
+        crossing(&output, out_swing * t.slew_lower_fall, false, start_2),
+        Probe::Value { node: output.clone(), at: start_2 },
+        Probe::Value { node: output, at: stop },
+        Probe::Charge { source: source(&latch.enable), from: start_1, to: end_1 },
+        Probe::Charge { source: source(&latch.enable), from: end_1, to: data_start },
+    ])
+}
+
+/// Delays, slews and enable charges of the opening sequence, in seconds and coulombs
+pub fn opening_result(header: &Header, plan: &CellPlan, result: &ProbeResult) -> Result<EdgeResult> {
+    let swing = plan.level(&plan.output)?;
+    let derate = header.slew_derate_from_library;
+    let rail = |index: usize, volts: f64, share: f64, when: &str| -> Result<()> {
+        let value = result.get(index, when)?;
+        if (value - volts).abs() > share * swing {
+            bail!("{} is at {value:.3} V {when}, not within {:.0} % of {volts} V", plan.output, share * 100.0);
+        }
+        Ok(())
+    };
+
+    // Check the stored and the settled levels
+    rail(4, 0.0, 0.1, "before the first opening")?;
+    rail(5, swing, 0.02, "when the latch closes on the high output")?;
+    rail(10, swing, 0.1, "before the second opening")?;
+    rail(11, 0.0, 0.02, "at the end")?;
+
+    let enable_1 = result.get(0, "the enable's first rising crossing")?;
+    let enable_2 = result.get(6, "the enable's second rising crossing")?;
+    let rise = result.get(1, "the output's rising crossing")?;
+    let fall = result.get(7, "the output's falling crossing")?;
+    let rise_slew = result.get(3, "the output's upper rising crossing")? - result.get(2, "the output's lower rising crossing")?;
+    let fall_slew = result.get(9, "the output's lower falling crossing")? - result.get(8, "the output's upper falling crossing")?;
+    Ok(EdgeResult {
+        cell_rise: rise - enable_1,
+        cell_fall: fall - enable_2,
+        rise_transition: rise_slew / derate,
+        fall_transition: fall_slew / derate,
+        charge_rise: result.get(12, "the enable's rising charge")?,
+        charge_fall: -result.get(13, "the enable's falling charge")?,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn waves_are_built_from_ramps() {
+        eprintln!("latch: a wave of two ramps and its alter command");
+        let wave = Wave::new(0.0).ramp(1.0, 0.5, 1.8).unwrap().ramp(3.0, 1.0, 0.0).unwrap();
+        assert_eq!(wave.points, vec![(0.0, 0.0), (0.75, 0.0), (1.25, 1.8), (2.5, 1.8), (3.5, 0.0)]);
+        assert_eq!(wave.alter("vd"), "alter @vd[pwl] = [ 0e0 0 7.5e-10 0 1.25e-9 1.8 2.5e-9 1.8 3.5e-9 0 ]");
+
+        // A ramp that starts where the last one ends adds no flat point
+        let joined = Wave::new(1.8).ramp(1.0, 1.0, 0.0).unwrap().ramp(2.0, 1.0, 1.8).unwrap();
+        assert_eq!(joined.points.len(), 4);
+    }
+
+    #[test]
+    fn overlapping_or_empty_ramps_are_refused() {
+        eprintln!("latch: a ramp that starts before the previous one ends, or has no length, fails");
+        let wave = Wave::new(0.0).ramp(1.0, 1.0, 1.8).unwrap();
+        assert!(wave.clone().ramp(1.9, 1.0, 0.0).unwrap_err().to_string().contains("overlaps"));
+        assert!(wave.clone().ramp(3.0, 0.0, 0.0).is_err());
+        assert!(Wave::new(0.0).ramp(0.1, 1.0, 1.8).is_err());
+    }
+
+    #[test]
+    fn step_limit_follows_the_fastest_ramp() {
+        eprintln!("latch: a tenth of the fastest ramp, never above 2 ps");
+        let slow = Ramps { rise: 2.5, fall: 2.4 };
+        let fast = Ramps { rise: 0.0167, fall: 0.012 };
+        assert_eq!(step_limit(&[slow]), MAX_STEP);
+        assert!((step_limit(&[slow, fast]) - 1.2e-12).abs() < 1e-18);
+        assert!((step_limit(&[fast, slow]) - 1.2e-12).abs() < 1e-18);
+    }
 }

@@ -1,6 +1,9 @@
 // DC logic check
 
 use crate::charz::cell::CellPlan;
+use crate::charz::constraint::{self, Point, Sequence};
+use crate::charz::latch::LatchPlan;
+use crate::kit::liberty::Header;
 use crate::charz::function;
 use crate::kit::Kit;
 use crate::sim::job::{Job, Measure};
@@ -16,11 +19,17 @@ pub struct StateResult {
     pub inputs: BTreeMap<String, bool>,
     pub expected: bool,
     pub volts: f64,
+    /// A latch state reached by storing this value and then moving the data
+    pub stored: Option<bool>,
 }
 
 impl StateResult {
     pub fn describe(&self) -> String {
-        self.inputs.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect::<Vec<_>>().join(" ")
+        let inputs = self.inputs.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect::<Vec<_>>().join(" ");
+        match self.stored {
+            Some(value) => format!("{inputs} after storing {}", u8::from(value)),
+            None => inputs,
+        }
     }
 }
 
@@ -28,7 +37,12 @@ impl StateResult {
 pub fn simulate(kit: &Kit, pool: &Pool, plan: &CellPlan) -> Result<Vec<StateResult>> {
     let deck = plan.dc_deck(kit)?;
     let inputs = plan.inputs();
-    let states = function::states(&inputs);
+
+    // An open latch follows its data; a closed one is bistable and is checked by storing
+    let mut states = function::states(&inputs);
+    if let Some(latch) = &plan.latch {
+        states.retain(|state| state.get(&latch.enable) == Some(&true));
+    }
     let output = plan.output.to_lowercase();
     let mut jobs = Vec::new();
     for state in &states {
@@ -55,13 +69,35 @@ pub fn simulate(kit: &Kit, pool: &Pool, plan: &CellPlan) -> Result<Vec<StateResu
             .and_then(|v| v.first().copied())
             .ok_or_else(|| anyhow!("{}: no output voltage at {}", plan.name(), describe(&state)))?;
         let expected = plan.function.eval(&state)?;
-        results.push(StateResult { inputs: state, expected, volts });
+        results.push(StateResult { inputs: state, expected, volts, stored: None });
     }
     Ok(results)
 }
 
 fn describe(state: &BTreeMap<String, bool>) -> String {
     state.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect::<Vec<_>>().join(" ")
+}
+
+/// Stored states of a latch: the data moves long after the enable has fallen, and the output must keep the stored value
+fn stored_states(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, latch: &LatchPlan) -> Result<Vec<StateResult>> {
+    let deck = plan.latch_deck(kit, latch)?;
+    let slew = latch.constraint_grid.index_2[0];
+    let mut jobs = Vec::new();
+    let mut points = Vec::new();
+    for data_rises in [true, false] {
+        let point = Point { sequence: Sequence::Hold { data_rises }, enable_slew: slew, data_slew: slew };
+        let (_, late) = point.window(header);
+        jobs.push(constraint::job(header, plan, latch, &deck, &point, late)?);
+        points.push((point, late, data_rises));
+    }
+    let outcomes = pool.run(&format!("{} stored states", plan.name()), &jobs)?;
+    let mut results = Vec::new();
+    for ((point, late, data_rises), outcome) in points.into_iter().zip(outcomes) {
+        let seen = constraint::observe(header, plan, latch, &point, late, outcome.probe()?)?;
+        let inputs = [(latch.data.clone(), data_rises), (latch.enable.clone(), false)].into_iter().collect();
+        results.push(StateResult { inputs, expected: !data_rises, volts: seen.end, stored: Some(!data_rises) });
+    }
+    Ok(results)
 }
 
 /// Refuse a cell whose output misses its rail at any state, naming the first such state
@@ -85,8 +121,11 @@ pub fn judge(cell: &str, output: &str, swing: f64, results: &[StateResult]) -> R
 }
 
 /// Run the check on one cell and refuse it on a miss
-pub fn check(kit: &Kit, pool: &Pool, plan: &CellPlan) -> Result<Vec<StateResult>> {
-    let results = simulate(kit, pool, plan)?;
+pub fn check(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan) -> Result<Vec<StateResult>> {
+    let mut results = simulate(kit, pool, plan)?;
+    if let Some(latch) = &plan.latch {
+        results.extend(stored_states(kit, header, pool, plan, latch)?);
+    }
     judge(plan.name(), &plan.output, plan.level(&plan.output)?, &results)?;
     Ok(results)
 }
@@ -96,7 +135,7 @@ mod tests {
     use super::*;
 
     fn result(a: bool, expected: bool, volts: f64) -> StateResult {
-        StateResult { inputs: [("A".to_string(), a)].into_iter().collect(), expected, volts }
+        StateResult { inputs: [("A".to_string(), a)].into_iter().collect(), expected, volts, stored: None }
     }
 
     #[test]

@@ -3,6 +3,7 @@
 pub mod capacitance_check;
 pub mod cell;
 pub mod characterise;
+pub mod constraint;
 pub mod function;
 pub mod latch;
 pub mod logic;
@@ -11,3 +12,4 @@ pub mod made_up;
 pub mod netlist;
 pub mod refine;
 pub mod table;
+pub mod timing;

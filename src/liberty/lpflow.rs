@@ -165,7 +165,7 @@ pub fn characterise(setup: &Setup, build: &Path) -> Result<(Vec<CellTables>, Vec
 
     let mut logic_results = Vec::new();
     for plan in &plans {
-        let results = logic::check(&setup.kit, &setup.pool, plan)
+        let results = logic::check(&setup.kit, &library.header, &setup.pool, plan)
             .with_context(|| format!("netlist {} from {}", plan.netlist.display(), plan.source.describe()))?;
         eprintln!("liberty: {} passes the DC logic check in {} states", plan.name(), results.len());
         logic_results.push((plan.name().to_string(), results));

@@ -50,7 +50,7 @@ pub struct EdgeResult {
 
 /// Run the loaded deck's transient and measure both output edges
 pub fn measure(session: &Session, request: &EdgeRequest) -> Result<EdgeResult> {
-    session.run(&format!("tran {:e} {:e} 0 {:e}", request.tmax, request.tstop, request.tmax))?;
+    session.transient(request.tmax, request.tstop)?;
     let time = session.vector("time")?;
     let input = session.vector(&format!("v({})", request.input))?;
     let output = session.vector(&format!("v({})", request.output))?;

@@ -69,7 +69,7 @@ impl Probe {
 
 /// Run the loaded deck's transient and read every probe
 pub fn measure(session: &Session, request: &ProbeRequest) -> Result<ProbeResult> {
-    session.run(&format!("tran {:e} {:e} 0 {:e}", request.tmax, request.tstop, request.tmax))?;
+    session.transient(request.tmax, request.tstop)?;
     let time = session.vector("time")?;
     let mut vectors = BTreeMap::new();
     for probe in &request.probes {

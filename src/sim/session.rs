@@ -9,6 +9,12 @@ use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::{Mutex, OnceLock};
 use std::time::Duration;
 
+/// ngspice's words for a transient that gave up on its time step
+const STEP_TOO_SMALL: &str = "Timestep too small";
+
+/// Share of the largest step that a transient is run with again after its step became too small
+const RETRY_STEP: f64 = 0.97;
+
 /// Consumer of accepted time points; returns true to halt the analysis
 pub trait Probe: std::any::Any + Send {
     fn names(&self) -> Vec<String>;
@@ -218,6 +224,22 @@ impl Session {
     /// Run an analysis in the foreground
     pub fn run(&self, analysis: &str) -> Result<Vec<String>> {
         self.command(analysis)
+    }
+
+    /// Run a transient to `stop` with `step` as its print and largest step, in seconds
+    pub fn transient(&self, step: f64, stop: f64) -> Result<()> {
+        let analysis = |step: f64| format!("tran {step:e} {stop:e} 0 {step:e}");
+        match self.run(&analysis(step)) {
+            Ok(_) => Ok(()),
+            // ngspice 45 can land within a few yoctoseconds of a breakpoint or of the stop time when the steps
+            // before it line up, and then reports a time step too small there. A step 3 % shorter lines up
+            // elsewhere, so the run is made once more with it.
+            Err(error) if format!("{error:#}").contains(STEP_TOO_SMALL) => {
+                self.run(&analysis(RETRY_STEP * step)).context("the transient run again with a 3 % shorter step")?;
+                Ok(())
+            }
+            Err(error) => Err(error),
+        }
     }
 
     /// Run an analysis in ngspice's thread, feeding each accepted point to the probe

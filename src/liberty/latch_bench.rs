@@ -1,0 +1,225 @@
+// Latch constraint bench
+
+use crate::charz::cell::CellPlan;
+use crate::charz::constraint::{self, Point, Sequence, Verdict};
+use crate::charz::latch::{ConstraintKind, LatchPlan};
+use crate::kit::Kit;
+use crate::kit::liberty::Header;
+use crate::liberty::constraints::WrittenLatch;
+use crate::report::table;
+use crate::sim::pool::Pool;
+use anyhow::{Result, bail};
+use serde::{Deserialize, Serialize};
+
+/// One written constraint simulated at its own value
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Checked {
+    pub point: Point,
+    pub written: f64,
+    pub passes: bool,
+    /// Push-out in percent (setup, pulse width) or excursion in percent of the swing (hold)
+    pub figure_pct: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct BenchRecord {
+    pub run: String,
+    pub liberty: String,
+    pub cell: String,
+    pub checked: Vec<Checked>,
+}
+
+impl BenchRecord {
+    pub fn failures(&self) -> usize {
+        self.checked.iter().filter(|c| !c.passes).count()
+    }
+
+    /// The point with the greatest push-out, over setup and pulse width
+    pub fn worst_pushout(&self) -> Option<&Checked> {
+        self.checked
+            .iter()
+            .filter(|c| !matches!(c.point.sequence, Sequence::Hold { .. }))
+            .max_by(|a, b| a.figure_pct.total_cmp(&b.figure_pct))
+    }
+
+    /// The hold point whose output moved furthest from its rail
+    pub fn worst_excursion(&self) -> Option<&Checked> {
+        self.checked
+            .iter()
+            .filter(|c| matches!(c.point.sequence, Sequence::Hold { .. }))
+            .max_by(|a, b| a.figure_pct.total_cmp(&b.figure_pct))
+    }
+}
+
+/// Every written point: both data edges of setup and hold, both output edges of the pulse width
+pub fn points(written: &WrittenLatch) -> Result<Vec<(Point, f64)>> {
+    let mut points = Vec::new();
+    for constraint in &written.constraints {
+        let table = &constraint.table;
+        let data_rises = constraint.data_rises;
+        let sequence = match constraint.kind {
+            ConstraintKind::Setup => Sequence::Setup { data_rises },
+            ConstraintKind::Hold => Sequence::Hold { data_rises },
+        };
+        for (i, &enable_slew) in table.index_1.iter().enumerate() {
+            for (j, &data_slew) in table.index_2.iter().enumerate() {
+                points.push((Point { sequence, enable_slew, data_slew }, table.value(i, j)));
+            }
+        }
+    }
+    let Some(first) = written.constraints.first() else {
+        bail!("{} has no setup or hold table", written.cell);
+    };
+
+    // The pulse runs at the fastest data slew of the written tables
+    let data_slew = first.table.index_2[0];
+    for output_rises in [true, false] {
+        for (&enable_slew, &width) in written.pulse_width.slews.iter().zip(&written.pulse_width.values) {
+            points.push((Point { sequence: Sequence::Pulse { output_rises }, enable_slew, data_slew }, width));
+        }
+    }
+    Ok(points)
+}
+
+/// Simulate the latch at every written point and judge it against a run at its window's passing end
+pub fn check(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, written: &WrittenLatch) -> Result<Vec<Checked>> {
+    let Some(latch) = &plan.latch else {
+        bail!("cell {} has no latch", plan.name());
+    };
+    check_pins(latch, written)?;
+    let deck = plan.latch_deck(kit, latch)?;
+    let swing = plan.level(&plan.output)?;
+    let points = points(written)?;
+    let mut jobs = Vec::new();
+    for (point, at) in &points {
+        let (_, pass_end) = point.window(header);
+        jobs.push(constraint::job(header, plan, latch, &deck, point, pass_end)?);
+        jobs.push(constraint::job(header, plan, latch, &deck, point, *at)?);
+    }
+    let outcomes = pool.run(&format!("{} written constraints", plan.name()), &jobs)?;
+    let mut checked = Vec::new();
+    for ((point, at), pair) in points.iter().zip(outcomes.chunks(2)) {
+        let (_, pass_end) = point.window(header);
+        let reference = constraint::observe(header, plan, latch, point, pass_end, pair[0].probe()?)?;
+        let seen = constraint::observe(header, plan, latch, point, *at, pair[1].probe()?)?;
+        let Verdict { passes, figure_pct } = constraint::judge(point.sequence, swing, &seen, &reference)?;
+        checked.push(Checked { point: *point, written: *at, passes, figure_pct });
+    }
+    Ok(checked)
+}
+
+fn check_pins(latch: &LatchPlan, written: &WrittenLatch) -> Result<()> {
+    if written.enable != latch.enable || written.data != latch.data {
+        bail!(
+            "the written latch of {} has enable {} and data {}, the netlist's cell {} and {}",
+            written.cell,
+            written.enable,
+            written.data,
+            latch.enable,
+            latch.data
+        );
+    }
+    Ok(())
+}
+
+/// The bench's figures as signoff reads them, one `name = number` line each
+pub fn figures(record: &BenchRecord) -> Result<String> {
+    let Some(worst) = record.worst_pushout() else {
+        bail!("the bench checked no setup or pulse-width point");
+    };
+    Ok(format!("failures = {}\nworst_pushout_pct = {:.3}\n", record.failures(), worst.figure_pct))
+}
+
+fn describe(point: &Point) -> (String, String) {
+    let edge = |rises: bool| if rises { "rise" } else { "fall" };
+    match point.sequence {
+        Sequence::Setup { data_rises } => ("setup_falling".into(), edge(data_rises).into()),
+        Sequence::Hold { data_rises } => ("hold_falling".into(), edge(data_rises).into()),
+        Sequence::Pulse { output_rises } => ("min_pulse_width".into(), format!("output {}", edge(output_rises))),
+    }
+}
+
+/// Markdown of every checked point
+pub fn markdown(record: &BenchRecord) -> String {
+    let mut text = format!(
+        "# Latch constraints of {}\n\nEach written setup, hold and pulse width of {} was simulated at its own value and judged \
+         against a run at its search window's passing end. Failures: {} of {}.\n\nRun: {}\n\n",
+        record.cell,
+        record.liberty,
+        record.failures(),
+        record.checked.len(),
+        record.run
+    );
+    let rows: Vec<Vec<String>> = record
+        .checked
+        .iter()
+        .map(|c| {
+            let (timing_type, edge) = describe(&c.point);
+            vec![
+                timing_type,
+                edge,
+                format!("{}", c.point.enable_slew),
+                format!("{}", c.point.data_slew),
+                format!("{:.4}", c.written),
+                format!("{:.2}", c.figure_pct),
+                if c.passes { "yes".into() } else { "no".into() },
+            ]
+        })
+        .collect();
+    text.push_str(&table(
+        &["constraint", "edge", "enable slew (ns)", "data slew (ns)", "written (ns)", "figure (%)", "passes"],
+        &rows,
+    ));
+    text.push_str(
+        "\nThe figure is the push-out of the later delay for setup and pulse width, and the output's largest excursion \
+         from its stored rail in percent of the swing for hold.\n",
+    );
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn checked(sequence: Sequence, figure_pct: f64, passes: bool) -> Checked {
+        Checked { point: Point { sequence, enable_slew: 0.01, data_slew: 0.5 }, written: 0.1, passes, figure_pct }
+    }
+
+    fn record(checked: Vec<Checked>) -> BenchRecord {
+        BenchRecord { run: "made up".into(), liberty: "nokit.lib".into(), cell: "nokit_latch".into(), checked }
+    }
+
+    #[test]
+    fn worst_pushout_is_found_in_either_order() {
+        eprintln!("latch bench: the greater push-out wins in both orders, and hold excursions are kept apart");
+        let setup = Sequence::Setup { data_rises: true };
+        let pulse = Sequence::Pulse { output_rises: false };
+        let hold = Sequence::Hold { data_rises: true };
+        let a = checked(setup, 4.0, true);
+        let b = checked(pulse, 7.5, true);
+        let c = checked(hold, 9.9, true);
+        for order in [vec![a.clone(), b.clone(), c.clone()], vec![c.clone(), b.clone(), a.clone()]] {
+            let record = record(order);
+            assert_eq!(record.worst_pushout().unwrap().figure_pct, 7.5);
+            assert_eq!(record.worst_excursion().unwrap().figure_pct, 9.9);
+        }
+    }
+
+    #[test]
+    fn failures_are_counted_and_printed() {
+        eprintln!("latch bench: two failing points of three");
+        let setup = Sequence::Setup { data_rises: false };
+        let record = record(vec![checked(setup, 12.0, false), checked(setup, 3.0, true), checked(setup, f64::INFINITY, false)]);
+        assert_eq!(record.failures(), 2);
+        let text = figures(&record).unwrap();
+        assert!(text.contains("failures = 2\n"), "{text}");
+        assert!(text.contains("worst_pushout_pct = inf"), "{text}");
+    }
+
+    #[test]
+    fn a_record_without_setup_points_has_no_figures() {
+        eprintln!("latch bench: hold points alone give no push-out figure");
+        let record = record(vec![checked(Sequence::Hold { data_rises: true }, 1.0, true)]);
+        assert!(figures(&record).is_err());
+    }
+}

@@ -1,0 +1,104 @@
+// Isolation latch: stored states, constraint searches and their errors
+
+use std::path::{Path, PathBuf};
+use zigringvth::charz::cell::{self, CellPlan};
+use zigringvth::charz::constraint::{self, Point, Sequence};
+use zigringvth::charz::logic;
+use zigringvth::charz::netlist::Source;
+use zigringvth::kit::liberty::KitLibrary;
+use zigringvth::kit::{Kit, Subckt};
+use zigringvth::liberty::lpflow;
+use zigringvth::sim::pool::Pool;
+
+const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("zigringvth-latch-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn pool(workers: usize, folder: &Path) -> Pool {
+    // SAFETY: set before any worker starts, to the same value in every test
+    unsafe { std::env::set_var("ZIGRINGVTH_EXE", env!("CARGO_BIN_EXE_zigringvth")) };
+    Pool::new(workers, None, &folder.join("run")).unwrap()
+}
+
+fn kit() -> (Kit, KitLibrary) {
+    let kit = Kit::locate().unwrap();
+    let library = KitLibrary::read(&kit.liberty_tt()).unwrap();
+    (kit, library)
+}
+
+fn latch_plan(kit: &Kit, library: &KitLibrary, folder: &Path) -> CellPlan {
+    let mut plans = cell::plans(kit, library, &[(LATCH.to_string(), Source::KitSpice)], folder, lpflow::FRESH_STATE).unwrap();
+    plans.remove(0)
+}
+
+#[test]
+fn latch_passes_the_logic_check_open_and_stored() {
+    let (kit, library) = kit();
+    let folder = scratch("logic");
+    let pool = pool(2, &folder);
+    let plan = latch_plan(&kit, &library, &folder);
+    eprintln!("latch: DC logic check with the latch open, and the stored states after the data moves");
+    let results = logic::check(&kit, &library.header, &pool, &plan).unwrap();
+    for result in &results {
+        eprintln!("  {}: Q at {:.4} V, expected {}", result.describe(), result.volts, u8::from(result.expected));
+    }
+    assert_eq!(results.len(), 4);
+    assert_eq!(results.iter().filter(|r| r.stored.is_some()).count(), 2);
+    assert!(results.iter().any(|r| r.stored == Some(true) && r.describe() == "D=0 SLEEP_B=0 after storing 1"));
+}
+
+#[test]
+fn hold_of_falling_data_is_negative_with_a_fast_enable_and_slow_data() {
+    let (kit, library) = kit();
+    let folder = scratch("negative-hold");
+    let pool = pool(2, &folder);
+    let plan = latch_plan(&kit, &library, &folder);
+    let latch = plan.latch.as_ref().unwrap();
+
+    // Falling D at SLEEP_B 10 ps and D 500 ps, where the kit's own hold is -0.35 ns
+    let point = Point { sequence: Sequence::Hold { data_rises: false }, enable_slew: 0.01, data_slew: 0.5 };
+    eprintln!("latch: {}", point.describe(latch));
+    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &[point]).unwrap();
+    let hold = &found[0];
+    eprintln!(
+        "  hold {:.4} ns after {} runs, Q within {:.2} % of its rail there",
+        hold.value,
+        hold.runs,
+        hold.figure_pct
+    );
+    assert!(hold.value < 0.0, "hold {} ns is not negative", hold.value);
+    assert!(hold.figure_pct <= 10.0);
+}
+
+#[test]
+fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
+    let (kit, library) = kit();
+    let folder = scratch("stuck");
+    let pool = pool(2, &folder);
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/latch_stuck.spice");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let subckt = Subckt::find(&text, LATCH).unwrap();
+    let plan = CellPlan::new(&library, LATCH, subckt, Source::KitSpice, &path).unwrap();
+    let latch = plan.latch.as_ref().unwrap();
+
+    // Setup: the output never follows the data, even with the data settled long before
+    let setup = Point { sequence: Sequence::Setup { data_rises: true }, enable_slew: 0.5, data_slew: 0.01 };
+    eprintln!("latch: {} on {}", setup.describe(latch), path.display());
+    let error = format!("{:#}", constraint::search(&kit, &library.header, &pool, &plan, latch, &[setup]).unwrap_err());
+    eprintln!("  {error}");
+    assert!(error.contains("setup of rising D at SLEEP_B 0.5 ns, D 0.01 ns"), "{error}");
+    assert!(error.contains("never switches"), "{error}");
+
+    // Hold: the stored 0 is never disturbed, so the window's failing end passes
+    let hold = Point { sequence: Sequence::Hold { data_rises: true }, enable_slew: 0.01, data_slew: 1.5 };
+    eprintln!("latch: {} on {}", hold.describe(latch), path.display());
+    let error = format!("{:#}", constraint::search(&kit, &library.header, &pool, &plan, latch, &[hold]).unwrap_err());
+    eprintln!("  {error}");
+    assert!(error.contains("hold of rising D at SLEEP_B 0.01 ns, D 1.5 ns"), "{error}");
+    assert!(error.contains("does not bracket") && error.contains("passes already"), "{error}");
+}
