@@ -296,7 +296,7 @@ pub fn fresh(setup: &Setup, build: &Path) -> Result<LibraryRecord> {
          Run: {run}",
         header.name
     );
-    write_file(&path, &writer::library(&header, FRESH_LIBRARY, &comment, &cells))?;
+    write_file(&path, &writer::library(&header, FRESH_LIBRARY, &comment, &cells)?)?;
     let record = record(&run, &path, &cells, &logic, &left_out);
     write_file(&path.with_extension("json"), &serde_json::to_string_pretty(&record)?)?;
     eprintln!("liberty: wrote {} ({} cells)", path.display(), cells.len());

@@ -1,5 +1,6 @@
 // Liberty files
 
+pub mod constraints;
 pub mod lpflow;
 pub mod mapping;
 pub mod report;
