@@ -16,11 +16,16 @@ pub const ISOLATION_DESIGN: &str = "tests/cases/isolation.v";
 
 pub const SCRIPT: &str = include_str!("../../tcl/map_isolation.tcl");
 
+/// Behavioural stand-in for the kit's latch UDP, which Yosys cannot read
+pub const PRIMITIVES: &str = include_str!("../../tests/cases/udp_dlatch_lp.v");
+
 /// Longest Yosys run accepted; the isolation design maps and proves in about a second
 pub const TIME_LIMIT: Duration = Duration::from_secs(120);
 
-const PROOF_PASSED: &str = "SAT proof finished - no model found: SUCCESS!";
-const PROOF_FAILED: &str = "proof did fail";
+const PROOF_PASSED: &str = "Induction step proven: SUCCESS!";
+const BASE_CASE_FAILED: &str = "SAT temporal induction proof finished - model found for base case: FAIL!";
+const PROOF_UNDECIDED: &str = "Reached maximum number of time steps -> proof failed.";
+const LATCH_COUNT: &str = "map_isolation: latches after synthesis: ";
 
 #[derive(Debug, Clone)]
 pub struct MappingReport {
@@ -28,6 +33,7 @@ pub struct MappingReport {
     pub design: PathBuf,
     pub top: String,
     pub cells: BTreeMap<String, usize>,
+    pub latches: usize,
     pub netlist: PathBuf,
     pub log: PathBuf,
 }
@@ -45,7 +51,8 @@ impl MappingReport {
         for (name, count) in &self.cells {
             text.push_str(&format!("  {count:>4}  {name}\n"));
         }
-        text.push_str("equivalence with the source, cells from the kit's Verilog models: proved\n");
+        text.push_str(&format!("latches: {}, each on a latch cell of the library\n", self.latches));
+        text.push_str("sequential equivalence with the source, cells from the kit's Verilog models: proved by induction\n");
         text.push_str(&format!("netlist: {}\nlog: {}\n", self.netlist.display(), self.log.display()));
         text
     }
@@ -196,11 +203,12 @@ fn cell_headers(text: &str) -> Vec<(&str, usize)> {
     headers
 }
 
-/// Cell names of a Liberty file, and which of them are level shifters
+/// Cell names of a Liberty file, and which of them are level shifters or latches
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct LibraryCells {
     pub names: BTreeSet<String>,
     pub level_shifters: BTreeSet<String>,
+    pub latches: BTreeSet<String>,
 }
 
 impl LibraryCells {
@@ -211,6 +219,9 @@ impl LibraryCells {
             cells.names.insert(cell.name.clone());
             if cell.is_level_shifter == Some(true) {
                 cells.level_shifters.insert(cell.name.clone());
+            }
+            if cell.latch.iter().next().is_some() {
+                cells.latches.insert(cell.name.clone());
             }
         }
         Ok(cells)
@@ -291,6 +302,32 @@ pub fn check_cells(counts: &BTreeMap<String, usize>, library: &LibraryCells) -> 
     Ok(())
 }
 
+/// Fail unless the netlist holds exactly one latch cell of the library per synthesised latch
+pub fn check_latches(counts: &BTreeMap<String, usize>, library: &LibraryCells, synthesised: usize) -> Result<()> {
+    let mapped: usize = counts.iter().filter(|(kind, _)| library.latches.contains(*kind)).map(|(_, n)| n).sum();
+    if mapped != synthesised {
+        bail!(
+            "the mapped netlist holds {mapped} latch cells of the library ({}) for {synthesised} latches of the design",
+            if library.latches.is_empty() {
+                "it has none".to_string()
+            } else {
+                library.latches.iter().map(String::as_str).collect::<Vec<_>>().join(", ")
+            }
+        );
+    }
+    Ok(())
+}
+
+/// The latch count that the script logs after synthesis
+fn synthesised_latches(output: &str) -> Result<usize> {
+    let counts: Vec<&str> = output.lines().filter_map(|line| line.strip_prefix(LATCH_COUNT)).collect();
+    match counts.as_slice() {
+        [count] => count.trim().parse().map_err(|_| anyhow!("the latch count `{}` is not a number", count.trim())),
+        [] => bail!("yosys logged no latch count"),
+        _ => bail!("yosys logged {} latch counts", counts.len()),
+    }
+}
+
 /// The kit's functional Verilog models of the standard cells
 pub fn reference_models() -> Result<PathBuf> {
     let path = Kit::locate()?.root.join(format!("libs.ref/{LIBRARY}/verilog/{LIBRARY}.v"));
@@ -320,6 +357,7 @@ pub fn check_within(liberty: &Path, design: &Path, work: &Path, limit: Duration)
     // Clear the outputs of an earlier run
     std::fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
     let script = work.join("map_isolation.tcl");
+    let primitives = work.join("udp_dlatch_lp.v");
     let netlist = work.join("mapped.json");
     let log = work.join("yosys.log");
     for stale in [&netlist, &work.join("mapped.v"), &work.join("stat.txt"), &log] {
@@ -328,36 +366,44 @@ pub fn check_within(liberty: &Path, design: &Path, work: &Path, limit: Duration)
         }
     }
     std::fs::write(&script, SCRIPT).with_context(|| format!("writing {}", script.display()))?;
+    std::fs::write(&primitives, PRIMITIVES).with_context(|| format!("writing {}", primitives.display()))?;
 
-    // Run Yosys
-    let status = run_yosys(&script, &[liberty, design, &reference, work], &log, limit)?;
+    // Run Yosys and read its verdict
+    let status = run_yosys(&script, &[liberty, design, &reference, &primitives, work], &log, limit)?;
     let output = std::fs::read_to_string(&log).with_context(|| format!("reading {}", log.display()))?;
-    if output.contains(PROOF_FAILED) {
-        return Err(ProofFailure {
-            liberty: liberty.to_path_buf(),
-            counterexample: counterexample(&output),
-            log: log.clone(),
+    let verdict = proof(&output);
+    match &verdict {
+        Proof::Counterexample(table) => {
+            return Err(ProofFailure { liberty: liberty.to_path_buf(), counterexample: table.clone(), log: log.clone() }
+                .into());
         }
-        .into());
+        Proof::Undecided => bail!(
+            "the equivalence proof is undecided: the induction did not close within its step limit (see {})",
+            log.display()
+        ),
+        Proof::Proved | Proof::Absent => {}
     }
     if !status.success() {
         let reason = output.lines().find(|line| line.starts_with("ERROR")).unwrap_or("no ERROR line");
         bail!("yosys failed ({status}) on {}: {reason} (see {})", liberty.display(), log.display());
     }
-    if !output.contains(PROOF_PASSED) {
+    if verdict != Proof::Proved {
         bail!("yosys ended without a passed equivalence proof (see {})", log.display());
     }
+    let latches = synthesised_latches(&output).with_context(|| format!("in {}", log.display()))?;
 
     // Check the written netlist's cells
     let json = std::fs::read_to_string(&netlist).with_context(|| format!("reading {}", netlist.display()))?;
     let (top, cells) = netlist_cells(&json).with_context(|| format!("in {}", netlist.display()))?;
     check_cells(&cells, &library).with_context(|| format!("in {}", netlist.display()))?;
+    check_latches(&cells, &library, latches).with_context(|| format!("in {}", netlist.display()))?;
 
     Ok(MappingReport {
         liberty: liberty.to_path_buf(),
         design: design.to_path_buf(),
         top,
         cells,
+        latches,
         netlist,
         log,
     })
@@ -404,9 +450,32 @@ fn run_yosys(script: &Path, args: &[&Path], log: &Path, limit: Duration) -> Resu
     }
 }
 
-/// The signal table that `sat -show-inputs -show-outputs` prints for a failed proof
+/// Outcome of the temporal induction as Yosys logs it
+#[derive(Debug, Clone, PartialEq)]
+enum Proof {
+    Proved,
+    Counterexample(String),
+    Undecided,
+    Absent,
+}
+
+fn proof(output: &str) -> Proof {
+    if output.contains(BASE_CASE_FAILED) {
+        Proof::Counterexample(counterexample(output))
+    } else if output.contains(PROOF_UNDECIDED) {
+        Proof::Undecided
+    } else if output.contains(PROOF_PASSED) {
+        Proof::Proved
+    } else {
+        Proof::Absent
+    }
+}
+
+/// The signal table that `sat -show-inputs -show-outputs` prints with a failed base case
 fn counterexample(output: &str) -> String {
-    let mut lines = output.lines().skip_while(|line| !line.trim_start().starts_with("Signal Name"));
+    // Start at the base case, because a failed induction step prints a table of unreachable states first
+    let start = output.rfind(BASE_CASE_FAILED).unwrap_or(0);
+    let mut lines = output[start..].lines().skip_while(|line| !line.contains("Signal Name"));
     let mut table = Vec::new();
     for line in lines.by_ref() {
         if line.trim().is_empty() {
@@ -424,7 +493,9 @@ mod tests {
     const LIBERTY: &str = "library (\"nokit_lib\") {\n    nom_voltage : 1.8;\n\
         cell (\"nokit_inv\") {\n        area : 3.75;\n        pin (\"Y\") {\n            function : \"(!A)\";\n        }\n    }\n\
         cell (\"nokit_iso\") {\n        is_isolation_cell : \"true\";\n    }\n\
-        cell (\"nokit_ls\") {\n        is_level_shifter : \"true\";\n    }\n}\n";
+        cell (\"nokit_ls\") {\n        is_level_shifter : \"true\";\n    }\n\
+        cell (\"nokit_latch\") {\n        latch (\"IQ\", \"IQ_N\") {\n            data_in : \"D\";\n            \
+        enable : \"G\";\n        }\n    }\n}\n";
 
     fn netlist(cells: &[(&str, &str)]) -> String {
         let cells: serde_json::Map<String, Value> = cells
@@ -441,6 +512,13 @@ mod tests {
         .to_string()
     }
 
+    fn latch_verdict(cells: &[(&str, &str)], synthesised: usize) -> Result<()> {
+        let library = LibraryCells::parse(LIBERTY)?;
+        let (_, counts) = netlist_cells(&netlist(cells))?;
+        check_cells(&counts, &library)?;
+        check_latches(&counts, &library, synthesised)
+    }
+
     fn verdict(cells: &[(&str, &str)]) -> Result<()> {
         let library = LibraryCells::parse(LIBERTY)?;
         let (top, counts) = netlist_cells(&netlist(cells))?;
@@ -452,8 +530,9 @@ mod tests {
     fn library_cells_are_read() {
         eprintln!("mapping: cell names and level shifters of a Liberty text");
         let library = LibraryCells::parse(LIBERTY).unwrap();
-        assert_eq!(library.names.iter().collect::<Vec<_>>(), ["nokit_inv", "nokit_iso", "nokit_ls"]);
+        assert_eq!(library.names.iter().collect::<Vec<_>>(), ["nokit_inv", "nokit_iso", "nokit_latch", "nokit_ls"]);
         assert_eq!(library.level_shifters.iter().collect::<Vec<_>>(), ["nokit_ls"]);
+        assert_eq!(library.latches.iter().collect::<Vec<_>>(), ["nokit_latch"]);
         let commented = format!("/* written by nokit */\n/* run: none */\n{LIBERTY}");
         assert_eq!(LibraryCells::parse(&commented).unwrap(), library);
         assert!(LibraryCells::parse("/* unterminated").is_err());
@@ -492,7 +571,7 @@ mod tests {
         assert!(inverter.ends_with("        }\n    }"), "{inverter}");
         assert_eq!(library.cell_text("nokit_ls").unwrap(), "cell (\"nokit_ls\") {\n        is_level_shifter : \"true\";\n    }");
         let error = library.cell_text("nokit_and2").unwrap_err().to_string();
-        assert!(error.contains("no cell nokit_and2, only nokit_inv, nokit_iso, nokit_ls"), "{error}");
+        assert!(error.contains("no cell nokit_and2, only nokit_inv, nokit_iso, nokit_ls, nokit_latch"), "{error}");
     }
 
     #[test]
@@ -544,11 +623,65 @@ mod tests {
     }
 
     #[test]
+    fn latch_cells_are_counted() {
+        eprintln!("mapping: one latch cell per synthesised latch");
+        latch_verdict(&[("_0_", "nokit_inv"), ("_1_", "nokit_latch")], 1).unwrap();
+        latch_verdict(&[("_0_", "nokit_inv")], 0).unwrap();
+        latch_verdict(&[("_0_", "nokit_latch"), ("_1_", "nokit_latch")], 2).unwrap();
+
+        let error = latch_verdict(&[("_0_", "nokit_inv")], 1).unwrap_err().to_string();
+        assert!(error.contains("holds 0 latch cells of the library (nokit_latch) for 1 latches"), "{error}");
+        let error = latch_verdict(&[("_0_", "nokit_latch"), ("_1_", "nokit_latch")], 1).unwrap_err().to_string();
+        assert!(error.contains("holds 2 latch cells"), "{error}");
+        let error = latch_verdict(&[("_0_", "nokit_latch")], 2).unwrap_err().to_string();
+        assert!(error.contains("holds 1 latch cells"), "{error}");
+
+        let plain = LibraryCells::parse(&LIBERTY.replace("latch (", "statetable (")).unwrap();
+        assert!(plain.latches.is_empty());
+        let (_, counts) = netlist_cells(&netlist(&[("_0_", "nokit_inv")])).unwrap();
+        let error = check_latches(&counts, &plain, 1).unwrap_err().to_string();
+        assert!(error.contains("(it has none)"), "{error}");
+    }
+
+    #[test]
+    fn latch_count_is_read_from_the_log() {
+        eprintln!("mapping: the latch count line of the Yosys log");
+        assert_eq!(synthesised_latches("ABC: done\nmap_isolation: latches after synthesis: 1\n").unwrap(), 1);
+        assert_eq!(synthesised_latches("map_isolation: latches after synthesis: 0").unwrap(), 0);
+        assert!(synthesised_latches("ABC: done\n").is_err());
+        assert!(synthesised_latches("map_isolation: latches after synthesis: one\n").is_err());
+        assert!(synthesised_latches("map_isolation: latches after synthesis: \n").is_err());
+        let twice = "map_isolation: latches after synthesis: 1\nmap_isolation: latches after synthesis: 1\n";
+        assert!(synthesised_latches(twice).unwrap_err().to_string().contains("2 latch counts"));
+    }
+
+    #[test]
+    fn proof_outcome_is_read_from_the_log() {
+        eprintln!("mapping: proved, failed, undecided and missing induction proofs");
+        let proved = "[induction step 1] Solving problem with 162 variables and 411 clauses..\n\
+                      Induction step proven: SUCCESS!\n";
+        assert_eq!(proof(proved), Proof::Proved);
+        let undecided = "Induction step failed. Incrementing induction length.\n\n\
+                         Reached maximum number of time steps -> proof failed.\n\
+                         ERROR: Called with -verify and proof did fail!\n";
+        assert_eq!(proof(undecided), Proof::Undecided);
+        assert_eq!(proof("[base case 1] Solving problem with 83 variables and 210 clauses..\n"), Proof::Absent);
+        assert_eq!(proof(""), Proof::Absent);
+        let failed = format!("{BASE_CASE_FAILED}\n\n  Time Signal Name   Dec\n     1 \\trigger     1\n");
+        assert!(matches!(proof(&failed), Proof::Counterexample(_)));
+    }
+
+    #[test]
     fn counterexample_table_is_cut_from_the_log() {
-        let log = "Solving problem\nERROR: Called with -verify and proof did fail!\n\n  Signal Name   Dec\n  \
-                   ------------- ---\n  \\in_data        1\n\nEnd of script.\n";
+        eprintln!("mapping: the base case's signal table, not the induction step's");
+        let log = "[induction step 1] Solving problem\nInduction step failed. Incrementing induction length.\n\n  \
+                   Time Signal Name   Dec\n  ---- ----------- ---\n     2 \\in_state     1\n\n\
+                   ERROR: Called with -verify and proof did fail!\n\
+                   SAT temporal induction proof finished - model found for base case: FAIL!\n\n  \
+                   Time Signal Name   Dec\n  ---- ----------- ---\n     1 \\in_data      1\n\nEnd of script.\n";
         let table = counterexample(log);
-        assert!(table.starts_with("  Signal Name") && table.ends_with("\\in_data        1"), "{table}");
+        assert!(table.starts_with("  Time Signal Name") && table.ends_with("\\in_data      1"), "{table}");
+        assert!(!table.contains("in_state"), "{table}");
         assert!(counterexample("no table").contains("no signal table"));
     }
 }

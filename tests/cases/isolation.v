@@ -5,7 +5,8 @@ module isolation (
     input  wire sleep,
     output wire isolated,
     output wire buffered,
-    output wire inverted
+    output wire inverted,
+    output reg  held
 );
 
     // Clamp the data low while asleep
@@ -14,5 +15,10 @@ module isolation (
     // Pass and invert the data
     assign buffered = data;
     assign inverted = ~data;
+
+    // Hold the last awake data while asleep
+    always @*
+        if (!sleep)
+            held = data;
 
 endmodule
