@@ -3,11 +3,12 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Duration;
-use zigringvth::liberty::mapping::{self, LibraryCells, ProofFailure};
+use zigringvth::liberty::mapping::{self, LibraryCells, LibraryText, ProofFailure};
 use zigringvth::liberty::report;
 
 const WRITTEN: &str = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib";
 const ISOLATION_CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4"];
+const LATCH_CELL: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -67,6 +68,60 @@ fn swapped_function(text: &str, cell: &str) -> String {
     format!("{}{changed}{}", &text[..offset], &text[line_end..])
 }
 
+/// Byte offset of the `latch (` group keyword in a cell's text
+fn latch_keyword(cell: &str) -> Option<usize> {
+    cell.match_indices("latch").map(|(at, _)| at).find(|&at| {
+        let before = cell[..at].chars().next_back().is_some_and(|c| c.is_alphanumeric() || c == '_');
+        !before && cell[at + 5..].trim_start().starts_with('(')
+    })
+}
+
+/// Copy of the library text with the latch cell's latch group changed
+fn changed_latch(text: &str, change: impl Fn(&str) -> String) -> String {
+    let library = LibraryText::parse(text).unwrap_or_else(|e| panic!("{e:#}"));
+    let cell = library.cell_text(LATCH_CELL).unwrap_or_else(|e| panic!("{e:#}"));
+    let start = text.find(cell).unwrap() + latch_keyword(cell).unwrap_or_else(|| panic!("{LATCH_CELL} has no latch group"));
+    let end = start + text[start..].find('}').unwrap() + 1;
+    let group = &text[start..end];
+    let changed = change(group);
+    assert_ne!(changed, group, "the latch group was not changed");
+    let flat = |group: &str| group.split_whitespace().collect::<Vec<_>>().join(" ");
+    eprintln!("mapping: latch group `{}` becomes `{}`", flat(group), flat(&changed));
+    format!("{}{changed}{}", &text[..start], &text[end..])
+}
+
+/// Negate the enable of a latch group whose enable is one pin
+fn negated_enable(group: &str) -> String {
+    let at = group.find("enable").expect("the latch group has no enable");
+    let colon = at + group[at..].find(':').unwrap() + 1;
+    let semicolon = colon + group[colon..].find(';').unwrap();
+    let pin = group[colon..semicolon].trim().trim_matches('"');
+    assert!(pin.chars().all(|c| c.is_alphanumeric() || c == '_'), "the enable `{pin}` is not one pin");
+    format!("{} \"!{pin}\"{}", &group[..colon], &group[semicolon..])
+}
+
+/// Map onto a changed library and expect a failed proof with the latch cell in the netlist
+fn latch_proof_fails(name: &str, change: impl Fn(&str) -> String) {
+    let liberty = liberty();
+    let work = scratch(name);
+    let changed = work.join("changed.lib");
+    let text = std::fs::read_to_string(&liberty).unwrap();
+    std::fs::write(&changed, changed_latch(&text, change)).unwrap();
+
+    eprintln!("mapping: isolation design onto {}", changed.display());
+    let error = mapping::check(&changed, &design(), &work.join("yosys")).unwrap_err();
+    eprintln!("mapping: {error:#}");
+    let failure = error
+        .downcast_ref::<ProofFailure>()
+        .unwrap_or_else(|| panic!("the check failed before the proof: {error:#}"));
+    assert!(failure.counterexample.contains("\\gold_held"), "{}", failure.counterexample);
+    assert!(failure.counterexample.contains("\\gate_held"), "{}", failure.counterexample);
+
+    let json = std::fs::read_to_string(work.join("yosys/mapped.json")).unwrap();
+    let (_, cells) = mapping::netlist_cells(&json).unwrap();
+    assert_eq!(cells.get(LATCH_CELL), Some(&1), "{LATCH_CELL} is not in the mapping: {cells:?}");
+}
+
 #[test]
 fn written_library_maps_and_proves() {
     let liberty = liberty();
@@ -77,6 +132,18 @@ fn written_library_maps_and_proves() {
     assert!(report.cells.contains_key("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), "{:?}", report.cells);
     assert!(ISOLATION_CELLS.iter().any(|cell| report.cells.contains_key(*cell)), "{:?}", report.cells);
     assert!(!report.cells.keys().any(|cell| cell.contains("lsbuf")), "{:?}", report.cells);
+    assert_eq!(report.latches, 1);
+    assert_eq!(report.cells.get(LATCH_CELL), Some(&1), "{:?}", report.cells);
+}
+
+#[test]
+fn inverted_latch_enable_fails_the_proof() {
+    latch_proof_fails("inverted-enable", negated_enable);
+}
+
+#[test]
+fn swapped_latch_pins_fail_the_proof() {
+    latch_proof_fails("swapped-latch", |group| swap_pins(group, "D", "SLEEP_B"));
 }
 
 #[test]
@@ -144,9 +211,10 @@ fn written_library_is_read_by_liberty_db() {
     eprintln!("mapping: cells of {} as liberty-db reads them", liberty.display());
     let text = std::fs::read_to_string(&liberty).unwrap();
     let cells = LibraryCells::parse(&text).unwrap_or_else(|e| panic!("{e:#}"));
-    assert_eq!(cells.names.len(), 5, "{:?}", cells.names);
+    assert_eq!(cells.names.len(), 6, "{:?}", cells.names);
     assert!(cells.names.contains("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), "{:?}", cells.names);
     assert_eq!(cells.level_shifters.iter().collect::<Vec<_>>(), ["sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"]);
+    assert_eq!(cells.latches.iter().collect::<Vec<_>>(), [LATCH_CELL]);
 }
 
 #[test]
@@ -166,6 +234,17 @@ fn sample_is_the_written_text() {
 
 #[test]
 fn pin_swap_keeps_other_names() {
+    eprintln!("mapping: pin swaps and enable negation on text");
     assert_eq!(swap_pins("function : \"(!SLEEP&A)\";", "A", "SLEEP"), "function : \"(!A&SLEEP)\";");
     assert_eq!(swap_pins("(A_N & AB) | A", "A", "SLEEP"), "(A_N & AB) | SLEEP");
+    let group = "latch (\"IQ\", \"IQ_N\") {\n    data_in : \"D\";\n    enable : \"SLEEP_B\";\n}";
+    assert_eq!(
+        swap_pins(group, "D", "SLEEP_B"),
+        "latch (\"IQ\", \"IQ_N\") {\n    data_in : \"SLEEP_B\";\n    enable : \"D\";\n}"
+    );
+    assert_eq!(negated_enable(group), "latch (\"IQ\", \"IQ_N\") {\n    data_in : \"D\";\n    enable : \"!SLEEP_B\";\n}");
+    assert_eq!(negated_enable(&group.replace("\"SLEEP_B\"", "SLEEP_B")), negated_enable(group));
+    let cell = "cell (\"sky130_fd_sc_hd__lpflow_inputisolatch_1\") {\n    latch(\"IQ\", \"IQ_N\") {";
+    assert_eq!(latch_keyword(cell), Some(cell.rfind("latch").unwrap()));
+    assert_eq!(latch_keyword("cell (\"sky130_fd_sc_hd__lpflow_inputisolatch_1\") {"), None);
 }
