@@ -27,7 +27,7 @@ The flow prints its progress per step and writes its reports under build/reports
 |---|---|
 | `zigringvth flow` | shift-method study, ring pilots, the calibration check on the whole grid (or with `--calibration-check sample` on nine grid points), acceptance run, then the fresh Liberty and its Yosys mapping check |
 | `zigringvth liberty` | DC logic check and characterisation of the lpflow cells, and the fresh Liberty file |
-| `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result equivalent to the source |
+| `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result sequentially equivalent to the source |
 | `zigringvth liberty-report` | writes reports/liberty.md and the one-cell sample from a signoff run of signoff/lpflow_plain.toml |
 | `zigringvth calibrate` | simulates the ring grid and writes the calibration file named in the configuration |
 | `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv`, `split_worst_dvtp_mv`, `split_worst_dvtn_mv` and `unsolved_states`, and writes its report, a JSON record and two histograms |
@@ -142,7 +142,9 @@ The arc key carries no configuration name, because signoff only notes a missing 
 
 The written file carries the kit header's values, pg_pin groups with the kit's pg_types, related_power_pin and related_ground_pin on every signal pin, function, power_down_function, area, cell_footprint, the isolation and level-shifter attributes, pin capacitances and the NLDM tables cell_rise, cell_fall, rise_transition and fall_transition with timing_sense. A JSON record beside it gives the DC states, the grids, the between-point errors and the capacitances.
 
-The flow then maps tests/cases/isolation.v (an AND with a sleep input, a buffer and an inverter) onto the written file with tcl/map_isolation.tcl. The cell names and level shifters of the file are read with liberty-db, and a file that liberty-db can't read, that defines a cell twice or that has text after its library group fails the check. The check also fails unless the mapped netlist uses only cells of that file and Yosys proves it equivalent to the source. In the proof each cell behaves as the kit's functional Verilog says and never as the Liberty under test says, so a wrong function in the file is caught. Level shifters are kept out of the mapping.
+The flow then maps tests/cases/isolation.v (an AND with a sleep input, a buffer, an inverter and a latch that holds the data while asleep) onto the written file with tcl/map_isolation.tcl. Yosys's dfflibmap places the latch on the file's latch cell, lpflow_inputisolatch_1, with an inverter on its SLEEP_B enable, and abc maps the logic. The cell names, level shifters and latch cells of the file are read with liberty-db, and a file that liberty-db can't read, that defines a cell twice or that has text after its library group fails the check. The check also fails unless the mapped netlist uses only cells of that file, holds one latch cell of the file for each latch that synthesis found, and Yosys proves it equivalent to the source. A file without a latch cell fails in dfflibmap. Level shifters are kept out of the mapping.
+
+In the proof each cell behaves as the kit's functional Verilog says and never as the Liberty under test says, so a wrong function or latch group in the file is caught. The kit's latch model instantiates the UDP sky130_fd_sc_hd__udp_dlatch$lP, which Yosys cannot read, so tests/cases/udp_dlatch_lp.v stands in for it under the same name and port order. Because of the latch the proof is sequential. async2sync turns each latch into a register and a multiplexer, and `sat -tempinduct` proves the miter of source and netlist with both sides starting from zero. A counterexample in the base case fails the check with its signal table, and so does an induction that has not closed after 4 steps.
 
 ## Sign-off
 
