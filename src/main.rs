@@ -165,6 +165,22 @@ enum Commands {
         #[arg(long, default_value = "build/mapping")]
         work: PathBuf,
     },
+    /// Simulate a latch at every written setup, hold and pulse width, and print the failures and the worst push-out
+    LatchConstraints {
+        #[command(flatten)]
+        common: Common,
+        /// Netlist file holding the latch cell, such as the one signoff hands a bench
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Written Liberty file whose constraints are judged
+        #[arg(long, default_value = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib")]
+        liberty: PathBuf,
+        #[arg(long, default_value = "sky130_fd_sc_hd__lpflow_inputisolatch_1")]
+        cell: String,
+        /// Report file; the JSON record is written beside it
+        #[arg(long, default_value = "build/reports/latch_constraints.md")]
+        report: PathBuf,
+    },
     /// Write the Liberty report from a signoff run and the library record, and a one-cell sample
     LibertyReport {
         /// The signoff run folder of the lpflow configuration
@@ -314,6 +330,12 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Commands::Mapping { liberty, design, work } => mapping_command(&liberty, &design, &work),
+        Commands::LatchConstraints { common, netlist, liberty, cell, report } => {
+            let setup = Setup::new(&common.options())?;
+            let record = zigringvth::liberty::latch_bench::run(&setup, &netlist, &liberty, &cell, &report)?;
+            print!("{}", zigringvth::liberty::latch_bench::figures(&record)?);
+            Ok(())
+        }
         Commands::LibertyReport { signoff, record, library, output, sample, sample_cell } => {
             zigringvth::liberty::report::run(&zigringvth::liberty::report::Paths {
                 signoff,

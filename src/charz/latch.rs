@@ -169,6 +169,10 @@ pub fn arcs(kit: &kit_liberty::Cell, latch: &LatchPlan, output: &str) -> Result<
     Ok(vec![data, enable])
 }
 
+/// Overlap of two ramps that is taken as a join, in ns: a width written to 7 decimals can fall this far short of
+/// the narrowest full-swing pulse
+const JOIN: f64 = 1e-6;
+
 /// A piecewise-linear source built from ramps, times in ns
 #[derive(Debug, Clone, PartialEq)]
 pub struct Wave {
@@ -186,8 +190,13 @@ impl Wave {
 
     /// Ramp to `volts` over `ramp` ns with its middle at `middle`
     pub fn ramp(mut self, middle: f64, ramp: f64, volts: f64) -> Result<Wave> {
-        let (start, end) = (middle - ramp / 2.0, middle + ramp / 2.0);
+        let (mut start, end) = (middle - ramp / 2.0, middle + ramp / 2.0);
         let last = self.points[self.points.len() - 1].0;
+
+        // Join a ramp that starts within the rounding of a written value before the last one ends
+        if start < last && last - start <= JOIN {
+            start = last;
+        }
         if !(ramp > 0.0) || start < last {
             bail!("a ramp of {ramp} ns around {middle} ns overlaps the previous edge, which ends at {last} ns");
         }
@@ -377,6 +386,11 @@ mod tests {
         assert!(wave.clone().ramp(1.9, 1.0, 0.0).unwrap_err().to_string().contains("overlaps"));
         assert!(wave.clone().ramp(3.0, 0.0, 0.0).is_err());
         assert!(Wave::new(0.0).ramp(0.1, 1.0, 1.8).is_err());
+
+        eprintln!("latch: an overlap of half a femtosecond is joined, one of 2 fs is refused");
+        let joined = wave.clone().ramp(1.9999995, 1.0, 0.0).unwrap();
+        assert_eq!(joined.points, vec![(0.0, 0.0), (0.5, 0.0), (1.5, 1.8), (2.4999995, 0.0)]);
+        assert!(wave.ramp(1.999998, 1.0, 0.0).is_err());
     }
 
     #[test]

@@ -5,11 +5,16 @@ use crate::charz::constraint::{self, Point, Sequence, Verdict};
 use crate::charz::latch::{ConstraintKind, LatchPlan};
 use crate::kit::Kit;
 use crate::kit::liberty::Header;
-use crate::liberty::constraints::WrittenLatch;
-use crate::report::table;
+use crate::charz::netlist::Source;
+use crate::kit::Subckt;
+use crate::kit::liberty::KitLibrary;
+use crate::liberty::constraints::{WrittenLatch, read_latch};
+use crate::report::{table, write_file};
+use crate::setup::Setup;
 use crate::sim::pool::Pool;
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
+use std::path::Path;
 
 /// One written constraint simulated at its own value
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -120,6 +125,40 @@ fn check_pins(latch: &LatchPlan, written: &WrittenLatch) -> Result<()> {
         );
     }
     Ok(())
+}
+
+/// Judge the written constraints of one latch cell on a netlist, write the report and its record, and return the record
+pub fn run(setup: &Setup, netlist: &Path, liberty: &Path, cell: &str, report: &Path) -> Result<BenchRecord> {
+    if !netlist.is_file() {
+        bail!("netlist {} does not exist", netlist.display());
+    }
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("reading {}", netlist.display()))?;
+    let subckt = Subckt::find(&text, cell).with_context(|| format!("in {}", netlist.display()))?;
+    let library = KitLibrary::read(&setup.kit.liberty_tt())?;
+    let plan = CellPlan::new(&library, cell, subckt, Source::KitSpice, netlist)?;
+    let written = read_latch(liberty, cell)?;
+    eprintln!("latch_constraints: {} from {}, simulated on {}", cell, liberty.display(), netlist.display());
+
+    let checked = check(&setup.kit, &library.header, &setup.pool, &plan, &written)?;
+    let record = BenchRecord {
+        run: setup.run_line()?,
+        liberty: liberty.display().to_string(),
+        cell: cell.to_string(),
+        checked,
+    };
+    for item in record.checked.iter().filter(|c| !c.passes) {
+        let (timing_type, edge) = describe(&item.point);
+        eprintln!(
+            "latch_constraints: {timing_type} {edge} at ({}, {}) ns fails at its written {:.4} ns (figure {:.2} %)",
+            item.point.enable_slew,
+            item.point.data_slew,
+            item.written,
+            item.figure_pct
+        );
+    }
+    write_file(report, &markdown(&record))?;
+    write_file(&report.with_extension("json"), &serde_json::to_string_pretty(&record)?)?;
+    Ok(record)
 }
 
 /// The bench's figures as signoff reads them, one `name = number` line each
