@@ -119,6 +119,46 @@ impl Kit {
     }
 }
 
+/// Deepest chain of `.include` lines followed when looking for a subcircuit
+const INCLUDE_DEPTH: usize = 4;
+
+/// The file that defines a subcircuit, looked for in a netlist and the files its `.include` lines name
+pub fn locate_subckt(path: &Path, name: &str) -> Result<(PathBuf, Subckt)> {
+    let mut searched = Vec::new();
+    if let Some(found) = search_includes(path, name, 0, &mut searched)? {
+        return Ok(found);
+    }
+    let files: Vec<String> = searched.iter().map(|p| p.display().to_string()).collect();
+    bail!("no subcircuit {name} in {} or the files it includes ({})", path.display(), files.join(", "))
+}
+
+fn search_includes(path: &Path, name: &str, depth: usize, searched: &mut Vec<PathBuf>) -> Result<Option<(PathBuf, Subckt)>> {
+    if depth > INCLUDE_DEPTH {
+        bail!("{} lies more than {INCLUDE_DEPTH} .include lines deep", path.display());
+    }
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    searched.push(path.to_path_buf());
+    if let Ok(subckt) = Subckt::find(&text, name) {
+        return Ok(Some((path.to_path_buf(), subckt)));
+    }
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() < 2 || !words[0].eq_ignore_ascii_case(".include") {
+            continue;
+        }
+        let named = Path::new(words[1].trim_matches(|c| c == '"' || c == '\''));
+        let included = if named.is_absolute() {
+            named.to_path_buf()
+        } else {
+            path.parent().unwrap_or(Path::new(".")).join(named)
+        };
+        if let Some(found) = search_includes(&included, name, depth + 1, searched)? {
+            return Ok(Some(found));
+        }
+    }
+    Ok(None)
+}
+
 /// Value of a simple attribute line `name : value;`
 fn attribute(line: &str, name: &str) -> Option<Result<f64>> {
     let (key, rest) = line.trim().split_once(':')?;
@@ -242,6 +282,27 @@ impl Subckt {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn subcircuits_are_found_through_includes() {
+        eprintln!("kit: a subcircuit two includes deep, a missing one, and an include loop");
+        let folder = std::env::temp_dir().join(format!("zigringvth-kit-includes-{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("cells")).unwrap();
+        std::fs::write(folder.join("top.spice"), "* top\n.include \"cells/list.spice\"\n").unwrap();
+        std::fs::write(folder.join("cells/list.spice"), ".include inv.spice\n").unwrap();
+        std::fs::write(folder.join("cells/inv.spice"), TEXT).unwrap();
+        let (file, subckt) = locate_subckt(&folder.join("top.spice"), "inv").unwrap();
+        assert_eq!(file, folder.join("cells/inv.spice"));
+        assert_eq!(subckt.devices.len(), 2);
+
+        let error = locate_subckt(&folder.join("top.spice"), "nokit_buf").unwrap_err().to_string();
+        assert!(error.contains("no subcircuit nokit_buf") && error.contains("list.spice"), "{error}");
+
+        std::fs::write(folder.join("loop.spice"), ".include loop.spice\n").unwrap();
+        let error = locate_subckt(&folder.join("loop.spice"), "inv").unwrap_err().to_string();
+        assert!(error.contains("deep"), "{error}");
+        assert!(locate_subckt(&folder.join("absent.spice"), "inv").is_err());
+    }
 
     const TEXT: &str = "* lib\n.subckt other A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n\
         .subckt inv A KAPWR VGND VNB VPB VPWR Y\nX0 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u\n+ l=150000u\n\

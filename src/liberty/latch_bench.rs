@@ -6,13 +6,13 @@ use crate::charz::latch::{ConstraintKind, LatchPlan};
 use crate::kit::Kit;
 use crate::kit::liberty::Header;
 use crate::charz::netlist::Source;
-use crate::kit::Subckt;
+use crate::kit::locate_subckt;
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::constraints::{WrittenLatch, read_latch};
 use crate::report::{table, write_file};
 use crate::setup::Setup;
 use crate::sim::pool::Pool;
-use anyhow::{Context, Result, bail};
+use anyhow::{Result, bail};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
@@ -132,12 +132,11 @@ pub fn run(setup: &Setup, netlist: &Path, liberty: &Path, cell: &str, report: &P
     if !netlist.is_file() {
         bail!("netlist {} does not exist", netlist.display());
     }
-    let text = std::fs::read_to_string(netlist).with_context(|| format!("reading {}", netlist.display()))?;
-    let subckt = Subckt::find(&text, cell).with_context(|| format!("in {}", netlist.display()))?;
+    let (file, subckt) = locate_subckt(netlist, cell)?;
     let library = KitLibrary::read(&setup.kit.liberty_tt())?;
-    let plan = CellPlan::new(&library, cell, subckt, Source::KitSpice, netlist)?;
+    let plan = CellPlan::new(&library, cell, subckt, Source::KitSpice, &file)?;
     let written = read_latch(liberty, cell)?;
-    eprintln!("latch_constraints: {} from {}, simulated on {}", cell, liberty.display(), netlist.display());
+    eprintln!("latch_constraints: {} from {}, simulated on {}", cell, liberty.display(), file.display());
 
     let checked = check(&setup.kit, &library.header, &setup.pool, &plan, &written)?;
     let record = BenchRecord {
