@@ -24,11 +24,12 @@ const CLOCK_BUFFER: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
 const ISOLATION_BUFFER: &str = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
 
 /// Cells that the written library must hold
-const CHARACTERISED: [&str; 5] = [
+const CHARACTERISED: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
     CLOCK_BUFFER,
     ISOLATION_BUFFER,
     "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+    LATCH,
     "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",
 ];
 
@@ -345,6 +346,11 @@ fn second_simulation(kit: &Kit, library: &KitLibrary, plan: &CellPlan, arc: &Arc
         let volts = if *high { level(library, name, side) } else { 0.0 };
         deck.push_str(&format!("V{0} {0} 0 dc {volts}\n", side.to_lowercase()));
     }
+
+    // Hold every other input low, such as a latch's data while its enable is driven
+    for input in plan.inputs().iter().filter(|p| **p != arc.related && !arc.side.contains_key(*p)) {
+        deck.push_str(&format!("V{0} {0} 0 dc 0\n", input.to_lowercase()));
+    }
     deck.push_str(&format!(
         "V{pin} {pin} 0 pwl(0 0 {rise_at}n 0 {}n {swing} {fall_at}n {swing} {}n 0)\nCload {} 0 {load}p\n",
         rise_at + rise_ramp,
@@ -582,7 +588,7 @@ fn library_tables(library: &Library<DefaultCtx>, name: &str) -> Vec<Grid> {
                     place: format!("{name} {}->{} {kind} {group}", related.join(" "), pin.name),
                     index_1: table.index_1.clone(),
                     index_2: table.index_2.clone(),
-                    rows: rows(&table.values, table.index_2.len()),
+                    rows: rows(&table.values, if table.index_2.is_empty() { table.index_1.len() } else { table.index_2.len() }),
                 });
             }
         }
@@ -610,8 +616,12 @@ fn written_tables(library: &Library<DefaultCtx>) -> Vec<Grid> {
     let mut found = Vec::new();
     for cell in library.cell.iter() {
         for grid in library_tables(library, &cell.name) {
-            let filled =
-                grid.rows.len() == grid.index_1.len() && grid.rows.iter().all(|r| r.len() == grid.index_2.len());
+            // A one-axis table, such as a pulse width, is one row along index_1
+            let filled = if grid.index_2.is_empty() {
+                grid.rows.len() == 1 && grid.rows[0].len() == grid.index_1.len()
+            } else {
+                grid.rows.len() == grid.index_1.len() && grid.rows.iter().all(|r| r.len() == grid.index_2.len())
+            };
             assert!(
                 filled,
                 "{}: the values do not fill the {}x{} index",
@@ -727,6 +737,7 @@ fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) ->
         }
     };
     let mut arcs = 0;
+    let mut expected_tables = 0;
     for name in &names {
         let ours = written.cell(name).unwrap();
         let theirs = kit.cell(name).unwrap();
@@ -781,7 +792,7 @@ fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) ->
                 }
                 None => differ(what, format!("{:?}", arc.timing_sense), "no such arc".into()),
             }
-            if arc.timing_sense.is_none() {
+            if arc.timing_sense.is_none() && constraint_groups(&arc.timing_type).is_none() {
                 differ(
                     format!("{name} {}->{} timing_sense", arc.related_pin, arc.pin),
                     "none".into(),
@@ -789,6 +800,12 @@ fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) ->
                 );
             }
         }
+        differ(format!("{name} latch"), format!("{:?}", ours.latch), format!("{:?}", theirs.latch));
+        expected_tables += ours
+            .arcs
+            .iter()
+            .map(|a| constraint_groups(&a.timing_type).map_or(DELAY_TABLES.len(), |groups| groups.len()))
+            .sum::<usize>();
         arcs += ours.arcs.len();
     }
 
@@ -796,13 +813,19 @@ fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) ->
     let written_parsed = parse(text, "the written library");
     let originals = kit_tables_of(kit_parsed, &written_parsed);
     let tables = written_tables(&written_parsed);
-    if tables.len() != DELAY_TABLES.len() * arcs {
-        problems.push(format!("{} tables for {arcs} arcs, not the four delay tables of each", tables.len()));
+    if tables.len() != expected_tables {
+        problems.push(format!(
+            "{} tables for {arcs} arcs, not the {expected_tables} delay and constraint tables they need",
+            tables.len()
+        ));
     }
     for table in &tables {
-        let group = table.place.rsplit(' ').next().unwrap();
-        if !DELAY_TABLES.contains(&group) {
-            problems.push(format!("{} is not a delay table", table.place));
+        let mut words = table.place.rsplit(' ');
+        let group = words.next().unwrap();
+        let timing_type = words.next().unwrap();
+        let allowed: &[&str] = constraint_groups(timing_type).unwrap_or(&DELAY_TABLES);
+        if !allowed.contains(&group) {
+            problems.push(format!("{} is not a table of a {timing_type} arc", table.place));
         }
         let Some(original) = originals.iter().find(|o| o.place == table.place) else {
             problems.push(format!("the kit has no table {}", table.place));
@@ -811,6 +834,9 @@ fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) ->
         for (axis, index, kit_index) in
             [("index_1", &table.index_1, &original.index_1), ("index_2", &table.index_2, &original.index_2)]
         {
+            if index.is_empty() && kit_index.is_empty() && axis == "index_2" {
+                continue;
+            }
             if !strictly_increasing(index) {
                 problems.push(format!("{} {axis} {index:?} is not strictly increasing", table.place));
             }
@@ -824,6 +850,15 @@ fn round_trip(text: &str, kit: &KitLibrary, kit_parsed: &Library<DefaultCtx>) ->
         }
     }
     (problems, tables.len())
+}
+
+/// Tables of a constraint arc, or None for a delay arc
+fn constraint_groups(timing_type: &str) -> Option<&'static [&'static str]> {
+    match timing_type {
+        "setup_falling" | "hold_falling" => Some(&["rise_constraint", "fall_constraint"]),
+        "min_pulse_width" => Some(&["rise_constraint"]),
+        _ => None,
+    }
 }
 
 fn strictly_increasing(values: &[f64]) -> bool {
@@ -865,4 +900,106 @@ fn written_library_reads_back_with_the_kit_cell_views() {
         eprintln!("  `{from}` changed to `{to}`: {}", problems.join("; "));
         assert!(problems.iter().any(|p| p.contains(named)), "`{to}` was not caught: {problems:?}");
     }
+}
+
+/// Q of the latch for one D arrival before SLEEP_B falls, by a batch run of its own: the time Q crosses 50 % and its
+/// level at a given time and at the end, with D returning low 2 ns after SLEEP_B has fallen
+struct SetupRun {
+    crossing: f64,
+    at_limit: f64,
+    end: f64,
+}
+
+#[allow(clippy::too_many_arguments)]
+fn setup_run(
+    kit: &Kit,
+    library: &KitLibrary,
+    folder: &Path,
+    name: &str,
+    slews: (f64, f64),
+    load: f64,
+    setup: f64,
+    limit: Option<f64>,
+) -> SetupRun {
+    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("build").join(lpflow::FRESH_STATE).join(format!("{LATCH}.spice"));
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let subckt = Subckt::find(&text, LATCH).unwrap();
+    let header = &library.header;
+    let ramp = |slew: f64| {
+        slew * header.slew_derate_from_library / ((header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0)
+    };
+    let (enable_ramp, data_ramp) = (ramp(slews.0), ramp(slews.1));
+
+    // SLEEP_B falls with its 50 % point at 6 ns; D rises `setup` ns before that and falls back 2 ns after
+    let close = 6.0;
+    let arrive = close - setup;
+    let back = close + enable_ramp / 2.0 + 2.0;
+    let stop = back + data_ramp + 3.0;
+    let mut deck = bench_with(kit, library, &format!("{LATCH} D rising {setup} ns before SLEEP_B falls"), &subckt, &format!(".include \"{}\"\n", netlist.display()));
+    deck.push_str(&format!(
+        "Vsleep_b sleep_b 0 pwl(0 1.8 {}n 1.8 {}n 0)\n",
+        close - enable_ramp / 2.0,
+        close + enable_ramp / 2.0
+    ));
+    deck.push_str(&format!(
+        "Vd d 0 pwl(0 0 {}n 0 {}n 1.8 {}n 1.8 {}n 0)\nCload q 0 {load}p\n",
+        arrive - data_ramp / 2.0,
+        arrive + data_ramp / 2.0,
+        back - data_ramp / 2.0,
+        back + data_ramp / 2.0
+    ));
+    deck.push_str(&format!(".tran 1p {stop}n 0 1p\n.meas tran end find v(q) at={}n\n", stop - 0.1));
+    let mut results = vec!["end"];
+    match limit {
+        // The settled run must cross, so its crossing is measured
+        None => {
+            deck.push_str(".meas tran crossing when v(q)=0.9 rise=1\n");
+            results.push("crossing");
+        }
+        // Q at the push-out limit tells whether it crossed in time, and a Q that never rises is no failed measurement
+        Some(time) => {
+            deck.push_str(&format!(".meas tran at_limit find v(q) at={}n\n", time));
+            results.push("at_limit");
+        }
+    }
+    deck.push_str(".end\n");
+    let values = batch(folder, name, &deck, &results);
+    SetupRun {
+        crossing: values.get("crossing").copied().unwrap_or(f64::NAN) * 1e9 - arrive,
+        at_limit: values.get("at_limit").copied().unwrap_or(f64::NAN),
+        end: values["end"],
+    }
+}
+
+#[test]
+fn a_written_setup_holds_in_a_second_simulation() {
+    let (kit, library) = kit();
+    let (path, _) = written_library();
+    let written = zigringvth::liberty::constraints::read_latch(&path, LATCH).unwrap();
+    let table = &written.constraint(zigringvth::charz::latch::ConstraintKind::Setup, true).table;
+    let folder = scratch("setup");
+
+    // Take the middle point of the rising-D setup table, at the characteriser's load
+    let (i, j) = (table.index_1.len() / 2, table.index_2.len() / 2);
+    let slews = (table.index_1[i], table.index_2[j]);
+    let setup = table.value(i, j);
+    let load = library.cell(LATCH).unwrap().arcs.iter().find(|a| a.related_pin == "D" && a.pin == "Q").unwrap().index_2[0];
+    eprintln!("setup: {} rising D at SLEEP_B {} ns, D {} ns: written {setup:.4} ns, load {load} pF", path.display(), slews.0, slews.1);
+
+    // Settle D 3 ns early for the reference delay
+    let settled = setup_run(&kit, &library, &folder, "settled", slews, load, 3.0, None);
+    eprintln!("  D 3 ns before: D to Q {:.2} ps, Q ends at {:.3} V", settled.crossing * 1e3, settled.end);
+    assert!(settled.crossing > 0.0 && settled.end > 1.62);
+
+    // At the written setup Q crosses within 10 % of that delay and stores the high
+    let limit = |setup: f64| 6.0 - setup + 1.1 * settled.crossing;
+    let at_written = setup_run(&kit, &library, &folder, "written", slews, load, setup, Some(limit(setup)));
+    eprintln!("  written {setup:.4} ns: Q at {:.3} V at the 10 % limit, ends at {:.3} V", at_written.at_limit, at_written.end);
+    assert!(at_written.at_limit >= 0.9 && at_written.end > 1.62, "the latch misses the push-out rule at its written setup");
+
+    // With 30 % less setup Q is pushed out past 10 %, or does not store the high
+    let shorter = setup - 0.3 * setup.abs();
+    let short = setup_run(&kit, &library, &folder, "shorter", slews, load, shorter, Some(limit(shorter)));
+    eprintln!("  30 % less, {shorter:.4} ns: Q at {:.3} V at the 10 % limit, ends at {:.3} V", short.at_limit, short.end);
+    assert!(short.at_limit < 0.9 || short.end < 1.62, "the latch still meets the rule 30 % short of its written setup");
 }
