@@ -120,7 +120,12 @@ A second reading of the plan and the specification raised two more cases.
      - medium
      - Setup is defined by a bounded D to Q delay push-out and hold by a bound on the disturbance of Q, and a bench
        simulates the latch at the written limits.
-     - Not built yet (``zigringvth:latch-constraints``).
+     - The bench ``latch_constraints`` of signoff/lpflow_plain.toml reads the written Liberty, simulates the latch
+       at all 48 written setup, hold and pulse-width points and prints ``failures``, which the spec row
+       ``latch_constraints`` holds at 0. ``pushout_of_exactly_ten_percent_passes`` and
+       ``the_output_must_end_at_its_rail`` in src/charz/constraint.rs test the rules at their limits, and
+       ``a_written_setup_holds_in_a_second_simulation`` in tests/cells.rs checks one written setup in a separate
+       ``ngspice -b`` run, within 10 % of the settled delay at the written value and past it 30 % short of it.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -163,7 +168,11 @@ rebuilt. Four more cases were raised.
      - high
      - Setup and hold are signed offsets searched over ±(D ramp + SLEEP_B ramp + 1 ns), and a window that does not
        bracket the edge is an error.
-     - Not built yet (``zigringvth:latch-constraints``).
+     - ``hold_of_falling_data_is_negative_with_a_fast_enable_and_slow_data`` in tests/latch.rs (SLEEP_B 10 ps, D
+       500 ps, falling D: a hold below zero), ``a_latch_whose_output_never_moves_is_refused_at_the_named_point`` in
+       tests/latch.rs and ``a_window_that_does_not_bracket_fails`` in src/charz/constraint.rs for the window errors,
+       and the latch_constraints bench and signoff's hold items of signoff/lpflow_plain.toml, which simulate the
+       written negative holds.
    * - DR13
      - The wide reach map samples every 62.5 mV, so the ±150 and ±200 mV span edges fall between its points and an
        unreadable span edge could be accepted.

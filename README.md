@@ -28,6 +28,7 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth flow` | shift-method study, ring pilots, the calibration check on the whole grid (or with `--calibration-check sample` on nine grid points), acceptance run, then the fresh Liberty and its Yosys mapping check |
 | `zigringvth liberty` | DC logic check and characterisation of the lpflow cells, and the fresh Liberty file |
 | `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result sequentially equivalent to the source |
+| `zigringvth latch-constraints --netlist FILE` | simulates the latch at every setup, hold and pulse width written in the fresh Liberty file and prints `failures` and `worst_pushout_pct` |
 | `zigringvth liberty-report` | writes reports/liberty.md and the one-cell sample from a signoff run of signoff/lpflow_plain.toml |
 | `zigringvth calibrate` | simulates the ring grid and writes the calibration file named in the configuration |
 | `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv`, `split_worst_dvtp_mv`, `split_worst_dvtn_mv` and `unsolved_states`, and writes its report, a JSON record and two histograms |
@@ -105,7 +106,9 @@ The frequency is taken from rising crossings of vdd/2 at one stage output, recei
 
 ## Workers and cache
 
-The flow starts one `zigringvth worker` process per core, each with its own libngspice, `set num_threads=1` and its own folder under build/run/. A worker loads a deck once and changes only the shift sources with `alter` between runs. Results are cached under build/cache by a SHA-256 of the deck, the alter commands, the measurement request, the contents of every included model file, the ngspice version, the tool version and the measurement code. The measurement code is a digest of src/sim/period.rs, edge.rs, job.rs, waveform.rs and session.rs that build.rs takes at build time. If you change any of these files, every result is simulated again, in your tree and in the copies that signoff makes for its faults. Entries are written to a temporary file and renamed, and a damaged entry is simulated again. Results do not depend on the worker count, which a test checks with one worker against two.
+The flow starts one `zigringvth worker` process per core, each with its own libngspice, `set num_threads=1` and its own folder under build/run/. A worker loads a deck once and changes only the shift sources with `alter` between runs. Results are cached under build/cache by a SHA-256 of the deck, the alter commands, the measurement request, the contents of every included model file, the ngspice version, the tool version and the measurement code. The measurement code is a digest of src/sim/period.rs, edge.rs, probe.rs, job.rs, waveform.rs and session.rs that build.rs takes at build time. If you change any of these files, every result is simulated again, in your tree and in the copies that signoff makes for its faults. Entries are written to a temporary file and renamed, and a damaged entry is simulated again. Results do not depend on the worker count, which a test checks with one worker against two.
+
+ngspice 45 can end a transient with "Timestep too small" when its steps land a few yoctoseconds short of a breakpoint or of the stop time, with the circuit itself well behaved. A slightly different step or breakpoint avoids it. A transient that fails this way is run once more with its largest step 3 % shorter, and a second failure fails the job.
 
 When ngspice asks to exit during a job (a fatal error, or `quit`), that job fails with the exit request and ngspice's error lines, and the batch stops. The worker then ends, because ngspice cannot recover in that process, and the next batch starts new workers.
 
@@ -113,7 +116,7 @@ Every report and generated file names the run that made it in one line: the comm
 
 ## Characterisation and Liberty
 
-`zigringvth liberty` (step 5 of the flow) writes build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib for five cells:
+`zigringvth liberty` (step 5 of the flow) writes build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib for six cells:
 
 | cell | arcs | notes |
 |---|---|---|
@@ -121,6 +124,7 @@ Every report and generated file names the run that made it in one line: the comm
 | lpflow_clkbufkapwr_2 | A→X | KAPWR is backup_power |
 | lpflow_isobufsrc_4 | A→X, SLEEP→X | X = A & !SLEEP, is_isolation_cell, SLEEP is the enable pin |
 | lpflow_inputiso0p_1 | A→X, SLEEP→X | X = !SLEEP & A, is_isolation_cell |
+| lpflow_inputisolatch_1 | D→Q, SLEEP_B→Q, setup and hold of D to the falling SLEEP_B, SLEEP_B pulse width | latch, enable SLEEP_B, is_isolation_cell |
 | lpflow_lsbuf_lh_isowell_4 | A→X | A swings to LOWLVPWR, X to VPWR; level-shifter attributes |
 
 The kit's tt Liberty is read for its header (units, thresholds, slew derate, voltage_map, operating conditions and nominal values), for each cell's pins, pg_pins, functions and isolation or level-shifter attributes, and for the index grids of each cell's own delay tables. No table value is taken from it. The cells and the netlist source of each are listed in the `[liberty]` section of flows/default.toml.
@@ -130,6 +134,31 @@ Each cell netlist is written to build/tt/CELL.spice, and that file is both what 
 Every table point is one transient of decks/cell_arc.sp with both output edges. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. The time step is at most 2 ps, and a run whose output does not start and end at its rails is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
 
 Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 5 % or 2 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid. A test in tests/cells.rs simulates every input pin again in a separate `ngspice -b` run on build/tt/CELL.spice and integrates the input source's current with `.meas tran ... INTEG`. Each written rise_capacitance and fall_capacitance must agree with that run within 2 %.
+
+### The isolation latch
+
+lpflow_inputisolatch_1 is a latch that is open while SLEEP_B is high and holds D while it is low. It is written with the kit cell's latch group (`latch ("IQ","IQ_N")`, data_in D, enable SLEEP_B), Q's function IQ, SLEEP_B as a clock pin and the isolation enable pin, and D as the isolation data pin.
+
+| arc | timing_type | how it is simulated |
+|---|---|---|
+| D→Q | combinational, positive_unate | as a combinational arc of decks/cell_arc.sp with SLEEP_B held high |
+| SLEEP_B→Q | rising_edge, non_unate | decks/latch.sp: the latch stores 0, D rises while it is closed, SLEEP_B opens it (cell_rise), then the same with 1 and a falling D (cell_fall) |
+| D to SLEEP_B | setup_falling, hold_falling | rise_constraint and fall_constraint on the kit cell's 3×3 grid, index_1 the SLEEP_B slew and index_2 the D slew |
+| SLEEP_B | min_pulse_width | rise_constraint over the kit cell's three SLEEP_B slews |
+
+The DC logic check runs the open latch at DC (SLEEP_B high, Q = D) and the two stored states by a transient in which the latch stores a value and D then moves the other way, because a closed latch has two DC solutions. In decks/latch.sp D and SLEEP_B are piecewise-linear sources that each run reloads with `alter`, so one deck serves every sequence.
+
+Setup and hold are signed offsets between the 50 % crossings of D and of the falling SLEEP_B, and either may be negative. Both are defined by what Q does, not by the point at which the latch stops working, because a latch closed near its balance point resolves slowly and the D→Q delay in the table would no longer hold.
+
+| constraint | sequence | rule |
+|---|---|---|
+| setup | the latch is open from the start, D moves before SLEEP_B falls, and D moves back once the latch has closed | the latest D arrival at which the D→Q delay is at most 10 % above its value with D settled long before, and Q ends within 10 % of the new rail |
+| hold | D moves after SLEEP_B falls | the earliest D change at which Q stays within 10 % of the stored rail for the whole run |
+| pulse width | D moves while the latch is closed, SLEEP_B opens for one pulse, and D moves back once it has closed | the shortest pulse, between SLEEP_B's 50 % crossings, after which the SLEEP_B→Q delay is at most 10 % above its value for a wide pulse and Q holds the new value |
+
+Each constraint is found by bisection to 1 ps over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The run at the window's passing end gives the settled delay. A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each bisection step is one batch for the workers.
+
+`zigringvth latch-constraints --netlist FILE` is the bench that holds the written values to their rules. It reads the setup, hold and pulse-width tables from the written Liberty file, never from the characteriser, simulates the latch at every written point (both D edges of setup and hold, both Q edges of the pulse width, 48 points), judges each against a run at its window's passing end, and prints `failures` and `worst_pushout_pct`. It writes a table of every point to its report. signoff runs it with the netlist that it simulates, and a spec row holds `failures` at 0.
 
 An arc that still misses after the last round is left out of the file, and a cell with no arc left is left out whole, which needs its own row beside the rows of its arcs. The step then reads signoff/pending and fails unless each left-out part stands in it, under the key that `signoff help models` gives, with its worst miss in the reason exactly as the step prints it (for example `15.00 % (30.00 ps)`).
 
@@ -160,7 +189,7 @@ The configuration plants three faults, each a patch under tests/faults/ that sig
 
 A fault run copies build/cache, so it simulates again only the rings whose decks the patch changes, and it reads them against the committed calibration, just as a faulty die is read against a good calibration. After a signoff run, `zigringvth inversion-report` writes reports/inversion.md from its folder build/signoff/rings, with the figures that each fault moved.
 
-signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It includes signoff/lpflow_plain.limits.toml from the specification's lock, lists the five cells, names the fresh file as the `lib` of the tt corner, and sets each cell's netlist to the file characterised (`netlist = "build/{corner}/{cell}.spice"`). signoff reads the file with OpenSTA and Yosys, runs its own logic check, simulates every table at a grid point and a between point, and compares the delays and slews with the kit's tables (a median of at most 25 % on plain netlists; the project's goal is 15 %). A cell or arc left out of the file must stand in signoff/pending as described above. Two faults patch the Liberty writer, and each build writes the library again from the cached runs, so nothing is simulated:
+signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It includes signoff/lpflow_plain.limits.toml from the specification's lock, lists the six cells, names the fresh file as the `lib` of the tt corner, and sets each cell's netlist to the file characterised (`netlist = "build/{corner}/{cell}.spice"`). signoff reads the file with OpenSTA and Yosys, runs its own logic check, simulates every table at a grid point and a between point, and compares the delays and slews with the kit's tables (a median of at most 25 % on plain netlists; the project's goal is 15 %). signoff also simulates the latch at one point of each setup, hold and pulse-width table and 30 % short of it. The bench `latch_constraints` runs `zigringvth latch-constraints` on signoff's netlist, and the spec row `latch_constraints` requires its `failures` to be 0. A cell or arc left out of the file must stand in signoff/pending as described above. Two faults patch the Liberty writer, and each build writes the library again from the cached runs, so nothing is simulated:
 
 | fault | patch | check it fails |
 |---|---|---|
@@ -177,13 +206,13 @@ The source tree has one folder for each part of the method, and a module imports
 
 | folder | contents |
 |---|---|
-| src/sim/ | libngspice session, worker pool, job kinds, result cache, deck rendering, the period and edge measurements that run inside a worker, waveform crossings |
+| src/sim/ | libngspice session, worker pool, job kinds, result cache, deck rendering, the period, edge and probe measurements that run inside a worker, waveform crossings |
 | src/kit/ | kit paths and netlists, the kit's tt Liberty reader |
 | src/report/ | run line, file writing, Markdown tables, median and worst, histograms |
 | src/monitor/ | rings, shift sources and the shift study, fits, calibration, inversion, states, the ring grid, acceptance, convergence and the inversion report |
-| src/charz/ | cell plans, DC logic check, characterisation, grid refinement, tables |
+| src/charz/ | cell plans, DC logic check, characterisation, the latch's sequences and constraint searches, grid refinement, tables |
 | src/geometry/ | the geometry study, its record, choice rules, orthogonality and reach, figures and report |
-| src/liberty/ | Liberty writer, the flow's Liberty step, Yosys mapping check, Liberty report |
+| src/liberty/ | Liberty writer and reader of written constraints, the flow's Liberty step, the latch constraint bench, Yosys mapping check, Liberty report |
 | src/benchmark/ | ring grid and cell table benchmarks |
 | src/config.rs, src/setup.rs | the configuration, and the set-up that the commands share |
 | src/flow.rs, src/main.rs | the flow's steps and the command line |
