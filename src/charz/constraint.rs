@@ -548,6 +548,61 @@ mod tests {
         assert!(!judge(hold, 1.8, &Observation { delay: None, end: 1.8, excursion: 0.1801 }, &reference).unwrap().passes);
     }
 
+    fn made_up_latch() -> LatchPlan {
+        LatchPlan {
+            variables: ("IQ".into(), "IQ_N".into()),
+            data: "D".into(),
+            enable: "SLEEP_B".into(),
+            constraint_grid: crate::charz::refine::Grid { index_1: vec![0.01, 0.5], index_2: vec![0.01, 1.5] },
+            pulse_slews: vec![0.01, 0.5],
+            load: 0.0005,
+        }
+    }
+
+    /// Every point found, its value made from its place so that no two are equal
+    fn found(latch: &LatchPlan, pulse: impl Fn(bool, usize) -> f64) -> Vec<Found> {
+        points(latch)
+            .into_iter()
+            .enumerate()
+            .map(|(k, point)| {
+                let value = match point.sequence {
+                    Sequence::Pulse { output_rises } => {
+                        pulse(output_rises, latch.pulse_slews.iter().position(|s| *s == point.enable_slew).unwrap())
+                    }
+                    _ => (k as f64 - 10.0) / 1000.0,
+                };
+                Found { point, value, figure_pct: k as f64, runs: 1 }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn tables_take_the_wider_pulse_in_either_order() {
+        eprintln!("constraint: the wider of the two output edges' pulses is written, whichever edge it is");
+        let latch = made_up_latch();
+        let rising_wider = tables(&latch, &found(&latch, |rises, k| if rises { 0.3 + k as f64 } else { 0.2 + k as f64 })).unwrap();
+        assert_eq!(rising_wider.pulse_width.values, vec![0.3, 1.3]);
+        assert_eq!(rising_wider.pulse_width.output_rises, vec![true, true]);
+        let falling_wider = tables(&latch, &found(&latch, |rises, k| if rises { 0.2 + k as f64 } else { 0.3 + k as f64 })).unwrap();
+        assert_eq!(falling_wider.pulse_width.values, vec![0.3, 1.3]);
+        assert_eq!(falling_wider.pulse_width.output_rises, vec![false, false]);
+
+        // Setup rising is the first table, row-major by enable slew
+        let setup = &rising_wider.constraints[0];
+        assert_eq!((setup.kind, setup.data_rises), (ConstraintKind::Setup, true));
+        assert_eq!(setup.table.values, vec![-0.01, -0.009, -0.008, -0.007]);
+        assert_eq!(rising_wider.constraints[3].group(), "fall_constraint");
+    }
+
+    #[test]
+    fn a_missing_point_fails_the_tables() {
+        eprintln!("constraint: a table with a point never searched is an error");
+        let latch = made_up_latch();
+        let mut all = found(&latch, |_, _| 0.2);
+        all.remove(5);
+        assert!(tables(&latch, &all).unwrap_err().to_string().contains("no constraint found"));
+    }
+
     #[test]
     fn a_reference_without_an_edge_fails() {
         eprintln!("constraint: a reference run whose output never moves is an error");
