@@ -167,6 +167,9 @@ enum Commands {
     },
     /// Write the Liberty report from a signoff run and the library record, and a one-cell sample
     LibertyReport {
+        /// Root of the project, which holds the signoff configurations
+        #[arg(long, default_value = ".")]
+        project: PathBuf,
         /// The signoff run folder of the lpflow configuration
         #[arg(long, default_value = "build/signoff/lpflow_plain")]
         signoff: PathBuf,
@@ -314,8 +317,9 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Commands::Mapping { liberty, design, work } => mapping_command(&liberty, &design, &work),
-        Commands::LibertyReport { signoff, record, library, output, sample, sample_cell } => {
+        Commands::LibertyReport { project, signoff, record, library, output, sample, sample_cell } => {
             zigringvth::liberty::report::run(&zigringvth::liberty::report::Paths {
+                project,
                 signoff,
                 record,
                 library,

@@ -2,6 +2,7 @@
 
 use crate::charz::cell::{self, CellPlan};
 use crate::charz::characterise::{self, ArcTables, CellTables, TABLES};
+use crate::charz::latch::LatchTables;
 use crate::charz::logic::{self, StateResult};
 use crate::charz::table::ARC_BOUND;
 use crate::kit::liberty::KitLibrary;
@@ -147,6 +148,8 @@ pub struct LibraryRecord {
     pub arcs: Vec<ArcSummary>,
     pub capacitance: Vec<(String, String, f64, f64)>,
     pub left_out: Vec<LeftOut>,
+    /// Setup, hold and pulse width of each latch, with the figure each point was searched to
+    pub latch: Vec<(String, LatchTables)>,
 }
 
 impl LibraryRecord {
@@ -264,6 +267,7 @@ pub fn record(run: &str, path: &Path, cells: &[CellTables], logic: &[(String, Ve
             capacitance.push((cell.plan.name().to_string(), pin.pin.clone(), pin.rise, pin.fall));
         }
     }
+    let latch = cells.iter().filter_map(|c| Some((c.plan.name().to_string(), c.latch.clone()?))).collect();
     let logic = logic
         .iter()
         .map(|(cell, states)| {
@@ -277,6 +281,7 @@ pub fn record(run: &str, path: &Path, cells: &[CellTables], logic: &[(String, Ve
         arcs,
         capacitance,
         left_out: left_out.to_vec(),
+        latch,
     }
 }
 
@@ -314,7 +319,7 @@ pub fn fresh(setup: &Setup, build: &Path) -> Result<LibraryRecord> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::charz::made_up::inverter;
+    use crate::charz::made_up::{inverter, latch};
     use crate::charz::refine::Check;
 
     fn miss(slew: f64, simulated: f64, interpolated: f64) -> Check {
@@ -461,5 +466,31 @@ mod tests {
         }
         let rows = parse_pending("# comment\n\nzigringvth:a \t first reason \n", "made-up list").unwrap();
         assert_eq!(rows, [PendingRow { key: "zigringvth:a".into(), reason: "first reason".into() }]);
+    }
+
+    #[test]
+    fn record_keeps_the_latch_tables() {
+        eprintln!("lpflow: the record of a latch and an inverter holds the latch's tables, and reads back from JSON");
+        let cells = [inverter(), latch()];
+        let record = record("test run", Path::new("nokit.lib"), &cells, &[], &[]);
+        assert_eq!(record.latch.len(), 1);
+        assert_eq!(record.latch[0].0, "nokit_latch");
+        assert_eq!(Some(&record.latch[0].1), cells[1].latch.as_ref());
+        assert_eq!(record.arcs.iter().map(|a| a.arc.as_str()).collect::<Vec<_>>(), ["A->Y", "D->Q", "SLEEP_B->Q"]);
+
+        let folder = std::env::temp_dir().join(format!("zigringvth-lpflow-record-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("nokit.json");
+        std::fs::write(&path, serde_json::to_string_pretty(&record).unwrap()).unwrap();
+        let read = LibraryRecord::read(&path).unwrap();
+        assert_eq!(read.latch, record.latch);
+
+        eprintln!("lpflow: a record without the latch field is refused");
+        let mut older = serde_json::to_value(&record).unwrap();
+        older.as_object_mut().unwrap().remove("latch");
+        std::fs::write(&path, older.to_string()).unwrap();
+        let error = format!("{:#}", LibraryRecord::read(&path).unwrap_err());
+        assert!(error.contains("garbled") && error.contains("latch"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -1,6 +1,7 @@
 // Liberty files
 
 pub mod constraints;
+pub mod latch_report;
 pub mod lpflow;
 pub mod mapping;
 pub mod report;

@@ -3,6 +3,8 @@
 use crate::charz::characterise::TABLES;
 use crate::charz::table::ARC_BOUND;
 use crate::kit::liberty::KitLibrary;
+use crate::liberty::constraints::{WrittenLatch, parse_latch};
+use crate::liberty::latch_report::{self, BenchFigure, LATCH_FIGURES, SpecSection, bench_figures, read_spec, spec_rows};
 use crate::liberty::lpflow::{ArcSummary as RecordArc, FRESH_STATE, LibraryRecord as Record, signoff_arc};
 use crate::liberty::mapping::LibraryText;
 use crate::report::stats::median;
@@ -120,6 +122,7 @@ pub struct Signoff {
     pub arcs_notes: Vec<String>,
     pub lookups: Vec<Lookup>,
     pub capacitance: Vec<CapacitanceItem>,
+    pub spec: SpecSection,
     /// Input file and its sha256
     pub inputs: Vec<(String, String)>,
 }
@@ -283,6 +286,7 @@ pub fn read_signoff(folder: &Path) -> Result<Signoff> {
         arcs_notes,
         lookups,
         capacitance,
+        spec: read_spec(&report, &place)?,
         inputs,
     })
 }
@@ -428,8 +432,23 @@ fn against(value: f64, bound: f64) -> &'static str {
     if value <= bound { "within" } else { "above" }
 }
 
+/// The latches read back from the written library, and the bench figures with the configuration they were looked up in
+#[derive(Debug, Clone, Default)]
+pub struct Latches {
+    pub written: Vec<WrittenLatch>,
+    pub bench: Vec<BenchFigure>,
+    pub config: PathBuf,
+}
+
 /// Report text from the read inputs
-pub fn markdown(library: &Path, record: &Record, signoff: &Signoff, rows: &[ReferenceRow], library_sha: &str) -> Result<String> {
+pub fn markdown(
+    library: &Path,
+    record: &Record,
+    signoff: &Signoff,
+    rows: &[ReferenceRow],
+    library_sha: &str,
+    latches: &Latches,
+) -> Result<String> {
     let views = arc_views(record, signoff, rows)?;
     let mut text = String::from("# Fresh lpflow Liberty\n\n");
 
@@ -593,6 +612,10 @@ pub fn markdown(library: &Path, record: &Record, signoff: &Signoff, rows: &[Refe
     }
     text.push_str(&table(&["cell", "pin", "rise (fF)", "fall (fF)", "signoff"], &pin_rows));
 
+    // Show the latch constraints
+    text.push('\n');
+    text.push_str(&latch_report::section(&record.latch, &latches.written, &latches.bench, &latches.config)?);
+
     // List left-out arcs
     text.push_str("\n## Left-out arcs\n\n");
     if record.left_out.is_empty() {
@@ -631,6 +654,8 @@ pub fn sample(text: &str, cell: &str, comment: &str) -> Result<String> {
 
 /// Paths the report reads and writes
 pub struct Paths {
+    /// Root of the project, which the signoff configuration's paths are relative to
+    pub project: PathBuf,
     pub signoff: PathBuf,
     pub record: PathBuf,
     pub library: PathBuf,
@@ -671,7 +696,23 @@ pub fn run(paths: &Paths) -> Result<()> {
     let rows = parse_reference(&csv_text, &csv.display().to_string())?;
     eprintln!("liberty report: read {} reference rows", rows.len());
 
-    let report = markdown(&paths.library, &record, &signoff, &rows, &library_sha)?;
+    // Read the latches back from the library, and the bench figures through the configuration's rows
+    let mut written = Vec::new();
+    for (cell, _) in &record.latch {
+        written.push(parse_latch(&library_text, cell).with_context(|| format!("in {}", paths.library.display()))?);
+    }
+    let parsed = LibraryText::parse(&library_text)?;
+    for cell in parsed.library.cell.iter().filter(|c| c.latch.iter().next().is_some()) {
+        if !record.latch.iter().any(|(name, _)| *name == cell.name) {
+            bail!("{} has a latch in {}, which the library record does not list", paths.library.display(), cell.name);
+        }
+    }
+    let config = paths.project.join("signoff").join(format!("{}.toml", signoff.name));
+    let bench = bench_figures(&signoff.spec, &spec_rows(&paths.project, &config)?, &LATCH_FIGURES);
+    eprintln!("liberty report: read {} latches back and looked the bench figures up through {}", written.len(), config.display());
+    let latches = Latches { written, bench, config };
+
+    let report = markdown(&paths.library, &record, &signoff, &rows, &library_sha, &latches)?;
 
     // Cut the sample and read it back as Liberty
     let comment = format!(
@@ -767,6 +808,7 @@ mod tests {
             }
         }
         let mut checks = serde_json::Map::new();
+        checks.insert("spec".into(), serde_json::json!({"status": "n/a", "items": [], "figures": {}}));
         if with_arcs {
             checks.insert("arcs".into(), serde_json::json!({"status": "pass", "items": items}));
         }
@@ -803,7 +845,8 @@ mod tests {
                                   ["rise_transition", 1.0, 0.5], ["fall_transition", 0.25, 0.125]]
             }],
             "capacitance": [["nokit_buf_1", "A", 0.002, 0.0021]],
-            "left_out": []
+            "left_out": [],
+            "latch": []
         })
     }
 
@@ -864,7 +907,7 @@ mod tests {
         let signoff = read_signoff(&folder).unwrap();
         assert_eq!(signoff.date, ("2000-01-01 00:00 UTC".to_string(), "report.json"));
         let rows = parse_reference(CSV, "test").unwrap();
-        let text = markdown(Path::new("nokit.lib"), &record(), &signoff, &rows, &"0".repeat(64)).unwrap();
+        let text = markdown(Path::new("nokit.lib"), &record(), &signoff, &rows, &"0".repeat(64), &Latches::default()).unwrap();
 
         // Errors of 10 %, 5 % and 30 %, so the median is 10 %
         assert!(text.contains("| nokit_buf_1 | A->X | 3 | 10.00 | 10.00 |"), "{text}");
@@ -886,7 +929,7 @@ mod tests {
         items.push(arcs_item("nokit_buf_1/tt/delay/A-X/fall/bend3", 120.0, 110.0));
         let folder = signoff_folder("bend", Some(&bent.to_string()));
         let with_bend = read_signoff(&folder).unwrap();
-        let text = markdown(Path::new("nokit.lib"), &record(), &with_bend, &rows, &"0".repeat(64)).unwrap();
+        let text = markdown(Path::new("nokit.lib"), &record(), &with_bend, &rows, &"0".repeat(64), &Latches::default()).unwrap();
         assert!(text.contains("| nokit_buf_1 | A->X | delay fall, bend 3 | 10.00 ps (9.09 %) | 182 % | pass |"), "{text}");
         let items = bent["checks"]["arcs"]["items"].as_array_mut().unwrap();
         items.push(arcs_item("nokit_buf_1/tt/delay/A-X/fall/bendy", 120.0, 110.0));
@@ -898,13 +941,55 @@ mod tests {
         let mut arc = extra.arcs[0].clone();
         arc.arc = "B->X".into();
         extra.arcs.push(arc);
-        let error = format!("{:#}", markdown(Path::new("nokit.lib"), &extra, &signoff, &rows, &"0".repeat(64)).unwrap_err());
+        let error = format!("{:#}", markdown(Path::new("nokit.lib"), &extra, &signoff, &rows, &"0".repeat(64), &Latches::default()).unwrap_err());
         assert!(error.contains("nokit_buf_1/tt/delay/B-X/rise"), "{error}");
 
         // A record arc with no reference rows
         let error = format!("{:#}", arc_views(&record(), &signoff, &rows[..0]).unwrap_err());
         assert!(error.contains("no row of nokit_buf_1 A-X"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn made_up_latch_is_reported_with_its_bench_figures() {
+        eprintln!("liberty report: the made-up latch beside the made-up buffer, with one bench figure in report.json");
+        let mut report = report_json(true, true);
+        report["checks"]["spec"] = serde_json::json!({
+            "status": "pass",
+            "items": [{"name": "latch_failures", "status": "pass", "text": "0 points (at most 0) at tt"}],
+            "figures": {"spec.latch_failures": {"value": 0.0, "recorded": false, "scale": null}}
+        });
+        let folder = signoff_folder("latch", Some(&report.to_string()));
+        let signoff = read_signoff(&folder).unwrap();
+        let rows = parse_reference(CSV, "test").unwrap();
+
+        let made = crate::charz::made_up::latch();
+        let mut record = record();
+        record.latch.push(("nokit_latch".into(), made.latch.clone().unwrap()));
+        let text = crate::liberty::writer::library(&crate::charz::made_up::header(), "nokit_lpflow", "test", &[made]).unwrap();
+        let config = PathBuf::from("signoff/nokit_plain.toml");
+        let spec = [latch_report::SpecRow { name: "latch_failures".into(), figure: LATCH_FIGURES[0].into() }];
+        let latches = Latches {
+            written: vec![parse_latch(&text, "nokit_latch").unwrap()],
+            bench: bench_figures(&signoff.spec, &spec, &LATCH_FIGURES),
+            config: config.clone(),
+        };
+        let markdown = markdown(Path::new("nokit.lib"), &record, &signoff, &rows, &"0".repeat(64), &latches).unwrap();
+        assert!(markdown.contains("## Latch constraints\n\nSetup and hold are signed offsets"), "{markdown}");
+        assert!(markdown.contains("| 1.5 | -21.4 ps (9.56 %) | 56.3 ps (9.67 %) | 170.6 ps (9.78 %) |"), "{markdown}");
+        assert!(markdown.contains("| latch_constraints.failures | latch_failures | 0 | pass: 0 points (at most 0) at tt |"), "{markdown}");
+        assert!(markdown.contains("| latch_constraints.worst_pushout_pct | none | absent, because no [[spec]] row"), "{markdown}");
+        assert!(markdown.find("## Latch constraints").unwrap() < markdown.find("## Left-out arcs").unwrap());
+
+        eprintln!("liberty report: a record latch that the written library lacks");
+        let without = Latches { written: vec![], bench: vec![], config };
+        let error = markdown_error(&record, &signoff, &rows, &without);
+        assert!(error.contains("the written library has no latch of nokit_latch"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn markdown_error(record: &Record, signoff: &Signoff, rows: &[ReferenceRow], latches: &Latches) -> String {
+        format!("{:#}", markdown(Path::new("nokit.lib"), record, signoff, rows, &"0".repeat(64), latches).unwrap_err())
     }
 
     const LIBRARY: &str = r#"/* nokit_tt: a made-up library */
@@ -990,6 +1075,8 @@ library ("nokit_tt") {
         std::fs::write(&library, &library_text).unwrap();
         std::fs::write(folder.join("record.json"), record_json().to_string()).unwrap();
         std::fs::create_dir_all(folder.join("models")).unwrap();
+        std::fs::create_dir_all(folder.join("signoff")).unwrap();
+        std::fs::write(folder.join("signoff/nokit_plain.toml"), "name = \"nokit_plain\"\n").unwrap();
         std::fs::write(folder.join("models/reference.tt.csv"), CSV).unwrap();
         let write_report = |sha: &str| {
             let mut report = report_json(true, true);
@@ -997,6 +1084,7 @@ library ("nokit_tt") {
             std::fs::write(folder.join("report.json"), report.to_string()).unwrap();
         };
         let paths = Paths {
+            project: folder.clone(),
             signoff: folder.clone(),
             record: folder.join("record.json"),
             library: library.clone(),
@@ -1007,6 +1095,12 @@ library ("nokit_tt") {
 
         write_report(&sha256_hex(library_text.as_bytes()));
         run(&paths).unwrap();
+        let report = std::fs::read_to_string(&paths.output).unwrap();
+        assert!(report.contains("No cell of the library has a latch"), "{report}");
+        assert!(
+            report.contains("| latch_constraints.failures | none | absent, because no [[spec]] row names the figure | no item |"),
+            "{report}"
+        );
         let sample = std::fs::read_to_string(&paths.sample).unwrap();
         assert!(sample.starts_with("/* Excerpt of "), "{sample}");
         assert!(sample.contains("from the run `zigringvth liberty`, test */"), "{sample}");
@@ -1022,6 +1116,22 @@ library ("nokit_tt") {
         std::fs::write(folder.join("record.json"), other.to_string()).unwrap();
         let error = format!("{:#}", run(&paths).unwrap_err());
         assert!(error.contains("was not written by the run"), "{error}");
+
+        eprintln!("liberty report: a latch that the record does not list, and a missing signoff configuration");
+        std::fs::write(folder.join("record.json"), record_json().to_string()).unwrap();
+        let made = crate::charz::made_up::latch();
+        let written = crate::liberty::writer::library(&crate::charz::made_up::header(), "nokit_tt", "test", &[made]).unwrap();
+        let library_text = format!("/* Run: `zigringvth liberty`, test */\n{written}");
+        std::fs::write(&library, &library_text).unwrap();
+        write_report(&sha256_hex(library_text.as_bytes()));
+        let error = format!("{:#}", run(&paths).unwrap_err());
+        assert!(error.contains("has a latch in nokit_latch, which the library record does not list"), "{error}");
+
+        std::fs::remove_file(folder.join("signoff/nokit_plain.toml")).unwrap();
+        std::fs::write(&library, format!("/* Run: `zigringvth liberty`, test */\n{LIBRARY}")).unwrap();
+        write_report(&sha256_hex(format!("/* Run: `zigringvth liberty`, test */\n{LIBRARY}").as_bytes()));
+        let error = format!("{:#}", run(&paths).unwrap_err());
+        assert!(error.contains("reading the signoff configuration") && error.contains("nokit_plain.toml"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }
