@@ -35,7 +35,7 @@ fn index(values: &[f64]) -> String {
     values.iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(", ")
 }
 
-/// Table templates: delays over input slew and load, constraints over the related and the constrained pin's slew
+/// Delay templates run over input slew and load, constraint templates over the related and the constrained pin's slew
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 enum Family {
     Delay,
@@ -281,6 +281,8 @@ fn write_cell(text: &mut Text, cell: &CellTables) -> Result<()> {
     if let Some((low, high)) = kit.output_voltage_range {
         text.line(&format!("output_voltage_range ({low}, {high});"));
     }
+
+    // Name the latch state and its pins
     if let Some((group, _)) = latch {
         text.open(&format!("latch (\"{}\", \"{}\")", group.variable1, group.variable2));
         text.line(&format!("enable : \"{}\";", group.enable));

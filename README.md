@@ -140,7 +140,9 @@ An arc that still misses after the last round is left out of the file, and a cel
 
 The arc key carries no configuration name, because signoff only notes a missing arc in a models library and a row under `lpflow_plain` would have nothing failing under it. When a row is missing or lacks the figure, the error names the key and gives the whole row to add. A missing or garbled signoff/pending fails the step even when nothing is left out.
 
-The written file carries the kit header's values, pg_pin groups with the kit's pg_types, related_power_pin and related_ground_pin on every signal pin, function, power_down_function, area, cell_footprint, the isolation and level-shifter attributes, pin capacitances and the NLDM tables cell_rise, cell_fall, rise_transition and fall_transition with timing_sense. A JSON record beside it gives the DC states, the grids, the between-point errors and the capacitances.
+The written file carries the kit header's values, pg_pin groups with the kit's pg_types, related_power_pin and related_ground_pin on every signal pin, function, power_down_function, area, cell_footprint, the isolation and level-shifter attributes, pin capacitances and the NLDM tables cell_rise, cell_fall, rise_transition and fall_transition with timing_sense. A JSON record beside it gives the DC states, the grids, the between-point errors, the capacitances and the latch tables with the figure each point was searched to.
+
+A latch cell also carries the kit's latch group. Its data pin holds a setup_falling and a hold_falling group related to the enable, each with a rise_constraint and a fall_constraint over the enable slew (index_1) and the data slew (index_2), and its enable pin holds a min_pulse_width group whose rise_constraint runs over the enable slew only. Constraint values are signed offsets in ns, so a negative hold is written as it is. Delay tables use the templates zr_delay_RxC and constraint tables zr_constraint_RxC or zr_constraint_N. The writer fails when the tables and the kit's latch group name different pins, or when either is there without the other. `liberty::constraints::read_latch` reads the written latch back from a Liberty file for a bench that must judge the written values. A missing file, cell, latch group, timing group or table fails that read, as does a garbled table or two timing groups with one related pin and type.
 
 The flow then maps tests/cases/isolation.v (an AND with a sleep input, a buffer and an inverter) onto the written file with tcl/map_isolation.tcl. The cell names and level shifters of the file are read with liberty-db, and a file that liberty-db can't read, that defines a cell twice or that has text after its library group fails the check. The check also fails unless the mapped netlist uses only cells of that file and Yosys proves it equivalent to the source. In the proof each cell behaves as the kit's functional Verilog says and never as the Liberty under test says, so a wrong function in the file is caught. Level shifters are kept out of the mapping.
 
@@ -165,7 +167,7 @@ signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It include
 | F4 | f4_load_index_scaled.patch: the last load index of every table scaled by 1000 | arcs |
 | F5 | f5_isobufsrc_rise_fall_swapped.patch: rise and fall exchanged on the A→X arc of isobufsrc_4 | arcs |
 
-After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the flow's record, and a one-cell excerpt of the written file beside it.
+After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the flow's record, and a one-cell excerpt of the written file beside it. Note that report.json gives a bench figure only as `spec.ROW`, under the name of the [[spec]] row that holds it to its limit. The report therefore finds the rows on `latch_constraints.failures` and `latch_constraints.worst_pushout_pct` in the configuration that the run names (signoff/lpflow_plain.toml and the files it includes, relative to `--project`) and says plainly when no row names a figure or report.json lacks its value.
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
 
@@ -196,7 +198,7 @@ A new measurement is a request and result type in src/sim/ and a variant of `Mea
 | reports/ring_convergence.md | period spread and step bias at the grid corners |
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
 | reports/benchmark.md | ring grid wall time with one worker and with every core, and cell table points per core-second against fresh ngspice processes |
-| reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, from a signoff run; reports/sky130_fd_sc_hd_lpflow__tt_025C_1v80.sample.lib is one cell of the written file |
+| reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, the written setup, hold and pulse width of each latch with their figures and the latch_constraints bench figures, from a signoff run; reports/sky130_fd_sc_hd_lpflow__tt_025C_1v80.sample.lib is one cell of the written file |
 | reports/geometry.md | orthogonality, inversion error and area of the six geometries, reach maps, candidate spans and the choice, with reports/geometry_iso_lines.svg and reports/geometry_angles.svg |
 
 Each report names the command and the run that made it.
