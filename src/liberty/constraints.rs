@@ -63,7 +63,9 @@ pub fn parse_latch(text: &str, cell: &str) -> Result<WrittenLatch> {
     let written = timing_groups(library.cell_text(cell)?);
     let kept: usize = found.pin.iter().map(|p| p.timing.len()).sum();
     if written != kept {
-        bail!("cell {cell} holds {written} timing groups, but liberty-db keeps {kept}, so two of them repeat a related pin and type");
+        bail!(
+            "cell {cell} holds {written} timing groups, but liberty-db keeps {kept}, so two of them repeat a related pin and type"
+        );
     }
 
     // Take the latch group and its two pins

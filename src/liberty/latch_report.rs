@@ -35,10 +35,16 @@ pub fn read_spec(report: &Value, place: &str) -> Result<SpecSection> {
             section.figures.insert(name.clone(), value);
         }
     }
-    let items = spec.get("items").and_then(Value::as_array).ok_or_else(|| anyhow!("the checks.spec section of {place} has no items"))?;
+    let items = spec
+        .get("items")
+        .and_then(Value::as_array)
+        .ok_or_else(|| anyhow!("the checks.spec section of {place} has no items"))?;
     for item in items {
         let field = |key: &str| {
-            item.get(key).and_then(Value::as_str).map(str::to_string).ok_or_else(|| anyhow!("an item of checks.spec in {place} has no text field `{key}`"))
+            item.get(key)
+                .and_then(Value::as_str)
+                .map(str::to_string)
+                .ok_or_else(|| anyhow!("an item of checks.spec in {place} has no text field `{key}`"))
         };
         section.items.push((field("name")?, field("status")?, field("text")?));
     }
@@ -61,7 +67,8 @@ pub fn spec_rows(project: &Path, config: &Path) -> Result<Vec<SpecRow>> {
         if read.contains(&path) {
             continue;
         }
-        let text = std::fs::read_to_string(&path).with_context(|| format!("reading the signoff configuration {}", path.display()))?;
+        let text = std::fs::read_to_string(&path)
+            .with_context(|| format!("reading the signoff configuration {}", path.display()))?;
         let file: toml::Table = text.parse().with_context(|| format!("parsing {}", path.display()))?;
         let place = path.display().to_string();
 
@@ -86,7 +93,10 @@ pub fn spec_rows(project: &Path, config: &Path) -> Result<Vec<SpecRow>> {
         };
         for spec in specs {
             let text = |key: &str| {
-                spec.get(key).and_then(toml::Value::as_str).map(str::to_string).ok_or_else(|| anyhow!("a [[spec]] row of {place} has no text `{key}`"))
+                spec.get(key)
+                    .and_then(toml::Value::as_str)
+                    .map(str::to_string)
+                    .ok_or_else(|| anyhow!("a [[spec]] row of {place} has no text `{key}`"))
             };
             rows.push(SpecRow { name: text("name")?, figure: text("figure")? });
         }
@@ -114,7 +124,11 @@ pub fn bench_figures(spec: &SpecSection, rows: &[SpecRow], figures: &[&str]) -> 
             found.push(BenchFigure { figure: figure.to_string(), row: None, value: None, item: None });
         }
         for row in named {
-            let item = spec.items.iter().find(|(name, _, _)| *name == row.name).map(|(_, status, text)| (status.clone(), text.clone()));
+            let item = spec
+                .items
+                .iter()
+                .find(|(name, _, _)| *name == row.name)
+                .map(|(_, status, text)| (status.clone(), text.clone()));
             found.push(BenchFigure {
                 figure: figure.to_string(),
                 row: Some(row.name.clone()),
@@ -223,7 +237,10 @@ fn latch_tables(cell: &str, record: &LatchTables, written: &WrittenLatch) -> Res
     // List the pulse widths
     let pulse = &record.pulse_width;
     if pulse.pushout_pct.len() != pulse.slews.len() || pulse.output_rises.len() != pulse.slews.len() {
-        bail!("the record's pulse width of {cell} has {} slews but other numbers of push-outs or output edges", pulse.slews.len());
+        bail!(
+            "the record's pulse width of {cell} has {} slews but other numbers of push-outs or output edges",
+            pulse.slews.len()
+        );
     }
     text.push_str(&format!("#### Pulse width of {} (min_pulse_width)\n\n", plan.enable));
     let rows: Vec<Vec<String>> = (0..pulse.slews.len())
@@ -242,7 +259,12 @@ fn latch_tables(cell: &str, record: &LatchTables, written: &WrittenLatch) -> Res
 }
 
 /// The report's latch section: the written tables with their figures, then the bench figures
-pub fn section(latches: &[(String, LatchTables)], written: &[WrittenLatch], bench: &[BenchFigure], config: &Path) -> Result<String> {
+pub fn section(
+    latches: &[(String, LatchTables)],
+    written: &[WrittenLatch],
+    bench: &[BenchFigure],
+    config: &Path,
+) -> Result<String> {
     let mut text = String::from("## Latch constraints\n\n");
     if latches.is_empty() {
         text.push_str("No cell of the library has a latch, so no setup, hold or pulse width was written.\n\n");
@@ -255,11 +277,15 @@ pub fn section(latches: &[(String, LatchTables)], written: &[WrittenLatch], benc
              Beside each value is the figure its search ended on, taken from the library's JSON record. \
              For setup it is the push-out of the later of the data-to-output and enable-to-output delays, \
              and for hold it is the output's largest excursion from its stored rail in percent of the swing. \
-             The pulse width is the shortest enable high pulse, with the push-out of the enable-to-output delay at that width.\n\n",
+             The pulse width is the shortest enable high pulse, \
+             with the push-out of the enable-to-output delay at that width.\n\n",
         );
     }
     for (cell, record) in latches {
-        let found = written.iter().find(|w| &w.cell == cell).ok_or_else(|| anyhow!("the written library has no latch of {cell}"))?;
+        let found = written
+            .iter()
+            .find(|w| &w.cell == cell)
+            .ok_or_else(|| anyhow!("the written library has no latch of {cell}"))?;
         text.push_str(&latch_tables(cell, record, found)?);
         text.push('\n');
     }
