@@ -2,6 +2,7 @@
 
 pub mod constraints;
 pub mod latch_bench;
+pub mod latch_report;
 pub mod lpflow;
 pub mod mapping;
 pub mod report;
