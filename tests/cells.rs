@@ -6,6 +6,7 @@ use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use zigringvth::charz::capacitance_check::{self, CAPACITANCE_BOUND, Comparison};
+use zigringvth::charz::latch::ConstraintKind;
 use zigringvth::charz::cell::{self, ArcPlan, CellPlan};
 use zigringvth::charz::characterise::{self, point_job};
 use zigringvth::charz::function::Expr;
@@ -902,6 +903,56 @@ fn written_library_reads_back_with_the_kit_cell_views() {
     }
 }
 
+/// A piecewise-linear source line from (ns, V) corners
+fn pwl(name: &str, corners: &[(f64, f64)]) -> String {
+    let points: Vec<String> = corners.iter().map(|(t, v)| format!("{t}n {v}")).collect();
+    format!("V{name} {name} 0 pwl({})\n", points.join(" "))
+}
+
+/// A ramp of `ramp` ns centred on `middle`, as two corners
+fn ramp(middle: f64, ramp: f64, from: f64, to: f64) -> [(f64, f64); 2] {
+    [(middle - ramp / 2.0, from), (middle + ramp / 2.0, to)]
+}
+
+/// Full-swing time of the kit header's driver ramp for a slew
+fn ramp_time(library: &KitLibrary, slew: f64) -> f64 {
+    let header = &library.header;
+    slew * header.slew_derate_from_library / ((header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0)
+}
+
+/// One batch run of the latch on the flow's netlist, with D and SLEEP_B given as corners in ns, and its .meas results
+#[allow(clippy::too_many_arguments)]
+fn latch_run(
+    kit: &Kit,
+    library: &KitLibrary,
+    folder: &Path,
+    name: &str,
+    enable: &[(f64, f64)],
+    data: &[(f64, f64)],
+    load: f64,
+    stop: f64,
+    measures: &[(&str, String)],
+) -> BTreeMap<String, f64> {
+    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("build").join(lpflow::FRESH_STATE).join(format!("{LATCH}.spice"));
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let subckt = Subckt::find(&text, LATCH).unwrap();
+    let mut deck = bench_with(kit, library, &format!("{LATCH} {name}"), &subckt, &format!(".include \"{}\"\n", netlist.display()));
+    deck.push_str(&pwl("sleep_b", enable));
+    deck.push_str(&pwl("d", data));
+    deck.push_str(&format!("Cload q 0 {load}p\n.tran 1p {stop}n 0 1p\n"));
+    for (result, line) in measures {
+        deck.push_str(&format!(".meas tran {result} {line}\n"));
+    }
+    deck.push_str(".end\n");
+    let names: Vec<&str> = measures.iter().map(|(result, _)| *result).collect();
+    batch(folder, name, &deck, &names)
+}
+
+/// Load of the characteriser's constraint searches: the smallest load of the kit's D to Q tables
+fn latch_load(library: &KitLibrary) -> f64 {
+    library.cell(LATCH).unwrap().arcs.iter().find(|a| a.related_pin == "D" && a.pin == "Q").unwrap().index_2[0]
+}
+
 /// Q of the latch for one D arrival before SLEEP_B falls, by a batch run of its own: the time Q crosses 50 % and its
 /// level at a given time and at the end, with D returning low 2 ns after SLEEP_B has fallen
 struct SetupRun {
@@ -910,60 +961,25 @@ struct SetupRun {
     end: f64,
 }
 
-#[allow(clippy::too_many_arguments)]
-fn setup_run(
-    kit: &Kit,
-    library: &KitLibrary,
-    folder: &Path,
-    name: &str,
-    slews: (f64, f64),
-    load: f64,
-    setup: f64,
-    limit: Option<f64>,
-) -> SetupRun {
-    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("build").join(lpflow::FRESH_STATE).join(format!("{LATCH}.spice"));
-    let text = std::fs::read_to_string(&netlist).unwrap();
-    let subckt = Subckt::find(&text, LATCH).unwrap();
-    let header = &library.header;
-    let ramp = |slew: f64| {
-        slew * header.slew_derate_from_library / ((header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0)
-    };
-    let (enable_ramp, data_ramp) = (ramp(slews.0), ramp(slews.1));
+fn setup_run(kit: &Kit, library: &KitLibrary, folder: &Path, name: &str, slews: (f64, f64), setup: f64, limit: Option<f64>) -> SetupRun {
+    let (enable_ramp, data_ramp) = (ramp_time(library, slews.0), ramp_time(library, slews.1));
 
     // SLEEP_B falls with its 50 % point at 6 ns; D rises `setup` ns before that and falls back 2 ns after
     let close = 6.0;
     let arrive = close - setup;
     let back = close + enable_ramp / 2.0 + 2.0;
     let stop = back + data_ramp + 3.0;
-    let mut deck = bench_with(kit, library, &format!("{LATCH} D rising {setup} ns before SLEEP_B falls"), &subckt, &format!(".include \"{}\"\n", netlist.display()));
-    deck.push_str(&format!(
-        "Vsleep_b sleep_b 0 pwl(0 1.8 {}n 1.8 {}n 0)\n",
-        close - enable_ramp / 2.0,
-        close + enable_ramp / 2.0
-    ));
-    deck.push_str(&format!(
-        "Vd d 0 pwl(0 0 {}n 0 {}n 1.8 {}n 1.8 {}n 0)\nCload q 0 {load}p\n",
-        arrive - data_ramp / 2.0,
-        arrive + data_ramp / 2.0,
-        back - data_ramp / 2.0,
-        back + data_ramp / 2.0
-    ));
-    deck.push_str(&format!(".tran 1p {stop}n 0 1p\n.meas tran end find v(q) at={}n\n", stop - 0.1));
-    let mut results = vec!["end"];
+    let enable: Vec<(f64, f64)> = [vec![(0.0, 1.8)], ramp(close, enable_ramp, 1.8, 0.0).to_vec()].concat();
+    let data: Vec<(f64, f64)> =
+        [vec![(0.0, 0.0)], ramp(arrive, data_ramp, 0.0, 1.8).to_vec(), ramp(back, data_ramp, 1.8, 0.0).to_vec()].concat();
+    let mut measures = vec![("end", format!("find v(q) at={}n", stop - 0.1))];
     match limit {
         // The settled run must cross, so its crossing is measured
-        None => {
-            deck.push_str(".meas tran crossing when v(q)=0.9 rise=1\n");
-            results.push("crossing");
-        }
+        None => measures.push(("crossing", "when v(q)=0.9 rise=1".to_string())),
         // Q at the push-out limit tells whether it crossed in time, and a Q that never rises is no failed measurement
-        Some(time) => {
-            deck.push_str(&format!(".meas tran at_limit find v(q) at={}n\n", time));
-            results.push("at_limit");
-        }
+        Some(time) => measures.push(("at_limit", format!("find v(q) at={time}n"))),
     }
-    deck.push_str(".end\n");
-    let values = batch(folder, name, &deck, &results);
+    let values = latch_run(kit, library, folder, name, &enable, &data, latch_load(library), stop, &measures);
     SetupRun {
         crossing: values.get("crossing").copied().unwrap_or(f64::NAN) * 1e9 - arrive,
         at_limit: values.get("at_limit").copied().unwrap_or(f64::NAN),
@@ -976,30 +992,110 @@ fn a_written_setup_holds_in_a_second_simulation() {
     let (kit, library) = kit();
     let (path, _) = written_library();
     let written = zigringvth::liberty::constraints::read_latch(&path, LATCH).unwrap();
-    let table = &written.constraint(zigringvth::charz::latch::ConstraintKind::Setup, true).table;
+    let table = &written.constraint(ConstraintKind::Setup, true).table;
     let folder = scratch("setup");
 
     // Take the middle point of the rising-D setup table, at the characteriser's load
     let (i, j) = (table.index_1.len() / 2, table.index_2.len() / 2);
     let slews = (table.index_1[i], table.index_2[j]);
     let setup = table.value(i, j);
-    let load = library.cell(LATCH).unwrap().arcs.iter().find(|a| a.related_pin == "D" && a.pin == "Q").unwrap().index_2[0];
-    eprintln!("setup: {} rising D at SLEEP_B {} ns, D {} ns: written {setup:.4} ns, load {load} pF", path.display(), slews.0, slews.1);
+    eprintln!("setup: {} rising D at SLEEP_B {} ns, D {} ns: written {setup:.4} ns", path.display(), slews.0, slews.1);
 
     // Settle D 3 ns early for the reference delay
-    let settled = setup_run(&kit, &library, &folder, "settled", slews, load, 3.0, None);
+    let settled = setup_run(&kit, &library, &folder, "settled", slews, 3.0, None);
     eprintln!("  D 3 ns before: D to Q {:.2} ps, Q ends at {:.3} V", settled.crossing * 1e3, settled.end);
     assert!(settled.crossing > 0.0 && settled.end > 1.62);
 
     // At the written setup Q crosses within 10 % of that delay and stores the high
     let limit = |setup: f64| 6.0 - setup + 1.1 * settled.crossing;
-    let at_written = setup_run(&kit, &library, &folder, "written", slews, load, setup, Some(limit(setup)));
+    let at_written = setup_run(&kit, &library, &folder, "written", slews, setup, Some(limit(setup)));
     eprintln!("  written {setup:.4} ns: Q at {:.3} V at the 10 % limit, ends at {:.3} V", at_written.at_limit, at_written.end);
     assert!(at_written.at_limit >= 0.9 && at_written.end > 1.62, "the latch misses the push-out rule at its written setup");
 
     // With 30 % less setup Q is pushed out past 10 %, or does not store the high
     let shorter = setup - 0.3 * setup.abs();
-    let short = setup_run(&kit, &library, &folder, "shorter", slews, load, shorter, Some(limit(shorter)));
+    let short = setup_run(&kit, &library, &folder, "shorter", slews, shorter, Some(limit(shorter)));
     eprintln!("  30 % less, {shorter:.4} ns: Q at {:.3} V at the 10 % limit, ends at {:.3} V", short.at_limit, short.end);
     assert!(short.at_limit < 0.9 || short.end < 1.62, "the latch still meets the rule 30 % short of its written setup");
+}
+
+/// The record's figure at one point of a latch table, row-major as the table
+fn record_latch() -> zigringvth::charz::latch::LatchTables {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.json");
+    let record = lpflow::LibraryRecord::read(&path).unwrap();
+    record.latch.into_iter().find(|(cell, _)| cell == LATCH).unwrap_or_else(|| panic!("{} records no latch", path.display())).1
+}
+
+/// Allowed difference between a recorded figure and its second simulation, in percentage points: a tenth of the 10 %
+/// rule's own width, tight enough to tell a figure from its double or from the other edge's
+const FIGURE_TOLERANCE_PCT: f64 = 1.0;
+
+#[test]
+fn a_written_hold_disturbs_q_as_recorded() {
+    let (kit, library) = kit();
+    let latch = record_latch();
+    let folder = scratch("hold");
+
+    // Falling D at SLEEP_B 10 ps and D 500 ps, the point with the negative hold
+    let hold = latch.constraints.iter().find(|c| c.kind == ConstraintKind::Hold && !c.data_rises).unwrap();
+    let (i, j) = (0, 1);
+    let slews = (hold.table.index_1[i], hold.table.index_2[j]);
+    let value = hold.table.value(i, j);
+    let recorded = hold.figure_pct[i * hold.table.index_2.len() + j];
+    eprintln!("hold: falling D at SLEEP_B {} ns, D {} ns: written {value:.4} ns, Q recorded {recorded:.2} % off its rail", slews.0, slews.1);
+
+    // Store 1 and lower D `value` ns after SLEEP_B falls at 6 ns
+    let (enable_ramp, data_ramp) = (ramp_time(&library, slews.0), ramp_time(&library, slews.1));
+    let enable: Vec<(f64, f64)> = [vec![(0.0, 1.8)], ramp(6.0, enable_ramp, 1.8, 0.0).to_vec()].concat();
+    let data: Vec<(f64, f64)> = [vec![(0.0, 1.8)], ramp(6.0 + value, data_ramp, 1.8, 0.0).to_vec()].concat();
+    let stop = 6.0 + value + data_ramp + 4.0;
+    let values = latch_run(&kit, &library, &folder, "hold", &enable, &data, latch_load(&library), stop, &[("lowest", "min v(q)".to_string())]);
+    let excursion = 100.0 * (1.8 - values["lowest"]) / 1.8;
+    eprintln!("  second simulation: Q falls to {:.4} V, {excursion:.2} % off its rail", values["lowest"]);
+    assert!(
+        (excursion - recorded).abs() <= FIGURE_TOLERANCE_PCT,
+        "Q moves {excursion:.2} % in the second simulation against {recorded:.2} % recorded"
+    );
+}
+
+#[test]
+fn a_written_pulse_width_pushes_q_out_as_recorded() {
+    let (kit, library) = kit();
+    let latch = record_latch();
+    let folder = scratch("pulse");
+
+    // The narrowest written pulse, at the fastest SLEEP_B slew
+    let pulse = &latch.pulse_width;
+    let (slew, width, recorded, rises) = (pulse.slews[0], pulse.values[0], pulse.pushout_pct[0], pulse.output_rises[0]);
+    let data_slew = latch.plan.constraint_grid.index_2[0];
+    eprintln!("pulse: SLEEP_B {slew} ns, width {width:.4} ns, Q {} pushed out {recorded:.2} % as recorded", if rises { "rising" } else { "falling" });
+
+    // Store the old value, move D, then open SLEEP_B at 4 ns for one pulse and move D back
+    let (enable_ramp, data_ramp) = (ramp_time(&library, slew), ramp_time(&library, data_slew));
+    let (old, new) = if rises { (0.0, 1.8) } else { (1.8, 0.0) };
+    let run = |name: &str, width: f64| {
+        let enable: Vec<(f64, f64)> = [
+            vec![(0.0, 1.8)],
+            ramp(1.0, enable_ramp, 1.8, 0.0).to_vec(),
+            ramp(4.0, enable_ramp, 0.0, 1.8).to_vec(),
+            ramp(4.0 + width, enable_ramp, 1.8, 0.0).to_vec(),
+        ]
+        .concat();
+        let back = 4.0 + width + 1.5;
+        let data: Vec<(f64, f64)> =
+            [vec![(0.0, old)], ramp(2.5, data_ramp, old, new).to_vec(), ramp(back, data_ramp, new, old).to_vec()].concat();
+        let edge = if rises { "rise=1" } else { "fall=1" };
+        let measures = [("crossing", format!("when v(q)=0.9 {edge} td=3.9n")), ("end", format!("find v(q) at={}n", back + 3.0))];
+        let values = latch_run(&kit, &library, &folder, name, &enable, &data, latch_load(&library), back + 3.1, &measures);
+        (values["crossing"] * 1e9 - 4.0, values["end"])
+    };
+    let (settled, _) = run("wide", 3.0);
+    let (delay, end) = run("written", width);
+    let pushout = 100.0 * (delay / settled - 1.0);
+    eprintln!("  second simulation: SLEEP_B to Q {:.2} ps wide, {:.2} ps at the written width ({pushout:.2} %), Q ends at {end:.3} V", settled * 1e3, delay * 1e3);
+    assert!((end - new).abs() <= 0.18, "Q does not hold the new value after the written pulse");
+    assert!(
+        (pushout - recorded).abs() <= FIGURE_TOLERANCE_PCT,
+        "push-out {pushout:.2} % in the second simulation against {recorded:.2} % recorded"
+    );
 }
