@@ -293,7 +293,7 @@ pub fn section(
     // Show the bench figures, or say why they are missing
     text.push_str("### Bench figures\n\n");
     text.push_str(&format!(
-        "The latch_constraints bench simulates the latch at the written setup and hold. \
+        "The latch_constraints bench simulates the latch at every written setup, hold and pulse width. \
          signoff holds a bench figure to its limit through a [[spec]] row of `{}` or of a file it includes, \
          and report.json gives the figure under the row's name.\n\n",
         config.display()

@@ -107,6 +107,16 @@ pub struct CapacitanceItem {
     pub text: String,
 }
 
+/// Signoff's simulation of one setup, hold or pulse-width table of a latch
+#[derive(Debug, Clone, PartialEq)]
+pub struct ConstraintItem {
+    pub cell: String,
+    /// Kind, pins and edge, such as `hold SLEEP_B-D fall`
+    pub check: String,
+    pub status: String,
+    pub text: String,
+}
+
 /// What the report takes from signoff's report.json
 #[derive(Debug, Clone)]
 pub struct Signoff {
@@ -122,6 +132,7 @@ pub struct Signoff {
     pub arcs_notes: Vec<String>,
     pub lookups: Vec<Lookup>,
     pub capacitance: Vec<CapacitanceItem>,
+    pub constraints: Vec<ConstraintItem>,
     pub spec: SpecSection,
     /// Input file and its sha256
     pub inputs: Vec<(String, String)>,
@@ -171,7 +182,12 @@ fn ngspice_values(item: &Value, place: &str) -> Result<Vec<f64>> {
 }
 
 /// Read one item of the arcs check, named CELL/CORNER/KIND/... by signoff
-fn arcs_item(item: &Value, lookups: &mut Vec<Lookup>, capacitance: &mut Vec<CapacitanceItem>) -> Result<()> {
+fn arcs_item(
+    item: &Value,
+    lookups: &mut Vec<Lookup>,
+    capacitance: &mut Vec<CapacitanceItem>,
+    constraints: &mut Vec<ConstraintItem>,
+) -> Result<()> {
     let name = text_field(item, "name", "an item of checks.arcs")?;
     let place = format!("arcs item {name}");
     let status = text_field(item, "status", &place)?;
@@ -211,7 +227,15 @@ fn arcs_item(item: &Value, lookups: &mut Vec<Lookup>, capacitance: &mut Vec<Capa
                 ngspice_ps: ngspice_values(item, &place)?,
             });
         }
-        _ => bail!("{place} is neither a capacitance nor a delay or slew check"),
+        (kind @ ("setup" | "hold" | "pulse"), [pins, edge]) => {
+            constraints.push(ConstraintItem {
+                cell,
+                check: format!("{kind} {pins} {edge}"),
+                status,
+                text: text_field(item, "text", &place)?,
+            });
+        }
+        _ => bail!("{place} is neither a capacitance, a delay or slew, nor a setup, hold or pulse check"),
     }
     Ok(())
 }
@@ -262,8 +286,9 @@ pub fn read_signoff(folder: &Path) -> Result<Signoff> {
         .unwrap_or_default();
     let mut lookups = Vec::new();
     let mut capacitance = Vec::new();
+    let mut constraints = Vec::new();
     for item in items(arcs, "arcs", &path)? {
-        arcs_item(item, &mut lookups, &mut capacitance).with_context(|| format!("in {place}"))?;
+        arcs_item(item, &mut lookups, &mut capacitance, &mut constraints).with_context(|| format!("in {place}"))?;
     }
     if lookups.is_empty() {
         bail!("the checks.arcs section of {place} holds no delay or slew check");
@@ -286,9 +311,53 @@ pub fn read_signoff(folder: &Path) -> Result<Signoff> {
         arcs_notes,
         lookups,
         capacitance,
+        constraints,
         spec: read_spec(&report, &place)?,
         inputs,
     })
+}
+
+/// Each constraint table's difference from the kit's, from signoff's reference rows, in ps
+fn constraints_against_kit(rows: &[ReferenceRow]) -> Result<String> {
+    let mut tables: Vec<(String, String, String, String)> = Vec::new();
+    for row in rows {
+        let key = (row.cell.clone(), row.arc.clone(), row.timing_type.clone(), row.table.clone());
+        if !tables.contains(&key) {
+            tables.push(key);
+        }
+    }
+    if tables.is_empty() {
+        bail!("signoff's reference CSV has no setup, hold or pulse-width row of the latch");
+    }
+    let mut lines = Vec::new();
+    for (cell, arc, timing_type, group) in &tables {
+        let differences: Vec<f64> = rows
+            .iter()
+            .filter(|r| (&r.cell, &r.arc, &r.timing_type, &r.table) == (cell, arc, timing_type, group))
+            .map(|r| r.own_ps - r.kit_ps)
+            .collect();
+        let magnitudes: Vec<f64> = differences.iter().map(|d| d.abs()).collect();
+        let median = crate::report::stats::median(&magnitudes).ok_or_else(|| anyhow!("{cell} {arc} {group} has no row"))?;
+        let worst = differences.iter().copied().max_by(|a, b| a.abs().total_cmp(&b.abs())).unwrap_or(f64::NAN);
+        lines.push(vec![
+            cell.clone(),
+            arc.clone(),
+            timing_type.clone(),
+            group.clone(),
+            differences.len().to_string(),
+            format!("{median:.1}"),
+            format!("{worst:+.1}"),
+        ]);
+    }
+    let mut text = String::from(
+        "\n### Constraints against the kit\n\nThe kit's constraints are defined in their own way, so signoff compares them \
+         but judges nothing. The differences are the written value less the kit's, from signoff's reference CSV.\n\n",
+    );
+    text.push_str(&table(
+        &["cell", "pins", "timing_type", "table", "points", "median of the size (ps)", "largest difference (ps)"],
+        &lines,
+    ));
+    Ok(text)
 }
 
 /// One row of signoff's reference CSV
@@ -296,6 +365,7 @@ pub fn read_signoff(folder: &Path) -> Result<Signoff> {
 pub struct ReferenceRow {
     pub cell: String,
     pub arc: String,
+    pub timing_type: String,
     pub table: String,
     pub own_ps: f64,
     pub kit_ps: f64,
@@ -304,6 +374,11 @@ pub struct ReferenceRow {
 impl ReferenceRow {
     pub fn error_pct(&self) -> f64 {
         100.0 * (self.own_ps - self.kit_ps).abs() / self.kit_ps.abs()
+    }
+
+    /// A setup, hold or pulse-width row, which is compared with the kit but never judged
+    pub fn is_constraint(&self) -> bool {
+        matches!(self.timing_type.as_str(), "setup_falling" | "hold_falling" | "min_pulse_width")
     }
 }
 
@@ -314,8 +389,14 @@ pub fn parse_reference(text: &str, source: &str) -> Result<Vec<ReferenceRow>> {
     let column = |name: &str| {
         columns.iter().position(|c| *c == name).ok_or_else(|| anyhow!("{source} has no column `{name}`"))
     };
-    let (cell, arc, table, own, kit) =
-        (column("cell")?, column("arc")?, column("table")?, column("own_ps")?, column("kit_ps")?);
+    let (cell, arc, timing_type, table, own, kit) = (
+        column("cell")?,
+        column("arc")?,
+        column("timing_type")?,
+        column("table")?,
+        column("own_ps")?,
+        column("kit_ps")?,
+    );
 
     let mut rows = Vec::new();
     for (index, line) in lines {
@@ -334,6 +415,7 @@ pub fn parse_reference(text: &str, source: &str) -> Result<Vec<ReferenceRow>> {
         let row = ReferenceRow {
             cell: fields[cell].to_string(),
             arc: fields[arc].to_string(),
+            timing_type: fields[timing_type].to_string(),
             table: fields[table].to_string(),
             own_ps: value(own)?,
             kit_ps: value(kit)?,
@@ -449,7 +531,8 @@ pub fn markdown(
     library_sha: &str,
     latches: &Latches,
 ) -> Result<String> {
-    let views = arc_views(record, signoff, rows)?;
+    let (constraint_rows, rows): (Vec<ReferenceRow>, Vec<ReferenceRow>) = rows.iter().cloned().partition(ReferenceRow::is_constraint);
+    let views = arc_views(record, signoff, &rows)?;
     let mut text = String::from("# Fresh lpflow Liberty\n\n");
 
     // Describe the method
@@ -615,6 +698,25 @@ pub fn markdown(
     // Show the latch constraints
     text.push('\n');
     text.push_str(&latch_report::section(&record.latch, &latches.written, &latches.bench, &latches.config)?);
+
+    // Show signoff's own runs at each latch table
+    if !record.latch.is_empty() {
+        text.push_str("\n### signoff's constraint checks\n\n");
+        text.push_str(
+            "signoff simulates one point of each setup, hold and pulse-width table, where the cell must work, and a point 30 % \
+             short of it, where it must be disturbed.\n\n",
+        );
+        let rows: Vec<Vec<String>> = signoff
+            .constraints
+            .iter()
+            .map(|c| vec![c.cell.clone(), c.check.clone(), format!("{}: {}", c.status, c.text)])
+            .collect();
+        if rows.is_empty() {
+            bail!("{} has no setup, hold or pulse item for the latch", signoff.folder.join("report.json").display());
+        }
+        text.push_str(&table(&["cell", "check", "signoff"], &rows));
+        text.push_str(&constraints_against_kit(&constraint_rows)?);
+    }
 
     // List left-out arcs
     text.push_str("\n## Left-out arcs\n\n");
@@ -959,9 +1061,19 @@ mod tests {
             "items": [{"name": "latch_failures", "status": "pass", "text": "0 points (at most 0) at tt"}],
             "figures": {"spec.latch_failures": {"value": 0.0, "recorded": false, "scale": null}}
         });
+        let items = report["checks"]["arcs"]["items"].as_array_mut().unwrap();
+        items.push(serde_json::json!({
+            "name": "nokit_latch/tt/hold/SLEEP_B-D/fall", "status": "pass",
+            "text": "the table gives -20 ps at slews SLEEP_B 10 ps, D 500 ps; the cell works at -10 ps and is disturbed at -60 ps"
+        }));
         let folder = signoff_folder("latch", Some(&report.to_string()));
         let signoff = read_signoff(&folder).unwrap();
-        let rows = parse_reference(CSV, "test").unwrap();
+        let csv = format!(
+            "{CSV}nokit_latch,SLEEP_B-D,hold_falling,fall_constraint,0 0,-20,-30\n\
+             nokit_latch,SLEEP_B-D,hold_falling,fall_constraint,0 1,15,10\n\
+             nokit_latch,SLEEP_B-D,hold_falling,fall_constraint,1 0,-50,-80\n"
+        );
+        let rows = parse_reference(&csv, "test").unwrap();
 
         let made = crate::charz::made_up::latch();
         let mut record = record();
@@ -980,12 +1092,38 @@ mod tests {
         assert!(markdown.contains("| latch_constraints.failures | latch_failures | 0 | pass: 0 points (at most 0) at tt |"), "{markdown}");
         assert!(markdown.contains("| latch_constraints.worst_pushout_pct | none | absent, because no [[spec]] row"), "{markdown}");
         assert!(markdown.find("## Latch constraints").unwrap() < markdown.find("## Left-out arcs").unwrap());
+        assert!(markdown.contains("| nokit_latch | hold SLEEP_B-D fall | pass: the table gives -20 ps"), "{markdown}");
+
+        // Differences 10, 5 and 30 ps: the median size is 10 and the largest is +30
+        assert!(markdown.contains("| nokit_latch | SLEEP_B-D | hold_falling | fall_constraint | 3 | 10.0 | +30.0 |"), "{markdown}");
+
+        eprintln!("liberty report: a latch with no signoff constraint item, and one with no reference row");
+        let mut bare = signoff.clone();
+        bare.constraints.clear();
+        assert!(markdown_error(&record, &bare, &rows, &latches).contains("no setup, hold or pulse item"));
+        let delay_rows = parse_reference(CSV, "test").unwrap();
+        assert!(markdown_error(&record, &signoff, &delay_rows, &latches).contains("no setup, hold or pulse-width row"));
 
         eprintln!("liberty report: a record latch that the written library lacks");
         let without = Latches { written: vec![], bench: vec![], config };
         let error = markdown_error(&record, &signoff, &rows, &without);
         assert!(error.contains("the written library has no latch of nokit_latch"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn largest_constraint_difference_in_either_order() {
+        eprintln!("liberty report: the largest difference from the kit, negative or positive, in both orders");
+        let csv = "cell,arc,timing_type,table,index,own_ps,kit_ps\n\
+            nokit_latch,SLEEP_B-D,setup_falling,rise_constraint,0 0,10,50\n\
+            nokit_latch,SLEEP_B-D,setup_falling,rise_constraint,0 1,30,5\n";
+        let mut rows = parse_reference(csv, "test").unwrap();
+        let forward = constraints_against_kit(&rows).unwrap();
+        rows.reverse();
+        let backward = constraints_against_kit(&rows).unwrap();
+        for text in [forward, backward] {
+            assert!(text.contains("| 2 | 32.5 | -40.0 |"), "{text}");
+        }
     }
 
     fn markdown_error(record: &Record, signoff: &Signoff, rows: &[ReferenceRow], latches: &Latches) -> String {
