@@ -1,5 +1,8 @@
 // Cell characterisation against ngspice and the kit's Liberty
 
+mod common;
+
+use common::{kit, pool, scratch};
 use liberty_db::pin::Direction;
 use liberty_db::{DefaultCtx, Library};
 use serde::Deserialize;
@@ -18,7 +21,6 @@ use zigringvth::kit::liberty::KitLibrary;
 use zigringvth::kit::{CELLS, Kit, Subckt};
 use zigringvth::liberty::lpflow;
 use zigringvth::sim::job::{Job, Measure};
-use zigringvth::sim::pool::Pool;
 
 const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 const CLOCK_BUFFER: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
@@ -40,25 +42,6 @@ const KIT_SPICE_X_TOLERANCE: f64 = 0.010;
 
 /// The four delay tables every written arc carries
 const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
-
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("zigringvth-cells-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn pool(workers: usize, folder: &Path) -> Pool {
-    // SAFETY: set before any worker starts, to the same value in every test
-    unsafe { std::env::set_var("ZIGRINGVTH_EXE", env!("CARGO_BIN_EXE_zigringvth")) };
-    Pool::new(workers, None, &folder.join("run")).unwrap()
-}
-
-fn kit() -> (Kit, KitLibrary) {
-    let kit = Kit::locate().unwrap();
-    let library = KitLibrary::read(&kit.liberty_tt()).unwrap();
-    (kit, library)
-}
 
 /// Netlist source of a cell as the flow configuration chooses it, or the kit's SPICE for a cell outside the flow
 fn source(name: &str) -> Source {
@@ -161,7 +144,7 @@ fn dc_logic_check_refuses_the_kit_spice_of_the_level_shifter() {
     let case: LogicCase = toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
     eprintln!("logic: {} from {} must fail at {} ({})", case.cell, case.netlist.describe(), case.state, case.reason);
     let (kit, library) = kit();
-    let folder = scratch("logic");
+    let folder = scratch("cells", "logic");
     let pool = pool(2, &folder);
 
     // Refuse the kit's SPICE at the named state
@@ -201,7 +184,7 @@ fn dc_logic_check_refuses_the_kit_spice_of_the_level_shifter() {
 #[test]
 fn every_cell_deck_loads_with_the_include_set() {
     let (kit, library) = kit();
-    let folder = scratch("include");
+    let folder = scratch("cells", "include");
     let pool = pool(2, &folder);
     let mut jobs = Vec::new();
     let mut expected = Vec::new();
@@ -261,7 +244,7 @@ fn every_cell_deck_loads_with_the_include_set() {
 #[test]
 fn pin_capacitance_agrees_with_a_small_signal_analysis() {
     let (kit, library) = kit();
-    let folder = scratch("capacitance");
+    let folder = scratch("cells", "capacitance");
     let pool = pool(2, &folder);
     let plan = plan(&kit, &library, CLOCK_BUFFER, source(CLOCK_BUFFER), &folder.join("netlists"));
     let arc = plan.arcs.iter().find(|a| a.related == "A").unwrap();
@@ -392,7 +375,7 @@ fn pin_capacitance_agrees_with_a_second_simulation() {
     for name in CHARACTERISED {
         assert!(names.contains(&name), "{} holds no cell {name}", path.display());
     }
-    let folder = scratch("pin-capacitance");
+    let folder = scratch("cells", "pin-capacitance");
 
     // Simulate every input pin again and compare both edges
     let mut rows: Vec<(String, Comparison)> = Vec::new();
@@ -442,7 +425,7 @@ fn edge_tolerance(hand: f64) -> f64 {
 #[test]
 fn rise_and_fall_match_a_hand_measurement() {
     let (kit, library) = kit();
-    let folder = scratch("edges");
+    let folder = scratch("cells", "edges");
     let pool = pool(1, &folder);
     let plan = plan(&kit, &library, ISOLATION_BUFFER, source(ISOLATION_BUFFER), &folder.join("netlists"));
     let arc = plan.arcs.iter().find(|a| a.related == "A").unwrap();
@@ -993,7 +976,7 @@ fn a_written_setup_holds_in_a_second_simulation() {
     let (path, _) = written_library();
     let written = zigringvth::liberty::constraints::read_latch(&path, LATCH).unwrap();
     let table = &written.constraint(ConstraintKind::Setup, true).table;
-    let folder = scratch("setup");
+    let folder = scratch("cells", "setup");
 
     // Take the middle point of the rising-D setup table, at the characteriser's load
     let (i, j) = (table.index_1.len() / 2, table.index_2.len() / 2);
@@ -1034,7 +1017,7 @@ const FIGURE_TOLERANCE_PCT: f64 = 1.0;
 fn a_written_hold_disturbs_q_as_recorded() {
     let (kit, library) = kit();
     let latch = record_latch();
-    let folder = scratch("hold");
+    let folder = scratch("cells", "hold");
 
     // Falling D at SLEEP_B 10 ps and D 500 ps, the point with the negative hold
     let hold = latch.constraints.iter().find(|c| c.kind == ConstraintKind::Hold && !c.data_rises).unwrap();
@@ -1062,7 +1045,7 @@ fn a_written_hold_disturbs_q_as_recorded() {
 fn a_written_pulse_width_pushes_q_out_as_recorded() {
     let (kit, library) = kit();
     let latch = record_latch();
-    let folder = scratch("pulse");
+    let folder = scratch("cells", "pulse");
 
     // The narrowest written pulse, at the fastest SLEEP_B slew
     let pulse = &latch.pulse_width;

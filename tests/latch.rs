@@ -1,6 +1,9 @@
 // Isolation latch: stored states, constraint searches and their errors
 
-use std::path::{Path, PathBuf};
+mod common;
+
+use common::{kit, pool, scratch};
+use std::path::Path;
 use zigringvth::charz::cell::{self, CellPlan};
 use zigringvth::charz::constraint::{self, Point, Sequence};
 use zigringvth::charz::logic;
@@ -8,28 +11,8 @@ use zigringvth::charz::netlist::Source;
 use zigringvth::kit::liberty::KitLibrary;
 use zigringvth::kit::{Kit, Subckt};
 use zigringvth::liberty::lpflow;
-use zigringvth::sim::pool::Pool;
 
 const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
-
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("zigringvth-latch-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn pool(workers: usize, folder: &Path) -> Pool {
-    // SAFETY: set before any worker starts, to the same value in every test
-    unsafe { std::env::set_var("ZIGRINGVTH_EXE", env!("CARGO_BIN_EXE_zigringvth")) };
-    Pool::new(workers, None, &folder.join("run")).unwrap()
-}
-
-fn kit() -> (Kit, KitLibrary) {
-    let kit = Kit::locate().unwrap();
-    let library = KitLibrary::read(&kit.liberty_tt()).unwrap();
-    (kit, library)
-}
 
 fn latch_plan(kit: &Kit, library: &KitLibrary, folder: &Path) -> CellPlan {
     let mut plans = cell::plans(kit, library, &[(LATCH.to_string(), Source::KitSpice)], folder, lpflow::FRESH_STATE).unwrap();
@@ -39,7 +22,7 @@ fn latch_plan(kit: &Kit, library: &KitLibrary, folder: &Path) -> CellPlan {
 #[test]
 fn latch_passes_the_logic_check_open_and_stored() {
     let (kit, library) = kit();
-    let folder = scratch("logic");
+    let folder = scratch("latch", "logic");
     let pool = pool(2, &folder);
     let plan = latch_plan(&kit, &library, &folder);
     eprintln!("latch: DC logic check with the latch open, and the stored states after the data moves");
@@ -55,7 +38,7 @@ fn latch_passes_the_logic_check_open_and_stored() {
 #[test]
 fn hold_of_falling_data_is_negative_with_a_fast_enable_and_slow_data() {
     let (kit, library) = kit();
-    let folder = scratch("negative-hold");
+    let folder = scratch("latch", "negative-hold");
     let pool = pool(2, &folder);
     let plan = latch_plan(&kit, &library, &folder);
     let latch = plan.latch.as_ref().unwrap();
@@ -78,7 +61,7 @@ fn hold_of_falling_data_is_negative_with_a_fast_enable_and_slow_data() {
 #[test]
 fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
     let (kit, library) = kit();
-    let folder = scratch("stuck");
+    let folder = scratch("latch", "stuck");
     let pool = pool(2, &folder);
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/latch_stuck.spice");
     let text = std::fs::read_to_string(&path).unwrap();

@@ -1,5 +1,6 @@
 // Yosys mapping of the written Liberty
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Duration;
@@ -100,13 +101,14 @@ fn negated_enable(group: &str) -> String {
     format!("{} \"!{pin}\"{}", &group[..colon], &group[semicolon..])
 }
 
-/// Map onto a changed library and expect a failed proof with the latch cell in the netlist
-fn latch_proof_fails(name: &str, change: impl Fn(&str) -> String) {
+/// Map onto a changed copy of the written library and expect a failed proof; gives the counterexample and the
+/// cells of the failing netlist
+fn proof_fails(name: &str, change: impl Fn(&str) -> String) -> (String, BTreeMap<String, usize>) {
     let liberty = liberty();
     let work = scratch(name);
     let changed = work.join("changed.lib");
     let text = std::fs::read_to_string(&liberty).unwrap();
-    std::fs::write(&changed, changed_latch(&text, change)).unwrap();
+    std::fs::write(&changed, change(&text)).unwrap();
 
     eprintln!("mapping: isolation design onto {}", changed.display());
     let error = mapping::check(&changed, &design(), &work.join("yosys")).unwrap_err();
@@ -114,11 +116,16 @@ fn latch_proof_fails(name: &str, change: impl Fn(&str) -> String) {
     let failure = error
         .downcast_ref::<ProofFailure>()
         .unwrap_or_else(|| panic!("the check failed before the proof: {error:#}"));
-    assert!(failure.counterexample.contains("\\gold_held"), "{}", failure.counterexample);
-    assert!(failure.counterexample.contains("\\gate_held"), "{}", failure.counterexample);
-
     let json = std::fs::read_to_string(work.join("yosys/mapped.json")).unwrap();
     let (_, cells) = mapping::netlist_cells(&json).unwrap();
+    (failure.counterexample.clone(), cells)
+}
+
+/// Change the latch group and expect a failed proof with the latch cell in the netlist
+fn latch_proof_fails(name: &str, change: impl Fn(&str) -> String) {
+    let (counterexample, cells) = proof_fails(name, |text| changed_latch(text, &change));
+    assert!(counterexample.contains("\\gold_held"), "{counterexample}");
+    assert!(counterexample.contains("\\gate_held"), "{counterexample}");
     assert_eq!(cells.get(LATCH_CELL), Some(&1), "{LATCH_CELL} is not in the mapping: {cells:?}");
 }
 
@@ -156,23 +163,9 @@ fn changed_function_fails_the_proof() {
     assert_eq!(used.len(), 1, "{:?}", clean.cells);
     let cell = used[0];
 
-    // Exchange A and SLEEP in its function
-    let work = scratch("changed");
-    let changed = work.join("changed.lib");
-    let text = std::fs::read_to_string(&liberty).unwrap();
-    std::fs::write(&changed, swapped_function(&text, cell)).unwrap();
-
-    eprintln!("mapping: isolation design onto {}", changed.display());
-    let error = mapping::check(&changed, &design(), &work.join("yosys")).unwrap_err();
-    eprintln!("mapping: {error:#}");
-    let failure = error
-        .downcast_ref::<ProofFailure>()
-        .unwrap_or_else(|| panic!("the check failed before the proof: {error:#}"));
-    assert!(failure.counterexample.contains("\\in_sleep"), "{}", failure.counterexample);
-
-    // The failing netlist still uses the changed cell
-    let json = std::fs::read_to_string(work.join("yosys/mapped.json")).unwrap();
-    let (_, cells) = mapping::netlist_cells(&json).unwrap();
+    // Exchange A and SLEEP in its function; the failing netlist still uses the changed cell
+    let (counterexample, cells) = proof_fails("changed", |text| swapped_function(text, cell));
+    assert!(counterexample.contains("\\in_sleep"), "{counterexample}");
     assert!(cells.contains_key(cell), "{cell} is not in the mapping: {cells:?}");
 }
 

@@ -1,7 +1,7 @@
 // Edge measurement
 
 use crate::sim::session::Session;
-use crate::sim::waveform::crossing;
+use crate::sim::waveform::{charge, crossing};
 use anyhow::{Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
@@ -118,19 +118,6 @@ fn value_at(time: &[f64], value: &[f64], at: f64) -> Result<f64> {
     let (t0, t1) = (time[index - 1], time[index]);
     let (v0, v1) = (value[index - 1], value[index]);
     Ok(v0 + (v1 - v0) * (at - t0) / (t1 - t0))
-}
-
-/// Charge delivered by the source between two times, by the trapezoid rule
-fn charge(time: &[f64], current: &[f64], from: f64, to: f64) -> f64 {
-    let mut total = 0.0;
-    for i in 1..time.len() {
-        let (t0, t1) = (time[i - 1].max(from), time[i].min(to));
-        if t1 > t0 {
-            // ngspice counts a source's current as flowing into its positive terminal
-            total -= 0.5 * (current[i - 1] + current[i]) * (t1 - t0);
-        }
-    }
-    total
 }
 
 pub fn evaluate(request: &EdgeRequest, time: &[f64], input: &[f64], output: &[f64], current: &[f64]) -> Result<EdgeResult> {

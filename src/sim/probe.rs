@@ -1,7 +1,7 @@
 // Waveform probes
 
 use crate::sim::session::Session;
-use crate::sim::waveform::crossing;
+use crate::sim::waveform::{charge, crossing};
 use anyhow::{Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -142,19 +142,6 @@ fn extreme(time: &[f64], value: &[f64], from: f64, to: f64, last: f64, pick: fn(
         }
     }
     Ok(found)
-}
-
-/// Charge delivered by a source between two times, by the trapezoid rule
-fn charge(time: &[f64], current: &[f64], from: f64, to: f64) -> f64 {
-    let mut total = 0.0;
-    for i in 1..time.len() {
-        let (t0, t1) = (time[i - 1].max(from), time[i].min(to));
-        if t1 > t0 {
-            // ngspice counts a source's current as flowing into its positive terminal
-            total -= 0.5 * (current[i - 1] + current[i]) * (t1 - t0);
-        }
-    }
-    total
 }
 
 #[cfg(test)]

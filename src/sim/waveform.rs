@@ -20,6 +20,19 @@ pub fn crossing(time: &[f64], value: &[f64], level: f64, rising: bool, after: f6
     bail!("no {} crossing of {level} V after {after:e} s", if rising { "rising" } else { "falling" })
 }
 
+/// Charge delivered by a source between two times, by the trapezoid rule
+pub fn charge(time: &[f64], current: &[f64], from: f64, to: f64) -> f64 {
+    let mut total = 0.0;
+    for i in 1..time.len() {
+        let (t0, t1) = (time[i - 1].max(from), time[i].min(to));
+        if t1 > t0 {
+            // ngspice counts a source's current as flowing into its positive terminal
+            total -= 0.5 * (current[i - 1] + current[i]) * (t1 - t0);
+        }
+    }
+    total
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
