@@ -1,7 +1,7 @@
-/* Excerpt of build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib with the cell sky130_fd_sc_hd__lpflow_isobufsrc_4, written by `zigringvth liberty-report` from the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 6aeca53, ngspice-45, 2 workers, 2026-12-21 07:51 UTC */
+/* Excerpt of build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib with the cell sky130_fd_sc_hd__lpflow_isobufsrc_4, written by `zigringvth liberty-report` from the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 65966cf, ngspice-45, 2 workers, 2026-12-21 10:43 UTC */
 /* sky130_fd_sc_hd_lpflow__tt_025C_1v80: lpflow cells at the fresh state on plain netlists. */
 /* Written by zigringvth from its own ngspice runs; header values are read from the kit's sky130_fd_sc_hd__tt_025C_1v80. */
-/* Run: `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 6aeca53, ngspice-45, 2 workers, 2026-12-21 07:51 UTC */
+/* Run: `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 65966cf, ngspice-45, 2 workers, 2026-12-21 10:43 UTC */
 library ("sky130_fd_sc_hd_lpflow__tt_025C_1v80") {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -54,6 +54,16 @@ library ("sky130_fd_sc_hd_lpflow__tt_025C_1v80") {
         variable_2 : total_output_net_capacitance;
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+    }
+    lu_table_template ("zr_constraint_3") {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3");
+    }
+    lu_table_template ("zr_constraint_3x3") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
     }
     cell ("sky130_fd_sc_hd__lpflow_isobufsrc_4") {
         area : 13.7632;

@@ -1,10 +1,10 @@
 # Fresh lpflow Liberty
 
-The library `build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` holds the lpflow cells at the fresh state, characterised on the kit's plain netlists. It was written by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 6aeca53, ngspice-45, 2 workers, 2026-12-21 07:51 UTC. The signoff figures below were read from report.json of the signoff run `lpflow_plain` in `build/signoff/lpflow_plain` (signoff 1.6c, verdict PASS). That run is dated 2026-12-21 08:07 UTC from the modification time of report.json, and it read this very library file (sha256 beginning 0a1935eb5f75). Grid sizes, refinement rounds, between-point errors and pin capacitances come from the library's JSON record. The per-arc medians against the kit were computed by `zigringvth liberty-report` from signoff's `models/reference.tt.csv`, not by signoff. A table lookup must agree with ngspice within 5 % or 2 ps, whichever is larger, and an error is given in percent of the ngspice value.
+The library `build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` holds the lpflow cells at the fresh state, characterised on the kit's plain netlists. It was written by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 65966cf, ngspice-45, 2 workers, 2026-12-21 10:43 UTC. The signoff figures below were read from report.json of the signoff run `lpflow_plain` in `build/signoff/lpflow_plain` (signoff 1.6c, verdict PASS). That run is dated 2026-12-21 11:01 UTC from the modification time of report.json, and it read this very library file (sha256 beginning 5dc9e698cbcc). Grid sizes, refinement rounds, between-point errors and pin capacitances come from the library's JSON record. The per-arc medians against the kit were computed by `zigringvth liberty-report` from signoff's `models/reference.tt.csv`, not by signoff. A table lookup must agree with ngspice within 5 % or 2 ps, whichever is larger, and an error is given in percent of the ngspice value.
 
 ## Kit reference
 
-Signoff's median of |own − kit| / kit over the kit's tt tables is 12.564 %, within the specification's bound of 25 % on plain netlists and within the project's goal of 15 %. Signoff's own words are "12.564 % (at most 25), the median of 1880 entries; sky130_fd_sc_hd__lpflow_inputiso0p_1 is furthest, at 17.6%". Over all 1880 rows of the CSV this command finds 12.564 %.
+Signoff's median of |own − kit| / kit over the kit's tt tables is 13.160 %, within the specification's bound of 25 % on plain netlists and within the project's goal of 15 %. Signoff's own words are "13.16 % (at most 25), the median of 2272 entries; sky130_fd_sc_hd__lpflow_inputiso0p_1 is furthest, at 17.6%". Over all 2272 rows of the CSV this command finds 13.160 %.
 
 | cell | arc | rows | arc median (%) | cell median (%) |
 |---|---|---|---|---|
@@ -14,11 +14,13 @@ Signoff's median of |own − kit| / kit over the kit's tt tables is 12.564 %, wi
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 468 | 11.27 | 11.14 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 196 | 16.10 | 17.59 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 196 | 18.68 | 17.59 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 196 | 13.97 | 15.61 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 196 | 19.53 | 15.61 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 196 | 14.57 | 14.57 |
 
 ## Table lookups against ngspice
 
-Signoff simulates every arc in ngspice at one point of the written grid and at one point between grid points, and looks the same point up in the table. Its checks.arcs section has the status pass, with the note "compared only roughly, so a tighter bound is the project's to prove: capacitance".
+Signoff simulates every arc in ngspice at one point of the written grid and at one point between grid points, and looks the same point up in the table. Its checks.arcs section has the status pass, with the note "compared only roughly, so a tighter bound is the project's to prove: setup, hold, pulse, capacitance".
 
 | cell | arc | table | grid point | between point |
 |---|---|---|---|---|
@@ -46,6 +48,14 @@ Signoff simulates every arc in ngspice at one point of the written grid and at o
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | delay fall | 0.02 ps (0.02 %) | 1.84 ps (1.38 %) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | slew rise | 9.34 ps (0.52 %) | 0.67 ps (0.37 %) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | slew fall | 0.09 ps (0.34 %) | 0.20 ps (0.84 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | delay rise | 0.03 ps (0.04 %) | 4.44 ps (2.33 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | delay fall | 1.36 ps (0.46 %) | 4.48 ps (0.56 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | slew rise | 0.02 ps (0.09 %) | 0.10 ps (0.32 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | slew fall | 0.30 ps (0.37 %) | 1.22 ps (0.25 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | delay rise | 0.07 ps (0.04 %) | 0.70 ps (0.07 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | delay fall | 0.81 ps (0.30 %) | 1.92 ps (0.28 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew rise | 0.09 ps (0.17 %) | 5.88 ps (0.49 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew fall | 0.05 ps (0.12 %) | 1.01 ps (0.21 %) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay rise | 4.10 ps (0.34 %) | 3.77 ps (1.48 %) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay fall | 0.19 ps (0.02 %) | 1.09 ps (0.54 %) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | slew rise | 5.44 ps (0.37 %) | 0.07 ps (0.18 %) |
@@ -59,6 +69,8 @@ Signoff simulates every arc in ngspice at one point of the written grid and at o
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | delay rise, grid point | 1.62 ps (0.77 %) | 15 % | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | slew rise, grid point | 3.43 ps (0.50 %) | 10 % | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | delay fall, between point | 1.84 ps (1.38 %) | 28 % | pass |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | delay rise, between point | 4.44 ps (2.33 %) | 47 % | pass |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew rise, between point | 5.88 ps (0.49 %) | 10 % | pass |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay rise, between point | 3.77 ps (1.48 %) | 30 % | pass |
 
 ## Grid refinement
@@ -73,6 +85,8 @@ Each arc starts on the kit's grid, and index values are added until bilinear loo
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 7x7 | 9x13 | 2 | 308 | 1.62 % (1.17 ps) | 3.51 % (1.40 ps) | 1.92 % (0.83 ps) | 2.94 % (1.77 ps) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 7x7 | 7x7 | 1 | 120 | 4.17 % (6.26 ps) | 2.15 % (10.41 ps) | 2.05 % (0.78 ps) | 2.79 % (1.29 ps) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 7x7 | 7x7 | 1 | 120 | 1.47 % (3.79 ps) | 3.13 % (3.89 ps) | 0.34 % (0.26 ps) | 0.44 % (0.36 ps) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 7x7 | 7x7 | 1 | 120 | 3.21 % (7.77 ps) | 1.63 % (9.56 ps) | 1.90 % (0.80 ps) | 2.52 % (1.62 ps) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 7x7 | 7x7 | 1 | 120 | 2.39 % (5.08 ps) | 1.99 % (6.86 ps) | 0.68 % (0.28 ps) | 2.23 % (1.17 ps) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 7x7 | 7x7 | 1 | 120 | 1.60 % (4.19 ps) | 1.57 % (5.94 ps) | 0.48 % (0.19 ps) | 1.22 % (0.43 ps) |
 
 ## Pin capacitance
@@ -87,7 +101,88 @@ Capacitance is the input charge over the swing, at the middle kit slew and the s
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 8.099 | 8.099 | pass: capacitance is 8.099 fF; charge over swing in ngspice is 7.183 to 8.142 fF |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 1.065 | 1.052 | pass: capacitance is 1.059 fF; charge over swing in ngspice is 0.9361 to 1.065 fF |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 1.090 | 1.090 | pass: capacitance is 1.09 fF; charge over swing in ngspice is 1.089 to 1.09 fF |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 1.287 | 1.273 | pass: capacitance is 1.28 fF; charge over swing in ngspice is 1.187 to 1.286 fF |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 1.235 | 1.235 | pass: capacitance is 1.235 fF; charge over swing in ngspice is 1.234 to 1.235 fF |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A | 5.623 | 5.623 | pass: capacitance is 5.623 fF; charge over swing in ngspice is 5.618 to 5.623 fF |
+
+## Latch constraints
+
+Setup and hold are signed offsets from the 50 % crossing of the falling enable to that of the data, so a negative hold lets the data change before the enable falls. Rows are the enable slew and columns the data slew. The values were read back from the written library and equal the record's to the 7 written decimals. Beside each value is the figure its search ended on, taken from the library's JSON record. For setup it is the push-out of the later of the data-to-output and enable-to-output delays, and for hold it is the output's largest excursion from its stored rail in percent of the swing. The pulse width is the shortest enable high pulse, with the push-out of the enable-to-output delay at that width.
+
+### sky130_fd_sc_hd__lpflow_inputisolatch_1
+
+#### Setup, D rising (setup_falling rise_constraint)
+
+| SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
+|---|---|---|---|
+| 0.01 | 5.0 ps (9.16 %) | 110.2 ps (5.33 %) | 171.7 ps (3.37 %) |
+| 0.5 | -152.7 ps (8.45 %) | -63.2 ps (4.97 %) | -2.1 ps (1.81 %) |
+| 1.5 | -325.4 ps (9.06 %) | -252.3 ps (6.73 %) | -195.6 ps (1.70 %) |
+
+#### Setup, D falling (setup_falling fall_constraint)
+
+| SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
+|---|---|---|---|
+| 0.01 | 172.6 ps (-1.10 %) | 333.3 ps (-0.64 %) | 572.7 ps (-0.37 %) |
+| 0.5 | 79.5 ps (9.82 %) | 229.8 ps (6.45 %) | 459.7 ps (2.37 %) |
+| 1.5 | 37.8 ps (9.97 %) | 138.6 ps (9.99 %) | 338.4 ps (6.58 %) |
+
+#### Hold, D rising (hold_falling rise_constraint)
+
+| SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
+|---|---|---|---|
+| 0.01 | 4.5 ps (9.26 %) | -91.2 ps (9.69 %) | -139.1 ps (9.59 %) |
+| 0.5 | 163.5 ps (8.19 %) | 80.1 ps (9.47 %) | 32.8 ps (9.86 %) |
+| 1.5 | 339.1 ps (8.71 %) | 268.2 ps (9.17 %) | 224.9 ps (9.89 %) |
+
+#### Hold, D falling (hold_falling fall_constraint)
+
+| SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
+|---|---|---|---|
+| 0.01 | -132.7 ps (9.85 %) | -289.1 ps (9.67 %) | -510.8 ps (9.67 %) |
+| 0.5 | -41.6 ps (9.38 %) | -192.1 ps (9.88 %) | -405.2 ps (9.99 %) |
+| 1.5 | 49.8 ps (9.60 %) | -81.5 ps (9.94 %) | -284.2 ps (9.92 %) |
+
+#### Pulse width of SLEEP_B (min_pulse_width)
+
+| SLEEP_B slew (ns) | width (ps) | push-out (%) | output edge that sets it |
+|---|---|---|---|
+| 0.01 | 167.0 | -1.14 | falling |
+| 0.5 | 833.3 | 0.00 | rising |
+| 1.5 | 2500.0 | 0.00 | rising |
+
+### Bench figures
+
+The latch_constraints bench simulates the latch at every written setup, hold and pulse width. signoff holds a bench figure to its limit through a [[spec]] row of `./signoff/lpflow_plain.toml` or of a file it includes, and report.json gives the figure under the row's name.
+
+| figure | spec row | value | signoff |
+|---|---|---|---|
+| latch_constraints.failures | latch_constraints | 0 | pass: 0 (at most 0) at tt |
+| latch_constraints.worst_pushout_pct | latch_pushout | 9.986 | pass: 9.986 % (at most 10) at tt |
+
+### signoff's constraint checks
+
+signoff simulates one point of each setup, hold and pulse-width table, where the cell must work, and a point 30 % short of it, where it must be disturbed.
+
+| cell | check | signoff |
+|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D fall | pass: the table gives 79.49 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 85.75 ps and is disturbed at 37.83 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D rise | pass: the table gives -152.7 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at -145 ps and is disturbed at -198.5 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold SLEEP_B-D fall | pass: the table gives -289.1 ps at slews SLEEP_B 10 ps, D 500 ps; the cell works at -274.6 ps and is disturbed at -375.8 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold SLEEP_B-D rise | pass: the table gives 163.5 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 171.7 ps and is disturbed at 114.5 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | pulse SLEEP_B-SLEEP_B rise | pass: the table gives 167 ps at slews SLEEP_B 10 ps; the cell works at 175.4 ps and is disturbed at 116.9 ps |
+
+### Constraints against the kit
+
+The kit's constraints are defined in their own way, so signoff compares them but judges nothing. The differences are the written value less the kit's, from signoff's reference CSV.
+
+| cell | pins | timing_type | table | points | median of the size (ps) | largest difference (ps) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | setup_falling | fall_constraint | 9 | 131.0 | -173.9 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | setup_falling | rise_constraint | 9 | 16.6 | -48.6 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | hold_falling | fall_constraint | 9 | 63.5 | +76.4 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | hold_falling | rise_constraint | 9 | 22.2 | +69.9 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-SLEEP_B | min_pulse_width | rise_constraint | 3 | 0.0 | -144.5 |
 
 ## Left-out arcs
 
