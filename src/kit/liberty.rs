@@ -187,24 +187,7 @@ impl KitLibrary {
                 });
             }
         }
-        let latch = match cell.latch.iter().collect::<Vec<_>>().as_slice() {
-            [] => None,
-            [group] => {
-                let expression = |what: &str, value: &Option<_>| -> Result<String> {
-                    value
-                        .as_ref()
-                        .map(|v: &liberty_db::expression::LogicBooleanExpression| v.to_string())
-                        .ok_or_else(|| anyhow!("the latch group of {name} has no {what}"))
-                };
-                Some(LatchGroup {
-                    variable1: group.variable1.clone(),
-                    variable2: group.variable2.clone(),
-                    enable: expression("enable", &group.enable)?,
-                    data_in: expression("data_in", &group.data_in)?,
-                })
-            }
-            groups => bail!("cell {name} has {} latch groups; the characteriser takes one", groups.len()),
-        };
+        let latch = latch_group(cell)?;
         Ok(Cell {
             name: name.to_string(),
             area,
@@ -231,6 +214,25 @@ impl KitLibrary {
             .map(|(_, v)| *v)
             .ok_or_else(|| anyhow!("the kit's voltage_map has no {name}"))
     }
+}
+
+/// The latch group of a parsed cell, if it has one; more than one is refused
+pub fn latch_group(cell: &liberty_db::cell::Cell<DefaultCtx>) -> Result<Option<LatchGroup>> {
+    let name = &cell.name;
+    let group = match cell.latch.iter().collect::<Vec<_>>().as_slice() {
+        [] => return Ok(None),
+        [group] => *group,
+        groups => bail!("cell {name} has {} latch groups; the characteriser takes one", groups.len()),
+    };
+    let expression = |what: &str, value: &Option<liberty_db::expression::LogicBooleanExpression>| -> Result<String> {
+        value.as_ref().map(|v| v.to_string()).ok_or_else(|| anyhow!("the latch group of {name} has no {what}"))
+    };
+    Ok(Some(LatchGroup {
+        variable1: group.variable1.clone(),
+        variable2: group.variable2.clone(),
+        enable: expression("enable", &group.enable)?,
+        data_in: expression("data_in", &group.data_in)?,
+    }))
 }
 
 fn header(library: &Library<DefaultCtx>) -> Result<Header> {

@@ -2,7 +2,7 @@
 
 use crate::charz::latch::ConstraintKind;
 use crate::charz::table::{Table, check_axis};
-use crate::kit::liberty::LatchGroup;
+use crate::kit::liberty::{LatchGroup, latch_group};
 use crate::liberty::mapping::LibraryText;
 use anyhow::{Context, Result, anyhow, bail};
 use liberty_db::DefaultCtx;
@@ -69,20 +69,7 @@ pub fn parse_latch(text: &str, cell: &str) -> Result<WrittenLatch> {
     }
 
     // Take the latch group and its two pins
-    let latch = match found.latch.iter().collect::<Vec<_>>().as_slice() {
-        [] => bail!("cell {cell} has no latch group"),
-        [latch] => *latch,
-        groups => bail!("cell {cell} has {} latch groups", groups.len()),
-    };
-    let expression = |what: &str, value: &Option<liberty_db::expression::LogicBooleanExpression>| -> Result<String> {
-        value.as_ref().map(|v| v.to_string()).ok_or_else(|| anyhow!("the latch group of {cell} has no {what}"))
-    };
-    let latch = LatchGroup {
-        variable1: latch.variable1.clone(),
-        variable2: latch.variable2.clone(),
-        enable: expression("enable", &latch.enable)?,
-        data_in: expression("data_in", &latch.data_in)?,
-    };
+    let latch = latch_group(found)?.ok_or_else(|| anyhow!("cell {cell} has no latch group"))?;
     let input = |name: &str| -> Result<&Pin> {
         let pin = found
             .pin
