@@ -1,7 +1,7 @@
-/* Excerpt of build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib with the cell sky130_fd_sc_hd__lpflow_isobufsrc_4, written by `zigringvth liberty-report` from the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 65966cf, ngspice-45, 2 workers, 2026-12-21 10:43 UTC */
+/* Excerpt of build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib with the cell sky130_fd_sc_hd__lpflow_isobufsrc_4, written by `zigringvth liberty-report` from the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 7ddbe41, ngspice-45, 2 workers, 2026-12-21 11:19 UTC */
 /* sky130_fd_sc_hd_lpflow__tt_025C_1v80: lpflow cells at the fresh state on plain netlists. */
 /* Written by zigringvth from its own ngspice runs; header values are read from the kit's sky130_fd_sc_hd__tt_025C_1v80. */
-/* Run: `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 65966cf, ngspice-45, 2 workers, 2026-12-21 10:43 UTC */
+/* Run: `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 7ddbe41, ngspice-45, 2 workers, 2026-12-21 11:19 UTC */
 library ("sky130_fd_sc_hd_lpflow__tt_025C_1v80") {
     delay_model : table_lookup;
     time_unit : "1ns";
