@@ -4,7 +4,7 @@ use crate::monitor::accept::AcceptanceSet;
 use crate::monitor::calibration::Geometry;
 use crate::sim::period::PeriodRule;
 use anyhow::{Context, Result, bail};
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
 pub const DEFAULT: &str = include_str!("../flows/default.toml");
@@ -149,9 +149,7 @@ impl Config {
         if liberty.max_points < 2 || liberty.max_rounds == 0 {
             bail!("liberty.max_points must be at least 2 and liberty.max_rounds at least 1");
         }
-        if !(self.ageing.a >= 0.0) || self.ageing.times.iter().any(|t| !(*t > 0.0)) {
-            bail!("ageing.a must be 0 or more and every stress time positive");
-        }
+        ageing_states(self.ageing.a, &self.ageing.times).context("in the [ageing] section")?;
         Ok(())
     }
 
@@ -193,6 +191,50 @@ impl Config {
     pub fn ageing_shifts(&self) -> Vec<(f64, f64)> {
         self.ageing.times.iter().map(|&t| (t, self.ageing.a * t.powf(1.0 / 6.0))).collect()
     }
+
+    /// The aged states of the [ageing] section, in the order of its times; the fresh state is not among them
+    pub fn ageing_states(&self) -> Vec<AgeingState> {
+        ageing_states(self.ageing.a, &self.ageing.times).expect("the [ageing] section was checked at load")
+    }
+}
+
+/// One ageing state: stress time, and the shifts that the NBTI law gives for it
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct AgeingState {
+    /// Folder, corner and file suffix, such as age_1e7s
+    pub name: String,
+    pub seconds: f64,
+    /// Threshold shifts in volts, each a rise in magnitude
+    pub dvtp: f64,
+    pub dvtn: f64,
+}
+
+/// Name of the state at a stress time: age_1e7s, age_3p15e8s
+pub fn state_name(seconds: f64) -> String {
+    let text = format!("{seconds:e}").replace('.', "p");
+    format!("age_{text}s")
+}
+
+/// States dVtp = a * t^(1/6), dVtn = 0; a bad law or time is refused before anything runs
+pub fn ageing_states(a: f64, times: &[f64]) -> Result<Vec<AgeingState>> {
+    if !(a.is_finite() && a > 0.0) {
+        bail!("the ageing coefficient a = {a} V/s^(1/6) must be a positive number");
+    }
+    if times.is_empty() {
+        bail!("no stress time is given, so there is no ageing state");
+    }
+    let mut states: Vec<AgeingState> = Vec::new();
+    for &seconds in times {
+        if !(seconds.is_finite() && seconds > 0.0) {
+            bail!("the stress time {seconds} s must be a positive number; the fresh state (t = 0) is always made");
+        }
+        let name = state_name(seconds);
+        if states.iter().any(|s| s.name == name) {
+            bail!("the stress time {seconds} s is given twice (state {name})");
+        }
+        states.push(AgeingState { name, seconds, dvtp: a * seconds.powf(1.0 / 6.0), dvtn: 0.0 });
+    }
+    Ok(states)
 }
 
 #[cfg(test)]
@@ -217,6 +259,34 @@ mod tests {
         let config = Config::load(None).unwrap();
         let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(&config.calibration.file);
         assert_eq!(std::fs::read_to_string(path).unwrap(), DEFAULT_CALIBRATION);
+    }
+
+    #[test]
+    fn ageing_states_are_named_by_their_time() {
+        eprintln!("config: ageing states of the default section, by hand");
+        let states = Config::load(None).unwrap().ageing_states();
+        let names: Vec<&str> = states.iter().map(|s| s.name.as_str()).collect();
+        assert_eq!(names, ["age_1e5s", "age_1e7s", "age_3p15e8s"]);
+
+        // 2 mV * (1e7)^(1/6) = 2 mV * 14.678 = 29.36 mV
+        assert!((states[1].dvtp - 0.029356).abs() < 2e-6, "{states:?}");
+        assert_eq!(states[1].dvtn, 0.0);
+    }
+
+    #[test]
+    fn bad_ageing_inputs_are_refused() {
+        eprintln!("config: non-positive a, negative, zero, repeated and missing times");
+        for a in [0.0, -2e-3, f64::NAN, f64::INFINITY] {
+            let error = ageing_states(a, &[1e7]).unwrap_err().to_string();
+            assert!(error.contains("must be a positive number"), "{error}");
+        }
+        for time in [-1.0, 0.0, f64::NAN] {
+            let error = ageing_states(2e-3, &[1e5, time]).unwrap_err().to_string();
+            assert!(error.contains("stress time"), "{error}");
+        }
+        let error = ageing_states(2e-3, &[1e7, 1e5, 1e7]).unwrap_err().to_string();
+        assert!(error.contains("given twice (state age_1e7s)"), "{error}");
+        assert!(ageing_states(2e-3, &[]).is_err());
     }
 
     #[test]
