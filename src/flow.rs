@@ -159,8 +159,8 @@ pub fn flow(options: &Options, check: CalibrationCheck) -> Result<()> {
     eprintln!("step 4: acceptance states against the committed calibration");
     accept(&setup, &plan, &committed_path, &reports.join("inversion.md"))?;
 
-    eprintln!("step 5: DC logic check, characterisation and the fresh Liberty");
-    lpflow::fresh(&setup, &options.build)?;
+    eprintln!("step 5: DC logic check, characterisation and the Liberty of the fresh and every ageing state");
+    lpflow::libraries(&setup, &options.build)?;
 
     eprintln!("step 6: Yosys mapping of the isolation design onto the fresh Liberty");
     let library = lpflow::fresh_library_path(&options.build);
@@ -168,8 +168,8 @@ pub fn flow(options: &Options, check: CalibrationCheck) -> Result<()> {
     eprint!("{}", mapped.summary());
 
     eprintln!(
-        "flow: done in {:.0} s. Ageing states, their Liberty files and derates, extraction and the OpenSTA path check \
-         are not built yet (see signoff/pending).",
+        "flow: done in {:.0} s. Extraction, the derates from ring-inferred shifts and the OpenSTA path check are not \
+         built yet (see signoff/pending).",
         started.elapsed().as_secs_f64()
     );
     Ok(())

@@ -56,7 +56,7 @@ enum Commands {
         #[arg(long, value_enum, default_value = "full")]
         calibration_check: flow::CalibrationCheck,
     },
-    /// Check and characterise the lpflow cells, and write the fresh Liberty
+    /// Check and characterise the lpflow cells, and write the Liberty of the fresh and every ageing state
     Liberty(Common),
     /// Simulate the ring grid and write a calibration file with the single and the split fit
     Calibrate {
@@ -284,7 +284,7 @@ fn run(cli: Cli) -> Result<()> {
         Commands::Flow { common, calibration_check } => flow::flow(&common.options(), calibration_check),
         Commands::Liberty(common) => {
             let setup = Setup::new(&common.options())?;
-            zigringvth::liberty::lpflow::fresh(&setup, &common.build).map(|_| ())
+            zigringvth::liberty::lpflow::libraries(&setup, &common.build).map(|_| ())
         }
         Commands::Calibrate { common, output } => flow::calibrate(&Setup::new(&common.options())?, output.as_deref()),
         Commands::Accept { common, calibration, report, netlist, seed } => {

@@ -1,13 +1,14 @@
 // Cell table benchmark
 
 use crate::charz::cell;
-use crate::charz::characterise::{TABLES, point_job};
+use crate::charz::characterise::{self, TABLES, point_job};
 use crate::kit::liberty::KitLibrary;
 use crate::kit::{Kit, TEMP_C};
 use crate::liberty::lpflow::FRESH_STATE;
 use crate::report::{run_line, table};
 use crate::setup::{Options, Setup};
-use crate::sim::edge::EdgeRequest;
+use crate::charz::timing::STEP_SHARE;
+use crate::sim::edge::{EdgeRequest, SETTLED};
 use crate::sim::job::{Job, Measure};
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::{Path, PathBuf};
@@ -17,8 +18,9 @@ use std::time::Instant;
 pub const CELL: &str = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
 pub const ARC: &str = "A->X";
 
-/// Largest relative difference of a child-process delay from the worker's
-pub const AGREEMENT: f64 = 0.01;
+/// Largest difference of a worker value from the 2 ps-step value of a child process: 0.5 % or 0.2 ps
+pub const AGREEMENT: f64 = 0.005;
+pub const AGREEMENT_ABS: f64 = 0.2e-12;
 
 /// Names of the `meas` results of a child deck, in the order of the tables
 const MEASURES: [&str; 4] = ["cell_rise", "cell_fall", "rise_slew", "fall_slew"];
@@ -104,32 +106,37 @@ pub fn worst_difference(reference: &[[f64; 4]], values: &[[f64; 4]], table: usiz
     Ok(worst)
 }
 
-/// Fail unless every cell_rise and cell_fall of a way lies within 1 % of the worker's
+/// True when a worker value lies within 0.5 % or 0.2 ps of its 2 ps-step value
+pub fn agrees(value: f64, reference: f64) -> bool {
+    (value - reference).abs() <= (AGREEMENT * reference.abs()).max(AGREEMENT_ABS)
+}
+
+/// Fail unless every value of the worker lies within 0.5 % or 0.2 ps of the 2 ps-step value of a way
 pub fn check_agreement(worker: &WayRun, other: &WayRun, points: &[(f64, f64)]) -> Result<()> {
     if worker.values.len() != other.values.len() || worker.values.len() != points.len() {
         bail!("{} has {} points and the worker {}", other.way.name(), other.values.len(), worker.values.len());
     }
     let mut misses = Vec::new();
-    for table in 0..2 {
+    for table in 0..TABLES.len() {
         for (index, (a, b)) in worker.values.iter().zip(&other.values).enumerate() {
-            let difference = relative_difference(b[table], a[table]);
-            if difference.is_nan() || difference > AGREEMENT {
+            if !agrees(a[table], b[table]) {
                 misses.push(format!(
-                    "{} at ({} ns, {} pF): {:.3} ps against the worker's {:.3} ps",
+                    "{} at ({} ns, {} pF): the worker's {:.3} ps against {:.3} ps",
                     TABLES[table],
                     points[index].0,
                     points[index].1,
-                    b[table] * 1e12,
-                    a[table] * 1e12
+                    a[table] * 1e12,
+                    b[table] * 1e12
                 ));
             }
         }
     }
     if !misses.is_empty() {
         bail!(
-            "{} differs from the worker by more than {} %:\n  {}",
+            "the worker differs from the 2 ps-step values of the {} way by more than {} % or {} ps:\n  {}",
             other.way.name(),
             AGREEMENT * 100.0,
+            AGREEMENT_ABS * 1e12,
             misses.join("\n  ")
         );
     }
@@ -143,10 +150,6 @@ pub fn full_library_lines(library: &Path) -> String {
 
 pub fn full_library_path(kit: &Kit) -> PathBuf {
     kit.root.join("libs.tech/combined/sky130.lib.spice")
-}
-
-fn bracketed<'a>(alter: &'a str, prefix: &str) -> Option<&'a str> {
-    alter.strip_prefix(prefix)?.trim().strip_prefix('[')?.strip_suffix(']').map(str::trim)
 }
 
 /// Swap the one line whose element name is `element` for the given text
@@ -172,13 +175,45 @@ fn swap_line(deck: &str, element: &str, replace: impl Fn(&[&str]) -> String) -> 
     Ok(text)
 }
 
-/// `meas` commands for both output edges, at the thresholds and from the edge starts of the worker's measurement
-fn measure_lines(request: &EdgeRequest) -> String {
+/// One transient of both input edges, each followed by the whole settling time, held to the 2 ps step
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Timeline {
+    pub fall_start: f64,
+    pub stop: f64,
+    pub step: f64,
+}
+
+impl Timeline {
+    pub fn of(request: &EdgeRequest) -> Timeline {
+        let fall_start = request.start + request.rise_ramp + request.settle;
+        Timeline {
+            fall_start,
+            stop: fall_start + request.fall_ramp + request.settle,
+            step: crate::charz::timing::step_limit(request.rise_ramp.min(request.fall_ramp), None),
+        }
+    }
+
+    /// The input pulse of both edges
+    fn pulse(&self, request: &EdgeRequest) -> String {
+        format!(
+            "0 {} {:e} {:e} {:e} {:e} {:e}",
+            request.input_swing,
+            request.start,
+            request.rise_ramp,
+            request.fall_ramp,
+            request.settle,
+            2.0 * self.stop
+        )
+    }
+}
+
+/// `meas` commands for both output edges, at the thresholds of the worker's measurement
+fn measure_lines(request: &EdgeRequest, timeline: &Timeline) -> String {
     let t = &request.thresholds;
     let mut text = String::new();
     for output_rises in [true, false] {
         let input_rises = output_rises == request.follows;
-        let start = if input_rises { request.rise_start } else { request.fall_start };
+        let start = if input_rises { request.start } else { timeline.fall_start };
         let input_level = request.input_swing * if input_rises { t.input_rise } else { t.input_fall };
         let (output_fraction, first, second) = if output_rises {
             (t.output_rise, t.slew_lower_rise, t.slew_upper_rise)
@@ -202,28 +237,27 @@ fn measure_lines(request: &EdgeRequest) -> String {
     text
 }
 
-/// Self-contained deck of one point: the job's pulse and load written into the source and capacitor lines,
-/// the include set swapped for `models`, and `meas` commands in a control block
+/// Self-contained deck of one point: both input edges in one transient at the 2 ps step, the point's pulse and
+/// load written into the source and capacitor lines, `models` in place of the include set, and `meas` commands
 pub fn child_deck(job: &Job, include_lines: &str, models: &str) -> Result<String> {
     let Measure::Edge(request) = &job.measure else {
         bail!("{}: not an edge job", job.label);
     };
-    let pulse_prefix = format!("alter @{}[pulse] =", request.source);
-    let pulse = job.alters.iter().find_map(|a| bracketed(a, &pulse_prefix));
-    let load = job.alters.iter().find_map(|a| a.strip_prefix("alter cload =").map(str::trim));
-    let (Some(pulse), Some(load)) = (pulse, load) else {
-        bail!("{}: the alters {:?} set no pulse and load", job.label, job.alters);
+    let load = match &job.alters[..] {
+        [alter] => alter.strip_prefix("alter cload =").map(str::trim),
+        _ => None,
     };
-    if job.alters.len() != 2 {
-        bail!("{}: {} alters, where the pulse and the load are expected", job.label, job.alters.len());
-    }
+    let Some(load) = load else {
+        bail!("{}: the alters {:?} set no load alone", job.label, job.alters);
+    };
     if job.deck.matches(include_lines).count() != 1 {
         bail!("{}: the deck does not hold the include set once", job.label);
     }
 
     // Write the point into the deck
+    let timeline = Timeline::of(request);
     let deck = job.deck.replace(include_lines, models);
-    let deck = swap_line(&deck, &request.source, |w| format!("{} {} {} pulse({pulse})", w[0], w[1], w[2]))?;
+    let deck = swap_line(&deck, &request.source, |w| format!("{} {} {} pulse({})", w[0], w[1], w[2], timeline.pulse(request)))?;
     let deck = swap_line(&deck, "cload", |w| format!("{} {} {} {load}", w[0], w[1], w[2]))?;
 
     // Replace the final .end with the analysis and measurements
@@ -233,10 +267,10 @@ pub fn child_deck(job: &Job, include_lines: &str, models: &str) -> Result<String
     };
     Ok(format!(
         "{body}.control\nset num_threads=1\ntran {:e} {:e} 0 {:e}\n{}.endc\n.end\n",
-        request.tmax,
-        request.tstop,
-        request.tmax,
-        measure_lines(request)
+        timeline.step,
+        timeline.stop,
+        timeline.step,
+        measure_lines(request, &timeline)
     ))
 }
 
@@ -377,13 +411,42 @@ pub fn run(options: &Options) -> Result<CellBenchmark> {
     let plan = &plans[0];
     let arc = plan.arcs.iter().find(|a| a.name() == ARC).ok_or_else(|| anyhow!("{CELL} has no arc {ARC}"))?;
 
-    // Jobs and child decks for every kit grid point
+    // Every kit grid point, the fastest input slew first as the characteriser runs it
+    let header = &library.header;
     let deck = plan.arc_deck(&setup.kit, arc)?;
     let points: Vec<(f64, f64)> =
         arc.grid.index_1.iter().flat_map(|&slew| arc.grid.index_2.iter().map(move |&load| (slew, load))).collect();
+    let load_before = load_average()?;
+
+    // Time the worker: one deck load, the pilot, then the other points stepped by their output edges
+    eprintln!("cell benchmark: {CELL} {ARC}, {} points in the worker", points.len());
+    let cpu = children_cpu()?;
+    let started = Instant::now();
+    let (pilot, pilot_runs) = characterise::pilot(header, &setup.pool, plan, arc, &deck, &arc.grid)?;
+    let rest: Vec<(f64, f64)> = points.iter().copied().filter(|&(slew, _)| slew != arc.grid.index_1[0]).collect();
+    let jobs = rest
+        .iter()
+        .map(|&(slew, load)| point_job(header, plan, arc, &deck, slew, load, pilot.expected(load)))
+        .collect::<Result<Vec<_>>>()?;
+    let outcomes = setup.pool.run(&format!("{CELL} {ARC} benchmark"), &jobs)?;
+    let wall = started.elapsed().as_secs_f64();
+    let cpu = children_cpu()? - cpu;
+    let mut by_point: Vec<((f64, f64), [f64; 4])> = Vec::new();
+    for (point, edge) in pilot_runs.iter().map(|(p, e)| (*p, e.clone())).chain(
+        rest.iter().copied().zip(outcomes.iter().map(|o| o.edge().cloned()).collect::<Result<Vec<_>>>()?),
+    ) {
+        by_point.push((point, [edge.cell_rise, edge.cell_fall, edge.rise_transition, edge.fall_transition]));
+    }
+    let values = points
+        .iter()
+        .map(|p| by_point.iter().find(|(q, _)| q == p).map(|(_, v)| *v).ok_or_else(|| anyhow!("no worker run at {p:?}")))
+        .collect::<Result<Vec<_>>>()?;
+    let mut runs = vec![WayRun { way: Way::Worker, wall, cpu, values }];
+
+    // Child decks of the same points: one transient at the 2 ps step over the whole settling time
     let jobs = points
         .iter()
-        .map(|&(slew, load)| point_job(&library.header, plan, arc, &deck, slew, load))
+        .map(|&(slew, load)| point_job(header, plan, arc, &deck, slew, load, None))
         .collect::<Result<Vec<_>>>()?;
     let Measure::Edge(request) = &jobs[0].measure else {
         bail!("{CELL} {ARC}: the point job is not an edge job");
@@ -392,20 +455,6 @@ pub fn run(options: &Options) -> Result<CellBenchmark> {
     let full = full_library_lines(&full_library);
     let include_decks = jobs.iter().map(|j| child_deck(j, &include, &include)).collect::<Result<Vec<_>>>()?;
     let full_decks = jobs.iter().map(|j| child_deck(j, &include, &full)).collect::<Result<Vec<_>>>()?;
-    let load_before = load_average()?;
-
-    // Time the worker: one deck load, alters between points
-    eprintln!("cell benchmark: {CELL} {ARC}, {} points in the worker", points.len());
-    let cpu = children_cpu()?;
-    let started = Instant::now();
-    let outcomes = setup.pool.run(&format!("{CELL} {ARC} benchmark"), &jobs)?;
-    let wall = started.elapsed().as_secs_f64();
-    let cpu = children_cpu()? - cpu;
-    let values = outcomes
-        .iter()
-        .map(|o| o.edge().map(|e| [e.cell_rise, e.cell_fall, e.rise_transition, e.fall_transition]))
-        .collect::<Result<Vec<_>>>()?;
-    let mut runs = vec![WayRun { way: Way::Worker, wall, cpu, values }];
 
     // Time the child processes, one way over every point before the next
     for (way, decks) in [(Way::IncludeSet, &include_decks), (Way::FullLibrary, &full_decks)] {
@@ -434,6 +483,15 @@ pub fn run(options: &Options) -> Result<CellBenchmark> {
     })
 }
 
+/// A share as a fraction in words, such as a twentieth
+fn fraction(share: f64) -> String {
+    match (1.0 / share).round() as u32 {
+        10 => "a tenth".to_string(),
+        20 => "a twentieth".to_string(),
+        n => format!("1/{n}"),
+    }
+}
+
 fn list(values: &[f64]) -> String {
     values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ")
 }
@@ -453,12 +511,18 @@ pub fn markdown(benchmark: &CellBenchmark) -> Result<String> {
         list(&benchmark.loads),
     );
     text.push_str(&format!(
-        "The worker way uses one `zigringvth worker` with the cache off, which loads the arc deck once and alters \
-         the input pulse and the load between points, as the characteriser does. The include-set way starts one \
-         `ngspice -b` process per point on a deck of its own, with the worker's model include set, the point's pulse \
-         and load written into the source and capacitor lines, and `meas` commands for the delays and slews at the \
-         thresholds of the worker's measurement. The full-library way runs the same decks with \
+        "The worker way uses one `zigringvth worker` with the cache off, which loads the arc deck once and runs each \
+         point as the characteriser does. A point is two transients, one for each input edge, and each ends once the \
+         ramp is over and the output is within {} % of its rail. The points at the fastest input slew run first with \
+         a step of at most 2 ps, and their output slews set the step of every other point at the same or a larger \
+         load, {} of the faster of the input ramp and that output slew, never under the 2 ps rule. The include-set way \
+         starts one `ngspice -b` process per point on a deck of its own, with the worker's model include set, both \
+         input edges in one transient at a step of at most 2 ps, each followed by the whole settling time that the \
+         worker allows, and `meas` commands for the delays and slews at the thresholds of the worker's measurement. \
+         Its values are the 2 ps-step values. The full-library way runs the same decks with \
          `.lib \"{}\" tt` in place of the include set.\n\n",
+        SETTLED * 100.0,
+        fraction(STEP_SHARE),
         benchmark.full_library.display()
     ));
     text.push_str(
@@ -491,10 +555,11 @@ pub fn markdown(benchmark: &CellBenchmark) -> Result<String> {
 
     // Cross-check
     text.push_str(&format!(
-        "\nThe child-process ways simulate the same netlist and models as the worker, so their delays are a second \
-         simulation of the worker's. The run fails if any cell_rise or cell_fall differs from the worker's by more \
-         than {} %. The worst relative differences from the worker over the {points} points were:\n\n",
-        AGREEMENT * 100.0
+        "\nThe child-process ways simulate the same netlist and models as the worker at the 2 ps step, so their values \
+         are a second simulation of the worker's. The run fails if any value of the four tables differs from theirs by \
+         more than {} % or {} ps. The worst relative differences from the worker over the {points} points were:\n\n",
+        AGREEMENT * 100.0,
+        AGREEMENT_ABS * 1e12
     ));
     let mut rows = Vec::new();
     for run in &benchmark.runs[1..] {
@@ -534,7 +599,7 @@ mod tests {
     use super::*;
 
     fn request(follows: bool) -> EdgeRequest {
-        crate::sim::edge::made_up::edge_request(follows, 1.8, [2e-11, 3e-9, 6e-9, 2e-12])
+        crate::sim::edge::made_up::edge_request(follows, 1.8, [2e-11, 1.5e-10, 1e-9, 2e-11])
     }
 
     const MODELS: &str = ".temp 25\n.include \"nokit/models.spice\"\n";
@@ -546,10 +611,7 @@ mod tests {
                 "* nokit_buf\n{MODELS}Vvpwr vpwr 0 dc 1.8\nVin a 0 pulse(0 1.8 20p 10p 10p 1n 100n)\nXdut a x vpwr nokit_buf\n\
                  Cload x 0 1f\n.save v(a) v(x) i(vin)\n.end\n"
             ),
-            alters: vec![
-                "alter @vin[pulse] = [ 0 1.8 2e-11 1.5e-10 1.5e-10 1e-9 1.2e-8 ]".into(),
-                "alter cload = 5e-15".into(),
-            ],
+            alters: vec!["alter cload = 5e-15".into()],
             measure: Measure::Edge(request(true)),
         }
     }
@@ -570,25 +632,30 @@ mod tests {
     }
 
     #[test]
-    fn delays_just_past_one_percent_fail() {
-        eprintln!("cell benchmark: agreement limit of 1 % on cell_rise and cell_fall");
+    fn values_just_past_half_a_percent_or_a_fifth_of_a_picosecond_fail() {
+        eprintln!("cell benchmark: agreement with the 2 ps-step values, 0.5 % or 0.2 ps, in every table");
         let points = [(0.01, 0.0005), (1.5, 0.1)];
-        let worker = run(Way::Worker, vec![[100e-12, 200e-12, 50e-12, 60e-12]; 2]);
-        let inside = run(Way::IncludeSet, vec![[100.99e-12, 198.01e-12, 50e-12, 60e-12]; 2]);
-        assert!(check_agreement(&worker, &inside, &points).is_ok());
+        let reference = run(Way::IncludeSet, vec![[100e-12, 200e-12, 20e-12, 60e-12]; 2]);
+        let inside = run(Way::Worker, vec![[100.49e-12, 199.01e-12, 20.19e-12, 59.71e-12]; 2]);
+        assert!(check_agreement(&inside, &reference, &points).is_ok());
 
-        // Just past the limit in either table and either direction
-        for values in [[101.01e-12, 200e-12, 50e-12, 60e-12], [100e-12, 197.99e-12, 50e-12, 60e-12]] {
-            let outside = run(Way::FullLibrary, vec![[100e-12, 200e-12, 50e-12, 60e-12], values]);
-            let error = check_agreement(&worker, &outside, &points).unwrap_err().to_string();
-            assert!(error.contains("(1.5 ns, 0.1 pF)"), "{error}");
+        // Just past the limit in each table and either direction; 20 ps has the 0.2 ps floor
+        for values in [
+            [100.51e-12, 200e-12, 20e-12, 60e-12],
+            [100e-12, 198.99e-12, 20e-12, 60e-12],
+            [100e-12, 200e-12, 19.79e-12, 60e-12],
+            [100e-12, 200e-12, 20e-12, 60.31e-12],
+        ] {
+            let outside = run(Way::Worker, vec![[100e-12, 200e-12, 20e-12, 60e-12], values]);
+            let error = check_agreement(&outside, &reference, &points).unwrap_err().to_string();
+            assert!(error.contains("(1.5 ns, 0.1 pF)") && error.contains("2 ps-step values"), "{error}");
         }
 
         // A failed point and a short run fail too
-        let nan = run(Way::IncludeSet, vec![[f64::NAN, 200e-12, 50e-12, 60e-12]; 2]);
-        assert!(check_agreement(&worker, &nan, &points).is_err());
-        let short = run(Way::IncludeSet, vec![[100e-12, 200e-12, 50e-12, 60e-12]]);
-        assert!(check_agreement(&worker, &short, &points).is_err());
+        let nan = run(Way::Worker, vec![[f64::NAN, 200e-12, 20e-12, 60e-12]; 2]);
+        assert!(check_agreement(&nan, &reference, &points).is_err());
+        let short = run(Way::Worker, vec![[100e-12, 200e-12, 20e-12, 60e-12]]);
+        assert!(check_agreement(&short, &reference, &points).is_err());
     }
 
     #[test]
@@ -611,10 +678,10 @@ mod tests {
         eprintln!("cell benchmark: child deck from a made-up edge job");
         let full = ".temp 25\n.lib \"nokit/all.lib\" tt\n";
         let deck = child_deck(&job(), MODELS, full).unwrap();
-        assert!(deck.contains("Vin a 0 pulse(0 1.8 2e-11 1.5e-10 1.5e-10 1e-9 1.2e-8)\n"), "{deck}");
+        assert!(deck.contains("Vin a 0 pulse(0 1.8 2e-11 1.5e-10 1.5e-10 1e-9 4.6400000000000005e-9)\n"), "{deck}");
         assert!(deck.contains("Cload x 0 5e-15\n"), "{deck}");
         assert!(deck.contains(full) && !deck.contains("models.spice"), "{deck}");
-        assert!(deck.contains("tran 2e-12 6e-9 0 2e-12\n"), "{deck}");
+        assert!(deck.contains("tran 2e-12 2.3200000000000003e-9 0 2e-12\n"), "{deck}");
         assert!(deck.ends_with(".endc\n.end\n"), "{deck}");
         assert_eq!(deck.matches(".end\n").count(), 1, "{deck}");
 
@@ -623,7 +690,7 @@ mod tests {
             "meas tran cell_rise trig v(a) val=0.9 rise=1 td=2e-11 targ v(x) val=0.9 rise=1 td=2e-11\n"
         ));
         assert!(deck.contains(
-            "meas tran fall_slew trig v(x) val=1.4400000000000002 fall=1 td=3e-9 targ v(x) val=0.36000000000000004 fall=1 td=3e-9\n"
+            "meas tran fall_slew trig v(x) val=1.4400000000000002 fall=1 td=1.17e-9 targ v(x) val=0.36000000000000004 fall=1 td=1.17e-9\n"
         ), "{deck}");
     }
 
@@ -633,7 +700,7 @@ mod tests {
         let mut job = job();
         job.measure = Measure::Edge(request(false));
         let deck = child_deck(&job, MODELS, MODELS).unwrap();
-        assert!(deck.contains("meas tran cell_rise trig v(a) val=0.9 fall=1 td=3e-9 targ v(x) val=0.9 rise=1 td=3e-9\n"), "{deck}");
+        assert!(deck.contains("meas tran cell_rise trig v(a) val=0.9 fall=1 td=1.17e-9 targ v(x) val=0.9 rise=1 td=1.17e-9\n"), "{deck}");
         assert!(deck.contains("meas tran cell_fall trig v(a) val=0.9 rise=1 td=2e-11 targ v(x) val=0.9 fall=1 td=2e-11\n"), "{deck}");
     }
 
@@ -647,6 +714,9 @@ mod tests {
         let mut no_alters = job();
         no_alters.alters.pop();
         assert!(child_deck(&no_alters, MODELS, MODELS).is_err());
+        let mut two_alters = job();
+        two_alters.alters.push("alter cload = 1e-15".into());
+        assert!(child_deck(&two_alters, MODELS, MODELS).is_err());
         let mut no_end = job();
         no_end.deck = no_end.deck.replace(".end\n", "");
         assert!(child_deck(&no_end, MODELS, MODELS).is_err());

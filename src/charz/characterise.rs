@@ -4,11 +4,11 @@ use crate::charz::cell::{ArcKind, ArcPlan, CellPlan};
 use crate::charz::constraint;
 use crate::charz::function::Sense;
 use crate::charz::latch::{self, LatchTables};
-use crate::charz::refine::{self, Limits, Refinement};
+use crate::charz::refine::{self, Grid, Limits, Refinement};
 use crate::charz::table::Bound;
 use crate::kit::Kit;
 use crate::kit::liberty::Header;
-use crate::charz::timing::{MAX_STEP, settle_time, thresholds};
+use crate::charz::timing::{settle_time, step_limit, thresholds};
 use crate::sim::edge::{EdgeRequest, EdgeResult};
 use crate::sim::job::{Job, Measure};
 use crate::sim::pool::Pool;
@@ -46,43 +46,72 @@ pub struct CellTables {
     pub latch: Option<LatchTables>,
 }
 
-/// The job of one table point: input slew in ns, load in pF
-pub fn point_job(header: &Header, plan: &CellPlan, arc: &ArcPlan, deck: &str, slew: f64, load: f64) -> Result<Job> {
+/// Output slews at an arc's fastest input slew, by load, in seconds: the time scale of each point's output edge
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Pilot {
+    loads: Vec<f64>,
+    edges: Vec<(f64, f64)>,
+}
+
+impl Pilot {
+    /// Keep the rise and fall transitions of the runs at the fastest input slew
+    pub fn new(loads: &[f64], results: &[EdgeResult]) -> Result<Pilot> {
+        if loads.is_empty() || loads.len() != results.len() || loads.windows(2).any(|pair| pair[0] >= pair[1]) {
+            bail!("a pilot needs one run at each of its loads, in rising order");
+        }
+        let edges = results.iter().map(|r| (r.rise_transition, r.fall_transition)).collect();
+        Ok(Pilot { loads: loads.to_vec(), edges })
+    }
+
+    /// The output edges expected at a load: those at the nearest pilot load at or below it
+    pub fn expected(&self, load: f64) -> Option<(f64, f64)> {
+        let below = self.loads.partition_point(|&l| l <= load);
+        (below > 0).then(|| self.edges[below - 1])
+    }
+}
+
+/// The job of one table point: input slew in ns, load in pF, and the expected output edges when a pilot gave them
+pub fn point_job(
+    header: &Header,
+    plan: &CellPlan,
+    arc: &ArcPlan,
+    deck: &str,
+    slew: f64,
+    load: f64,
+    expected: Option<(f64, f64)>,
+) -> Result<Job> {
     if !(slew > 0.0 && load > 0.0) {
         bail!("{} {}: table point ({slew} ns, {load} pF) is not positive", plan.name(), arc.name());
     }
-    let swing = plan.level(&arc.related)?;
+    let follows = arc.sense == Sense::Positive;
     let rise_ramp = header.ramp_time(slew, true) * 1e-9;
     let fall_ramp = header.ramp_time(slew, false) * 1e-9;
-    let settle = settle_time(rise_ramp.max(fall_ramp), load);
-    let fall_start = INPUT_START + rise_ramp + settle;
-    let tstop = fall_start + fall_ramp + settle;
 
-    // Hold the step to 2 ps: a fast output edge after a slow input ramp reads up to 2 ps slow at a 10 ps step
-    let tmax = crate::sim::deck::round3((rise_ramp.min(fall_ramp) / 10.0).min(MAX_STEP));
+    // Step each transient by its input ramp and the output edge it drives
+    let (rise_edge, fall_edge) = match expected {
+        Some((rise, fall)) if follows => (Some(rise), Some(fall)),
+        Some((rise, fall)) => (Some(fall), Some(rise)),
+        None => (None, None),
+    };
     let request = EdgeRequest {
         input: arc.related.to_lowercase(),
         output: arc.output.to_lowercase(),
         source: "vin".into(),
-        input_swing: swing,
+        input_swing: plan.level(&arc.related)?,
         output_swing: plan.level(&arc.output)?,
         thresholds: thresholds(header),
-        rise_start: INPUT_START,
-        fall_start,
-        tstop,
-        tmax,
-        follows: arc.sense == Sense::Positive,
+        start: INPUT_START,
+        rise_ramp,
+        fall_ramp,
+        settle: settle_time(rise_ramp.max(fall_ramp), load),
+        rise_step: step_limit(rise_ramp, rise_edge),
+        fall_step: step_limit(fall_ramp, fall_edge),
+        follows,
     };
     Ok(Job {
         label: format!("{} {} at {slew} ns, {load} pF", plan.name(), arc.name()),
         deck: deck.to_string(),
-        alters: vec![
-            format!(
-                "alter @vin[pulse] = [ 0 {swing} {INPUT_START:e} {rise_ramp:e} {fall_ramp:e} {settle:e} {:e} ]",
-                2.0 * tstop
-            ),
-            format!("alter cload = {:e}", load * 1e-12),
-        ],
+        alters: vec![format!("alter cload = {:e}", load * 1e-12)],
         measure: Measure::Edge(request),
     })
 }
@@ -94,13 +123,36 @@ fn values_ns(result: &EdgeResult) -> Vec<f64> {
         .collect()
 }
 
-/// Simulate one arc on its kit grid and add points until interpolation meets the bound
+/// The runs at the grid's fastest input slew, with the fine step, and the output edges they give
+pub fn pilot(
+    header: &Header,
+    pool: &Pool,
+    plan: &CellPlan,
+    arc: &ArcPlan,
+    deck: &str,
+    grid: &Grid,
+) -> Result<(Pilot, Vec<((f64, f64), EdgeResult)>)> {
+    let slew = grid.index_1[0];
+    let jobs = grid
+        .index_2
+        .iter()
+        .map(|&load| point_job(header, plan, arc, deck, slew, load, None))
+        .collect::<Result<Vec<_>>>()?;
+    let outcomes = pool.run(&format!("{} {}, pilot at {slew} ns", plan.name(), arc.name()), &jobs)?;
+    let edges = outcomes.iter().map(|o| o.edge().cloned()).collect::<Result<Vec<_>>>()?;
+    let pilot = Pilot::new(&grid.index_2, &edges)?;
+    let runs = grid.index_2.iter().map(|&load| (slew, load)).zip(edges).collect();
+    Ok((pilot, runs))
+}
+
+/// Simulate one arc on a starting grid and add points until interpolation meets the bound
 pub fn arc_tables(
     kit: &Kit,
     header: &Header,
     pool: &Pool,
     plan: &CellPlan,
     arc: &ArcPlan,
+    grid: &Grid,
     bound: Bound,
     limits: &Limits,
 ) -> Result<(ArcTables, HashMap<(u64, u64), EdgeResult>)> {
@@ -115,28 +167,42 @@ pub fn arc_tables(
     };
     let mut results: HashMap<(u64, u64), EdgeResult> = HashMap::new();
     let title = format!("{} {}", plan.name(), arc.name());
+    let key = |slew: f64, load: f64| (slew.to_bits(), load.to_bits());
+
+    // Run the fastest input slew first, so that every other point is stepped by its output edge
+    let pilot = match latch {
+        Some(_) => None,
+        None => {
+            let (pilot, runs) = pilot(header, pool, plan, arc, &deck, grid).with_context(|| title.clone())?;
+            results.extend(runs.into_iter().map(|((slew, load), edge)| (key(slew, load), edge)));
+            Some(pilot)
+        }
+    };
+
     let mut round = 0;
-    let refinement = refine::refine(&arc.grid, TABLES.len(), bound, limits, |points| {
+    let refinement = refine::refine(grid, TABLES.len(), bound, limits, |points| {
         round += 1;
-        let jobs = points
+        let missing: Vec<(f64, f64)> = points.iter().copied().filter(|&(s, l)| !results.contains_key(&key(s, l))).collect();
+        let jobs = missing
             .iter()
-            .map(|&(slew, load)| match latch {
-                Some(latch) => latch::opening_job(header, plan, latch, &deck, slew, load),
-                None => point_job(header, plan, arc, &deck, slew, load),
+            .map(|&(slew, load)| match (latch, &pilot) {
+                (Some(latch), _) => latch::opening_job(header, plan, latch, &deck, slew, load),
+                (None, pilot) => {
+                    let expected = pilot.as_ref().and_then(|p| p.expected(load));
+                    point_job(header, plan, arc, &deck, slew, load, expected)
+                }
             })
             .collect::<Result<Vec<_>>>()?;
         let outcomes = pool.run(&format!("{title}, batch {round}"), &jobs)?;
-        let mut values = Vec::new();
-        for (&(slew, load), outcome) in points.iter().zip(outcomes) {
+        for (&(slew, load), outcome) in missing.iter().zip(outcomes) {
             let edge = match latch {
                 Some(_) => latch::opening_result(header, plan, outcome.probe()?)
                     .with_context(|| format!("{title} at ({slew} ns, {load} pF)"))?,
                 None => outcome.edge()?.clone(),
             };
-            values.push(values_ns(&edge));
-            results.insert((slew.to_bits(), load.to_bits()), edge);
+            results.insert(key(slew, load), edge);
         }
-        Ok(values)
+        Ok(points.iter().map(|&(s, l)| values_ns(&results[&key(s, l)])).collect())
     })
     .with_context(|| title.clone())?;
     Ok((ArcTables { arc: arc.clone(), refinement }, results))
@@ -162,12 +228,23 @@ fn capacitance(
     Ok(PinCapacitance { pin: arc.related.clone(), rise, fall, point: (slew, load) })
 }
 
-/// Every arc and input pin of one cell
-pub fn cell_tables(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, bound: Bound, limits: &Limits) -> Result<CellTables> {
+/// Every arc and input pin of one cell, each arc starting from the kit's grid or from the grid of an earlier library
+pub fn cell_tables(
+    kit: &Kit,
+    header: &Header,
+    pool: &Pool,
+    plan: &CellPlan,
+    start: Option<&CellTables>,
+    bound: Bound,
+    limits: &Limits,
+) -> Result<CellTables> {
     let mut arcs = Vec::new();
     let mut capacitances = Vec::new();
     for arc in &plan.arcs {
-        let (tables, results) = arc_tables(kit, header, pool, plan, arc, bound, limits)?;
+        let grid = start
+            .and_then(|cell| cell.arcs.iter().find(|a| a.arc.name() == arc.name()))
+            .map_or(&arc.grid, |earlier| &earlier.refinement.grid);
+        let (tables, results) = arc_tables(kit, header, pool, plan, arc, grid, bound, limits)?;
         if !capacitances.iter().any(|c: &PinCapacitance| c.pin == arc.related) {
             capacitances.push(capacitance(plan, arc, &results)?);
         }
@@ -179,7 +256,10 @@ pub fn cell_tables(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, bou
         }
     }
     let latch = match &plan.latch {
-        Some(latch) => Some(constraint::latch_tables(kit, header, pool, plan, latch)?),
+        Some(latch) => {
+            let earlier = start.and_then(|cell| cell.latch.as_ref());
+            Some(constraint::latch_tables(kit, header, pool, plan, latch, earlier)?)
+        }
         None => None,
     };
     Ok(CellTables { plan: plan.clone(), arcs, capacitance: capacitances, latch })

@@ -23,6 +23,9 @@ pub const PUSHOUT_LIMIT_PCT: f64 = 10.0;
 /// Share of the swing within which the output must sit at its rail
 pub const RAIL_SHARE: f64 = 0.1;
 
+/// Half-width of a search window around an earlier library's setup or hold, in ns
+pub const NARROW: f64 = 0.1;
+
 /// One sequence of the latch's data and enable
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Sequence {
@@ -327,13 +330,20 @@ struct Search {
 }
 
 /// Find every point's constraint, all searches stepping together so that each batch fills the pool
-pub fn search(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, latch: &LatchPlan, points: &[Point]) -> Result<Vec<Found>> {
+pub fn search(
+    kit: &Kit,
+    header: &Header,
+    pool: &Pool,
+    plan: &CellPlan,
+    latch: &LatchPlan,
+    points: &[(Point, (f64, f64))],
+) -> Result<Vec<Found>> {
     let deck = plan.latch_deck(kit, latch)?;
     let swing = plan.level(&plan.output)?;
     let mut searches: Vec<Search> = points
         .iter()
-        .map(|point| {
-            let (fail, pass) = point.window(header);
+        .map(|(point, (fail, pass))| {
+            let (point, fail, pass) = (point, *fail, *pass);
             Search { point: *point, interval: Bisection { fail, pass }, reference: None, figure_pct: 0.0, runs: 0, done: false }
         })
         .collect();
@@ -449,9 +459,47 @@ pub fn tables(latch: &LatchPlan, found: &[Found]) -> Result<LatchTables> {
     Ok(LatchTables { plan: latch.clone(), constraints, pulse_width: pulse })
 }
 
-/// Setup, hold and pulse width of one latch
-pub fn latch_tables(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, latch: &LatchPlan) -> Result<LatchTables> {
-    let found = search(kit, header, pool, plan, latch, &points(latch))?;
+/// Window of a point as (failing end, passing end): the whole window, or a narrow one around an earlier library's
+/// setup or hold. A narrow window must still bracket the rule's edge, or the search fails.
+pub fn window(header: &Header, point: &Point, earlier: Option<&LatchTables>) -> Result<(f64, f64)> {
+    let whole = point.window(header);
+    let (kind, data_rises) = match point.sequence {
+        Sequence::Setup { data_rises } => (ConstraintKind::Setup, data_rises),
+        Sequence::Hold { data_rises } => (ConstraintKind::Hold, data_rises),
+        Sequence::Pulse { .. } => return Ok(whole),
+    };
+    let Some(earlier) = earlier else {
+        return Ok(whole);
+    };
+    let table = earlier
+        .constraints
+        .iter()
+        .find(|c| c.kind == kind && c.data_rises == data_rises)
+        .map(|c| &c.table)
+        .ok_or_else(|| anyhow::anyhow!("the earlier library has no {} table", kind.timing_type()))?;
+    let i = table.index_1.iter().position(|&s| s == point.enable_slew);
+    let j = table.index_2.iter().position(|&s| s == point.data_slew);
+    let (Some(i), Some(j)) = (i, j) else {
+        bail!("the earlier {} table has no point at ({}, {}) ns", kind.timing_type(), point.enable_slew, point.data_slew);
+    };
+    let centre = table.value(i, j);
+    Ok(((centre - NARROW).max(whole.0), (centre + NARROW).min(whole.1)))
+}
+
+/// Setup, hold and pulse width of one latch, searched near an earlier library's constraints when one is given
+pub fn latch_tables(
+    kit: &Kit,
+    header: &Header,
+    pool: &Pool,
+    plan: &CellPlan,
+    latch: &LatchPlan,
+    earlier: Option<&LatchTables>,
+) -> Result<LatchTables> {
+    let points = points(latch)
+        .into_iter()
+        .map(|point| Ok((point, window(header, &point, earlier)?)))
+        .collect::<Result<Vec<_>>>()?;
+    let found = search(kit, header, pool, plan, latch, &points)?;
     let runs: usize = found.iter().map(|f| f.runs).sum();
     eprintln!("{}: {} constraints found in {runs} runs", plan.name(), found.len());
     let tables = tables(latch, &found)?;

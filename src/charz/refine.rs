@@ -275,7 +275,7 @@ where
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::charz::table::ARC_BOUND;
+    use crate::charz::table::{ARC_BOUND, REFINE_BOUND as BOUND};
     use std::cell::RefCell;
 
     fn start() -> Grid {
@@ -293,7 +293,8 @@ mod tests {
     // Bump that puts a point at `ratio` times its allowed error, because the grid around it
     // interpolates the plain surface exactly.
     fn bump_for(base: f64, ratio: f64) -> f64 {
-        0.05 * ratio * base / (1.0 - 0.05 * ratio)
+        let share = BOUND.pct / 100.0;
+        share * ratio * base / (1.0 - share * ratio)
     }
 
     fn same(a: (f64, f64), b: (f64, f64)) -> bool {
@@ -342,7 +343,7 @@ mod tests {
     fn bilinear_surface_needs_no_point() {
         eprintln!("refine: exactly bilinear surface");
         let mut calls = 0;
-        let result = refine(&start(), 2, ARC_BOUND, &roomy(), |points| {
+        let result = refine(&start(), 2, BOUND, &roomy(), |points| {
             calls += 1;
             bumped((-1.0, -1.0), 0.0)(points)
         })
@@ -352,8 +353,20 @@ mod tests {
         assert_eq!(calls, 2);
         assert!(result.misses.is_empty());
         assert_eq!(result.checks.len(), 2 * check_count(&start()));
-        assert!(result.checks.iter().all(|check| !check.misses(ARC_BOUND)));
-        assert!(result.checks.iter().all(|check| check.ratio(ARC_BOUND) < 1e-9));
+        assert!(result.checks.iter().all(|check| !check.misses(BOUND)));
+        assert!(result.checks.iter().all(|check| check.ratio(BOUND) < 1e-9));
+    }
+
+    #[test]
+    fn a_miss_inside_the_arc_bound_still_splits() {
+        eprintln!("refine: a between point at 4 %, inside the arc bound of 5 % and past the refinement bound of 3.5 %");
+        let at = (0.03, 0.011);
+        let ratio = 4.0 / BOUND.pct;
+        let result = refine(&start(), 2, BOUND, &roomy(), bumped(at, ratio)).unwrap();
+        assert_eq!(result.grid.index_1, vec![0.01, 0.03, 0.05, 0.09]);
+        let base = bilinear(at.0, at.1);
+        assert!(!ARC_BOUND.misses(base + bump_for(base, ratio), base));
+        assert_eq!((BOUND.pct, BOUND.abs), (3.5, 0.0014));
     }
 
     #[test]
@@ -361,15 +374,15 @@ mod tests {
         let at = (0.03, 0.011);
 
         eprintln!("refine: index_1 midpoint just inside the bound");
-        let result = refine(&start(), 2, ARC_BOUND, &roomy(), bumped(at, 0.99)).unwrap();
+        let result = refine(&start(), 2, BOUND, &roomy(), bumped(at, 0.99)).unwrap();
         assert_eq!(result.grid, start());
         assert!(result.misses.is_empty());
         let worst = result.worst(1).unwrap();
         assert!(same(worst.point, at));
-        assert!((worst.ratio(ARC_BOUND) - 0.99).abs() < 1e-9);
+        assert!((worst.ratio(BOUND) - 0.99).abs() < 1e-9);
 
         eprintln!("refine: index_1 midpoint just past the bound");
-        let result = refine(&start(), 2, ARC_BOUND, &roomy(), bumped(at, 1.01)).unwrap();
+        let result = refine(&start(), 2, BOUND, &roomy(), bumped(at, 1.01)).unwrap();
         assert_eq!(result.grid.index_1, vec![0.01, 0.03, 0.05, 0.09]);
         assert_eq!(result.grid.index_2, start().index_2);
         assert_eq!(result.rounds, 2);
@@ -382,11 +395,11 @@ mod tests {
         let at = (0.09, 0.016);
 
         eprintln!("refine: index_2 midpoint just inside the bound");
-        let result = refine(&start(), 2, ARC_BOUND, &roomy(), bumped(at, 0.99)).unwrap();
+        let result = refine(&start(), 2, BOUND, &roomy(), bumped(at, 0.99)).unwrap();
         assert_eq!(result.grid, start());
 
         eprintln!("refine: index_2 midpoint just past the bound");
-        let result = refine(&start(), 2, ARC_BOUND, &roomy(), bumped(at, 1.01)).unwrap();
+        let result = refine(&start(), 2, BOUND, &roomy(), bumped(at, 1.01)).unwrap();
         assert_eq!(result.grid.index_1, start().index_1);
         assert_eq!(result.grid.index_2, vec![0.001, 0.011, 0.016, 0.021]);
         assert!(result.misses.is_empty());
@@ -397,11 +410,11 @@ mod tests {
         let at = (0.03, 0.006);
 
         eprintln!("refine: cell centre just inside the bound");
-        let result = refine(&start(), 2, ARC_BOUND, &roomy(), bumped(at, 0.99)).unwrap();
+        let result = refine(&start(), 2, BOUND, &roomy(), bumped(at, 0.99)).unwrap();
         assert_eq!(result.grid, start());
 
         eprintln!("refine: cell centre just past the bound");
-        let result = refine(&start(), 2, ARC_BOUND, &roomy(), bumped(at, 1.01)).unwrap();
+        let result = refine(&start(), 2, BOUND, &roomy(), bumped(at, 1.01)).unwrap();
         assert_eq!(result.grid.index_1, vec![0.01, 0.03, 0.05, 0.09]);
         assert_eq!(result.grid.index_2, vec![0.001, 0.006, 0.011, 0.021]);
         assert!(result.misses.is_empty());
@@ -412,7 +425,7 @@ mod tests {
         eprintln!("refine: exponential along index_1");
         let asked = RefCell::new(Vec::new());
         let mut calls = 0;
-        let result = refine(&start(), 1, ARC_BOUND, &roomy(), |points| {
+        let result = refine(&start(), 1, BOUND, &roomy(), |points| {
             calls += 1;
             asked.borrow_mut().extend_from_slice(points);
             Ok(points.iter().map(|&(x, y)| vec![0.1 * (40.0 * x).exp() + y]).collect())
@@ -428,7 +441,7 @@ mod tests {
         // Missed cell centres split index_2 as well, although the surface is linear along it.
         assert_eq!(result.grid.index_2.len(), 9);
         assert_eq!(result.checks.len(), check_count(&result.grid));
-        assert!(result.checks.iter().all(|check| !check.misses(ARC_BOUND)));
+        assert!(result.checks.iter().all(|check| !check.misses(BOUND)));
 
         eprintln!("refine: no point simulated twice");
         let asked = asked.into_inner();
@@ -442,7 +455,7 @@ mod tests {
 
         eprintln!("refine: index_1 already at its point limit");
         let limits = Limits { max_points_1: 3, ..roomy() };
-        let result = refine(&start(), 2, ARC_BOUND, &limits, bumped(at, 1.01)).unwrap();
+        let result = refine(&start(), 2, BOUND, &limits, bumped(at, 1.01)).unwrap();
         assert_eq!(result.grid, start());
         assert_eq!(result.misses.len(), 1);
         assert!(same(result.misses[0].point, at));
@@ -450,25 +463,25 @@ mod tests {
 
         eprintln!("refine: a single round allowed");
         let limits = Limits { max_rounds: 1, ..roomy() };
-        let result = refine(&start(), 2, ARC_BOUND, &limits, bumped(at, 1.01)).unwrap();
+        let result = refine(&start(), 2, BOUND, &limits, bumped(at, 1.01)).unwrap();
         assert_eq!(result.rounds, 1);
         assert_eq!(result.misses.len(), 1);
 
         eprintln!("refine: index_2 limit does not stop an index_1 split");
         let limits = Limits { max_points_2: 3, ..roomy() };
-        let result = refine(&start(), 2, ARC_BOUND, &limits, bumped(at, 1.01)).unwrap();
+        let result = refine(&start(), 2, BOUND, &limits, bumped(at, 1.01)).unwrap();
         assert!(result.misses.is_empty());
         assert_eq!(result.grid.index_1.len(), 4);
 
         eprintln!("refine: round limit on a curved surface");
         let limits = Limits { max_rounds: 2, ..roomy() };
-        let result = refine(&start(), 1, ARC_BOUND, &limits, |points| {
+        let result = refine(&start(), 1, BOUND, &limits, |points| {
             Ok(points.iter().map(|&(x, y)| vec![0.1 * (40.0 * x).exp() + y]).collect())
         })
         .unwrap();
         assert_eq!(result.rounds, 2);
         assert!(!result.misses.is_empty());
-        let counted = result.checks.iter().filter(|check| check.misses(ARC_BOUND)).count();
+        let counted = result.checks.iter().filter(|check| check.misses(BOUND)).count();
         assert_eq!(result.misses.len(), counted);
     }
 
@@ -482,7 +495,7 @@ mod tests {
         let plain = || bumped((-1.0, -1.0), 0.0);
 
         refused(
-            refine(&start(), 2, ARC_BOUND, &roomy(), |points| {
+            refine(&start(), 2, BOUND, &roomy(), |points| {
                 let mut values = plain()(points)?;
                 values.pop();
                 Ok(values)
@@ -490,17 +503,17 @@ mod tests {
             "points for",
         );
         refused(
-            refine(&start(), 2, ARC_BOUND, &roomy(), |points| {
+            refine(&start(), 2, BOUND, &roomy(), |points| {
                 let mut values = plain()(points)?;
                 values.push(vec![1.0, 1.0]);
                 Ok(values)
             }),
             "points for",
         );
-        refused(refine(&start(), 3, ARC_BOUND, &roomy(), plain()), "expected 3");
-        refused(refine(&start(), 1, ARC_BOUND, &roomy(), plain()), "expected 1");
+        refused(refine(&start(), 3, BOUND, &roomy(), plain()), "expected 3");
+        refused(refine(&start(), 1, BOUND, &roomy(), plain()), "expected 1");
         refused(
-            refine(&start(), 2, ARC_BOUND, &roomy(), |points| {
+            refine(&start(), 2, BOUND, &roomy(), |points| {
                 let mut values = plain()(points)?;
                 values[0][1] = f64::NAN;
                 Ok(values)
@@ -508,19 +521,19 @@ mod tests {
             "non-finite",
         );
         refused(
-            refine(&start(), 2, ARC_BOUND, &roomy(), |_| anyhow::bail!("ngspice failed")),
+            refine(&start(), 2, BOUND, &roomy(), |_| anyhow::bail!("ngspice failed")),
             "ngspice failed",
         );
 
         let short = Grid { index_1: vec![0.01], index_2: start().index_2 };
-        refused(refine(&short, 2, ARC_BOUND, &roomy(), plain()), "index_1 has 1 point");
+        refused(refine(&short, 2, BOUND, &roomy(), plain()), "index_1 has 1 point");
         let falling = Grid { index_1: start().index_1, index_2: vec![0.02, 0.01] };
-        refused(refine(&falling, 2, ARC_BOUND, &roomy(), plain()), "index_2 is not strictly");
+        refused(refine(&falling, 2, BOUND, &roomy(), plain()), "index_2 is not strictly");
         let narrow = Grid { index_1: vec![1.0, 1.0000001], index_2: start().index_2 };
-        refused(refine(&narrow, 2, ARC_BOUND, &roomy(), plain()), "too narrow");
-        refused(refine(&start(), 0, ARC_BOUND, &roomy(), plain()), "at least one table");
+        refused(refine(&narrow, 2, BOUND, &roomy(), plain()), "too narrow");
+        refused(refine(&start(), 0, BOUND, &roomy(), plain()), "at least one table");
         let none = Limits { max_rounds: 0, ..roomy() };
-        refused(refine(&start(), 2, ARC_BOUND, &none, plain()), "at least one round");
+        refused(refine(&start(), 2, BOUND, &none, plain()), "at least one round");
     }
 
     #[test]
@@ -534,7 +547,7 @@ mod tests {
         let make = |checks: Vec<Check>| Refinement {
             grid: grid.clone(),
             tables: vec![table.clone(), table.clone()],
-            bound: ARC_BOUND,
+            bound: BOUND,
             checks,
             rounds: 1,
             misses: Vec::new(),

@@ -103,6 +103,10 @@ pub struct Bound {
 /// Arc bound: 5 % of the simulated value or 2 ps, whichever is larger.
 pub const ARC_BOUND: Bound = Bound { pct: 5.0, abs: 0.002 };
 
+/// Refinement bound, 3.5 % or 1.4 ps: tighter than the arc bound, so that the step rule and the small differences
+/// between the characteriser's decks and signoff's fit inside it
+pub const REFINE_BOUND: Bound = Bound { pct: 3.5, abs: 0.0014 };
+
 impl Bound {
     pub fn allowed(&self, simulated: f64) -> f64 {
         (self.pct / 100.0 * simulated.abs()).max(self.abs)

@@ -4,7 +4,9 @@ use crate::charz::cell::{self, CellPlan};
 use crate::charz::characterise::{self, ArcTables, CellTables, TABLES};
 use crate::charz::latch::LatchTables;
 use crate::charz::logic::{self, StateResult};
-use crate::charz::table::ARC_BOUND;
+use crate::charz::netlist::GateShift;
+use crate::charz::table::REFINE_BOUND;
+use crate::config::AgeingState;
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::writer;
 use crate::report::write_file;
@@ -39,6 +41,8 @@ pub fn signoff_arc(arc: &str) -> String {
 pub struct LeftOut {
     pub cell: String,
     pub arc: String,
+    /// State the library was written for, which is its signoff corner
+    pub corner: String,
     pub reason: String,
     /// Worst miss in percent and ps, as the reason gives it
     pub error: String,
@@ -51,9 +55,9 @@ impl LeftOut {
         // a key without NAME". The arc key is therefore the cell key with NAME dropped and signoff's arc name in
         // place of `present`. Kind models only notes a missing arc, so a NAME row would have nothing failing under it.
         if self.arc == WHOLE_CELL {
-            format!("{SIGNOFF_NAME}:liberty:{}/{FRESH_STATE}/present", self.cell)
+            format!("{SIGNOFF_NAME}:liberty:{}/{}/present", self.cell, self.corner)
         } else {
-            format!("liberty:{}/{FRESH_STATE}/{}", self.cell, signoff_arc(&self.arc))
+            format!("liberty:{}/{}/{}", self.cell, self.corner, signoff_arc(&self.arc))
         }
     }
 
@@ -116,7 +120,7 @@ pub fn check_pending(left_out: &[LeftOut], pending: &Path) -> Result<usize> {
     }
     if !problems.is_empty() {
         bail!(
-            "{} of {} left-out parts of {FRESH_LIBRARY} do not stand in {} with their measured error:\n  {}",
+            "{} of {} left-out parts of the written libraries do not stand in {} with their measured error:\n  {}",
             problems.len(),
             left_out.len(),
             pending.display(),
@@ -159,32 +163,103 @@ impl LibraryRecord {
     }
 }
 
-/// DC check every cell, then characterise the ones that pass
-pub fn characterise(setup: &Setup, build: &Path) -> Result<(Vec<CellTables>, Vec<(String, Vec<StateResult>)>)> {
+/// One library of the flow: the fresh state, or an ageing state
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibraryState {
+    pub ageing: Option<AgeingState>,
+    /// Coefficient of the NBTI law, V/s^(1/6)
+    pub a: f64,
+}
+
+impl LibraryState {
+    /// Folder of the netlists and signoff corner: tt, age_1e7s
+    pub fn corner(&self) -> &str {
+        self.ageing.as_ref().map_or(FRESH_STATE, |state| state.name.as_str())
+    }
+
+    pub fn library(&self) -> String {
+        match &self.ageing {
+            Some(state) => format!("{FRESH_LIBRARY}__{}", state.name),
+            None => FRESH_LIBRARY.to_string(),
+        }
+    }
+
+    pub fn path(&self, build: &Path) -> PathBuf {
+        match &self.ageing {
+            Some(_) => build.join("lib/aged").join(format!("{}.lib", self.library())),
+            None => fresh_library_path(build),
+        }
+    }
+
+    pub fn shift(&self) -> GateShift {
+        self.ageing.as_ref().map_or(GateShift::FRESH, |state| GateShift { dvtp: state.dvtp, dvtn: state.dvtn })
+    }
+
+    /// The state's line in the library's comment
+    fn describe(&self) -> String {
+        match &self.ageing {
+            Some(state) => format!(
+                "lpflow cells aged by NBTI, dVtp = A * t^(1/6) with A = {} mV/s^(1/6) and t = {:e} s: dVtp = {:+.2} mV, \
+                 dVtn = {:+.2} mV, on plain netlists",
+                self.a * 1e3,
+                state.seconds,
+                state.dvtp * 1e3,
+                state.dvtn * 1e3
+            ),
+            None => "lpflow cells at the fresh state on plain netlists".to_string(),
+        }
+    }
+}
+
+/// Every state the flow writes a library for, the fresh one first
+pub fn states(config: &crate::config::Config) -> Vec<LibraryState> {
+    let a = config.ageing.a;
+    std::iter::once(LibraryState { ageing: None, a })
+        .chain(config.ageing_states().into_iter().map(|state| LibraryState { ageing: Some(state), a }))
+        .collect()
+}
+
+/// DC check every cell at a state, then characterise the ones that pass, from an earlier library's grids if given
+pub fn characterise(
+    setup: &Setup,
+    build: &Path,
+    state: &LibraryState,
+    start: Option<&[CellTables]>,
+) -> Result<(Vec<CellTables>, Vec<(String, Vec<StateResult>)>)> {
     let library = KitLibrary::read(&setup.kit.liberty_tt())?;
-    let folder = build.join(FRESH_STATE);
+    let folder = build.join(state.corner());
     let liberty = &setup.config.liberty;
-    let plans: Vec<CellPlan> = cell::plans(&setup.kit, &library, &liberty.sources(), &folder, FRESH_STATE)?;
+    let plans: Vec<CellPlan> =
+        cell::plans(&setup.kit, &library, &liberty.sources(), &folder, state.corner(), state.shift())?;
 
     let mut logic_results = Vec::new();
     for plan in &plans {
         let results = logic::check(&setup.kit, &library.header, &setup.pool, plan)
             .with_context(|| format!("netlist {} from {}", plan.netlist.display(), plan.source.describe()))?;
-        eprintln!("liberty: {} passes the DC logic check in {} states", plan.name(), results.len());
+        eprintln!("liberty: {} passes the DC logic check in {} states at {}", plan.name(), results.len(), state.corner());
         logic_results.push((plan.name().to_string(), results));
     }
 
     let mut cells = Vec::new();
     for plan in &plans {
-        let tables =
-            characterise::cell_tables(&setup.kit, &library.header, &setup.pool, plan, ARC_BOUND, &liberty.limits())?;
+        let earlier = start.and_then(|cells| cells.iter().find(|c| c.plan.name() == plan.name()));
+        let tables = characterise::cell_tables(
+            &setup.kit,
+            &library.header,
+            &setup.pool,
+            plan,
+            earlier,
+            REFINE_BOUND,
+            &liberty.limits(),
+        )
+        .with_context(|| format!("at {}", state.corner()))?;
         cells.push(tables);
     }
     Ok((cells, logic_results))
 }
 
 /// Worst miss of an arc's last refinement, as its ratio to the bound and the arc's left-out entry
-fn arc_miss(cell: &str, arc: &ArcTables) -> Option<(f64, LeftOut)> {
+fn arc_miss(cell: &str, corner: &str, arc: &ArcTables) -> Option<(f64, LeftOut)> {
     let refinement = &arc.refinement;
     let worst = refinement
         .misses
@@ -204,18 +279,19 @@ fn arc_miss(cell: &str, arc: &ArcTables) -> Option<(f64, LeftOut)> {
         worst.point.0,
         worst.point.1
     );
-    Some((worst.ratio(refinement.bound), LeftOut { cell: cell.to_string(), arc: arc.arc.name(), reason, error }))
+    let item = LeftOut { cell: cell.to_string(), arc: arc.arc.name(), corner: corner.to_string(), reason, error };
+    Some((worst.ratio(refinement.bound), item))
 }
 
 /// Drop arcs whose refinement left misses, and cells with no arc left
-pub fn screen(cells: Vec<CellTables>) -> (Vec<CellTables>, Vec<LeftOut>) {
+pub fn screen(cells: Vec<CellTables>, corner: &str) -> (Vec<CellTables>, Vec<LeftOut>) {
     let mut kept = Vec::new();
     let mut left_out = Vec::new();
     for mut cell in cells {
         let name = cell.plan.name().to_string();
         let mut worst: Option<(f64, LeftOut)> = None;
         cell.arcs.retain(|arc| {
-            let Some((ratio, item)) = arc_miss(&name, arc) else {
+            let Some((ratio, item)) = arc_miss(&name, corner, arc) else {
                 return true;
             };
             if worst.as_ref().is_none_or(|(largest, _)| ratio > *largest) {
@@ -230,6 +306,7 @@ pub fn screen(cells: Vec<CellTables>) -> (Vec<CellTables>, Vec<LeftOut>) {
             Some((_, arc)) if cell.arcs.is_empty() => left_out.push(LeftOut {
                 cell: name,
                 arc: WHOLE_CELL.into(),
+                corner: corner.to_string(),
                 reason: format!("no arc of the cell is written, and the worst is {}, where {}", arc.arc, arc.reason),
                 error: arc.error,
             }),
@@ -285,35 +362,70 @@ pub fn record(run: &str, path: &Path, cells: &[CellTables], logic: &[(String, Ve
     }
 }
 
-/// Characterise and write the fresh library with its record beside it
-pub fn fresh(setup: &Setup, build: &Path) -> Result<LibraryRecord> {
-    let (cells, logic) = characterise(setup, build)?;
-    let (cells, left_out) = screen(cells);
+/// A written library, its record and the tables it holds
+pub struct Written {
+    pub state: LibraryState,
+    pub record: LibraryRecord,
+    pub cells: Vec<CellTables>,
+}
+
+/// Characterise one state and write its library, with its record and a sample of its first cell
+pub fn write_state(setup: &Setup, build: &Path, state: &LibraryState, start: Option<&[CellTables]>) -> Result<Written> {
+    let (cells, logic) = characterise(setup, build, state, start)?;
+    let (cells, left_out) = screen(cells, state.corner());
     for item in &left_out {
-        eprintln!("liberty: left out {} {}: {}", item.cell, item.arc, item.reason);
+        eprintln!("liberty: left out {} {} at {}: {}", item.cell, item.arc, item.corner, item.reason);
     }
     let header = KitLibrary::read(&setup.kit.liberty_tt())?.header;
-    let path = fresh_library_path(build);
+    let path = state.path(build);
+    let name = state.library();
     let run = setup.run_line()?;
     let comment = format!(
-        "{FRESH_LIBRARY}: lpflow cells at the fresh state on plain netlists.\n\
+        "{name}: {}.\n\
          Written by zigringvth from its own ngspice runs; header values are read from the kit's {}.\n\
          Run: {run}",
+        state.describe(),
         header.name
     );
-    write_file(&path, &writer::library(&header, FRESH_LIBRARY, &comment, &cells)?)?;
+    let text = writer::library(&header, &name, &comment, &cells)?;
+    write_file(&path, &text)?;
     let record = record(&run, &path, &cells, &logic, &left_out);
     write_file(&path.with_extension("json"), &serde_json::to_string_pretty(&record)?)?;
     eprintln!("liberty: wrote {} ({} cells)", path.display(), cells.len());
 
+    // Cut the first cell out as the committed sample's twin
+    if let Some(first) = cells.first() {
+        let sample = sample_path(build, &name);
+        let comment = format!("Excerpt of {name}.lib with the cell {}, written by zigringvth", first.plan.name());
+        write_file(&sample, &crate::liberty::report::sample(&text, first.plan.name(), &comment)?)?;
+    }
+    Ok(Written { state: state.clone(), record, cells })
+}
+
+/// Sample of a library's first cell, which a committed copy under reports/ is held to
+pub fn sample_path(build: &Path, library: &str) -> PathBuf {
+    build.join("lib/samples").join(format!("{library}.sample.lib"))
+}
+
+/// Characterise and write the fresh library, then each ageing state's from the fresh grids
+pub fn libraries(setup: &Setup, build: &Path) -> Result<Vec<Written>> {
+    let states = states(&setup.config);
+    let mut written: Vec<Written> = Vec::new();
+    for state in &states {
+        eprintln!("liberty: state {} ({})", state.corner(), state.describe());
+        let start = written.first().map(|fresh| fresh.cells.as_slice());
+        written.push(write_state(setup, build, state, start)?);
+    }
+
     // Hold each left-out part to its pending row
+    let left_out: Vec<LeftOut> = written.iter().flat_map(|w| w.record.left_out.clone()).collect();
     let rows = check_pending(&left_out, Path::new(PENDING))?;
     if left_out.is_empty() {
-        eprintln!("liberty: nothing is left out ({rows} rows read from {PENDING})");
+        eprintln!("liberty: nothing is left out of {} libraries ({rows} rows read from {PENDING})", written.len());
     } else {
         eprintln!("liberty: each of the {} left-out parts stands in {PENDING} with its measured error", left_out.len());
     }
-    Ok(record)
+    Ok(written)
 }
 
 #[cfg(test)]
@@ -324,6 +436,10 @@ mod tests {
 
     fn miss(slew: f64, simulated: f64, interpolated: f64) -> Check {
         Check { point: (slew, 0.005), table: 1, simulated, interpolated }
+    }
+
+    fn screen_fresh(cells: Vec<CellTables>) -> (Vec<CellTables>, Vec<LeftOut>) {
+        screen(cells, FRESH_STATE)
     }
 
     fn case(name: &str) -> PathBuf {
@@ -345,7 +461,7 @@ mod tests {
     fn left_out_cell() -> Vec<LeftOut> {
         let mut cell = inverter();
         cell.arcs[0].refinement.misses = vec![miss(0.5, 0.200, 0.2300)];
-        screen(vec![cell]).1
+        screen(vec![cell], FRESH_STATE).1
     }
 
     #[test]
@@ -356,7 +472,7 @@ mod tests {
         for misses in [vec![small, large], vec![large, small]] {
             let mut cell = inverter();
             cell.arcs[0].refinement.misses = misses;
-            let (kept, left_out) = screen(vec![cell]);
+            let (kept, left_out) = screen(vec![cell], FRESH_STATE);
             assert!(kept.is_empty());
             assert_eq!(left_out.len(), 2, "{left_out:?}");
             assert!(left_out[0].reason.starts_with("cell_fall misses"), "{}", left_out[0].reason);
@@ -372,7 +488,7 @@ mod tests {
         let small = miss(0.05, 0.100, 0.1060);
         let large = miss(0.5, 0.200, 0.2300);
         for (from_a, from_b, worse) in [(small, large, "B->Y"), (large, small, "A->Y")] {
-            let (kept, left_out) = screen(vec![two_arcs(vec![from_a], vec![from_b])]);
+            let (kept, left_out) = screen_fresh(vec![two_arcs(vec![from_a], vec![from_b])]);
             assert!(kept.is_empty());
             assert_eq!(left_out.len(), 3, "{left_out:?}");
             let cell = &left_out[2];
@@ -385,7 +501,7 @@ mod tests {
     #[test]
     fn a_clean_arc_is_kept() {
         eprintln!("lpflow: a cell without misses is kept whole");
-        let (kept, left_out) = screen(vec![inverter()]);
+        let (kept, left_out) = screen(vec![inverter()], FRESH_STATE);
         assert_eq!(kept.len(), 1);
         assert!(left_out.is_empty());
     }
@@ -402,7 +518,7 @@ mod tests {
     #[test]
     fn a_left_out_arc_needs_its_row() {
         eprintln!("lpflow: a left-out arc of a kept cell, with and without its pending row");
-        let (kept, left_out) = screen(vec![two_arcs(vec![], vec![miss(0.5, 0.200, 0.2300)])]);
+        let (kept, left_out) = screen_fresh(vec![two_arcs(vec![], vec![miss(0.5, 0.200, 0.2300)])]);
         assert_eq!(kept.len(), 1);
         assert_eq!(left_out.len(), 1, "{left_out:?}");
         assert_eq!(check_pending(&left_out, &case("pending_left_out")).unwrap(), 4);
