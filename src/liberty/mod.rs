@@ -1,6 +1,7 @@
 // Liberty files
 
 pub mod constraints;
+pub mod derates;
 pub mod latch_bench;
 pub mod latch_report;
 pub mod lpflow;
