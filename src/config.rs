@@ -192,6 +192,21 @@ impl Config {
         self.ageing.times.iter().map(|&t| (t, self.ageing.a * t.powf(1.0 / 6.0))).collect()
     }
 
+    /// Take the ageing coefficient or the stress times from the command line in place of the [ageing] section
+    pub fn set_ageing(&mut self, a: Option<f64>, times: Option<&[f64]>) -> Result<()> {
+        // Check a against the section's times first, so each refusal names the option at fault
+        if let Some(a) = a {
+            ageing_states(a, &self.ageing.times).with_context(|| format!("--ageing-a {a:e}"))?;
+            self.ageing.a = a;
+        }
+        if let Some(times) = times {
+            let list = times.iter().map(|t| format!("{t:e}")).collect::<Vec<_>>().join(",");
+            ageing_states(self.ageing.a, times).with_context(|| format!("--ageing-times {list}"))?;
+            self.ageing.times = times.to_vec();
+        }
+        Ok(())
+    }
+
     /// The aged states of the [ageing] section, in the order of its times; the fresh state is not among them
     pub fn ageing_states(&self) -> Vec<AgeingState> {
         ageing_states(self.ageing.a, &self.ageing.times).expect("the [ageing] section was checked at load")
@@ -287,6 +302,53 @@ mod tests {
         let error = ageing_states(2e-3, &[1e7, 1e5, 1e7]).unwrap_err().to_string();
         assert!(error.contains("given twice (state age_1e7s)"), "{error}");
         assert!(ageing_states(2e-3, &[]).is_err());
+    }
+
+    #[test]
+    fn command_line_ageing_replaces_the_section() {
+        eprintln!("config: --ageing-a and --ageing-times in place of the [ageing] section");
+        let built_in = Config::load(None).unwrap();
+        let mut config = built_in.clone();
+        config.set_ageing(None, None).unwrap();
+        assert_eq!(config.ageing_states(), built_in.ageing_states());
+
+        // 3 mV * (1e6)^(1/6) = 3 mV * 10 = 30 mV
+        config.set_ageing(Some(3e-3), Some(&[1e6, 2e6])).unwrap();
+        let states = config.ageing_states();
+        assert_eq!(states.iter().map(|s| s.name.as_str()).collect::<Vec<_>>(), ["age_1e6s", "age_2e6s"]);
+        assert!((states[0].dvtp - 0.030).abs() < 1e-12, "{states:?}");
+        assert_eq!(config.ageing_shifts()[0], (1e6, states[0].dvtp));
+
+        // the smallest positive values pass
+        let mut config = built_in.clone();
+        config.set_ageing(Some(f64::MIN_POSITIVE), Some(&[f64::MIN_POSITIVE])).unwrap();
+        assert_eq!(config.ageing_states().len(), 1);
+    }
+
+    #[test]
+    fn bad_command_line_ageing_names_its_option() {
+        eprintln!("config: refused --ageing-a and --ageing-times, each named in the error");
+        let built_in = Config::load(None).unwrap();
+        for a in [0.0, -2e-3, f64::NAN] {
+            let mut config = built_in.clone();
+            let error = format!("{:#}", config.set_ageing(Some(a), None).unwrap_err());
+            assert!(error.starts_with("--ageing-a ") && error.contains("must be a positive number"), "{error}");
+        }
+        for (times, says) in [
+            (vec![1e5, 0.0], "--ageing-times 1e5,0e0: the stress time 0 s"),
+            (vec![-1e5], "--ageing-times -1e5: the stress time -100000 s"),
+            (vec![1e7, 1e7], "--ageing-times 1e7,1e7: the stress time 10000000 s is given twice"),
+            (vec![], "--ageing-times : no stress time"),
+        ] {
+            let mut config = built_in.clone();
+            let error = format!("{:#}", config.set_ageing(Some(3e-3), Some(&times)).unwrap_err());
+            assert!(error.starts_with(says), "{error}");
+        }
+
+        // a bad a is named even beside bad times
+        let mut config = built_in.clone();
+        let error = format!("{:#}", config.set_ageing(Some(0.0), Some(&[0.0])).unwrap_err());
+        assert!(error.starts_with("--ageing-a 0e0"), "{error}");
     }
 
     #[test]

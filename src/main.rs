@@ -41,8 +41,30 @@ struct Common {
 
 impl Common {
     fn options(&self) -> Options {
-        Options { config: self.config.clone(), jobs: self.jobs, build: self.build.clone(), no_cache: self.no_cache }
+        Options {
+            config: self.config.clone(),
+            jobs: self.jobs,
+            build: self.build.clone(),
+            no_cache: self.no_cache,
+            ageing_a: None,
+            ageing_times: None,
+        }
     }
+
+    fn aged_options(&self, ageing: &Ageing) -> Options {
+        Options { ageing_a: ageing.ageing_a, ageing_times: ageing.ageing_times.clone(), ..self.options() }
+    }
+}
+
+/// Ageing inputs of the commands that write Liberty
+#[derive(Args, Clone)]
+struct Ageing {
+    /// Ageing coefficient a of dVtp = a * t^(1/6), in V/s^(1/6) (default: the configuration's [ageing] a)
+    #[arg(long, value_name = "VALUE", allow_hyphen_values = true)]
+    ageing_a: Option<f64>,
+    /// Stress times in seconds, comma-separated, such as 1e5,1e7,3.15e8 (default: the configuration's [ageing] times)
+    #[arg(long, value_name = "LIST", value_delimiter = ',', allow_hyphen_values = true)]
+    ageing_times: Option<Vec<f64>>,
 }
 
 #[derive(Subcommand)]
@@ -51,13 +73,20 @@ enum Commands {
     Flow {
         #[command(flatten)]
         common: Common,
+        #[command(flatten)]
+        ageing: Ageing,
         /// Calibration check: rebuild the whole grid (full), or simulate nine grid points against the periods
         /// stored in the calibration and refit those periods (sample)
         #[arg(long, value_enum, default_value = "full")]
         calibration_check: flow::CalibrationCheck,
     },
     /// Check and characterise the lpflow cells, and write the fresh Liberty
-    Liberty(Common),
+    Liberty {
+        #[command(flatten)]
+        common: Common,
+        #[command(flatten)]
+        ageing: Ageing,
+    },
     /// Simulate the ring grid and write a calibration file with the single and the split fit
     Calibrate {
         #[command(flatten)]
@@ -281,9 +310,11 @@ fn main() -> ExitCode {
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Commands::Worker => zigringvth::sim::pool::serve(),
-        Commands::Flow { common, calibration_check } => flow::flow(&common.options(), calibration_check),
-        Commands::Liberty(common) => {
-            let setup = Setup::new(&common.options())?;
+        Commands::Flow { common, ageing, calibration_check } => {
+            flow::flow(&common.aged_options(&ageing), calibration_check)
+        }
+        Commands::Liberty { common, ageing } => {
+            let setup = Setup::new(&common.aged_options(&ageing))?;
             zigringvth::liberty::lpflow::fresh(&setup, &common.build).map(|_| ())
         }
         Commands::Calibrate { common, output } => flow::calibrate(&Setup::new(&common.options())?, output.as_deref()),

@@ -17,6 +17,9 @@ pub struct Options {
     pub jobs: Option<usize>,
     pub build: PathBuf,
     pub no_cache: bool,
+    /// Ageing coefficient and stress times from the command line, in place of the configuration's
+    pub ageing_a: Option<f64>,
+    pub ageing_times: Option<Vec<f64>>,
 }
 
 /// What a simulating command works with
@@ -30,7 +33,8 @@ pub struct Setup {
 
 impl Setup {
     pub fn new(options: &Options) -> Result<Setup> {
-        let config = Config::load(options.config.as_deref())?;
+        let mut config = Config::load(options.config.as_deref())?;
+        config.set_ageing(options.ageing_a, options.ageing_times.as_deref())?;
         let kit = Kit::locate()?;
         let ngspice = Session::start()?.version()?;
         let cache = if options.no_cache {

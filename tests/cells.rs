@@ -14,7 +14,7 @@ use zigringvth::charz::cell::{self, ArcPlan, CellPlan};
 use zigringvth::charz::characterise::{self, point_job};
 use zigringvth::charz::function::Expr;
 use zigringvth::charz::logic;
-use zigringvth::charz::netlist::{self, Source};
+use zigringvth::charz::netlist::{self, GateShift, Source};
 use zigringvth::charz::table::ARC_BOUND;
 use zigringvth::config::Config;
 use zigringvth::kit::liberty::KitLibrary;
@@ -50,7 +50,8 @@ fn source(name: &str) -> Source {
 }
 
 fn plan(kit: &Kit, library: &KitLibrary, name: &str, source: Source, folder: &Path) -> CellPlan {
-    let mut plans = cell::plans(kit, library, &[(name.to_string(), source)], folder, lpflow::FRESH_STATE).unwrap();
+    let cells = [(name.to_string(), source)];
+    let mut plans = cell::plans(kit, library, &cells, folder, lpflow::FRESH_STATE, GateShift::FRESH).unwrap();
     plans.remove(0)
 }
 

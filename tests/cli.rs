@@ -214,3 +214,32 @@ fn invert_prints_the_single_fit_when_the_split_fit_refuses() {
     assert!(stderr.contains("\nsplit fit: The reading lies outside the upper half's domain"), "{stderr}");
     assert!(stderr.contains("the edge ΔVtp = -25.0 mV"), "{stderr}");
 }
+
+#[test]
+fn bad_ageing_options_are_refused_before_any_simulation() {
+    let cases: [(&[&str], &str); 8] = [
+        (&["--ageing-a", "0"], "--ageing-a 0e0: the ageing coefficient a = 0 V/s^(1/6) must be a positive number"),
+        (&["--ageing-a", "-2e-3"], "--ageing-a -2e-3: the ageing coefficient"),
+        (&["--ageing-a", "abc"], "invalid value 'abc' for '--ageing-a <VALUE>'"),
+        (&["--ageing-times", "1e5,abc"], "invalid value 'abc' for '--ageing-times <LIST>'"),
+        (&["--ageing-times", "1e5,-1e7"], "--ageing-times 1e5,-1e7: the stress time -10000000 s must be a positive number"),
+        (&["--ageing-times", "1e5,0"], "--ageing-times 1e5,0e0: the stress time 0 s must be a positive number"),
+        (&["--ageing-times", "1e7,1e5,1e7"], "--ageing-times 1e7,1e5,1e7: the stress time 10000000 s is given twice"),
+        (&["--ageing-a", "3e-3", "--ageing-times", "1e5,1e5"], "--ageing-times 1e5,1e5: the stress time 100000 s"),
+    ];
+    let build = std::env::temp_dir().join(format!("zigringvth-cli-ageing-{}", std::process::id()));
+    for command in ["flow", "liberty"] {
+        for (options, says) in &cases {
+            eprintln!("ageing options: zigringvth {command} {}", options.join(" "));
+            let mut args = vec![command, "-j", "1", "--build", build.to_str().unwrap()];
+            args.extend_from_slice(options);
+            let (ok, stdout, stderr) = zigringvth(&args);
+            assert!(!ok, "{stdout}{stderr}");
+            assert!(stderr.contains(says), "{stderr}");
+
+            // Nothing was started: the build folder holds no cache and no run folder
+            assert!(!build.exists(), "{} was made: {stderr}", build.display());
+            assert!(!stderr.contains("step 1"), "{stderr}");
+        }
+    }
+}

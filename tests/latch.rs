@@ -7,7 +7,7 @@ use std::path::Path;
 use zigringvth::charz::cell::{self, CellPlan};
 use zigringvth::charz::constraint::{self, Point, Sequence};
 use zigringvth::charz::logic;
-use zigringvth::charz::netlist::Source;
+use zigringvth::charz::netlist::{GateShift, Source};
 use zigringvth::kit::liberty::KitLibrary;
 use zigringvth::kit::{Kit, Subckt};
 use zigringvth::liberty::lpflow;
@@ -15,7 +15,8 @@ use zigringvth::liberty::lpflow;
 const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 
 fn latch_plan(kit: &Kit, library: &KitLibrary, folder: &Path) -> CellPlan {
-    let mut plans = cell::plans(kit, library, &[(LATCH.to_string(), Source::KitSpice)], folder, lpflow::FRESH_STATE).unwrap();
+    let cells = [(LATCH.to_string(), Source::KitSpice)];
+    let mut plans = cell::plans(kit, library, &cells, folder, lpflow::FRESH_STATE, GateShift::FRESH).unwrap();
     plans.remove(0)
 }
 

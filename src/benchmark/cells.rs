@@ -373,7 +373,8 @@ pub fn run(options: &Options) -> Result<CellBenchmark> {
         bail!("liberty.cells of the configuration does not list {CELL}");
     }
     let folder = options.build.join("benchmark");
-    let plans = cell::plans(&setup.kit, &library, &sources, &folder.join(FRESH_STATE), FRESH_STATE)?;
+    let fresh = crate::charz::netlist::GateShift::FRESH;
+    let plans = cell::plans(&setup.kit, &library, &sources, &folder.join(FRESH_STATE), FRESH_STATE, fresh)?;
     let plan = &plans[0];
     let arc = plan.arcs.iter().find(|a| a.name() == ARC).ok_or_else(|| anyhow!("{CELL} has no arc {ARC}"))?;
 

@@ -2,7 +2,7 @@
 
 use crate::charz::function::{self, Expr, Sense};
 use crate::charz::latch::{self, LatchPlan};
-use crate::charz::netlist::Source;
+use crate::charz::netlist::{GateShift, Source};
 use crate::charz::refine::Grid;
 use crate::kit::liberty::{self as kit_liberty, KitLibrary};
 use crate::kit::{Kit, Subckt};
@@ -294,12 +294,20 @@ fn arcs(kit: &kit_liberty::Cell, output: &str, function: &Expr) -> Result<Vec<Ar
     Ok(plans)
 }
 
-/// Build every cell's plan and write its netlist file
-pub fn plans(kit: &Kit, library: &KitLibrary, cells: &[(String, Source)], folder: &Path, state: &str) -> Result<Vec<CellPlan>> {
+/// Build every cell's plan and write its netlist file for one state
+pub fn plans(
+    kit: &Kit,
+    library: &KitLibrary,
+    cells: &[(String, Source)],
+    folder: &Path,
+    state: &str,
+    shift: GateShift,
+) -> Result<Vec<CellPlan>> {
     let mut plans = Vec::new();
     for (name, source) in cells {
         let subckt = crate::charz::netlist::subckt(kit, name, *source).with_context(|| format!("netlist of {name}"))?;
-        let path = crate::charz::netlist::write(folder, &subckt, *source, state)?;
+        let path = crate::charz::netlist::write(folder, &subckt, *source, state, shift)
+            .with_context(|| format!("netlist of {name} for the {state} state"))?;
         plans.push(CellPlan::new(library, name, subckt, *source, &path).with_context(|| format!("cell {name}"))?);
     }
     Ok(plans)

@@ -1,8 +1,9 @@
 // Cell netlists for characterisation
 
-use crate::kit::{Kit, Subckt};
+use crate::kit::{Device, Kit, Polarity, Subckt, polarity};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
+use std::collections::HashSet;
 use std::path::{Path, PathBuf};
 
 /// Where a cell's plain netlist comes from
@@ -103,17 +104,86 @@ fn cdl_device(line: &str) -> Result<String> {
     Ok(format!("X{} {} {} {} {} {model} {}", &words[0][1..], words[1], words[2], words[3], words[4], kept.join(" ")))
 }
 
+/// Threshold shifts of an ageing state, in volts, each a rise in magnitude
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct GateShift {
+    pub dvtp: f64,
+    pub dvtn: f64,
+}
+
+impl GateShift {
+    pub const FRESH: GateShift = GateShift { dvtp: 0.0, dvtn: 0.0 };
+
+    pub fn is_fresh(self) -> bool {
+        self.dvtp == 0.0 && self.dvtn == 0.0
+    }
+}
+
 /// Write the netlist file that characterisation and signoff both simulate
-pub fn write(folder: &Path, cell: &Subckt, source: Source, state: &str) -> Result<PathBuf> {
+pub fn write(folder: &Path, cell: &Subckt, source: Source, state: &str, shift: GateShift) -> Result<PathBuf> {
     let path = folder.join(format!("{}.spice", cell.name));
-    let text = format!(
-        "* {} for the {state} state, from {}, written by zigringvth\n{}",
-        cell.name,
-        source.describe(),
-        cell.render()
-    );
+
+    // Keep the fresh file exactly as before, because the result cache keys on its text
+    let text = if shift.is_fresh() {
+        format!("* {} for the {state} state, from {}, written by zigringvth\n{}", cell.name, source.describe(), cell.render())
+    } else {
+        format!(
+            "* {} for the {state} state (dVtp = {} mV, dVtn = {} mV), from {}, written by zigringvth\n{}",
+            cell.name,
+            millivolts(shift.dvtp),
+            millivolts(shift.dvtn),
+            source.describe(),
+            aged(cell, shift)?
+        )
+    };
     crate::report::write_file(&path, &text)?;
     Ok(path)
+}
+
+fn millivolts(volts: f64) -> String {
+    if volts == 0.0 { "0".to_string() } else { format!("{:+.2}", volts * 1e3) }
+}
+
+/// The subcircuit with a source in series with every shifted gate: pMOS gate = gate + dVtp, nMOS gate = gate - dVtn
+pub fn aged(cell: &Subckt, shift: GateShift) -> Result<String> {
+    if !(shift.dvtp.is_finite() && shift.dvtn.is_finite()) {
+        bail!("the shifts of {} are not numbers: dVtp = {} V, dVtn = {} V", cell.name, shift.dvtp, shift.dvtn);
+    }
+    let mut nodes: HashSet<String> = cell.ports.iter().map(|port| port.to_lowercase()).collect();
+    for device in &cell.devices {
+        for node in [&device.drain, &device.gate, &device.source, &device.bulk] {
+            nodes.insert(node.to_lowercase());
+        }
+    }
+
+    let mut text = format!(".subckt {} {}\n", cell.name, cell.ports.join(" "));
+    for device in &cell.devices {
+        let volts = match polarity(&device.model) {
+            Some(Polarity::P) => Some(shift.dvtp),
+            Some(Polarity::N) if shift.dvtn != 0.0 => Some(-shift.dvtn),
+            Some(Polarity::N) => None,
+            None => bail!(
+                "device {} of {} has the model {}, which is neither a pfet nor an nfet, so its shift is unknown",
+                device.name,
+                cell.name,
+                device.model
+            ),
+        };
+        let Some(volts) = volts else {
+            text.push_str(&device.line());
+            continue;
+        };
+
+        // Insert the source and move the device's gate behind it
+        let inner = format!("{}_g", device.name.to_lowercase());
+        if nodes.contains(&inner) {
+            bail!("{} already has a node {inner}, which the gate source of {} needs", cell.name, device.name);
+        }
+        text.push_str(&format!("V{} {inner} {} dc {volts:e}\n", device.name, device.gate));
+        text.push_str(&Device { gate: inner, ..device.clone() }.line());
+    }
+    text.push_str(".ends\n");
+    Ok(text)
 }
 
 #[cfg(test)]
@@ -136,6 +206,56 @@ mod tests {
         assert_eq!(cell.devices[0].params, "m=1 w=1.0 l=0.15");
         assert_eq!(cell.devices[1].params, "m=4 w=0.65 l=0.15");
         assert_eq!(cell.devices[1].gate, "Ab");
+    }
+
+    const SPICE: &str = ".subckt nokit_inv A VGND VNB VPB VPWR Y\n\
+        X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+        X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n";
+
+    fn written(test: &str, shift: GateShift) -> Result<String> {
+        let folder = std::env::temp_dir().join(format!("zigringvth-netlist-{test}-{}", std::process::id()));
+        let cell = Subckt::find(SPICE, "nokit_inv").unwrap();
+        let path = write(&folder, &cell, Source::KitSpice, "age_1e7s", shift)?;
+        Ok(std::fs::read_to_string(path).unwrap())
+    }
+
+    #[test]
+    fn fresh_netlist_is_written_as_before() {
+        eprintln!("netlist: zero shift gives the plain netlist, byte for byte");
+        let text = written("fresh", GateShift::FRESH).unwrap();
+        assert_eq!(text, format!("* nokit_inv for the age_1e7s state, from the kit's SPICE, written by zigringvth\n{SPICE}"));
+    }
+
+    #[test]
+    fn aged_sources_have_the_right_sense() {
+        eprintln!("netlist: pMOS gate + dVtp, nMOS gate - dVtn, and no nMOS source at dVtn = 0");
+        let text = written("sense", GateShift { dvtp: 0.029356, dvtn: 0.0 }).unwrap();
+        assert_eq!(
+            text,
+            "* nokit_inv for the age_1e7s state (dVtp = +29.36 mV, dVtn = 0 mV), from the kit's SPICE, written by zigringvth\n\
+             .subckt nokit_inv A VGND VNB VPB VPWR Y\n\
+             VX0 x0_g A dc 2.9356e-2\n\
+             X0 Y x0_g VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+             X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n"
+        );
+        let text = written("sense", GateShift { dvtp: 0.052, dvtn: 0.01 }).unwrap();
+        assert!(text.starts_with("* nokit_inv for the age_1e7s state (dVtp = +52.00 mV, dVtn = +10.00 mV)"), "{text}");
+        assert!(text.contains("VX0 x0_g A dc 5.2e-2\nX0 Y x0_g VPWR "), "{text}");
+        assert!(text.contains("VX1 x1_g A dc -1e-2\nX1 Y x1_g VGND "), "{text}");
+    }
+
+    #[test]
+    fn unshiftable_cells_fail() {
+        eprintln!("netlist: unknown device polarity, a taken gate node and a shift that is not a number");
+        let shift = GateShift { dvtp: 0.052, dvtn: 0.0 };
+        let resistor = Subckt::find(&SPICE.replace("sky130_fd_pr__nfet_01v8", "nokit_res"), "nokit_inv").unwrap();
+        let error = aged(&resistor, shift).unwrap_err().to_string();
+        assert!(error.contains("device X1 of nokit_inv has the model nokit_res"), "{error}");
+        let taken = Subckt::find(&SPICE.replace("X1 Y A", "X1 x0_g A"), "nokit_inv").unwrap();
+        let error = aged(&taken, shift).unwrap_err().to_string();
+        assert!(error.contains("already has a node x0_g"), "{error}");
+        assert!(written("nan", GateShift { dvtp: f64::NAN, dvtn: 0.0 }).is_err());
+        assert!(written("infinite", GateShift { dvtp: 0.052, dvtn: f64::INFINITY }).is_err());
     }
 
     #[test]

@@ -193,6 +193,24 @@ pub fn cell_number(text: &str, cell: &str, name: &str) -> Result<f64> {
         .unwrap_or_else(|| bail!("cell {cell} has no {name}"))
 }
 
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Polarity {
+    P,
+    N,
+}
+
+/// Polarity of a fet from its model name
+pub fn polarity(model: &str) -> Option<Polarity> {
+    let model = model.to_lowercase();
+    if model.contains("pfet") {
+        Some(Polarity::P)
+    } else if model.contains("nfet") {
+        Some(Polarity::N)
+    } else {
+        None
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -202,6 +220,16 @@ pub struct Device {
     pub bulk: String,
     pub model: String,
     pub params: String,
+}
+
+impl Device {
+    /// The device's SPICE line, with its newline
+    pub fn line(&self) -> String {
+        format!(
+            "{} {} {} {} {} {} {}\n",
+            self.name, self.drain, self.gate, self.source, self.bulk, self.model, self.params
+        )
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -268,11 +296,8 @@ impl Subckt {
     /// Write the subcircuit back as SPICE text
     pub fn render(&self) -> String {
         let mut text = format!(".subckt {} {}\n", self.name, self.ports.join(" "));
-        for d in &self.devices {
-            text.push_str(&format!(
-                "{} {} {} {} {} {} {}\n",
-                d.name, d.drain, d.gate, d.source, d.bulk, d.model, d.params
-            ));
+        for device in &self.devices {
+            text.push_str(&device.line());
         }
         text.push_str(".ends\n");
         text

@@ -164,7 +164,8 @@ pub fn characterise(setup: &Setup, build: &Path) -> Result<(Vec<CellTables>, Vec
     let library = KitLibrary::read(&setup.kit.liberty_tt())?;
     let folder = build.join(FRESH_STATE);
     let liberty = &setup.config.liberty;
-    let plans: Vec<CellPlan> = cell::plans(&setup.kit, &library, &liberty.sources(), &folder, FRESH_STATE)?;
+    let fresh = crate::charz::netlist::GateShift::FRESH;
+    let plans: Vec<CellPlan> = cell::plans(&setup.kit, &library, &liberty.sources(), &folder, FRESH_STATE, fresh)?;
 
     let mut logic_results = Vec::new();
     for plan in &plans {

@@ -1,6 +1,6 @@
 // Threshold-shift sources
 
-use crate::kit::{Device, Subckt};
+use crate::kit::{Device, Polarity, Subckt, polarity};
 
 /// Global nodes that carry the shifts, in volts
 pub const NODE_DVTP: &str = "zr_dvtp";
@@ -8,23 +8,6 @@ pub const NODE_DVTN: &str = "zr_dvtn";
 /// Top-level sources that drive those nodes, changed with `alter`
 pub const SOURCE_DVTP: &str = "vzr_dvtp";
 pub const SOURCE_DVTN: &str = "vzr_dvtn";
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Polarity {
-    P,
-    N,
-}
-
-pub fn polarity(model: &str) -> Option<Polarity> {
-    let model = model.to_lowercase();
-    if model.contains("pfet") {
-        Some(Polarity::P)
-    } else if model.contains("nfet") {
-        Some(Polarity::N)
-    } else {
-        None
-    }
-}
 
 /// How a derived cell's devices see the shifts
 #[derive(Debug, Clone, Copy, PartialEq)]

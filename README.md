@@ -43,6 +43,8 @@ The flow prints its progress per step and writes its reports under build/reports
 
 Every simulating command takes `-j N` (default one worker per core), `--config FILE` (default the built-in flows/default.toml), `--build DIR` (default build) and `--no-cache`.
 
+`zigringvth flow` and `zigringvth liberty` also take `--ageing-a VALUE` (in V/s^(1/6)) and `--ageing-times LIST` (seconds, comma-separated, such as `1e5,1e7,3.15e8`), which replace the `a` and `times` of the configuration's `[ageing]` section. A non-positive a, a negative, zero or repeated time, or a value that is not a number is refused with an error that names the option, before anything is simulated.
+
 `zigringvth invert` works from any folder, because the committed calibration of the built-in configuration is built into the binary. `--calibration FILE` reads another file, and `--config FILE` reads the calibration that the configuration names. The answer gives both fits and the half that the split fit used:
 
 ```
@@ -177,6 +179,16 @@ The flow then maps tests/cases/isolation.v (an AND with a sleep input, a buffer,
 
 In the proof each cell behaves as the kit's functional Verilog says and never as the Liberty under test says, so a wrong function or latch group in the file is caught. The kit's latch model instantiates the UDP sky130_fd_sc_hd__udp_dlatch$lP, which Yosys cannot read, so tests/cases/udp_dlatch_lp.v stands in for it under the same name and port order. Because of the latch the proof is sequential. async2sync turns each latch into a register and a multiplexer, and `sat -tempinduct` proves the miter of source and netlist with both sides starting from zero. A counterexample in the base case fails the check with its signal table, and so does an induction that has not closed after 4 steps.
 
+### Ageing states
+
+The NBTI ageing of a die is modelled as ΔVtp(t) = a·t^(1/6) with ΔVtn = 0. The coefficient a and the stress times come from the `[ageing]` section of the configuration (a = 2 mV/s^(1/6) at 1e5, 1e7 and 3.15e8 s in flows/default.toml) or from the command-line options above. Each state is named by its stress time (age_1e5s, age_1e7s, age_3p15e8s), and the fresh state (t = 0) is always made.
+
+For each state, the netlist of each cell is written to build/STATE/CELL.spice. It is the plain netlist of the fresh state (the kit's SPICE, or the CDL for the level shifter) with a voltage source in series with the gate of every pMOS, so that the internal gate is the external gate plus ΔVtp, as in the rings. An nMOS gets a source (internal gate = external gate − ΔVtn) only when ΔVtn is not zero. The subcircuit keeps its name and ports, and every device keeps its name and line apart from the gate node. The header comment gives the state and both shifts. The fresh netlist has no sources and is written as before, so its cached results stay valid.
+
+Note that the shift is applied to every pMOS of a cell at once. In silicon a pMOS that is under stress for a smaller share of the time ages less, but duty-cycle-dependent ageing is not modelled, so every pMOS of a cell gets the full ΔVtp of its state.
+
+tests/aged.rs checks on lpflow_clkbufkapwr_2 and on the CDL level shifter that the device count is unchanged and that each pMOS gate has exactly one source. It then simulates the output pMOS of the aged lpflow_clkbufkapwr_2 at ΔVtp = 52 mV at DC, and compares its drain current with that of the same device alone at the same terminal voltages, with the gate raised by ΔVtp. The two must agree within 0.1 %. With the gate lowered by ΔVtp instead, the current differs by about 15 %, so a source of the wrong sign fails the test.
+
 ## Sign-off
 
 signoff/rings.toml configures `signoff` for the ring monitor. It includes signoff/rings.limits.toml, a copy of the specification's locked limits that must never be edited (copy it again from the specification's lock folder when the lock changes). Its only bench, `inversion`, is the acceptance run, which writes its report and JSON record into the signoff run folder. CI runs `signoff run signoff/rings.toml` whole and fails unless it ends in SIGNOFF PASS or in SIGNOFF OPEN on rows of signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off.
@@ -198,6 +210,8 @@ signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It include
 | F4 | f4_load_index_scaled.patch: the last load index of every table scaled by 1000 | arcs |
 | F5 | f5_isobufsrc_rise_fall_swapped.patch: rise and fall exchanged on the A→X arc of isobufsrc_4 | arcs |
 
+A third fault, F6 (f6_pmos_shift_reversed.patch), reverses the sign of the pMOS gate source in the aged netlist writer. No signoff check would catch it, because the aged Liberty and the netlist that signoff simulates would agree. Its entry therefore runs the polarity test of tests/aged.rs, which must fail on the patched copy with the message that the aged cell's pMOS and the device alone at the raised gate draw different currents.
+
 After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the flow's record, and a one-cell excerpt of the written file beside it. Note that report.json gives a bench figure only as `spec.ROW`, under the name of the [[spec]] row that holds it to its limit. The report therefore finds the rows on `latch_constraints.failures` and `latch_constraints.worst_pushout_pct` in the configuration that the run names (signoff/lpflow_plain.toml and the files it includes, relative to `--project`) and says plainly when no row names a figure or report.json lacks its value.
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
@@ -209,10 +223,10 @@ The source tree has one folder for each part of the method, and a module imports
 | folder | contents |
 |---|---|
 | src/sim/ | libngspice session, worker pool, job kinds, result cache, deck rendering, the period, edge and probe measurements that run inside a worker, waveform crossings |
-| src/kit/ | kit paths and netlists, the kit's tt Liberty reader |
+| src/kit/ | kit paths and netlists, device polarity from the model name, the kit's tt Liberty reader |
 | src/report/ | run line, file writing, Markdown tables, median and worst, histograms |
 | src/monitor/ | rings, shift sources and the shift study, fits, calibration, inversion, states, the ring grid, acceptance, convergence and the inversion report |
-| src/charz/ | cell plans, DC logic check, characterisation, the latch's sequences and constraint searches, grid refinement, tables |
+| src/charz/ | cell plans and netlists with the gate sources of a state, DC logic check, characterisation, the latch's sequences and constraint searches, grid refinement, tables |
 | src/geometry/ | the geometry study, its record, choice rules, orthogonality and reach, figures and report |
 | src/liberty/ | Liberty writer and reader of written constraints, the flow's Liberty step, the latch constraint bench, Yosys mapping check, Liberty report |
 | src/benchmark/ | ring grid and cell table benchmarks |
