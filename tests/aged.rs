@@ -25,15 +25,21 @@ const TOLERANCE: f64 = 1e-3;
 /// Output pMOS of the clock buffer, on while A is high
 const CHOSEN: &str = "X2";
 
+fn words<'a>(line: &&'a str) -> Vec<&'a str> {
+    line.split_whitespace().collect()
+}
+
 /// Check one written aged netlist line by line against the plain subcircuit
 fn check_aged(fresh: &Subckt, text: &str, shift: GateShift) {
     let lines: Vec<&str> = text.lines().collect();
-    assert!(lines[0].starts_with(&format!("* {} for the age_1e7s state (dVtp = +29.36 mV, dVtn = ", fresh.name)), "{}", lines[0]);
+    let dvtn = if shift.dvtn == 0.0 { "0".to_string() } else { format!("{:+.2}", shift.dvtn * 1e3) };
+    let state = format!("* {} for the age_1e7s state (dVtp = {:+.2} mV, dVtn = {dvtn} mV), ", fresh.name, shift.dvtp * 1e3);
+    assert!(lines[0].starts_with(&state), "{}", lines[0]);
     assert_eq!(lines[1], format!(".subckt {} {}", fresh.name, fresh.ports.join(" ")));
     assert_eq!(*lines.last().unwrap(), ".ends");
     let body = &lines[2..lines.len() - 1];
-    let sources: Vec<Vec<&str>> = body.iter().filter(|l| l.starts_with('V')).map(|l| l.split_whitespace().collect()).collect();
-    let devices: Vec<Vec<&str>> = body.iter().filter(|l| !l.starts_with('V')).map(|l| l.split_whitespace().collect()).collect();
+    let sources: Vec<Vec<&str>> = body.iter().filter(|l| l.starts_with('V')).map(words).collect();
+    let devices: Vec<Vec<&str>> = body.iter().filter(|l| !l.starts_with('V')).map(words).collect();
     assert_eq!(devices.len(), fresh.devices.len(), "device count of {}", fresh.name);
 
     let mut shifted = 0;
@@ -47,7 +53,7 @@ fn check_aged(fresh: &Subckt, text: &str, shift: GateShift) {
             None => panic!("{} {} is not a fet", fresh.name, device.name),
         };
 
-        // Every word but the gate is the plain line's
+        // Compare every word but the gate
         for (index, (word, plain_word)) in written.iter().zip(&plain).enumerate() {
             if index != 2 {
                 assert_eq!(word, plain_word, "{}: {}", fresh.name, written.join(" "));
@@ -59,7 +65,7 @@ fn check_aged(fresh: &Subckt, text: &str, shift: GateShift) {
             continue;
         };
 
-        // Exactly one source drives the inner gate, from the plain gate, and nothing else uses that node
+        // Find the one source on the inner gate, fed from the plain gate
         shifted += 1;
         let inner = written[2];
         let feeding: Vec<&Vec<&str>> = sources.iter().filter(|s| s[1] == inner).collect();
@@ -125,7 +131,8 @@ fn metered(text: &str, device: &str) -> String {
 }
 
 fn op_job(label: &str, deck: String, vectors: Vec<String>) -> Job {
-    Job { label: label.to_string(), deck, alters: Vec::new(), measure: Measure::Vectors { analysis: "op".to_string(), vectors } }
+    let measure = Measure::Vectors { analysis: "op".to_string(), vectors };
+    Job { label: label.to_string(), deck, alters: Vec::new(), measure }
 }
 
 /// Drain current of the chosen pMOS alone, at the cell's terminal voltages and another gate voltage
@@ -210,11 +217,15 @@ fn aged_pmos_polarity_matches_the_device_alone_with_its_gate_raised() {
     let outcomes = pool.run("device alone", &jobs).unwrap();
     let [raised, lowered] = [0, 1].map(|index| outcomes[index].vectors().unwrap()["vzr_meter#branch"][0]);
     let difference = |current: f64| (current - raised).abs() / raised.abs();
-    eprintln!("  raised {raised:.6e} A ({:.2e} from the cell), lowered {lowered:.6e} A ({:.2e})", difference(in_cell), difference(lowered));
+    eprintln!(
+        "  raised {raised:.6e} A ({:.2e} from the cell), lowered {lowered:.6e} A ({:.2e})",
+        difference(in_cell),
+        difference(lowered)
+    );
 
     assert!(
         difference(in_cell) <= TOLERANCE,
-        "the aged cell's pMOS {} draws {in_cell:e} A but the device alone at the gate raised by dVtp draws {raised:e} A",
+        "the aged cell's pMOS {} draws {in_cell:e} A, but the device alone at the gate raised by dVtp draws {raised:e} A",
         device.name
     );
     assert!(

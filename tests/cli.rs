@@ -237,7 +237,7 @@ fn bad_ageing_options_are_refused_before_any_simulation() {
             assert!(!ok, "{stdout}{stderr}");
             assert!(stderr.contains(says), "{stderr}");
 
-            // Nothing was started: the build folder holds no cache and no run folder
+            // Check that nothing started: no build folder, so no cache and no run folder
             assert!(!build.exists(), "{} was made: {stderr}", build.display());
             assert!(!stderr.contains("step 1"), "{stderr}");
         }
