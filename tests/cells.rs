@@ -15,7 +15,7 @@ use zigringvth::charz::characterise::{self, point_job};
 use zigringvth::charz::function::Expr;
 use zigringvth::charz::logic;
 use zigringvth::charz::netlist::{self, GateShift, Source};
-use zigringvth::charz::table::ARC_BOUND;
+use zigringvth::charz::table::REFINE_BOUND;
 use zigringvth::config::Config;
 use zigringvth::kit::liberty::KitLibrary;
 use zigringvth::kit::{CELLS, Kit, Subckt};
@@ -255,7 +255,7 @@ fn pin_capacitance_agrees_with_a_small_signal_analysis() {
     // Characterise the cell for its charge-over-swing capacitance
     eprintln!("capacitance: characterising {CLOCK_BUFFER}");
     let limits = Config::load(None).unwrap().liberty.limits();
-    let tables = characterise::cell_tables(&kit, &library.header, &pool, &plan, ARC_BOUND, &limits).unwrap();
+    let tables = characterise::cell_tables(&kit, &library.header, &pool, &plan, None, REFINE_BOUND, &limits).unwrap();
     let pin = tables.capacitance.iter().find(|c| c.pin == "A").unwrap();
     assert_eq!(pin.point, (arc.grid.index_1[arc.grid.index_1.len() / 2], load));
 
@@ -436,9 +436,10 @@ fn rise_and_fall_match_a_hand_measurement() {
     let load = arc.grid.index_2[arc.grid.index_2.len() / 2];
     eprintln!("edges: {ISOLATION_BUFFER} A->X at ({slew} ns, {load} pF)");
 
-    // Run the product's point job
+    // Run the product's point job, stepped by the output edges of the pilot at the fastest slew
     let deck = plan.arc_deck(&kit, arc).unwrap();
-    let job = point_job(&library.header, &plan, arc, &deck, slew, load).unwrap();
+    let (pilot, _) = characterise::pilot(&library.header, &pool, &plan, arc, &deck, &arc.grid).unwrap();
+    let job = point_job(&library.header, &plan, arc, &deck, slew, load, pilot.expected(load)).unwrap();
     let table = pool.run("point job", &[job]).unwrap()[0].edge().unwrap().clone();
 
     // Check the thresholds the hand deck assumes, 50 % for delays and 20 to 80 % for slews

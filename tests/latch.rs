@@ -5,7 +5,7 @@ mod common;
 use common::{kit, pool, scratch};
 use std::path::Path;
 use zigringvth::charz::cell::{self, CellPlan};
-use zigringvth::charz::constraint::{self, Point, Sequence};
+use zigringvth::charz::constraint::{self, Point, Sequence, Stepping};
 use zigringvth::charz::logic;
 use zigringvth::charz::netlist::{GateShift, Source};
 use zigringvth::kit::liberty::KitLibrary;
@@ -47,7 +47,7 @@ fn hold_of_falling_data_is_negative_with_a_fast_enable_and_slow_data() {
     // Falling D at SLEEP_B 10 ps and D 500 ps, where the kit's own hold is -0.35 ns
     let point = Point { sequence: Sequence::Hold { data_rises: false }, enable_slew: 0.01, data_slew: 0.5 };
     eprintln!("latch: {}", point.describe(latch));
-    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &[point]).unwrap();
+    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &[(point, point.window(&library.header))], Stepping::Search).unwrap();
     let hold = &found[0];
     eprintln!(
         "  hold {:.4} ns after {} runs, Q within {:.2} % of its rail there",
@@ -73,7 +73,7 @@ fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
     // Setup: the output never follows the data, even with the data settled long before
     let setup = Point { sequence: Sequence::Setup { data_rises: true }, enable_slew: 0.5, data_slew: 0.01 };
     eprintln!("latch: {} on {}", setup.describe(latch), path.display());
-    let error = format!("{:#}", constraint::search(&kit, &library.header, &pool, &plan, latch, &[setup]).unwrap_err());
+    let error = format!("{:#}", constraint::search(&kit, &library.header, &pool, &plan, latch, &[(setup, setup.window(&library.header))], Stepping::Search).unwrap_err());
     eprintln!("  {error}");
     assert!(error.contains("setup of rising D at SLEEP_B 0.5 ns, D 0.01 ns"), "{error}");
     assert!(error.contains("never switches"), "{error}");
@@ -81,7 +81,7 @@ fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
     // Hold: the stored 0 is never disturbed, so the window's failing end passes
     let hold = Point { sequence: Sequence::Hold { data_rises: true }, enable_slew: 0.01, data_slew: 1.5 };
     eprintln!("latch: {} on {}", hold.describe(latch), path.display());
-    let error = format!("{:#}", constraint::search(&kit, &library.header, &pool, &plan, latch, &[hold]).unwrap_err());
+    let error = format!("{:#}", constraint::search(&kit, &library.header, &pool, &plan, latch, &[(hold, hold.window(&library.header))], Stepping::Search).unwrap_err());
     eprintln!("  {error}");
     assert!(error.contains("hold of rising D at SLEEP_B 0.01 ns, D 1.5 ns"), "{error}");
     assert!(error.contains("does not bracket") && error.contains("passes already"), "{error}");

@@ -10,7 +10,7 @@ use crate::kit::Kit;
 use crate::kit::liberty::Header;
 use crate::charz::timing::{settle_time, step_limit, thresholds};
 use crate::sim::edge::{EdgeRequest, EdgeResult};
-use crate::sim::job::{Job, Measure};
+use crate::sim::job::{Job, Measure, Outcome};
 use crate::sim::pool::Pool;
 use anyhow::{Context, Result, bail};
 use std::collections::HashMap;
@@ -123,6 +123,31 @@ fn values_ns(result: &EdgeResult) -> Vec<f64> {
         .collect()
 }
 
+/// The job of one point of a combinational or a latch arc
+#[allow(clippy::too_many_arguments)]
+fn arc_job(
+    header: &Header,
+    plan: &CellPlan,
+    arc: &ArcPlan,
+    deck: &str,
+    slew: f64,
+    load: f64,
+    expected: Option<(f64, f64)>,
+) -> Result<Job> {
+    match (arc.kind, &plan.latch) {
+        (ArcKind::RisingEdge, Some(latch)) => latch::opening_job(header, plan, latch, deck, slew, load, expected),
+        _ => point_job(header, plan, arc, deck, slew, load, expected),
+    }
+}
+
+/// The delays and slews of one point's outcome
+fn arc_result(header: &Header, plan: &CellPlan, arc: &ArcPlan, outcome: &Outcome) -> Result<EdgeResult> {
+    match (arc.kind, &plan.latch) {
+        (ArcKind::RisingEdge, Some(_)) => latch::opening_result(header, plan, outcome.probe()?),
+        _ => Ok(outcome.edge()?.clone()),
+    }
+}
+
 /// The runs at the grid's fastest input slew, with the fine step, and the output edges they give
 pub fn pilot(
     header: &Header,
@@ -136,10 +161,15 @@ pub fn pilot(
     let jobs = grid
         .index_2
         .iter()
-        .map(|&load| point_job(header, plan, arc, deck, slew, load, None))
+        .map(|&load| arc_job(header, plan, arc, deck, slew, load, None))
         .collect::<Result<Vec<_>>>()?;
     let outcomes = pool.run(&format!("{} {}, pilot at {slew} ns", plan.name(), arc.name()), &jobs)?;
-    let edges = outcomes.iter().map(|o| o.edge().cloned()).collect::<Result<Vec<_>>>()?;
+    let edges = grid
+        .index_2
+        .iter()
+        .zip(&outcomes)
+        .map(|(load, o)| arc_result(header, plan, arc, o).with_context(|| format!("at ({slew} ns, {load} pF)")))
+        .collect::<Result<Vec<_>>>()?;
     let pilot = Pilot::new(&grid.index_2, &edges)?;
     let runs = grid.index_2.iter().map(|&load| (slew, load)).zip(edges).collect();
     Ok((pilot, runs))
@@ -156,28 +186,18 @@ pub fn arc_tables(
     bound: Bound,
     limits: &Limits,
 ) -> Result<(ArcTables, HashMap<(u64, u64), EdgeResult>)> {
-    let latch = match (arc.kind, &plan.latch) {
-        (ArcKind::Combinational, _) => None,
-        (ArcKind::RisingEdge, Some(latch)) => Some(latch),
+    let deck = match (arc.kind, &plan.latch) {
+        (ArcKind::Combinational, _) => plan.arc_deck(kit, arc)?,
+        (ArcKind::RisingEdge, Some(latch)) => plan.latch_deck(kit, latch)?,
         (ArcKind::RisingEdge, None) => bail!("{} {}: a rising_edge arc needs a latch", plan.name(), arc.name()),
-    };
-    let deck = match latch {
-        Some(latch) => plan.latch_deck(kit, latch)?,
-        None => plan.arc_deck(kit, arc)?,
     };
     let mut results: HashMap<(u64, u64), EdgeResult> = HashMap::new();
     let title = format!("{} {}", plan.name(), arc.name());
     let key = |slew: f64, load: f64| (slew.to_bits(), load.to_bits());
 
     // Run the fastest input slew first, so that every other point is stepped by its output edge
-    let pilot = match latch {
-        Some(_) => None,
-        None => {
-            let (pilot, runs) = pilot(header, pool, plan, arc, &deck, grid).with_context(|| title.clone())?;
-            results.extend(runs.into_iter().map(|((slew, load), edge)| (key(slew, load), edge)));
-            Some(pilot)
-        }
-    };
+    let (pilot, runs) = pilot(header, pool, plan, arc, &deck, grid).with_context(|| title.clone())?;
+    results.extend(runs.into_iter().map(|((slew, load), edge)| (key(slew, load), edge)));
 
     let mut round = 0;
     let refinement = refine::refine(grid, TABLES.len(), bound, limits, |points| {
@@ -185,21 +205,11 @@ pub fn arc_tables(
         let missing: Vec<(f64, f64)> = points.iter().copied().filter(|&(s, l)| !results.contains_key(&key(s, l))).collect();
         let jobs = missing
             .iter()
-            .map(|&(slew, load)| match (latch, &pilot) {
-                (Some(latch), _) => latch::opening_job(header, plan, latch, &deck, slew, load),
-                (None, pilot) => {
-                    let expected = pilot.as_ref().and_then(|p| p.expected(load));
-                    point_job(header, plan, arc, &deck, slew, load, expected)
-                }
-            })
+            .map(|&(slew, load)| arc_job(header, plan, arc, &deck, slew, load, pilot.expected(load)))
             .collect::<Result<Vec<_>>>()?;
         let outcomes = pool.run(&format!("{title}, batch {round}"), &jobs)?;
         for (&(slew, load), outcome) in missing.iter().zip(outcomes) {
-            let edge = match latch {
-                Some(_) => latch::opening_result(header, plan, outcome.probe()?)
-                    .with_context(|| format!("{title} at ({slew} ns, {load} pF)"))?,
-                None => outcome.edge()?.clone(),
-            };
+            let edge = arc_result(header, plan, arc, &outcome).with_context(|| format!("{title} at ({slew} ns, {load} pF)"))?;
             results.insert(key(slew, load), edge);
         }
         Ok(points.iter().map(|&(s, l)| values_ns(&results[&key(s, l)])).collect())

@@ -26,6 +26,28 @@ pub const RAIL_SHARE: f64 = 0.1;
 /// Half-width of a search window around an earlier library's setup or hold, in ns
 pub const NARROW: f64 = 0.1;
 
+/// Largest time step of a search run, in seconds
+pub const SEARCH_STEP: f64 = 10e-12;
+
+/// How finely a constraint run is stepped
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Stepping {
+    /// The searches' own largest step. A run ends in a pass or a fail of its rule, which a coarser step moves by a
+    /// few ps of offset at most, while a 2 ps step from start to stop makes each run several times slower.
+    Search,
+    /// A tenth of the fastest ramp and at most 2 ps, as a table point without an expected edge is stepped
+    Fine,
+}
+
+impl Stepping {
+    fn step(self, header: &Header, point: &Point) -> f64 {
+        match self {
+            Stepping::Search => SEARCH_STEP,
+            Stepping::Fine => step_limit(&[Ramps::of(header, point.enable_slew), Ramps::of(header, point.data_slew)]),
+        }
+    }
+}
+
 /// One sequence of the latch's data and enable
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Sequence {
@@ -213,7 +235,16 @@ fn output_edge(sequence: Sequence) -> (bool, bool) {
 }
 
 /// The job of one run: `at` is the offset (setup, hold) or the width (pulse) in ns
-pub fn job(header: &Header, plan: &CellPlan, latch: &LatchPlan, deck: &str, point: &Point, at: f64) -> Result<Job> {
+#[allow(clippy::too_many_arguments)]
+pub fn job(
+    header: &Header,
+    plan: &CellPlan,
+    latch: &LatchPlan,
+    deck: &str,
+    point: &Point,
+    at: f64,
+    stepping: Stepping,
+) -> Result<Job> {
     let line = timeline(header, plan, latch, point, at).with_context(|| point.describe(latch))?;
     let output = plan.output.to_lowercase();
     let swing = plan.level(&plan.output)?;
@@ -229,7 +260,7 @@ pub fn job(header: &Header, plan: &CellPlan, latch: &LatchPlan, deck: &str, poin
     };
     let request = ProbeRequest {
         tstop: stop,
-        tmax: step_limit(&[Ramps::of(header, point.enable_slew), Ramps::of(header, point.data_slew)]),
+        tmax: stepping.step(header, point),
         probes: vec![watched, Probe::Value { node: output, at: stop }],
     };
     let alters = vec![
@@ -337,6 +368,7 @@ pub fn search(
     plan: &CellPlan,
     latch: &LatchPlan,
     points: &[(Point, (f64, f64))],
+    stepping: Stepping,
 ) -> Result<Vec<Found>> {
     let deck = plan.latch_deck(kit, latch)?;
     let swing = plan.level(&plan.output)?;
@@ -351,8 +383,8 @@ pub fn search(
     // Run both window ends: the passing end is each search's reference
     let mut jobs = Vec::new();
     for search in &searches {
-        jobs.push(job(header, plan, latch, &deck, &search.point, search.interval.pass)?);
-        jobs.push(job(header, plan, latch, &deck, &search.point, search.interval.fail)?);
+        jobs.push(job(header, plan, latch, &deck, &search.point, search.interval.pass, stepping)?);
+        jobs.push(job(header, plan, latch, &deck, &search.point, search.interval.fail, stepping)?);
     }
     let outcomes = pool.run(&format!("{} constraint windows", plan.name()), &jobs)?;
     for (search, pair) in searches.iter_mut().zip(outcomes.chunks(2)) {
@@ -395,7 +427,7 @@ pub fn search(
         round += 1;
         let jobs = open
             .iter()
-            .map(|&(index, at)| job(header, plan, latch, &deck, &searches[index].point, at))
+            .map(|&(index, at)| job(header, plan, latch, &deck, &searches[index].point, at, stepping))
             .collect::<Result<Vec<_>>>()?;
         let outcomes = pool.run(&format!("{} constraint bisection, step {round}", plan.name()), &jobs)?;
         for (&(index, at), outcome) in open.iter().zip(outcomes) {
@@ -499,7 +531,7 @@ pub fn latch_tables(
         .into_iter()
         .map(|point| Ok((point, window(header, &point, earlier)?)))
         .collect::<Result<Vec<_>>>()?;
-    let found = search(kit, header, pool, plan, latch, &points)?;
+    let found = search(kit, header, pool, plan, latch, &points, Stepping::Search)?;
     let runs: usize = found.iter().map(|f| f.runs).sum();
     eprintln!("{}: {} constraints found in {runs} runs", plan.name(), found.len());
     let tables = tables(latch, &found)?;

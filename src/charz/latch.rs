@@ -242,6 +242,15 @@ pub fn step_limit(ramps: &[Ramps]) -> f64 {
     crate::sim::deck::round3((fastest * 1e-9 / 10.0).min(MAX_STEP))
 }
 
+/// Step of the opening sequence: the table points' rule on the enable ramps and the faster output edge, and never
+/// coarser than the data ramp's tenth while no output edge is expected
+fn opening_step(enable: Ramps, data: Ramps, expected: Option<(f64, f64)>) -> f64 {
+    match expected {
+        Some((rise, fall)) => crate::charz::timing::step_limit(enable.rise.min(enable.fall) * 1e-9, Some(rise.min(fall))),
+        None => step_limit(&[enable, data]),
+    }
+}
+
 /// Source names of the latch deck
 fn source(pin: &str) -> String {
     format!("v{}", pin.to_lowercase())
@@ -249,7 +258,15 @@ fn source(pin: &str) -> String {
 
 /// The enable-to-output sequence of one table point: the latch stores the old data, the data moves while it is
 /// closed, and the enable opens it, once for a rising and once for a falling output
-pub fn opening_job(header: &Header, plan: &CellPlan, latch: &LatchPlan, deck: &str, slew: f64, load: f64) -> Result<Job> {
+pub fn opening_job(
+    header: &Header,
+    plan: &CellPlan,
+    latch: &LatchPlan,
+    deck: &str,
+    slew: f64,
+    load: f64,
+    expected: Option<(f64, f64)>,
+) -> Result<Job> {
     if !(slew > 0.0 && load > 0.0) {
         bail!("{} {}->{}: table point ({slew} ns, {load} pF) is not positive", plan.name(), latch.enable, plan.output);
     }
@@ -279,7 +296,7 @@ pub fn opening_job(header: &Header, plan: &CellPlan, latch: &LatchPlan, deck: &s
 
     let request = ProbeRequest {
         tstop: stop * 1e-9,
-        tmax: step_limit(&[enable, data]),
+        tmax: opening_step(enable, data, expected),
         probes: opening_probes(header, plan, latch, [open_1, close_2, data_down - data.fall / 2.0, open_2, stop], enable)?,
     };
     Ok(Job {

@@ -1,7 +1,7 @@
 // Latch constraint bench
 
 use crate::charz::cell::CellPlan;
-use crate::charz::constraint::{self, Point, Sequence, Verdict};
+use crate::charz::constraint::{self, Point, Sequence, Stepping, Verdict};
 use crate::charz::latch::{ConstraintKind, LatchPlan};
 use crate::kit::Kit;
 use crate::kit::liberty::Header;
@@ -98,8 +98,8 @@ pub fn check(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, written: 
     let mut jobs = Vec::new();
     for (point, at) in &points {
         let (_, pass_end) = point.window(header);
-        jobs.push(constraint::job(header, plan, latch, &deck, point, pass_end)?);
-        jobs.push(constraint::job(header, plan, latch, &deck, point, *at)?);
+        jobs.push(constraint::job(header, plan, latch, &deck, point, pass_end, Stepping::Search)?);
+        jobs.push(constraint::job(header, plan, latch, &deck, point, *at, Stepping::Search)?);
     }
     let outcomes = pool.run(&format!("{} written constraints", plan.name()), &jobs)?;
     let mut checked = Vec::new();

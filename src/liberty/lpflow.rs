@@ -8,7 +8,7 @@ use crate::charz::netlist::GateShift;
 use crate::charz::table::REFINE_BOUND;
 use crate::config::AgeingState;
 use crate::kit::liberty::KitLibrary;
-use crate::liberty::writer;
+use crate::liberty::{derates, writer};
 use crate::report::write_file;
 use crate::setup::Setup;
 use anyhow::{Context, Result, bail};
@@ -407,6 +407,38 @@ pub fn sample_path(build: &Path, library: &str) -> PathBuf {
     build.join("lib/samples").join(format!("{library}.sample.lib"))
 }
 
+/// The derate table of every ageing state against the fresh library, its CSV, OpenSTA scripts and report
+pub fn derate(setup: &Setup, build: &Path, written: &[Written]) -> Result<Vec<derates::DerateRow>> {
+    let Some((fresh, aged)) = written.split_first() else {
+        bail!("no library was written, so there is nothing to derate");
+    };
+    if fresh.state.ageing.is_some() {
+        bail!("the first library written is not the fresh one");
+    }
+    let states = aged
+        .iter()
+        .map(|w| {
+            let state = w.state.ageing.clone().expect("every library after the first is aged");
+            Ok((state, derates::arc_delays(&w.cells)?))
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let rows = derates::table(&derates::arc_delays(&fresh.cells)?, &states)?;
+    let csv = derates::csv_path(build);
+    write_file(&csv, &derates::to_csv(&rows)?)?;
+
+    // One script per state for the fresh library
+    let run = setup.run_line()?;
+    for (state, _) in &states {
+        let own: Vec<derates::DerateRow> = rows.iter().filter(|r| r.state == state.name).cloned().collect();
+        let script = derates::script_path(build, &state.name);
+        write_file(&script, &derates::sta_script(FRESH_LIBRARY, state, &run, &own)?)?;
+    }
+    let report = build.join("reports/derates.md");
+    write_file(&report, &derates::report_text(&rows, &run)?)?;
+    eprintln!("liberty: derates of {} states in {}, scripts beside it and the report in {}", states.len(), csv.display(), report.display());
+    Ok(rows)
+}
+
 /// Characterise and write the fresh library, then each ageing state's from the fresh grids
 pub fn libraries(setup: &Setup, build: &Path) -> Result<Vec<Written>> {
     let states = states(&setup.config);
@@ -416,6 +448,8 @@ pub fn libraries(setup: &Setup, build: &Path) -> Result<Vec<Written>> {
         let start = written.first().map(|fresh| fresh.cells.as_slice());
         written.push(write_state(setup, build, state, start)?);
     }
+
+    derate(setup, build, &written)?;
 
     // Hold each left-out part to its pending row
     let left_out: Vec<LeftOut> = written.iter().flat_map(|w| w.record.left_out.clone()).collect();
