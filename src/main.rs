@@ -202,15 +202,18 @@ enum Commands {
         #[arg(long)]
         netlist: PathBuf,
         /// Written Liberty file whose constraints are judged
-        #[arg(long, default_value = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib")]
-        liberty: PathBuf,
+        #[arg(long, conflicts_with = "corner", required_unless_present = "corner")]
+        liberty: Option<PathBuf>,
+        /// State whose written library is judged, as signoff names the corner (tt, age_1e7s)
+        #[arg(long)]
+        corner: Option<String>,
         #[arg(long, default_value = "sky130_fd_sc_hd__lpflow_inputisolatch_1")]
         cell: String,
         /// Report file; the JSON record is written beside it
         #[arg(long, default_value = "build/reports/latch_constraints.md")]
         report: PathBuf,
     },
-    /// Write the Liberty report from a signoff run and the library record, and a one-cell sample
+    /// Write the Liberty report from a signoff run and the library record
     LibertyReport {
         /// Root of the project, which holds the signoff configurations
         #[arg(long, default_value = ".")]
@@ -225,10 +228,6 @@ enum Commands {
         library: PathBuf,
         #[arg(long, default_value = "reports/liberty.md")]
         output: PathBuf,
-        #[arg(long, default_value = "reports/sky130_fd_sc_hd_lpflow__tt_025C_1v80.sample.lib")]
-        sample: PathBuf,
-        #[arg(long, default_value = "sky130_fd_sc_hd__lpflow_isobufsrc_4")]
-        sample_cell: String,
     },
     /// Serve jobs on stdin and stdout (started by the other commands)
     #[command(hide = true)]
@@ -364,21 +363,24 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Commands::Mapping { liberty, design, work } => mapping_command(&liberty, &design, &work),
-        Commands::LatchConstraints { common, netlist, liberty, cell, report } => {
+        Commands::LatchConstraints { common, netlist, liberty, corner, cell, report } => {
             let setup = Setup::new(&common.options())?;
+            let liberty = match (liberty, corner) {
+                (Some(path), _) => path,
+                (None, Some(corner)) => zigringvth::liberty::lpflow::corner_library(&setup.config, &corner, &common.build)?,
+                (None, None) => anyhow::bail!("name the library by --liberty or --corner"),
+            };
             let record = zigringvth::liberty::latch_bench::run(&setup, &netlist, &liberty, &cell, &report)?;
             print!("{}", zigringvth::liberty::latch_bench::figures(&record)?);
             Ok(())
         }
-        Commands::LibertyReport { project, signoff, record, library, output, sample, sample_cell } => {
+        Commands::LibertyReport { project, signoff, record, library, output } => {
             zigringvth::liberty::report::run(&zigringvth::liberty::report::Paths {
                 project,
                 signoff,
                 record,
                 library,
                 output,
-                sample,
-                sample_cell,
             })
         }
         Commands::Benchmark { common, part, report } => benchmark::command(&common.options(), part, &report),

@@ -97,7 +97,7 @@ pub fn inverter() -> CellTables {
     let refinement = Refinement { grid, tables, bound: ARC_BOUND, checks: vec![], rounds: 1, misses: vec![] };
     let plan = CellPlan {
         kit,
-        subckt: Subckt { name: "nokit_inv".into(), ports: vec![], devices: vec![] },
+        subckt: Subckt { name: "nokit_inv".into(), ports: vec![], devices: vec![], sources: vec![] },
         source: Source::KitSpice,
         netlist: "nokit_inv.spice".into(),
         output: "Y".into(),
@@ -215,7 +215,7 @@ pub fn latch() -> CellTables {
 
     let cell = CellPlan {
         kit,
-        subckt: Subckt { name: "nokit_latch".into(), ports: vec![], devices: vec![] },
+        subckt: Subckt { name: "nokit_latch".into(), ports: vec![], devices: vec![], sources: vec![] },
         source: Source::KitSpice,
         netlist: "nokit_latch.spice".into(),
         output: "Q".into(),

@@ -146,6 +146,9 @@ fn millivolts(volts: f64) -> String {
 
 /// The subcircuit with a source in series with every shifted gate: pMOS gate = gate + dVtp, nMOS gate = gate - dVtn
 pub fn aged(cell: &Subckt, shift: GateShift) -> Result<String> {
+    if let Some(source) = cell.sources.first() {
+        bail!("{} already holds the source `{source}`, so it is no plain netlist to shift", cell.name);
+    }
     if !(shift.dvtp.is_finite() && shift.dvtn.is_finite()) {
         bail!("the shifts of {} are not numbers: dVtp = {} V, dVtn = {} V", cell.name, shift.dvtp, shift.dvtn);
     }
@@ -255,6 +258,14 @@ mod tests {
         let error = aged(&taken, shift).unwrap_err().to_string();
         assert!(error.contains("already has a node x0_g"), "{error}");
         assert!(written("nan", GateShift { dvtp: f64::NAN, dvtn: 0.0 }).is_err());
+
+        // An aged netlist read back keeps its sources and is not shifted twice
+        let text = written("twice", shift).unwrap();
+        let again = Subckt::find(&text, "nokit_inv").unwrap();
+        assert_eq!(again.sources, ["VX0 x0_g A dc 5.2e-2"]);
+        assert_eq!(again.devices[0].gate, "x0_g");
+        let error = aged(&again, shift).unwrap_err().to_string();
+        assert!(error.contains("already holds the source `VX0 x0_g A dc 5.2e-2`"), "{error}");
         assert!(written("infinite", GateShift { dvtp: 0.052, dvtn: f64::INFINITY }).is_err());
     }
 

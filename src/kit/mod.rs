@@ -237,6 +237,8 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    /// Voltage sources inside the subcircuit, such as an aged netlist's gate-series shifts, as written
+    pub sources: Vec<String>,
 }
 
 impl Subckt {
@@ -275,8 +277,13 @@ impl Subckt {
         let header: Vec<&str> = lines[0].split_whitespace().collect();
         let ports = header[2..].iter().map(|s| s.to_string()).collect();
         let mut devices = Vec::new();
+        let mut sources = Vec::new();
         for line in &lines[1..lines.len() - 1] {
             let words: Vec<&str> = line.split_whitespace().collect();
+            if words[0].to_lowercase().starts_with('v') && words.len() >= 4 {
+                sources.push(line.clone());
+                continue;
+            }
             if !words[0].to_lowercase().starts_with('x') || words.len() < 6 {
                 bail!("subcircuit {name}: unexpected line `{line}`");
             }
@@ -290,12 +297,15 @@ impl Subckt {
                 params: words[6..].join(" "),
             });
         }
-        Ok(Subckt { name: name.to_string(), ports, devices })
+        Ok(Subckt { name: name.to_string(), ports, devices, sources })
     }
 
     /// Write the subcircuit back as SPICE text
     pub fn render(&self) -> String {
         let mut text = format!(".subckt {} {}\n", self.name, self.ports.join(" "));
+        for source in &self.sources {
+            text.push_str(&format!("{source}\n"));
+        }
         for device in &self.devices {
             text.push_str(&device.line());
         }

@@ -219,6 +219,18 @@ pub fn states(config: &crate::config::Config) -> Vec<LibraryState> {
         .collect()
 }
 
+/// The written library of the state that a signoff corner names
+pub fn corner_library(config: &crate::config::Config, corner: &str, build: &Path) -> Result<PathBuf> {
+    let states = states(config);
+    match states.iter().find(|state| state.corner() == corner) {
+        Some(state) => Ok(state.path(build)),
+        None => {
+            let names: Vec<&str> = states.iter().map(|state| state.corner()).collect();
+            bail!("no state of the configuration is named {corner} (it has {})", names.join(", "))
+        }
+    }
+}
+
 /// DC check every cell at a state, then characterise the ones that pass, from an earlier library's grids if given
 pub fn characterise(
     setup: &Setup,
@@ -547,6 +559,13 @@ mod tests {
         assert_eq!(left_out[0].pending_key(), "liberty:nokit_inv/tt/A-Y");
         assert_eq!(left_out[1].pending_key(), "lpflow_plain:liberty:nokit_inv/tt/present");
         assert!(left_out[1].pending_row().starts_with("lpflow_plain:liberty:nokit_inv/tt/present  no arc"));
+
+        // An aged library's parts stand under its own corner
+        let mut cell = inverter();
+        cell.arcs[0].refinement.misses = vec![miss(0.5, 0.200, 0.2300)];
+        let aged = screen(vec![cell], "age_1e7s").1;
+        assert_eq!(aged[0].pending_key(), "liberty:nokit_inv/age_1e7s/A-Y");
+        assert_eq!(aged[1].pending_key(), "lpflow_plain:liberty:nokit_inv/age_1e7s/present");
     }
 
     #[test]
@@ -616,6 +635,91 @@ mod tests {
         }
         let rows = parse_pending("# comment\n\nzigringvth:a \t first reason \n", "made-up list").unwrap();
         assert_eq!(rows, [PendingRow { key: "zigringvth:a".into(), reason: "first reason".into() }]);
+    }
+
+    /// The corners of a signoff configuration as (name, lib paths, unlike_kit)
+    fn corners(text: &str) -> Result<Vec<(String, Vec<String>, Option<String>)>> {
+        let value: toml::Value = toml::from_str(text)?;
+        let corners = value.get("corner").and_then(|c| c.as_array()).ok_or_else(|| anyhow::anyhow!("no [[corner]]"))?;
+        corners
+            .iter()
+            .map(|corner| {
+                let name = corner.get("name").and_then(|n| n.as_str()).ok_or_else(|| anyhow::anyhow!("a corner without a name"))?;
+                let lib = corner
+                    .get("lib")
+                    .and_then(|l| l.as_array())
+                    .map(|l| l.iter().filter_map(|p| p.as_str().map(str::to_string)).collect())
+                    .unwrap_or_default();
+                let unlike = corner.get("unlike_kit").and_then(|u| u.as_str()).map(str::to_string);
+                Ok((name.to_string(), lib, unlike))
+            })
+            .collect()
+    }
+
+    /// Fail unless each state of the flow is a corner that reads its library, aged ones unlike the kit with their shift
+    fn check_corners(states: &[LibraryState], text: &str) -> Result<()> {
+        let corners = corners(text)?;
+        for state in states {
+            let path = state.path(Path::new("build")).display().to_string();
+            let Some((_, lib, unlike)) = corners.iter().find(|(name, ..)| name == state.corner()) else {
+                bail!("no corner {}", state.corner());
+            };
+            if lib != &[path.clone()] {
+                bail!("corner {} reads {lib:?}, not {path}", state.corner());
+            }
+            if let Some(ageing) = &state.ageing {
+                let shift = format!("dVtp = {:+.2} mV", ageing.dvtp * 1e3);
+                if !unlike.as_ref().is_some_and(|u| u.contains(&shift)) {
+                    bail!("corner {} has no unlike_kit reason with {shift}", state.corner());
+                }
+            }
+        }
+        Ok(())
+    }
+
+    #[test]
+    fn signoff_has_a_corner_for_every_state() {
+        eprintln!("lpflow: signoff/lpflow_plain.toml has a corner with the library of each state of the default flow");
+        let states = states(&crate::config::Config::load(None).unwrap());
+        assert_eq!(states.len(), 4);
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff").join(format!("{SIGNOFF_NAME}.toml"));
+        let text = std::fs::read_to_string(path).unwrap();
+        check_corners(&states, &text).unwrap();
+
+        eprintln!("lpflow: a missing corner, a wrong library and a wrong shift fail");
+        let error = check_corners(&states, &text.replace("name = \"age_1e7s\"", "name = \"age_1e6s\"")).unwrap_err();
+        assert!(error.to_string().contains("no corner age_1e7s"), "{error}");
+        let error = check_corners(&states, &text.replace("__age_1e5s.lib", "__age_1e7s.lib")).unwrap_err();
+        assert!(error.to_string().contains("corner age_1e5s reads"), "{error}");
+        let error = check_corners(&states, &text.replace("+29.36 mV", "+29.37 mV")).unwrap_err();
+        assert!(error.to_string().contains("dVtp = +29.36 mV"), "{error}");
+    }
+
+    #[test]
+    fn a_corner_names_its_library() {
+        eprintln!("lpflow: the library of a signoff corner, and an unknown corner");
+        let config = crate::config::Config::load(None).unwrap();
+        let path = corner_library(&config, "age_3p15e8s", Path::new("build")).unwrap();
+        assert_eq!(path, Path::new("build/lib/aged/sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_3p15e8s.lib"));
+        assert_eq!(corner_library(&config, "tt", Path::new("build")).unwrap(), fresh_library_path(Path::new("build")));
+        let error = corner_library(&config, "nokit", Path::new("build")).unwrap_err().to_string();
+        assert!(error.contains("no state of the configuration is named nokit (it has tt, age_1e5s"), "{error}");
+    }
+
+    #[test]
+    fn aged_libraries_are_named_by_their_state() {
+        eprintln!("lpflow: library names, paths and comments of the fresh and an aged state");
+        let states = states(&crate::config::Config::load(None).unwrap());
+        assert_eq!(states[0].library(), FRESH_LIBRARY);
+        assert_eq!(states[0].corner(), "tt");
+        assert_eq!(states[0].shift(), GateShift::FRESH);
+        assert_eq!(states[2].library(), "sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_1e7s");
+        assert_eq!(
+            states[2].path(Path::new("build")),
+            Path::new("build/lib/aged/sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_1e7s.lib")
+        );
+        let comment = states[2].describe();
+        assert!(comment.contains("A = 2 mV/s^(1/6) and t = 1e7 s: dVtp = +29.36 mV, dVtn = +0.00 mV"), "{comment}");
     }
 
     #[test]

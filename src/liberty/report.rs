@@ -2,7 +2,6 @@
 
 use crate::charz::characterise::TABLES;
 use crate::charz::table::ARC_BOUND;
-use crate::kit::liberty::KitLibrary;
 use crate::liberty::constraints::{WrittenLatch, parse_latch};
 use crate::liberty::latch_report::{self, BenchFigure, LATCH_FIGURES, SpecSection, bench_figures, read_spec, spec_rows};
 use crate::liberty::lpflow::{ArcSummary as RecordArc, FRESH_STATE, LibraryRecord as Record, signoff_arc};
@@ -762,8 +761,6 @@ pub struct Paths {
     pub record: PathBuf,
     pub library: PathBuf,
     pub output: PathBuf,
-    pub sample: PathBuf,
-    pub sample_cell: String,
 }
 
 pub fn run(paths: &Paths) -> Result<()> {
@@ -816,30 +813,15 @@ pub fn run(paths: &Paths) -> Result<()> {
 
     let report = markdown(&paths.library, &record, &signoff, &rows, &library_sha, &latches)?;
 
-    // Cut the sample and read it back as Liberty
-    let comment = format!(
-        "Excerpt of {} with the cell {}, written by `zigringvth liberty-report` from the run {}",
-        paths.library.display(),
-        paths.sample_cell,
-        record.run
-    );
-    let text = sample(&library_text, &paths.sample_cell, &comment)?;
-    let parsed = KitLibrary::parse(&text).context("the sample does not parse as Liberty")?;
-    if parsed.cell_names() != [paths.sample_cell.clone()] {
-        bail!("the sample holds the cells {:?}, not only {}", parsed.cell_names(), paths.sample_cell);
-    }
-
-    // Write only once both texts are whole
     write_file(&paths.output, &report)?;
     eprintln!("liberty report: wrote {}", paths.output.display());
-    write_file(&paths.sample, &text)?;
-    eprintln!("liberty report: wrote {}", paths.sample.display());
     Ok(())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::kit::liberty::KitLibrary;
 
     fn lookup(table_ps: f64, ngspice_ps: f64) -> Lookup {
         Lookup {
@@ -1227,8 +1209,6 @@ library ("nokit_tt") {
             record: folder.join("record.json"),
             library: library.clone(),
             output: folder.join("out/liberty.md"),
-            sample: folder.join("out/sample.lib"),
-            sample_cell: "nokit_buf_1".into(),
         };
 
         write_report(&sha256_hex(library_text.as_bytes()));
@@ -1239,10 +1219,6 @@ library ("nokit_tt") {
             report.contains("| latch_constraints.failures | none | absent, because no [[spec]] row names the figure | no item |"),
             "{report}"
         );
-        let sample = std::fs::read_to_string(&paths.sample).unwrap();
-        assert!(sample.starts_with("/* Excerpt of "), "{sample}");
-        assert!(sample.contains("from the run `zigringvth liberty`, test */"), "{sample}");
-        assert_eq!(KitLibrary::parse(&sample).unwrap().cell_names(), ["nokit_buf_1"]);
 
         write_report(&sha256_hex(b"another library"));
         let error = format!("{:#}", run(&paths).unwrap_err());

@@ -103,6 +103,7 @@ impl Transistor {
                 model: self.model().to_string(),
                 params: format!("w={:.0}u l={:.0}u", width * 1e6, length * 1e6),
             }],
+            sources: vec![],
         }
     }
 }
