@@ -36,11 +36,15 @@ and the test or run that now covers it. A finding whose part is not built yet sa
    * - DR3
      - A derate taken as a ratio at every table point turns negative where the fresh delay is a small difference of
        two edges (18 ps fresh and −3 ps aged at ΔVtp = 52 mV for clkinvkapwr_1 at a 1.5 ns input slew and 0.5 fF,
-       from the plan review's probe runs; the project has not simulated aged cells yet).
+       from the plan review's probe runs).
      - high
      - One least-squares ratio per arc and edge over points whose fresh delay is at least 10 % of the input slew and
-       at least 5 ps.
-     - Not built yet (``zigringvth:ageing-derates``).
+       at least 5 ps. The least and greatest per-point ratios above the floor are reported beside it.
+     - ``floor_at_ten_percent_of_slew`` and ``floor_at_five_ps`` (a point exactly at the floor is used and one just
+       past it is not), ``least_and_greatest_in_both_orders``, ``arc_with_no_point_above_the_floor_fails``,
+       ``non_positive_derate_is_refused`` and ``derate_by_hand_from_two_points``, in src/liberty/derates.rs. The
+       derate table of the clean-clone CI run that reports/derates.md names. The comparison of inferred with direct
+       derates is not built yet (``zigringvth:inferred-derates``).
    * - DR4
      - A stop rule of a 5-period spread under 1e-4 at a step of P/200 never converges at 30 % of the grid points
        (the plan review's probe of the k = 20, m = 30 grid; reports/ring_convergence.md gives the project's own
@@ -207,8 +211,11 @@ tree, with one OpenSTA probe on the kit library. Five more cases were raised.
        the ring grid instead of simulating the whole grid, and the geometry test runs on stored periods. The table
        point speed-up to 4.5 points per core-second is measured by the benchmark before the ageing states are added,
        and an aged latch search starts from the fresh constraint.
-     - The two-core time of the clean-clone CI of this landing, and the per-step times that tests/run.sh prints. The
-       speed-up is not built yet (``zigringvth:ageing-derates``).
+     - The two-core time of the clean-clone CI of this landing, and the per-step times that tests/run.sh prints.
+       reports/benchmark.md gives the table-point rate of one arc with the new step rule and its agreement with the
+       2 ps-step values, which the benchmark requires to 0.5 % or 0.2 ps, and the latch's constraints found at the
+       searches' 10 ps step against the 2 ps step. ``a_narrow_window_must_bracket`` in tests/latch.rs runs an aged
+       search from the fresh value.
    * - DR15
      - A fall capacitance matched by delay can sit 28 % below the whole-swing charge (clkinvkapwr_1 A), which fails
        signoff's factor of 1.35 on every landing.
@@ -222,8 +229,10 @@ tree, with one OpenSTA probe on the kit library. Five more cases were raised.
      - Refinement to signoff's own 5 % or 2 ps leaves no room for the faster step rule or the differences between
        the tool's decks and signoff's (up to 0.77 % at a grid point, reported by the reviewer).
      - medium
-     - The project refines to 3.5 % or 1.4 ps.
-     - Not built yet: the refinement bound is still 5 % or 2 ps (``zigringvth:refinement-bound``).
+     - The project refines to 3.5 % or 1.4 ps, for the fresh and every aged file.
+     - ``a_miss_inside_the_arc_bound_still_splits`` (a between point at 4 % splits its interval) and the refinement
+       tests at the new bound in src/charz/refine.rs, and signoff's between-point items of every corner in the
+       clean-clone CI run.
    * - DR17
      - A 3×3 geometry study cannot form the split fit, and a 5×5 study with ring runs is far over a two-minute test.
      - medium

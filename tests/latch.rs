@@ -47,7 +47,8 @@ fn hold_of_falling_data_is_negative_with_a_fast_enable_and_slow_data() {
     // Falling D at SLEEP_B 10 ps and D 500 ps, where the kit's own hold is -0.35 ns
     let point = Point { sequence: Sequence::Hold { data_rises: false }, enable_slew: 0.01, data_slew: 0.5 };
     eprintln!("latch: {}", point.describe(latch));
-    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &[(point, point.window(&library.header))], Stepping::Search).unwrap();
+    let windows = [(point, point.window(&library.header))];
+    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Search).unwrap();
     let hold = &found[0];
     eprintln!(
         "  hold {:.4} ns after {} runs, Q within {:.2} % of its rail there",
@@ -73,7 +74,9 @@ fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
     // Setup: the output never follows the data, even with the data settled long before
     let setup = Point { sequence: Sequence::Setup { data_rises: true }, enable_slew: 0.5, data_slew: 0.01 };
     eprintln!("latch: {} on {}", setup.describe(latch), path.display());
-    let error = format!("{:#}", constraint::search(&kit, &library.header, &pool, &plan, latch, &[(setup, setup.window(&library.header))], Stepping::Search).unwrap_err());
+    let windows = [(setup, setup.window(&library.header))];
+    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Search).unwrap_err();
+    let error = format!("{error:#}");
     eprintln!("  {error}");
     assert!(error.contains("setup of rising D at SLEEP_B 0.5 ns, D 0.01 ns"), "{error}");
     assert!(error.contains("never switches"), "{error}");
@@ -81,8 +84,47 @@ fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
     // Hold: the stored 0 is never disturbed, so the window's failing end passes
     let hold = Point { sequence: Sequence::Hold { data_rises: true }, enable_slew: 0.01, data_slew: 1.5 };
     eprintln!("latch: {} on {}", hold.describe(latch), path.display());
-    let error = format!("{:#}", constraint::search(&kit, &library.header, &pool, &plan, latch, &[(hold, hold.window(&library.header))], Stepping::Search).unwrap_err());
+    let windows = [(hold, hold.window(&library.header))];
+    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Search).unwrap_err();
+    let error = format!("{error:#}");
     eprintln!("  {error}");
     assert!(error.contains("hold of rising D at SLEEP_B 0.01 ns, D 1.5 ns"), "{error}");
     assert!(error.contains("does not bracket") && error.contains("passes already"), "{error}");
+}
+
+#[test]
+fn a_narrow_window_must_bracket() {
+    let (kit, library) = kit();
+    let folder = scratch("latch", "narrow");
+    let pool = pool(2, &folder);
+    let cells = [(LATCH.to_string(), Source::KitSpice)];
+    let shift = GateShift { dvtp: 0.052, dvtn: 0.0 };
+    let plan = cell::plans(&kit, &library, &cells, &folder, "age_3p15e8s", shift).unwrap().remove(0);
+    let latch = plan.latch.as_ref().unwrap();
+    let point = Point { sequence: Sequence::Hold { data_rises: false }, enable_slew: 0.01, data_slew: 0.5 };
+
+    // Search the aged latch over the whole window, then over a narrow one around that value
+    eprintln!("latch: {} at dVtp = 52 mV, whole window and a window of 0.1 ns either side", point.describe(latch));
+    let whole = [(point, point.window(&library.header))];
+    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &whole, Stepping::Search).unwrap();
+    let centre = found[0].value;
+    let narrow = [(point, (centre - constraint::NARROW, centre + constraint::NARROW))];
+    let near = constraint::search(&kit, &library.header, &pool, &plan, latch, &narrow, Stepping::Search).unwrap();
+    eprintln!(
+        "  whole window {:.4} ns in {} runs, narrow window {:.4} ns in {} runs",
+        centre,
+        found[0].runs,
+        near[0].value,
+        near[0].runs
+    );
+    assert!((near[0].value - centre).abs() <= 2.0 * constraint::RESOLUTION, "{} against {centre}", near[0].value);
+    assert!(near[0].runs < found[0].runs);
+
+    // A narrow window that misses the edge fails with the point named
+    let away = [(point, (centre - 0.3 - constraint::NARROW, centre - 0.3 + constraint::NARROW))];
+    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &away, Stepping::Search).unwrap_err();
+    let error = format!("{error:#}");
+    eprintln!("  0.3 ns away: {error}");
+    assert!(error.contains("hold of falling D at SLEEP_B 0.01 ns, D 0.5 ns"), "{error}");
+    assert!(error.contains("does not bracket"), "{error}");
 }

@@ -515,6 +515,9 @@ pub fn window(header: &Header, point: &Point, earlier: Option<&LatchTables>) -> 
         bail!("the earlier {} table has no point at ({}, {}) ns", kind.timing_type(), point.enable_slew, point.data_slew);
     };
     let centre = table.value(i, j);
+    if !(whole.0 < centre && centre < whole.1) {
+        bail!("the earlier {} of {centre} ns lies outside the whole window {whole:?} ns", kind.timing_type());
+    }
     Ok(((centre - NARROW).max(whole.0), (centre + NARROW).min(whole.1)))
 }
 
@@ -626,6 +629,37 @@ mod tests {
         let held = judge(hold, 1.8, &Observation { delay: None, end: 1.8, excursion: 0.18 }, &reference).unwrap();
         assert!(held.passes && (held.figure_pct - 10.0).abs() < 1e-9);
         assert!(!judge(hold, 1.8, &Observation { delay: None, end: 1.8, excursion: 0.1801 }, &reference).unwrap().passes);
+    }
+
+    #[test]
+    fn a_narrow_window_sits_around_the_earlier_value() {
+        eprintln!("constraint: windows around an earlier setup and hold, clipped to the whole window");
+        let latch = made_up_latch();
+        let header = crate::charz::made_up::header();
+        let earlier = tables(&latch, &found(&latch, |_, _| 0.3)).unwrap();
+        let hold = Point { sequence: Sequence::Hold { data_rises: false }, enable_slew: 0.5, data_slew: 1.5 };
+        let value = earlier.constraints[3].table.value(1, 1);
+        let (fail, pass) = window(&header, &hold, Some(&earlier)).unwrap();
+        assert!((fail - (value - NARROW)).abs() < 1e-12 && (pass - (value + NARROW)).abs() < 1e-12, "{fail} {pass}");
+        assert_eq!(window(&header, &hold, None).unwrap(), hold.window(&header));
+
+        // A pulse keeps its whole window, and a window never reaches past the whole one
+        let pulse = Point { sequence: Sequence::Pulse { output_rises: true }, enable_slew: 0.5, data_slew: 0.01 };
+        assert_eq!(window(&header, &pulse, Some(&earlier)).unwrap(), pulse.window(&header));
+        let whole = hold.window(&header);
+        let mut near_end = earlier.clone();
+        near_end.constraints[3].table = Table::new(vec![0.01, 0.5], vec![0.01, 1.5], vec![whole.1 - 0.05; 4]).unwrap();
+        assert_eq!(window(&header, &hold, Some(&near_end)).unwrap(), (whole.1 - 0.05 - NARROW, whole.1));
+        let mut outside = earlier.clone();
+        outside.constraints[3].table = Table::new(vec![0.01, 0.5], vec![0.01, 1.5], vec![whole.1 + 0.05; 4]).unwrap();
+        assert!(window(&header, &hold, Some(&outside)).unwrap_err().to_string().contains("outside the whole window"));
+
+        eprintln!("constraint: an earlier library without the table or the point fails");
+        let off_grid = Point { enable_slew: 0.2, ..hold };
+        assert!(window(&header, &off_grid, Some(&earlier)).unwrap_err().to_string().contains("no point at (0.2, 1.5)"));
+        let mut none = earlier.clone();
+        none.constraints.retain(|c| c.kind != ConstraintKind::Hold);
+        assert!(window(&header, &hold, Some(&none)).unwrap_err().to_string().contains("no hold_falling table"));
     }
 
     fn made_up_latch() -> LatchPlan {

@@ -1,6 +1,6 @@
 # zigringvth
 
-zigringvth infers the pMOS and nMOS threshold shifts (ΔVtp, ΔVtn) of a sky130 die from the frequencies of three ring oscillators, and writes Liberty for the sky130_fd_sc_hd lpflow kapwr clock and isolation cells, so far at the fresh state. Every number comes from ngspice runs that the tool drives itself through libngspice's shared API.
+zigringvth infers the pMOS and nMOS threshold shifts (ΔVtp, ΔVtn) of a sky130 die from the frequencies of three ring oscillators, and writes Liberty for the sky130_fd_sc_hd lpflow kapwr clock and isolation cells at the fresh state and at each NBTI ageing state, with a per-arc derate table and OpenSTA derate scripts. Every number comes from ngspice runs that the tool drives itself through libngspice's shared API.
 
 The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 11 stages, and each stage is loaded by k = 10 base-size inverters. In the pMOS-scaled ring only the stage's pMOS devices are multiplied by m = 30, and in the nMOS-scaled ring only its nMOS device. The geometry study below chose k and m. From the frequencies F0, F1 and F2 the tool forms T0 = 1/(n·F0) and T12 = 1/(n·F1) − 1/(n·F2), and inverts the pair with a committed calibration. The calibration holds nested quadratic fits of T0 and T12 over a 9×9 grid of shifts from −100 mV to +100 mV, once over the whole grid (the single fit) and once over each half of it (the split fit). Newton's method with a uniqueness check solves for the shifts with both. The method follows section 3 of "A transistor threshold measurement method that uses no measuring instrument".
 
@@ -25,11 +25,11 @@ The flow prints its progress per step and writes its reports under build/reports
 
 | command | what it does |
 |---|---|
-| `zigringvth flow` | shift-method study, ring pilots, the calibration check on the whole grid (or with `--calibration-check sample` on nine grid points), acceptance run, then the fresh Liberty and its Yosys mapping check |
-| `zigringvth liberty` | DC logic check and characterisation of the lpflow cells, and the fresh Liberty file |
+| `zigringvth flow` | shift-method study, ring pilots, the calibration check on the whole grid (or with `--calibration-check sample` on nine grid points), acceptance run, then the Liberty of the fresh and every ageing state with the derates, and the Yosys mapping check of the fresh file |
+| `zigringvth liberty` | DC logic check and characterisation of the lpflow cells at the fresh and every ageing state, a Liberty file per state, the derate table and its OpenSTA scripts |
 | `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result sequentially equivalent to the source |
-| `zigringvth latch-constraints --netlist FILE` | simulates the latch at every setup, hold and pulse width written in the fresh Liberty file and prints `failures` and `worst_pushout_pct` |
-| `zigringvth liberty-report` | writes reports/liberty.md and the one-cell sample from a signoff run of signoff/lpflow_plain.toml |
+| `zigringvth latch-constraints --netlist FILE --corner STATE` | simulates the latch at every setup, hold and pulse width written in the Liberty file of a state (or of `--liberty FILE`) and prints `failures` and `worst_pushout_pct` |
+| `zigringvth liberty-report` | writes reports/liberty.md from a signoff run of signoff/lpflow_plain.toml |
 | `zigringvth calibrate` | simulates the ring grid and writes the calibration file named in the configuration |
 | `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv`, `split_worst_dvtp_mv`, `split_worst_dvtn_mv` and `unsolved_states`, and writes its report, a JSON record and two histograms |
 | `zigringvth accept --seed N` | the same with the off-grid states drawn from seed N in place of the configuration's, so you can read the monitor on states that entered no fit and chose nothing (the report and the JSON record name the seed) |
@@ -118,7 +118,7 @@ Every report and generated file names the run that made it in one line: the comm
 
 ## Characterisation and Liberty
 
-`zigringvth liberty` (step 5 of the flow) writes build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib for six cells:
+`zigringvth liberty` (step 5 of the flow) writes build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib for six cells, and then one file for each ageing state (see Ageing states below):
 
 | cell | arcs | notes |
 |---|---|---|
@@ -133,9 +133,11 @@ The kit's tt Liberty is read for its header (units, thresholds, slew derate, vol
 
 Each cell netlist is written to build/tt/CELL.spice, and that file is both what the tool characterises and what signoff simulates. Before any table, the netlist is checked at DC through every input state against the cell's function, and a cell whose output is not within 10 % of a rail is refused with the failing state. The kit's plain SPICE of lpflow_lsbuf_lh_isowell_4 fails this check: its output nMOS stack ends on net a_424_82#, which never reaches VGND, so X sits at 0.43 V with A low. The kit's CDL connects that stack to VGND, so the plain netlist of this cell is taken from the CDL. Its M devices become calls of the kit's fet subcircuits with w, l and m kept, and the CDL's layout parameters (mult, sa, sb, sd, topography, area, perim) are dropped, as the kit's SPICE has none of them.
 
-Every table point is one transient of decks/cell_arc.sp with both output edges. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. The time step is at most 2 ps, and a run whose output does not start and end at its rails is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
+Every table point is two transients of decks/cell_arc.sp, one for each input edge. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. Each transient starts from the DC solution at the rail the input leaves, and the data callback ends it once the ramp is over and the output is within 2 % of its new rail. An output that does not start within 10 % of its rail, or has not settled by 1 ns + 1.5 ramps + 25 ns/pF × load after the ramp, is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
 
-Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 5 % or 2 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid. A test in tests/cells.rs simulates every input pin again in a separate `ngspice -b` run on build/tt/CELL.spice and integrates the input source's current with `.meas tran ... INTEG`. Each written rise_capacitance and fall_capacitance must agree with that run within 2 %.
+The points at the arc's fastest input slew run first, with a step of at most 2 ps (a tenth of the ramp when that is shorter), because a fast output edge after a slow input ramp reads up to 2 ps slow at a 10 ps step. Their output slews then set the step of every other point of the same or a larger load: a twentieth of the faster of the input ramp and the output slew of the edge that the transient drives, never under the 2 ps rule. reports/benchmark.md compares every point of one arc with the 2 ps-step values of one transient over the whole settling time, and the benchmark fails when any value differs by more than 0.5 % or 0.2 ps.
+
+Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 3.5 % or 1.4 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds. The bound is tighter than signoff's 5 % or 2 ps, so that the step rule and the small differences between the characteriser's decks and signoff's fit inside signoff's bound. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid. A test in tests/cells.rs simulates every input pin again in a separate `ngspice -b` run on build/tt/CELL.spice and integrates the input source's current with `.meas tran ... INTEG`. Each written rise_capacitance and fall_capacitance must agree with that run within 2 %.
 
 ### The isolation latch
 
@@ -144,7 +146,7 @@ lpflow_inputisolatch_1 is a latch that is open while SLEEP_B is high and holds D
 | arc | timing_type | how it is simulated |
 |---|---|---|
 | D→Q | combinational, positive_unate | as a combinational arc of decks/cell_arc.sp with SLEEP_B held high |
-| SLEEP_B→Q | rising_edge, non_unate | decks/latch.sp: the latch stores 0, D rises while it is closed, SLEEP_B opens it (cell_rise), then the same with 1 and a falling D (cell_fall) |
+| SLEEP_B→Q | rising_edge, non_unate | decks/latch.sp: the latch stores 0, D rises while it is closed, SLEEP_B opens it (cell_rise), then the same with 1 and a falling D (cell_fall); stepped as the table points are, by the pilot at the fastest SLEEP_B slew |
 | D to SLEEP_B | setup_falling, hold_falling | rise_constraint and fall_constraint on the kit cell's 3×3 grid, index_1 the SLEEP_B slew and index_2 the D slew |
 | SLEEP_B | min_pulse_width | rise_constraint over the kit cell's three SLEEP_B slews |
 
@@ -158,7 +160,7 @@ Setup and hold are signed offsets between the 50 % crossings of D and of the fal
 | hold | D moves after SLEEP_B falls | the earliest D change at which Q stays within 10 % of the stored rail for the whole run |
 | pulse width | D moves while the latch is closed, SLEEP_B opens for one pulse, and D moves back once it has closed | the shortest pulse, between SLEEP_B's 50 % crossings, after which the SLEEP_B→Q delay is at most 10 % above its value for a wide pulse and Q holds the new value |
 
-Each constraint is found by bisection to 1 ps over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The run at the window's passing end gives the settled delay. A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each bisection step is one batch for the workers.
+Each constraint is found by bisection to 1 ps over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The run at the window's passing end gives the settled delay. A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each bisection step is one batch for the workers. A search run is held to a largest step of 10 ps rather than 2 ps, because it only has to pass or fail its rule, and a run several nanoseconds long at 2 ps costs several times more. reports/benchmark.md compares the 42 constraints found at both steps.
 
 `zigringvth latch-constraints --netlist FILE` is the bench that holds the written values to their rules. It reads the setup, hold and pulse-width tables from the written Liberty file, never from the characteriser, simulates the latch at every written point (both D edges of setup and hold, both Q edges of the pulse width, 48 points), judges each against a run at its window's passing end, and prints `failures` and `worst_pushout_pct`. It writes a table of every point to its report. signoff runs it with the netlist that it simulates, and a spec row holds `failures` at 0.
 
@@ -166,8 +168,10 @@ An arc that still misses after the last round is left out of the file, and a cel
 
 | part | key in signoff/pending |
 |---|---|
-| cell | `lpflow_plain:liberty:CELL/tt/present` |
-| arc | `liberty:CELL/tt/A-X` |
+| cell | `lpflow_plain:liberty:CELL/STATE/present` |
+| arc | `liberty:CELL/STATE/A-X` |
+
+STATE is the state the file was written for, tt for the fresh one or the state's name (age_1e7s).
 
 The arc key carries no configuration name, because signoff only notes a missing arc in a models library and a row under `lpflow_plain` would have nothing failing under it. When a row is missing or lacks the figure, the error names the key and gives the whole row to add. A missing or garbled signoff/pending fails the step even when nothing is left out.
 
@@ -187,6 +191,19 @@ For each state, the netlist of each cell is written to build/STATE/CELL.spice. I
 
 Note that the shift is applied to every pMOS of a cell at once. In silicon a pMOS that is under stress for a smaller share of the time ages less, but duty-cycle-dependent ageing is not modelled, so every pMOS of a cell gets the full ΔVtp of its state.
 
+Each state gets a Liberty file of its own, build/lib/aged/sky130_fd_sc_hd_lpflow__tt_025C_1v80__STATE.lib, with the library name sky130_fd_sc_hd_lpflow__tt_025C_1v80__STATE and a comment that gives a, t and both shifts. Its tables start from the fresh file's written grid, not the kit's, and are refined again to 3.5 % or 1.4 ps wherever the aged table misses between points, so an aged file can carry more points than the fresh one. The latch's aged setup and hold searches start from the fresh constraint with a window of ±0.1 ns around it (the pulse-width searches keep their whole window). A narrow window must still bracket the rule's edge, and one that does not is an error that names the point, never a value. Every file is written as its state ends, with its JSON record, and a one-cell excerpt of its first cell goes to build/lib/samples/, which the committed copies under reports/ must equal (signoff's `rebuilt` check).
+
+The derate of an arc at a state is one number for each output edge, the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of its aged to its fresh delay. It is taken over the fresh table's points whose fresh delay is at least 10 % of the input slew and at least 5 ps, because below that the delay is a small difference of two edges and can turn negative once aged. The aged tables themselves keep every point. The table goes to build/derates/derates.csv with one row per state, cell, arc and edge, giving the derate, the least and greatest per-point ratio above the floor and the number of points used. An arc with no point above the floor, a fresh point that the aged grid lacks, or an arc missing from an aged file is an error that names it. The flow also writes build/reports/derates.md, whose committed copy is reports/derates.md.
+
+For each state, build/lib/derates/derate_STATE.tcl lets you time a design at that state with the fresh library:
+
+```
+read_liberty build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib
+source build/lib/derates/derate_age_3p15e8s.tcl
+```
+
+The script holds `set_timing_derate -cell_delay` per library cell and edge, the greatest derate of the cell's arcs as `-late` and the least as `-early`. OpenSTA applies `-rise` and `-fall` of a cell delay derate to the arc's input edge, so each output edge's derate is placed on the input edge that causes it (the same edge for a positive-unate arc, the other for a negative-unate one, both for a non-unate one). tests/sta.rs reads the fresh library with every script in `sta` and fails on any warning. OpenSTA warns about a derate above 2.0, so such a state would fail that test.
+
 tests/aged.rs checks on lpflow_clkbufkapwr_2 and on the CDL level shifter that the device count is unchanged and that each pMOS gate has exactly one source. It then simulates the output pMOS of the aged lpflow_clkbufkapwr_2 at ΔVtp = 52 mV at DC, and compares its drain current with that of the same device alone at the same terminal voltages, with the gate raised by ΔVtp. The two must agree within 0.1 %. With the gate lowered by ΔVtp instead, the current differs by about 15 %, so a source of the wrong sign fails the test.
 
 ## Sign-off
@@ -203,7 +220,7 @@ The configuration plants three faults, each a patch under tests/faults/ that sig
 
 A fault run copies build/cache, so it simulates again only the rings whose decks the patch changes, and it reads them against the committed calibration, just as a faulty die is read against a good calibration. After a signoff run, `zigringvth inversion-report` writes reports/inversion.md from its folder build/signoff/rings, with the figures that each fault moved.
 
-signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It includes signoff/lpflow_plain.limits.toml from the specification's lock, lists the six cells, names the fresh file as the `lib` of the tt corner, and sets each cell's netlist to the file characterised (`netlist = "build/{corner}/{cell}.spice"`). signoff reads the file with OpenSTA and Yosys, runs its own logic check, simulates every table at a grid point and a between point, and compares the delays and slews with the kit's tables (a median of at most 25 % on plain netlists; the project's goal is 15 %). signoff also simulates the latch at one point of each setup, hold and pulse-width table and 30 % short of it. The bench `latch_constraints` runs `zigringvth latch-constraints` on signoff's netlist, and the spec row `latch_constraints` requires its `failures` to be 0. A cell or arc left out of the file must stand in signoff/pending as described above. Two faults patch the Liberty writer, and each build writes the library again from the cached runs, so nothing is simulated:
+signoff/lpflow_plain.toml configures `signoff` for the Liberty files on plain netlists. It includes signoff/lpflow_plain.limits.toml from the specification's lock, lists the six cells, names the fresh file as the `lib` of the tt corner, adds one corner for each ageing state of flows/default.toml (tt models, 1.8 V, 25 C, the state's file, and `unlike_kit` with the reason, because the kit ships no aged tables), and sets each cell's netlist to the file characterised (`netlist = "build/{corner}/{cell}.spice"`, so an aged corner simulates the netlist with the gate sources). A test holds the corners to the states of the built-in configuration. signoff reads the file with OpenSTA and Yosys, runs its own logic check, simulates every table at a grid point and a between point, and compares the delays and slews with the kit's tables (a median of at most 25 % on plain netlists; the project's goal is 15 %). signoff also simulates the latch at one point of each setup, hold and pulse-width table and 30 % short of it. The bench `latch_constraints` runs `zigringvth latch-constraints` on signoff's netlist of each corner with that corner's library, and the spec row `latch_constraints` requires its `failures` to be 0. The `rebuilt` check holds every committed sample under reports/ to the one the flow has just written. A cell or arc left out of the file must stand in signoff/pending as described above. Two faults patch the Liberty writer, and each build writes the libraries again from the cached runs, so nothing is simulated:
 
 | fault | patch | check it fails |
 |---|---|---|
@@ -212,7 +229,7 @@ signoff/lpflow_plain.toml configures `signoff` for the fresh Liberty. It include
 
 A third fault, F6 (f6_pmos_shift_reversed.patch), reverses the sign of the pMOS gate source in the aged netlist writer. No signoff check would catch it, because the aged Liberty and the netlist that signoff simulates would agree. Its entry therefore runs the polarity test of tests/aged.rs, which must fail on the patched copy with the message that the aged cell's pMOS and the device alone at the raised gate draw different currents.
 
-After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the flow's record, and a one-cell excerpt of the written file beside it. Note that report.json gives a bench figure only as `spec.ROW`, under the name of the [[spec]] row that holds it to its limit. The report therefore finds the rows on `latch_constraints.failures` and `latch_constraints.worst_pushout_pct` in the configuration that the run names (signoff/lpflow_plain.toml and the files it includes, relative to `--project`) and says plainly when no row names a figure or report.json lacks its value.
+After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the fresh library's record. Note that report.json gives a bench figure only as `spec.ROW`, under the name of the [[spec]] row that holds it to its limit. The report therefore finds the rows on `latch_constraints.failures` and `latch_constraints.worst_pushout_pct` in the configuration that the run names (signoff/lpflow_plain.toml and the files it includes, relative to `--project`) and says plainly when no row names a figure or report.json lacks its value.
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
 
@@ -228,7 +245,7 @@ The source tree has one folder for each part of the method, and a module imports
 | src/monitor/ | rings, shift sources and the shift study, fits, calibration, inversion, states, the ring grid, acceptance, convergence and the inversion report |
 | src/charz/ | cell plans and netlists with the gate sources of a state, DC logic check, characterisation, the latch's sequences and constraint searches, grid refinement, tables |
 | src/geometry/ | the geometry study, its record, choice rules, orthogonality and reach, figures and report |
-| src/liberty/ | Liberty writer and reader of written constraints, the flow's Liberty step, the latch constraint bench, Yosys mapping check, Liberty report |
+| src/liberty/ | Liberty writer and reader of written constraints, the flow's Liberty step for every state, derates and their OpenSTA scripts, the latch constraint bench, Yosys mapping check, Liberty report |
 | src/benchmark/ | ring grid and cell table benchmarks |
 | src/config.rs, src/setup.rs | the configuration, and the set-up that the commands share |
 | src/flow.rs, src/main.rs | the flow's steps and the command line |
@@ -243,7 +260,9 @@ A new measurement is a request and result type in src/sim/ and a variant of `Mea
 | reports/ring_convergence.md | period spread and step bias at the grid corners |
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
 | reports/benchmark.md | ring grid wall time with one worker and with every core, and cell table points per core-second against fresh ngspice processes |
-| reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, the written setup, hold and pulse width of each latch with their figures and the latch_constraints bench figures, from a signoff run; reports/sky130_fd_sc_hd_lpflow__tt_025C_1v80.sample.lib is one cell of the written file |
+| reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, the written setup, hold and pulse width of each latch with their figures and the latch_constraints bench figures, from a signoff run |
+| reports/derates.md | the derate of every arc and edge at each ageing state, and how much slower each arc is at the end of life |
+| reports/*.sample.lib | the first cell of the fresh and of each aged file, cut by the flow |
 | reports/geometry.md | orthogonality, inversion error and area of the six geometries, reach maps, candidate spans and the choice, with reports/geometry_iso_lines.svg and reports/geometry_angles.svg |
 
 Each report names the command and the run that made it.
