@@ -488,6 +488,7 @@ pub fn run(options: &Options) -> Result<CellBenchmark> {
 fn fraction(share: f64) -> String {
     match (1.0 / share).round() as u32 {
         10 => "a tenth".to_string(),
+        15 => "a fifteenth".to_string(),
         20 => "a twentieth".to_string(),
         n => format!("1/{n}"),
     }

@@ -21,7 +21,7 @@ pub fn thresholds(header: &Header) -> Thresholds {
 }
 
 /// Share of the faster of the input ramp and the expected output edge that one time step may take
-pub const STEP_SHARE: f64 = 1.0 / 20.0;
+pub const STEP_SHARE: f64 = 1.0 / 15.0;
 
 /// Largest step of a transient: a share of the input ramp and of the output edge it drives, never finer than
 /// needed. Without an expected edge, the step is held to 2 ps, because a fast output edge after a slow input
@@ -50,13 +50,13 @@ mod tests {
         assert_eq!(step_limit(1e-9, None), 2e-12);
         assert_eq!(step_limit(1e-11, None), 1e-12);
 
-        // A 2 ns ramp driving a 400 ps edge steps by 20 ps, and a 100 ps edge by the 5 ps share
-        assert_eq!(step_limit(2e-9, Some(400e-12)), 20e-12);
-        assert_eq!(step_limit(2e-9, Some(100e-12)), 5e-12);
-        assert_eq!(step_limit(100e-12, Some(2e-9)), 5e-12);
+        // A 2 ns ramp driving a 450 ps edge steps by 30 ps, and a 150 ps edge by the 10 ps share
+        assert_eq!(step_limit(2e-9, Some(450e-12)), 30e-12);
+        assert_eq!(step_limit(2e-9, Some(150e-12)), 10e-12);
+        assert_eq!(step_limit(150e-12, Some(2e-9)), 10e-12);
 
         // A fast edge never makes the step finer than the 2 ps rule, and a bad edge is ignored
-        assert_eq!(step_limit(2e-9, Some(10e-12)), 2e-12);
+        assert_eq!(step_limit(2e-9, Some(15e-12)), 2e-12);
         assert_eq!(step_limit(2e-9, Some(-1.0)), 2e-12);
     }
 

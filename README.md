@@ -135,7 +135,7 @@ Each cell netlist is written to build/tt/CELL.spice, and that file is both what 
 
 Every table point is two transients of decks/cell_arc.sp, one for each input edge. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. Each transient starts from the DC solution at the rail the input leaves, and the data callback ends it once the ramp is over and the output is within 2 % of its new rail. An output that does not start within 10 % of its rail, or has not settled by 1 ns + 1.5 ramps + 25 ns/pF × load after the ramp, is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
 
-The points at the arc's fastest input slew run first, with a step of at most 2 ps (a tenth of the ramp when that is shorter), because a fast output edge after a slow input ramp reads up to 2 ps slow at a 10 ps step. Their output slews then set the step of every other point of the same or a larger load: a twentieth of the faster of the input ramp and the output slew of the edge that the transient drives, never under the 2 ps rule. reports/benchmark.md compares every point of one arc with the 2 ps-step values of one transient over the whole settling time, and the benchmark fails when any value differs by more than 0.5 % or 0.2 ps.
+The points at the arc's fastest input slew run first, with a step of at most 2 ps (a tenth of the ramp when that is shorter), because a fast output edge after a slow input ramp reads up to 2 ps slow at a 10 ps step. Their output slews then set the step of every other point of the same or a larger load: a fifteenth of the faster of the input ramp and the output slew of the edge that the transient drives, never under the 2 ps rule. reports/benchmark.md compares every point of one arc with the 2 ps-step values of one transient over the whole settling time, and the benchmark fails when any value differs by more than 0.5 % or 0.2 ps.
 
 Each arc starts from the kit cell's own index grid. The midpoint of every grid edge and the centre of every grid cell are then simulated too, and wherever the bilinear interpolation that OpenSTA uses misses that simulation by more than 3.5 % or 1.4 ps, whichever is larger, the interval is split and the new points are simulated. This repeats until no point misses, or up to 25 points on an axis or 4 rounds. The bound is tighter than signoff's 5 % or 2 ps, so that the step rule and the small differences between the characteriser's decks and signoff's fit inside signoff's bound. reports/liberty.md gives each arc's kit grid and written grid. Pin capacitance is the charge drawn through the input over its swing, rising and falling, at the middle slew and the smallest load of the kit grid. A test in tests/cells.rs simulates every input pin again in a separate `ngspice -b` run on build/tt/CELL.spice and integrates the input source's current with `.meas tran ... INTEG`. Each written rise_capacitance and fall_capacitance must agree with that run within 2 %.
 
