@@ -116,6 +116,15 @@ pub struct ConstraintItem {
     pub text: String,
 }
 
+/// The arcs items of one corner
+#[derive(Debug, Clone, Default)]
+pub struct CornerItems {
+    pub corner: String,
+    pub lookups: Vec<Lookup>,
+    pub capacitance: Vec<CapacitanceItem>,
+    pub constraints: Vec<ConstraintItem>,
+}
+
 /// What the report takes from signoff's report.json
 #[derive(Debug, Clone)]
 pub struct Signoff {
@@ -132,6 +141,8 @@ pub struct Signoff {
     pub lookups: Vec<Lookup>,
     pub capacitance: Vec<CapacitanceItem>,
     pub constraints: Vec<ConstraintItem>,
+    /// The items of every corner but the fresh one, in the order signoff lists them
+    pub corners: Vec<CornerItems>,
     pub spec: SpecSection,
     /// Input file and its sha256
     pub inputs: Vec<(String, String)>,
@@ -180,6 +191,16 @@ fn ngspice_values(item: &Value, place: &str) -> Result<Vec<f64>> {
     }
 }
 
+/// The corner of an item of the arcs check, named CELL/CORNER/KIND/... by signoff
+fn item_corner(item: &Value) -> Result<String> {
+    let name = text_field(item, "name", "an item of checks.arcs")?;
+    let parts: Vec<&str> = name.split('/').collect();
+    if parts.len() < 4 || parts.iter().any(|p| p.is_empty()) {
+        bail!("arcs item {name} is not named CELL/CORNER/KIND/...");
+    }
+    Ok(parts[1].to_string())
+}
+
 /// Read one item of the arcs check, named CELL/CORNER/KIND/... by signoff
 fn arcs_item(
     item: &Value,
@@ -191,8 +212,8 @@ fn arcs_item(
     let place = format!("arcs item {name}");
     let status = text_field(item, "status", &place)?;
     let parts: Vec<&str> = name.split('/').collect();
-    if parts.len() < 4 || parts[1] != FRESH_STATE {
-        bail!("{place} is not named CELL/{FRESH_STATE}/KIND/...");
+    if parts.len() < 4 {
+        bail!("{place} is not named CELL/CORNER/KIND/...");
     }
     let cell = parts[0].to_string();
     match (parts[2], &parts[3..]) {
@@ -286,8 +307,22 @@ pub fn read_signoff(folder: &Path) -> Result<Signoff> {
     let mut lookups = Vec::new();
     let mut capacitance = Vec::new();
     let mut constraints = Vec::new();
+    let mut corners: Vec<CornerItems> = Vec::new();
     for item in items(arcs, "arcs", &path)? {
-        arcs_item(item, &mut lookups, &mut capacitance, &mut constraints).with_context(|| format!("in {place}"))?;
+        let corner = item_corner(item).with_context(|| format!("in {place}"))?;
+        if corner == FRESH_STATE {
+            arcs_item(item, &mut lookups, &mut capacitance, &mut constraints).with_context(|| format!("in {place}"))?;
+            continue;
+        }
+        let position = match corners.iter().position(|c| c.corner == corner) {
+            Some(position) => position,
+            None => {
+                corners.push(CornerItems { corner, ..Default::default() });
+                corners.len() - 1
+            }
+        };
+        let own = &mut corners[position];
+        arcs_item(item, &mut own.lookups, &mut own.capacitance, &mut own.constraints).with_context(|| format!("in {place}"))?;
     }
     if lookups.is_empty() {
         bail!("the checks.arcs section of {place} holds no delay or slew check");
@@ -311,6 +346,7 @@ pub fn read_signoff(folder: &Path) -> Result<Signoff> {
         lookups,
         capacitance,
         constraints,
+        corners,
         spec: read_spec(&report, &place)?,
         inputs,
     })
@@ -717,6 +753,8 @@ pub fn markdown(
         text.push_str(&constraints_against_kit(&constraint_rows)?);
     }
 
+    text.push_str(&corners_section(signoff)?);
+
     // List left-out arcs
     text.push_str("\n## Left-out arcs\n\n");
     if record.left_out.is_empty() {
@@ -726,6 +764,34 @@ pub fn markdown(
             record.left_out.iter().map(|l| vec![l.cell.clone(), l.arc.clone(), l.reason.clone()]).collect();
         text.push_str(&table(&["cell", "arc", "reason"], &rows));
     }
+    Ok(text)
+}
+
+/// signoff's lookups of each ageing corner, which the kit has no tables to compare with
+fn corners_section(signoff: &Signoff) -> Result<String> {
+    let mut text = String::from("\n## Ageing corners\n\n");
+    if signoff.corners.is_empty() {
+        text.push_str("The signoff run judged no corner but the fresh one.\n");
+        return Ok(text);
+    }
+    text.push_str(
+        "signoff judges each aged library on the aged netlists of its corner, at one grid point and one between point of \
+         every table, as it does the fresh one. The kit ships no aged tables, so these corners have no kit median. Each \
+         row gives the corner's items and its lookup with the largest error against the bound of 5 % or 2 ps.\n\n",
+    );
+    let mut rows = Vec::new();
+    for corner in &signoff.corners {
+        let lookup = worst(&corner.lookups).ok_or_else(|| anyhow!("corner {} has no delay or slew item", corner.corner))?;
+        let items = corner.lookups.len() + corner.capacitance.len() + corner.constraints.len();
+        let passed = corner.lookups.iter().map(|l| &l.status).chain(corner.capacitance.iter().map(|c| &c.status));
+        let passed = passed.chain(corner.constraints.iter().map(|c| &c.status)).filter(|s| *s == "pass").count();
+        rows.push(vec![
+            corner.corner.clone(),
+            format!("{passed} of {items}"),
+            format!("{} {} {}: {}", lookup.cell, lookup.arc, lookup.describe(), ps_and_pct(lookup)),
+        ]);
+    }
+    text.push_str(&table(&["corner", "items passed", "worst lookup"], &rows));
     Ok(text)
 }
 
@@ -1019,6 +1085,27 @@ mod tests {
         items.push(arcs_item("nokit_buf_1/tt/delay/A-X/fall/bendy", 120.0, 110.0));
         let folder = signoff_folder("garbled-bend", Some(&bent.to_string()));
         assert!(read_signoff(&folder).is_err());
+
+        // An aged corner's items stay out of the fresh tables and get a row of their own, worst first in either order
+        assert!(text.contains("The signoff run judged no corner but the fresh one."), "{text}");
+        for order in [[3.0, 9.0], [9.0, 3.0]] {
+            let mut aged = report_json(true, true);
+            let items = aged["checks"]["arcs"]["items"].as_array_mut().unwrap();
+            items.push(arcs_item("nokit_buf_1/age_1e7s/delay/A-X/rise", 100.0 + order[0], 100.0));
+            items.push(arcs_item("nokit_buf_1/age_1e7s/delay/A-X/fall", 100.0 + order[1], 100.0));
+            let folder = signoff_folder("aged", Some(&aged.to_string()));
+            let signoff = read_signoff(&folder).unwrap();
+            assert_eq!(signoff.corners.len(), 1);
+            assert_eq!(signoff.lookups.len(), 8);
+            let text = markdown(Path::new("nokit.lib"), &record(), &signoff, &rows, &"0".repeat(64), &Latches::default()).unwrap();
+            let edge = if order[0] > order[1] { "rise" } else { "fall" };
+            let row = format!("| age_1e7s | 2 of 2 | nokit_buf_1 A-X delay {edge}, grid point: 9.00 ps (9.00 %) |");
+            assert!(text.contains(&row), "{row}\n{text}");
+        }
+        let mut garbled = report_json(true, true);
+        garbled["checks"]["arcs"]["items"].as_array_mut().unwrap().push(arcs_item("nokit_buf_1//delay/A-X/rise", 1.0, 1.0));
+        let folder = signoff_folder("no-corner", Some(&garbled.to_string()));
+        assert!(format!("{:#}", read_signoff(&folder).unwrap_err()).contains("not named CELL/CORNER/KIND"));
 
         // An arc that report.json lacks
         let mut extra = record();
