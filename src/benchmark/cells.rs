@@ -1,6 +1,6 @@
 // Cell table benchmark
 
-use crate::charz::cell;
+use crate::charz::cell::{self, CellPlan};
 use crate::charz::characterise::{self, TABLES, point_job};
 use crate::kit::liberty::KitLibrary;
 use crate::kit::{Kit, TEMP_C};
@@ -324,7 +324,7 @@ unsafe extern "C" {
 }
 
 /// CPU seconds of every child process ended and waited for so far
-fn children_cpu() -> Result<f64> {
+pub fn children_cpu() -> Result<f64> {
     const RUSAGE_CHILDREN: i32 = -1;
     let mut usage = Usage { user: [0; 2], system: [0; 2], rest: [0; 14] };
     if unsafe { getrusage(RUSAGE_CHILDREN, &mut usage) } != 0 {
@@ -388,6 +388,17 @@ fn derate(values: Vec<[f64; 4]>, request: &EdgeRequest) -> Vec<[f64; 4]> {
     values.into_iter().map(|v| [v[0], v[1], v[2] / derate, v[3] / derate]).collect()
 }
 
+/// Plan of one configured cell, built as the fresh library step builds it
+pub fn fresh_plan(setup: &Setup, library: &KitLibrary, folder: &Path, name: &str) -> Result<CellPlan> {
+    let sources: Vec<_> = setup.config.liberty.sources().into_iter().filter(|(cell, _)| cell == name).collect();
+    if sources.is_empty() {
+        bail!("liberty.cells of the configuration does not list {name}");
+    }
+    let fresh = crate::charz::netlist::GateShift::FRESH;
+    let mut plans = cell::plans(&setup.kit, library, &sources, &folder.join(FRESH_STATE), FRESH_STATE, fresh)?;
+    Ok(plans.remove(0))
+}
+
 /// Time the kit grid of one arc in the worker and in one ngspice process per point, with two model sets
 pub fn run(options: &Options) -> Result<CellBenchmark> {
     let mut options = options.clone();
@@ -402,14 +413,8 @@ pub fn run(options: &Options) -> Result<CellBenchmark> {
 
     // Build the plan as the fresh library step does
     let library = KitLibrary::read(&setup.kit.liberty_tt())?;
-    let sources: Vec<_> = setup.config.liberty.sources().into_iter().filter(|(name, _)| name == CELL).collect();
-    if sources.is_empty() {
-        bail!("liberty.cells of the configuration does not list {CELL}");
-    }
     let folder = options.build.join("benchmark");
-    let fresh = crate::charz::netlist::GateShift::FRESH;
-    let plans = cell::plans(&setup.kit, &library, &sources, &folder.join(FRESH_STATE), FRESH_STATE, fresh)?;
-    let plan = &plans[0];
+    let plan = &fresh_plan(&setup, &library, &folder, CELL)?;
     let arc = plan.arcs.iter().find(|a| a.name() == ARC).ok_or_else(|| anyhow!("{CELL} has no arc {ARC}"))?;
 
     // Every kit grid point, the fastest input slew first as the characteriser runs it
@@ -497,8 +502,8 @@ fn list(values: &[f64]) -> String {
     values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ")
 }
 
-/// Body of the report's cell section
-pub fn markdown(benchmark: &CellBenchmark) -> Result<String> {
+/// Body of the report's cell section, with the latch searches' text ahead of the run line
+pub fn markdown(benchmark: &CellBenchmark, latch: &str) -> Result<String> {
     let points = benchmark.points.len();
     let mut text = format!(
         "The arc {} of {} ({}) was simulated at every point of the kit grid, {} input slews ({} ns) by {} loads \
@@ -589,9 +594,10 @@ pub fn markdown(benchmark: &CellBenchmark) -> Result<String> {
     );
     text.push_str(&format!(
         " The child processes ran `ngspice -b` of {} from the PATH. You can time this part alone with \
-         `zigringvth benchmark --part cells`, which keeps the ring section of the report.\n\nRun:\n\n- {}\n",
-        benchmark.child_ngspice, benchmark.run
+         `zigringvth benchmark --part cells`, which keeps the ring section of the report.\n\n",
+        benchmark.child_ngspice
     ));
+    text.push_str(&format!("{}\n\nRun:\n\n- {}\n", latch.trim_end(), benchmark.run));
     Ok(text)
 }
 

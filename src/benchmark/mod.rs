@@ -1,6 +1,7 @@
 // Benchmarks
 
 pub mod cells;
+pub mod latch;
 
 use crate::monitor::grid;
 use crate::report::write_file;
@@ -194,7 +195,11 @@ pub fn command(options: &Options, part: Part, report: &Path) -> Result<()> {
     };
     let cells = match part {
         Part::Rings => None,
-        _ => Some(cells::markdown(&cells::run(options)?)?),
+        _ => {
+            let arcs = cells::run(options)?;
+            let latch = latch::markdown(&latch::run(options)?)?;
+            Some(cells::markdown(&arcs, &latch)?)
+        }
     };
     let text = match (rings, cells, existing) {
         (Some(rings), Some(cells), _) => document(&rings, &cells),

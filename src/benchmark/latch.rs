@@ -1,0 +1,364 @@
+// Latch search stepping benchmark
+
+use crate::benchmark::cells::{children_cpu, fresh_plan};
+use crate::charz::cell::CellPlan;
+use crate::charz::constraint::{self, Found, Point, RESOLUTION, SEARCH_STEP, Sequence, Stepping};
+use crate::charz::latch::LatchPlan;
+use crate::charz::timing::MAX_STEP;
+use crate::kit::liberty::KitLibrary;
+use crate::report::table;
+use crate::setup::{Options, Setup};
+use crate::sim::pool::Pool;
+use anyhow::{Result, anyhow, bail};
+use std::time::Instant;
+
+pub const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+
+/// Differences in ps whose exceedances are counted
+pub const COUNTED_PS: [f64; 3] = [1.0, 2.0, 5.0];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Setup,
+    Hold,
+    PulseWidth,
+}
+
+impl Kind {
+    pub const ALL: [Kind; 3] = [Kind::Setup, Kind::Hold, Kind::PulseWidth];
+
+    pub fn of(sequence: Sequence) -> Kind {
+        match sequence {
+            Sequence::Setup { .. } => Kind::Setup,
+            Sequence::Hold { .. } => Kind::Hold,
+            Sequence::Pulse { .. } => Kind::PulseWidth,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Setup => "setup",
+            Kind::Hold => "hold",
+            Kind::PulseWidth => "pulse width",
+        }
+    }
+}
+
+/// Every search of the latch at one stepping: times in seconds
+#[derive(Debug, Clone)]
+pub struct SteppingRun {
+    pub stepping: Stepping,
+    pub wall: f64,
+    pub cpu: f64,
+    pub found: Vec<Found>,
+}
+
+impl SteppingRun {
+    pub fn runs(&self) -> usize {
+        self.found.iter().map(|f| f.runs).sum()
+    }
+}
+
+/// The largest search-step difference from the fine step among some points, in ns
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Largest {
+    pub point: Point,
+    pub difference: f64,
+    pub points: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Comparison {
+    pub overall: Largest,
+    /// One entry for each kind that has points, in the order of `Kind::ALL`
+    pub kinds: Vec<(Kind, Largest)>,
+    /// Points whose difference is past each of `COUNTED_PS`
+    pub past: [usize; 3],
+}
+
+#[derive(Debug, Clone)]
+pub struct LatchBenchmark {
+    pub cell: String,
+    pub latch: LatchPlan,
+    pub workers: usize,
+    pub fine: SteppingRun,
+    pub search: SteppingRun,
+    pub comparison: Comparison,
+}
+
+fn keep_larger(slot: &mut Option<Largest>, point: Point, difference: f64) {
+    match slot {
+        Some(largest) => {
+            largest.points += 1;
+            if difference.abs() > largest.difference.abs() {
+                largest.point = point;
+                largest.difference = difference;
+            }
+        }
+        None => *slot = Some(Largest { point, difference, points: 1 }),
+    }
+}
+
+/// Match every fine-step constraint with its search-step one and find the largest differences
+pub fn compare(latch: &LatchPlan, fine: &[Found], search: &[Found]) -> Result<Comparison> {
+    if fine.is_empty() || fine.len() != search.len() {
+        bail!("{} constraints at the fine step against {} at the search step", fine.len(), search.len());
+    }
+    let mut overall = None;
+    let mut kinds: Vec<(Kind, Option<Largest>)> = Kind::ALL.iter().map(|&k| (k, None)).collect();
+    let mut past = [0; 3];
+    for (index, reference) in fine.iter().enumerate() {
+        let place = reference.point.describe(latch);
+        if fine[..index].iter().any(|f| f.point == reference.point) {
+            bail!("{place} comes twice at the fine step");
+        }
+        let matches: Vec<&Found> = search.iter().filter(|s| s.point == reference.point).collect();
+        let [other] = matches[..] else {
+            bail!("{place} has {} constraints at the search step, not one", matches.len());
+        };
+        if !reference.value.is_finite() || !other.value.is_finite() {
+            bail!("{place}: {} ns at the fine step and {} ns at the search step", reference.value, other.value);
+        }
+
+        // Keep the largest of each kind and count the larger ones
+        let difference = other.value - reference.value;
+        keep_larger(&mut overall, reference.point, difference);
+        let slot = kinds.iter_mut().find(|(k, _)| *k == Kind::of(reference.point.sequence)).expect("every kind");
+        keep_larger(&mut slot.1, reference.point, difference);
+        for (count, limit) in past.iter_mut().zip(COUNTED_PS) {
+            if difference.abs() * 1e3 > limit {
+                *count += 1;
+            }
+        }
+    }
+    Ok(Comparison {
+        overall: overall.expect("at least one point"),
+        kinds: kinds.into_iter().filter_map(|(k, largest)| Some((k, largest?))).collect(),
+        past,
+    })
+}
+
+/// Search every point over its whole window at one stepping and time the workers
+fn run_stepping(
+    setup: &Setup,
+    library: &KitLibrary,
+    plan: &CellPlan,
+    latch: &LatchPlan,
+    stepping: Stepping,
+) -> Result<SteppingRun> {
+    let header = &library.header;
+    let points = constraint::points(latch)
+        .into_iter()
+        .map(|point| Ok((point, constraint::window(header, &point, None)?)))
+        .collect::<Result<Vec<_>>>()?;
+    eprintln!("latch benchmark: {} searches of {LATCH} at {stepping:?} stepping", points.len());
+    let cpu = children_cpu()?;
+    let started = Instant::now();
+    let found = constraint::search(&setup.kit, header, &setup.pool, plan, latch, &points, stepping)?;
+    let wall = started.elapsed().as_secs_f64();
+    let cpu = children_cpu()? - cpu;
+    let run = SteppingRun { stepping, wall, cpu, found };
+    eprintln!("latch benchmark: {stepping:?} stepping, {} runs in {wall:.1} s, {cpu:.1} CPU s", run.runs());
+    Ok(run)
+}
+
+/// Time the latch's constraint searches at the fine step and at the search step, the cache off
+pub fn run(options: &Options) -> Result<LatchBenchmark> {
+    let mut options = options.clone();
+    options.no_cache = true;
+    options.jobs = Some(options.jobs.unwrap_or_else(Pool::default_workers));
+    let setup = Setup::new(&options)?;
+    let library = KitLibrary::read(&setup.kit.liberty_tt())?;
+    let plan = fresh_plan(&setup, &library, &options.build.join("benchmark"), LATCH)?;
+    let latch = plan.latch.clone().ok_or_else(|| anyhow!("{LATCH} has no latch in its plan"))?;
+
+    // Run the fine step first, then the search step
+    let fine = run_stepping(&setup, &library, &plan, &latch, Stepping::Fine)?;
+    let search = run_stepping(&setup, &library, &plan, &latch, Stepping::Search)?;
+    let comparison = compare(&latch, &fine.found, &search.found)?;
+    Ok(LatchBenchmark { cell: LATCH.to_string(), latch, workers: setup.pool.workers, fine, search, comparison })
+}
+
+fn picoseconds(difference: f64) -> String {
+    format!("{:+.2}", difference * 1e3)
+}
+
+/// Paragraphs and tables of the latch searches for the cell section
+pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
+    let latch = &benchmark.latch;
+    let grid = &latch.constraint_grid;
+    let searches = benchmark.fine.found.len();
+    let mut text = format!(
+        "The {searches} constraint searches of {} were run twice with the cache off and {} workers: setup and hold of \
+         both {} edges on the {}×{} constraint grid, and {} pulse width of both output edges at {} {} slews. Each search \
+         bisected its whole window to {} ps, as for the fresh library. The first run held every transient to the fine \
+         step, a tenth of the fastest ramp and at most {} ps. The second ran at the search step of at most {} ps that \
+         the characteriser uses. The CPU time is that of the worker processes, read after each run ended, and the \
+         time per run is the CPU time over the runs of all searches.\n\n",
+        benchmark.cell,
+        benchmark.workers,
+        latch.data,
+        grid.index_1.len(),
+        grid.index_2.len(),
+        latch.enable,
+        latch.pulse_slews.len(),
+        latch.enable,
+        RESOLUTION * 1e3,
+        MAX_STEP * 1e12,
+        SEARCH_STEP * 1e12,
+    );
+
+    // Timings
+    let mut rows = Vec::new();
+    for run in [&benchmark.fine, &benchmark.search] {
+        let runs = run.runs();
+        if runs == 0 {
+            bail!("the {:?} stepping has no runs", run.stepping);
+        }
+        let name = match run.stepping {
+            Stepping::Fine => "fine",
+            Stepping::Search => "search",
+        };
+        rows.push(vec![
+            name.to_string(),
+            run.found.len().to_string(),
+            runs.to_string(),
+            format!("{:.1}", run.wall),
+            format!("{:.1}", run.cpu),
+            format!("{:.3}", run.cpu / runs as f64),
+        ]);
+    }
+    text.push_str(&table(
+        &["stepping", "searches", "runs", "wall time (s)", "CPU time (s)", "CPU time per run (s)"],
+        &rows,
+    ));
+
+    // Differences
+    let comparison = &benchmark.comparison;
+    let [one, two, five] = comparison.past;
+    text.push_str(&format!(
+        "\nThe table below gives, for each kind, the search-step value minus the fine-step value at the point where \
+         it is largest in magnitude. Of the {searches} points, {one} differ by more than {} ps, {two} by more than {} ps \
+         and {five} by more than {} ps. The difference is reported and not bounded, but a search that fails at either \
+         step fails the benchmark.\n\n",
+        COUNTED_PS[0], COUNTED_PS[1], COUNTED_PS[2],
+    ));
+    let mut rows = Vec::new();
+    for (name, largest) in
+        comparison.kinds.iter().map(|(k, l)| (k.name(), l)).chain([("all", &comparison.overall)])
+    {
+        rows.push(vec![
+            name.to_string(),
+            largest.points.to_string(),
+            picoseconds(largest.difference),
+            largest.point.describe(latch),
+        ]);
+    }
+    text.push_str(&table(&["kind", "points", "search − fine (ps)", "point"], &rows));
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn made_up() -> (LatchPlan, Vec<Found>) {
+        let latch = crate::charz::made_up::latch().latch.unwrap().plan;
+        let found = constraint::points(&latch)
+            .into_iter()
+            .enumerate()
+            .map(|(k, point)| Found { point, value: 0.1 + k as f64 * 0.01, figure_pct: 0.0, runs: 14 })
+            .collect();
+        (latch, found)
+    }
+
+    /// The search-step list with the given differences in ps added at the given indices
+    fn shifted(fine: &[Found], shifts: &[(usize, f64)]) -> Vec<Found> {
+        let mut search = fine.to_vec();
+        for &(index, ps) in shifts {
+            search[index].value += ps * 1e-3;
+        }
+        search
+    }
+
+    fn index_of(found: &[Found], kind: Kind) -> Vec<usize> {
+        (0..found.len()).filter(|&i| Kind::of(found[i].point.sequence) == kind).collect()
+    }
+
+    #[test]
+    fn largest_difference_in_either_order() {
+        eprintln!("latch benchmark: largest difference of each kind, unequal values in both orders");
+        let (latch, fine) = made_up();
+        let setup = index_of(&fine, Kind::Setup);
+        let hold = index_of(&fine, Kind::Hold);
+        let pulse = index_of(&fine, Kind::PulseWidth);
+        assert_eq!((setup.len(), hold.len(), pulse.len()), (18, 18, 6));
+        for (first, second) in [(2.0, -3.0), (-3.0, 2.0)] {
+            let search = shifted(&fine, &[(setup[1], first), (setup[4], second), (hold[0], 0.5), (pulse[2], 4.0)]);
+            let comparison = compare(&latch, &fine, &search).unwrap();
+            let (kind, largest) = comparison.kinds[0];
+            let worst = if first < second { setup[1] } else { setup[4] };
+            assert_eq!((kind, largest.point, largest.points), (Kind::Setup, fine[worst].point, 18));
+            assert!((largest.difference + 3e-3).abs() < 1e-12, "{largest:?}");
+            assert_eq!(comparison.kinds[1].1.point, fine[hold[0]].point);
+            assert_eq!(comparison.kinds[2].1.point, fine[pulse[2]].point);
+            assert!((comparison.kinds[2].1.difference - 4e-3).abs() < 1e-12);
+            assert_eq!(comparison.overall.point, fine[pulse[2]].point);
+            assert_eq!(comparison.overall.points, 42);
+        }
+
+        // The search-step list in another order matches point by point
+        let mut search = shifted(&fine, &[(hold[3], -1.5)]);
+        search.reverse();
+        let comparison = compare(&latch, &fine, &search).unwrap();
+        assert_eq!(comparison.overall.point, fine[hold[3]].point);
+        assert_eq!(comparison.kinds[0].1.difference, 0.0);
+    }
+
+    #[test]
+    fn differences_just_past_each_count_are_counted() {
+        eprintln!("latch benchmark: differences just inside and just past 1, 2 and 5 ps");
+        let (latch, fine) = made_up();
+        let search = shifted(&fine, &[(0, 0.999), (1, -1.001), (2, 1.999), (3, 2.001), (4, -4.999), (5, 5.001)]);
+        assert_eq!(compare(&latch, &fine, &search).unwrap().past, [5, 3, 1]);
+        assert_eq!(compare(&latch, &fine, &fine).unwrap().past, [0, 0, 0]);
+    }
+
+    #[test]
+    fn a_missing_point_fails() {
+        eprintln!("latch benchmark: a point missing from either list fails");
+        let (latch, fine) = made_up();
+        let mut short = fine.clone();
+        short.remove(7);
+        assert!(compare(&latch, &fine, &short).is_err());
+        assert!(compare(&latch, &short, &fine).is_err());
+        assert!(compare(&latch, &[], &[]).is_err());
+    }
+
+    #[test]
+    fn a_different_point_set_fails() {
+        eprintln!("latch benchmark: the same count of points but not the same points fails");
+        let (latch, fine) = made_up();
+        let mut moved = fine.clone();
+        moved[3].point.data_slew = 0.7;
+        let error = compare(&latch, &fine, &moved).unwrap_err().to_string();
+        assert!(error.contains("not one"), "{error}");
+        assert!(compare(&latch, &moved, &fine).is_err());
+
+        // A point twice in place of another
+        let mut twice = fine.clone();
+        twice[3].point = twice[2].point;
+        assert!(compare(&latch, &fine, &twice).is_err());
+        assert!(compare(&latch, &twice, &fine).is_err());
+    }
+
+    #[test]
+    fn a_failed_value_fails() {
+        eprintln!("latch benchmark: a value that is not a number fails");
+        let (latch, fine) = made_up();
+        let mut garbled = fine.clone();
+        garbled[10].value = f64::NAN;
+        assert!(compare(&latch, &fine, &garbled).is_err());
+        assert!(compare(&latch, &garbled, &fine).is_err());
+    }
+}
