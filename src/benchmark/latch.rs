@@ -353,6 +353,36 @@ mod tests {
     }
 
     #[test]
+    fn markdown_names_the_largest_points() {
+        eprintln!("latch benchmark: markdown of made-up runs, and a stepping without runs fails");
+        let (latch, fine) = made_up();
+        let search = shifted(&fine, &[(2, -2.5), (20, 1.25)]);
+        let comparison = compare(&latch, &fine, &search).unwrap();
+        let run = |stepping, found: &[Found]| SteppingRun { stepping, wall: 100.0, cpu: 190.0, found: found.to_vec() };
+        let mut benchmark = LatchBenchmark {
+            cell: LATCH.into(),
+            latch: latch.clone(),
+            workers: 2,
+            fine: run(Stepping::Fine, &fine),
+            search: run(Stepping::Search, &search),
+            comparison,
+        };
+        let text = markdown(&benchmark).unwrap();
+        assert!(text.contains("| fine | 42 | 588 | 100.0 | 190.0 | 0.323 |"), "{text}");
+        assert!(text.contains(&format!("| setup | 18 | -2.50 | {} |", fine[2].point.describe(&latch))), "{text}");
+        assert!(text.contains(&format!("| hold | 18 | +1.25 | {} |", fine[20].point.describe(&latch))), "{text}");
+        assert!(text.contains("| pulse width | 6 | +0.00 |"), "{text}");
+        assert!(text.contains("| all | 42 | -2.50 |"), "{text}");
+        assert!(text.contains("2 differ by more than 1 ps, 1 by more than 2 ps and 0 by more than 5 ps"), "{text}");
+        assert!(text.contains("3×3 constraint grid") && text.contains("at most 10 ps"), "{text}");
+
+        for found in &mut benchmark.search.found {
+            found.runs = 0;
+        }
+        assert!(markdown(&benchmark).is_err());
+    }
+
+    #[test]
     fn a_failed_value_fails() {
         eprintln!("latch benchmark: a value that is not a number fails");
         let (latch, fine) = made_up();

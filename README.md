@@ -37,7 +37,7 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth inversion-report` | writes reports/inversion.md from a signoff run of signoff/rings.toml, with the planted faults |
 | `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
 | `zigringvth convergence` | ring periods at the grid corners for three time steps |
-| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core, and cell table points per core-second |
+| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core, cell table points per core-second, and the CPU time and constraint differences of the latch's searches at the fine and the search step |
 | `zigringvth geometry` | the ring geometry study over k and m, the reach maps and the choice of k, m and span |
 | `zigringvth geometry-report --results FILE` | writes the geometry report and its figures again from a study record, without simulating |
 
@@ -242,7 +242,7 @@ A new measurement is a request and result type in src/sim/ and a variant of `Mea
 | reports/shift_method.md | threshold error of each shift method, the strong-inversion caveat |
 | reports/ring_convergence.md | period spread and step bias at the grid corners |
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
-| reports/benchmark.md | ring grid wall time with one worker and with every core, and cell table points per core-second against fresh ngspice processes |
+| reports/benchmark.md | ring grid wall time with one worker and with every core, cell table points per core-second against fresh ngspice processes, and the latch's constraint searches at the fine and the search step |
 | reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, the written setup, hold and pulse width of each latch with their figures and the latch_constraints bench figures, from a signoff run; reports/sky130_fd_sc_hd_lpflow__tt_025C_1v80.sample.lib is one cell of the written file |
 | reports/geometry.md | orthogonality, inversion error and area of the six geometries, reach maps, candidate spans and the choice, with reports/geometry_iso_lines.svg and reports/geometry_angles.svg |
 
