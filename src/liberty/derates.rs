@@ -313,29 +313,11 @@ pub fn to_csv(rows: &[DerateRow]) -> Result<String> {
 
 /// Rows read back from CSV; a missing column, a bad field or an empty file is refused
 pub fn parse_csv(text: &str, source: &str) -> Result<Vec<DerateRow>> {
-    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
-    let (_, head) = lines.next().ok_or_else(|| anyhow!("{source} is empty"))?;
-    let columns: Vec<&str> = head.split(',').map(str::trim).collect();
-    let mut at = [0; CSV_COLUMNS.len()];
-    for (slot, name) in at.iter_mut().zip(CSV_COLUMNS) {
-        *slot = columns.iter().position(|c| *c == name).ok_or_else(|| anyhow!("{source} has no column `{name}`"))?;
-    }
-
-    let mut rows = Vec::new();
-    for (index, line) in lines {
-        let place = format!("{source} line {}", index + 1);
-        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
-        if fields.len() != columns.len() {
-            bail!("{place} has {} fields, not {}: `{line}`", fields.len(), columns.len());
-        }
-        let field = |k: usize| fields[at[k]];
-        let number = |k: usize| -> Result<f64> {
-            field(k)
-                .parse::<f64>()
-                .ok()
-                .filter(|v| v.is_finite())
-                .ok_or_else(|| anyhow!("{place} has `{}` for {}", field(k), CSV_COLUMNS[k]))
-        };
+    let mut rows: Vec<DerateRow> = Vec::new();
+    for record in crate::report::csv_records(text, source, &CSV_COLUMNS)? {
+        let place = &record.place;
+        let field = |k: usize| record.text(k);
+        let number = |k: usize| record.number(k);
         let word = |k: usize| -> Result<String> {
             match field(k) {
                 "" => bail!("{place} has no {}", CSV_COLUMNS[k]),
@@ -371,9 +353,6 @@ pub fn parse_csv(text: &str, source: &str) -> Result<Vec<DerateRow>> {
             bail!("{place} repeats {}", locate(&row.state, &row.cell, &row.arc, row.edge));
         }
         rows.push(row);
-    }
-    if rows.is_empty() {
-        bail!("{source} holds no row");
     }
     Ok(rows)
 }

@@ -418,53 +418,24 @@ impl ReferenceRow {
 }
 
 pub fn parse_reference(text: &str, source: &str) -> Result<Vec<ReferenceRow>> {
-    let mut lines = text.lines().enumerate();
-    let (_, head) = lines.next().ok_or_else(|| anyhow!("{source} is empty"))?;
-    let columns: Vec<&str> = head.split(',').map(str::trim).collect();
-    let column = |name: &str| {
-        columns.iter().position(|c| *c == name).ok_or_else(|| anyhow!("{source} has no column `{name}`"))
-    };
-    let (cell, arc, timing_type, table, own, kit) = (
-        column("cell")?,
-        column("arc")?,
-        column("timing_type")?,
-        column("table")?,
-        column("own_ps")?,
-        column("kit_ps")?,
-    );
-
+    let columns = ["cell", "arc", "timing_type", "table", "own_ps", "kit_ps"];
     let mut rows = Vec::new();
-    for (index, line) in lines {
-        let place = format!("{source} line {}", index + 1);
-        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
-        if fields.len() != columns.len() {
-            bail!("{place} has {} fields, not {}: `{line}`", fields.len(), columns.len());
-        }
-        let value = |at: usize| -> Result<f64> {
-            fields[at]
-                .parse::<f64>()
-                .ok()
-                .filter(|v| v.is_finite())
-                .ok_or_else(|| anyhow!("{place} has `{}` for {}", fields[at], columns[at]))
-        };
+    for record in crate::report::csv_records(text, source, &columns)? {
         let row = ReferenceRow {
-            cell: fields[cell].to_string(),
-            arc: fields[arc].to_string(),
-            timing_type: fields[timing_type].to_string(),
-            table: fields[table].to_string(),
-            own_ps: value(own)?,
-            kit_ps: value(kit)?,
+            cell: record.text(0).to_string(),
+            arc: record.text(1).to_string(),
+            timing_type: record.text(2).to_string(),
+            table: record.text(3).to_string(),
+            own_ps: record.number(4)?,
+            kit_ps: record.number(5)?,
         };
         if row.kit_ps == 0.0 {
-            bail!("{place} has a kit value of zero, so it has no relative error");
+            bail!("{} has a kit value of zero, so it has no relative error", record.place);
         }
         if row.cell.is_empty() || row.arc.is_empty() {
-            bail!("{place} names no cell or no arc");
+            bail!("{} names no cell or no arc", record.place);
         }
         rows.push(row);
-    }
-    if rows.is_empty() {
-        bail!("{source} holds no row");
     }
     Ok(rows)
 }

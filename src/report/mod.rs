@@ -3,7 +3,7 @@
 pub mod histogram;
 pub mod stats;
 
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, anyhow, bail};
 use std::path::Path;
 use std::time::SystemTime;
 
@@ -28,6 +28,55 @@ pub fn utc_text(time: SystemTime) -> Result<String> {
     Ok(jiff::fmt::strtime::format("%Y-%m-%d %H:%M UTC", stamp)?)
 }
 
+/// One line of a CSV file, with its fields in the order of the columns asked for
+pub struct CsvRecord<'a> {
+    /// File and line, for messages
+    pub place: String,
+    fields: Vec<&'a str>,
+    names: Vec<&'a str>,
+}
+
+impl<'a> CsvRecord<'a> {
+    pub fn text(&self, k: usize) -> &'a str {
+        self.fields[k]
+    }
+
+    /// A finite number, or an error naming the line, the value and its column
+    pub fn number(&self, k: usize) -> Result<f64> {
+        self.fields[k]
+            .parse::<f64>()
+            .ok()
+            .filter(|v| v.is_finite())
+            .ok_or_else(|| anyhow!("{} has `{}` for {}", self.place, self.fields[k], self.names[k]))
+    }
+}
+
+/// The lines of a CSV text under its head line, each cut to the columns asked for. An empty text, a missing column
+/// and a line with another field count than the head fail; blank lines are skipped.
+pub fn csv_records<'a>(text: &'a str, source: &str, wanted: &[&'a str]) -> Result<Vec<CsvRecord<'a>>> {
+    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
+    let (_, head) = lines.next().ok_or_else(|| anyhow!("{source} is empty"))?;
+    let columns: Vec<&str> = head.split(',').map(str::trim).collect();
+    let at = wanted
+        .iter()
+        .map(|name| columns.iter().position(|c| c == name).ok_or_else(|| anyhow!("{source} has no column `{name}`")))
+        .collect::<Result<Vec<_>>>()?;
+
+    let mut records = Vec::new();
+    for (index, line) in lines {
+        let place = format!("{source} line {}", index + 1);
+        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+        if fields.len() != columns.len() {
+            bail!("{place} has {} fields, not {}: `{line}`", fields.len(), columns.len());
+        }
+        records.push(CsvRecord { place, fields: at.iter().map(|&k| fields[k]).collect(), names: wanted.to_vec() });
+    }
+    if records.is_empty() {
+        bail!("{source} holds no row");
+    }
+    Ok(records)
+}
+
 /// Write a file, making its folder first
 pub fn write_file(path: &Path, text: &str) -> Result<()> {
     if let Some(folder) = path.parent() {
@@ -50,6 +99,24 @@ pub fn table(head: &[&str], rows: &[Vec<String>]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn csv_records_take_the_asked_columns() {
+        eprintln!("report: CSV records by column name, and garbled files refused");
+        let text = "b,a,c\n2,1,x\n\n4,3,y\n";
+        let records = csv_records(text, "made-up.csv", &["a", "c"]).unwrap();
+        assert_eq!(records.len(), 2);
+        assert_eq!((records[1].text(0), records[1].text(1)), ("3", "y"));
+        assert_eq!(records[1].place, "made-up.csv line 4");
+        assert_eq!(records[0].number(0).unwrap(), 1.0);
+        assert!(records[0].number(1).unwrap_err().to_string().contains("line 2 has `x` for c"));
+
+        assert!(csv_records("", "made-up.csv", &["a"]).unwrap_err().to_string().contains("is empty"));
+        assert!(csv_records("a,b\n", "made-up.csv", &["a"]).unwrap_err().to_string().contains("holds no row"));
+        assert!(csv_records(text, "made-up.csv", &["d"]).unwrap_err().to_string().contains("no column `d`"));
+        let error = csv_records("a,b\n1\n", "made-up.csv", &["a"]).unwrap_err().to_string();
+        assert!(error.contains("line 2 has 1 fields, not 2"), "{error}");
+    }
 
     #[test]
     fn dates_read_as_utc_by_hand() {
