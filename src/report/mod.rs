@@ -29,6 +29,7 @@ pub fn utc_text(time: SystemTime) -> Result<String> {
 }
 
 /// One line of a CSV file, with its fields in the order of the columns asked for
+#[derive(Debug)]
 pub struct CsvRecord<'a> {
     /// File and line, for messages
     pub place: String,
