@@ -213,8 +213,8 @@ tree, with one OpenSTA probe on the kit library. Five more cases were raised.
        and an aged latch search starts from the fresh constraint.
      - The two-core time of the clean-clone CI of this landing, and the per-step times that tests/run.sh prints.
        reports/benchmark.md gives the table-point rate of one arc with the new step rule and its agreement with the
-       2 ps-step values, which the benchmark requires to 0.5 % or 0.2 ps, and the latch's constraints found at the
-       searches' 10 ps step against the 2 ps step. ``a_narrow_window_must_bracket`` in tests/latch.rs runs an aged
+       2 ps-step values, which the benchmark requires to 0.5 % or 0.2 ps, and the latch's constraints found at a
+       10 ps step against the fine step that the searches keep. ``a_narrow_window_must_bracket`` in tests/latch.rs runs an aged
        search from the fresh value.
    * - DR15
      - A fall capacitance matched by delay can sit 28 % below the whole-swing charge (clkinvkapwr_1 A), which fails

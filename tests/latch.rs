@@ -48,7 +48,7 @@ fn hold_of_falling_data_is_negative_with_a_fast_enable_and_slow_data() {
     let point = Point { sequence: Sequence::Hold { data_rises: false }, enable_slew: 0.01, data_slew: 0.5 };
     eprintln!("latch: {}", point.describe(latch));
     let windows = [(point, point.window(&library.header))];
-    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Search).unwrap();
+    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Fine).unwrap();
     let hold = &found[0];
     eprintln!(
         "  hold {:.4} ns after {} runs, Q within {:.2} % of its rail there",
@@ -75,7 +75,7 @@ fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
     let setup = Point { sequence: Sequence::Setup { data_rises: true }, enable_slew: 0.5, data_slew: 0.01 };
     eprintln!("latch: {} on {}", setup.describe(latch), path.display());
     let windows = [(setup, setup.window(&library.header))];
-    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Search).unwrap_err();
+    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Fine).unwrap_err();
     let error = format!("{error:#}");
     eprintln!("  {error}");
     assert!(error.contains("setup of rising D at SLEEP_B 0.5 ns, D 0.01 ns"), "{error}");
@@ -85,7 +85,7 @@ fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
     let hold = Point { sequence: Sequence::Hold { data_rises: true }, enable_slew: 0.01, data_slew: 1.5 };
     eprintln!("latch: {} on {}", hold.describe(latch), path.display());
     let windows = [(hold, hold.window(&library.header))];
-    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Search).unwrap_err();
+    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Fine).unwrap_err();
     let error = format!("{error:#}");
     eprintln!("  {error}");
     assert!(error.contains("hold of rising D at SLEEP_B 0.01 ns, D 1.5 ns"), "{error}");
@@ -106,10 +106,10 @@ fn a_narrow_window_must_bracket() {
     // Search the aged latch over the whole window, then over a narrow one around that value
     eprintln!("latch: {} at dVtp = 52 mV, whole window and a window of 0.1 ns either side", point.describe(latch));
     let whole = [(point, point.window(&library.header))];
-    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &whole, Stepping::Search).unwrap();
+    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &whole, Stepping::Fine).unwrap();
     let centre = found[0].value;
     let narrow = [(point, (centre - constraint::NARROW, centre + constraint::NARROW))];
-    let near = constraint::search(&kit, &library.header, &pool, &plan, latch, &narrow, Stepping::Search).unwrap();
+    let near = constraint::search(&kit, &library.header, &pool, &plan, latch, &narrow, Stepping::Fine).unwrap();
     eprintln!(
         "  whole window {:.4} ns in {} runs, narrow window {:.4} ns in {} runs",
         centre,
@@ -122,7 +122,7 @@ fn a_narrow_window_must_bracket() {
 
     // A narrow window that misses the edge fails with the point named
     let away = [(point, (centre - 0.3 - constraint::NARROW, centre - 0.3 + constraint::NARROW))];
-    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &away, Stepping::Search).unwrap_err();
+    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &away, Stepping::Fine).unwrap_err();
     let error = format!("{error:#}");
     eprintln!("  0.3 ns away: {error}");
     assert!(error.contains("hold of falling D at SLEEP_B 0.01 ns, D 0.5 ns"), "{error}");

@@ -1,8 +1,8 @@
-// Latch search stepping benchmark
+// Latch coarse stepping benchmark
 
 use crate::benchmark::cells::{children_cpu, fresh_plan};
 use crate::charz::cell::CellPlan;
-use crate::charz::constraint::{self, Found, Point, RESOLUTION, SEARCH_STEP, Sequence, Stepping};
+use crate::charz::constraint::{self, Found, Point, RESOLUTION, COARSE_STEP, Sequence, Stepping};
 use crate::charz::latch::LatchPlan;
 use crate::charz::timing::MAX_STEP;
 use crate::kit::liberty::KitLibrary;
@@ -59,7 +59,7 @@ impl SteppingRun {
     }
 }
 
-/// The largest search-step difference from the fine step among some points, in ns
+/// The largest coarse-step difference from the fine step among some points, in ns
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Largest {
     pub point: Point,
@@ -99,10 +99,10 @@ fn keep_larger(slot: &mut Option<Largest>, point: Point, difference: f64) {
     }
 }
 
-/// Match every fine-step constraint with its search-step one and find the largest differences
+/// Match every fine-step constraint with its coarse-step one and find the largest differences
 pub fn compare(latch: &LatchPlan, fine: &[Found], search: &[Found]) -> Result<Comparison> {
     if fine.is_empty() || fine.len() != search.len() {
-        bail!("{} constraints at the fine step against {} at the search step", fine.len(), search.len());
+        bail!("{} constraints at the fine step against {} at the coarse step", fine.len(), search.len());
     }
     let mut overall = None;
     let mut kinds: Vec<(Kind, Option<Largest>)> = Kind::ALL.iter().map(|&k| (k, None)).collect();
@@ -114,10 +114,10 @@ pub fn compare(latch: &LatchPlan, fine: &[Found], search: &[Found]) -> Result<Co
         }
         let matches: Vec<&Found> = search.iter().filter(|s| s.point == reference.point).collect();
         let [other] = matches[..] else {
-            bail!("{place} has {} constraints at the search step, not one", matches.len());
+            bail!("{place} has {} constraints at the coarse step, not one", matches.len());
         };
         if !reference.value.is_finite() || !other.value.is_finite() {
-            bail!("{place}: {} ns at the fine step and {} ns at the search step", reference.value, other.value);
+            bail!("{place}: {} ns at the fine step and {} ns at the coarse step", reference.value, other.value);
         }
 
         // Keep the largest of each kind and count the larger ones
@@ -162,7 +162,7 @@ fn run_stepping(
     Ok(run)
 }
 
-/// Time the latch's constraint searches at the fine step and at the search step, the cache off
+/// Time the latch's constraint searches at the fine step and at the coarse step, the cache off
 pub fn run(options: &Options) -> Result<LatchBenchmark> {
     let mut options = options.clone();
     options.no_cache = true;
@@ -172,9 +172,9 @@ pub fn run(options: &Options) -> Result<LatchBenchmark> {
     let plan = fresh_plan(&setup, &library, &options.build.join("benchmark"), LATCH)?;
     let latch = plan.latch.clone().ok_or_else(|| anyhow!("{LATCH} has no latch in its plan"))?;
 
-    // Run the fine step first, then the search step
+    // Run the fine step first, then the coarse step
     let fine = run_stepping(&setup, &library, &plan, &latch, Stepping::Fine)?;
-    let search = run_stepping(&setup, &library, &plan, &latch, Stepping::Search)?;
+    let search = run_stepping(&setup, &library, &plan, &latch, Stepping::Coarse)?;
     let comparison = compare(&latch, &fine.found, &search.found)?;
     Ok(LatchBenchmark { cell: LATCH.to_string(), latch, workers: setup.pool.workers, fine, search, comparison })
 }
@@ -192,8 +192,9 @@ pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
         "The {searches} constraint searches of {} were run twice with the cache off and {} workers: setup and hold of \
          both {} edges on the {}×{} constraint grid, and {} pulse width of both output edges at {} {} slews. Each search \
          bisected its whole window to {} ps, as for the fresh library. The first run held every transient to the fine \
-         step, a tenth of the fastest ramp and at most {} ps. The second ran at the search step of at most {} ps that \
-         the characteriser uses. The CPU time is that of the worker processes, read after each run ended, and the \
+         step, a tenth of the fastest ramp and at most {} ps, as the characteriser and the bench do. The second ran at \
+         a coarse step of at most {} ps, which the characteriser does not use, because it samples the disturbance of a \
+         hold run too sparsely. The CPU time is that of the worker processes, read after each run ended, and the \
          time per run is the CPU time over the runs of all searches.\n\n",
         benchmark.cell,
         benchmark.workers,
@@ -205,7 +206,7 @@ pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
         latch.enable,
         RESOLUTION * 1e3,
         MAX_STEP * 1e12,
-        SEARCH_STEP * 1e12,
+        COARSE_STEP * 1e12,
     );
 
     // Timings
@@ -217,7 +218,7 @@ pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
         }
         let name = match run.stepping {
             Stepping::Fine => "fine",
-            Stepping::Search => "search",
+            Stepping::Coarse => "coarse",
         };
         rows.push(vec![
             name.to_string(),
@@ -237,7 +238,7 @@ pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
     let comparison = &benchmark.comparison;
     let [one, two, five] = comparison.past;
     text.push_str(&format!(
-        "\nThe table below gives, for each kind, the search-step value minus the fine-step value at the point where \
+        "\nThe table below gives, for each kind, the coarse-step value minus the fine-step value at the point where \
          it is largest in magnitude. Of the {searches} points, {one} differ by more than {} ps, {two} by more than {} ps \
          and {five} by more than {} ps. The difference is reported and not bounded, but a search that fails at either \
          step fails the benchmark.\n\n",
@@ -364,7 +365,7 @@ mod tests {
             latch: latch.clone(),
             workers: 2,
             fine: run(Stepping::Fine, &fine),
-            search: run(Stepping::Search, &search),
+            search: run(Stepping::Coarse, &search),
             comparison,
         };
         let text = markdown(&benchmark).unwrap();

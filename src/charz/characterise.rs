@@ -107,6 +107,7 @@ pub fn point_job(
         rise_step: step_limit(rise_ramp, rise_edge),
         fall_step: step_limit(fall_ramp, fall_edge),
         follows,
+        whole: false,
     };
     Ok(Job {
         label: format!("{} {} at {slew} ns, {load} pF", plan.name(), arc.name()),
@@ -136,8 +137,21 @@ fn arc_job(
 ) -> Result<Job> {
     match (arc.kind, &plan.latch) {
         (ArcKind::RisingEdge, Some(latch)) => latch::opening_job(header, plan, latch, deck, slew, load, expected),
-        _ => point_job(header, plan, arc, deck, slew, load, expected),
+        _ => {
+            let mut job = point_job(header, plan, arc, deck, slew, load, expected)?;
+            if (slew, load) == charge_point(arc) {
+                if let Measure::Edge(request) = &mut job.measure {
+                    request.whole = true;
+                }
+            }
+            Ok(job)
+        }
     }
+}
+
+/// The point whose input charge gives the pin capacitance: the middle input slew and the smallest load of the kit grid
+pub fn charge_point(arc: &ArcPlan) -> (f64, f64) {
+    (arc.grid.index_1[arc.grid.index_1.len() / 2], arc.grid.index_2[0])
 }
 
 /// The delays and slews of one point's outcome
@@ -224,8 +238,7 @@ fn capacitance(
     arc: &ArcPlan,
     results: &HashMap<(u64, u64), EdgeResult>,
 ) -> Result<PinCapacitance> {
-    let slew = arc.grid.index_1[arc.grid.index_1.len() / 2];
-    let load = arc.grid.index_2[0];
+    let (slew, load) = charge_point(arc);
     let Some(edge) = results.get(&(slew.to_bits(), load.to_bits())) else {
         bail!("{} {}: no run at ({slew} ns, {load} pF) for the pin capacitance", plan.name(), arc.name());
     };

@@ -26,23 +26,25 @@ pub const RAIL_SHARE: f64 = 0.1;
 /// Half-width of a search window around an earlier library's setup or hold, in ns
 pub const NARROW: f64 = 0.1;
 
-/// Largest time step of a search run, in seconds
-pub const SEARCH_STEP: f64 = 10e-12;
+/// Largest time step of a coarse run, in seconds
+pub const COARSE_STEP: f64 = 10e-12;
 
 /// How finely a constraint run is stepped
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Stepping {
-    /// The searches' own largest step. A run ends in a pass or a fail of its rule, which a coarser step moves by a
-    /// few ps of offset at most, while a 2 ps step from start to stop makes each run several times slower.
-    Search,
-    /// A tenth of the fastest ramp and at most 2 ps, as a table point without an expected edge is stepped
+    /// A tenth of the fastest ramp and at most 2 ps, as a table point without an expected edge is stepped. The
+    /// searches and the bench run this way.
     Fine,
+    /// A 10 ps largest step, which the benchmark compares with the fine one. It samples a hold run's disturbance too
+    /// sparsely: a hold found this way moved Q 11.5 %
+    /// off its rail in the finer second simulation of tests/cells.rs, past the 10 % rule.
+    Coarse,
 }
 
 impl Stepping {
     fn step(self, header: &Header, point: &Point) -> f64 {
         match self {
-            Stepping::Search => SEARCH_STEP,
+            Stepping::Coarse => COARSE_STEP,
             Stepping::Fine => step_limit(&[Ramps::of(header, point.enable_slew), Ramps::of(header, point.data_slew)]),
         }
     }
@@ -534,7 +536,7 @@ pub fn latch_tables(
         .into_iter()
         .map(|point| Ok((point, window(header, &point, earlier)?)))
         .collect::<Result<Vec<_>>>()?;
-    let found = search(kit, header, pool, plan, latch, &points, Stepping::Search)?;
+    let found = search(kit, header, pool, plan, latch, &points, Stepping::Fine)?;
     let runs: usize = found.iter().map(|f| f.runs).sum();
     eprintln!("{}: {} constraints found in {runs} runs", plan.name(), found.len());
     let tables = tables(latch, &found)?;

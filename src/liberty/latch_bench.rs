@@ -98,8 +98,8 @@ pub fn check(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, written: 
     let mut jobs = Vec::new();
     for (point, at) in &points {
         let (_, pass_end) = point.window(header);
-        jobs.push(constraint::job(header, plan, latch, &deck, point, pass_end, Stepping::Search)?);
-        jobs.push(constraint::job(header, plan, latch, &deck, point, *at, Stepping::Search)?);
+        jobs.push(constraint::job(header, plan, latch, &deck, point, pass_end, Stepping::Fine)?);
+        jobs.push(constraint::job(header, plan, latch, &deck, point, *at, Stepping::Fine)?);
     }
     let outcomes = pool.run(&format!("{} written constraints", plan.name()), &jobs)?;
     let mut checked = Vec::new();

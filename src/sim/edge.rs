@@ -41,6 +41,9 @@ pub struct EdgeRequest {
     pub fall_step: f64,
     /// The output rises when the input rises (positive unate)
     pub follows: bool,
+    /// Run each transient to its stop time, so that the input charge of inner nodes that settle after the output
+    /// is counted too
+    pub whole: bool,
 }
 
 /// Share of the output swing within which an output counts as settled
@@ -93,6 +96,7 @@ struct Settler {
     ramp_end: f64,
     target: f64,
     band: f64,
+    whole: bool,
 }
 
 impl Probe for Settler {
@@ -101,7 +105,7 @@ impl Probe for Settler {
     }
 
     fn point(&mut self, values: &[f64]) -> bool {
-        values[0] >= self.ramp_end && (values[1] - self.target).abs() <= self.band
+        !self.whole && values[0] >= self.ramp_end && (values[1] - self.target).abs() <= self.band
     }
 }
 
@@ -123,6 +127,7 @@ fn transient(session: &Session, request: &EdgeRequest, input_rises: bool) -> Res
         ramp_end: request.start + request.ramp(input_rises),
         target,
         band: SETTLED * request.output_swing,
+        whole: request.whole,
     };
     session.run_probed(&analysis, settler)?;
     let time = session.vector("time")?;
@@ -252,6 +257,7 @@ pub mod made_up {
             rise_step: times[3],
             fall_step: times[3],
             follows,
+            whole: false,
         }
     }
 }
@@ -362,6 +368,17 @@ mod tests {
             let edge = edge(&request, input_rises, &time, &input, &output, &current).unwrap();
             assert!((edge.charge - 2e-6).abs() < 5e-8, "{edge:?}");
         }
+    }
+
+    #[test]
+    fn settler_halts_after_the_ramp_within_the_band_unless_whole() {
+        eprintln!("edge: the settled output halts a transient, but not one that must run to its stop");
+        let mut settler = Settler { output: "x".into(), ramp_end: 2.0, target: 1.0, band: 0.02, whole: false };
+        assert!(!settler.point(&[1.9, 1.0]));
+        assert!(!settler.point(&[2.1, 0.979]));
+        assert!(settler.point(&[2.1, 0.981]));
+        settler.whole = true;
+        assert!(!settler.point(&[2.1, 1.0]));
     }
 
     #[test]

@@ -37,7 +37,7 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth inversion-report` | writes reports/inversion.md from a signoff run of signoff/rings.toml, with the planted faults |
 | `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
 | `zigringvth convergence` | ring periods at the grid corners for three time steps |
-| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core, cell table points per core-second, and the CPU time and constraint differences of the latch's searches at the fine and the search step |
+| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core, cell table points per core-second, and the CPU time and constraint differences of the latch's searches at the fine and a coarse step |
 | `zigringvth geometry` | the ring geometry study over k and m, the reach maps and the choice of k, m and span |
 | `zigringvth geometry-report --results FILE` | writes the geometry report and its figures again from a study record, without simulating |
 
@@ -133,7 +133,7 @@ The kit's tt Liberty is read for its header (units, thresholds, slew derate, vol
 
 Each cell netlist is written to build/tt/CELL.spice, and that file is both what the tool characterises and what signoff simulates. Before any table, the netlist is checked at DC through every input state against the cell's function, and a cell whose output is not within 10 % of a rail is refused with the failing state. The kit's plain SPICE of lpflow_lsbuf_lh_isowell_4 fails this check: its output nMOS stack ends on net a_424_82#, which never reaches VGND, so X sits at 0.43 V with A low. The kit's CDL connects that stack to VGND, so the plain netlist of this cell is taken from the CDL. Its M devices become calls of the kit's fet subcircuits with w, l and m kept, and the CDL's layout parameters (mult, sa, sb, sd, topography, area, perim) are dropped, as the kit's SPICE has none of them.
 
-Every table point is two transients of decks/cell_arc.sp, one for each input edge. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. Each transient starts from the DC solution at the rail the input leaves, and the data callback ends it once the ramp is over and the output is within 2 % of its new rail. An output that does not start within 10 % of its rail, or has not settled by 1 ns + 1.5 ramps + 25 ns/pF × load after the ramp, is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
+Every table point is two transients of decks/cell_arc.sp, one for each input edge. The input is a straight ramp whose 20 to 80 % time is the slew (the kit header's driver waveform and thresholds), the side inputs are held at the one state that lets the arc switch, and the output drives a capacitor. A worker loads each arc's deck once and changes only the pulse source and the load with `alter`. Each transient starts from the DC solution at the rail the input leaves, and the data callback ends it once the ramp is over and the output is within 2 % of its new rail. The point that gives the pin capacitance runs to its full settling time instead, because inner nodes still draw charge through the input after the output has settled. An output that does not start within 10 % of its rail, or has not settled by 1 ns + 1.5 ramps + 25 ns/pF × load after the ramp, is an error. Delays are taken at 50 % and slews from 20 to 80 %, as the header gives.
 
 The points at the arc's fastest input slew run first, with a step of at most 2 ps (a tenth of the ramp when that is shorter), because a fast output edge after a slow input ramp reads up to 2 ps slow at a 10 ps step. Their output slews then set the step of every other point of the same or a larger load: a fifteenth of the faster of the input ramp and the output slew of the edge that the transient drives, never under the 2 ps rule. reports/benchmark.md compares every point of one arc with the 2 ps-step values of one transient over the whole settling time, and the benchmark fails when any value differs by more than 0.5 % or 0.2 ps.
 
@@ -160,7 +160,7 @@ Setup and hold are signed offsets between the 50 % crossings of D and of the fal
 | hold | D moves after SLEEP_B falls | the earliest D change at which Q stays within 10 % of the stored rail for the whole run |
 | pulse width | D moves while the latch is closed, SLEEP_B opens for one pulse, and D moves back once it has closed | the shortest pulse, between SLEEP_B's 50 % crossings, after which the SLEEP_B→Q delay is at most 10 % above its value for a wide pulse and Q holds the new value |
 
-Each constraint is found by bisection to 1 ps over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The run at the window's passing end gives the settled delay. A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each bisection step is one batch for the workers. A search run is held to a largest step of 10 ps rather than 2 ps, because it only has to pass or fail its rule, and a run several nanoseconds long at 2 ps costs several times more. reports/benchmark.md compares the 42 constraints found at both steps.
+Each constraint is found by bisection to 1 ps over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The run at the window's passing end gives the settled delay. A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each bisection step is one batch for the workers. Every search run is held to a tenth of its fastest ramp and at most 2 ps. reports/benchmark.md also gives the 42 constraints found at a 10 ps step, which costs about a quarter of the time but samples a hold run's disturbance of Q too sparsely: a hold found at 10 ps moved Q 11.5 % off its rail in the finer second simulation of tests/cells.rs, past the 10 % rule (clean-clone CI at commit b8d98f3).
 
 `zigringvth latch-constraints --netlist FILE` is the bench that holds the written values to their rules. It reads the setup, hold and pulse-width tables from the written Liberty file, never from the characteriser, simulates the latch at every written point (both D edges of setup and hold, both Q edges of the pulse width, 48 points), judges each against a run at its window's passing end, and prints `failures` and `worst_pushout_pct`. It writes a table of every point to its report. signoff runs it with the netlist that it simulates, and a spec row holds `failures` at 0.
 
@@ -259,7 +259,7 @@ A new measurement is a request and result type in src/sim/ and a variant of `Mea
 | reports/shift_method.md | threshold error of each shift method, the strong-inversion caveat |
 | reports/ring_convergence.md | period spread and step bias at the grid corners |
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
-| reports/benchmark.md | ring grid wall time with one worker and with every core, cell table points per core-second against fresh ngspice processes, and the latch's constraint searches at the fine and the search step |
+| reports/benchmark.md | ring grid wall time with one worker and with every core, cell table points per core-second against fresh ngspice processes, and the latch's constraint searches at the fine and a coarse step |
 | reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, the written setup, hold and pulse width of each latch with their figures and the latch_constraints bench figures, and signoff's items of the ageing corners, from a signoff run |
 | reports/derates.md | the derate of every arc and edge at each ageing state, and how much slower each arc is at the end of life |
 | reports/*.sample.lib | the first cell of the fresh and of each aged file, cut by the flow |
