@@ -1,7 +1,7 @@
 /* Excerpt of sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_3p15e8s.lib with the cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1, written by zigringvth */
 /* sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_3p15e8s: lpflow cells aged by NBTI, dVtp = A * t^(1/6) with A = 2 mV/s^(1/6) and t = 3.15e8 s: dVtp = +52.17 mV, dVtn = +0.00 mV, on plain netlists. */
 /* Written by zigringvth from its own ngspice runs; header values are read from the kit's sky130_fd_sc_hd__tt_025C_1v80. */
-/* Run: `zigringvth liberty -j 2 --build /tmp/zr/full`, zigringvth 0.1.0 at commit 01c0d2a-dirty, ngspice-45, 2 workers, 2026-12-21 12:57 UTC */
+/* Run: `zigringvth liberty -j 6`, zigringvth 0.1.0 at commit 72da4e7-dirty, ngspice-45, 6 workers, 2026-12-21 13:52 UTC */
 library ("sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_3p15e8s") {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -109,9 +109,9 @@ library ("sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_3p15e8s") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0024066;
+            capacitance : 0.0024166;
             rise_capacitance : 0.0024166;
-            fall_capacitance : 0.0023966;
+            fall_capacitance : 0.0024166;
             max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -132,61 +132,61 @@ library ("sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_3p15e8s") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5");
                     index_2 ("0.0005, 0.000923625, 0.00134725, 0.00248871, 0.00363017, 0.00670583, 0.00978149, 0.01806885, 0.0263562, 0.04868655, 0.0710169, 0.1311859, 0.191355");
                     values ("0.0139865, 0.0163212, 0.0185452, 0.0242634, 0.0298143, 0.0444697, 0.0589913, 0.0979555, 0.1368532, 0.2415901, 0.3463000, 0.6284113, 0.9105130", \
-                            "0.0202110, 0.0224034, 0.0245661, 0.0302544, 0.0358364, 0.0505887, 0.0651735, 0.1042192, 0.1431555, 0.2479339, 0.3526603, 0.6347886, 0.9168967", \
-                            "0.0313032, 0.0349298, 0.0379963, 0.0447179, 0.0502237, 0.0649425, 0.0795585, 0.1186813, 0.1576674, 0.2625189, 0.3672767, 0.6494386, 0.9315603", \
-                            "0.0410752, 0.0459774, 0.0501070, 0.0590941, 0.0663172, 0.0817526, 0.0963348, 0.1354638, 0.1744594, 0.2793537, 0.3841313, 0.6663292, 0.9484618", \
-                            "0.0493272, 0.0553358, 0.0603961, 0.0713702, 0.0801295, 0.0984730, 0.1132407, 0.1523312, 0.1913214, 0.2962155, 0.4010081, 0.6832267, 0.9653687", \
-                            "0.0652261, 0.0734183, 0.0803261, 0.0952485, 0.1071027, 0.1316574, 0.1507104, 0.1913860, 0.2303484, 0.3351720, 0.4399697, 0.7221998, 1.0043523", \
-                            "0.0786922, 0.0887085, 0.0971709, 0.1154943, 0.1300314, 0.1600271, 0.1831442, 0.2304467, 0.2695016, 0.3742535, 0.4789651, 0.7611967, 1.0433608", \
-                            "0.1051285, 0.1185111, 0.1299000, 0.1547279, 0.1745028, 0.2152696, 0.2465217, 0.3097224, 0.3580724, 0.4646153, 0.5692733, 0.8512674, 1.1333824", \
-                            "0.1281668, 0.1441995, 0.1579307, 0.1880773, 0.2122271, 0.2621705, 0.3004533, 0.3775664, 0.4361085, 0.5551683, 0.6597386, 0.9415855, 1.2234192", \
-                            "0.1750763, 0.1958047, 0.2137270, 0.2535429, 0.2858184, 0.3532502, 0.4052243, 0.5098333, 0.5887777, 0.7470925, 0.8677968, 1.1501145, 1.4317532", \
-                            "0.2174538, 0.2417985, 0.2629732, 0.3103709, 0.3491171, 0.4307960, 0.4942034, 0.6222649, 0.7188684, 0.9116440, 1.0573882, 1.3588785, 1.6404835");
+                            "0.0202110, 0.0224034, 0.0245661, 0.0302544, 0.0358364, 0.0505789, 0.0651625, 0.1042078, 0.1431410, 0.2479199, 0.3526460, 0.6347745, 0.9168820", \
+                            "0.0313032, 0.0349298, 0.0379963, 0.0447179, 0.0502237, 0.0649397, 0.0795385, 0.1186470, 0.1576391, 0.2624862, 0.3672409, 0.6494015, 0.9315230", \
+                            "0.0410752, 0.0459774, 0.0501070, 0.0590941, 0.0663172, 0.0817539, 0.0963374, 0.1354149, 0.1744034, 0.2793024, 0.3840807, 0.6662695, 0.9484018", \
+                            "0.0493272, 0.0553358, 0.0603961, 0.0713702, 0.0801295, 0.0984643, 0.1132339, 0.1522948, 0.1912536, 0.2961414, 0.4009399, 0.6831442, 0.9652825", \
+                            "0.0652261, 0.0734183, 0.0803261, 0.0952485, 0.1071027, 0.1316586, 0.1507111, 0.1913970, 0.2303350, 0.3350478, 0.4398653, 0.7220621, 1.0042301", \
+                            "0.0786922, 0.0887085, 0.0971709, 0.1154943, 0.1300314, 0.1600279, 0.1831379, 0.2304253, 0.2695038, 0.3742136, 0.4788512, 0.7610411, 1.0431896", \
+                            "0.1051285, 0.1185111, 0.1299000, 0.1547279, 0.1745028, 0.2152639, 0.2465198, 0.3097088, 0.3580577, 0.4645739, 0.5692103, 0.8510466, 1.1330719", \
+                            "0.1281668, 0.1441995, 0.1579307, 0.1880773, 0.2122271, 0.2621689, 0.3004496, 0.3775622, 0.4361146, 0.5551512, 0.6596950, 0.9414215, 1.2230639", \
+                            "0.1750763, 0.1958047, 0.2137270, 0.2535429, 0.2858184, 0.3532481, 0.4052208, 0.5098201, 0.5887665, 0.7470646, 0.8677715, 1.1500034, 1.4315927", \
+                            "0.2174538, 0.2417985, 0.2629732, 0.3103709, 0.3491171, 0.4307962, 0.4942046, 0.6222569, 0.7188544, 0.9116282, 1.0573359, 1.3589916, 1.6402379");
                 }
                 cell_fall ("zr_delay_11x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5");
                     index_2 ("0.0005, 0.000923625, 0.00134725, 0.00248871, 0.00363017, 0.00670583, 0.00978149, 0.01806885, 0.0263562, 0.04868655, 0.0710169, 0.1311859, 0.191355");
                     values ("0.0151668, 0.0178293, 0.0203751, 0.0268618, 0.0330614, 0.0492635, 0.0652224, 0.1079286, 0.1505207, 0.2651644, 0.3797625, 0.6884994, 0.9972195", \
-                            "0.0193106, 0.0218750, 0.0243841, 0.0309281, 0.0372363, 0.0536716, 0.0697647, 0.1126410, 0.1553047, 0.2700244, 0.3846519, 0.6934199, 1.0021515", \
-                            "0.0259172, 0.0299239, 0.0334231, 0.0412926, 0.0477691, 0.0642719, 0.0804808, 0.1235730, 0.1663515, 0.2812119, 0.3958982, 0.7047275, 1.0134830", \
-                            "0.0305627, 0.0357780, 0.0403090, 0.0505091, 0.0589225, 0.0769962, 0.0931825, 0.1363388, 0.1791731, 0.2941460, 0.4088831, 0.7177701, 1.0265488", \
-                            "0.0336817, 0.0399107, 0.0453269, 0.0574769, 0.0674876, 0.0889758, 0.1061449, 0.1492475, 0.1921064, 0.3071201, 0.4218898, 0.7308229, 1.0396225", \
-                            "0.0377868, 0.0459877, 0.0530966, 0.0690110, 0.0820850, 0.1100760, 0.1323754, 0.1794311, 0.2222073, 0.3371716, 0.4519673, 0.7609581, 1.0697831", \
-                            "0.0394501, 0.0492996, 0.0578387, 0.0769170, 0.0925657, 0.1260024, 0.1525782, 0.2082780, 0.2526270, 0.3674548, 0.4821400, 0.7911434, 1.0999852", \
-                            "0.0385667, 0.0515290, 0.0627665, 0.0878829, 0.1084633, 0.1523403, 0.1871175, 0.2597286, 0.3166592, 0.4377880, 0.5522817, 0.8609586, 1.1697432", \
-                            "0.0341547, 0.0496398, 0.0630792, 0.0931538, 0.1178195, 0.1704117, 0.2120492, 0.2987999, 0.3666516, 0.5075132, 0.6228517, 0.9311251, 1.2396881", \
-                            "0.0175776, 0.0376315, 0.0550874, 0.0943010, 0.1265823, 0.1955976, 0.2502905, 0.3640853, 0.4528060, 0.6361975, 0.7791668, 1.0938134, 1.4018056", \
-                            "-0.0036403, 0.0199893, 0.0406117, 0.0870977, 0.1254981, 0.2078854, 0.2733350, 0.4096173, 0.5158004, 0.7347835, 0.9049949, 1.2576182, 1.5647768");
+                            "0.0193106, 0.0218750, 0.0243841, 0.0309281, 0.0372363, 0.0536633, 0.0697574, 0.1126316, 0.1552956, 0.2700150, 0.3846421, 0.6934097, 1.0021413", \
+                            "0.0259172, 0.0299239, 0.0334231, 0.0412926, 0.0477691, 0.0642690, 0.0804713, 0.1235487, 0.1663303, 0.2811893, 0.3958729, 0.7047017, 1.0134568", \
+                            "0.0305627, 0.0357780, 0.0403090, 0.0505091, 0.0589225, 0.0769966, 0.0931787, 0.1363060, 0.1791475, 0.2941056, 0.4088408, 0.7177285, 1.0265057", \
+                            "0.0336817, 0.0399107, 0.0453269, 0.0574769, 0.0674876, 0.0889699, 0.1061416, 0.1492345, 0.1920644, 0.3070715, 0.4218305, 0.7307664, 1.0395640", \
+                            "0.0377868, 0.0459877, 0.0530966, 0.0690110, 0.0820850, 0.1100752, 0.1323607, 0.1794245, 0.2221838, 0.3370807, 0.4518741, 0.7608630, 1.0696922", \
+                            "0.0394501, 0.0492996, 0.0578387, 0.0769170, 0.0925657, 0.1260027, 0.1525743, 0.2082750, 0.2526076, 0.3674163, 0.4820660, 0.7910217, 1.0998434", \
+                            "0.0385667, 0.0515290, 0.0627665, 0.0878829, 0.1084633, 0.1523366, 0.1871100, 0.2597061, 0.3166271, 0.4377706, 0.5522436, 0.8607861, 1.1695512", \
+                            "0.0341547, 0.0496398, 0.0630792, 0.0931538, 0.1178195, 0.1704076, 0.2120437, 0.2987914, 0.3666550, 0.5074283, 0.6227921, 0.9309248, 1.2394006", \
+                            "0.0175776, 0.0376315, 0.0550874, 0.0943010, 0.1265823, 0.1955958, 0.2502905, 0.3640854, 0.4528088, 0.6361608, 0.7790970, 1.0937632, 1.4016439", \
+                            "-0.0036403, 0.0199893, 0.0406117, 0.0870977, 0.1254981, 0.2078844, 0.2733325, 0.4096063, 0.5157856, 0.7347313, 0.9049285, 1.2575633, 1.5646288");
                 }
                 rise_transition ("zr_delay_11x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5");
                     index_2 ("0.0005, 0.000923625, 0.00134725, 0.00248871, 0.00363017, 0.00670583, 0.00978149, 0.01806885, 0.0263562, 0.04868655, 0.0710169, 0.1311859, 0.191355");
                     values ("0.0079909, 0.0107662, 0.0136136, 0.0211968, 0.0287812, 0.0492175, 0.0696650, 0.1247381, 0.1798100, 0.3282052, 0.4765980, 0.8764408, 1.2762844", \
-                            "0.0090431, 0.0112710, 0.0137310, 0.0211925, 0.0287718, 0.0492234, 0.0696647, 0.1247389, 0.1798109, 0.3282052, 0.4765980, 0.8764412, 1.2762845", \
-                            "0.0148956, 0.0173246, 0.0189352, 0.0242180, 0.0304589, 0.0493171, 0.0696673, 0.1247602, 0.1798150, 0.3282160, 0.4766022, 0.8764440, 1.2762879", \
-                            "0.0202572, 0.0231280, 0.0256452, 0.0314166, 0.0362297, 0.0523478, 0.0707301, 0.1247881, 0.1798480, 0.3282256, 0.4766202, 0.8764524, 1.2762874", \
-                            "0.0251316, 0.0285415, 0.0314361, 0.0380710, 0.0437445, 0.0576282, 0.0742177, 0.1251389, 0.1798952, 0.3282660, 0.4766128, 0.8764625, 1.2763013", \
-                            "0.0352279, 0.0397298, 0.0435253, 0.0519086, 0.0588518, 0.0741674, 0.0875112, 0.1315681, 0.1817126, 0.3282933, 0.4767245, 0.8765048, 1.2763301", \
-                            "0.0440170, 0.0495773, 0.0542334, 0.0643169, 0.0724758, 0.0900816, 0.1046208, 0.1430445, 0.1888775, 0.3285948, 0.4768288, 0.8765241, 1.2763801", \
-                            "0.0613671, 0.0690750, 0.0755265, 0.0893153, 0.1001837, 0.1228358, 0.1408480, 0.1798867, 0.2172877, 0.3402028, 0.4789397, 0.8765358, 1.2763742", \
-                            "0.0763616, 0.0858491, 0.0938458, 0.1109921, 0.1244122, 0.1518842, 0.1732209, 0.2183027, 0.2551012, 0.3635928, 0.4916941, 0.8767587, 1.2767070", \
-                            "0.1064868, 0.1191241, 0.1299791, 0.1536251, 0.1722641, 0.2100130, 0.2385827, 0.2966817, 0.3423719, 0.4424884, 0.5494448, 0.8941400, 1.2777781", \
-                            "0.1334669, 0.1484333, 0.1614726, 0.1903178, 0.2133616, 0.2602913, 0.2955936, 0.3659984, 0.4199622, 0.5338434, 0.6301870, 0.9392618, 1.2966459");
+                            "0.0090431, 0.0112710, 0.0137310, 0.0211925, 0.0287718, 0.0492371, 0.0696669, 0.1247413, 0.1798165, 0.3282054, 0.4765999, 0.8764419, 1.2762841", \
+                            "0.0148956, 0.0173246, 0.0189352, 0.0242180, 0.0304589, 0.0493455, 0.0697224, 0.1247517, 0.1798288, 0.3282225, 0.4766125, 0.8764499, 1.2762904", \
+                            "0.0202572, 0.0231280, 0.0256452, 0.0314166, 0.0362297, 0.0523822, 0.0707042, 0.1248580, 0.1799032, 0.3282700, 0.4766318, 0.8764626, 1.2763008", \
+                            "0.0251316, 0.0285415, 0.0314361, 0.0380710, 0.0437445, 0.0576353, 0.0742634, 0.1252745, 0.1799820, 0.3283171, 0.4766540, 0.8764894, 1.2763141", \
+                            "0.0352279, 0.0397298, 0.0435253, 0.0519086, 0.0588518, 0.0741980, 0.0875672, 0.1316144, 0.1817347, 0.3285235, 0.4768239, 0.8764866, 1.2763701", \
+                            "0.0440170, 0.0495773, 0.0542334, 0.0643169, 0.0724758, 0.0901102, 0.1046459, 0.1431778, 0.1890020, 0.3287809, 0.4769205, 0.8765670, 1.2763314", \
+                            "0.0613671, 0.0690750, 0.0755265, 0.0893153, 0.1001837, 0.1228558, 0.1408874, 0.1799406, 0.2174409, 0.3402950, 0.4792807, 0.8767686, 1.2767070", \
+                            "0.0763616, 0.0858491, 0.0938458, 0.1109921, 0.1244122, 0.1518937, 0.1732262, 0.2183658, 0.2551824, 0.3638503, 0.4921315, 0.8771596, 1.2768615", \
+                            "0.1064868, 0.1191241, 0.1299791, 0.1536251, 0.1722641, 0.2100122, 0.2386015, 0.2967094, 0.3424284, 0.4426910, 0.5495619, 0.8946466, 1.2785565", \
+                            "0.1334669, 0.1484333, 0.1614726, 0.1903178, 0.2133616, 0.2602944, 0.2956064, 0.3660520, 0.4200300, 0.5340420, 0.6306615, 0.9398391, 1.2982439");
                 }
                 fall_transition ("zr_delay_11x13") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.075371, 1.5");
                     index_2 ("0.0005, 0.000923625, 0.00134725, 0.00248871, 0.00363017, 0.00670583, 0.00978149, 0.01806885, 0.0263562, 0.04868655, 0.0710169, 0.1311859, 0.191355");
                     values ("0.0076231, 0.0105075, 0.0133192, 0.0210562, 0.0287704, 0.0495592, 0.0703648, 0.1264297, 0.1824919, 0.3335612, 0.4846314, 0.8916900, 1.2987488", \
-                            "0.0086048, 0.0109728, 0.0135255, 0.0210390, 0.0287747, 0.0495571, 0.0703727, 0.1264270, 0.1824954, 0.3335617, 0.4846323, 0.8916899, 1.2987490", \
-                            "0.0139052, 0.0166515, 0.0190199, 0.0245809, 0.0308242, 0.0498434, 0.0704059, 0.1264628, 0.1825056, 0.3335737, 0.4846413, 0.8916936, 1.2987497", \
-                            "0.0189831, 0.0224220, 0.0254189, 0.0322215, 0.0378216, 0.0538278, 0.0721300, 0.1264918, 0.1825608, 0.3335782, 0.4846539, 0.8917040, 1.2987593", \
-                            "0.0234798, 0.0275896, 0.0311184, 0.0390133, 0.0456118, 0.0605692, 0.0769465, 0.1275116, 0.1825557, 0.3336033, 0.4846790, 0.8917070, 1.2987702", \
-                            "0.0325236, 0.0379417, 0.0425406, 0.0526817, 0.0610055, 0.0790956, 0.0939631, 0.1370101, 0.1865752, 0.3337614, 0.4847882, 0.8917628, 1.2987819", \
-                            "0.0404374, 0.0469765, 0.0525020, 0.0645974, 0.0744232, 0.0955508, 0.1127191, 0.1524324, 0.1971140, 0.3352197, 0.4847549, 0.8918511, 1.2988220", \
-                            "0.0563038, 0.0649914, 0.0723149, 0.0882587, 0.1010770, 0.1282211, 0.1498941, 0.1963492, 0.2349562, 0.3543521, 0.4910162, 0.8919566, 1.2990697", \
-                            "0.0702885, 0.0807233, 0.0895443, 0.1087552, 0.1241445, 0.1564916, 0.1820792, 0.2362258, 0.2798735, 0.3872403, 0.5119779, 0.8929087, 1.2991875", \
-                            "0.0988799, 0.1124492, 0.1240285, 0.1494009, 0.1697748, 0.2123823, 0.2457147, 0.3151489, 0.3700851, 0.4876618, 0.5917940, 0.9273462, 1.3056329", \
-                            "0.1247060, 0.1406832, 0.1544241, 0.1847676, 0.2092745, 0.2605959, 0.3006037, 0.3832608, 0.4480134, 0.5846052, 0.6948137, 0.9935776, 1.3427674");
+                            "0.0086048, 0.0109728, 0.0135255, 0.0210390, 0.0287747, 0.0495853, 0.0703678, 0.1264380, 0.1824970, 0.3335635, 0.4846342, 0.8916901, 1.2987497", \
+                            "0.0139052, 0.0166515, 0.0190199, 0.0245809, 0.0308242, 0.0498927, 0.0704319, 0.1264989, 0.1825332, 0.3335759, 0.4846370, 0.8916977, 1.2987555", \
+                            "0.0189831, 0.0224220, 0.0254189, 0.0322215, 0.0378216, 0.0538707, 0.0722048, 0.1264807, 0.1826219, 0.3336355, 0.4846831, 0.8917180, 1.2987662", \
+                            "0.0234798, 0.0275896, 0.0311184, 0.0390133, 0.0456118, 0.0605811, 0.0770062, 0.1275596, 0.1826224, 0.3336938, 0.4846770, 0.8917323, 1.2987884", \
+                            "0.0325236, 0.0379417, 0.0425406, 0.0526817, 0.0610055, 0.0791429, 0.0940165, 0.1371161, 0.1866723, 0.3338204, 0.4849087, 0.8917348, 1.2988496", \
+                            "0.0404374, 0.0469765, 0.0525020, 0.0645974, 0.0744232, 0.0955756, 0.1127546, 0.1525384, 0.1972359, 0.3356086, 0.4851728, 0.8919893, 1.2988824", \
+                            "0.0563038, 0.0649914, 0.0723149, 0.0882587, 0.1010770, 0.1282368, 0.1499206, 0.1964356, 0.2350931, 0.3547687, 0.4915931, 0.8922530, 1.2989544", \
+                            "0.0702885, 0.0807233, 0.0895443, 0.1087552, 0.1241445, 0.1565000, 0.1820944, 0.2363054, 0.2799138, 0.3872510, 0.5118831, 0.8936248, 1.2996341", \
+                            "0.0988799, 0.1124492, 0.1240285, 0.1494009, 0.1697748, 0.2123879, 0.2457214, 0.3151688, 0.3701526, 0.4877016, 0.5920879, 0.9278249, 1.3074774", \
+                            "0.1247060, 0.1406832, 0.1544241, 0.1847676, 0.2092745, 0.2606012, 0.3006065, 0.3832774, 0.4480558, 0.5847472, 0.6951316, 0.9941773, 1.3437293");
                 }
             }
         }
