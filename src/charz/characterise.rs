@@ -287,3 +287,36 @@ pub fn cell_tables(
     };
     Ok(CellTables { plan: plan.clone(), arcs, capacitance: capacitances, latch })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn edge(rise: f64, fall: f64) -> EdgeResult {
+        EdgeResult {
+            cell_rise: 0.0,
+            cell_fall: 0.0,
+            rise_transition: rise,
+            fall_transition: fall,
+            charge_rise: 0.0,
+            charge_fall: 0.0,
+        }
+    }
+
+    #[test]
+    fn a_point_takes_the_pilot_edges_at_or_below_its_load() {
+        eprintln!("characterise: expected edges from the pilot load at or below a point's load");
+        let pilot = Pilot::new(&[0.001, 0.01, 0.1], &[edge(10e-12, 8e-12), edge(40e-12, 30e-12), edge(300e-12, 250e-12)])
+            .unwrap();
+        assert_eq!(pilot.expected(0.001), Some((10e-12, 8e-12)));
+        assert_eq!(pilot.expected(0.0099), Some((10e-12, 8e-12)));
+        assert_eq!(pilot.expected(0.01), Some((40e-12, 30e-12)));
+        assert_eq!(pilot.expected(0.2), Some((300e-12, 250e-12)));
+        assert_eq!(pilot.expected(0.0005), None);
+
+        eprintln!("characterise: a pilot with a missing run or loads out of order is refused");
+        assert!(Pilot::new(&[0.001, 0.01], &[edge(1.0, 1.0)]).is_err());
+        assert!(Pilot::new(&[0.01, 0.001], &[edge(1.0, 1.0), edge(2.0, 2.0)]).is_err());
+        assert!(Pilot::new(&[], &[]).is_err());
+    }
+}
