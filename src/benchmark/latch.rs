@@ -255,7 +255,7 @@ pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
             largest.point.describe(latch),
         ]);
     }
-    text.push_str(&table(&["kind", "points", "search − fine (ps)", "point"], &rows));
+    text.push_str(&table(&["kind", "points", "coarse − fine (ps)", "point"], &rows));
     Ok(text)
 }
 

@@ -75,7 +75,7 @@ split fit: No half of the split fit can be chosen: the single fit, whose root ch
 
 `zigringvth geometry` chooses the ring geometry. It simulates the three rings for every k in {10, 20, 30} and m in {30, 40} (flows/geometry.toml) at the nominal voltage of the kit's tt Liberty header, which it reads from the header and never takes from a configuration. The base ring depends on k only, so the study has 15 ring kinds. Each geometry gets its own 9×9 grid over ±100 mV, its own single and split calibration, and the flow's 20 off-grid acceptance states. Every ring kind is also simulated on a wide 9×9 grid over ±250 mV, the reach map.
 
-The contour angle is the angle between the gradients of T0 and T12, each divided by its own function's value, and a grid point is readable where the Jacobian determinant of (T0, T12) has the sign it has at (0, 0) and the angle is at least 20°. Angles and determinants on the simulated grids come from finite differences, not from a fit. The chosen k and m are those of the smallest ring area whose two fits solve every acceptance state and whose worst split-fit error is below 5 mV, half of the 10 mV inversion limit (the derate table, which sets the error that the Liberty tolerates, is not built yet). The calibrated span of that geometry is then the widest of ±100, ±150, ±200 and ±250 mV whose own 9×9 grid is readable at every point and on which both fits read every acceptance state of that span within 5 mV, so the study simulates those span grids too.
+The contour angle is the angle between the gradients of T0 and T12, each divided by its own function's value, and a grid point is readable where the Jacobian determinant of (T0, T12) has the sign it has at (0, 0) and the angle is at least 20°. Angles and determinants on the simulated grids come from finite differences, not from a fit. The chosen k and m are those of the smallest ring area whose two fits solve every acceptance state and whose worst split-fit error is below 5 mV, half of the 10 mV inversion limit (the derate slope per millivolt, which sets the error that the Liberty tolerates, is not measured yet). The calibrated span of that geometry is then the widest of ±100, ±150, ±200 and ±250 mV whose own 9×9 grid is readable at every point and on which both fits read every acceptance state of that span within 5 mV, so the study simulates those span grids too.
 
 The study writes a record of every simulated period (build/geometry/study.json), the six calibrations under build/geometry/calibration/, and its report with an iso-line figure and the angle maps. `zigringvth geometry-report` rebuilds the report from a record and refuses a garbled record or one that lacks a geometry. The study takes about 3,300 ring runs (45 min on 8 workers in the run that reports/geometry.md names) and runs outside CI. CI tests the study's fit, split and choice code in tests/geometry.rs without simulating, on the 5×5 sub-grid (every other row and column) of the periods stored in the committed calibration, because the split fit needs 5 rows. The 16 stored points that lie off the sub-grid's lines serve as its acceptance states. The reach and angle code runs on the nine points of the flow's calibration sample, read from the stored periods.
 
