@@ -160,7 +160,10 @@ pub fn flow(options: &Options, check: CalibrationCheck) -> Result<()> {
     accept(&setup, &plan, &committed_path, &reports.join("inversion.md"))?;
 
     eprintln!("step 5: DC logic check, characterisation and the Liberty of the fresh and every ageing state");
+    let rings_done = started.elapsed().as_secs_f64();
+    eprintln!("flow: the rings took {rings_done:.0} s");
     lpflow::libraries(&setup, &options.build)?;
+    eprintln!("flow: the Liberty step took {:.0} s", started.elapsed().as_secs_f64() - rings_done);
 
     eprintln!("step 6: Yosys mapping of the isolation design onto the fresh Liberty");
     let library = lpflow::fresh_library_path(&options.build);

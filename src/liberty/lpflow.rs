@@ -254,6 +254,7 @@ pub fn characterise(
 
     let mut cells = Vec::new();
     for plan in &plans {
+        let started = std::time::Instant::now();
         let earlier = start.and_then(|cells| cells.iter().find(|c| c.plan.name() == plan.name()));
         let tables = characterise::cell_tables(
             &setup.kit,
@@ -265,6 +266,7 @@ pub fn characterise(
             &liberty.limits(),
         )
         .with_context(|| format!("at {}", state.corner()))?;
+        eprintln!("liberty: {} at {} characterised in {:.0} s", plan.name(), state.corner(), started.elapsed().as_secs_f64());
         cells.push(tables);
     }
     Ok((cells, logic_results))
