@@ -18,25 +18,41 @@ Runs:
 
 The arc A->X of sky130_fd_sc_hd__lpflow_isobufsrc_4 (SLEEP=0) was simulated at every point of the kit grid, 7 input slews (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 ns) by 7 loads (0.0005, 0.00141285, 0.00399231, 0.0112811, 0.0318771, 0.0900753, 0.254527 pF), 49 points in all, in three ways.
 
-The worker way uses one `zigringvth worker` with the cache off, which loads the arc deck once and alters the input pulse and the load between points, as the characteriser does. The include-set way starts one `ngspice -b` process per point on a deck of its own, with the worker's model include set, the point's pulse and load written into the source and capacitor lines, and `meas` commands for the delays and slews at the thresholds of the worker's measurement. The full-library way runs the same decks with `.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt` in place of the include set.
+The worker way uses one `zigringvth worker` with the cache off, which loads the arc deck once and runs each point as the characteriser does. A point is two transients, one for each input edge, and each ends once the ramp is over and the output is within 2 % of its rail. The points at the fastest input slew run first with a step of at most 2 ps, and their output slews set the step of every other point at the same or a larger load, a fifteenth of the faster of the input ramp and that output slew, never under the 2 ps rule. The include-set way starts one `ngspice -b` process per point on a deck of its own, with the worker's model include set, both input edges in one transient at a step of at most 2 ps, each followed by the whole settling time that the worker allows, and `meas` commands for the delays and slews at the thresholds of the worker's measurement. Its values are the 2 ps-step values. The full-library way runs the same decks with `.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt` in place of the include set.
 
 Each way ran over every point before the next way started, and only one simulating process ran at a time, with `num_threads` set to 1. The decks were built and written before the timer started. The rate in points per core-second is the point count over the wall time of the way, because one core was busy throughout. The CPU time is that of the worker or child processes, read from the operating system after they ended. A CPU time below the wall time means that the processes waited for a core or for the disk. The worker speed-up is the worker's rate over the rate of the way.
 
 | way | points | wall time (s) | CPU time (s) | points per core-second | worker speed-up |
 |---|---|---|---|---|---|
-| worker | 49 | 32.3 | 32.3 | 1.518 | 1.0 |
-| include set | 49 | 44.9 | 44.7 | 1.092 | 1.4 |
-| full library | 49 | 530.9 | 528.7 | 0.092 | 16.4 |
+| worker | 49 | 6.2 | 5.2 | 7.858 | 1.0 |
+| include set | 49 | 37.9 | 37.8 | 1.294 | 6.1 |
+| full library | 49 | 355.5 | 355.0 | 0.138 | 57.0 |
 
-The child-process ways simulate the same netlist and models as the worker, so their delays are a second simulation of the worker's. The run fails if any cell_rise or cell_fall differs from the worker's by more than 1 %. The worst relative differences from the worker over the 49 points were:
+The child-process ways simulate the same netlist and models as the worker at the 2 ps step, so their values are a second simulation of the worker's. The run fails if any value of the four tables differs from theirs by more than 0.5 % or 0.2 ps. The worst relative differences from the worker over the 49 points were:
 
 | way | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) |
 |---|---|---|---|---|
-| include set | 4.3e-5 at (0.282311 ns, 0.254527 pF) | 4.5e-5 at (0.0230506 ns, 0.00141285 pF) | 3.3e-5 at (0.650743 ns, 0.254527 pF) | 4.3e-5 at (0.0531329 ns, 0.0900753 pF) |
-| full library | 4.3e-5 at (0.282311 ns, 0.254527 pF) | 4.5e-5 at (0.0230506 ns, 0.00141285 pF) | 3.3e-5 at (0.650743 ns, 0.254527 pF) | 4.3e-5 at (0.0531329 ns, 0.0900753 pF) |
+| include set | 1.6e-1 at (1.5 ns, 0.254527 pF) | 2.0e-2 at (0.0531329 ns, 0.0900753 pF) | 1.6e-1 at (1.5 ns, 0.0318771 pF) | 1.9e-1 at (0.650743 ns, 0.0900753 pF) |
+| full library | 1.6e-1 at (1.5 ns, 0.254527 pF) | 2.0e-2 at (0.0531329 ns, 0.0900753 pF) | 1.6e-1 at (1.5 ns, 0.0318771 pF) | 1.9e-1 at (0.650743 ns, 0.0900753 pF) |
 
-The one-minute load average of the machine was 1.31 before the worker started and 1.00 after the last child ended. The load average decays over about a minute, so it also carries work that ended just before the run. The child processes ran `ngspice -b` of ngspice-45 from the PATH. You can time this part alone with `zigringvth benchmark --part cells`, which keeps the ring section of the report.
+The one-minute load average of the machine was 6.55 before the worker started and 1.01 after the last child ended. The load average decays over about a minute, so it also carries work that ended just before the run. The child processes ran `ngspice -b` of ngspice-45 from the PATH. You can time this part alone with `zigringvth benchmark --part cells`, which keeps the ring section of the report.
+
+The 42 constraint searches of sky130_fd_sc_hd__lpflow_inputisolatch_1 were run twice with the cache off and 2 workers: setup and hold of both D edges on the 3×3 constraint grid, and SLEEP_B pulse width of both output edges at 3 SLEEP_B slews. Each search bisected its whole window to 1 ps, as for the fresh library. The first run held every transient to the fine step, a tenth of the fastest ramp and at most 2 ps, as the characteriser and the bench do. The second ran at a coarse step of at most 10 ps, which the characteriser does not use, because it samples the disturbance of a hold run too sparsely. The CPU time is that of the worker processes, read after each run ended, and the time per run is the CPU time over the runs of all searches.
+
+| stepping | searches | runs | wall time (s) | CPU time (s) | CPU time per run (s) |
+|---|---|---|---|---|---|
+| fine | 42 | 574 | 173.5 | 342.3 | 0.596 |
+| coarse | 42 | 574 | 42.0 | 82.3 | 0.143 |
+
+The table below gives, for each kind, the coarse-step value minus the fine-step value at the point where it is largest in magnitude. Of the 42 points, 11 differ by more than 1 ps, 2 by more than 2 ps and 0 by more than 5 ps. The difference is reported and not bounded, but a search that fails at either step fails the benchmark.
+
+| kind | points | coarse − fine (ps) | point |
+|---|---|---|---|
+| setup | 18 | +1.81 | setup of rising D at SLEEP_B 0.01 ns, D 0.5 ns |
+| hold | 18 | -3.43 | hold of falling D at SLEEP_B 0.01 ns, D 1.5 ns |
+| pulse width | 6 | +1.01 | SLEEP_B pulse width, output rising at SLEEP_B 0.01 ns, D 0.01 ns |
+| all | 42 | -3.43 | hold of falling D at SLEEP_B 0.01 ns, D 1.5 ns |
 
 Run:
 
-- `zigringvth benchmark --part cells -j 1 --build /tmp/zr/bench4 --report reports/benchmark.md`, zigringvth 0.1.0 at commit 77b0e6f, ngspice-45, 1 worker, 2026-12-21 03:09 UTC
+- `zigringvth benchmark --part cells -j 2 --build /tmp/zr/benchfinal2 --report /tmp/zr/benchfinal2.md`, zigringvth 0.1.0 at commit f4567bf, ngspice-45, 1 worker, 2026-12-21 14:37 UTC
