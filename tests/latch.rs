@@ -101,24 +101,29 @@ fn a_narrow_window_must_bracket() {
     let shift = GateShift { dvtp: 0.052, dvtn: 0.0 };
     let plan = cell::plans(&kit, &library, &cells, &folder, "age_3p15e8s", shift).unwrap().remove(0);
     let latch = plan.latch.as_ref().unwrap();
+    let setup = Point { sequence: Sequence::Setup { data_rises: true }, enable_slew: 0.5, data_slew: 0.5 };
     let point = Point { sequence: Sequence::Hold { data_rises: false }, enable_slew: 0.01, data_slew: 0.5 };
 
-    // Search the aged latch over the whole window, then over a narrow one around that value
-    eprintln!("latch: {} at dVtp = 52 mV, whole window and a window of 0.1 ns either side", point.describe(latch));
-    let whole = [(point, point.window(&library.header))];
-    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &whole, Stepping::Fine).unwrap();
-    let centre = found[0].value;
-    let narrow = [(point, (centre - constraint::NARROW, centre + constraint::NARROW))];
-    let near = constraint::search(&kit, &library.header, &pool, &plan, latch, &narrow, Stepping::Fine).unwrap();
-    eprintln!(
-        "  whole window {:.4} ns in {} runs, narrow window {:.4} ns in {} runs",
-        centre,
-        found[0].runs,
-        near[0].value,
-        near[0].runs
-    );
-    assert!((near[0].value - centre).abs() <= 2.0 * constraint::RESOLUTION, "{} against {centre}", near[0].value);
-    assert!(near[0].runs < found[0].runs);
+    // Search the aged latch over the whole window, then over a narrow one around that value; a setup is judged
+    // against the run with D settled long before, in a narrow window as in the whole one
+    let mut centre = 0.0;
+    for point in [setup, point] {
+        eprintln!("latch: {} at dVtp = 52 mV, whole window and a window of 0.1 ns either side", point.describe(latch));
+        let whole = [(point, point.window(&library.header))];
+        let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &whole, Stepping::Fine).unwrap();
+        centre = found[0].value;
+        let narrow = [(point, (centre - constraint::NARROW, centre + constraint::NARROW))];
+        let near = constraint::search(&kit, &library.header, &pool, &plan, latch, &narrow, Stepping::Fine).unwrap();
+        eprintln!(
+            "  whole window {:.4} ns in {} runs, narrow window {:.4} ns in {} runs",
+            centre,
+            found[0].runs,
+            near[0].value,
+            near[0].runs
+        );
+        assert!((near[0].value - centre).abs() <= 2.0 * constraint::RESOLUTION, "{} against {centre}", near[0].value);
+        assert!(near[0].runs < found[0].runs);
+    }
 
     // A narrow window that misses the edge fails with the point named
     let away = [(point, (centre - 0.3 - constraint::NARROW, centre - 0.3 + constraint::NARROW))];

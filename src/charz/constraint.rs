@@ -382,26 +382,40 @@ pub fn search(
         })
         .collect();
 
-    // Run both window ends: the passing end is each search's reference
+    // Run both window ends, and the whole window's passing end, where D has settled long before, as the reference
     let mut jobs = Vec::new();
+    let mut first = Vec::new();
     for search in &searches {
+        first.push(jobs.len());
+        let settled = search.point.window(header).1;
+        if search.interval.pass != settled {
+            jobs.push(job(header, plan, latch, &deck, &search.point, settled, stepping)?);
+        }
         jobs.push(job(header, plan, latch, &deck, &search.point, search.interval.pass, stepping)?);
         jobs.push(job(header, plan, latch, &deck, &search.point, search.interval.fail, stepping)?);
     }
     let outcomes = pool.run(&format!("{} constraint windows", plan.name()), &jobs)?;
-    for (search, pair) in searches.iter_mut().zip(outcomes.chunks(2)) {
+    for (search, &at) in searches.iter_mut().zip(&first) {
         let place = search.point.describe(latch);
         let (pass_at, fail_at) = (search.interval.pass, search.interval.fail);
-        let reference = observe(header, plan, latch, &search.point, pass_at, pair[0].probe()?)?;
-        let at_pass = judge(search.point.sequence, swing, &reference, &reference).with_context(|| place.clone())?;
+        let settled = search.point.window(header).1;
+        let narrow = usize::from(pass_at != settled);
+        let runs = &outcomes[at..at + 2 + narrow];
+        let reference = observe(header, plan, latch, &search.point, settled, runs[0].probe()?)?;
+        let at_settled = judge(search.point.sequence, swing, &reference, &reference).with_context(|| place.clone())?;
+        if !at_settled.passes {
+            bail!("{}: {place}: the whole window does not bracket the rule's edge, because it fails even at {settled:.4} ns", plan.name());
+        }
+        let high = observe(header, plan, latch, &search.point, pass_at, runs[narrow].probe()?)?;
+        let at_pass = judge(search.point.sequence, swing, &high, &reference).with_context(|| place.clone())?;
         if !at_pass.passes {
             bail!("{}: {place}: the window does not bracket the rule's edge, because it fails even at {pass_at:.4} ns", plan.name());
         }
-        let low = observe(header, plan, latch, &search.point, fail_at, pair[1].probe()?)?;
+        let low = observe(header, plan, latch, &search.point, fail_at, runs[narrow + 1].probe()?)?;
         let at_fail = judge(search.point.sequence, swing, &low, &reference)?;
         search.reference = Some(reference);
         search.figure_pct = at_pass.figure_pct;
-        search.runs = 2;
+        search.runs = 2 + narrow;
         if at_fail.passes {
             // The narrowest full-swing pulse is the shortest the driver waveform makes
             if let Sequence::Pulse { .. } = search.point.sequence {
