@@ -160,7 +160,7 @@ Setup and hold are signed offsets between the 50 % crossings of D and of the fal
 | hold | D moves after SLEEP_B falls | the earliest D change at which Q stays within 10 % of the stored rail for the whole run |
 | pulse width | D moves while the latch is closed, SLEEP_B opens for one pulse, and D moves back once it has closed | the shortest pulse, between SLEEP_B's 50 % crossings, after which the SLEEP_B→Q delay is at most 10 % above its value for a wide pulse and Q holds the new value |
 
-Each constraint is found by bisection to 1 ps over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The run at the window's passing end gives the settled delay. A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each bisection step is one batch for the workers. Every search run is held to a tenth of its fastest ramp and at most 2 ps. reports/benchmark.md also gives the 42 constraints found at a 10 ps step, which costs about a quarter of the time but samples a hold run's disturbance of Q too sparsely: a hold found at 10 ps moved Q 11.5 % off its rail in the finer second simulation of tests/cells.rs, past the 10 % rule (clean-clone CI at commit b8d98f3).
+Each constraint is found by bisection to 1 ps over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The run at the whole window's passing end gives the settled delay, in an aged state's narrow window too. A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each bisection step is one batch for the workers. Every search run is held to a tenth of its fastest ramp and at most 2 ps. reports/benchmark.md also gives the 42 constraints found at a 10 ps step, which costs about a quarter of the time but samples a hold run's disturbance of Q too sparsely: a hold found at 10 ps moved Q 11.5 % off its rail in the finer second simulation of tests/cells.rs, past the 10 % rule (clean-clone CI at commit b8d98f3).
 
 `zigringvth latch-constraints --netlist FILE` is the bench that holds the written values to their rules. It reads the setup, hold and pulse-width tables from the written Liberty file, never from the characteriser, simulates the latch at every written point (both D edges of setup and hold, both Q edges of the pulse width, 48 points), judges each against a run at its window's passing end, and prints `failures` and `worst_pushout_pct`. It writes a table of every point to its report. signoff runs it with the netlist that it simulates, and a spec row holds `failures` at 0.
 

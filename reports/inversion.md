@@ -112,4 +112,4 @@ The table below shows each fault at the off-grid state with |ΔVtp − ΔVtn| ab
 
 Signoff: `signoff run` of configuration rings, signoff 1.6c, verdict PASS, read from build/signoff/rings by `zigringvth inversion-report`
 
-Acceptance run: `zigringvth accept --netlist /work/ci4/build/signoff/rings/spec/inversion/tt/cells.spice --report /work/ci4/build/signoff/rings/spec/inversion/tt/inversion.md`, zigringvth 0.1.0 at commit 7ddbe41, ngspice-45, 2 workers, 2026-12-21 11:24 UTC
+Acceptance run: `zigringvth accept --netlist /tmp/ci4/build/signoff/rings/spec/inversion/tt/cells.spice --report /tmp/ci4/build/signoff/rings/spec/inversion/tt/inversion.md`, zigringvth 0.1.0 at commit 833b007, ngspice-45, 2 workers, 2026-12-21 15:33 UTC

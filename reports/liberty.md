@@ -1,21 +1,21 @@
 # Fresh lpflow Liberty
 
-The library `build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` holds the lpflow cells at the fresh state, characterised on the kit's plain netlists. It was written by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 7ddbe41, ngspice-45, 2 workers, 2026-12-21 11:19 UTC. The signoff figures below were read from report.json of the signoff run `lpflow_plain` in `build/signoff/lpflow_plain` (signoff 1.6c, verdict PASS). That run is dated 2026-12-21 11:36 UTC from the modification time of report.json, and it read this very library file (sha256 beginning 36614f0a71f3). Grid sizes, refinement rounds, between-point errors and pin capacitances come from the library's JSON record. The per-arc medians against the kit were computed by `zigringvth liberty-report` from signoff's `models/reference.tt.csv`, not by signoff. A table lookup must agree with ngspice within 5 % or 2 ps, whichever is larger, and an error is given in percent of the ngspice value.
+The library `build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` holds the lpflow cells at the fresh state, characterised on the kit's plain netlists. It was written by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 833b007, ngspice-45, 2 workers, 2026-12-21 15:14 UTC. The signoff figures below were read from report.json of the signoff run `lpflow_plain` in `build/signoff/lpflow_plain` (signoff 1.6c, verdict PASS). That run is dated 2026-12-21 15:48 UTC from the modification time of report.json, and it read this very library file (sha256 beginning 393073a4db33). Grid sizes, refinement rounds, between-point errors and pin capacitances come from the library's JSON record. The per-arc medians against the kit were computed by `zigringvth liberty-report` from signoff's `models/reference.tt.csv`, not by signoff. A table lookup must agree with ngspice within 5 % or 2 ps, whichever is larger, and an error is given in percent of the ngspice value.
 
 ## Kit reference
 
-Signoff's median of |own − kit| / kit over the kit's tt tables is 13.160 %, within the specification's bound of 25 % on plain netlists and within the project's goal of 15 %. Signoff's own words are "13.16 % (at most 25), the median of 2272 entries; sky130_fd_sc_hd__lpflow_inputiso0p_1 is furthest, at 17.6%". Over all 2272 rows of the CSV this command finds 13.160 %.
+Signoff's median of |own − kit| / kit over the kit's tt tables is 13.136 %, within the specification's bound of 25 % on plain netlists and within the project's goal of 15 %. Signoff's own words are "13.136 % (at most 25), the median of 2732 entries; sky130_fd_sc_hd__lpflow_inputiso0p_1 is furthest, at 17.6%". Over all 2732 rows of the CSV this command finds 13.136 %.
 
 | cell | arc | rows | arc median (%) | cell median (%) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | 432 | 11.63 | 11.63 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 196 | 11.15 | 11.15 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | 196 | 10.92 | 11.14 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 468 | 11.27 | 11.14 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 196 | 16.10 | 17.59 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 196 | 18.68 | 17.59 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 196 | 13.97 | 15.61 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 196 | 19.53 | 15.61 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | 572 | 11.46 | 11.46 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 320 | 13.71 | 13.71 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | 196 | 10.84 | 11.39 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 572 | 11.62 | 11.39 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 288 | 16.48 | 17.62 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 196 | 18.70 | 17.62 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 196 | 13.86 | 15.44 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 196 | 19.50 | 15.44 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 196 | 14.57 | 14.57 |
 
 ## Table lookups against ngspice
@@ -24,54 +24,54 @@ Signoff simulates every arc in ngspice at one point of the written grid and at o
 
 | cell | arc | table | grid point | between point |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | delay rise | 0.09 ps (0.09 %) | 0.00 ps (0.01 %) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | delay fall | 0.16 ps (0.04 %) | 0.10 ps (0.11 %) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | slew rise | 0.43 ps (0.60 %) | 0.03 ps (0.14 %) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | slew fall | 1.26 ps (0.36 %) | 0.27 ps (0.27 %) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | delay rise | 0.02 ps (0.01 %) | 3.52 ps (0.45 %) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | delay fall | 0.14 ps (0.05 %) | 7.16 ps (2.04 %) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | slew rise | 0.08 ps (0.35 %) | 3.34 ps (0.33 %) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | slew fall | 0.11 ps (0.39 %) | 1.50 ps (3.60 %) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | delay rise | 0.00 ps (0.00 %) | 0.21 ps (0.21 %) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | delay fall | 0.09 ps (0.03 %) | 0.56 ps (0.21 %) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | slew rise | 0.16 ps (0.45 %) | 0.07 ps (0.10 %) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | slew fall | 0.62 ps (0.22 %) | 0.57 ps (0.29 %) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | delay rise | 1.62 ps (0.77 %) | 1.40 ps (0.49 %) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | delay fall | 0.13 ps (0.07 %) | 0.04 ps (0.07 %) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | slew rise | 0.26 ps (0.13 %) | 0.18 ps (0.12 %) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | slew fall | 0.30 ps (0.16 %) | 0.08 ps (0.15 %) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | delay rise | 1.39 ps (0.25 %) | 0.78 ps (0.20 %) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | delay fall | 0.10 ps (0.05 %) | 0.68 ps (0.40 %) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | slew rise | 3.43 ps (0.50 %) | 2.14 ps (0.45 %) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | slew fall | 0.05 ps (0.24 %) | 0.10 ps (0.12 %) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | delay rise | 3.04 ps (0.20 %) | 0.25 ps (0.11 %) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | delay rise | 4.83 ps (0.54 %) | 0.00 ps (0.01 %) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | delay fall | 0.20 ps (0.12 %) | 0.10 ps (0.11 %) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | slew rise | 4.73 ps (0.39 %) | 0.03 ps (0.14 %) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | slew fall | 0.62 ps (0.40 %) | 0.26 ps (0.27 %) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | delay rise | 0.00 ps (0.00 %) | 1.45 ps (0.45 %) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | delay fall | 0.14 ps (0.04 %) | 2.23 ps (0.71 %) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | slew rise | 0.14 ps (0.48 %) | 0.93 ps (0.26 %) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | slew fall | 0.11 ps (0.29 %) | 0.48 ps (1.22 %) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | delay rise | 0.00 ps (0.00 %) | 0.22 ps (0.22 %) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | delay fall | 0.10 ps (0.03 %) | 0.56 ps (0.21 %) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | slew rise | 0.14 ps (0.40 %) | 0.06 ps (0.10 %) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | slew fall | 0.61 ps (0.22 %) | 0.57 ps (0.29 %) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | delay rise | 0.04 ps (0.02 %) | 2.79 ps (0.53 %) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | delay fall | 0.06 ps (0.03 %) | 0.04 ps (0.08 %) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | slew rise | 0.16 ps (0.09 %) | 2.67 ps (0.89 %) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | slew fall | 0.27 ps (0.14 %) | 0.08 ps (0.13 %) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | delay rise | 0.34 ps (0.13 %) | 0.42 ps (0.36 %) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | delay fall | 0.09 ps (0.04 %) | 0.39 ps (0.08 %) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | slew rise | 1.21 ps (0.46 %) | 0.10 ps (0.13 %) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | slew fall | 0.15 ps (0.57 %) | 1.48 ps (0.30 %) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | delay rise | 7.31 ps (0.47 %) | 0.23 ps (0.10 %) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | delay fall | 0.02 ps (0.02 %) | 1.84 ps (1.38 %) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | slew rise | 9.34 ps (0.52 %) | 0.67 ps (0.37 %) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | slew rise | 8.71 ps (0.49 %) | 0.66 ps (0.36 %) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | slew fall | 0.09 ps (0.34 %) | 0.20 ps (0.84 %) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | delay rise | 0.03 ps (0.04 %) | 4.44 ps (2.33 %) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | delay fall | 1.36 ps (0.46 %) | 4.48 ps (0.56 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | delay fall | 0.01 ps (0.00 %) | 2.65 ps (0.33 %) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | slew rise | 0.02 ps (0.09 %) | 0.10 ps (0.32 %) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | slew fall | 0.30 ps (0.37 %) | 1.22 ps (0.25 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | slew fall | 0.26 ps (0.32 %) | 1.58 ps (0.32 %) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | delay rise | 0.07 ps (0.04 %) | 0.70 ps (0.07 %) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | delay fall | 0.81 ps (0.30 %) | 1.92 ps (0.28 %) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew rise | 0.09 ps (0.17 %) | 5.88 ps (0.49 %) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew fall | 0.05 ps (0.12 %) | 1.01 ps (0.21 %) |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay rise | 4.10 ps (0.34 %) | 3.77 ps (1.48 %) |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay fall | 0.19 ps (0.02 %) | 1.09 ps (0.54 %) |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | slew rise | 5.44 ps (0.37 %) | 0.07 ps (0.18 %) |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | slew fall | 1.61 ps (0.27 %) | 0.55 ps (1.56 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | delay fall | 0.81 ps (0.30 %) | 1.37 ps (0.20 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew rise | 0.09 ps (0.17 %) | 5.88 ps (0.50 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew fall | 0.05 ps (0.11 %) | 1.21 ps (0.25 %) |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay rise | 2.99 ps (0.25 %) | 3.75 ps (1.47 %) |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay fall | 3.84 ps (0.45 %) | 1.09 ps (0.54 %) |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | slew rise | 5.42 ps (0.37 %) | 0.09 ps (0.24 %) |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | slew fall | 1.01 ps (0.17 %) | 0.53 ps (1.50 %) |
 
 | cell | arc | worst lookup | error | share of the bound | signoff status |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | slew rise, grid point | 0.43 ps (0.60 %) | 12 % | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | slew fall, between point | 1.50 ps (3.60 %) | 72 % | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | slew rise, grid point | 0.16 ps (0.45 %) | 8 % | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | delay rise, grid point | 1.62 ps (0.77 %) | 15 % | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | slew rise, grid point | 3.43 ps (0.50 %) | 10 % | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | delay rise, grid point | 4.83 ps (0.54 %) | 11 % | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | slew fall, between point | 0.48 ps (1.22 %) | 24 % | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | slew rise, grid point | 0.14 ps (0.40 %) | 7 % | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | slew rise, between point | 2.67 ps (0.89 %) | 18 % | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | slew rise, grid point | 1.21 ps (0.46 %) | 9 % | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | delay fall, between point | 1.84 ps (1.38 %) | 28 % | pass |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | delay rise, between point | 4.44 ps (2.33 %) | 47 % | pass |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew rise, between point | 5.88 ps (0.49 %) | 10 % | pass |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay rise, between point | 3.77 ps (1.48 %) | 30 % | pass |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew rise, between point | 5.88 ps (0.50 %) | 10 % | pass |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay rise, between point | 3.75 ps (1.47 %) | 29 % | pass |
 
 ## Grid refinement
 
@@ -79,15 +79,15 @@ Each arc starts on the kit's grid, and index values are added until bilinear loo
 
 | cell | arc | kit grid | written grid | rounds | between points | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | 7x7 | 9x12 | 2 | 283 | 2.84 % (3.14 ps) | 3.34 % (3.25 ps) | 2.78 % (2.93 ps) | 2.81 % (1.28 ps) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 7x7 | 7x7 | 1 | 120 | 3.93 % (6.65 ps) | 2.28 % (8.58 ps) | 2.44 % (1.13 ps) | 3.17 % (1.32 ps) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | 7x7 | 7x7 | 1 | 120 | 3.37 % (7.33 ps) | 2.27 % (11.38 ps) | 1.55 % (2.24 ps) | 6.00 % (1.18 ps) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 7x7 | 9x13 | 2 | 308 | 1.62 % (1.17 ps) | 3.51 % (1.40 ps) | 1.92 % (0.83 ps) | 2.94 % (1.77 ps) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 7x7 | 7x7 | 1 | 120 | 4.17 % (6.26 ps) | 2.15 % (10.41 ps) | 2.05 % (0.78 ps) | 2.79 % (1.29 ps) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 7x7 | 7x7 | 1 | 120 | 1.47 % (3.79 ps) | 3.13 % (3.89 ps) | 0.34 % (0.26 ps) | 0.44 % (0.36 ps) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 7x7 | 7x7 | 1 | 120 | 3.21 % (7.77 ps) | 1.63 % (9.56 ps) | 1.90 % (0.80 ps) | 2.52 % (1.62 ps) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 7x7 | 7x7 | 1 | 120 | 2.39 % (5.08 ps) | 1.99 % (6.86 ps) | 0.68 % (0.28 ps) | 2.23 % (1.17 ps) |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 7x7 | 7x7 | 1 | 120 | 1.60 % (4.19 ps) | 1.57 % (5.94 ps) | 0.48 % (0.19 ps) | 1.22 % (0.43 ps) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | 7x7 | 11x13 | 2 | 382 | 1.84 % (6.71 ps) | 2.37 % (1.06 ps) | 1.94 % (0.71 ps) | 3.16 % (0.81 ps) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 7x7 | 8x10 | 2 | 205 | 2.82 % (3.61 ps) | 2.01 % (4.49 ps) | 2.29 % (3.12 ps) | 1.76 % (1.69 ps) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | 7x7 | 7x7 | 1 | 120 | 3.37 % (7.33 ps) | 2.27 % (11.38 ps) | 1.66 % (2.41 ps) | 6.00 % (1.18 ps) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 7x7 | 11x13 | 2 | 382 | 1.23 % (4.44 ps) | 3.29 % (1.30 ps) | 1.43 % (0.50 ps) | 2.72 % (0.71 ps) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 7x7 | 8x9 | 2 | 183 | 2.75 % (3.58 ps) | 2.04 % (6.38 ps) | 1.30 % (1.14 ps) | 4.61 % (0.93 ps) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 7x7 | 7x7 | 1 | 120 | 1.47 % (3.79 ps) | 3.13 % (3.89 ps) | 0.40 % (0.30 ps) | 0.50 % (0.41 ps) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 7x7 | 7x7 | 1 | 120 | 3.21 % (7.77 ps) | 1.63 % (9.59 ps) | 1.90 % (0.80 ps) | 2.44 % (1.57 ps) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 7x7 | 7x7 | 1 | 120 | 2.39 % (5.08 ps) | 1.99 % (6.88 ps) | 0.69 % (0.28 ps) | 2.22 % (1.16 ps) |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 7x7 | 7x7 | 1 | 120 | 1.60 % (4.19 ps) | 1.57 % (5.93 ps) | 0.55 % (0.21 ps) | 1.18 % (0.42 ps) |
 
 ## Pin capacitance
 
@@ -98,10 +98,10 @@ Capacitance is the input charge over the swing, at the middle kit slew and the s
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 2.452 | 2.452 | pass: capacitance is 2.452 fF; charge over swing in ngspice is 2.449 to 2.453 fF |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.709 | 1.709 | pass: capacitance is 1.709 fF; charge over swing in ngspice is 1.706 to 1.709 fF |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 2.056 | 2.056 | pass: capacitance is 2.056 fF; charge over swing in ngspice is 2.054 to 2.057 fF |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 8.099 | 8.099 | pass: capacitance is 8.099 fF; charge over swing in ngspice is 7.183 to 8.142 fF |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 8.099 | 8.147 | pass: capacitance is 8.123 fF; charge over swing in ngspice is 7.183 to 8.142 fF |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 1.065 | 1.052 | pass: capacitance is 1.059 fF; charge over swing in ngspice is 0.9361 to 1.065 fF |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 1.090 | 1.090 | pass: capacitance is 1.09 fF; charge over swing in ngspice is 1.089 to 1.09 fF |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 1.287 | 1.273 | pass: capacitance is 1.28 fF; charge over swing in ngspice is 1.187 to 1.286 fF |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 1.287 | 1.281 | pass: capacitance is 1.284 fF; charge over swing in ngspice is 1.187 to 1.286 fF |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 1.235 | 1.235 | pass: capacitance is 1.235 fF; charge over swing in ngspice is 1.234 to 1.235 fF |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A | 5.623 | 5.623 | pass: capacitance is 5.623 fF; charge over swing in ngspice is 5.618 to 5.623 fF |
 
@@ -157,8 +157,8 @@ The latch_constraints bench simulates the latch at every written setup, hold and
 
 | figure | spec row | value | signoff |
 |---|---|---|---|
-| latch_constraints.failures | latch_constraints | 0 | pass: 0 (at most 0) at tt |
-| latch_constraints.worst_pushout_pct | latch_pushout | 9.986 | pass: 9.986 % (at most 10) at tt |
+| latch_constraints.failures | latch_constraints | 0 | pass: 0 (at most 0) at tt; 4 values from 0 to 0 |
+| latch_constraints.worst_pushout_pct | latch_pushout | 9.991 | pass: 9.991 % (at most 10) at age_1e7s; 4 values from 9.925 to 9.991 |
 
 ### signoff's constraint checks
 
@@ -166,7 +166,7 @@ signoff simulates one point of each setup, hold and pulse-width table, where the
 
 | cell | check | signoff |
 |---|---|---|
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D fall | pass: the table gives 79.49 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 85.75 ps and is disturbed at 37.83 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D fall | pass: the table gives 79.49 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 85.79 ps and is disturbed at 37.83 ps |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D rise | pass: the table gives -152.7 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at -145 ps and is disturbed at -198.5 ps |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold SLEEP_B-D fall | pass: the table gives -289.1 ps at slews SLEEP_B 10 ps, D 500 ps; the cell works at -274.6 ps and is disturbed at -375.8 ps |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold SLEEP_B-D rise | pass: the table gives 163.5 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 171.7 ps and is disturbed at 114.5 ps |
@@ -183,6 +183,16 @@ The kit's constraints are defined in their own way, so signoff compares them but
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | hold_falling | fall_constraint | 9 | 63.5 | +76.4 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | hold_falling | rise_constraint | 9 | 22.2 | +69.9 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-SLEEP_B | min_pulse_width | rise_constraint | 3 | 0.0 | -144.5 |
+
+## Ageing corners
+
+signoff judges each aged library on the aged netlists of its corner, at one grid point and one between point of every table, as it does the fresh one. The kit ships no aged tables, so these corners have no kit median. Each row gives the corner's items and its lookup with the largest error against the bound of 5 % or 2 ps.
+
+| corner | items passed | worst lookup |
+|---|---|---|
+| age_1e5s | 86 of 86 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X delay rise, between point: 4.31 ps (2.53 %) |
+| age_1e7s | 86 of 86 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X delay rise, between point: 7.03 ps (3.38 %) |
+| age_3p15e8s | 86 of 86 | sky130_fd_sc_hd__lpflow_inputisolatch_1 D-Q delay rise, between point: 8.02 ps (3.28 %) |
 
 ## Left-out arcs
 
