@@ -246,3 +246,69 @@ tree, with one OpenSTA probe on the kit library. Five more cases were raised.
      - The patches are made again with the move, and the sample check runs in the flow's calibration step.
      - ``signoff run`` of signoff/rings.toml (F1 to F3) and of signoff/lpflow_plain.toml (F4 and F5) in the clean-clone
        CI of this landing. The sample check is step 3 of ``zigringvth flow``.
+
+Review of the changes after the ageing states
+---------------------------------------------
+
+After the ageing states landed, the plan gained a faster latch search with runs that end once the latch has
+settled, and two readers of the landed latch code reported a fault in the push-out rule. The latch findings are
+below. The derate-script findings of the same reviews (DR30, and the script half of DR31) belong to the derate
+repair and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR24
+     - Regula falsi that falls back to bisection wherever the secant lands within 1 ps of an end needs as many runs
+       as bisection on a smooth margin, and more on the hold margin's jump, and a run in which Q never switches
+       scores an infinite push-out, so the secant returns the passing end.
+     - high
+     - A secant within 1 ps of an end places the run 1 ps inside that end. Once a run neither halves the bracket
+       nor halves the margin of the end it replaces, bisection finishes the search. The margin test is added to the
+       plan's halving test, because a secant that lands at the root of a smooth margin can leave most of the
+       bracket on the other side. A figure above 20 %, and a run in which Q never switches or settles, count as
+       20 %, so the margin stays finite and the first secant between a lost run and a passing one lands near the
+       middle.
+     - The search tests in src/charz/search.rs on made-up margins (a smooth margin closes in 6 runs against 12 for
+       bisection, a jumping margin needs at most one run more than bisection, capped and flat sides converge, edges
+       just inside and past 1 ps of either end, windows that do not bracket fail), and
+       ``a_search_follows_the_settling_where_the_delay_passes`` in src/charz/constraint.rs. reports/benchmark.md
+       compares the 42 searches with bisection over whole runs.
+   * - DR25
+     - A passing hold run never moves Q, so a run that ends once Q is within 2 % of its rail after the last ramp
+       ends before the disturbance reaches Q, which comes only after the D→Q delay.
+     - high
+     - A search run ends only after the last move, the reference run's settling time and its 10 % allowance, with
+       Q and the storage node within 2 % of a rail. The bench and the second simulations run every sequence over
+       its whole length.
+     - ``holds_at_the_fastest_slews_hold_in_a_second_simulation`` in tests/cells.rs: at SLEEP_B and D slews of
+       0.01 ns, a whole-length ``ngspice -b`` run keeps Q within 10 % of its stored rail with D changing at the
+       written hold of either edge, and moves it further with D changing 20 ps earlier.
+   * - DR29
+     - The push-out rule read only Q's first 50 % crossing. At SLEEP_B and D slews of 0.01 ns a falling D was
+       written at 172.6 ps with a push-out of −1.1 %, while Q settled far later than with D settled long before and
+       the value was lost half a picosecond later. The bench used the characteriser's own measurement and passed it.
+     - high
+     - Setup and pulse width also hold Q's settling time (from the input's 50 % crossing until Q enters and stays
+       within 10 % of the new rail) to 10 % above the reference's. The bench measures Q from the whole waveform with
+       code of its own (src/liberty/latch_measure.rs). A falling ramp crosses a share f of its swing at
+       mid + (0.5 − f)·ramp.
+     - ``the_setup_that_lost_its_data_settles_in_a_second_simulation`` in tests/cells.rs (whole-length ``ngspice -b``
+       runs measured with the bench's code: Q settles in time at the written setup, more than 10 % late with D 2 ps
+       later, and never at 172.1 ps). ``a_found_setup_settles_by_the_benchs_own_measurement`` in tests/latch.rs, which
+       fault F7 (the characteriser's judge without the settling time) must fail, and the latch_constraints bench at
+       every corner of signoff/lpflow_plain.toml.
+   * - DR31
+     - The search margin was still the 50 % push-out less 10 %, and written figures sat at 9.82 to 9.99 %, so a bench
+       that measures with its own code and steps could read them just over 10 %.
+     - high
+     - The margin is the larger of the delay's and the settling time's push-out, and every search aims at 9.5 %,
+       so the bench judges at 10 % without a tolerance.
+     - ``the_search_aims_half_a_point_inside_the_rule`` in src/charz/constraint.rs and the latch_constraints bench,
+       with no failure, at every corner of the clean-clone CI run.

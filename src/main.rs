@@ -228,6 +228,9 @@ enum Commands {
         library: PathBuf,
         #[arg(long, default_value = "reports/liberty.md")]
         output: PathBuf,
+        /// Earlier report whose latch values are compared with the new ones [default: the output file]
+        #[arg(long)]
+        previous: Option<PathBuf>,
     },
     /// Serve jobs on stdin and stdout (started by the other commands)
     #[command(hide = true)]
@@ -374,13 +377,15 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", zigringvth::liberty::latch_bench::figures(&record)?);
             Ok(())
         }
-        Commands::LibertyReport { project, signoff, record, library, output } => {
+        Commands::LibertyReport { project, signoff, record, library, output, previous } => {
+            let previous = previous.unwrap_or_else(|| output.clone());
             zigringvth::liberty::report::run(&zigringvth::liberty::report::Paths {
                 project,
                 signoff,
                 record,
                 library,
                 output,
+                previous,
             })
         }
         Commands::Benchmark { common, part, report } => benchmark::command(&common.options(), part, &report),

@@ -19,7 +19,8 @@ use zigringvth::charz::table::REFINE_BOUND;
 use zigringvth::config::Config;
 use zigringvth::kit::liberty::KitLibrary;
 use zigringvth::kit::{CELLS, Kit, Subckt};
-use zigringvth::liberty::lpflow;
+use zigringvth::charz::constraint::Sequence;
+use zigringvth::liberty::{latch_measure, lpflow};
 use zigringvth::sim::job::{Job, Measure};
 
 const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
@@ -97,11 +98,10 @@ fn operating_point(label: &str, deck: String, node: &str) -> Job {
 /// Control block added to every batch deck, because ngspice otherwise runs the BSIM4 devices on two OpenMP threads
 const ONE_THREAD: &str = ".control\nset num_threads=1\necho threads set to $num_threads\n.endc\n";
 
-/// Run a deck with `ngspice -b` in its own folder, on one thread, and read its .meas results
-fn batch(folder: &Path, name: &str, deck: &str, results: &[&str]) -> BTreeMap<String, f64> {
+/// Run a deck with `ngspice -b` in its own folder, on one thread, and return what it printed
+fn run_batch(folder: &Path, name: &str, deck: &str) -> String {
     let path = folder.join(format!("{name}.sp"));
-    let body = deck.trim_end().strip_suffix(".end").unwrap_or_else(|| panic!("the {name} deck does not end with .end"));
-    std::fs::write(&path, format!("{body}{ONE_THREAD}.end\n")).unwrap();
+    std::fs::write(&path, deck).unwrap();
     let output = std::process::Command::new("ngspice")
         .arg("-b")
         .arg(&path)
@@ -122,10 +122,17 @@ fn batch(folder: &Path, name: &str, deck: &str, results: &[&str]) -> BTreeMap<St
         "ngspice -b {} did not echo num_threads as 1",
         path.display()
     );
+    text
+}
+
+/// Run a deck with `ngspice -b` and read its .meas results
+fn batch(folder: &Path, name: &str, deck: &str, results: &[&str]) -> BTreeMap<String, f64> {
+    let body = deck.trim_end().strip_suffix(".end").unwrap_or_else(|| panic!("the {name} deck does not end with .end"));
+    let text = run_batch(folder, name, &format!("{body}{ONE_THREAD}.end\n"));
     let mut values = BTreeMap::new();
     for result in results {
         let value = capacitance_check::measured(&text, result)
-            .unwrap_or_else(|error| panic!("ngspice -b {}: {error:#}", path.display()));
+            .unwrap_or_else(|error| panic!("ngspice -b {name} in {}: {error:#}", folder.display()));
         values.insert(result.to_string(), value);
     }
     values
@@ -918,19 +925,57 @@ fn latch_run(
     stop: f64,
     measures: &[(&str, String)],
 ) -> BTreeMap<String, f64> {
-    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("build").join(lpflow::FRESH_STATE).join(format!("{LATCH}.spice"));
-    let text = std::fs::read_to_string(&netlist).unwrap();
-    let subckt = Subckt::find(&text, LATCH).unwrap();
-    let mut deck = bench_with(kit, library, &format!("{LATCH} {name}"), &subckt, &format!(".include \"{}\"\n", netlist.display()));
-    deck.push_str(&pwl("sleep_b", enable));
-    deck.push_str(&pwl("d", data));
-    deck.push_str(&format!("Cload q 0 {load}p\n.tran 1p {stop}n 0 1p\n"));
+    let mut deck = latch_deck(kit, library, name, enable, data, load);
+    deck.push_str(&format!(".tran 1p {stop}n 0 1p\n"));
     for (result, line) in measures {
         deck.push_str(&format!(".meas tran {result} {line}\n"));
     }
     deck.push_str(".end\n");
     let names: Vec<&str> = measures.iter().map(|(result, _)| *result).collect();
     batch(folder, name, &deck, &names)
+}
+
+/// The latch deck of one batch run on the flow's netlist, with D and SLEEP_B given as corners in ns
+fn latch_deck(kit: &Kit, library: &KitLibrary, name: &str, enable: &[(f64, f64)], data: &[(f64, f64)], load: f64) -> String {
+    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("build").join(lpflow::FRESH_STATE).join(format!("{LATCH}.spice"));
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let subckt = Subckt::find(&text, LATCH).unwrap();
+    let mut deck = bench_with(kit, library, &format!("{LATCH} {name}"), &subckt, &format!(".include \"{}\"\n", netlist.display()));
+    deck.push_str(&pwl("sleep_b", enable));
+    deck.push_str(&pwl("d", data));
+    deck.push_str(&format!("Cload q 0 {load}p\n"));
+    deck
+}
+
+/// Time, D, SLEEP_B and Q of one batch run of the latch at a 1 ps step, as wrdata writes them
+#[allow(clippy::too_many_arguments)]
+fn latch_waves(
+    kit: &Kit,
+    library: &KitLibrary,
+    folder: &Path,
+    name: &str,
+    enable: &[(f64, f64)],
+    data: &[(f64, f64)],
+    load: f64,
+    stop: f64,
+) -> [Vec<f64>; 4] {
+    let mut deck = latch_deck(kit, library, name, enable, data, load);
+    deck.push_str(&format!(
+        ".tran 1p {stop}n 0 1p\n.control\nset num_threads=1\necho threads set to $num_threads\nrun\nset wr_singlescale\n\
+         wrdata {name}.txt v(d) v(sleep_b) v(q)\n.endc\n.end\n"
+    ));
+    run_batch(folder, name, &deck);
+    let text = std::fs::read_to_string(folder.join(format!("{name}.txt"))).unwrap();
+    let mut columns: [Vec<f64>; 4] = Default::default();
+    for line in text.lines().filter(|l| !l.trim().is_empty()) {
+        let values: Vec<f64> = line.split_whitespace().map(|v| v.parse().unwrap()).collect();
+        assert_eq!(values.len(), 4, "wrdata line `{line}` of {name}");
+        for (column, value) in columns.iter_mut().zip(values) {
+            column.push(value);
+        }
+    }
+    assert!(columns[0].len() > 100, "{name}: wrdata wrote {} points", columns[0].len());
+    columns
 }
 
 /// Load of the characteriser's constraint searches: the smallest load of the kit's D to Q tables
@@ -1069,18 +1114,126 @@ fn a_written_pulse_width_pushes_q_out_as_recorded() {
         let back = 4.0 + width + 1.5;
         let data: Vec<(f64, f64)> =
             [vec![(0.0, old)], ramp(2.5, data_ramp, old, new).to_vec(), ramp(back, data_ramp, new, old).to_vec()].concat();
-        let edge = if rises { "rise=1" } else { "fall=1" };
-        let measures = [("crossing", format!("when v(q)=0.9 {edge} td=3.9n")), ("end", format!("find v(q) at={}n", back + 3.0))];
+
+        // Q settles where it last crosses into the band within 10 % of its new rail
+        let (edge, band) = if rises { ("rise", 1.62) } else { ("fall", 0.18) };
+        let measures = [
+            ("crossing", format!("when v(q)=0.9 {edge}=1 td=3.9n")),
+            ("settled", format!("when v(q)={band} {edge}=last")),
+            ("end", format!("find v(q) at={}n", back + 3.0)),
+        ];
         let values = latch_run(&kit, &library, &folder, name, &enable, &data, latch_load(&library), back + 3.1, &measures);
-        (values["crossing"] * 1e9 - 4.0, values["end"])
+        (values["crossing"] * 1e9 - 4.0, values["settled"] * 1e9 - 4.0, values["end"])
     };
-    let (settled, _) = run("wide", 3.0);
-    let (delay, end) = run("written", width);
-    let pushout = 100.0 * (delay / settled - 1.0);
-    eprintln!("  second simulation: SLEEP_B to Q {:.2} ps wide, {:.2} ps at the written width ({pushout:.2} %), Q ends at {end:.3} V", settled * 1e3, delay * 1e3);
+    let (delay_wide, settling_wide, _) = run("wide", 3.0);
+    let (delay, settling, end) = run("written", width);
+    let pushout = 100.0 * (delay / delay_wide - 1.0);
+    let settling_pushout = 100.0 * (settling / settling_wide - 1.0);
+    let figure = pushout.max(settling_pushout);
+    eprintln!(
+        "  second simulation: SLEEP_B to Q {:.2} ps wide and {:.2} ps at the written width ({pushout:.2} %), settled in \
+         {:.2} ps and {:.2} ps ({settling_pushout:.2} %), Q ends at {end:.3} V",
+        delay_wide * 1e3,
+        delay * 1e3,
+        settling_wide * 1e3,
+        settling * 1e3
+    );
     assert!((end - new).abs() <= 0.18, "Q does not hold the new value after the written pulse");
     assert!(
-        (pushout - recorded).abs() <= FIGURE_TOLERANCE_PCT,
-        "push-out {pushout:.2} % in the second simulation against {recorded:.2} % recorded"
+        (figure - recorded).abs() <= FIGURE_TOLERANCE_PCT,
+        "the larger push-out is {figure:.2} % in the second simulation against {recorded:.2} % recorded"
     );
+}
+
+/// Bench levels of the kit header and the latch's 1.8 V pins
+fn bench_levels(library: &KitLibrary) -> latch_measure::Levels {
+    let header = &library.header;
+    latch_measure::Levels {
+        input_rise: header.input_threshold_pct_rise / 100.0,
+        input_fall: header.input_threshold_pct_fall / 100.0,
+        output_rise: header.output_threshold_pct_rise / 100.0,
+        output_fall: header.output_threshold_pct_fall / 100.0,
+        input_swing: 1.8,
+        output_swing: 1.8,
+    }
+}
+
+#[test]
+fn the_setup_that_lost_its_data_settles_in_a_second_simulation() {
+    let (kit, library) = kit();
+    let latch = record_latch();
+    let folder = scratch("cells", "settling");
+    let levels = bench_levels(&library);
+    let sequence = Sequence::Setup { data_rises: false };
+
+    // Falling D at SLEEP_B 10 ps and D 10 ps, written at 172.6 ps before Q's settling was judged
+    let setup = latch.constraints.iter().find(|c| c.kind == ConstraintKind::Setup && !c.data_rises).unwrap();
+    let (slews, written) = ((setup.table.index_1[0], setup.table.index_2[0]), setup.table.value(0, 0));
+    assert_eq!(slews, (0.01, 0.01), "the setup table does not start at the fastest slews");
+    eprintln!("settling: falling D at SLEEP_B {} ns, D {} ns, written {written:.4} ns", slews.0, slews.1);
+
+    // SLEEP_B falls at 6 ns, D falls `setup` ns before and rises again 2 ns after, whole runs at a 1 ps step
+    let (enable_ramp, data_ramp) = (ramp_time(&library, slews.0), ramp_time(&library, slews.1));
+    let run = |name: &str, setup: f64| {
+        let (close, arrive): (f64, f64) = (6.0, 6.0 - setup);
+        let back = close.max(arrive) + 2.0;
+        let enable: Vec<(f64, f64)> = [vec![(0.0, 1.8)], ramp(close, enable_ramp, 1.8, 0.0).to_vec()].concat();
+        let data: Vec<(f64, f64)> =
+            [vec![(0.0, 1.8)], ramp(arrive, data_ramp, 1.8, 0.0).to_vec(), ramp(back, data_ramp, 0.0, 1.8).to_vec()].concat();
+        let [time, d, sleep_b, q] = latch_waves(&kit, &library, &folder, name, &enable, &data, latch_load(&library), back + 3.0);
+        let waves = latch_measure::Waves { time: &time, data: &d, enable: &sleep_b, output: &q };
+        latch_measure::measure(sequence, &levels, &waves).unwrap()
+    };
+    let reference = run("settled", 3.0);
+    let judge = |name: &str, setup: f64| {
+        let judged = latch_measure::judge(sequence, &levels, &run(name, setup), &reference).unwrap();
+        eprintln!(
+            "  {name}, {setup:.4} ns: delay push-out {:?} %, settling push-out {:?} %",
+            judged.delay_pushout_pct, judged.settling_pushout_pct
+        );
+        judged
+    };
+
+    // At the written setup Q settles in time, and with D 2 ps later it settles too late or loses the value
+    let at_written = judge("written", written);
+    assert!(at_written.passes, "Q misses the rule at the written setup in the second simulation");
+    let later = judge("later", written - 0.002);
+    assert!(later.settling_pushout_pct.is_none_or(|p| p > 10.0), "Q still settles in time with D 2 ps later");
+
+    // The old written value, with D half a picosecond later, is caught by the bench's own measurement
+    let old = judge("old", 0.1726 - 0.0005);
+    assert!(old.settling_pushout_pct.is_none_or(|p| p > 10.0), "the bench passes Q's settling at the old value");
+}
+
+#[test]
+fn holds_at_the_fastest_slews_hold_in_a_second_simulation() {
+    let (kit, library) = kit();
+    let latch = record_latch();
+    let folder = scratch("cells", "fast-hold");
+
+    // The D to Q delay outlasts both ramps here, so a run cut at the last move would miss the disturbance
+    for data_rises in [true, false] {
+        let hold = latch.constraints.iter().find(|c| c.kind == ConstraintKind::Hold && c.data_rises == data_rises).unwrap();
+        let (slews, value) = ((hold.table.index_1[0], hold.table.index_2[0]), hold.table.value(0, 0));
+        assert_eq!(slews, (0.01, 0.01), "the hold table does not start at the fastest slews");
+        let edge = if data_rises { "rising" } else { "falling" };
+        eprintln!("fast hold: {edge} D at SLEEP_B {} ns, D {} ns, written {value:.4} ns", slews.0, slews.1);
+
+        // Store the old value, let SLEEP_B fall at 6 ns and move D `at` ns after it, whole runs at a 1 ps step
+        let (enable_ramp, data_ramp) = (ramp_time(&library, slews.0), ramp_time(&library, slews.1));
+        let (stored, moved) = if data_rises { (0.0, 1.8) } else { (1.8, 0.0) };
+        let excursion = |name: &str, at: f64| {
+            let enable: Vec<(f64, f64)> = [vec![(0.0, 1.8)], ramp(6.0, enable_ramp, 1.8, 0.0).to_vec()].concat();
+            let data: Vec<(f64, f64)> = [vec![(0.0, stored)], ramp(6.0 + at, data_ramp, stored, moved).to_vec()].concat();
+            let stop = 6.0 + at.max(0.0) + data_ramp + 4.0;
+            let extreme = if data_rises { "max v(q)" } else { "min v(q)" };
+            let values = latch_run(&kit, &library, &folder, name, &enable, &data, latch_load(&library), stop, &[("extreme", extreme.to_string())]);
+            let moved_pct = 100.0 * (values["extreme"] - stored).abs() / 1.8;
+            eprintln!("  D {at:.4} ns after SLEEP_B: Q {moved_pct:.2} % off its stored rail");
+            moved_pct
+        };
+        let name = |what: &str| format!("{edge}-{what}");
+        assert!(excursion(&name("written"), value) <= 10.0, "Q leaves its rail by more than 10 % at the written hold");
+        assert!(excursion(&name("earlier"), value - 0.020) > 10.0, "Q still holds with D 20 ps before the written hold");
+    }
 }

@@ -5,12 +5,12 @@ mod common;
 use common::{kit, pool, scratch};
 use std::path::Path;
 use zigringvth::charz::cell::{self, CellPlan};
-use zigringvth::charz::constraint::{self, Point, Sequence, Stepping};
+use zigringvth::charz::constraint::{self, Mode, Point, Sequence};
 use zigringvth::charz::logic;
 use zigringvth::charz::netlist::{GateShift, Source};
 use zigringvth::kit::liberty::KitLibrary;
 use zigringvth::kit::{Kit, Subckt};
-use zigringvth::liberty::lpflow;
+use zigringvth::liberty::{latch_bench, lpflow};
 
 const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 
@@ -48,7 +48,7 @@ fn hold_of_falling_data_is_negative_with_a_fast_enable_and_slow_data() {
     let point = Point { sequence: Sequence::Hold { data_rises: false }, enable_slew: 0.01, data_slew: 0.5 };
     eprintln!("latch: {}", point.describe(latch));
     let windows = [(point, point.window(&library.header))];
-    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Fine).unwrap();
+    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Mode::Fast).unwrap();
     let hold = &found[0];
     eprintln!(
         "  hold {:.4} ns after {} runs, Q within {:.2} % of its rail there",
@@ -75,21 +75,21 @@ fn a_latch_whose_output_never_moves_is_refused_at_the_named_point() {
     let setup = Point { sequence: Sequence::Setup { data_rises: true }, enable_slew: 0.5, data_slew: 0.01 };
     eprintln!("latch: {} on {}", setup.describe(latch), path.display());
     let windows = [(setup, setup.window(&library.header))];
-    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Fine).unwrap_err();
+    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Mode::Fast).unwrap_err();
     let error = format!("{error:#}");
     eprintln!("  {error}");
     assert!(error.contains("setup of rising D at SLEEP_B 0.5 ns, D 0.01 ns"), "{error}");
     assert!(error.contains("never switches"), "{error}");
 
-    // Hold: the stored 0 is never disturbed, so the window's failing end passes
+    // Hold: its runs end by the settling of the setup with D settled long before, which never comes
     let hold = Point { sequence: Sequence::Hold { data_rises: true }, enable_slew: 0.01, data_slew: 1.5 };
     eprintln!("latch: {} on {}", hold.describe(latch), path.display());
     let windows = [(hold, hold.window(&library.header))];
-    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Stepping::Fine).unwrap_err();
+    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Mode::Fast).unwrap_err();
     let error = format!("{error:#}");
     eprintln!("  {error}");
-    assert!(error.contains("hold of rising D at SLEEP_B 0.01 ns, D 1.5 ns"), "{error}");
-    assert!(error.contains("does not bracket") && error.contains("passes already"), "{error}");
+    assert!(error.contains("hold of rising D at SLEEP_B 0.01 ns, D 1.5 ns: the reference run"), "{error}");
+    assert!(error.contains("never switches"), "{error}");
 }
 
 #[test]
@@ -110,10 +110,10 @@ fn a_narrow_window_must_bracket() {
     for point in [setup, point] {
         eprintln!("latch: {} at dVtp = 52 mV, whole window and a window of 0.1 ns either side", point.describe(latch));
         let whole = [(point, point.window(&library.header))];
-        let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &whole, Stepping::Fine).unwrap();
+        let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &whole, Mode::Fast).unwrap();
         centre = found[0].value;
         let narrow = [(point, (centre - constraint::NARROW, centre + constraint::NARROW))];
-        let near = constraint::search(&kit, &library.header, &pool, &plan, latch, &narrow, Stepping::Fine).unwrap();
+        let near = constraint::search(&kit, &library.header, &pool, &plan, latch, &narrow, Mode::Fast).unwrap();
         eprintln!(
             "  whole window {:.4} ns in {} runs, narrow window {:.4} ns in {} runs",
             centre,
@@ -125,11 +125,44 @@ fn a_narrow_window_must_bracket() {
         assert!(near[0].runs < found[0].runs);
     }
 
-    // A narrow window that misses the edge fails with the point named
-    let away = [(point, (centre - 0.3 - constraint::NARROW, centre - 0.3 + constraint::NARROW))];
-    let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &away, Stepping::Fine).unwrap_err();
-    let error = format!("{error:#}");
-    eprintln!("  0.3 ns away: {error}");
-    assert!(error.contains("hold of falling D at SLEEP_B 0.01 ns, D 0.5 ns"), "{error}");
-    assert!(error.contains("does not bracket"), "{error}");
+    // A narrow window that misses the edge on either side fails with the point named
+    for (away, says) in [(-0.3, "fails even at"), (0.3, "passes already")] {
+        let window = [(point, (centre + away - constraint::NARROW, centre + away + constraint::NARROW))];
+        let error = constraint::search(&kit, &library.header, &pool, &plan, latch, &window, Mode::Fast).unwrap_err();
+        let error = format!("{error:#}");
+        eprintln!("  {away:+} ns away: {error}");
+        assert!(error.contains("hold of falling D at SLEEP_B 0.01 ns, D 0.5 ns"), "{error}");
+        assert!(error.contains("does not bracket") && error.contains(says), "{error}");
+    }
+}
+
+#[test]
+fn a_found_setup_settles_by_the_benchs_own_measurement() {
+    let (kit, library) = kit();
+    let folder = scratch("latch", "settling");
+    let pool = pool(2, &folder);
+    let plan = latch_plan(&kit, &library, &folder);
+    let latch = plan.latch.as_ref().unwrap();
+
+    // Falling D at the fastest slews, where Q crosses 50 % in time just before the data is lost but settles late
+    let point = Point { sequence: Sequence::Setup { data_rises: false }, enable_slew: 0.01, data_slew: 0.01 };
+    eprintln!("latch: {} searched by the characteriser, then judged by the bench", point.describe(latch));
+    let windows = [(point, point.window(&library.header))];
+    let found = constraint::search(&kit, &library.header, &pool, &plan, latch, &windows, Mode::Fast).unwrap();
+    let setup = found[0].value;
+    eprintln!("  setup {setup:.4} ns after {} runs, figure {:.2} %", found[0].runs, found[0].figure_pct);
+
+    let checked = latch_bench::judge_points(&kit, &library.header, &pool, &plan, &[(point, setup)]).unwrap();
+    let item = &checked[0];
+    eprintln!(
+        "  bench: delay push-out {:?} %, settling push-out {:?} %, passes {}",
+        item.delay_pushout_pct, item.settling_pushout_pct, item.passes
+    );
+    assert!(
+        item.passes,
+        "the bench's own measurement fails the setup of {setup:.4} ns that the characteriser found: delay push-out \
+         {:?} %, settling push-out {:?} %",
+        item.delay_pushout_pct,
+        item.settling_pushout_pct
+    );
 }

@@ -1,21 +1,24 @@
-// Latch coarse stepping benchmark
+// Latch search benchmark
 
 use crate::benchmark::cells::{children_cpu, fresh_plan};
 use crate::charz::cell::CellPlan;
-use crate::charz::constraint::{self, Found, Point, RESOLUTION, COARSE_STEP, Sequence, Stepping};
+use crate::charz::constraint::{self, AIM_PCT, Found, Mode, Point, RESOLUTION, Sequence};
 use crate::charz::latch::LatchPlan;
 use crate::charz::timing::MAX_STEP;
 use crate::kit::liberty::KitLibrary;
 use crate::report::table;
 use crate::setup::{Options, Setup};
 use crate::sim::pool::Pool;
-use anyhow::{Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow, bail};
 use std::time::Instant;
 
 pub const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 
 /// Differences in ps whose exceedances are counted
-pub const COUNTED_PS: [f64; 3] = [1.0, 2.0, 5.0];
+pub const COUNTED_PS: [f64; 3] = [0.25, 0.5, 1.0];
+
+/// Largest difference between the two searches' constraints, in ps
+pub const LIMIT_PS: f64 = 1.0;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
@@ -44,22 +47,22 @@ impl Kind {
     }
 }
 
-/// Every search of the latch at one stepping: times in seconds
+/// Every search of the latch in one mode: times in seconds
 #[derive(Debug, Clone)]
-pub struct SteppingRun {
-    pub stepping: Stepping,
+pub struct ModeRun {
+    pub mode: Mode,
     pub wall: f64,
     pub cpu: f64,
     pub found: Vec<Found>,
 }
 
-impl SteppingRun {
+impl ModeRun {
     pub fn runs(&self) -> usize {
         self.found.iter().map(|f| f.runs).sum()
     }
 }
 
-/// The largest coarse-step difference from the fine step among some points, in ns
+/// The largest difference of the fast search from the reference search among some points, in ns
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Largest {
     pub point: Point,
@@ -81,8 +84,8 @@ pub struct LatchBenchmark {
     pub cell: String,
     pub latch: LatchPlan,
     pub workers: usize,
-    pub fine: SteppingRun,
-    pub search: SteppingRun,
+    pub reference: ModeRun,
+    pub fast: ModeRun,
     pub comparison: Comparison,
 }
 
@@ -99,10 +102,10 @@ fn keep_larger(slot: &mut Option<Largest>, point: Point, difference: f64) {
     }
 }
 
-/// Match every fine-step constraint with its coarse-step one and find the largest differences
+/// Match every reference constraint with its fast one and find the largest differences
 pub fn compare(latch: &LatchPlan, fine: &[Found], search: &[Found]) -> Result<Comparison> {
     if fine.is_empty() || fine.len() != search.len() {
-        bail!("{} constraints at the fine step against {} at the coarse step", fine.len(), search.len());
+        bail!("{} constraints by the reference search against {} by the fast one", fine.len(), search.len());
     }
     let mut overall = None;
     let mut kinds: Vec<(Kind, Option<Largest>)> = Kind::ALL.iter().map(|&k| (k, None)).collect();
@@ -110,14 +113,14 @@ pub fn compare(latch: &LatchPlan, fine: &[Found], search: &[Found]) -> Result<Co
     for (index, reference) in fine.iter().enumerate() {
         let place = reference.point.describe(latch);
         if fine[..index].iter().any(|f| f.point == reference.point) {
-            bail!("{place} comes twice at the fine step");
+            bail!("{place} comes twice in the reference search");
         }
         let matches: Vec<&Found> = search.iter().filter(|s| s.point == reference.point).collect();
         let [other] = matches[..] else {
-            bail!("{place} has {} constraints at the coarse step, not one", matches.len());
+            bail!("{place} has {} constraints in the fast search, not one", matches.len());
         };
         if !reference.value.is_finite() || !other.value.is_finite() {
-            bail!("{place}: {} ns at the fine step and {} ns at the coarse step", reference.value, other.value);
+            bail!("{place}: {} ns by the reference search and {} ns by the fast one", reference.value, other.value);
         }
 
         // Keep the largest of each kind and count the larger ones
@@ -138,31 +141,39 @@ pub fn compare(latch: &LatchPlan, fine: &[Found], search: &[Found]) -> Result<Co
     })
 }
 
-/// Search every point over its whole window at one stepping and time the workers
-fn run_stepping(
-    setup: &Setup,
-    library: &KitLibrary,
-    plan: &CellPlan,
-    latch: &LatchPlan,
-    stepping: Stepping,
-) -> Result<SteppingRun> {
+/// Search every point over its whole window in one mode and time the workers
+fn run_mode(setup: &Setup, library: &KitLibrary, plan: &CellPlan, latch: &LatchPlan, mode: Mode) -> Result<ModeRun> {
     let header = &library.header;
     let points = constraint::points(latch)
         .into_iter()
         .map(|point| Ok((point, constraint::window(header, &point, None)?)))
         .collect::<Result<Vec<_>>>()?;
-    eprintln!("latch benchmark: {} searches of {LATCH} at {stepping:?} stepping", points.len());
+    eprintln!("latch benchmark: {} searches of {LATCH}, {mode:?} mode", points.len());
     let cpu = children_cpu()?;
     let started = Instant::now();
-    let found = constraint::search(&setup.kit, header, &setup.pool, plan, latch, &points, stepping)?;
+    let found = constraint::search(&setup.kit, header, &setup.pool, plan, latch, &points, mode)
+        .with_context(|| format!("the {mode:?} search"))?;
     let wall = started.elapsed().as_secs_f64();
     let cpu = children_cpu()? - cpu;
-    let run = SteppingRun { stepping, wall, cpu, found };
-    eprintln!("latch benchmark: {stepping:?} stepping, {} runs in {wall:.1} s, {cpu:.1} CPU s", run.runs());
+    let run = ModeRun { mode, wall, cpu, found };
+    eprintln!("latch benchmark: {mode:?} mode, {} runs in {wall:.1} s, {cpu:.1} CPU s", run.runs());
     Ok(run)
 }
 
-/// Time the latch's constraint searches at the fine step and at the coarse step, the cache off
+/// Fail when the two searches' constraints differ by more than the limit
+pub fn check(benchmark: &LatchBenchmark) -> Result<()> {
+    let largest = &benchmark.comparison.overall;
+    if largest.difference.abs() * 1e3 > LIMIT_PS {
+        bail!(
+            "the fast search differs from bisection over whole runs by {:+.3} ps at {}, more than {LIMIT_PS} ps",
+            largest.difference * 1e3,
+            largest.point.describe(&benchmark.latch)
+        );
+    }
+    Ok(())
+}
+
+/// Time the latch's constraint searches by bisection over whole runs and by the fast search, the cache off
 pub fn run(options: &Options) -> Result<LatchBenchmark> {
     let mut options = options.clone();
     options.no_cache = true;
@@ -172,11 +183,11 @@ pub fn run(options: &Options) -> Result<LatchBenchmark> {
     let plan = fresh_plan(&setup, &library, &options.build.join("benchmark"), LATCH)?;
     let latch = plan.latch.clone().ok_or_else(|| anyhow!("{LATCH} has no latch in its plan"))?;
 
-    // Run the fine step first, then the coarse step
-    let fine = run_stepping(&setup, &library, &plan, &latch, Stepping::Fine)?;
-    let search = run_stepping(&setup, &library, &plan, &latch, Stepping::Coarse)?;
-    let comparison = compare(&latch, &fine.found, &search.found)?;
-    Ok(LatchBenchmark { cell: LATCH.to_string(), latch, workers: setup.pool.workers, fine, search, comparison })
+    // Run bisection over whole runs first, then the fast search; a search that fails in either fails the benchmark
+    let reference = run_mode(&setup, &library, &plan, &latch, Mode::Reference)?;
+    let fast = run_mode(&setup, &library, &plan, &latch, Mode::Fast)?;
+    let comparison = compare(&latch, &reference.found, &fast.found)?;
+    Ok(LatchBenchmark { cell: LATCH.to_string(), latch, workers: setup.pool.workers, reference, fast, comparison })
 }
 
 fn picoseconds(difference: f64) -> String {
@@ -187,15 +198,18 @@ fn picoseconds(difference: f64) -> String {
 pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
     let latch = &benchmark.latch;
     let grid = &latch.constraint_grid;
-    let searches = benchmark.fine.found.len();
+    let searches = benchmark.reference.found.len();
     let mut text = format!(
         "The {searches} constraint searches of {} were run twice with the cache off and {} workers: setup and hold of \
-         both {} edges on the {}×{} constraint grid, and {} pulse width of both output edges at {} {} slews. Each search \
-         bisected its whole window to {} ps, as for the fresh library. The first run held every transient to the fine \
-         step, a tenth of the fastest ramp and at most {} ps, as the characteriser and the bench do. The second ran at \
-         a coarse step of at most {} ps, which the characteriser does not use, because it samples the disturbance of a \
-         hold run too sparsely. The CPU time is that of the worker processes, read after each run ended, and the \
-         time per run is the CPU time over the runs of all searches.\n\n",
+         both {} edges on the {}×{} constraint grid, and {} pulse width of both output edges at {} {} slews, each over \
+         its whole window. Both searches judge a run by the same rule and aim at {AIM_PCT} %, and both hold every \
+         transient to the fine step, a tenth of the fastest ramp and at most {} ps. The reference search bisects to \
+         {} ps over runs at their whole length. The fast search narrows the bracket by regula falsi in its Illinois \
+         form, falls back to bisection once a run neither halves the bracket nor halves the margin of the end it \
+         replaces, and ends each run once the last move is over, the reference run's settling time and its 10 % \
+         allowance have passed, and Q and the storage node sit within 2 % of a rail. The runs include the window ends \
+         and the shared reference runs. The CPU time is that of the worker processes, read after each search ended, \
+         and the time per run is the CPU time over the runs.\n\n",
         benchmark.cell,
         benchmark.workers,
         latch.data,
@@ -204,21 +218,20 @@ pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
         latch.enable,
         latch.pulse_slews.len(),
         latch.enable,
-        RESOLUTION * 1e3,
         MAX_STEP * 1e12,
-        COARSE_STEP * 1e12,
+        RESOLUTION * 1e3,
     );
 
     // Timings
     let mut rows = Vec::new();
-    for run in [&benchmark.fine, &benchmark.search] {
+    for run in [&benchmark.reference, &benchmark.fast] {
         let runs = run.runs();
         if runs == 0 {
-            bail!("the {:?} stepping has no runs", run.stepping);
+            bail!("the {:?} search has no runs", run.mode);
         }
-        let name = match run.stepping {
-            Stepping::Fine => "fine",
-            Stepping::Coarse => "coarse",
+        let name = match run.mode {
+            Mode::Reference => "bisection, whole runs",
+            Mode::Fast => "regula falsi, shorter runs",
         };
         rows.push(vec![
             name.to_string(),
@@ -230,18 +243,18 @@ pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
         ]);
     }
     text.push_str(&table(
-        &["stepping", "searches", "runs", "wall time (s)", "CPU time (s)", "CPU time per run (s)"],
+        &["search", "searches", "runs", "wall time (s)", "CPU time (s)", "CPU time per run (s)"],
         &rows,
     ));
 
     // Differences
     let comparison = &benchmark.comparison;
-    let [one, two, five] = comparison.past;
+    let [quarter, half, one] = comparison.past;
     text.push_str(&format!(
-        "\nThe table below gives, for each kind, the coarse-step value minus the fine-step value at the point where \
-         it is largest in magnitude. Of the {searches} points, {one} differ by more than {} ps, {two} by more than {} ps \
-         and {five} by more than {} ps. The difference is reported and not bounded, but a search that fails at either \
-         step fails the benchmark.\n\n",
+        "\nThe table below gives, for each kind, the fast search's value minus the reference search's at the point \
+         where it is largest in magnitude. Of the {searches} points, {quarter} differ by more than {} ps, {half} by more \
+         than {} ps and {one} by more than {} ps. The benchmark fails when any point differs by more than {LIMIT_PS} ps, \
+         or when a search fails in either way.\n\n",
         COUNTED_PS[0], COUNTED_PS[1], COUNTED_PS[2],
     ));
     let mut rows = Vec::new();
@@ -255,7 +268,7 @@ pub fn markdown(benchmark: &LatchBenchmark) -> Result<String> {
             largest.point.describe(latch),
         ]);
     }
-    text.push_str(&table(&["kind", "points", "coarse − fine (ps)", "point"], &rows));
+    text.push_str(&table(&["kind", "points", "fast − reference (ps)", "point"], &rows));
     Ok(text)
 }
 
@@ -318,9 +331,9 @@ mod tests {
 
     #[test]
     fn differences_just_past_each_count_are_counted() {
-        eprintln!("latch benchmark: differences just inside and just past 1, 2 and 5 ps");
+        eprintln!("latch benchmark: differences just inside and just past 0.25, 0.5 and 1 ps");
         let (latch, fine) = made_up();
-        let search = shifted(&fine, &[(0, 0.999), (1, -1.001), (2, 1.999), (3, 2.001), (4, -4.999), (5, 5.001)]);
+        let search = shifted(&fine, &[(0, 0.249), (1, -0.251), (2, 0.499), (3, 0.501), (4, -0.999), (5, 1.001)]);
         assert_eq!(compare(&latch, &fine, &search).unwrap().past, [5, 3, 1]);
         assert_eq!(compare(&latch, &fine, &fine).unwrap().past, [0, 0, 0]);
     }
@@ -355,29 +368,37 @@ mod tests {
 
     #[test]
     fn markdown_names_the_largest_points() {
-        eprintln!("latch benchmark: markdown of made-up runs, and a stepping without runs fails");
+        eprintln!("latch benchmark: markdown of made-up runs, and a search without runs fails");
         let (latch, fine) = made_up();
         let search = shifted(&fine, &[(2, -2.5), (20, 1.25)]);
         let comparison = compare(&latch, &fine, &search).unwrap();
-        let run = |stepping, found: &[Found]| SteppingRun { stepping, wall: 100.0, cpu: 190.0, found: found.to_vec() };
+        let run = |mode, found: &[Found]| ModeRun { mode, wall: 100.0, cpu: 190.0, found: found.to_vec() };
         let mut benchmark = LatchBenchmark {
             cell: LATCH.into(),
             latch: latch.clone(),
             workers: 2,
-            fine: run(Stepping::Fine, &fine),
-            search: run(Stepping::Coarse, &search),
+            reference: run(Mode::Reference, &fine),
+            fast: run(Mode::Fast, &search),
             comparison,
         };
         let text = markdown(&benchmark).unwrap();
-        assert!(text.contains("| fine | 42 | 588 | 100.0 | 190.0 | 0.323 |"), "{text}");
+        assert!(text.contains("| bisection, whole runs | 42 | 588 | 100.0 | 190.0 | 0.323 |"), "{text}");
         assert!(text.contains(&format!("| setup | 18 | -2.50 | {} |", fine[2].point.describe(&latch))), "{text}");
         assert!(text.contains(&format!("| hold | 18 | +1.25 | {} |", fine[20].point.describe(&latch))), "{text}");
         assert!(text.contains("| pulse width | 6 | +0.00 |"), "{text}");
         assert!(text.contains("| all | 42 | -2.50 |"), "{text}");
-        assert!(text.contains("2 differ by more than 1 ps, 1 by more than 2 ps and 0 by more than 5 ps"), "{text}");
-        assert!(text.contains("3×3 constraint grid") && text.contains("at most 10 ps"), "{text}");
+        assert!(text.contains("2 differ by more than 0.25 ps, 2 by more than 0.5 ps and 2 by more than 1 ps"), "{text}");
+        assert!(text.contains("3×3 constraint grid") && text.contains("at most 2 ps"), "{text}");
 
-        for found in &mut benchmark.search.found {
+        eprintln!("latch benchmark: a difference of 2.5 ps or 1.001 ps fails the check, one of 0.999 ps passes");
+        assert!(check(&benchmark).unwrap_err().to_string().contains("-2.500 ps"));
+        let within = shifted(&fine, &[(2, -0.999), (20, 0.75)]);
+        let passing = LatchBenchmark { comparison: compare(&latch, &fine, &within).unwrap(), ..benchmark.clone() };
+        check(&passing).unwrap();
+        let past = shifted(&fine, &[(20, 1.001)]);
+        assert!(check(&LatchBenchmark { comparison: compare(&latch, &fine, &past).unwrap(), ..benchmark.clone() }).is_err());
+
+        for found in &mut benchmark.fast.found {
             found.runs = 0;
         }
         assert!(markdown(&benchmark).is_err());

@@ -189,6 +189,7 @@ pub fn command(options: &Options, part: Part, report: &Path) -> Result<()> {
         }
     };
 
+    let mut latch_failure = None;
     let rings = match part {
         Part::Cells => None,
         _ => Some(markdown(&run(options)?)),
@@ -197,8 +198,10 @@ pub fn command(options: &Options, part: Part, report: &Path) -> Result<()> {
         Part::Rings => None,
         _ => {
             let arcs = cells::run(options)?;
-            let latch = latch::markdown(&latch::run(options)?)?;
-            Some(cells::markdown(&arcs, &latch)?)
+            let searches = latch::run(options)?;
+            let text = cells::markdown(&arcs, &latch::markdown(&searches)?)?;
+            latch_failure = latch::check(&searches).err();
+            Some(text)
         }
     };
     let text = match (rings, cells, existing) {
@@ -209,7 +212,12 @@ pub fn command(options: &Options, part: Part, report: &Path) -> Result<()> {
     };
     write_file(report, &text)?;
     eprintln!("benchmark: report in {}", report.display());
-    Ok(())
+
+    // Fail after writing, so that the report shows the difference
+    match latch_failure {
+        Some(error) => Err(error),
+        None => Ok(()),
+    }
 }
 
 #[cfg(test)]

@@ -188,6 +188,15 @@ impl CellPlan {
         format!("Xdut {} {}", self.nodes.join(" "), self.name())
     }
 
+    /// Vector name of a latch's storage node: a node inside the instance, or the deck node of a port
+    pub fn storage_vector(&self) -> Result<String> {
+        let node = latch::storage_node(&self.subckt, &self.output)?;
+        match self.subckt.ports.iter().position(|port| *port == node) {
+            Some(index) => Ok(self.nodes[index].to_lowercase()),
+            None => Ok(format!("xdut.{}", node.to_lowercase())),
+        }
+    }
+
     /// Deck with a DC source on every input
     pub fn dc_deck(&self, kit: &Kit) -> Result<String> {
         let inputs: String = self.inputs().iter().map(|p| format!("V{} {} 0 dc 0\n", p.to_lowercase(), p.to_lowercase())).collect();
@@ -247,6 +256,7 @@ impl CellPlan {
                 ("enable", latch.enable.to_lowercase()),
                 ("instance", self.instance()),
                 ("output", self.output.to_lowercase()),
+                ("storage", self.storage_vector()?),
             ],
         )
     }

@@ -157,7 +157,7 @@ pub fn charge_point(arc: &ArcPlan) -> (f64, f64) {
 /// The delays and slews of one point's outcome
 fn arc_result(header: &Header, plan: &CellPlan, arc: &ArcPlan, outcome: &Outcome) -> Result<EdgeResult> {
     match (arc.kind, &plan.latch) {
-        (ArcKind::RisingEdge, Some(_)) => latch::opening_result(header, plan, outcome.probe()?),
+        (ArcKind::RisingEdge, Some(_)) => latch::opening_result(header, plan, outcome.runs()?),
         _ => Ok(outcome.edge()?.clone()),
     }
 }
@@ -205,6 +205,7 @@ pub fn arc_tables(
         (ArcKind::RisingEdge, Some(latch)) => plan.latch_deck(kit, latch)?,
         (ArcKind::RisingEdge, None) => bail!("{} {}: a rising_edge arc needs a latch", plan.name(), arc.name()),
     };
+    let started = std::time::Instant::now();
     let mut results: HashMap<(u64, u64), EdgeResult> = HashMap::new();
     let title = format!("{} {}", plan.name(), arc.name());
     let key = |slew: f64, load: f64| (slew.to_bits(), load.to_bits());
@@ -229,6 +230,7 @@ pub fn arc_tables(
         Ok(points.iter().map(|&(s, l)| values_ns(&results[&key(s, l)])).collect())
     })
     .with_context(|| title.clone())?;
+    eprintln!("{title}: {} points in {:.0} s", results.len(), started.elapsed().as_secs_f64());
     Ok((ArcTables { arc: arc.clone(), refinement }, results))
 }
 

@@ -4,21 +4,33 @@ use crate::charz::cell::CellPlan;
 use crate::charz::latch::{
     ConstraintKind, ConstraintTable, GAP, LEAD, LatchPlan, LatchTables, PulseWidth, Ramps, Wave, step_limit,
 };
+use crate::charz::search::{Bracket, Method};
 use crate::charz::table::Table;
 use crate::charz::timing::settle_time;
 use crate::kit::Kit;
 use crate::kit::liberty::Header;
+use crate::sim::edge::SETTLED;
 use crate::sim::job::{Job, Measure};
 use crate::sim::pool::Pool;
-use crate::sim::probe::{Probe, ProbeRequest, ProbeResult};
+use crate::sim::probe::{Halt, Probe, ProbeRequest, ProbeResult, Rails};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 
-/// Resolution of every search, in ns
-pub const RESOLUTION: f64 = 0.001;
+pub use crate::charz::search::RESOLUTION;
 
-/// Push-out of the later delay that setup and pulse width allow, in percent
+/// Push-out of the delay and of the settling time that setup and pulse width allow, and excursion that hold
+/// allows, in percent: the rule that the bench judges by
 pub const PUSHOUT_LIMIT_PCT: f64 = 10.0;
+
+/// Figure that every search aims at, half a point inside the rule, so that the bench, which measures with code of
+/// its own and steps differently, can judge the written values at the rule itself
+pub const AIM_PCT: f64 = 9.5;
+
+/// Figure at which a search's margin is capped, and that a run whose output never switches or settles is given, so
+/// that the secant stays inside the bracket. Beyond twice the rule a figure tells nothing of how far the edge is,
+/// so a lost run and a passing one put the first secant near the middle, as bisection would.
+pub const SCORE_CAP_PCT: f64 = 20.0;
 
 /// Share of the swing within which the output must sit at its rail
 pub const RAIL_SHARE: f64 = 0.1;
@@ -26,32 +38,26 @@ pub const RAIL_SHARE: f64 = 0.1;
 /// Half-width of a search window around an earlier library's setup or hold, in ns
 pub const NARROW: f64 = 0.1;
 
-/// Largest time step of a coarse run, in seconds
-pub const COARSE_STEP: f64 = 10e-12;
-
-/// How finely a constraint run is stepped
+/// How the searches run
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Stepping {
-    /// A tenth of the fastest ramp and at most 2 ps, as a table point without an expected edge is stepped. The
-    /// searches and the bench run this way.
-    Fine,
-    /// A 10 ps largest step, which the benchmark compares with the fine one. It samples a hold run's disturbance too
-    /// sparsely: a hold found this way moved Q 11.5 %
-    /// off its rail in the finer second simulation of tests/cells.rs, past the 10 % rule.
-    Coarse,
+pub enum Mode {
+    /// Regula falsi over runs that end once the latch has settled after its last move, as the flow searches
+    Fast,
+    /// Bisection over runs at their whole length, which the benchmark compares with the fast mode
+    Reference,
 }
 
-impl Stepping {
-    fn step(self, header: &Header, point: &Point) -> f64 {
+impl Mode {
+    fn method(self) -> Method {
         match self {
-            Stepping::Coarse => COARSE_STEP,
-            Stepping::Fine => step_limit(&[Ramps::of(header, point.enable_slew), Ramps::of(header, point.data_slew)]),
+            Mode::Fast => Method::RegulaFalsi,
+            Mode::Reference => Method::Bisection,
         }
     }
 }
 
 /// One sequence of the latch's data and enable
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 pub enum Sequence {
     /// The data moves before the enable falls, and the output must follow it in time
     Setup { data_rises: bool },
@@ -69,20 +75,27 @@ pub struct Point {
     pub data_slew: f64,
 }
 
-/// What one run showed: the output delay in ns, the output's level at the end and its largest excursion from
-/// the stored rail, in volts
+/// What one run showed: the output's delay and settling time in ns from the input's crossing, its level at the
+/// end and its largest excursion from the rail it must end at (hold: the stored rail), in volts
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Observation {
     pub delay: Option<f64>,
+    pub settling: Option<f64>,
     pub end: f64,
     pub excursion: f64,
+    /// The output and the storage node lie within 2 % of a rail at the run's last point
+    pub settled: bool,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Verdict {
+    /// The figure is within the search's aim
     pub passes: bool,
-    /// Push-out in percent (setup, pulse width) or excursion in percent of the swing (hold)
+    /// The larger of the delay's and the settling time's push-out in percent (setup, pulse width), or the
+    /// excursion in percent of the swing (hold); infinite where the output never switches or settles
     pub figure_pct: f64,
+    /// The figure, capped, less the aim: a run passes at a margin of zero or less
+    pub margin: f64,
 }
 
 /// A found constraint
@@ -118,6 +131,17 @@ impl Point {
             }
         }
     }
+
+    /// The run that a point is judged against, and whose settling sets when a shorter run may end: setup and hold
+    /// take the setup with the data settled long before, the pulse width a pulse as wide as its window allows
+    pub fn reference(&self, header: &Header) -> (Point, f64) {
+        let sequence = match self.sequence {
+            Sequence::Setup { data_rises } | Sequence::Hold { data_rises } => Sequence::Setup { data_rises },
+            pulse @ Sequence::Pulse { .. } => pulse,
+        };
+        let point = Point { sequence, ..*self };
+        (point, point.window(header).1)
+    }
 }
 
 /// Every point of a latch's tables: setup and hold on the constraint grid, pulse width at the fastest data slew
@@ -144,24 +168,34 @@ pub fn points(latch: &LatchPlan) -> Vec<Point> {
     points
 }
 
-/// Times of a sequence in ns, and the input crossing that its delay is taken from
-struct Timeline {
-    enable: Wave,
-    data: Wave,
-    /// The output edge is looked for after this time
-    watch: f64,
-    /// Input crossing that starts the delay
-    input_at: f64,
-    stop: f64,
+/// Time in ns at which a ramp centred on `middle` crosses a share of its swing
+pub fn ramp_crossing(middle: f64, ramp: f64, share: f64, rising: bool) -> f64 {
+    if rising { middle + (share - 0.5) * ramp } else { middle + (0.5 - share) * ramp }
 }
 
-fn timeline(header: &Header, plan: &CellPlan, latch: &LatchPlan, point: &Point, at: f64) -> Result<Timeline> {
+/// Times of a sequence in ns, and the input crossing that its delay and settling are taken from
+#[derive(Debug, Clone)]
+pub struct Timeline {
+    pub enable: Wave,
+    pub data: Wave,
+    /// The output edge is looked for after this time
+    pub watch: f64,
+    /// Input crossing that starts the delay and the settling time
+    pub input_at: f64,
+    /// End of the last ramp of the data or the enable
+    pub last_move: f64,
+    /// End of the whole run, a generous settling time after the last move
+    pub stop: f64,
+}
+
+/// The sequence of one run: `at` is the offset (setup, hold) or the width (pulse) in ns. The first ramp starts at
+/// the lead time, so that no run simulates a quiet stretch before its first edge.
+pub fn timeline(header: &Header, plan: &CellPlan, latch: &LatchPlan, point: &Point, at: f64) -> Result<Timeline> {
     let high = plan.level(&latch.data)?;
     let enable_high = plan.level(&latch.enable)?;
     let enable = Ramps::of(header, point.enable_slew);
     let data = Ramps::of(header, point.data_slew);
     let (_, pass_end) = point.window(header);
-    let half = data.longer() + enable.longer() + GAP;
     let settle = settle_time(data.longer().max(enable.longer()) * 1e-9, latch.load) * 1e9;
     let threshold = |rising: bool| {
         if rising { header.input_threshold_pct_rise / 100.0 } else { header.input_threshold_pct_fall / 100.0 }
@@ -170,34 +204,40 @@ fn timeline(header: &Header, plan: &CellPlan, latch: &LatchPlan, point: &Point, 
 
     match point.sequence {
         Sequence::Setup { data_rises } => {
-            // Data arrives `at` ns before the enable falls, and goes back once the latch is closed
-            let closing = LEAD + data.longer() + half;
-            let arrival = closing - at;
-            let back = closing + half + data.longer() + GAP;
-            let stop = back + data.longer() / 2.0 + settle;
+            // Data arrives `at` ns before the enable falls, and goes back once the latch is closed. The return only
+            // shows that the latch holds, so it takes the fastest data ramp of the grid to keep the run short.
             let ramp = data.toward(data_rises);
+            let start = (enable.fall / 2.0).max(ramp / 2.0 + at);
+            let closing = LEAD + start;
+            let arrival = closing - at;
+            let back_ramp = Ramps::of(header, latch.constraint_grid.index_2[0]).toward(!data_rises);
+            let back = (arrival + ramp / 2.0).max(closing + enable.fall / 2.0) + GAP + back_ramp / 2.0;
+            let last_move = back + back_ramp / 2.0;
             Ok(Timeline {
                 enable: Wave::new(enable_high).ramp(closing, enable.fall, 0.0)?,
                 data: Wave::new(level(!data_rises))
                     .ramp(arrival, ramp, level(data_rises))?
-                    .ramp(back, data.toward(!data_rises), level(!data_rises))?,
+                    .ramp(back, back_ramp, level(!data_rises))?,
                 watch: arrival - ramp / 2.0,
-                input_at: arrival + (threshold(data_rises) - 0.5) * ramp,
-                stop,
+                input_at: ramp_crossing(arrival, ramp, threshold(data_rises), data_rises),
+                last_move,
+                stop: last_move + settle,
             })
         }
         Sequence::Hold { data_rises } => {
             // Data moves `at` ns after the enable falls
-            let closing = LEAD + data.longer() + half;
-            let change = closing + at;
-            let stop = closing + half + data.longer() / 2.0 + settle;
             let ramp = data.toward(data_rises);
+            let start = (enable.fall / 2.0).max(ramp / 2.0 - at);
+            let closing = LEAD + start;
+            let change = closing + at;
+            let last_move = (change + ramp / 2.0).max(closing + enable.fall / 2.0);
             Ok(Timeline {
                 enable: Wave::new(enable_high).ramp(closing, enable.fall, 0.0)?,
                 data: Wave::new(level(!data_rises)).ramp(change, ramp, level(data_rises))?,
                 watch: 0.0,
-                input_at: change + (threshold(data_rises) - 0.5) * ramp,
-                stop,
+                input_at: ramp_crossing(change, ramp, threshold(data_rises), data_rises),
+                last_move,
+                stop: last_move + settle,
             })
         }
         Sequence::Pulse { output_rises } => {
@@ -210,7 +250,7 @@ fn timeline(header: &Header, plan: &CellPlan, latch: &LatchPlan, point: &Point, 
             let opening = change + data.toward(output_rises) / 2.0 + GAP + enable.rise / 2.0;
             let shut = opening + at;
             let back = shut + enable.fall / 2.0 + GAP + data.toward(!output_rises) / 2.0;
-            let stop = back + data.longer() / 2.0 + settle;
+            let last_move = back + data.toward(!output_rises) / 2.0;
             Ok(Timeline {
                 enable: Wave::new(enable_high)
                     .ramp(closing, enable.fall, 0.0)?
@@ -220,15 +260,16 @@ fn timeline(header: &Header, plan: &CellPlan, latch: &LatchPlan, point: &Point, 
                     .ramp(change, data.toward(output_rises), level(output_rises))?
                     .ramp(back, data.toward(!output_rises), level(!output_rises))?,
                 watch: opening - enable.rise / 2.0,
-                input_at: opening + (threshold(true) - 0.5) * enable.rise,
-                stop,
+                input_at: ramp_crossing(opening, enable.rise, threshold(true), true),
+                last_move,
+                stop: last_move + settle,
             })
         }
     }
 }
 
 /// Whether the output ends high, and whether it moves at all
-fn output_edge(sequence: Sequence) -> (bool, bool) {
+pub fn output_edge(sequence: Sequence) -> (bool, bool) {
     match sequence {
         Sequence::Setup { data_rises } => (data_rises, true),
         Sequence::Hold { data_rises } => (!data_rises, false),
@@ -236,8 +277,33 @@ fn output_edge(sequence: Sequence) -> (bool, bool) {
     }
 }
 
-/// The job of one run: `at` is the offset (setup, hold) or the width (pulse) in ns
-#[allow(clippy::too_many_arguments)]
+/// Sources, step and whole length of one run, for a bench that measures the waveforms itself
+#[derive(Debug, Clone, PartialEq)]
+pub struct Stimulus {
+    pub alters: Vec<String>,
+    /// Largest time step, in seconds
+    pub step: f64,
+    /// Whole length, in seconds
+    pub stop: f64,
+}
+
+/// The run of one point at the fine step: a tenth of the fastest ramp, at most 2 ps. A 10 ps step sampled a
+/// hold run's disturbance too sparsely, and moved a written hold past its rule.
+pub fn stimulus(header: &Header, plan: &CellPlan, latch: &LatchPlan, point: &Point, at: f64) -> Result<Stimulus> {
+    let line = timeline(header, plan, latch, point, at).with_context(|| point.describe(latch))?;
+    let step = step_limit(&[Ramps::of(header, point.enable_slew), Ramps::of(header, point.data_slew)]);
+    let alters = vec![
+        line.enable.alter(&format!("v{}", latch.enable.to_lowercase())),
+        line.data.alter(&format!("v{}", latch.data.to_lowercase())),
+        format!("alter cload = {:e}", latch.load * 1e-12),
+    ];
+    Ok(Stimulus { alters, step, stop: line.stop * 1e-9 })
+}
+
+/// The job of one run. With a reference settling time, in ns, the run ends once the last move is over, that
+/// settling time and its allowance have passed, and the output and the storage node sit within 2 % of a rail.
+/// A run must not end at the last move, because a hold run's disturbance reaches the output only after the data's
+/// delay.
 pub fn job(
     header: &Header,
     plan: &CellPlan,
@@ -245,35 +311,41 @@ pub fn job(
     deck: &str,
     point: &Point,
     at: f64,
-    stepping: Stepping,
+    reference_settling: Option<f64>,
 ) -> Result<Job> {
     let line = timeline(header, plan, latch, point, at).with_context(|| point.describe(latch))?;
+    let stimulus = stimulus(header, plan, latch, point, at)?;
     let output = plan.output.to_lowercase();
+    let storage = plan.storage_vector()?;
     let swing = plan.level(&plan.output)?;
     let (ends_high, moves) = output_edge(point.sequence);
+    let rail = if ends_high { swing } else { 0.0 };
     let fraction = if ends_high { header.output_threshold_pct_rise } else { header.output_threshold_pct_fall } / 100.0;
-    let stop = line.stop * 1e-9;
-    let watched = if moves {
-        Probe::Crossing { node: output.clone(), level: swing * fraction, rising: ends_high, after: line.watch * 1e-9 }
+    let watch = line.watch * 1e-9;
+    let mut probes = if moves {
+        vec![
+            Probe::Crossing { node: output.clone(), level: swing * fraction, rising: ends_high, after: watch },
+            Probe::Settled { node: output.clone(), target: rail, band: RAIL_SHARE * swing, after: watch },
+        ]
     } else if ends_high {
-        Probe::Least { node: output.clone(), from: 0.0, to: stop }
+        vec![Probe::LeastAfter { node: output.clone(), from: 0.0 }]
     } else {
-        Probe::Greatest { node: output.clone(), from: 0.0, to: stop }
+        vec![Probe::GreatestAfter { node: output.clone(), from: 0.0 }]
     };
-    let request = ProbeRequest {
-        tstop: stop,
-        tmax: stepping.step(header, point),
-        probes: vec![watched, Probe::Value { node: output, at: stop }],
+    probes.extend([Probe::Final { node: output.clone() }, Probe::Final { node: storage.clone() }]);
+    let halt = match reference_settling {
+        Some(settling) if settling > 0.0 => Some(Halt {
+            after: (line.last_move + (1.0 + PUSHOUT_LIMIT_PCT / 100.0) * settling) * 1e-9,
+            nodes: vec![Rails::either(&output, swing, SETTLED), Rails::either(&storage, swing, SETTLED)],
+        }),
+        Some(settling) => bail!("{}: the reference settling time of {settling} ns is not positive", point.describe(latch)),
+        None => None,
     };
-    let alters = vec![
-        line.enable.alter(&format!("v{}", latch.enable.to_lowercase())),
-        line.data.alter(&format!("v{}", latch.data.to_lowercase())),
-        format!("alter cload = {:e}", latch.load * 1e-12),
-    ];
+    let request = ProbeRequest { tstop: stimulus.stop, tmax: stimulus.step, probes, halt };
     Ok(Job {
         label: format!("{} {} at {at:.4} ns", plan.name(), point.describe(latch)),
         deck: deck.to_string(),
-        alters,
+        alters: stimulus.alters,
         measure: Measure::Probe(request),
     })
 }
@@ -284,82 +356,61 @@ pub fn observe(header: &Header, plan: &CellPlan, latch: &LatchPlan, point: &Poin
     let swing = plan.level(&plan.output)?;
     let (ends_high, moves) = output_edge(point.sequence);
     let rail = if ends_high { swing } else { 0.0 };
-    let end = result.get(1, "the output's level at the end")?;
+    let at_rail = |volts: f64| volts.abs() <= SETTLED * swing || (volts - swing).abs() <= SETTLED * swing;
+    let count = if moves { 2 } else { 1 };
+    let end = result.get(count, "the output's level at the end")?;
+    let storage = result.get(count + 1, "the storage node's level at the end")?;
+    let settled = at_rail(end) && at_rail(storage);
     if moves {
-        let delay = result.optional(0)?.map(|t| t * 1e9 - line.input_at);
-        Ok(Observation { delay, end, excursion: (end - rail).abs() })
+        let since_input = |index: usize| -> Result<Option<f64>> { Ok(result.optional(index)?.map(|t| t * 1e9 - line.input_at)) };
+        Ok(Observation { delay: since_input(0)?, settling: since_input(1)?, end, excursion: (end - rail).abs(), settled })
     } else {
         let extreme = result.get(0, "the output's extreme")?;
-        Ok(Observation { delay: None, end, excursion: (extreme - rail).abs() })
+        Ok(Observation { delay: None, settling: None, end, excursion: (extreme - rail).abs(), settled })
     }
 }
 
-/// Judge one run against the run at the window's passing end
+/// Push-out of a run's figure over the reference's, in percent
+fn pushout(seen: Option<f64>, reference: f64) -> f64 {
+    seen.map_or(f64::INFINITY, |value| 100.0 * (value / reference - 1.0))
+}
+
+/// Judge one run against the reference run, at the search's aim
 pub fn judge(sequence: Sequence, swing: f64, observation: &Observation, reference: &Observation) -> Result<Verdict> {
-    let held = observation.excursion <= RAIL_SHARE * swing;
-    if let Sequence::Hold { .. } = sequence {
-        return Ok(Verdict { passes: held, figure_pct: 100.0 * observation.excursion / swing });
-    }
-    let Some(settled) = reference.delay else {
-        bail!("the output never switches, even with the data settled long before");
+    let figure_pct = if let Sequence::Hold { .. } = sequence {
+        100.0 * observation.excursion / swing
+    } else {
+        let (Some(delay), Some(settling)) = (reference.delay, reference.settling) else {
+            bail!("the output never switches and settles, even with the data settled long before or a wide pulse");
+        };
+        if !(delay > 0.0 && settling > 0.0) {
+            bail!("the reference's delay of {delay} ns and settling time of {settling} ns are not both positive");
+        }
+        pushout(observation.delay, delay).max(pushout(observation.settling, settling))
     };
-    if !(settled > 0.0) {
-        bail!("the settled delay is {settled} ns, not positive");
+    if figure_pct.is_nan() {
+        bail!("the run's figure is not a number");
     }
-    match observation.delay {
-        Some(delay) => {
-            let passes = held && delay <= settled * (1.0 + PUSHOUT_LIMIT_PCT / 100.0);
-            Ok(Verdict { passes, figure_pct: 100.0 * (delay / settled - 1.0) })
-        }
-        None => Ok(Verdict { passes: false, figure_pct: f64::INFINITY }),
-    }
+    Ok(Verdict { passes: figure_pct <= AIM_PCT, figure_pct, margin: figure_pct.min(SCORE_CAP_PCT) - AIM_PCT })
 }
 
-/// An interval whose low end fails and whose high end passes
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Bisection {
-    pub fail: f64,
-    pub pass: f64,
-}
-
-impl Bisection {
-    /// The next trial, or None once the interval is within the resolution
-    pub fn next(&self) -> Option<f64> {
-        (self.pass - self.fail > RESOLUTION).then(|| 0.5 * (self.fail + self.pass))
+/// Refuse a run whose output or storage node has not come to a rail by its end
+fn check_settled(observation: &Observation, place: &str, at: f64) -> Result<()> {
+    if !observation.settled {
+        bail!("{place}: the latch has not settled within 2 % of a rail by the end of the run at {at:.4} ns (Q at {:.3} V)", observation.end);
     }
-
-    pub fn record(&mut self, at: f64, passes: bool) {
-        if passes {
-            self.pass = at;
-        } else {
-            self.fail = at;
-        }
-    }
-}
-
-/// Bisect a pass/fail test whose window ends must fail and pass, and return the passing end
-pub fn bisect(fail: f64, pass: f64, mut test: impl FnMut(f64) -> Result<bool>) -> Result<f64> {
-    if test(fail)? {
-        bail!("the window does not bracket the edge: {fail} already passes");
-    }
-    if !test(pass)? {
-        bail!("the window does not bracket the edge: {pass} still fails");
-    }
-    let mut interval = Bisection { fail, pass };
-    while let Some(at) = interval.next() {
-        interval.record(at, test(at)?);
-    }
-    Ok(interval.pass)
+    Ok(())
 }
 
 /// One search as it runs in step with the others
 struct Search {
     point: Point,
-    interval: Bisection,
-    reference: Option<Observation>,
+    window: (f64, f64),
+    bracket: Option<Bracket>,
+    reference: usize,
     figure_pct: f64,
     runs: usize,
-    done: bool,
+    value: Option<f64>,
 }
 
 /// Find every point's constraint, all searches stepping together so that each batch fills the pool
@@ -370,72 +421,109 @@ pub fn search(
     plan: &CellPlan,
     latch: &LatchPlan,
     points: &[(Point, (f64, f64))],
-    stepping: Stepping,
+    mode: Mode,
 ) -> Result<Vec<Found>> {
     let deck = plan.latch_deck(kit, latch)?;
     let swing = plan.level(&plan.output)?;
-    let mut searches: Vec<Search> = points
-        .iter()
-        .map(|(point, (fail, pass))| {
-            let (point, fail, pass) = (point, *fail, *pass);
-            Search { point: *point, interval: Bisection { fail, pass }, reference: None, figure_pct: 0.0, runs: 0, done: false }
-        })
-        .collect();
+    let name = plan.name();
 
-    // Run both window ends, and the whole window's passing end, where D has settled long before, as the reference
-    let mut jobs = Vec::new();
-    let mut first = Vec::new();
-    for search in &searches {
-        first.push(jobs.len());
-        let settled = search.point.window(header).1;
-        if search.interval.pass != settled {
-            jobs.push(job(header, plan, latch, &deck, &search.point, settled, stepping)?);
-        }
-        jobs.push(job(header, plan, latch, &deck, &search.point, search.interval.pass, stepping)?);
-        jobs.push(job(header, plan, latch, &deck, &search.point, search.interval.fail, stepping)?);
+    // Run each reference once at its whole length: the setup with D settled long before, or the widest pulse
+    let mut references: Vec<(Point, f64)> = Vec::new();
+    let mut searches = Vec::new();
+    for &(point, window) in points {
+        let reference = point.reference(header);
+        let index = match references.iter().position(|r| r.0 == reference.0) {
+            Some(index) => index,
+            None => {
+                references.push(reference);
+                references.len() - 1
+            }
+        };
+        searches.push(Search { point, window, bracket: None, reference: index, figure_pct: 0.0, runs: 0, value: None });
     }
-    let outcomes = pool.run(&format!("{} constraint windows", plan.name()), &jobs)?;
-    for (search, &at) in searches.iter_mut().zip(&first) {
-        let place = search.point.describe(latch);
-        let (pass_at, fail_at) = (search.interval.pass, search.interval.fail);
-        let settled = search.point.window(header).1;
-        let narrow = usize::from(pass_at != settled);
-        let runs = &outcomes[at..at + 2 + narrow];
-        let reference = observe(header, plan, latch, &search.point, settled, runs[0].probe()?)?;
-        let at_settled = judge(search.point.sequence, swing, &reference, &reference).with_context(|| place.clone())?;
-        if !at_settled.passes {
-            bail!("{}: {place}: the whole window does not bracket the rule's edge, because it fails even at {settled:.4} ns", plan.name());
+    let jobs = references
+        .iter()
+        .map(|(point, at)| job(header, plan, latch, &deck, point, *at, None))
+        .collect::<Result<Vec<_>>>()?;
+    let outcomes = pool.run(&format!("{name} constraint references"), &jobs)?;
+    let mut observed = Vec::new();
+    for (index, ((point, at), outcome)) in references.iter().zip(outcomes).enumerate() {
+        let first = searches.iter().find(|s| s.reference == index).expect("every reference has a search");
+        let place = format!("{name}: {}: the reference run, {} at {at:.4} ns", first.point.describe(latch), point.describe(latch));
+        let seen = observe(header, plan, latch, point, *at, outcome.probe()?)?;
+        check_settled(&seen, &place, *at)?;
+        judge(point.sequence, swing, &seen, &seen).with_context(|| place.clone())?;
+        observed.push(seen);
+    }
+    for index in 0..references.len() {
+        if let Some(first) = searches.iter_mut().find(|s| s.reference == index) {
+            first.runs += 1;
         }
-        let high = observe(header, plan, latch, &search.point, pass_at, runs[narrow].probe()?)?;
-        let at_pass = judge(search.point.sequence, swing, &high, &reference).with_context(|| place.clone())?;
+    }
+    let settling = |search: &Search| match mode {
+        Mode::Fast => observed[search.reference].settling,
+        Mode::Reference => None,
+    };
+
+    // Run both window ends; a passing end at the reference's own offset takes the reference run
+    let mut jobs = Vec::new();
+    let mut ends = Vec::new();
+    for (index, search) in searches.iter().enumerate() {
+        let (fail, pass) = search.window;
+        let (reference, reference_at) = references[search.reference];
+        for (at, passing) in [(fail, false), (pass, true)] {
+            if passing && reference == search.point && reference_at == at {
+                continue;
+            }
+            jobs.push(job(header, plan, latch, &deck, &search.point, at, settling(search))?);
+            ends.push((index, at, passing));
+        }
+    }
+    let outcomes = pool.run(&format!("{name} constraint windows"), &jobs)?;
+    let mut margins: BTreeMap<(usize, bool), (f64, Verdict)> = BTreeMap::new();
+    for (&(index, at, passing), outcome) in ends.iter().zip(outcomes) {
+        let search = &mut searches[index];
+        let place = format!("{name}: {}", search.point.describe(latch));
+        let seen = observe(header, plan, latch, &search.point, at, outcome.probe()?)?;
+        check_settled(&seen, &place, at)?;
+        let verdict = judge(search.point.sequence, swing, &seen, &observed[search.reference]).with_context(|| place.clone())?;
+        search.runs += 1;
+        margins.insert((index, passing), (at, verdict));
+    }
+    for (index, search) in searches.iter_mut().enumerate() {
+        let place = format!("{name}: {}", search.point.describe(latch));
+        let (pass_at, at_pass) = match margins.get(&(index, true)) {
+            Some(&(at, verdict)) => (at, verdict),
+            None => {
+                let reference = &observed[search.reference];
+                (search.window.1, judge(search.point.sequence, swing, reference, reference)?)
+            }
+        };
+        let (fail_at, at_fail) = margins[&(index, false)];
         if !at_pass.passes {
-            bail!("{}: {place}: the window does not bracket the rule's edge, because it fails even at {pass_at:.4} ns", plan.name());
+            bail!("{place}: the window does not bracket the rule's edge, because it fails even at {pass_at:.4} ns");
         }
-        let low = observe(header, plan, latch, &search.point, fail_at, runs[narrow + 1].probe()?)?;
-        let at_fail = judge(search.point.sequence, swing, &low, &reference)?;
-        search.reference = Some(reference);
         search.figure_pct = at_pass.figure_pct;
-        search.runs = 2 + narrow;
         if at_fail.passes {
             // The narrowest full-swing pulse is the shortest the driver waveform makes
             if let Sequence::Pulse { .. } = search.point.sequence {
-                search.interval.pass = fail_at;
+                search.value = Some(fail_at);
                 search.figure_pct = at_fail.figure_pct;
-                search.done = true;
                 continue;
             }
-            bail!("{}: {place}: the window does not bracket the rule's edge, because it passes already at {fail_at:.4} ns", plan.name());
+            bail!("{place}: the window does not bracket the rule's edge, because it passes already at {fail_at:.4} ns");
         }
+        let bracket = Bracket::new(mode.method(), (fail_at, at_fail.margin), (pass_at, at_pass.margin)).with_context(|| place.clone())?;
+        search.bracket = Some(bracket);
     }
 
-    // Bisect every open search by one step a batch
+    // Narrow every open search by one run a batch
     let mut round = 0;
     loop {
         let open: Vec<(usize, f64)> = searches
             .iter()
             .enumerate()
-            .filter(|(_, s)| !s.done)
-            .filter_map(|(index, s)| s.interval.next().map(|at| (index, at)))
+            .filter_map(|(index, s)| s.bracket.as_ref().and_then(Bracket::next).map(|at| (index, at)))
             .collect();
         if open.is_empty() {
             break;
@@ -443,15 +531,16 @@ pub fn search(
         round += 1;
         let jobs = open
             .iter()
-            .map(|&(index, at)| job(header, plan, latch, &deck, &searches[index].point, at, stepping))
+            .map(|&(index, at)| job(header, plan, latch, &deck, &searches[index].point, at, settling(&searches[index])))
             .collect::<Result<Vec<_>>>()?;
-        let outcomes = pool.run(&format!("{} constraint bisection, step {round}", plan.name()), &jobs)?;
+        let outcomes = pool.run(&format!("{name} constraint search, step {round}"), &jobs)?;
         for (&(index, at), outcome) in open.iter().zip(outcomes) {
             let search = &mut searches[index];
+            let place = format!("{name}: {}", search.point.describe(latch));
             let seen = observe(header, plan, latch, &search.point, at, outcome.probe()?)?;
-            let reference = search.reference.expect("reference run");
-            let verdict = judge(search.point.sequence, swing, &seen, &reference)?;
-            search.interval.record(at, verdict.passes);
+            check_settled(&seen, &place, at)?;
+            let verdict = judge(search.point.sequence, swing, &seen, &observed[search.reference]).with_context(|| place.clone())?;
+            search.bracket.as_mut().expect("open search").record(at, verdict.margin).with_context(|| place.clone())?;
             search.runs += 1;
             if verdict.passes {
                 search.figure_pct = verdict.figure_pct;
@@ -460,7 +549,10 @@ pub fn search(
     }
     Ok(searches
         .into_iter()
-        .map(|s| Found { point: s.point, value: s.interval.pass, figure_pct: s.figure_pct, runs: s.runs })
+        .map(|s| {
+            let value = s.value.or(s.bracket.map(|b| b.pass())).expect("every search ends with a value");
+            Found { point: s.point, value, figure_pct: s.figure_pct, runs: s.runs }
+        })
         .collect())
 }
 
@@ -550,9 +642,10 @@ pub fn latch_tables(
         .into_iter()
         .map(|point| Ok((point, window(header, &point, earlier)?)))
         .collect::<Result<Vec<_>>>()?;
-    let found = search(kit, header, pool, plan, latch, &points, Stepping::Fine)?;
+    let started = std::time::Instant::now();
+    let found = search(kit, header, pool, plan, latch, &points, Mode::Fast)?;
     let runs: usize = found.iter().map(|f| f.runs).sum();
-    eprintln!("{}: {} constraints found in {runs} runs", plan.name(), found.len());
+    eprintln!("{}: {} constraints found in {runs} runs in {:.0} s", plan.name(), found.len(), started.elapsed().as_secs_f64());
     let tables = tables(latch, &found)?;
 
     // Print each table row by enable slew
@@ -576,75 +669,93 @@ pub fn latch_tables(
 mod tests {
     use super::*;
 
-    fn seen(delay: Option<f64>, end_error: f64) -> Observation {
-        Observation { delay, end: 1.8 - end_error, excursion: end_error }
+    fn seen(delay: Option<f64>, settling: Option<f64>, end_error: f64) -> Observation {
+        Observation { delay, settling, end: 1.8 - end_error, excursion: end_error, settled: true }
     }
 
     #[test]
-    fn bisection_ends_within_the_resolution() {
-        eprintln!("constraint: bisection of a made-up edge at 0.3337 ns");
-        let edge = 0.3337;
-        let mut trials = 0;
-        let found = bisect(-2.0, 2.0, |at| {
-            trials += 1;
-            Ok(at >= edge)
-        })
-        .unwrap();
-        assert!(found >= edge && found - edge <= RESOLUTION, "found {found}");
-        assert!(trials <= 2 + 13, "{trials} trials");
-    }
-
-    #[test]
-    fn bisection_stops_at_the_resolution() {
-        eprintln!("constraint: a window just inside the resolution needs no trial, one just past needs one");
-        let inside = Bisection { fail: 0.0, pass: 0.0009 };
-        assert_eq!(inside.next(), None);
-        let past = Bisection { fail: 0.0, pass: 0.0011 };
-        assert_eq!(past.next(), Some(0.00055));
-        let mut trials = Vec::new();
-        let found = bisect(0.0, 0.0011, |at| {
-            trials.push(at);
-            Ok(at >= 0.0005)
-        })
-        .unwrap();
-        assert_eq!(trials, vec![0.0, 0.0011, 0.00055]);
-        assert_eq!(found, 0.00055);
-    }
-
-    #[test]
-    fn a_window_that_does_not_bracket_fails() {
-        eprintln!("constraint: both window ends passing, or both failing, are errors");
-        let error = bisect(-1.0, 1.0, |_| Ok(true)).unwrap_err().to_string();
-        assert!(error.contains("-1 already passes"), "{error}");
-        let error = bisect(-1.0, 1.0, |_| Ok(false)).unwrap_err().to_string();
-        assert!(error.contains("1 still fails"), "{error}");
-        assert!(bisect(-1.0, 1.0, |_| bail!("simulation failed")).is_err());
-    }
-
-    #[test]
-    fn pushout_of_exactly_ten_percent_passes() {
-        eprintln!("constraint: push-out of exactly 10 % passes and just past it fails");
+    fn the_search_aims_half_a_point_inside_the_rule() {
+        eprintln!("constraint: a push-out of exactly 9.5 % passes the search, just past it fails");
         let setup = Sequence::Setup { data_rises: true };
-        let reference = seen(Some(2.0), 0.0);
-        let exact = judge(setup, 1.8, &seen(Some(2.2), 0.0), &reference).unwrap();
-        assert!(exact.passes && (exact.figure_pct - 10.0).abs() < 1e-9, "{exact:?}");
-        let past = judge(setup, 1.8, &seen(Some(2.2001), 0.0), &reference).unwrap();
-        assert!(!past.passes, "{past:?}");
-        let none = judge(setup, 1.8, &seen(None, 1.8), &reference).unwrap();
-        assert!(!none.passes && none.figure_pct.is_infinite());
+        let reference = seen(Some(2.0), Some(4.0), 0.0);
+        let exact = judge(setup, 1.8, &seen(Some(2.19), Some(4.0), 0.0), &reference).unwrap();
+        assert!(exact.passes && (exact.figure_pct - 9.5).abs() < 1e-9 && exact.margin.abs() < 1e-9, "{exact:?}");
+        let past = judge(setup, 1.8, &seen(Some(2.1901), Some(4.0), 0.0), &reference).unwrap();
+        assert!(!past.passes && past.margin > 0.0, "{past:?}");
+
+        eprintln!("constraint: the settling time's push-out counts as the delay's does, whichever is larger");
+        let settling = judge(setup, 1.8, &seen(Some(2.0), Some(4.3801), 0.0), &reference).unwrap();
+        assert!(!settling.passes && (settling.figure_pct - 9.5025).abs() < 1e-9, "{settling:?}");
+        let delay_late = judge(setup, 1.8, &seen(Some(2.3), Some(3.0), 0.0), &reference).unwrap();
+        assert!(!delay_late.passes && (delay_late.figure_pct - 15.0).abs() < 1e-9, "{delay_late:?}");
+
+        eprintln!("constraint: the DR29 case, a delay 1.1 % early with the settling 61 % late, fails");
+        let lost = judge(setup, 1.8, &seen(Some(1.978), Some(6.44), 0.0), &reference).unwrap();
+        assert!(!lost.passes && (lost.figure_pct - 61.0).abs() < 1e-9, "{lost:?}");
     }
 
     #[test]
-    fn the_output_must_end_at_its_rail() {
-        eprintln!("constraint: an output 10 % from its rail passes, just past fails");
-        let pulse = Sequence::Pulse { output_rises: true };
-        let reference = seen(Some(0.2), 0.0);
-        assert!(judge(pulse, 1.8, &seen(Some(0.2), 0.18), &reference).unwrap().passes);
-        assert!(!judge(pulse, 1.8, &seen(Some(0.2), 0.1801), &reference).unwrap().passes);
+    fn an_output_that_never_switches_gets_a_finite_margin() {
+        eprintln!("constraint: no crossing or no settling is an infinite figure and a capped margin");
+        let pulse = Sequence::Pulse { output_rises: false };
+        let reference = seen(Some(0.2), Some(0.3), 0.0);
+        for run in [seen(None, None, 1.8), seen(Some(0.21), None, 0.5)] {
+            let verdict = judge(pulse, 1.8, &run, &reference).unwrap();
+            assert!(!verdict.passes && verdict.figure_pct.is_infinite(), "{verdict:?}");
+            assert_eq!(verdict.margin, SCORE_CAP_PCT - AIM_PCT);
+        }
+        let far = judge(pulse, 1.8, &seen(Some(2.0), Some(3.0), 0.0), &reference).unwrap();
+        assert!((far.figure_pct - 900.0).abs() < 1e-9 && far.margin == SCORE_CAP_PCT - AIM_PCT, "{far:?}");
+
+        eprintln!("constraint: a figure just under the cap keeps its margin");
+        let near = judge(pulse, 1.8, &seen(Some(0.2), Some(0.3 * 1.199), 0.0), &reference).unwrap();
+        assert!((near.margin - (19.9 - AIM_PCT)).abs() < 1e-9, "{near:?}");
+    }
+
+    #[test]
+    fn a_hold_is_judged_on_its_excursion() {
+        eprintln!("constraint: an excursion of 9.5 % of the swing passes the search, just past fails");
         let hold = Sequence::Hold { data_rises: false };
-        let held = judge(hold, 1.8, &Observation { delay: None, end: 1.8, excursion: 0.18 }, &reference).unwrap();
-        assert!(held.passes && (held.figure_pct - 10.0).abs() < 1e-9);
-        assert!(!judge(hold, 1.8, &Observation { delay: None, end: 1.8, excursion: 0.1801 }, &reference).unwrap().passes);
+        let reference = seen(Some(0.2), Some(0.3), 0.0);
+        let held = judge(hold, 1.8, &Observation { delay: None, settling: None, end: 1.8, excursion: 0.171, settled: true }, &reference).unwrap();
+        assert!(held.passes && (held.figure_pct - 9.5).abs() < 1e-9);
+        let moved = Observation { delay: None, settling: None, end: 1.8, excursion: 0.1711, settled: true };
+        assert!(!judge(hold, 1.8, &moved, &reference).unwrap().passes);
+        let lost = Observation { delay: None, settling: None, end: 0.0, excursion: 1.9, settled: true };
+        assert_eq!(judge(hold, 1.8, &lost, &reference).unwrap().margin, SCORE_CAP_PCT - AIM_PCT);
+    }
+
+    #[test]
+    fn a_search_follows_the_settling_where_the_delay_passes() {
+        eprintln!("constraint: a setup whose delay is 1.1 % early everywhere is searched on its settling time");
+        let setup = Sequence::Setup { data_rises: false };
+        let reference = seen(Some(0.2), Some(0.3), 0.0);
+        let edge = 0.1726;
+
+        // Settling pushes out by 0.4 % a picosecond as D arrives later, and Q loses the data 50 ps past the edge
+        let run = |at: f64| {
+            let settling = (at > edge - 0.05).then(|| 0.3 * (1.0 + (AIM_PCT + 400.0 * (edge - at)) / 100.0));
+            seen(Some(0.2 * 0.989), settling, if settling.is_some() { 0.0 } else { 1.8 })
+        };
+        let margin = |at: f64| Ok(judge(setup, 1.8, &run(at), &reference)?.margin);
+        let (fail, pass) = (-1.85, 1.85);
+        let (found, runs) =
+            crate::charz::search::solve(Method::RegulaFalsi, (fail, margin(fail).unwrap()), (pass, margin(pass).unwrap()), margin)
+                .unwrap();
+        eprintln!("  found {found:.5} ns in {runs} runs, the edge at {edge} ns");
+        assert!(found >= edge && found - edge <= RESOLUTION, "{found}");
+        let delay_only = judge(setup, 1.8, &run(edge - 0.01), &reference).unwrap();
+        assert!(!delay_only.passes && (delay_only.figure_pct - 13.5).abs() < 1e-9, "{delay_only:?}");
+    }
+
+    #[test]
+    fn a_falling_ramp_crosses_its_threshold_by_hand() {
+        eprintln!("constraint: a 1 ns ramp centred on 5 ns crosses 30 % at 4.8 ns rising and 5.2 ns falling");
+        assert!((ramp_crossing(5.0, 1.0, 0.3, true) - 4.8).abs() < 1e-12);
+        assert!((ramp_crossing(5.0, 1.0, 0.3, false) - 5.2).abs() < 1e-12);
+        assert_eq!(ramp_crossing(5.0, 1.0, 0.5, false), 5.0);
+        let wave = Wave::new(1.8).ramp(5.0, 1.0, 0.0).unwrap();
+        assert!(wave.alter("vd").contains("4.5e-9 1.8 5.5e-9 0"), "{}", wave.alter("vd"));
     }
 
     #[test]
@@ -735,9 +846,11 @@ mod tests {
 
     #[test]
     fn a_reference_without_an_edge_fails() {
-        eprintln!("constraint: a reference run whose output never moves is an error");
+        eprintln!("constraint: a reference run whose output never moves or settles is an error");
         let setup = Sequence::Setup { data_rises: false };
-        assert!(judge(setup, 1.8, &seen(Some(0.2), 0.0), &seen(None, 1.8)).is_err());
-        assert!(judge(setup, 1.8, &seen(Some(0.2), 0.0), &seen(Some(0.0), 0.0)).is_err());
+        let run = seen(Some(0.2), Some(0.3), 0.0);
+        assert!(judge(setup, 1.8, &run, &seen(None, Some(0.3), 1.8)).is_err());
+        assert!(judge(setup, 1.8, &run, &seen(Some(0.2), None, 1.8)).is_err());
+        assert!(judge(setup, 1.8, &run, &seen(Some(0.0), Some(0.3), 0.0)).is_err());
     }
 }

@@ -5,10 +5,12 @@ use crate::charz::timing::{MAX_STEP, settle_time, thresholds};
 use crate::charz::function::Sense;
 use crate::charz::refine::Grid;
 use crate::charz::table::Table;
+use crate::kit::Subckt;
 use crate::kit::liberty::{self as kit_liberty, Header, LatchGroup};
 use crate::sim::edge::EdgeResult;
 use crate::sim::job::{Job, Measure};
-use crate::sim::probe::{Probe, ProbeRequest, ProbeResult};
+use crate::sim::edge::SETTLED;
+use crate::sim::probe::{Halt, Probe, ProbeRequest, ProbeResult, Rails, Run};
 use anyhow::{Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
@@ -136,6 +138,28 @@ pub fn plan(kit: &kit_liberty::Cell, group: &LatchGroup, output: &str, function:
     })
 }
 
+/// The node that holds a latch's state: the gate of the stage that drives the output, traced back through the
+/// gate-series source of an aged netlist
+pub fn storage_node(subckt: &Subckt, output: &str) -> Result<String> {
+    let outer = |gate: &str| {
+        subckt
+            .sources
+            .iter()
+            .map(|line| line.split_whitespace().collect::<Vec<_>>())
+            .find(|words| words.len() >= 3 && words[1] == gate)
+            .map_or(gate.to_string(), |words| words[2].to_string())
+    };
+    let mut gates: Vec<String> =
+        subckt.devices.iter().filter(|d| d.drain == output || d.source == output).map(|d| outer(&d.gate)).collect();
+    gates.sort();
+    gates.dedup();
+    match &gates[..] {
+        [node] => Ok(node.clone()),
+        [] => bail!("{}: no device of the netlist drives {output}", subckt.name),
+        _ => bail!("{}: the devices that drive {output} have the gates {}, not one storage node", subckt.name, gates.join(", ")),
+    }
+}
+
 /// Data to output while the latch is open, and enable to output as it opens
 pub fn arcs(kit: &kit_liberty::Cell, latch: &LatchPlan, output: &str) -> Result<Vec<ArcPlan>> {
     let name = &kit.name;
@@ -256,8 +280,9 @@ fn source(pin: &str) -> String {
     format!("v{}", pin.to_lowercase())
 }
 
-/// The enable-to-output sequence of one table point: the latch stores the old data, the data moves while it is
-/// closed, and the enable opens it, once for a rising and once for a falling output
+/// The enable-to-output sequence of one table point, as two runs: the latch stores the old data, the data moves
+/// while it is closed, and the enable opens it, once for a rising and once for a falling output. Each run ends once
+/// Q has settled at its new rail.
 pub fn opening_job(
     header: &Header,
     plan: &CellPlan,
@@ -272,85 +297,89 @@ pub fn opening_job(
     }
     let high = plan.level(&latch.data)?;
     let enable_high = plan.level(&latch.enable)?;
+    let swing = plan.level(&plan.output)?;
     let enable = Ramps::of(header, slew);
     let data = Ramps::of(header, latch.constraint_grid.index_2[0]);
     let settle = settle_time(enable.longer() * 1e-9, load) * 1e9;
+    let step = opening_step(enable, data, expected);
+    let storage = plan.storage_vector()?;
 
-    // Store 0, raise the data, open
-    let close_1 = LEAD + enable.fall / 2.0;
-    let data_up = close_1 + enable.fall / 2.0 + GAP + data.rise / 2.0;
-    let open_1 = data_up + data.rise / 2.0 + GAP + enable.rise / 2.0;
-
-    // Store 1, lower the data, open again
-    let close_2 = open_1 + enable.rise / 2.0 + settle + enable.fall / 2.0;
-    let data_down = close_2 + enable.fall / 2.0 + GAP + data.fall / 2.0;
-    let open_2 = data_down + data.fall / 2.0 + GAP + enable.rise / 2.0;
-    let stop = open_2 + enable.rise / 2.0 + settle;
-
-    let enable_wave = Wave::new(enable_high)
-        .ramp(close_1, enable.fall, 0.0)?
-        .ramp(open_1, enable.rise, enable_high)?
-        .ramp(close_2, enable.fall, 0.0)?
-        .ramp(open_2, enable.rise, enable_high)?;
-    let data_wave = Wave::new(0.0).ramp(data_up, data.rise, high)?.ramp(data_down, data.fall, 0.0)?;
-
-    let request = ProbeRequest {
-        tstop: stop * 1e-9,
-        tmax: opening_step(enable, data, expected),
-        probes: opening_probes(header, plan, latch, [open_1, close_2, data_down - data.fall / 2.0, open_2, stop], enable)?,
-    };
+    // Store the old data, move it, open, and end once Q sits at the new rail
+    let mut runs = Vec::new();
+    for rises in [true, false] {
+        let (old, new) = if rises { (0.0, high) } else { (high, 0.0) };
+        let ramp = data.toward(rises);
+        let closing = LEAD + enable.fall / 2.0;
+        let change = closing + enable.fall / 2.0 + GAP + ramp / 2.0;
+        let opening = change + ramp / 2.0 + GAP + enable.rise / 2.0;
+        let opened = opening + enable.rise / 2.0;
+        let enable_wave = Wave::new(enable_high).ramp(closing, enable.fall, 0.0)?.ramp(opening, enable.rise, enable_high)?;
+        let data_wave = Wave::new(old).ramp(change, ramp, new)?;
+        let halt = Halt {
+            after: opened * 1e-9,
+            nodes: vec![
+                Rails::at(&plan.output.to_lowercase(), if rises { swing } else { 0.0 }, SETTLED * swing),
+                Rails::either(&storage, swing, SETTLED),
+            ],
+        };
+        let request = ProbeRequest {
+            tstop: (opened + settle) * 1e-9,
+            tmax: step,
+            probes: opening_probes(header, plan, latch, rises, [opening - enable.rise / 2.0, change - ramp / 2.0, opened + settle])?,
+            halt: Some(halt),
+        };
+        runs.push(Run {
+            alters: vec![enable_wave.alter(&source(&latch.enable)), data_wave.alter(&source(&latch.data))],
+            request,
+        });
+    }
     Ok(Job {
         label: format!("{} {}->{} at {slew} ns, {load} pF", plan.name(), latch.enable, plan.output),
         deck: deck.to_string(),
-        alters: vec![
-            enable_wave.alter(&source(&latch.enable)),
-            data_wave.alter(&source(&latch.data)),
-            format!("alter cload = {:e}", load * 1e-12),
-        ],
-        measure: Measure::Probe(request),
+        alters: vec![format!("alter cload = {:e}", load * 1e-12)],
+        measure: Measure::Runs { runs },
     })
 }
 
-/// Probes of the opening sequence, in the order `opening_result` reads them
-fn opening_probes(header: &Header, plan: &CellPlan, latch: &LatchPlan, times: [f64; 5], enable: Ramps) -> Result<Vec<Probe>> {
-    let [open_1, close_2, data_start, open_2, stop] = times.map(|t| t * 1e-9);
+/// Probes of one opening run, in the order `opening_result` reads them: the enable's crossing, Q's delay and slew
+/// crossings, Q before the opening and at the end, and the enable's charge. The rising run takes the charge of the
+/// opening ramp, and the falling run that of the closing ramp before the data moves, with Q high in both.
+fn opening_probes(header: &Header, plan: &CellPlan, latch: &LatchPlan, rises: bool, times: [f64; 3]) -> Result<Vec<Probe>> {
+    let [start, data_start, stop] = times.map(|t| t * 1e-9);
     let t = thresholds(header);
     let output = plan.output.to_lowercase();
     let out_swing = plan.level(&plan.output)?;
     let in_swing = plan.level(&latch.enable)?;
-    let enable_node = latch.enable.to_lowercase();
-    let crossing = |node: &str, level: f64, rising: bool, after: f64| Probe::Crossing {
-        node: node.to_string(),
-        level,
-        rising,
-        after,
+    let crossing = |node: &str, level: f64, rising: bool| Probe::Crossing { node: node.to_string(), level, rising, after: start };
+    let (delay, first, second) = if rises {
+        (t.output_rise, t.slew_lower_rise, t.slew_upper_rise)
+    } else {
+        (t.output_fall, t.slew_upper_fall, t.slew_lower_fall)
     };
-    let start_1 = open_1 - enable.rise * 0.5e-9;
-    let start_2 = open_2 - enable.rise * 0.5e-9;
-    let end_1 = close_2 - enable.fall * 0.5e-9;
+    let charge = if rises {
+        Probe::Charge { source: source(&latch.enable), from: start, to: stop }
+    } else {
+        Probe::Charge { source: source(&latch.enable), from: 0.0, to: data_start }
+    };
     Ok(vec![
-        crossing(&enable_node, in_swing * t.input_rise, true, start_1),
-        crossing(&output, out_swing * t.output_rise, true, start_1),
-        crossing(&output, out_swing * t.slew_lower_rise, true, start_1),
-        crossing(&output, out_swing * t.slew_upper_rise, true, start_1),
-        Probe::Value { node: output.clone(), at: start_1 },
-        Probe::Value { node: output.clone(), at: end_1 },
-        crossing(&enable_node, in_swing * t.input_rise, true, start_2),
-        crossing(&output, out_swing * t.output_fall, false, start_2),
-        crossing(&output, out_swing * t.slew_upper_fall, false, start_2),
-        crossing(&output, out_swing * t.slew_lower_fall, false, start_2),
-        Probe::Value { node: output.clone(), at: start_2 },
-        Probe::Value { node: output, at: stop },
-        Probe::Charge { source: source(&latch.enable), from: start_1, to: end_1 },
-        Probe::Charge { source: source(&latch.enable), from: end_1, to: data_start },
+        crossing(&latch.enable.to_lowercase(), in_swing * t.input_rise, true),
+        crossing(&output, out_swing * delay, rises),
+        crossing(&output, out_swing * first, rises),
+        crossing(&output, out_swing * second, rises),
+        Probe::Value { node: output.clone(), at: start },
+        Probe::Final { node: output },
+        charge,
     ])
 }
 
-/// Delays, slews and enable charges of the opening sequence, in seconds and coulombs
-pub fn opening_result(header: &Header, plan: &CellPlan, result: &ProbeResult) -> Result<EdgeResult> {
+/// Delays, slews and enable charges of the two opening runs, in seconds and coulombs
+pub fn opening_result(header: &Header, plan: &CellPlan, results: &[ProbeResult]) -> Result<EdgeResult> {
+    let [rising, falling] = results else {
+        bail!("the opening sequence has {} runs, not two", results.len());
+    };
     let swing = plan.level(&plan.output)?;
     let derate = header.slew_derate_from_library;
-    let rail = |index: usize, volts: f64, share: f64, when: &str| -> Result<()> {
+    let rail = |result: &ProbeResult, index: usize, volts: f64, share: f64, when: &str| -> Result<()> {
         let value = result.get(index, when)?;
         if (value - volts).abs() > share * swing {
             bail!("{} is at {value:.3} V {when}, not within {:.0} % of {volts} V", plan.output, share * 100.0);
@@ -359,24 +388,27 @@ pub fn opening_result(header: &Header, plan: &CellPlan, result: &ProbeResult) ->
     };
 
     // Check the stored and the settled levels
-    rail(4, 0.0, 0.1, "before the first opening")?;
-    rail(5, swing, 0.02, "when the latch closes on the high output")?;
-    rail(10, swing, 0.1, "before the second opening")?;
-    rail(11, 0.0, 0.02, "at the end")?;
+    rail(rising, 4, 0.0, 0.1, "before the rising opening")?;
+    rail(rising, 5, swing, 0.02, "at the end of the rising run")?;
+    rail(falling, 4, swing, 0.1, "before the falling opening")?;
+    rail(falling, 5, 0.0, 0.02, "at the end of the falling run")?;
 
-    let enable_1 = result.get(0, "the enable's first rising crossing")?;
-    let enable_2 = result.get(6, "the enable's second rising crossing")?;
-    let rise = result.get(1, "the output's rising crossing")?;
-    let fall = result.get(7, "the output's falling crossing")?;
-    let rise_slew = result.get(3, "the output's upper rising crossing")? - result.get(2, "the output's lower rising crossing")?;
-    let fall_slew = result.get(9, "the output's lower falling crossing")? - result.get(8, "the output's upper falling crossing")?;
+    let edge = |result: &ProbeResult, what: &str| -> Result<(f64, f64)> {
+        let enable = result.get(0, &format!("the enable's crossing in the {what} run"))?;
+        let output = result.get(1, &format!("the output's crossing in the {what} run"))?;
+        let first = result.get(2, &format!("the output's first slew crossing in the {what} run"))?;
+        let second = result.get(3, &format!("the output's second slew crossing in the {what} run"))?;
+        Ok((output - enable, (second - first) / derate))
+    };
+    let (cell_rise, rise_transition) = edge(rising, "rising")?;
+    let (cell_fall, fall_transition) = edge(falling, "falling")?;
     Ok(EdgeResult {
-        cell_rise: rise - enable_1,
-        cell_fall: fall - enable_2,
-        rise_transition: rise_slew / derate,
-        fall_transition: fall_slew / derate,
-        charge_rise: result.get(12, "the enable's rising charge")?,
-        charge_fall: -result.get(13, "the enable's falling charge")?,
+        cell_rise,
+        cell_fall,
+        rise_transition,
+        fall_transition,
+        charge_rise: rising.get(6, "the enable's rising charge")?,
+        charge_fall: -falling.get(6, "the enable's falling charge")?,
     })
 }
 
@@ -408,6 +440,29 @@ mod tests {
         let joined = wave.clone().ramp(1.9999995, 1.0, 0.0).unwrap();
         assert_eq!(joined.points, vec![(0.0, 0.0), (0.5, 0.0), (1.5, 1.8), (2.4999995, 0.0)]);
         assert!(wave.ramp(1.999998, 1.0, 0.0).is_err());
+    }
+
+    const LATCH_SPICE: &str = ".subckt nokit_latch D G VGND VNB VPB VPWR Q
+X1 VPWR s_1# Q VPB nokit_pfet w=1 l=0.15
+X2 Q s_1# VGND VNB nokit_nfet w=0.65 l=0.15
+X3 s_1# D VGND VNB nokit_nfet w=0.42 l=0.15
+.ends
+";
+
+    #[test]
+    fn storage_node_is_the_output_stage_gate() {
+        eprintln!("latch: the storage node of a fresh and of an aged netlist");
+        let fresh = Subckt::find(LATCH_SPICE, "nokit_latch").unwrap();
+        assert_eq!(storage_node(&fresh, "Q").unwrap(), "s_1#");
+        let aged = crate::charz::netlist::aged(&fresh, crate::charz::netlist::GateShift { dvtp: 0.05, dvtn: 0.01 }).unwrap();
+        let aged = Subckt::find(&aged, "nokit_latch").unwrap();
+        assert!(aged.devices.iter().all(|d| d.gate != "s_1#"));
+        assert_eq!(storage_node(&aged, "Q").unwrap(), "s_1#");
+
+        eprintln!("latch: an output without a driver, or driven from two gates, fails");
+        assert!(storage_node(&fresh, "X").unwrap_err().to_string().contains("no device"));
+        let split = Subckt::find(&LATCH_SPICE.replace("X2 Q s_1#", "X2 Q D"), "nokit_latch").unwrap();
+        assert!(storage_node(&split, "Q").unwrap_err().to_string().contains("not one storage node"));
     }
 
     #[test]

@@ -87,7 +87,7 @@ fn stored_states(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, latch
     for data_rises in [true, false] {
         let point = Point { sequence: Sequence::Hold { data_rises }, enable_slew: slew, data_slew: slew };
         let (_, late) = point.window(header);
-        jobs.push(constraint::job(header, plan, latch, &deck, &point, late, constraint::Stepping::Fine)?);
+        jobs.push(constraint::job(header, plan, latch, &deck, &point, late, None)?);
         points.push((point, late, data_rises));
     }
     let outcomes = pool.run(&format!("{} stored states", plan.name()), &jobs)?;

@@ -11,5 +11,6 @@ pub mod logic;
 pub mod made_up;
 pub mod netlist;
 pub mod refine;
+pub mod search;
 pub mod table;
 pub mod timing;

@@ -1,18 +1,19 @@
 // Latch constraint bench
 
 use crate::charz::cell::CellPlan;
-use crate::charz::constraint::{self, Point, Sequence, Stepping, Verdict};
+use crate::charz::constraint::{self, Point, Sequence};
 use crate::charz::latch::{ConstraintKind, LatchPlan};
-use crate::kit::Kit;
-use crate::kit::liberty::Header;
 use crate::charz::netlist::Source;
+use crate::kit::Kit;
+use crate::kit::liberty::{Header, KitLibrary};
 use crate::kit::locate_subckt;
-use crate::kit::liberty::KitLibrary;
 use crate::liberty::constraints::{WrittenLatch, read_latch};
+use crate::liberty::latch_measure::{self, LIMIT_PCT, Levels, Measured, Waves};
 use crate::report::{table, write_file};
 use crate::setup::Setup;
+use crate::sim::job::{Job, Measure, Outcome};
 use crate::sim::pool::Pool;
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
@@ -22,8 +23,12 @@ pub struct Checked {
     pub point: Point,
     pub written: f64,
     pub passes: bool,
-    /// Push-out in percent (setup, pulse width) or excursion in percent of the swing (hold)
+    /// The larger of the two push-outs in percent (setup, pulse width), infinite where Q never switches or
+    /// settles, or the excursion in percent of the swing (hold)
     pub figure_pct: f64,
+    /// Push-out of Q's 50 % delay and of its settling time, in percent
+    pub delay_pushout_pct: Option<f64>,
+    pub settling_pushout_pct: Option<f64>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -86,29 +91,101 @@ pub fn points(written: &WrittenLatch) -> Result<Vec<(Point, f64)>> {
     Ok(points)
 }
 
-/// Simulate the latch at every written point and judge it against a run at its window's passing end
+/// Vectors that the bench measures, in the order of `Waves`
+fn vectors(latch: &LatchPlan, plan: &CellPlan) -> Vec<String> {
+    let node = |pin: &str| format!("v({})", pin.to_lowercase());
+    vec!["time".to_string(), node(&latch.data), node(&latch.enable), node(&plan.output)]
+}
+
+/// One whole-length run of a point, its waveforms returned for the bench's own measurement
+fn job(header: &Header, plan: &CellPlan, latch: &LatchPlan, deck: &str, point: &Point, at: f64) -> Result<Job> {
+    let stimulus = constraint::stimulus(header, plan, latch, point, at)?;
+    Ok(Job {
+        label: format!("{} {} at {at:.4} ns, whole", plan.name(), point.describe(latch)),
+        deck: deck.to_string(),
+        alters: stimulus.alters,
+        measure: Measure::Vectors {
+            analysis: format!("tran {:e} {:e} 0 {:e}", stimulus.step, stimulus.stop, stimulus.step),
+            vectors: vectors(latch, plan),
+        },
+    })
+}
+
+/// Measure one run's waveforms
+fn measured(latch: &LatchPlan, plan: &CellPlan, levels: &Levels, point: &Point, outcome: &Outcome) -> Result<Measured> {
+    let values = outcome.vectors()?;
+    let names = vectors(latch, plan);
+    let wave = |index: usize| values.get(&names[index]).ok_or_else(|| anyhow::anyhow!("the run has no vector {}", names[index]));
+    let waves = Waves { time: wave(0)?, data: wave(1)?, enable: wave(2)?, output: wave(3)? };
+    latch_measure::measure(point.sequence, levels, &waves)
+}
+
+/// Simulate the latch at every written point at its whole length, and judge it with the bench's own measurement
+/// against the reference run: the setup with D settled long before, or the widest pulse
 pub fn check(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, written: &WrittenLatch) -> Result<Vec<Checked>> {
     let Some(latch) = &plan.latch else {
         bail!("cell {} has no latch", plan.name());
     };
     check_pins(latch, written)?;
+    judge_points(kit, header, pool, plan, &points(written)?)
+}
+
+/// Simulate the latch at each point's value at its whole length and judge it with the bench's own measurement
+pub fn judge_points(kit: &Kit, header: &Header, pool: &Pool, plan: &CellPlan, points: &[(Point, f64)]) -> Result<Vec<Checked>> {
+    let Some(latch) = &plan.latch else {
+        bail!("cell {} has no latch", plan.name());
+    };
     let deck = plan.latch_deck(kit, latch)?;
-    let swing = plan.level(&plan.output)?;
-    let points = points(written)?;
-    let mut jobs = Vec::new();
-    for (point, at) in &points {
-        let (_, pass_end) = point.window(header);
-        jobs.push(constraint::job(header, plan, latch, &deck, point, pass_end, Stepping::Fine)?);
-        jobs.push(constraint::job(header, plan, latch, &deck, point, *at, Stepping::Fine)?);
+    let levels = Levels {
+        input_rise: header.input_threshold_pct_rise / 100.0,
+        input_fall: header.input_threshold_pct_fall / 100.0,
+        output_rise: header.output_threshold_pct_rise / 100.0,
+        output_fall: header.output_threshold_pct_fall / 100.0,
+        input_swing: plan.level(&latch.data)?,
+        output_swing: plan.level(&plan.output)?,
+    };
+
+    // Run each reference once, then every point
+    let mut references: Vec<(Point, f64)> = Vec::new();
+    for (point, _) in points {
+        let reference = point.reference(header);
+        if !references.iter().any(|r| r.0 == reference.0) {
+            references.push(reference);
+        }
     }
-    let outcomes = pool.run(&format!("{} written constraints", plan.name()), &jobs)?;
+    let mut jobs = Vec::new();
+    for (point, at) in references.iter().chain(points) {
+        jobs.push(job(header, plan, latch, &deck, point, *at)?);
+    }
+    let outcomes = pool.run(&format!("{} constraints, whole runs", plan.name()), &jobs)?;
+    let (reference_runs, point_runs) = outcomes.split_at(references.len());
+    let mut reference_seen = Vec::new();
+    for ((point, _), outcome) in references.iter().zip(reference_runs) {
+        let place = point.describe(latch);
+        reference_seen.push(measured(latch, plan, &levels, point, outcome).with_context(|| format!("reference of {place}"))?);
+    }
+
     let mut checked = Vec::new();
-    for ((point, at), pair) in points.iter().zip(outcomes.chunks(2)) {
-        let (_, pass_end) = point.window(header);
-        let reference = constraint::observe(header, plan, latch, point, pass_end, pair[0].probe()?)?;
-        let seen = constraint::observe(header, plan, latch, point, *at, pair[1].probe()?)?;
-        let Verdict { passes, figure_pct } = constraint::judge(point.sequence, swing, &seen, &reference)?;
-        checked.push(Checked { point: *point, written: *at, passes, figure_pct });
+    for ((point, at), outcome) in points.iter().zip(point_runs) {
+        let place = point.describe(latch);
+        let seen = measured(latch, plan, &levels, point, outcome).with_context(|| place.clone())?;
+        let index = references.iter().position(|r| r.0 == point.reference(header).0).expect("every reference was run");
+        let judged = latch_measure::judge(point.sequence, &levels, &seen, &reference_seen[index]).with_context(|| place.clone())?;
+        let figure_pct = match point.sequence {
+            Sequence::Hold { .. } => judged.excursion_pct.unwrap_or(f64::INFINITY),
+            _ => match (judged.delay_pushout_pct, judged.settling_pushout_pct) {
+                (Some(delay), Some(settling)) => delay.max(settling),
+                _ => f64::INFINITY,
+            },
+        };
+        checked.push(Checked {
+            point: *point,
+            written: *at,
+            passes: judged.passes,
+            figure_pct,
+            delay_pushout_pct: judged.delay_pushout_pct,
+            settling_pushout_pct: judged.settling_pushout_pct,
+        });
     }
     Ok(checked)
 }
@@ -177,11 +254,19 @@ fn describe(point: &Point) -> (String, String) {
     }
 }
 
+fn percent(value: Option<f64>) -> String {
+    value.map_or("none".to_string(), |v| format!("{v:.2}"))
+}
+
 /// Markdown of every checked point
 pub fn markdown(record: &BenchRecord) -> String {
     let mut text = format!(
-        "# Latch constraints of {}\n\nEach written setup, hold and pulse width of {} was simulated at its own value and judged \
-         against a run at its search window's passing end. Failures: {} of {}.\n\nRun: {}\n\n",
+        "# Latch constraints of {}\n\nEach written setup, hold and pulse width of {} was simulated at its own value over \
+         the sequence's whole length, and Q was measured from the waveforms with the bench's own code. A setup or pulse \
+         width passes when Q's 50 % delay and its settling time, from the input's 50 % crossing until Q enters and then \
+         stays within 10 % of the new rail, are each at most {LIMIT_PCT} % above those of the reference run (the setup \
+         with D settled long before, or the widest pulse). A hold passes when Q stays within {LIMIT_PCT} % of the swing \
+         of its stored rail. Failures: {} of {}.\n\nRun: {}\n\n",
         record.cell,
         record.liberty,
         record.failures(),
@@ -199,18 +284,30 @@ pub fn markdown(record: &BenchRecord) -> String {
                 format!("{}", c.point.enable_slew),
                 format!("{}", c.point.data_slew),
                 format!("{:.4}", c.written),
+                percent(c.delay_pushout_pct),
+                percent(c.settling_pushout_pct),
                 format!("{:.2}", c.figure_pct),
                 if c.passes { "yes".into() } else { "no".into() },
             ]
         })
         .collect();
     text.push_str(&table(
-        &["constraint", "edge", "enable slew (ns)", "data slew (ns)", "written (ns)", "figure (%)", "passes"],
+        &[
+            "constraint",
+            "edge",
+            "enable slew (ns)",
+            "data slew (ns)",
+            "written (ns)",
+            "delay push-out (%)",
+            "settling push-out (%)",
+            "figure (%)",
+            "passes",
+        ],
         &rows,
     ));
     text.push_str(
-        "\nThe figure is the push-out of the later delay for setup and pulse width, and the output's largest excursion \
-         from its stored rail in percent of the swing for hold.\n",
+        "\nThe figure is the larger of the two push-outs for setup and pulse width (inf where Q never switches or never \
+         settles), and Q's largest excursion from its stored rail in percent of the swing for hold.\n",
     );
     text
 }
@@ -220,7 +317,9 @@ mod tests {
     use super::*;
 
     fn checked(sequence: Sequence, figure_pct: f64, passes: bool) -> Checked {
-        Checked { point: Point { sequence, enable_slew: 0.01, data_slew: 0.5 }, written: 0.1, passes, figure_pct }
+        let point = Point { sequence, enable_slew: 0.01, data_slew: 0.5 };
+        let pushout = (!matches!(sequence, Sequence::Hold { .. })).then_some(figure_pct);
+        Checked { point, written: 0.1, passes, figure_pct, delay_pushout_pct: pushout, settling_pushout_pct: pushout }
     }
 
     fn record(checked: Vec<Checked>) -> BenchRecord {

@@ -3,6 +3,7 @@
 pub mod constraints;
 pub mod derates;
 pub mod latch_bench;
+pub mod latch_measure;
 pub mod latch_report;
 pub mod lpflow;
 pub mod mapping;

@@ -3,7 +3,9 @@
 use crate::charz::characterise::TABLES;
 use crate::charz::table::ARC_BOUND;
 use crate::liberty::constraints::{WrittenLatch, parse_latch};
-use crate::liberty::latch_report::{self, BenchFigure, LATCH_FIGURES, SpecSection, bench_figures, read_spec, spec_rows};
+use crate::liberty::latch_report::{
+    self, BenchFigure, LATCH_FIGURES, Previous, SpecSection, bench_figures, read_spec, spec_rows,
+};
 use crate::liberty::lpflow::{ArcSummary as RecordArc, FRESH_STATE, LibraryRecord as Record, signoff_arc};
 use crate::liberty::mapping::LibraryText;
 use crate::report::stats::median;
@@ -520,12 +522,14 @@ fn against(value: f64, bound: f64) -> &'static str {
     if value <= bound { "within" } else { "above" }
 }
 
-/// The latches read back from the written library, and the bench figures with the configuration they were looked up in
+/// The latches read back from the written library, the bench figures with the configuration they were looked up in,
+/// and the last report to compare with
 #[derive(Debug, Clone, Default)]
 pub struct Latches {
     pub written: Vec<WrittenLatch>,
     pub bench: Vec<BenchFigure>,
     pub config: PathBuf,
+    pub previous: Previous,
 }
 
 /// Report text from the read inputs
@@ -722,6 +726,7 @@ pub fn markdown(
         }
         text.push_str(&table(&["cell", "check", "signoff"], &rows));
         text.push_str(&constraints_against_kit(&constraint_rows)?);
+        text.push_str(&latch_report::changes(&record.latch, &latches.previous)?);
     }
 
     text.push_str(&corners_section(signoff)?);
@@ -798,6 +803,8 @@ pub struct Paths {
     pub record: PathBuf,
     pub library: PathBuf,
     pub output: PathBuf,
+    /// Earlier report whose latch values the new ones are compared with, often the output itself
+    pub previous: PathBuf,
 }
 
 pub fn run(paths: &Paths) -> Result<()> {
@@ -846,7 +853,14 @@ pub fn run(paths: &Paths) -> Result<()> {
     let config = paths.project.join("signoff").join(format!("{}.toml", signoff.name));
     let bench = bench_figures(&signoff.spec, &spec_rows(&paths.project, &config)?, &LATCH_FIGURES);
     eprintln!("liberty report: read {} latches back and looked the bench figures up through {}", written.len(), config.display());
-    let latches = Latches { written, bench, config };
+
+    // Read the last report before the new one replaces it
+    let previous = Previous::read(&paths.previous)?;
+    match previous.text {
+        Some(_) => eprintln!("liberty report: read the last report {}", paths.previous.display()),
+        None => eprintln!("liberty report: found no last report at {}", paths.previous.display()),
+    }
+    let latches = Latches { written, bench, config, previous };
 
     let report = markdown(&paths.library, &record, &signoff, &rows, &library_sha, &latches)?;
 
@@ -1125,6 +1139,7 @@ mod tests {
             written: vec![parse_latch(&text, "nokit_latch").unwrap()],
             bench: bench_figures(&signoff.spec, &spec, &LATCH_FIGURES),
             config: config.clone(),
+            previous: Previous { path: "reports/nokit.md".into(), text: None },
         };
         let markdown = markdown(Path::new("nokit.lib"), &record, &signoff, &rows, &"0".repeat(64), &latches).unwrap();
         assert!(markdown.contains("## Latch constraints\n\nSetup and hold are signed offsets"), "{markdown}");
@@ -1137,6 +1152,11 @@ mod tests {
         // Differences 10, 5 and 30 ps: the median size is 10 and the largest is +30
         assert!(markdown.contains("| nokit_latch | SLEEP_B-D | hold_falling | fall_constraint | 3 | 10.0 | +30.0 |"), "{markdown}");
 
+        // No earlier report: the section ends with a plain sentence
+        let changes = "### Changes against the last report\n\nNo earlier report was found at `reports/nokit.md`";
+        assert!(markdown.contains(changes), "{markdown}");
+        assert!(markdown.find(changes).unwrap() < markdown.find("## Ageing corners").unwrap());
+
         eprintln!("liberty report: a latch with no signoff constraint item, and one with no reference row");
         let mut bare = signoff.clone();
         bare.constraints.clear();
@@ -1145,7 +1165,7 @@ mod tests {
         assert!(markdown_error(&record, &signoff, &delay_rows, &latches).contains("no setup, hold or pulse-width row"));
 
         eprintln!("liberty report: a record latch that the written library lacks");
-        let without = Latches { written: vec![], bench: vec![], config };
+        let without = Latches { written: vec![], bench: vec![], config, previous: Previous::default() };
         let error = markdown_error(&record, &signoff, &rows, &without);
         assert!(error.contains("the written library has no latch of nokit_latch"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
@@ -1267,6 +1287,7 @@ library ("nokit_tt") {
             record: folder.join("record.json"),
             library: library.clone(),
             output: folder.join("out/liberty.md"),
+            previous: folder.join("out/liberty.md"),
         };
 
         write_report(&sha256_hex(library_text.as_bytes()));

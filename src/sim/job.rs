@@ -2,7 +2,7 @@
 
 use crate::sim::edge::{self, EdgeRequest, EdgeResult};
 use crate::sim::period::{self, PeriodRequest, PeriodResult};
-use crate::sim::probe::{self, ProbeRequest, ProbeResult};
+use crate::sim::probe::{self, ProbeRequest, ProbeResult, Run};
 use crate::sim::session::Session;
 use anyhow::{Result, anyhow};
 use serde::{Deserialize, Serialize};
@@ -14,6 +14,8 @@ pub enum Measure {
     Period(PeriodRequest),
     Edge(EdgeRequest),
     Probe(ProbeRequest),
+    /// Transients run one after the other on the loaded deck, each read by its own probes
+    Runs { runs: Vec<Run> },
     Vectors { analysis: String, vectors: Vec<String> },
 }
 
@@ -23,6 +25,7 @@ pub enum Outcome {
     Period(PeriodResult),
     Edge(EdgeResult),
     Probe(ProbeResult),
+    Runs { results: Vec<ProbeResult> },
     Vectors { values: BTreeMap<String, Vec<f64>> },
 }
 
@@ -56,6 +59,13 @@ impl Outcome {
         }
     }
 
+    pub fn runs(&self) -> Result<&[ProbeResult]> {
+        match self {
+            Outcome::Runs { results } => Ok(results),
+            other => Err(anyhow!("expected the probe values of several runs, got {other:?}")),
+        }
+    }
+
     pub fn vectors(&self) -> Result<&BTreeMap<String, Vec<f64>>> {
         match self {
             Outcome::Vectors { values } => Ok(values),
@@ -78,6 +88,17 @@ pub fn execute(session: &Session, loaded: &mut Option<String>, job: &Job) -> Res
         Measure::Period(request) => Outcome::Period(period::measure(session, request)?),
         Measure::Edge(request) => Outcome::Edge(edge::measure(session, request)?),
         Measure::Probe(request) => Outcome::Probe(probe::measure(session, request)?),
+        Measure::Runs { runs } => {
+            let mut results = Vec::new();
+            for run in runs {
+                for alter in &run.alters {
+                    session.command(alter)?;
+                }
+                results.push(probe::measure(session, &run.request)?);
+                session.command("destroy all")?;
+            }
+            Outcome::Runs { results }
+        }
         Measure::Vectors { analysis, vectors } => {
             session.run(analysis)?;
             let mut values = BTreeMap::new();

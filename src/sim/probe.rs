@@ -1,7 +1,7 @@
 // Waveform probes
 
-use crate::sim::session::Session;
-use crate::sim::waveform::{charge, crossing};
+use crate::sim::session::{self, Session};
+use crate::sim::waveform::{charge, crossing, settled};
 use anyhow::{Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -18,8 +18,51 @@ pub enum Probe {
     Least { node: String, from: f64, to: f64 },
     /// Greatest node voltage between two times
     Greatest { node: String, from: f64, to: f64 },
+    /// Least node voltage from a time to the last time point
+    LeastAfter { node: String, from: f64 },
+    /// Greatest node voltage from a time to the last time point
+    GreatestAfter { node: String, from: f64 },
     /// Charge delivered out of a voltage source between two times
     Charge { source: String, from: f64, to: f64 },
+    /// Time after `after` at which the node last enters the band of `band` volts around `target` and stays in it
+    /// to the end; None when it ends outside
+    Settled { node: String, target: f64, band: f64, after: f64 },
+    /// Node voltage at the last time point
+    Final { node: String },
+    /// Last time point, which lies before the stop time when the run was halted
+    End,
+}
+
+/// A node and the levels it may settle at, within a band, in volts
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Rails {
+    pub node: String,
+    pub levels: Vec<f64>,
+    pub band: f64,
+}
+
+impl Rails {
+    /// Either rail of a swing, within a share of it
+    pub fn either(node: &str, swing: f64, share: f64) -> Rails {
+        Rails { node: node.to_string(), levels: vec![0.0, swing], band: share * swing }
+    }
+
+    /// One level only
+    pub fn at(node: &str, level: f64, band: f64) -> Rails {
+        Rails { node: node.to_string(), levels: vec![level], band }
+    }
+
+    fn holds(&self, volts: f64) -> bool {
+        self.levels.iter().any(|level| (volts - level).abs() <= self.band)
+    }
+}
+
+/// Ends a transient once, from a time on, every watched node sits at one of its levels
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Halt {
+    /// Earliest end, in seconds
+    pub after: f64,
+    pub nodes: Vec<Rails>,
 }
 
 /// A transient and the probes read from it
@@ -28,6 +71,16 @@ pub struct ProbeRequest {
     pub tstop: f64,
     pub tmax: f64,
     pub probes: Vec<Probe>,
+    /// Left out of the request when absent, so that the keys of whole runs stay as they were
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub halt: Option<Halt>,
+}
+
+/// One transient of a job that runs several in turn, after the alters that set its sources
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Run {
+    pub alters: Vec<String>,
+    pub request: ProbeRequest,
 }
 
 /// One value per probe, in its order; a crossing that never happens is None
@@ -56,24 +109,57 @@ impl ProbeResult {
 }
 
 impl Probe {
-    fn vector(&self) -> String {
-        match self {
+    /// The vector a probe reads; the end time needs none
+    fn vector(&self) -> Option<String> {
+        Some(match self {
             Probe::Crossing { node, .. }
             | Probe::Value { node, .. }
             | Probe::Least { node, .. }
-            | Probe::Greatest { node, .. } => format!("v({node})"),
+            | Probe::Greatest { node, .. }
+            | Probe::LeastAfter { node, .. }
+            | Probe::GreatestAfter { node, .. }
+            | Probe::Settled { node, .. }
+            | Probe::Final { node } => format!("v({node})"),
             Probe::Charge { source, .. } => format!("i({source})"),
-        }
+            Probe::End => return None,
+        })
+    }
+}
+
+impl Halt {
+    /// True once the time is past `after` and every node sits at one of its levels
+    pub fn reached(&self, time: f64, volts: &[f64]) -> bool {
+        time >= self.after && self.nodes.len() == volts.len() && self.nodes.iter().zip(volts).all(|(rails, v)| rails.holds(*v))
+    }
+}
+
+/// The data-callback side of a halt
+#[derive(Debug, Clone)]
+struct Watch(Halt);
+
+impl session::Probe for Watch {
+    fn names(&self) -> Vec<String> {
+        let mut names = vec!["time".to_string()];
+        names.extend(self.0.nodes.iter().map(|rails| format!("v({})", rails.node)));
+        names
+    }
+
+    fn point(&mut self, values: &[f64]) -> bool {
+        self.0.reached(values[0], &values[1..])
     }
 }
 
 /// Run the loaded deck's transient and read every probe
 pub fn measure(session: &Session, request: &ProbeRequest) -> Result<ProbeResult> {
-    session.transient(request.tmax, request.tstop)?;
+    match &request.halt {
+        None => session.transient(request.tmax, request.tstop)?,
+        Some(halt) => {
+            session.transient_until(request.tmax, request.tstop, Watch(halt.clone()))?;
+        }
+    }
     let time = session.vector("time")?;
     let mut vectors = BTreeMap::new();
-    for probe in &request.probes {
-        let name = probe.vector();
+    for name in request.probes.iter().filter_map(Probe::vector) {
         if !vectors.contains_key(&name) {
             let values = session.vector(&name)?;
             vectors.insert(name, values);
@@ -89,19 +175,29 @@ pub fn evaluate(request: &ProbeRequest, time: &[f64], vectors: &BTreeMap<String,
     let last = time[time.len() - 1];
     let mut values = Vec::with_capacity(request.probes.len());
     for probe in &request.probes {
-        let name = probe.vector();
-        let Some(wave) = vectors.get(&name) else {
-            bail!("the transient has no vector {name}");
+        let wave: &[f64] = match probe.vector() {
+            Some(name) => {
+                let Some(wave) = vectors.get(&name) else {
+                    bail!("the transient has no vector {name}");
+                };
+                if wave.len() != time.len() {
+                    bail!("vector {name} has {} points against {} times", wave.len(), time.len());
+                }
+                wave
+            }
+            None => &[],
         };
-        if wave.len() != time.len() {
-            bail!("vector {name} has {} points against {} times", wave.len(), time.len());
-        }
         let value = match probe {
             Probe::Crossing { level, rising, after, .. } => crossing(time, wave, *level, *rising, *after).ok(),
             Probe::Value { at, .. } => Some(value_at(time, wave, *at, last)?),
             Probe::Least { from, to, .. } => Some(extreme(time, wave, *from, *to, last, f64::min)?),
             Probe::Greatest { from, to, .. } => Some(extreme(time, wave, *from, *to, last, f64::max)?),
+            Probe::LeastAfter { from, .. } => Some(extreme(time, wave, *from, last, last, f64::min)?),
+            Probe::GreatestAfter { from, .. } => Some(extreme(time, wave, *from, last, last, f64::max)?),
             Probe::Charge { from, to, .. } => Some(charge(time, wave, *from, *to)),
+            Probe::Settled { target, band, after, .. } => settled(time, wave, *target, *band, *after),
+            Probe::Final { .. } => Some(wave[wave.len() - 1]),
+            Probe::End => Some(last),
         };
         values.push(value);
     }
@@ -149,7 +245,7 @@ mod tests {
     use super::*;
 
     fn request(probes: Vec<Probe>) -> ProbeRequest {
-        ProbeRequest { tstop: 4.0, tmax: 0.5, probes }
+        ProbeRequest { tstop: 4.0, tmax: 0.5, probes, halt: None }
     }
 
     // A triangle on node q: up from 0 to 2 over 0..2 s, down to 0 at 4 s; source v1 draws 1 A
@@ -189,6 +285,47 @@ mod tests {
         assert!(result.get(2, "Q rising through 2.5 V").unwrap_err().to_string().contains("did not happen"));
         assert_eq!(result.optional(2).unwrap(), None);
         assert!(result.get(7, "an eighth probe").is_err());
+    }
+
+    #[test]
+    fn settling_final_value_and_end_of_a_triangle() {
+        eprintln!("probe: the triangle settles within 0.5 V of 0 V at 3.5 s, and ends at 0 V at 4 s");
+        let (time, vectors) = waves();
+        let probes = vec![
+            Probe::Settled { node: node("q"), target: 0.0, band: 0.5, after: 0.0 },
+            Probe::Settled { node: node("q"), target: 2.0, band: 0.5, after: 0.0 },
+            Probe::Final { node: node("q") },
+            Probe::End,
+            Probe::LeastAfter { node: node("q"), from: 2.5 },
+            Probe::GreatestAfter { node: node("q"), from: 0.5 },
+        ];
+        let result = evaluate(&request(probes), &time, &vectors).unwrap();
+        assert_eq!(result.values, vec![Some(3.5), None, Some(0.0), Some(4.0), Some(0.0), Some(2.0)]);
+    }
+
+    #[test]
+    fn a_halt_waits_for_its_time_and_every_rail() {
+        eprintln!("probe: a halt needs the time and every node within 2 % of a rail, just inside and just past");
+        let halt = Halt { after: 1e-9, nodes: vec![Rails::either("q", 1.8, 0.02), Rails::either("x", 1.8, 0.02)] };
+        assert!(halt.reached(1e-9, &[0.0359, 1.7641]));
+        assert!(!halt.reached(0.999e-9, &[0.0, 1.8]));
+        assert!(!halt.reached(2e-9, &[0.0361, 1.8]));
+        assert!(!halt.reached(2e-9, &[0.0, 1.7639]));
+        assert!(!halt.reached(2e-9, &[0.9, 0.0]));
+        assert!(!halt.reached(2e-9, &[0.0]));
+
+        eprintln!("probe: a halt toward one level ignores the other rail");
+        let low = Halt { after: 0.0, nodes: vec![Rails::at("q", 0.0, 0.036)] };
+        assert!(low.reached(0.0, &[0.0359]) && !low.reached(0.0, &[0.0361]) && !low.reached(0.0, &[1.8]));
+    }
+
+    #[test]
+    fn a_request_without_a_halt_keeps_its_old_form() {
+        eprintln!("probe: a request without a halt serialises as before, so its cache key stays");
+        let text = serde_json::to_string(&request(vec![Probe::End])).unwrap();
+        assert!(!text.contains("halt"), "{text}");
+        let back: ProbeRequest = serde_json::from_str(&text).unwrap();
+        assert_eq!(back.halt, None);
     }
 
     #[test]

@@ -242,6 +242,18 @@ impl Session {
         }
     }
 
+    /// Run a transient as `transient` does, halted once the probe has what it needs
+    pub fn transient_until<P: Probe + Clone>(&self, step: f64, stop: f64, probe: P) -> Result<P> {
+        let analysis = |step: f64| format!("tran {step:e} {stop:e} 0 {step:e}");
+        match self.run_probed(&analysis(step), probe.clone()) {
+            Ok(probe) => Ok(probe),
+            Err(error) if format!("{error:#}").contains(STEP_TOO_SMALL) => self
+                .run_probed(&analysis(RETRY_STEP * step), probe)
+                .context("the transient run again with a 3 % shorter step"),
+            Err(error) => Err(error),
+        }
+    }
+
     /// Run an analysis in ngspice's thread, feeding each accepted point to the probe
     pub fn run_probed<P: Probe>(&self, analysis: &str, probe: P) -> Result<P> {
         begin(&format!("analysis `{analysis}`"))?;

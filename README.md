@@ -29,7 +29,7 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth liberty` | DC logic check and characterisation of the lpflow cells at the fresh and every ageing state, a Liberty file per state, the derate table and its OpenSTA scripts |
 | `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result sequentially equivalent to the source |
 | `zigringvth latch-constraints --netlist FILE --corner STATE` | simulates the latch at every setup, hold and pulse width written in the Liberty file of a state (or of `--liberty FILE`) and prints `failures` and `worst_pushout_pct` |
-| `zigringvth liberty-report` | writes reports/liberty.md from a signoff run of signoff/lpflow_plain.toml |
+| `zigringvth liberty-report` | writes reports/liberty.md from a signoff run of signoff/lpflow_plain.toml, with the latch tables' changes against the last report (`--previous FILE`, by default the report that it replaces) |
 | `zigringvth calibrate` | simulates the ring grid and writes the calibration file named in the configuration |
 | `zigringvth accept` | simulates the acceptance states and reads them against the committed calibration; prints `single_worst_dvtp_mv`, `single_worst_dvtn_mv`, `split_worst_dvtp_mv`, `split_worst_dvtn_mv` and `unsolved_states`, and writes its report, a JSON record and two histograms |
 | `zigringvth accept --seed N` | the same with the off-grid states drawn from seed N in place of the configuration's, so you can read the monitor on states that entered no fit and chose nothing (the report and the JSON record name the seed) |
@@ -37,7 +37,7 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth inversion-report` | writes reports/inversion.md from a signoff run of signoff/rings.toml, with the planted faults |
 | `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
 | `zigringvth convergence` | ring periods at the grid corners for three time steps |
-| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core, cell table points per core-second, and the CPU time and constraint differences of the latch's searches at the fine and a coarse step |
+| `zigringvth benchmark` | wall time of the ring grid with one worker and with every core, cell table points per core-second, and the runs, CPU time and constraint differences of the latch's searches by bisection over whole runs and by regula falsi over shorter runs |
 | `zigringvth geometry` | the ring geometry study over k and m, the reach maps and the choice of k, m and span |
 | `zigringvth geometry-report --results FILE` | writes the geometry report and its figures again from a study record, without simulating |
 
@@ -146,23 +146,31 @@ lpflow_inputisolatch_1 is a latch that is open while SLEEP_B is high and holds D
 | arc | timing_type | how it is simulated |
 |---|---|---|
 | D→Q | combinational, positive_unate | as a combinational arc of decks/cell_arc.sp with SLEEP_B held high |
-| SLEEP_B→Q | rising_edge, non_unate | decks/latch.sp: the latch stores 0, D rises while it is closed, SLEEP_B opens it (cell_rise), then the same with 1 and a falling D (cell_fall); stepped as the table points are, by the pilot at the fastest SLEEP_B slew |
+| SLEEP_B→Q | rising_edge, non_unate | decks/latch.sp in two runs: the latch stores 0, D rises while it is closed and SLEEP_B opens it (cell_rise), then the same with 1 and a falling D (cell_fall); each run ends once Q is within 2 % of its new rail and the storage node within 2 % of a rail; stepped as the table points are, by the pilot at the fastest SLEEP_B slew |
 | D to SLEEP_B | setup_falling, hold_falling | rise_constraint and fall_constraint on the kit cell's 3×3 grid, index_1 the SLEEP_B slew and index_2 the D slew |
 | SLEEP_B | min_pulse_width | rise_constraint over the kit cell's three SLEEP_B slews |
 
 The DC logic check runs the open latch at DC (SLEEP_B high, Q = D) and the two stored states by a transient in which the latch stores a value and D then moves the other way, because a closed latch has two DC solutions. In decks/latch.sp D and SLEEP_B are piecewise-linear sources that each run reloads with `alter`, so one deck serves every sequence.
 
-Setup and hold are signed offsets between the 50 % crossings of D and of the falling SLEEP_B, and either may be negative. Both are defined by what Q does, not by the point at which the latch stops working, because a latch closed near its balance point resolves slowly and the D→Q delay in the table would no longer hold.
+Setup and hold are signed offsets between the 50 % crossings of D and of the falling SLEEP_B, and either may be negative. Both are defined by what Q does, not by the point at which the latch stops working, because a latch closed near its balance point resolves slowly and the D→Q delay in the table would no longer hold. Q's settling time runs from the input's 50 % crossing until Q enters, and then stays within, 10 % of the new rail.
 
 | constraint | sequence | rule |
 |---|---|---|
-| setup | the latch is open from the start, D moves before SLEEP_B falls, and D moves back once the latch has closed | the latest D arrival at which the D→Q delay is at most 10 % above its value with D settled long before, and Q ends within 10 % of the new rail |
-| hold | D moves after SLEEP_B falls | the earliest D change at which Q stays within 10 % of the stored rail for the whole run |
-| pulse width | D moves while the latch is closed, SLEEP_B opens for one pulse, and D moves back once it has closed | the shortest pulse, between SLEEP_B's 50 % crossings, after which the SLEEP_B→Q delay is at most 10 % above its value for a wide pulse and Q holds the new value |
+| setup | the latch is open from the start, D moves before SLEEP_B falls, and D moves back once the latch has closed | the latest D arrival at which Q's D→Q delay and its settling time are each at most 10 % above their values with D settled long before |
+| hold | D moves after SLEEP_B falls | the earliest D change at which Q stays within 10 % of the swing of the stored rail |
+| pulse width | D moves while the latch is closed, SLEEP_B opens for one pulse, and D moves back once it has closed | the shortest pulse, between SLEEP_B's 50 % crossings, after which Q's SLEEP_B→Q delay and its settling time are each at most 10 % above their values for a wide pulse |
 
-Each constraint is found by bisection to 1 ps over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The run at the whole window's passing end gives the settled delay, in an aged state's narrow window too. A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each bisection step is one batch for the workers. Every search run is held to a tenth of its fastest ramp and at most 2 ps. reports/benchmark.md also gives the 42 constraints found at a 10 ps step, which costs about a quarter of the time but samples a hold run's disturbance of Q too sparsely: a hold found at 10 ps moved Q 11.5 % off its rail in the finer second simulation of tests/cells.rs, past the 10 % rule (clean-clone CI at commit b8d98f3).
+The settling time matters because a latch that closes on its data lets Q cross 50 % through the still-open path and only then resolves. At SLEEP_B and D slews of 0.01 ns the setup of a falling D was once written at 172.6 ps, by a rule that read the 50 % delay alone. In the whole-length second simulation of tests/cells.rs, D arriving 172.1 ps before SLEEP_B falls still gives a 50 % delay 1.1 % early, but Q never settles at the new rail, because the value is lost. The SLEEP_B→Q delay plays no part in setup, because with D settled long before, Q has switched before SLEEP_B falls.
 
-`zigringvth latch-constraints --netlist FILE` is the bench that holds the written values to their rules. It reads the setup, hold and pulse-width tables from the written Liberty file, never from the characteriser, simulates the latch at every written point (both D edges of setup and hold, both Q edges of the pulse width, 48 points), judges each against a run at its window's passing end, and prints `failures` and `worst_pushout_pct`. It writes a table of every point to its report. signoff runs it with the netlist that it simulates, and a spec row holds `failures` at 0.
+Each constraint is searched over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The runs start with their first ramp, and D's return in a setup run takes the fastest data ramp of the grid, because it only shows that the latch holds. Every search aims at 9.5 %, half a point inside the rule's 10 %, so that the bench below, which measures with code of its own, judges the written values at the rule itself. A run's margin is its figure less 9.5 %: the larger of the two push-outs (setup, pulse width), or Q's largest excursion from its stored rail in percent of the swing (hold). A figure above 20 %, and a run in which Q never switches or never settles, count as 20 %, because beyond twice the rule a figure says nothing of how far the edge is.
+
+The bracket narrows on that margin by regula falsi in its Illinois form until it is 1 ps wide, and its passing end is written. Where the secant would land within 1 ps of an end, the run goes 1 ps inside that end, which closes a smooth bracket at once. Once a run neither halves the bracket nor halves the margin of the end it replaces, bisection finishes the search, because the hold margin jumps where Q is lost. A secant that lands at the root of a smooth margin can leave most of the bracket on the other side, but its margin is then near zero, so the margin test keeps it. src/charz/search.rs has the search and its tests on made-up margins.
+
+Each search run ends through the data callback once the last move of D and SLEEP_B is over, the reference run's settling time and its 10 % allowance have passed, and Q and the storage node (the gate of Q's output stage) are within 2 % of a rail. A run must not end at the last move, because a passing hold run never moves Q and the disturbance reaches Q only after the D→Q delay, which at the fastest slews outlasts both ramps. Up to its end every run keeps the fine step, a tenth of its fastest ramp and at most 2 ps, because a 10 ps step missed a hold run's disturbance peak by enough to move the written hold past its rule. A run whose latch has not settled by the sequence's stop time (1 ns + 1.5 ramps + 25 ns/pF × load after the last move) is an error that names the point. The reference of setup and hold is the setup with D settled long before (the setup window's passing end), and that of the pulse width the widest pulse of its window. Each is run once at its whole length and shared by the searches that need it, in an aged state's narrow window too.
+
+A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each step is one batch for the workers. reports/benchmark.md compares the 42 constraints with those of bisection over runs at their whole length, and the benchmark fails when any differs by more than 1 ps.
+
+`zigringvth latch-constraints --netlist FILE` is the bench that holds the written values to their rules. It reads the setup, hold and pulse-width tables from the written Liberty file, never from the characteriser, and simulates the latch at every written point (both D edges of setup and hold, both Q edges of the pulse width, 42 points) and at each reference, every sequence over its whole length. It takes Q's 50 % crossing and settling time, and a hold's excursion, from the waveforms with code of its own (src/liberty/latch_measure.rs), never with the characteriser's probes or judge, and judges each point at the rule's 10 % without a tolerance. It prints `failures` and `worst_pushout_pct`, the larger of the two push-outs at the worst setup or pulse-width point, and its report gives each point's delay push-out and settling push-out. signoff runs it with the netlist that it simulates, and a spec row holds `failures` at 0.
 
 An arc that still misses after the last round is left out of the file, and a cell with no arc left is left out whole, which needs its own row beside the rows of its arcs. The step then reads signoff/pending and fails unless each left-out part stands in it, under the key that `signoff help models` gives, with its worst miss in the reason exactly as the step prints it (for example `15.00 % (30.00 ps)`).
 
@@ -229,6 +237,8 @@ signoff/lpflow_plain.toml configures `signoff` for the Liberty files on plain ne
 
 A third fault, F6 (f6_pmos_shift_reversed.patch), reverses the sign of the pMOS gate source in the aged netlist writer. No signoff check would catch it, because the aged Liberty and the netlist that signoff simulates would agree. Its entry therefore runs the polarity test of tests/aged.rs, which must fail on the patched copy with the message that the aged cell's pMOS and the device alone at the raised gate draw different currents.
 
+A fourth fault, F7 (f7_settling_ignored.patch), makes the characteriser judge a setup or pulse-width run by Q's 50 % delay alone. Its own searches would then write setups at which Q crosses in time but settles late or loses the data. Its entry runs `a_found_setup_settles_by_the_benchs_own_measurement` of tests/latch.rs, which searches the setup of falling D at SLEEP_B and D slews of 0.01 ns and judges the found value with the bench's own measurement over a whole run, and which must fail on the patched copy with the message that the bench's own measurement fails the setup.
+
 After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the fresh library's record. Note that report.json gives a bench figure only as `spec.ROW`, under the name of the [[spec]] row that holds it to its limit. The report therefore finds the rows on `latch_constraints.failures` and `latch_constraints.worst_pushout_pct` in the configuration that the run names (signoff/lpflow_plain.toml and the files it includes, relative to `--project`) and says plainly when no row names a figure or report.json lacks its value.
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
@@ -239,13 +249,13 @@ The source tree has one folder for each part of the method, and a module imports
 
 | folder | contents |
 |---|---|
-| src/sim/ | libngspice session, worker pool, job kinds, result cache, deck rendering, the period, edge and probe measurements that run inside a worker, waveform crossings |
+| src/sim/ | libngspice session, worker pool, job kinds, result cache, deck rendering, the period, edge and probe measurements that run inside a worker (a probe run can end through the data callback once its nodes sit at their rails), waveform crossings and settling |
 | src/kit/ | kit paths and netlists, device polarity from the model name, the kit's tt Liberty reader |
 | src/report/ | run line, file writing, Markdown tables, median and worst, histograms |
 | src/monitor/ | rings, shift sources and the shift study, fits, calibration, inversion, states, the ring grid, acceptance, convergence and the inversion report |
-| src/charz/ | cell plans and netlists with the gate sources of a state, DC logic check, characterisation, the latch's sequences and constraint searches, grid refinement, tables |
+| src/charz/ | cell plans and netlists with the gate sources of a state, DC logic check, characterisation, the latch's sequences and constraint searches, the bracket search, grid refinement, tables |
 | src/geometry/ | the geometry study, its record, choice rules, orthogonality and reach, figures and report |
-| src/liberty/ | Liberty writer and reader of written constraints, the flow's Liberty step for every state, derates and their OpenSTA scripts, the latch constraint bench, Yosys mapping check, Liberty report |
+| src/liberty/ | Liberty writer and reader of written constraints, the flow's Liberty step for every state, derates and their OpenSTA scripts, the latch constraint bench and its own waveform measurement, Yosys mapping check, Liberty report |
 | src/benchmark/ | ring grid and cell table benchmarks |
 | src/config.rs, src/setup.rs | the configuration, and the set-up that the commands share |
 | src/flow.rs, src/main.rs | the flow's steps and the command line |
@@ -259,7 +269,7 @@ A new measurement is a request and result type in src/sim/ and a variant of `Mea
 | reports/shift_method.md | threshold error of each shift method, the strong-inversion caveat |
 | reports/ring_convergence.md | period spread and step bias at the grid corners |
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
-| reports/benchmark.md | ring grid wall time with one worker and with every core, cell table points per core-second against fresh ngspice processes, and the latch's constraint searches at the fine and a coarse step |
+| reports/benchmark.md | ring grid wall time with one worker and with every core, cell table points per core-second against fresh ngspice processes, and the latch's constraint searches by bisection over whole runs and by regula falsi over shorter runs |
 | reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, the written setup, hold and pulse width of each latch with their figures and the latch_constraints bench figures, and signoff's items of the ageing corners, from a signoff run |
 | reports/derates.md | the derate of every arc and edge at each ageing state, and how much slower each arc is at the end of life |
 | reports/*.sample.lib | the first cell of the fresh and of each aged file, cut by the flow |
