@@ -279,7 +279,9 @@ repair and are not built yet.
        bisection, a jumping margin needs at most one run more than bisection, capped and flat sides converge, edges
        just inside and past 1 ps of either end, windows that do not bracket fail), and
        ``a_search_follows_the_settling_where_the_delay_passes`` in src/charz/constraint.rs. reports/benchmark.md
-       compares the 42 searches with bisection over whole runs.
+       compares the 42 searches with bisection over whole runs (run at 01dd771: 568 runs against 574, 0.168 against
+       0.240 CPU seconds a run, no constraint more than 0.69 ps apart). On the latch's own margins the search saves
+       few runs, because most of them jump where Q is lost.
    * - DR25
      - A passing hold run never moves Q, so a run that ends once Q is within 2 % of its rail after the last ramp
        ends before the disturbance reaches Q, which comes only after the D→Q delay.
@@ -300,8 +302,8 @@ repair and are not built yet.
        code of its own (src/liberty/latch_measure.rs). A falling ramp crosses a share f of its swing at
        mid + (0.5 − f)·ramp.
      - ``the_setup_that_lost_its_data_settles_in_a_second_simulation`` in tests/cells.rs (whole-length ``ngspice -b``
-       runs measured with the bench's code: Q settles in time at the written setup, more than 10 % late with D 2 ps
-       later, and never at 172.1 ps). ``a_found_setup_settles_by_the_benchs_own_measurement`` in tests/latch.rs, which
+       runs measured with the bench's code, at 01dd771: Q settles 3.8 % late at the written 179.5 ps, 21.7 % late
+       with D 2 ps later, and never at 172.1 ps). ``a_found_setup_settles_by_the_benchs_own_measurement`` in tests/latch.rs, which
        fault F7 (the characteriser's judge without the settling time) must fail, and the latch_constraints bench at
        every corner of signoff/lpflow_plain.toml.
    * - DR31
@@ -310,5 +312,5 @@ repair and are not built yet.
      - high
      - The margin is the larger of the delay's and the settling time's push-out, and every search aims at 9.5 %,
        so the bench judges at 10 % without a tolerance.
-     - ``the_search_aims_half_a_point_inside_the_rule`` in src/charz/constraint.rs and the latch_constraints bench,
-       with no failure, at every corner of the clean-clone CI run.
+     - ``the_search_aims_half_a_point_inside_the_rule`` in src/charz/constraint.rs and the latch_constraints bench
+       at every corner of the two-core clean-clone CI run at 01dd771: no failure, and a worst push-out of 9.487 %.

@@ -160,7 +160,7 @@ Setup and hold are signed offsets between the 50 % crossings of D and of the fal
 | hold | D moves after SLEEP_B falls | the earliest D change at which Q stays within 10 % of the swing of the stored rail |
 | pulse width | D moves while the latch is closed, SLEEP_B opens for one pulse, and D moves back once it has closed | the shortest pulse, between SLEEP_B's 50 % crossings, after which Q's SLEEP_B→Q delay and its settling time are each at most 10 % above their values for a wide pulse |
 
-The settling time matters because a latch that closes on its data lets Q cross 50 % through the still-open path and only then resolves. At SLEEP_B and D slews of 0.01 ns the setup of a falling D was once written at 172.6 ps, by a rule that read the 50 % delay alone. In the whole-length second simulation of tests/cells.rs, D arriving 172.1 ps before SLEEP_B falls still gives a 50 % delay 1.1 % early, but Q never settles at the new rail, because the value is lost. The SLEEP_B→Q delay plays no part in setup, because with D settled long before, Q has switched before SLEEP_B falls.
+The settling time matters because a latch that closes on its data lets Q cross 50 % through the still-open path and only then resolves. At SLEEP_B and D slews of 0.01 ns the setup of a falling D was once written at 172.6 ps, by a rule that read the 50 % delay alone. In the whole-length second simulation of tests/cells.rs (run at commit 01dd771), D arriving 172.1 ps before SLEEP_B falls still gives a 50 % delay 1.1 % early, but Q never settles at the new rail, because the value is lost. The setup written now is 179.5 ps, where Q settles 3.8 % later than with D settled long before, and with D 2 ps later it settles 21.7 % later. The SLEEP_B→Q delay plays no part in setup, because with D settled long before, Q has switched before SLEEP_B falls.
 
 Each constraint is searched over a window of ±(D ramp + SLEEP_B ramp + 1 ns), ramps being full-swing driver ramps (slew / 0.6). The runs start with their first ramp, and D's return in a setup run takes the fastest data ramp of the grid, because it only shows that the latch holds. Every search aims at 9.5 %, half a point inside the rule's 10 %, so that the bench below, which measures with code of its own, judges the written values at the rule itself. A run's margin is its figure less 9.5 %: the larger of the two push-outs (setup, pulse width), or Q's largest excursion from its stored rail in percent of the swing (hold). A figure above 20 %, and a run in which Q never switches or never settles, count as 20 %, because beyond twice the rule a figure says nothing of how far the edge is.
 
@@ -168,7 +168,7 @@ The bracket narrows on that margin by regula falsi in its Illinois form until it
 
 Each search run ends through the data callback once the last move of D and SLEEP_B is over, the reference run's settling time and its 10 % allowance have passed, and Q and the storage node (the gate of Q's output stage) are within 2 % of a rail. A run must not end at the last move, because a passing hold run never moves Q and the disturbance reaches Q only after the D→Q delay, which at the fastest slews outlasts both ramps. Up to its end every run keeps the fine step, a tenth of its fastest ramp and at most 2 ps, because a 10 ps step missed a hold run's disturbance peak by enough to move the written hold past its rule. A run whose latch has not settled by the sequence's stop time (1 ns + 1.5 ramps + 25 ns/pF × load after the last move) is an error that names the point. The reference of setup and hold is the setup with D settled long before (the setup window's passing end), and that of the pulse width the widest pulse of its window. Each is run once at its whole length and shared by the searches that need it, in an aged state's narrow window too.
 
-A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each step is one batch for the workers. reports/benchmark.md compares the 42 constraints with those of bisection over runs at their whole length, and the benchmark fails when any differs by more than 1 ps.
+A window whose passing end fails, or whose failing end already passes, is an error that names the point, and no value is written for it. The pulse-width window starts at the narrowest pulse that still reaches both rails, one SLEEP_B ramp wide, because a narrower pulse is no longer a full driver waveform. Where that pulse already passes, it is the written width (at SLEEP_B slews of 0.5 and 1.5 ns). The written width is the greater of the two Q edges'. All searches run at the smallest load of the kit's Q tables, and all 42 of them step together, so each step is one batch for the workers. reports/benchmark.md compares the 42 constraints with those of bisection over runs at their whole length, and the benchmark fails when any differs by more than 1 ps. In its run at commit 01dd771 the fast search took 568 runs at 0.168 CPU seconds a run and bisection over whole runs 574 at 0.240, and no constraint differed by more than 0.69 ps. The regula falsi saves few runs, because most margins jump where Q is lost, so the shorter runs give nearly all of the gain.
 
 `zigringvth latch-constraints --netlist FILE` is the bench that holds the written values to their rules. It reads the setup, hold and pulse-width tables from the written Liberty file, never from the characteriser, and simulates the latch at every written point (both D edges of setup and hold, both Q edges of the pulse width, 42 points) and at each reference, every sequence over its whole length. It takes Q's 50 % crossing and settling time, and a hold's excursion, from the waveforms with code of its own (src/liberty/latch_measure.rs), never with the characteriser's probes or judge, and judges each point at the rule's 10 % without a tolerance. It prints `failures` and `worst_pushout_pct`, the larger of the two push-outs at the worst setup or pulse-width point, and its report gives each point's delay push-out and settling push-out. signoff runs it with the netlist that it simulates, and a spec row holds `failures` at 0.
 

@@ -24,9 +24,9 @@ Each way ran over every point before the next way started, and only one simulati
 
 | way | points | wall time (s) | CPU time (s) | points per core-second | worker speed-up |
 |---|---|---|---|---|---|
-| worker | 49 | 6.2 | 5.2 | 7.858 | 1.0 |
-| include set | 49 | 37.9 | 37.8 | 1.294 | 6.1 |
-| full library | 49 | 355.5 | 355.0 | 0.138 | 57.0 |
+| worker | 49 | 4.5 | 3.4 | 10.882 | 1.0 |
+| include set | 49 | 19.5 | 19.5 | 2.512 | 4.3 |
+| full library | 49 | 230.0 | 229.9 | 0.213 | 51.1 |
 
 The child-process ways simulate the same netlist and models as the worker at the 2 ps step, so their values are a second simulation of the worker's. The run fails if any value of the four tables differs from theirs by more than 0.5 % or 0.2 ps. The worst relative differences from the worker over the 49 points were:
 
@@ -35,24 +35,24 @@ The child-process ways simulate the same netlist and models as the worker at the
 | include set | 1.6e-1 at (1.5 ns, 0.254527 pF) | 2.0e-2 at (0.0531329 ns, 0.0900753 pF) | 1.6e-1 at (1.5 ns, 0.0318771 pF) | 1.9e-1 at (0.650743 ns, 0.0900753 pF) |
 | full library | 1.6e-1 at (1.5 ns, 0.254527 pF) | 2.0e-2 at (0.0531329 ns, 0.0900753 pF) | 1.6e-1 at (1.5 ns, 0.0318771 pF) | 1.9e-1 at (0.650743 ns, 0.0900753 pF) |
 
-The one-minute load average of the machine was 6.55 before the worker started and 1.01 after the last child ended. The load average decays over about a minute, so it also carries work that ended just before the run. The child processes ran `ngspice -b` of ngspice-45 from the PATH. You can time this part alone with `zigringvth benchmark --part cells`, which keeps the ring section of the report.
+The one-minute load average of the machine was 1.93 before the worker started and 2.69 after the last child ended. The load average decays over about a minute, so it also carries work that ended just before the run. The child processes ran `ngspice -b` of ngspice-45 from the PATH. You can time this part alone with `zigringvth benchmark --part cells`, which keeps the ring section of the report.
 
-The 42 constraint searches of sky130_fd_sc_hd__lpflow_inputisolatch_1 were run twice with the cache off and 2 workers: setup and hold of both D edges on the 3×3 constraint grid, and SLEEP_B pulse width of both output edges at 3 SLEEP_B slews. Each search bisected its whole window to 1 ps, as for the fresh library. The first run held every transient to the fine step, a tenth of the fastest ramp and at most 2 ps, as the characteriser and the bench do. The second ran at a coarse step of at most 10 ps, which the characteriser does not use, because it samples the disturbance of a hold run too sparsely. The CPU time is that of the worker processes, read after each run ended, and the time per run is the CPU time over the runs of all searches.
+The 42 constraint searches of sky130_fd_sc_hd__lpflow_inputisolatch_1 were run twice with the cache off and 2 workers: setup and hold of both D edges on the 3×3 constraint grid, and SLEEP_B pulse width of both output edges at 3 SLEEP_B slews, each over its whole window. Both searches judge a run by the same rule and aim at 9.5 %, and both hold every transient to the fine step, a tenth of the fastest ramp and at most 2 ps. The reference search bisects to 1 ps over runs at their whole length. The fast search narrows the bracket by regula falsi in its Illinois form, falls back to bisection once a run neither halves the bracket nor halves the margin of the end it replaces, and ends each run once the last move is over, the reference run's settling time and its 10 % allowance have passed, and Q and the storage node sit within 2 % of a rail. The runs include the window ends and the shared reference runs. The CPU time is that of the worker processes, read after each search ended, and the time per run is the CPU time over the runs.
 
-| stepping | searches | runs | wall time (s) | CPU time (s) | CPU time per run (s) |
+| search | searches | runs | wall time (s) | CPU time (s) | CPU time per run (s) |
 |---|---|---|---|---|---|
-| fine | 42 | 574 | 173.5 | 342.3 | 0.596 |
-| coarse | 42 | 574 | 42.0 | 82.3 | 0.143 |
+| bisection, whole runs | 42 | 574 | 70.0 | 137.7 | 0.240 |
+| regula falsi, shorter runs | 42 | 568 | 52.2 | 95.3 | 0.168 |
 
-The table below gives, for each kind, the coarse-step value minus the fine-step value at the point where it is largest in magnitude. Of the 42 points, 11 differ by more than 1 ps, 2 by more than 2 ps and 0 by more than 5 ps. The difference is reported and not bounded, but a search that fails at either step fails the benchmark.
+The table below gives, for each kind, the fast search's value minus the reference search's at the point where it is largest in magnitude. Of the 42 points, 17 differ by more than 0.25 ps, 3 by more than 0.5 ps and 0 by more than 1 ps. The benchmark fails when any point differs by more than 1 ps, or when a search fails in either way.
 
-| kind | points | coarse − fine (ps) | point |
+| kind | points | fast − reference (ps) | point |
 |---|---|---|---|
-| setup | 18 | +1.81 | setup of rising D at SLEEP_B 0.01 ns, D 0.5 ns |
-| hold | 18 | -3.43 | hold of falling D at SLEEP_B 0.01 ns, D 1.5 ns |
-| pulse width | 6 | +1.01 | SLEEP_B pulse width, output rising at SLEEP_B 0.01 ns, D 0.01 ns |
-| all | 42 | -3.43 | hold of falling D at SLEEP_B 0.01 ns, D 1.5 ns |
+| setup | 18 | -0.43 | setup of falling D at SLEEP_B 1.5 ns, D 1.5 ns |
+| hold | 18 | -0.69 | hold of rising D at SLEEP_B 0.01 ns, D 1.5 ns |
+| pulse width | 6 | +0.20 | SLEEP_B pulse width, output rising at SLEEP_B 0.01 ns, D 0.01 ns |
+| all | 42 | -0.69 | hold of rising D at SLEEP_B 0.01 ns, D 1.5 ns |
 
 Run:
 
-- `zigringvth benchmark --part cells -j 2 --build /tmp/zr/benchfinal2 --report /tmp/zr/benchfinal2.md`, zigringvth 0.1.0 at commit f4567bf, ngspice-45, 1 worker, 2026-12-21 14:37 UTC
+- `zigringvth benchmark --part cells -j 2 --build /tmp/zr/bench2 --report reports/benchmark.md`, zigringvth 0.1.0 at commit 01dd771, ngspice-45, 1 worker, 2026-12-21 20:32 UTC

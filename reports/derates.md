@@ -1,6 +1,6 @@
 # Ageing derates
 
-A derate scales a cell delay of the fresh library to an ageing state. It is the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of the aged to the fresh delay of one arc and output edge, taken over the fresh table's points. A point is used only when its fresh delay is at least 10 % of its input slew and at least 5 ps, because below that the delay is a small difference of two edges. The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. The derates were computed by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 833b007, ngspice-45, 2 workers, 2026-12-21 15:28 UTC.
+A derate scales a cell delay of the fresh library to an ageing state. It is the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of the aged to the fresh delay of one arc and output edge, taken over the fresh table's points. A point is used only when its fresh delay is at least 10 % of its input slew and at least 5 ps, because below that the delay is a small difference of two edges. The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. The derates were computed by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 01dd771, ngspice-45, 2 workers, 2026-12-21 20:38 UTC.
 
 To time a design at a state with the fresh library, read the fresh library into OpenSTA and source the state's script `build/lib/derates/derate_STATE.tcl`. Each library cell gets the greatest derate of its arcs as -late and the least as -early. Note that OpenSTA keys `-rise` and `-fall` of a cell delay derate on the input edge, so the script places each output edge's derate on the input edge that causes it.
 

@@ -1,6 +1,6 @@
 # Fresh lpflow Liberty
 
-The library `build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` holds the lpflow cells at the fresh state, characterised on the kit's plain netlists. It was written by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 833b007, ngspice-45, 2 workers, 2026-12-21 15:14 UTC. The signoff figures below were read from report.json of the signoff run `lpflow_plain` in `build/signoff/lpflow_plain` (signoff 1.6c, verdict PASS). That run is dated 2026-12-21 15:48 UTC from the modification time of report.json, and it read this very library file (sha256 beginning 393073a4db33). Grid sizes, refinement rounds, between-point errors and pin capacitances come from the library's JSON record. The per-arc medians against the kit were computed by `zigringvth liberty-report` from signoff's `models/reference.tt.csv`, not by signoff. A table lookup must agree with ngspice within 5 % or 2 ps, whichever is larger, and an error is given in percent of the ngspice value.
+The library `build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib` holds the lpflow cells at the fresh state, characterised on the kit's plain netlists. It was written by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 01dd771, ngspice-45, 2 workers, 2026-12-21 20:31 UTC. The signoff figures below were read from report.json of the signoff run `lpflow_plain` in `build/signoff/lpflow_plain` (signoff 1.6c, verdict PASS). That run is dated 2026-12-21 20:55 UTC from the modification time of report.json, and it read this very library file (sha256 beginning a8365f33159d). Grid sizes, refinement rounds, between-point errors and pin capacitances come from the library's JSON record. The per-arc medians against the kit were computed by `zigringvth liberty-report` from signoff's `models/reference.tt.csv`, not by signoff. A table lookup must agree with ngspice within 5 % or 2 ps, whichever is larger, and an error is given in percent of the ngspice value.
 
 ## Kit reference
 
@@ -53,7 +53,7 @@ Signoff simulates every arc in ngspice at one point of the written grid and at o
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | slew rise | 0.02 ps (0.09 %) | 0.10 ps (0.32 %) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | slew fall | 0.26 ps (0.32 %) | 1.58 ps (0.32 %) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | delay rise | 0.07 ps (0.04 %) | 0.70 ps (0.07 %) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | delay fall | 0.81 ps (0.30 %) | 1.37 ps (0.20 %) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | delay fall | 0.81 ps (0.30 %) | 1.35 ps (0.20 %) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew rise | 0.09 ps (0.17 %) | 5.88 ps (0.50 %) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | slew fall | 0.05 ps (0.11 %) | 1.21 ps (0.25 %) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | delay rise | 2.99 ps (0.25 %) | 3.75 ps (1.47 %) |
@@ -107,7 +107,9 @@ Capacitance is the input charge over the swing, at the middle kit slew and the s
 
 ## Latch constraints
 
-Setup and hold are signed offsets from the 50 % crossing of the falling enable to that of the data, so a negative hold lets the data change before the enable falls. Rows are the enable slew and columns the data slew. The values were read back from the written library and equal the record's to the 7 written decimals. Beside each value is the figure its search ended on, taken from the library's JSON record. For setup it is the push-out of the later of the data-to-output and enable-to-output delays, and for hold it is the output's largest excursion from its stored rail in percent of the swing. The pulse width is the shortest enable high pulse, with the push-out of the enable-to-output delay at that width.
+Setup and hold are signed offsets from the 50 % crossing of the falling enable to that of the data, so a negative hold lets the data change before the enable falls. Rows are the enable slew and columns the data slew. The values were read back from the written library and equal the record's to the 7 written decimals. Beside each value is the figure its search ended on, taken from the library's JSON record.
+
+Setup is the latest data arrival at which the output still takes the new value with its 50 % delay and its settling time each at most 10 % above those of a reference run, in which the data settled long before. The settling time runs from the data's 50 % crossing until the output enters, and then stays within, 10 % of the new rail. The enable-to-output delay plays no part in setup, because in the reference run the output switches before the enable falls. The setup figure is the larger of the two push-outs in percent. Hold is the earliest data change after the enable falls at which the output stays within 10 % of the swing of its stored rail, and its figure is the output's largest excursion in percent of the swing. The pulse width is the shortest enable high pulse after which the output holds the new value with its enable-to-output delay and its settling time each at most 10 % above those after a wide pulse, and its figure is the larger of the two push-outs. Every search aims at 9.5 %, half a point inside the rule, so that the bench below can judge the written values at 10 % without a tolerance. It narrows its bracket to 1 ps and writes the passing end.
 
 ### sky130_fd_sc_hd__lpflow_inputisolatch_1
 
@@ -115,50 +117,50 @@ Setup and hold are signed offsets from the 50 % crossing of the falling enable t
 
 | SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
 |---|---|---|---|
-| 0.01 | 5.0 ps (9.16 %) | 110.2 ps (5.33 %) | 171.7 ps (3.37 %) |
-| 0.5 | -152.7 ps (8.45 %) | -63.2 ps (4.97 %) | -2.1 ps (1.81 %) |
-| 1.5 | -325.4 ps (9.06 %) | -252.3 ps (6.73 %) | -195.6 ps (1.70 %) |
+| 0.01 | 14.6 ps (9.19 %) | 121.3 ps (9.00 %) | 183.5 ps (9.41 %) |
+| 0.5 | -147.5 ps (7.89 %) | -54.0 ps (8.94 %) | 8.9 ps (9.39 %) |
+| 1.5 | -323.6 ps (8.90 %) | -243.2 ps (9.44 %) | -184.5 ps (9.10 %) |
 
 #### Setup, D falling (setup_falling fall_constraint)
 
 | SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
 |---|---|---|---|
-| 0.01 | 172.6 ps (-1.10 %) | 333.3 ps (-0.64 %) | 572.7 ps (-0.37 %) |
-| 0.5 | 79.5 ps (9.82 %) | 229.8 ps (6.45 %) | 459.7 ps (2.37 %) |
-| 1.5 | 37.8 ps (9.97 %) | 138.6 ps (9.99 %) | 338.4 ps (6.58 %) |
+| 0.01 | 179.5 ps (3.80 %) | 340.3 ps (9.02 %) | 578.3 ps (9.44 %) |
+| 0.5 | 94.8 ps (9.35 %) | 241.1 ps (9.40 %) | 474.7 ps (4.71 %) |
+| 1.5 | 49.6 ps (9.44 %) | 159.5 ps (9.43 %) | 356.3 ps (9.44 %) |
 
 #### Hold, D rising (hold_falling rise_constraint)
 
 | SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
 |---|---|---|---|
-| 0.01 | 4.5 ps (9.26 %) | -91.2 ps (9.69 %) | -139.1 ps (9.59 %) |
-| 0.5 | 163.5 ps (8.19 %) | 80.1 ps (9.47 %) | 32.8 ps (9.86 %) |
-| 1.5 | 339.1 ps (8.71 %) | 268.2 ps (9.17 %) | 224.9 ps (9.89 %) |
+| 0.01 | 4.9 ps (8.14 %) | -90.8 ps (9.06 %) | -138.9 ps (9.45 %) |
+| 0.5 | 163.3 ps (8.85 %) | 80.6 ps (8.65 %) | 33.7 ps (9.11 %) |
+| 1.5 | 339.5 ps (7.23 %) | 268.5 ps (8.68 %) | 225.7 ps (9.03 %) |
 
 #### Hold, D falling (hold_falling fall_constraint)
 
 | SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
 |---|---|---|---|
-| 0.01 | -132.7 ps (9.85 %) | -289.1 ps (9.67 %) | -510.8 ps (9.67 %) |
-| 0.5 | -41.6 ps (9.38 %) | -192.1 ps (9.88 %) | -405.2 ps (9.99 %) |
-| 1.5 | 49.8 ps (9.60 %) | -81.5 ps (9.94 %) | -284.2 ps (9.92 %) |
+| 0.01 | -131.9 ps (9.35 %) | -287.8 ps (9.01 %) | -510.1 ps (9.39 %) |
+| 0.5 | -41.6 ps (9.42 %) | -191.2 ps (9.19 %) | -403.8 ps (9.27 %) |
+| 1.5 | 50.5 ps (8.86 %) | -80.7 ps (9.28 %) | -283.3 ps (9.45 %) |
 
 #### Pulse width of SLEEP_B (min_pulse_width)
 
-| SLEEP_B slew (ns) | width (ps) | push-out (%) | output edge that sets it |
+| SLEEP_B slew (ns) | width (ps) | figure (%) | output edge that sets it |
 |---|---|---|---|
-| 0.01 | 167.0 | -1.14 | falling |
+| 0.01 | 173.5 | 3.58 | falling |
 | 0.5 | 833.3 | 0.00 | rising |
 | 1.5 | 2500.0 | 0.00 | rising |
 
 ### Bench figures
 
-The latch_constraints bench simulates the latch at every written setup, hold and pulse width. signoff holds a bench figure to its limit through a [[spec]] row of `./signoff/lpflow_plain.toml` or of a file it includes, and report.json gives the figure under the row's name.
+The latch_constraints bench simulates the latch at every written setup, hold and pulse width over the sequence's whole length, and it measures the output's crossing and settling from the waveform with its own code. signoff holds a bench figure to its limit through a [[spec]] row of `./signoff/lpflow_plain.toml` or of a file it includes, and report.json gives the figure under the row's name.
 
 | figure | spec row | value | signoff |
 |---|---|---|---|
 | latch_constraints.failures | latch_constraints | 0 | pass: 0 (at most 0) at tt; 4 values from 0 to 0 |
-| latch_constraints.worst_pushout_pct | latch_pushout | 9.991 | pass: 9.991 % (at most 10) at age_1e7s; 4 values from 9.925 to 9.991 |
+| latch_constraints.worst_pushout_pct | latch_pushout | 9.487 | pass: 9.487 % (at most 10) at age_1e5s; 4 values from 9.442 to 9.487 |
 
 ### signoff's constraint checks
 
@@ -166,11 +168,11 @@ signoff simulates one point of each setup, hold and pulse-width table, where the
 
 | cell | check | signoff |
 |---|---|---|
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D fall | pass: the table gives 79.49 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 85.79 ps and is disturbed at 37.83 ps |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D rise | pass: the table gives -152.7 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at -145 ps and is disturbed at -198.5 ps |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold SLEEP_B-D fall | pass: the table gives -289.1 ps at slews SLEEP_B 10 ps, D 500 ps; the cell works at -274.6 ps and is disturbed at -375.8 ps |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold SLEEP_B-D rise | pass: the table gives 163.5 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 171.7 ps and is disturbed at 114.5 ps |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | pulse SLEEP_B-SLEEP_B rise | pass: the table gives 167 ps at slews SLEEP_B 10 ps; the cell works at 175.4 ps and is disturbed at 116.9 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D fall | pass: the table gives 94.84 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 101.1 ps and is disturbed at 53.18 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup SLEEP_B-D rise | pass: the table gives -147.5 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at -140.1 ps and is disturbed at -191.7 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold SLEEP_B-D fall | pass: the table gives -287.8 ps at slews SLEEP_B 10 ps, D 500 ps; the cell works at -273.4 ps and is disturbed at -374.2 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold SLEEP_B-D rise | pass: the table gives 163.3 ps at slews SLEEP_B 500 ps, D 10 ps; the cell works at 171.5 ps and is disturbed at 114.3 ps |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | pulse SLEEP_B-SLEEP_B rise | pass: the table gives 173.5 ps at slews SLEEP_B 10 ps; the cell works at 182.2 ps and is disturbed at 121.4 ps |
 
 ### Constraints against the kit
 
@@ -178,11 +180,55 @@ The kit's constraints are defined in their own way, so signoff compares them but
 
 | cell | pins | timing_type | table | points | median of the size (ps) | largest difference (ps) |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | setup_falling | fall_constraint | 9 | 131.0 | -173.9 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | setup_falling | rise_constraint | 9 | 16.6 | -48.6 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | hold_falling | fall_constraint | 9 | 63.5 | +76.4 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | hold_falling | rise_constraint | 9 | 22.2 | +69.9 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-SLEEP_B | min_pulse_width | rise_constraint | 3 | 0.0 | -144.5 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | setup_falling | fall_constraint | 9 | 121.0 | -156.0 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | setup_falling | rise_constraint | 9 | 18.4 | -36.8 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | hold_falling | fall_constraint | 9 | 64.8 | +77.2 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-D | hold_falling | rise_constraint | 9 | 22.4 | +70.0 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B-SLEEP_B | min_pulse_width | rise_constraint | 3 | 0.0 | -138.0 |
+
+### Changes against the last report
+
+Each cell gives the value of the last report, read from `reports/liberty.md`, then the new value and the change, in ps and rounded to 0.1 ps as in the tables above. The largest change is +20.9 ps, in sky130_fd_sc_hd__lpflow_inputisolatch_1 setup, D falling (setup_falling fall_constraint) at SLEEP_B 1.5 ns and D 0.5 ns.
+
+#### sky130_fd_sc_hd__lpflow_inputisolatch_1 setup, D rising (setup_falling rise_constraint)
+
+| SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
+|---|---|---|---|
+| 0.01 | 5.0 → 14.6 (+9.6) | 110.2 → 121.3 (+11.1) | 171.7 → 183.5 (+11.8) |
+| 0.5 | -152.7 → -147.5 (+5.2) | -63.2 → -54.0 (+9.2) | -2.1 → 8.9 (+11.0) |
+| 1.5 | -325.4 → -323.6 (+1.8) | -252.3 → -243.2 (+9.1) | -195.6 → -184.5 (+11.1) |
+
+#### sky130_fd_sc_hd__lpflow_inputisolatch_1 setup, D falling (setup_falling fall_constraint)
+
+| SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
+|---|---|---|---|
+| 0.01 | 172.6 → 179.5 (+6.9) | 333.3 → 340.3 (+7.0) | 572.7 → 578.3 (+5.6) |
+| 0.5 | 79.5 → 94.8 (+15.3) | 229.8 → 241.1 (+11.3) | 459.7 → 474.7 (+15.0) |
+| 1.5 | 37.8 → 49.6 (+11.8) | 138.6 → 159.5 (+20.9) | 338.4 → 356.3 (+17.9) |
+
+#### sky130_fd_sc_hd__lpflow_inputisolatch_1 hold, D rising (hold_falling rise_constraint)
+
+| SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
+|---|---|---|---|
+| 0.01 | 4.5 → 4.9 (+0.4) | -91.2 → -90.8 (+0.4) | -139.1 → -138.9 (+0.2) |
+| 0.5 | 163.5 → 163.3 (-0.2) | 80.1 → 80.6 (+0.5) | 32.8 → 33.7 (+0.9) |
+| 1.5 | 339.1 → 339.5 (+0.4) | 268.2 → 268.5 (+0.3) | 224.9 → 225.7 (+0.8) |
+
+#### sky130_fd_sc_hd__lpflow_inputisolatch_1 hold, D falling (hold_falling fall_constraint)
+
+| SLEEP_B slew (ns) | D 0.01 ns | D 0.5 ns | D 1.5 ns |
+|---|---|---|---|
+| 0.01 | -132.7 → -131.9 (+0.8) | -289.1 → -287.8 (+1.3) | -510.8 → -510.1 (+0.7) |
+| 0.5 | -41.6 → -41.6 (0.0) | -192.1 → -191.2 (+0.9) | -405.2 → -403.8 (+1.4) |
+| 1.5 | 49.8 → 50.5 (+0.7) | -81.5 → -80.7 (+0.8) | -284.2 → -283.3 (+0.9) |
+
+#### sky130_fd_sc_hd__lpflow_inputisolatch_1 pulse width of SLEEP_B (min_pulse_width)
+
+| SLEEP_B slew (ns) | width (ps) |
+|---|---|
+| 0.01 | 167.0 → 173.5 (+6.5) |
+| 0.5 | 833.3 → 833.3 (0.0) |
+| 1.5 | 2500.0 → 2500.0 (0.0) |
 
 ## Ageing corners
 
