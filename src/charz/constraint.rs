@@ -10,7 +10,7 @@ use crate::charz::timing::settle_time;
 use crate::kit::Kit;
 use crate::kit::liberty::Header;
 use crate::sim::edge::SETTLED;
-use crate::sim::job::{Job, Measure};
+use crate::sim::job::{Job, Measure, Outcome};
 use crate::sim::pool::Pool;
 use crate::sim::probe::{Halt, Probe, ProbeRequest, ProbeResult, Rails};
 use anyhow::{Context, Result, bail};
@@ -448,21 +448,24 @@ pub fn search(
     let outcomes = pool.run(&format!("{name} constraint references"), &jobs)?;
     let mut observed = Vec::new();
     for (index, ((point, at), outcome)) in references.iter().zip(outcomes).enumerate() {
-        let first = searches.iter().find(|s| s.reference == index).expect("every reference has a search");
+        // Count the run with the first search that uses it, and name that search in an error
+        let first = searches.iter_mut().find(|s| s.reference == index).expect("every reference has a search");
+        first.runs += 1;
         let place = format!("{name}: {}: the reference run, {} at {at:.4} ns", first.point.describe(latch), point.describe(latch));
         let seen = observe(header, plan, latch, point, *at, outcome.probe()?)?;
         check_settled(&seen, &place, *at)?;
         judge(point.sequence, swing, &seen, &seen).with_context(|| place.clone())?;
         observed.push(seen);
     }
-    for index in 0..references.len() {
-        if let Some(first) = searches.iter_mut().find(|s| s.reference == index) {
-            first.runs += 1;
-        }
-    }
     let settling = |search: &Search| match mode {
         Mode::Fast => observed[search.reference].settling,
         Mode::Reference => None,
+    };
+    let verdict = |search: &Search, at: f64, outcome: &Outcome| -> Result<Verdict> {
+        let place = format!("{name}: {}", search.point.describe(latch));
+        let seen = observe(header, plan, latch, &search.point, at, outcome.probe()?)?;
+        check_settled(&seen, &place, at)?;
+        judge(search.point.sequence, swing, &seen, &observed[search.reference]).with_context(|| place)
     };
 
     // Run both window ends; a passing end at the reference's own offset takes the reference run
@@ -482,13 +485,8 @@ pub fn search(
     let outcomes = pool.run(&format!("{name} constraint windows"), &jobs)?;
     let mut margins: BTreeMap<(usize, bool), (f64, Verdict)> = BTreeMap::new();
     for (&(index, at, passing), outcome) in ends.iter().zip(outcomes) {
-        let search = &mut searches[index];
-        let place = format!("{name}: {}", search.point.describe(latch));
-        let seen = observe(header, plan, latch, &search.point, at, outcome.probe()?)?;
-        check_settled(&seen, &place, at)?;
-        let verdict = judge(search.point.sequence, swing, &seen, &observed[search.reference]).with_context(|| place.clone())?;
-        search.runs += 1;
-        margins.insert((index, passing), (at, verdict));
+        margins.insert((index, passing), (at, verdict(&searches[index], at, &outcome)?));
+        searches[index].runs += 1;
     }
     for (index, search) in searches.iter_mut().enumerate() {
         let place = format!("{name}: {}", search.point.describe(latch));
@@ -535,12 +533,10 @@ pub fn search(
             .collect::<Result<Vec<_>>>()?;
         let outcomes = pool.run(&format!("{name} constraint search, step {round}"), &jobs)?;
         for (&(index, at), outcome) in open.iter().zip(outcomes) {
+            let verdict = verdict(&searches[index], at, &outcome)?;
             let search = &mut searches[index];
             let place = format!("{name}: {}", search.point.describe(latch));
-            let seen = observe(header, plan, latch, &search.point, at, outcome.probe()?)?;
-            check_settled(&seen, &place, at)?;
-            let verdict = judge(search.point.sequence, swing, &seen, &observed[search.reference]).with_context(|| place.clone())?;
-            search.bracket.as_mut().expect("open search").record(at, verdict.margin).with_context(|| place.clone())?;
+            search.bracket.as_mut().expect("open search").record(at, verdict.margin).with_context(|| place)?;
             search.runs += 1;
             if verdict.passes {
                 search.figure_pct = verdict.figure_pct;

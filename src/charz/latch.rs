@@ -7,9 +7,8 @@ use crate::charz::refine::Grid;
 use crate::charz::table::Table;
 use crate::kit::Subckt;
 use crate::kit::liberty::{self as kit_liberty, Header, LatchGroup};
-use crate::sim::edge::EdgeResult;
+use crate::sim::edge::{EdgeResult, SETTLED};
 use crate::sim::job::{Job, Measure};
-use crate::sim::edge::SETTLED;
 use crate::sim::probe::{Halt, Probe, ProbeRequest, ProbeResult, Rails, Run};
 use anyhow::{Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
@@ -342,8 +341,9 @@ pub fn opening_job(
 }
 
 /// Probes of one opening run, in the order `opening_result` reads them: the enable's crossing, Q's delay and slew
-/// crossings, Q before the opening and at the end, and the enable's charge. The rising run takes the charge of the
-/// opening ramp, and the falling run that of the closing ramp before the data moves, with Q high in both.
+/// crossings, Q before the opening and at the end, and the enable's charge. The rising run takes the enable's charge
+/// from its opening to its end, as Q rises, and the falling run that of its closing ramp with Q high, before the data
+/// moves.
 fn opening_probes(header: &Header, plan: &CellPlan, latch: &LatchPlan, rises: bool, times: [f64; 3]) -> Result<Vec<Probe>> {
     let [start, data_start, stop] = times.map(|t| t * 1e-9);
     let t = thresholds(header);
