@@ -947,19 +947,8 @@ fn latch_deck(kit: &Kit, library: &KitLibrary, name: &str, enable: &[(f64, f64)]
     deck
 }
 
-/// Time, D, SLEEP_B and Q of one batch run of the latch at a 1 ps step, as wrdata writes them
-#[allow(clippy::too_many_arguments)]
-fn latch_waves(
-    kit: &Kit,
-    library: &KitLibrary,
-    folder: &Path,
-    name: &str,
-    enable: &[(f64, f64)],
-    data: &[(f64, f64)],
-    load: f64,
-    stop: f64,
-) -> [Vec<f64>; 4] {
-    let mut deck = latch_deck(kit, library, name, enable, data, load);
+/// Time, D, SLEEP_B and Q of one batch run of a latch deck at a 1 ps step, as wrdata writes them
+fn latch_waves(folder: &Path, name: &str, mut deck: String, stop: f64) -> [Vec<f64>; 4] {
     deck.push_str(&format!(
         ".tran 1p {stop}n 0 1p\n.control\nset num_threads=1\necho threads set to $num_threads\nrun\nset wr_singlescale\n\
          wrdata {name}.txt v(d) v(sleep_b) v(q)\n.endc\n.end\n"
@@ -1180,7 +1169,8 @@ fn the_setup_that_lost_its_data_settles_in_a_second_simulation() {
         let enable: Vec<(f64, f64)> = [vec![(0.0, 1.8)], ramp(close, enable_ramp, 1.8, 0.0).to_vec()].concat();
         let data: Vec<(f64, f64)> =
             [vec![(0.0, 1.8)], ramp(arrive, data_ramp, 1.8, 0.0).to_vec(), ramp(back, data_ramp, 0.0, 1.8).to_vec()].concat();
-        let [time, d, sleep_b, q] = latch_waves(&kit, &library, &folder, name, &enable, &data, latch_load(&library), back + 3.0);
+        let deck = latch_deck(&kit, &library, name, &enable, &data, latch_load(&library));
+        let [time, d, sleep_b, q] = latch_waves(&folder, name, deck, back + 3.0);
         let waves = latch_measure::Waves { time: &time, data: &d, enable: &sleep_b, output: &q };
         latch_measure::measure(sequence, &levels, &waves).unwrap()
     };

@@ -328,9 +328,9 @@ pub fn job(
             Probe::Settled { node: output.clone(), target: rail, band: RAIL_SHARE * swing, after: watch },
         ]
     } else if ends_high {
-        vec![Probe::LeastAfter { node: output.clone(), from: 0.0 }]
+        vec![Probe::Least { node: output.clone(), from: 0.0 }]
     } else {
-        vec![Probe::GreatestAfter { node: output.clone(), from: 0.0 }]
+        vec![Probe::Greatest { node: output.clone(), from: 0.0 }]
     };
     probes.extend([Probe::Final { node: output.clone() }, Probe::Final { node: storage.clone() }]);
     let halt = match reference_settling {

@@ -14,23 +14,17 @@ pub enum Probe {
     Crossing { node: String, level: f64, rising: bool, after: f64 },
     /// Node voltage at a time
     Value { node: String, at: f64 },
-    /// Least node voltage between two times
-    Least { node: String, from: f64, to: f64 },
-    /// Greatest node voltage between two times
-    Greatest { node: String, from: f64, to: f64 },
     /// Least node voltage from a time to the last time point
-    LeastAfter { node: String, from: f64 },
+    Least { node: String, from: f64 },
     /// Greatest node voltage from a time to the last time point
-    GreatestAfter { node: String, from: f64 },
+    Greatest { node: String, from: f64 },
     /// Charge delivered out of a voltage source between two times
     Charge { source: String, from: f64, to: f64 },
     /// Time after `after` at which the node last enters the band of `band` volts around `target` and stays in it
     /// to the end; None when it ends outside
     Settled { node: String, target: f64, band: f64, after: f64 },
-    /// Node voltage at the last time point
+    /// Node voltage at the last time point, which lies before the stop time when the run was halted
     Final { node: String },
-    /// Last time point, which lies before the stop time when the run was halted
-    End,
 }
 
 /// A node and the levels it may settle at, within a band, in volts
@@ -71,8 +65,7 @@ pub struct ProbeRequest {
     pub tstop: f64,
     pub tmax: f64,
     pub probes: Vec<Probe>,
-    /// Left out of the request when absent, so that the keys of whole runs stay as they were
-    #[serde(default, skip_serializing_if = "Option::is_none")]
+    /// An earlier end, once the run's nodes have settled
     pub halt: Option<Halt>,
 }
 
@@ -109,20 +102,16 @@ impl ProbeResult {
 }
 
 impl Probe {
-    /// The vector a probe reads; the end time needs none
-    fn vector(&self) -> Option<String> {
-        Some(match self {
+    fn vector(&self) -> String {
+        match self {
             Probe::Crossing { node, .. }
             | Probe::Value { node, .. }
             | Probe::Least { node, .. }
             | Probe::Greatest { node, .. }
-            | Probe::LeastAfter { node, .. }
-            | Probe::GreatestAfter { node, .. }
             | Probe::Settled { node, .. }
             | Probe::Final { node } => format!("v({node})"),
             Probe::Charge { source, .. } => format!("i({source})"),
-            Probe::End => return None,
-        })
+        }
     }
 }
 
@@ -159,7 +148,7 @@ pub fn measure(session: &Session, request: &ProbeRequest) -> Result<ProbeResult>
     }
     let time = session.vector("time")?;
     let mut vectors = BTreeMap::new();
-    for name in request.probes.iter().filter_map(Probe::vector) {
+    for name in request.probes.iter().map(Probe::vector) {
         if !vectors.contains_key(&name) {
             let values = session.vector(&name)?;
             vectors.insert(name, values);
@@ -175,29 +164,21 @@ pub fn evaluate(request: &ProbeRequest, time: &[f64], vectors: &BTreeMap<String,
     let last = time[time.len() - 1];
     let mut values = Vec::with_capacity(request.probes.len());
     for probe in &request.probes {
-        let wave: &[f64] = match probe.vector() {
-            Some(name) => {
-                let Some(wave) = vectors.get(&name) else {
-                    bail!("the transient has no vector {name}");
-                };
-                if wave.len() != time.len() {
-                    bail!("vector {name} has {} points against {} times", wave.len(), time.len());
-                }
-                wave
-            }
-            None => &[],
+        let name = probe.vector();
+        let Some(wave) = vectors.get(&name) else {
+            bail!("the transient has no vector {name}");
         };
+        if wave.len() != time.len() {
+            bail!("vector {name} has {} points against {} times", wave.len(), time.len());
+        }
         let value = match probe {
             Probe::Crossing { level, rising, after, .. } => crossing(time, wave, *level, *rising, *after).ok(),
             Probe::Value { at, .. } => Some(value_at(time, wave, *at, last)?),
-            Probe::Least { from, to, .. } => Some(extreme(time, wave, *from, *to, last, f64::min)?),
-            Probe::Greatest { from, to, .. } => Some(extreme(time, wave, *from, *to, last, f64::max)?),
-            Probe::LeastAfter { from, .. } => Some(extreme(time, wave, *from, last, last, f64::min)?),
-            Probe::GreatestAfter { from, .. } => Some(extreme(time, wave, *from, last, last, f64::max)?),
+            Probe::Least { from, .. } => Some(extreme(time, wave, *from, last, last, f64::min)?),
+            Probe::Greatest { from, .. } => Some(extreme(time, wave, *from, last, last, f64::max)?),
             Probe::Charge { from, to, .. } => Some(charge(time, wave, *from, *to)),
             Probe::Settled { target, band, after, .. } => settled(time, wave, *target, *band, *after),
             Probe::Final { .. } => Some(wave[wave.len() - 1]),
-            Probe::End => Some(last),
         };
         values.push(value);
     }
@@ -270,8 +251,8 @@ mod tests {
             Probe::Crossing { node: node("q"), level: 1.5, rising: false, after: 0.0 },
             Probe::Crossing { node: node("q"), level: 2.5, rising: true, after: 0.0 },
             Probe::Value { node: node("q"), at: 2.5 },
-            Probe::Least { node: node("q"), from: 1.5, to: 3.5 },
-            Probe::Greatest { node: node("q"), from: 0.5, to: 3.0 },
+            Probe::Least { node: node("q"), from: 1.5 },
+            Probe::Greatest { node: node("q"), from: 0.5 },
             Probe::Charge { source: node("v1"), from: 1.0, to: 3.5 },
         ];
         let result = evaluate(&request(probes), &time, &vectors).unwrap();
@@ -279,7 +260,7 @@ mod tests {
         assert_eq!(result.values[1], Some(2.5));
         assert_eq!(result.values[2], None);
         assert_eq!(result.values[3], Some(1.5));
-        assert_eq!(result.values[4], Some(0.5));
+        assert_eq!(result.values[4], Some(0.0));
         assert_eq!(result.values[5], Some(2.0));
         assert_eq!(result.values[6], Some(2.5));
         assert!(result.get(2, "Q rising through 2.5 V").unwrap_err().to_string().contains("did not happen"));
@@ -288,19 +269,17 @@ mod tests {
     }
 
     #[test]
-    fn settling_final_value_and_end_of_a_triangle() {
-        eprintln!("probe: the triangle settles within 0.5 V of 0 V at 3.5 s, and ends at 0 V at 4 s");
+    fn settling_and_final_value_of_a_triangle() {
+        eprintln!("probe: the triangle settles within 0.5 V of 0 V at 3.5 s, never within 0.5 V of 2 V, and ends at 0 V");
         let (time, vectors) = waves();
         let probes = vec![
             Probe::Settled { node: node("q"), target: 0.0, band: 0.5, after: 0.0 },
             Probe::Settled { node: node("q"), target: 2.0, band: 0.5, after: 0.0 },
             Probe::Final { node: node("q") },
-            Probe::End,
-            Probe::LeastAfter { node: node("q"), from: 2.5 },
-            Probe::GreatestAfter { node: node("q"), from: 0.5 },
+            Probe::Greatest { node: node("q"), from: 2.5 },
         ];
         let result = evaluate(&request(probes), &time, &vectors).unwrap();
-        assert_eq!(result.values, vec![Some(3.5), None, Some(0.0), Some(4.0), Some(0.0), Some(2.0)]);
+        assert_eq!(result.values, vec![Some(3.5), None, Some(0.0), Some(1.5)]);
     }
 
     #[test]
@@ -320,15 +299,6 @@ mod tests {
     }
 
     #[test]
-    fn a_request_without_a_halt_keeps_its_old_form() {
-        eprintln!("probe: a request without a halt serialises as before, so its cache key stays");
-        let text = serde_json::to_string(&request(vec![Probe::End])).unwrap();
-        assert!(!text.contains("halt"), "{text}");
-        let back: ProbeRequest = serde_json::from_str(&text).unwrap();
-        assert_eq!(back.halt, None);
-    }
-
-    #[test]
     fn missing_or_short_vectors_fail() {
         eprintln!("probe: a missing vector, a short vector and a time outside the run fail");
         let (time, mut vectors) = waves();
@@ -336,7 +306,7 @@ mod tests {
         assert!(evaluate(&missing, &time, &vectors).unwrap_err().to_string().contains("no vector v(d)"));
         let late = request(vec![Probe::Value { node: node("q"), at: 5.0 }]);
         assert!(evaluate(&late, &time, &vectors).unwrap_err().to_string().contains("outside"));
-        let backwards = request(vec![Probe::Least { node: node("q"), from: 3.0, to: 1.0 }]);
+        let backwards = request(vec![Probe::Least { node: node("q"), from: 5.0 }]);
         assert!(evaluate(&backwards, &time, &vectors).is_err());
         vectors.insert("v(q)".to_string(), vec![0.0, 1.0]);
         let short = request(vec![Probe::Value { node: node("q"), at: 1.0 }]);
