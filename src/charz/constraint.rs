@@ -291,13 +291,17 @@ pub struct Stimulus {
 /// hold run's disturbance too sparsely, and moved a written hold past its rule.
 pub fn stimulus(header: &Header, plan: &CellPlan, latch: &LatchPlan, point: &Point, at: f64) -> Result<Stimulus> {
     let line = timeline(header, plan, latch, point, at).with_context(|| point.describe(latch))?;
+    Ok(sources(header, latch, point, &line))
+}
+
+fn sources(header: &Header, latch: &LatchPlan, point: &Point, line: &Timeline) -> Stimulus {
     let step = step_limit(&[Ramps::of(header, point.enable_slew), Ramps::of(header, point.data_slew)]);
     let alters = vec![
         line.enable.alter(&format!("v{}", latch.enable.to_lowercase())),
         line.data.alter(&format!("v{}", latch.data.to_lowercase())),
         format!("alter cload = {:e}", latch.load * 1e-12),
     ];
-    Ok(Stimulus { alters, step, stop: line.stop * 1e-9 })
+    Stimulus { alters, step, stop: line.stop * 1e-9 }
 }
 
 /// The job of one run. With a reference settling time, in ns, the run ends once the last move is over, that
@@ -314,7 +318,7 @@ pub fn job(
     reference_settling: Option<f64>,
 ) -> Result<Job> {
     let line = timeline(header, plan, latch, point, at).with_context(|| point.describe(latch))?;
-    let stimulus = stimulus(header, plan, latch, point, at)?;
+    let stimulus = sources(header, latch, point, &line);
     let output = plan.output.to_lowercase();
     let storage = plan.storage_vector()?;
     let swing = plan.level(&plan.output)?;

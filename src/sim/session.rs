@@ -228,30 +228,12 @@ impl Session {
 
     /// Run a transient to `stop` with `step` as its print and largest step, in seconds
     pub fn transient(&self, step: f64, stop: f64) -> Result<()> {
-        let analysis = |step: f64| format!("tran {step:e} {stop:e} 0 {step:e}");
-        match self.run(&analysis(step)) {
-            Ok(_) => Ok(()),
-            // ngspice 45 can land within a few yoctoseconds of a breakpoint or of the stop time when the steps
-            // before it line up, and then reports a time step too small there. A step 3 % shorter lines up
-            // elsewhere, so the run is made once more with it.
-            Err(error) if format!("{error:#}").contains(STEP_TOO_SMALL) => {
-                self.run(&analysis(RETRY_STEP * step)).context("the transient run again with a 3 % shorter step")?;
-                Ok(())
-            }
-            Err(error) => Err(error),
-        }
+        retried(step, |step| self.run(&tran(step, stop)).map(|_| ()))
     }
 
     /// Run a transient as `transient` does, halted once the probe has what it needs
     pub fn transient_until<P: Probe + Clone>(&self, step: f64, stop: f64, probe: P) -> Result<P> {
-        let analysis = |step: f64| format!("tran {step:e} {stop:e} 0 {step:e}");
-        match self.run_probed(&analysis(step), probe.clone()) {
-            Ok(probe) => Ok(probe),
-            Err(error) if format!("{error:#}").contains(STEP_TOO_SMALL) => self
-                .run_probed(&analysis(RETRY_STEP * step), probe)
-                .context("the transient run again with a 3 % shorter step"),
-            Err(error) => Err(error),
-        }
+        retried(step, |step| self.run_probed(&tran(step, stop), probe.clone()))
     }
 
     /// Run an analysis in ngspice's thread, feeding each accepted point to the probe
@@ -337,6 +319,22 @@ impl Session {
             .find(|l| l.to_lowercase().contains("ngspice"))
             .map(|l| l.trim_start_matches('*').trim().to_string())
             .ok_or_else(|| anyhow!("no version line from ngspice: {}", lines.join(" | ")))
+    }
+}
+
+fn tran(step: f64, stop: f64) -> String {
+    format!("tran {step:e} {stop:e} 0 {step:e}")
+}
+
+/// Run a transient once more with a 3 % shorter step when ngspice gave up on its time step. ngspice 45 can land
+/// within a few yoctoseconds of a breakpoint or of the stop time when the steps before it line up, and then reports
+/// a time step too small there; a shorter step lines up elsewhere.
+fn retried<T>(step: f64, mut run: impl FnMut(f64) -> Result<T>) -> Result<T> {
+    match run(step) {
+        Err(error) if format!("{error:#}").contains(STEP_TOO_SMALL) => {
+            run(RETRY_STEP * step).context("the transient run again with a 3 % shorter step")
+        }
+        outcome => outcome,
     }
 }
 
