@@ -252,8 +252,8 @@ Review of the changes after the ageing states
 
 After the ageing states landed, the plan gained a faster latch search with runs that end once the latch has
 settled, and two readers of the landed latch code reported a fault in the push-out rule. The latch findings are
-below. The derate-script findings of the same reviews (DR30, and the script half of DR31) belong to the derate
-repair and are not built yet.
+below. The derate-script findings of the same reviews (DR30, and the script half of DR31) are in the next
+section.
 
 .. list-table::
    :header-rows: 1
@@ -314,3 +314,44 @@ repair and are not built yet.
        so the bench judges at 10 % without a tolerance.
      - ``the_search_aims_half_a_point_inside_the_rule`` in src/charz/constraint.rs and the latch_constraints bench
        at every corner of the two-core clean-clone CI run at 01dd771: no failure, and a worst push-out of 9.487 %.
+
+Derate scripts that bound
+-------------------------
+
+The same reviews timed the derate scripts in OpenSTA against the aged libraries and found that a script built from
+least-squares derates does not bound the aged delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR30
+     - The script's -late was the greatest least-squares derate of the cell's arcs, an average. At the end-of-life
+       state a falling input of clkinvkapwr_1 at 1.5 ns and 2.49 fF arrived 12 % early against the aged library,
+       a chain of six inverters 3.4 % early, and early arrivals on a mixed chain came out late, which is
+       optimistic for hold.
+     - high
+     - derate_STATE.tcl takes, per library cell and input edge, the greatest aged/fresh ratio of any table point
+       above the floor over the cell's arcs as -late and the least as -early. Its header says that it bounds the
+       points above the floor only and lists each arc's own pessimism. derate_STATE_fitted.tcl keeps the
+       least-squares derates and says that it is not for sign-off. The per-arc derate table stays least-squares.
+     - ``every_point_above_the_floor_lies_within_the_bound`` in tests/derate_bounds.rs (which also fails the script
+       with -late and -early swapped), ``bounding_script_times_the_chain_outside_the_aged_library`` in tests/sta.rs
+       (six clkinvkapwr_1 at 1.0 ns and 0.05 pF in OpenSTA at every state), and
+       ``bound_takes_point_ratios_and_fitted_the_least_squares`` in src/liberty/derate_scripts.rs.
+   * - DR31 (scripts)
+     - The -early value leaves points below the floor late (optimistic for hold), a bound is pessimistic by design,
+       and sourcing both scripts keeps the later one's values without a word.
+     - high
+     - reports/derates.md gives per state the bound's greatest pessimism and the fitted script's greatest optimism
+       above the floor, and both scripts' largest error below it in ps, each with its arc and point. A derate above
+       2.0, which OpenSTA warns about, is refused with the cell named. Both headers say that one script replaces
+       the other's values.
+     - ``every_point_below_the_floor_has_its_error_in_the_report`` in tests/derate_bounds.rs (its own computation
+       of each arc's error below the floor against the report), ``derate_above_two_is_refused`` (1.999 written,
+       2.001 refused) and ``headers_say_which_script_is_for_sign_off`` in src/liberty/derate_scripts.rs.

@@ -1,7 +1,7 @@
 // Flow configuration
 
 use crate::monitor::accept::AcceptanceSet;
-use crate::monitor::calibration::Geometry;
+use crate::monitor::calibration::{Calibration, Domain, Geometry};
 use crate::sim::period::PeriodRule;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -11,6 +11,9 @@ pub const DEFAULT: &str = include_str!("../flows/default.toml");
 
 /// The committed calibration that the built-in configuration names, built in so `invert` works from any folder
 pub const DEFAULT_CALIBRATION: &str = include_str!("../calibration/sky130_tt_1v80_n11_k10_m30.toml");
+
+/// Longest stress time of an ageing state, in seconds (about 317 years)
+pub const MAX_STRESS_TIME: f64 = 1e10;
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -22,6 +25,9 @@ pub struct Config {
     pub ageing: AgeingConfig,
     pub calibration: CalibrationConfig,
     pub liberty: LibertyConfig,
+    /// Domain of the named calibration, read at load
+    #[serde(skip)]
+    calibrated_domain: Option<Domain>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -105,11 +111,63 @@ pub fn load_toml<T: serde::de::DeserializeOwned>(path: Option<&Path>, built_in: 
 }
 
 impl Config {
-    /// The built-in configuration, or a file
+    /// The built-in configuration, or a file, with its ageing states held to its calibration's domain
     pub fn load(path: Option<&Path>) -> Result<Config> {
+        let (mut config, origin): (Config, String) = load_toml(path, DEFAULT, "the built-in configuration")?;
+        config.check().with_context(|| format!("in {origin}"))?;
+
+        // Read the calibration's domain and hold the section's states to it
+        let domain = config.read_domain(path.is_none()).with_context(|| format!("in {origin}"))?;
+        config.calibrated_domain = Some(domain);
+        config
+            .checked_states(config.ageing.a, &config.ageing.times)
+            .context("in the [ageing] section")
+            .with_context(|| format!("in {origin}"))?;
+        Ok(config)
+    }
+
+    /// The configuration for the command that writes its calibration, which need not exist yet; its ageing
+    /// states are left unread
+    pub fn load_to_calibrate(path: Option<&Path>) -> Result<Config> {
         let (config, origin): (Config, String) = load_toml(path, DEFAULT, "the built-in configuration")?;
         config.check().with_context(|| format!("in {origin}"))?;
         Ok(config)
+    }
+
+    /// Domain of the calibration file, or of the built-in copy when the built-in configuration runs outside the project
+    fn read_domain(&self, built_in: bool) -> Result<Domain> {
+        let file = &self.calibration.file;
+        let calibration = if built_in && !file.is_file() {
+            Calibration::parse(DEFAULT_CALIBRATION).context("the built-in calibration is not valid")?
+        } else {
+            Calibration::read(file).context("in the [calibration] section")?
+        };
+        Ok(calibration.domain())
+    }
+
+    /// The domain in which the rings can read a state
+    pub fn calibrated_domain(&self) -> Domain {
+        self.calibrated_domain.expect("the calibration is read at load")
+    }
+
+    /// Ageing states of a law and times, each inside the calibrated domain
+    fn checked_states(&self, a: f64, times: &[f64]) -> Result<Vec<AgeingState>> {
+        let states = ageing_states(a, times)?;
+        let domain = self.calibrated_domain();
+        for state in &states {
+            if !(domain.tp_min..=domain.tp_max).contains(&state.dvtp) {
+                bail!(
+                    "the state {} has ΔVtp = {:.3} mV, beyond the {} of {:+.1} to {:+.1} mV, so the rings could not \
+                     read it",
+                    state.name,
+                    state.dvtp * 1e3,
+                    domain.what,
+                    domain.tp_min * 1e3,
+                    domain.tp_max * 1e3
+                );
+            }
+        }
+        Ok(states)
     }
 
     fn check(&self) -> Result<()> {
@@ -194,16 +252,29 @@ impl Config {
 
     /// Take the ageing coefficient or the stress times from the command line in place of the [ageing] section
     pub fn set_ageing(&mut self, a: Option<f64>, times: Option<&[f64]>) -> Result<()> {
-        // Check a against the section's times first, so each refusal names the option at fault
-        if let Some(a) = a {
-            ageing_states(a, &self.ageing.times).with_context(|| format!("--ageing-a {a:e}"))?;
-            self.ageing.a = a;
-        }
-        if let Some(times) = times {
+        // Check each option alone
+        let a_option = a.map(|a| format!("--ageing-a {a:e}"));
+        let times_option = times.map(|times| {
             let list = times.iter().map(|t| format!("{t:e}")).collect::<Vec<_>>().join(",");
-            ageing_states(self.ageing.a, times).with_context(|| format!("--ageing-times {list}"))?;
-            self.ageing.times = times.to_vec();
+            format!("--ageing-times {list}")
+        });
+        if let (Some(a), Some(option)) = (a, &a_option) {
+            check_coefficient(a).context(option.clone())?;
         }
+        if let (Some(times), Some(option)) = (times, &times_option) {
+            check_times(times).context(option.clone())?;
+        }
+
+        // Check the states they make, naming every option that took part
+        let options: Vec<String> = [a_option, times_option].into_iter().flatten().collect();
+        if options.is_empty() {
+            return Ok(());
+        }
+        let a = a.unwrap_or(self.ageing.a);
+        let times = times.map_or_else(|| self.ageing.times.clone(), <[f64]>::to_vec);
+        self.checked_states(a, &times).context(options.join(" with "))?;
+        self.ageing.a = a;
+        self.ageing.times = times;
         Ok(())
     }
 
@@ -230,26 +301,54 @@ pub fn state_name(seconds: f64) -> String {
     format!("age_{text}s")
 }
 
-/// States dVtp = a * t^(1/6), dVtn = 0; a bad law or time is refused before anything runs
+/// States dVtp = a * t^(1/6), dVtn = 0, with a bad law, time or shift refused before anything runs
 pub fn ageing_states(a: f64, times: &[f64]) -> Result<Vec<AgeingState>> {
+    check_coefficient(a)?;
+    check_times(times)?;
+    let mut states = Vec::new();
+    for &seconds in times {
+        let state = AgeingState { name: state_name(seconds), seconds, dvtp: a * seconds.powf(1.0 / 6.0), dvtn: 0.0 };
+        if !state.dvtp.is_finite() {
+            bail!(
+                "the state {} has ΔVtp = {} V, which is not a finite number, so no netlist can be written for it",
+                state.name,
+                state.dvtp
+            );
+        }
+        states.push(state);
+    }
+    Ok(states)
+}
+
+fn check_coefficient(a: f64) -> Result<()> {
     if !(a.is_finite() && a > 0.0) {
         bail!("the ageing coefficient a = {a} V/s^(1/6) must be a positive number");
     }
+    Ok(())
+}
+
+fn check_times(times: &[f64]) -> Result<()> {
     if times.is_empty() {
         bail!("no stress time is given, so there is no ageing state");
     }
-    let mut states: Vec<AgeingState> = Vec::new();
+    let mut names: Vec<String> = Vec::new();
     for &seconds in times {
         if !(seconds.is_finite() && seconds > 0.0) {
             bail!("the stress time {seconds} s must be a positive number; the fresh state (t = 0) is always made");
         }
+        if seconds > MAX_STRESS_TIME {
+            bail!(
+                "the stress time {seconds:e} s is beyond the limit of {MAX_STRESS_TIME:e} s (about 317 years), far \
+                 past any product lifetime that the NBTI law is meant for"
+            );
+        }
         let name = state_name(seconds);
-        if states.iter().any(|s| s.name == name) {
+        if names.contains(&name) {
             bail!("the stress time {seconds} s is given twice (state {name})");
         }
-        states.push(AgeingState { name, seconds, dvtp: a * seconds.powf(1.0 / 6.0), dvtn: 0.0 });
+        names.push(name);
     }
-    Ok(states)
+    Ok(())
 }
 
 #[cfg(test)]
@@ -349,6 +448,115 @@ mod tests {
         let mut config = built_in.clone();
         let error = format!("{:#}", config.set_ageing(Some(0.0), Some(&[0.0])).unwrap_err());
         assert!(error.starts_with("--ageing-a 0e0"), "{error}");
+    }
+
+    /// Error chain of the built-in configuration with these ageing options
+    fn ageing_refusal(a: Option<f64>, times: Option<&[f64]>) -> String {
+        let mut config = Config::load(None).unwrap();
+        format!("{:#}", config.set_ageing(a, times).unwrap_err())
+    }
+
+    #[test]
+    fn ageing_states_stay_inside_the_calibrated_domain() {
+        eprintln!("config: ΔVtp of 101.9 and 102.1 mV against the ±102 mV domain of the built-in calibration");
+        let built_in = Config::load(None).unwrap();
+        let domain = built_in.calibrated_domain();
+        assert!((domain.tp_max - 0.102).abs() < 1e-12 && (domain.tp_min + 0.102).abs() < 1e-12, "{domain:?}");
+
+        // (1e6 s)^(1/6) = 10, so a = 10.19 mV/s^(1/6) gives 101.9 mV
+        let mut config = built_in.clone();
+        config.set_ageing(Some(0.01019), Some(&[1e6])).unwrap();
+        assert!((config.ageing_states()[0].dvtp - 0.1019).abs() < 1e-9);
+
+        let error = ageing_refusal(Some(0.01021), Some(&[1e6]));
+        assert!(
+            error.starts_with(
+                "--ageing-a 1.021e-2 with --ageing-times 1e6: the state age_1e6s has ΔVtp = 102.100 mV, beyond the \
+                 calibrated domain of -102.0 to +102.0 mV, so the rings could not read it"
+            ),
+            "{error}"
+        );
+
+        // a alone, against the section's last time, (3.15e8 s)^(1/6) = 26.08
+        built_in.clone().set_ageing(Some(0.0039), None).unwrap();
+        let error = ageing_refusal(Some(0.0040), None);
+        assert!(error.starts_with("--ageing-a 4e-3: the state age_3p15e8s has ΔVtp = 104.339 mV"), "{error}");
+    }
+
+    #[test]
+    fn infinite_shift_is_refused() {
+        eprintln!("config: a = 1e308 V/s^(1/6), whose shift overflows");
+        let error = format!("{:#}", ageing_states(1e308, &[1e6]).unwrap_err());
+        assert!(error.contains("the state age_1e6s has ΔVtp = inf V, which is not a finite number"), "{error}");
+        let error = ageing_refusal(Some(1e308), None);
+        assert!(error.starts_with("--ageing-a 1e308: the state age_1e5s has ΔVtp = inf V"), "{error}");
+        let error = ageing_refusal(Some(1e308), Some(&[1e6]));
+        assert!(error.starts_with("--ageing-a 1e308 with --ageing-times 1e6: the state age_1e6s"), "{error}");
+    }
+
+    #[test]
+    fn stress_time_is_held_to_its_limit() {
+        eprintln!("config: stress times of 9.9e9, 1e10 and 1e11 s");
+        let error = ageing_refusal(None, Some(&[1e5, 1e11]));
+        assert!(
+            error.starts_with("--ageing-times 1e5,1e11: the stress time 1e11 s is beyond the limit of 1e10 s"),
+            "{error}"
+        );
+        let error = ageing_refusal(Some(1e-4), Some(&[1e11]));
+        assert!(error.starts_with("--ageing-times 1e11: the stress time 1e11 s"), "{error}");
+
+        // 2 mV * (9.9e9)^(1/6) = 2 mV * 46.34 = 92.7 mV, inside the domain
+        let mut config = Config::load(None).unwrap();
+        config.set_ageing(None, Some(&[9.9e9, MAX_STRESS_TIME])).unwrap();
+        assert!((config.ageing_states()[0].dvtp - 0.09268).abs() < 1e-5, "{:?}", config.ageing_states());
+
+        // below the limit, but 2.3 mV * 46.34 = 106.6 mV lies outside the domain
+        let error = ageing_refusal(Some(2.3e-3), Some(&[9.9e9]));
+        assert!(error.contains("the state age_9p9e9s has ΔVtp = 106.578 mV"), "{error}");
+    }
+
+    #[test]
+    fn ageing_section_is_held_to_the_same_limits() {
+        eprintln!("config: [ageing] sections past the domain, overflowing and past the time limit");
+        let dir = std::env::temp_dir().join(format!("zigringvth-config-ageing-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let file = dir.join("ageing.toml");
+        let section = "a = 2e-3\ntimes = [1e5, 1e7, 3.15e8]";
+        for (replacement, says) in [
+            ("a = 0.01021\ntimes = [1e6]", "the state age_1e6s has ΔVtp = 102.100 mV, beyond the calibrated domain"),
+            ("a = 1e308\ntimes = [1e6]", "the state age_1e6s has ΔVtp = inf V"),
+            ("a = 2e-3\ntimes = [1e11]", "the stress time 1e11 s is beyond the limit of 1e10 s"),
+        ] {
+            std::fs::write(&file, DEFAULT.replace(section, replacement)).unwrap();
+            let error = format!("{:#}", Config::load(Some(&file)).unwrap_err());
+            assert!(error.starts_with(&format!("in {}: in the [ageing] section: {says}", file.display())), "{error}");
+        }
+        std::fs::write(&file, DEFAULT.replace(section, "a = 0.01019\ntimes = [1e6]")).unwrap();
+        assert!(Config::load(Some(&file)).is_ok());
+    }
+
+    #[test]
+    fn unreadable_calibration_fails_the_configuration() {
+        eprintln!("config: a file configuration naming a missing and a garbled calibration");
+        let dir = std::env::temp_dir().join(format!("zigringvth-config-calibration-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let file = dir.join("calibration.toml");
+        let named = "file = \"calibration/sky130_tt_1v80_n11_k10_m30.toml\"";
+        let garbled = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/calibration_garbled.toml");
+        for calibration in [dir.join("missing.toml"), garbled] {
+            std::fs::write(&file, DEFAULT.replace(named, &format!("file = {:?}", calibration.display().to_string())))
+                .unwrap();
+            let error = format!("{:#}", Config::load(Some(&file)).unwrap_err());
+            assert!(
+                error.starts_with(&format!("in {}: in the [calibration] section: ", file.display()))
+                    && error.contains(&calibration.display().to_string()),
+                "{error}"
+            );
+
+            eprintln!("config: the command that writes the calibration loads it all the same");
+            assert!(Config::load_to_calibrate(Some(&file)).is_ok());
+        }
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]

@@ -54,6 +54,11 @@ impl Common {
     fn aged_options(&self, ageing: &Ageing) -> Options {
         Options { ageing_a: ageing.ageing_a, ageing_times: ageing.ageing_times.clone(), ..self.options() }
     }
+
+    /// A report file, by default under BUILD/reports
+    fn report(&self, report: Option<PathBuf>, name: &str) -> PathBuf {
+        report.unwrap_or_else(|| self.build.join("reports").join(name))
+    }
 }
 
 /// Ageing inputs of the commands that write Liberty
@@ -69,7 +74,11 @@ struct Ageing {
 
 #[derive(Subcommand)]
 enum Commands {
-    /// Run the main job: shift study, ring grid, calibration check and acceptance
+    /// Run the main job: shift study, calibration check, acceptance, the Liberty step and the Yosys mapping check
+    ///
+    /// The Liberty step checks the lpflow cells' DC logic, characterises them, and writes the Liberty of the fresh
+    /// and every ageing state with the derates and their OpenSTA scripts. The mapping check maps the isolation design
+    /// onto the fresh Liberty with Yosys and proves it equal to its source.
     Flow {
         #[command(flatten)]
         common: Common,
@@ -102,9 +111,9 @@ enum Commands {
         /// Calibration file (default: the configuration's)
         #[arg(long)]
         calibration: Option<PathBuf>,
-        /// Report file; the JSON record and the histograms are written beside it
-        #[arg(long, default_value = "build/reports/inversion.md")]
-        report: PathBuf,
+        /// Report file; the JSON record and the histograms are written beside it [default: BUILD/reports/inversion.md]
+        #[arg(long)]
+        report: Option<PathBuf>,
         /// Read the ring cell from this netlist in place of the kit's SPICE
         #[arg(long)]
         netlist: Option<PathBuf>,
@@ -142,15 +151,17 @@ enum Commands {
     ShiftStudy {
         #[command(flatten)]
         common: Common,
-        #[arg(long, default_value = "build/reports/shift_method.md")]
-        report: PathBuf,
+        /// Report file [default: BUILD/reports/shift_method.md]
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// Record ring periods at the grid corners for three time steps
     Convergence {
         #[command(flatten)]
         common: Common,
-        #[arg(long, default_value = "build/reports/ring_convergence.md")]
-        report: PathBuf,
+        /// Report file [default: BUILD/reports/ring_convergence.md]
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// Time the ring grid and the cell tables without the cache, and write their sections of the report
     Benchmark {
@@ -159,8 +170,9 @@ enum Commands {
         /// Part to run; a single part keeps the other part's section of the existing report
         #[arg(long, value_enum, default_value = "all")]
         part: benchmark::Part,
-        #[arg(long, default_value = "build/reports/benchmark.md")]
-        report: PathBuf,
+        /// Report file [default: BUILD/reports/benchmark.md]
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// Study the ring geometries (k, m) and the calibrated span, and choose them
     Geometry {
@@ -169,12 +181,12 @@ enum Commands {
         /// Study settings (default: the built-in one, flows/geometry.toml)
         #[arg(long)]
         study: Option<PathBuf>,
-        /// Record of every simulated period, from which the report can be rebuilt
-        #[arg(long, default_value = "build/geometry/study.json")]
-        results: PathBuf,
-        /// Report file; the figures are written beside it
-        #[arg(long, default_value = "build/reports/geometry.md")]
-        report: PathBuf,
+        /// Record of every simulated period, from which the report can be rebuilt [default: BUILD/geometry/study.json]
+        #[arg(long)]
+        results: Option<PathBuf>,
+        /// Report file; the figures are written beside it [default: BUILD/reports/geometry.md]
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// Write the geometry report from a study record, without simulating
     GeometryReport {
@@ -209,9 +221,9 @@ enum Commands {
         corner: Option<String>,
         #[arg(long, default_value = "sky130_fd_sc_hd__lpflow_inputisolatch_1")]
         cell: String,
-        /// Report file; the JSON record is written beside it
-        #[arg(long, default_value = "build/reports/latch_constraints.md")]
-        report: PathBuf,
+        /// Report file; the JSON record is written beside it [default: BUILD/reports/latch_constraints.md]
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// Write the Liberty report from a signoff run and the library record
     LibertyReport {
@@ -319,7 +331,7 @@ fn run(cli: Cli) -> Result<()> {
             let setup = Setup::new(&common.aged_options(&ageing))?;
             zigringvth::liberty::lpflow::libraries(&setup, &common.build).map(|_| ())
         }
-        Commands::Calibrate { common, output } => flow::calibrate(&Setup::new(&common.options())?, output.as_deref()),
+        Commands::Calibrate { common, output } => flow::calibrate(&Setup::to_calibrate(&common.options())?, output.as_deref()),
         Commands::Accept { common, calibration, report, netlist, seed } => {
             let mut setup = Setup::new(&common.options())?;
             if let Some(netlist) = netlist {
@@ -334,7 +346,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             let path = setup.calibration_path(calibration.as_deref());
             let plan = setup.plan()?;
-            flow::accept(&setup, &plan, &path, &report)
+            flow::accept(&setup, &plan, &path, &common.report(report, "inversion.md"))
         }
         Commands::Invert { f0, f1, f2, calibration, config } => {
             invert_command(f0, f1, f2, calibration.as_deref(), config.as_deref())
@@ -342,9 +354,10 @@ fn run(cli: Cli) -> Result<()> {
         Commands::InversionReport { signoff, output } => inversion_report_command(&signoff, &output),
         Commands::ShiftStudy { common, report } => {
             let setup = Setup::new(&common.options())?;
-            flow::shift_study(&setup, &report).map(|_| ())
+            flow::shift_study(&setup, &common.report(report, "shift_method.md")).map(|_| ())
         }
         Commands::Convergence { common, report } => {
+            let report = common.report(report, "ring_convergence.md");
             let setup = Setup::new(&common.options())?;
             let plan = setup.plan()?;
             let cases = convergence::run(&plan, &setup.pool, &setup.config.grid_values())?;
@@ -356,6 +369,8 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Commands::Geometry { common, study, results, report } => {
+            let results = results.unwrap_or_else(|| common.build.join("geometry").join("study.json"));
+            let report = common.report(report, "geometry.md");
             let setup = Setup::new(&common.options())?;
             flow::geometry(&setup, study.as_deref(), &results, &report)
         }
@@ -373,6 +388,7 @@ fn run(cli: Cli) -> Result<()> {
                 (None, Some(corner)) => zigringvth::liberty::lpflow::corner_library(&setup.config, &corner, &common.build)?,
                 (None, None) => anyhow::bail!("name the library by --liberty or --corner"),
             };
+            let report = common.report(report, "latch_constraints.md");
             let record = zigringvth::liberty::latch_bench::run(&setup, &netlist, &liberty, &cell, &report)?;
             print!("{}", zigringvth::liberty::latch_bench::figures(&record)?);
             Ok(())
@@ -388,6 +404,8 @@ fn run(cli: Cli) -> Result<()> {
                 previous,
             })
         }
-        Commands::Benchmark { common, part, report } => benchmark::command(&common.options(), part, &report),
+        Commands::Benchmark { common, part, report } => {
+            benchmark::command(&common.options(), part, &common.report(report, "benchmark.md"))
+        }
     }
 }

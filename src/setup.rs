@@ -35,6 +35,15 @@ impl Setup {
     pub fn new(options: &Options) -> Result<Setup> {
         let mut config = Config::load(options.config.as_deref())?;
         config.set_ageing(options.ageing_a, options.ageing_times.as_deref())?;
+        Setup::with_config(options, config)
+    }
+
+    /// Set up the command that writes the configuration's calibration, which need not exist yet
+    pub fn to_calibrate(options: &Options) -> Result<Setup> {
+        Setup::with_config(options, Config::load_to_calibrate(options.config.as_deref())?)
+    }
+
+    fn with_config(options: &Options, config: Config) -> Result<Setup> {
         let kit = Kit::locate()?;
         let ngspice = Session::start()?.version()?;
         let cache = if options.no_cache {

@@ -8,9 +8,11 @@ use liberty_db::{DefaultCtx, Library};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::Ordering;
 use zigringvth::charz::capacitance_check::{self, CAPACITANCE_BOUND, Comparison};
 use zigringvth::charz::latch::ConstraintKind;
-use zigringvth::charz::cell::{self, ArcPlan, CellPlan};
+use zigringvth::charz::arc::ArcPlan;
+use zigringvth::charz::cell::{self, CellPlan};
 use zigringvth::charz::characterise::{self, point_job};
 use zigringvth::charz::function::Expr;
 use zigringvth::charz::logic;
@@ -21,15 +23,17 @@ use zigringvth::kit::liberty::KitLibrary;
 use zigringvth::kit::{CELLS, Kit, Subckt};
 use zigringvth::charz::constraint::Sequence;
 use zigringvth::liberty::{latch_measure, lpflow};
+use zigringvth::sim::cache::Cache;
 use zigringvth::sim::job::{Job, Measure};
 
+const INVERTER: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 const CLOCK_BUFFER: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
 const ISOLATION_BUFFER: &str = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
 
 /// Cells that the written library must hold
 const CHARACTERISED: [&str; 6] = [
-    "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+    INVERTER,
     CLOCK_BUFFER,
     ISOLATION_BUFFER,
     "sky130_fd_sc_hd__lpflow_inputiso0p_1",
@@ -528,6 +532,49 @@ fn rise_and_fall_match_a_hand_measurement() {
         (rise - fall).abs() > 5.0 * tolerance,
         "rise_transition {rise:e} s and fall_transition {fall:e} s are too close to tell a swap"
     );
+}
+
+#[test]
+fn a_table_point_from_another_build_folder_is_read_from_the_cache() {
+    let (kit, library) = kit();
+    let cache = scratch("cells", "shared-cache");
+    let builds = [scratch("cells", "first-build"), scratch("cells", "second-build")];
+    let label = format!("* netlist {}/{INVERTER}.spice\n", lpflow::FRESH_STATE);
+    let mut decks = Vec::new();
+    let mut edges = Vec::new();
+    for (index, build) in builds.iter().enumerate() {
+        // Write the netlist into this build folder's state folder
+        let plan = plan(&kit, &library, INVERTER, source(INVERTER), &build.join(lpflow::FRESH_STATE));
+        let arc = &plan.arcs[0];
+        let (slew, load) = (arc.grid.index_1[0], arc.grid.index_2[0]);
+        eprintln!("moved build: {INVERTER} {} at ({slew} ns, {load} pF) from {}", arc.name(), build.display());
+
+        // Name the netlist by state and file, never by the build folder
+        let deck = plan.arc_deck(&kit, arc).unwrap();
+        assert!(deck.contains(&label), "the deck does not name its netlist as {}", label.trim());
+        assert!(!deck.contains(&build.display().to_string()), "the deck names the build folder {}", build.display());
+
+        // Run the point through a pool of this build folder on the shared cache
+        let job = point_job(&library.header, &plan, arc, &deck, slew, load, None).unwrap();
+        let mut pool = pool(1, build);
+        pool.cache = Some(Cache::open(&cache, "45").unwrap());
+        let (outcomes, simulated) = pool.run_noting("moved build", &[job]).unwrap();
+        let count = pool.simulated.load(Ordering::SeqCst);
+        eprintln!("  simulated {count}, read from the cache {}", simulated.iter().filter(|s| !**s).count());
+        let from_cache = index > 0;
+        assert_eq!(simulated, [!from_cache], "build {}", index + 1);
+        assert_eq!(count, usize::from(!from_cache), "build {}", index + 1);
+        decks.push(deck);
+        edges.push(outcomes[0].edge().unwrap().clone());
+    }
+
+    // Require the same deck and the same figures from both folders
+    assert_eq!(decks[0], decks[1]);
+    assert_eq!(edges[0], edges[1]);
+    eprintln!("  cell_rise {:.3} ps, cell_fall {:.3} ps from both folders", edges[0].cell_rise * 1e12, edges[0].cell_fall * 1e12);
+    for folder in builds.iter().chain([&cache]) {
+        std::fs::remove_dir_all(folder).unwrap();
+    }
 }
 
 /// One table of a library: where it sits, its index and its rows

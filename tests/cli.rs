@@ -243,3 +243,116 @@ fn bad_ageing_options_are_refused_before_any_simulation() {
         }
     }
 }
+
+#[test]
+fn ageing_states_past_the_calibration_are_refused_before_any_simulation() {
+    let cases: [(&[&str], &str); 4] = [
+        (
+            &["--ageing-a", "0.01021", "--ageing-times", "1e6"],
+            "--ageing-a 1.021e-2 with --ageing-times 1e6: the state age_1e6s has ΔVtp = 102.100 mV, beyond the \
+             calibrated domain of -102.0 to +102.0 mV, so the rings could not read it",
+        ),
+        (&["--ageing-a", "0.004"], "--ageing-a 4e-3: the state age_3p15e8s has ΔVtp = 104.339 mV"),
+        (&["--ageing-a", "1e308"], "--ageing-a 1e308: the state age_1e5s has ΔVtp = inf V, which is not a finite number"),
+        (&["--ageing-times", "1e5,1e11"], "--ageing-times 1e5,1e11: the stress time 1e11 s is beyond the limit of 1e10 s"),
+    ];
+
+    // Run in the project, which holds the calibration file, and elsewhere, where the built-in copy is read
+    let elsewhere = std::env::temp_dir().join(format!("zigringvth-cli-domain-{}", std::process::id()));
+    std::fs::create_dir_all(&elsewhere).unwrap();
+    let build = elsewhere.join("build");
+    for folder in [std::path::Path::new(env!("CARGO_MANIFEST_DIR")), elsewhere.as_path()] {
+        for command in ["flow", "liberty"] {
+            for (options, says) in &cases {
+                let mut args = vec![command, "-j", "1", "--build", build.to_str().unwrap()];
+                args.extend_from_slice(options);
+                let started = std::time::Instant::now();
+                let (ok, stdout, stderr) = zigringvth_in(folder, &args);
+                let seconds = started.elapsed().as_secs_f64();
+                eprintln!("ageing domain: zigringvth {} in {} refused in {seconds:.2} s", args.join(" "), folder.display());
+                assert!(!ok, "{stdout}{stderr}");
+                assert!(stderr.contains(says), "{stderr}");
+
+                // Check that nothing started: no build folder, so no cache and no run folder
+                assert!(!build.exists(), "{} was made: {stderr}", build.display());
+                assert!(!stderr.contains("step 1") && stdout.is_empty(), "{stdout}{stderr}");
+                assert!(seconds < 10.0, "the refusal took {seconds:.1} s");
+            }
+        }
+    }
+}
+
+#[test]
+fn ageing_section_past_the_calibration_is_refused_before_any_simulation() {
+    eprintln!("ageing domain: a configuration whose [ageing] section reaches 102.1 mV, and one with no calibration");
+    let folder = std::env::temp_dir().join(format!("zigringvth-cli-section-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let build = folder.join("build");
+    let config = folder.join("aged.toml");
+    let calibration = committed_path().display().to_string();
+    let text = zigringvth::config::DEFAULT
+        .replace("times = [1e5, 1e7, 3.15e8]", "times = [1e6]")
+        .replace("a = 2e-3", "a = 0.01021")
+        .replace("calibration/sky130_tt_1v80_n11_k10_m30.toml", &calibration);
+    let missing = folder.join("missing.toml").display().to_string();
+    for (text, says) in [
+        (text.clone(), "in the [ageing] section: the state age_1e6s has ΔVtp = 102.100 mV".to_string()),
+        (text.replace(&calibration, &missing), format!("in the [calibration] section: reading calibration file {missing}")),
+    ] {
+        std::fs::write(&config, text).unwrap();
+        let (ok, stdout, stderr) =
+            zigringvth_in(&folder, &["flow", "-j", "1", "--build", build.to_str().unwrap(), "--config", config.to_str().unwrap()]);
+        eprintln!("ageing domain: {}", stderr.trim_end());
+        assert!(!ok, "{stdout}{stderr}");
+        assert!(stderr.contains(&format!("in {}: {says}", config.display())), "{stderr}");
+        assert!(!build.exists(), "{} was made: {stderr}", build.display());
+    }
+}
+
+#[test]
+fn flow_help_names_the_liberty_step() {
+    let (ok, stdout, stderr) = zigringvth(&["flow", "--help"]);
+    eprintln!("flow --help: {}", stdout.lines().next().unwrap_or(""));
+    assert!(ok, "{stderr}");
+    for says in ["the Liberty step", "Yosys mapping check", "every ageing state", "derates", "OpenSTA scripts"] {
+        assert!(stdout.contains(says), "flow --help does not name {says}: {stdout}");
+    }
+
+    // the short help and the command list carry the first line
+    let (_, list, _) = zigringvth(&["--help"]);
+    assert!(list.lines().any(|line| line.contains("flow") && line.contains("the Liberty step")), "{list}");
+}
+
+#[test]
+fn report_defaults_follow_the_build_folder() {
+    for (command, says) in [
+        ("accept", "[default: BUILD/reports/inversion.md]"),
+        ("shift-study", "[default: BUILD/reports/shift_method.md]"),
+        ("convergence", "[default: BUILD/reports/ring_convergence.md]"),
+        ("benchmark", "[default: BUILD/reports/benchmark.md]"),
+        ("geometry", "[default: BUILD/reports/geometry.md]"),
+        ("geometry", "[default: BUILD/geometry/study.json]"),
+        ("latch-constraints", "[default: BUILD/reports/latch_constraints.md]"),
+    ] {
+        let (ok, stdout, stderr) = zigringvth(&[command, "--help"]);
+        eprintln!("{command} --help: {says}");
+        assert!(ok, "{stderr}");
+        assert!(stdout.contains(says), "{stdout}");
+        assert!(!stdout.contains("[default: build/reports"), "{stdout}");
+    }
+}
+
+#[test]
+fn a_report_lands_in_the_named_build_folder() {
+    let folder = std::env::temp_dir().join(format!("zigringvth-cli-report-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let build = folder.join("elsewhere");
+
+    eprintln!("report defaults: shift-study --build {} from a folder of its own", build.display());
+    let (ok, stdout, stderr) = zigringvth_in(&folder, &["shift-study", "-j", "2", "--build", build.to_str().unwrap()]);
+    assert!(ok, "{stdout}{stderr}");
+    assert!(build.join("reports/shift_method.md").is_file(), "{stderr}");
+    assert!(!folder.join("build").exists(), "a report went to ./build: {stderr}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Duration;
 use zigringvth::liberty::mapping::{self, LibraryCells, LibraryText, ProofFailure};
-use zigringvth::liberty::report;
+use zigringvth::liberty::sample;
 
 const WRITTEN: &str = "build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib";
 const ISOLATION_CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4"];
@@ -216,7 +216,7 @@ fn sample_is_the_written_text() {
     let text = std::fs::read_to_string(&liberty).unwrap();
     for cell in ISOLATION_CELLS {
         eprintln!("mapping: sample of {cell} cut from {}", liberty.display());
-        let sample = report::sample(&text, cell, "Excerpt").unwrap_or_else(|e| panic!("{e:#}"));
+        let sample = sample::sample(&text, cell, "Excerpt").unwrap_or_else(|e| panic!("{e:#}"));
         let body = sample.strip_prefix("/* Excerpt */\n").unwrap().strip_suffix("\n}\n").unwrap();
         assert!(text.starts_with(&body[..body.find("    cell (").unwrap()]), "the sample's header is not the file's");
         let cell_text = &body[body.find("    cell (").unwrap()..];

@@ -3,10 +3,11 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
-use zigringvth::charz::cell::ArcKind;
+use zigringvth::charz::arc::ArcKind;
 use zigringvth::charz::function::Sense;
 use zigringvth::config::{AgeingState, state_name};
 use zigringvth::kit::liberty::KitLibrary;
+use zigringvth::liberty::derate_scripts::{self, Script};
 use zigringvth::liberty::derates::{self, DerateRow, Edge};
 use zigringvth::liberty::lpflow::{self, FRESH_LIBRARY};
 
@@ -110,7 +111,7 @@ fn assert_clean(what: &str, (success, printed): (bool, String)) {
 #[test]
 fn flow_scripts_read_without_warning() {
     let library = fresh_library();
-    let folder = derates::script_path(&build(), "STATE").parent().unwrap().to_path_buf();
+    let folder = Script::Bound.path(&build(), "STATE").parent().unwrap().to_path_buf();
     eprintln!("sta: derate scripts that the flow wrote in {}", folder.display());
     let mut scripts: Vec<PathBuf> = std::fs::read_dir(&folder)
         .unwrap_or_else(|error| panic!("the derate folder {} cannot be read ({error}); run `zigringvth flow` first", folder.display()))
@@ -152,7 +153,7 @@ fn made_up_script_for_every_fresh_cell_reads_without_warning() {
             rows.push(row(&at, name, &label, sense, kind, Edge::Fall, factor + 0.005));
         }
     }
-    let script_text = derates::sta_script(FRESH_LIBRARY, &at, "made-up rows of the sta test", &rows).unwrap();
+    let script_text = derate_scripts::text(FRESH_LIBRARY, &at, "made-up rows of the sta test", &rows, Script::Bound).unwrap();
     eprintln!("sta: made-up script over {} cells and {} rows", names.len(), rows.len());
     for name in &names {
         let target = format!("[get_lib_cells {FRESH_LIBRARY}/{name}]");
@@ -191,7 +192,7 @@ fn derate_lands_on_the_input_edge_that_causes_the_output_edge() {
         row(&at, INVERTER, "A->Y", Sense::Negative, ArcKind::Combinational, Edge::Fall, 1.0),
     ];
     let script = scratch.join("derate.tcl");
-    std::fs::write(&script, derates::sta_script(FRESH_LIBRARY, &at, "made-up rows of the sta test", &rows).unwrap()).unwrap();
+    std::fs::write(&script, derate_scripts::text(FRESH_LIBRARY, &at, "made-up rows of the sta test", &rows, Script::Bound).unwrap()).unwrap();
 
     let report = |label: &str, edge: &str| {
         format!("puts \"###{label}\"\nreport_checks -unconstrained -{edge}_from [get_ports a] -digits 6\n")
@@ -235,11 +236,96 @@ fn script_for_a_cell_outside_the_library_is_caught() {
     ];
     let scratch = scratch("outside");
     let script = scratch.join("derate.tcl");
-    std::fs::write(&script, derates::sta_script(FRESH_LIBRARY, &at, "made-up rows of the sta test", &rows).unwrap()).unwrap();
+    std::fs::write(&script, derate_scripts::text(FRESH_LIBRARY, &at, "made-up rows of the sta test", &rows, Script::Bound).unwrap()).unwrap();
 
     eprintln!("sta: a derate on nokit_inv_1, which the fresh library does not hold, must draw a warning");
     let (_, printed) = read_with_script(&library, &script, &scratch);
     let found = complaints(&printed);
     assert!(found.iter().any(|line| line.contains("nokit_inv_1")), "sta took the unknown cell silently:\n{printed}");
+    std::fs::remove_dir_all(&scratch).unwrap();
+}
+
+/// Latest and earliest arrival at the chain's output for a rising and a falling input, in ns
+struct Arrivals {
+    rise_late: f64,
+    rise_early: f64,
+    fall_late: f64,
+    fall_early: f64,
+}
+
+/// Time the six-inverter chain at a 1.0 ns input slew and a 0.05 pF load, with a derate script if given
+fn chain_arrivals(library: &Path, script: Option<&Path>, folder: &Path, name: &str) -> Arrivals {
+    let report = |label: &str, edge: &str, delay: &str| {
+        format!("puts \"###{label}\"\nreport_checks -unconstrained -path_delay {delay} -{edge}_from [get_ports a] -to [get_ports y] -digits 6\n")
+    };
+    let source = script.map_or(String::new(), |path| format!("source {}\n", path.display()));
+    let commands = folder.join(format!("{name}.tcl"));
+    std::fs::write(
+        &commands,
+        format!(
+            "read_liberty {}\nread_verilog {}\nlink_design inverter_chain\n\
+             set_input_transition 1.0 [get_ports a]\nset_load 0.05 [get_ports y]\n{source}{}{}{}{}",
+            library.display(),
+            root().join("tests/cases/inverter_chain.v").display(),
+            report("rise late", "rise", "max"),
+            report("rise early", "rise", "min"),
+            report("fall late", "fall", "max"),
+            report("fall early", "fall", "min"),
+        ),
+    )
+    .unwrap();
+    let (success, printed) = run_sta(&commands);
+    assert!(success, "sta failed on {name}:\n{printed}");
+    assert!(complaints(&printed).is_empty(), "sta complained on {name}:\n{printed}");
+    Arrivals {
+        rise_late: arrival(&printed, "rise late"),
+        rise_early: arrival(&printed, "rise early"),
+        fall_late: arrival(&printed, "fall late"),
+        fall_early: arrival(&printed, "fall early"),
+    }
+}
+
+#[test]
+fn bounding_script_times_the_chain_outside_the_aged_library() {
+    let library = fresh_library();
+    let scratch = scratch("chain");
+    let fresh = chain_arrivals(&library, None, &scratch, "fresh");
+    eprintln!(
+        "sta: six clkinvkapwr_1 at 1.0 ns and 0.05 pF, fresh: rising input {:.1} ps, falling input {:.1} ps",
+        fresh.rise_late * 1e3,
+        fresh.fall_late * 1e3
+    );
+    assert!((fresh.rise_late - fresh.rise_early).abs() < 1e-6, "one library times min and max alike");
+
+    let states = lpflow::states(&zigringvth::config::Config::load(None).unwrap());
+    for state in states.iter().filter(|s| s.ageing.is_some()) {
+        let name = state.corner();
+        let aged = chain_arrivals(&state.path(&build()), None, &scratch, name);
+        let bound = chain_arrivals(&library, Some(&Script::Bound.path(&build(), name)), &scratch, &format!("{name}_bound"));
+        let fitted = chain_arrivals(&library, Some(&Script::Fitted.path(&build(), name)), &scratch, &format!("{name}_fitted"));
+
+        // Print each script's arrivals against the aged library's
+        for (input, aged_late, aged_early, bound_late, bound_early, fitted_late, fitted_early) in [
+            ("rising", aged.rise_late, aged.rise_early, bound.rise_late, bound.rise_early, fitted.rise_late, fitted.rise_early),
+            ("falling", aged.fall_late, aged.fall_early, bound.fall_late, bound.fall_early, fitted.fall_late, fitted.fall_early),
+        ] {
+            let pct = |script: f64, aged: f64| (script / aged - 1.0) * 100.0;
+            eprintln!(
+                "sta: {name}, {input} input: aged {:.1} ps; bound late {:.1} ps ({:+.2} %), early {:.1} ps ({:+.2} %); \
+                 fitted late {:.1} ps ({:+.2} %), early {:.1} ps ({:+.2} %)",
+                aged_late * 1e3,
+                bound_late * 1e3,
+                pct(bound_late, aged_late),
+                bound_early * 1e3,
+                pct(bound_early, aged_early),
+                fitted_late * 1e3,
+                pct(fitted_late, aged_late),
+                fitted_early * 1e3,
+                pct(fitted_early, aged_early),
+            );
+            assert!(bound_late >= aged_late, "{name}, {input} input: the bound's late arrival {bound_late} ns is before the aged {aged_late} ns");
+            assert!(bound_early <= aged_early, "{name}, {input} input: the bound's early arrival {bound_early} ns is after the aged {aged_early} ns");
+        }
+    }
     std::fs::remove_dir_all(&scratch).unwrap();
 }

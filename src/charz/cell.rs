@@ -1,5 +1,6 @@
 // Cells as the characteriser sees them
 
+use crate::charz::arc::{ArcKind, ArcPlan};
 use crate::charz::function::{self, Expr, Sense};
 use crate::charz::latch::{self, LatchPlan};
 use crate::charz::netlist::{GateShift, Source};
@@ -8,7 +9,6 @@ use crate::kit::liberty::{self as kit_liberty, KitLibrary};
 use crate::kit::{Kit, Subckt};
 use crate::sim::deck::render;
 use anyhow::{Context, Result, anyhow, bail};
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -16,65 +16,16 @@ const DC_TEMPLATE: &str = include_str!("../../decks/cell_dc.sp");
 const ARC_TEMPLATE: &str = include_str!("../../decks/cell_arc.sp");
 const LATCH_TEMPLATE: &str = include_str!("../../decks/latch.sp");
 
-/// Liberty timing_type of a delay arc
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
-pub enum ArcKind {
-    Combinational,
-    /// The output follows the data when the enable rises, as a latch opens
-    RisingEdge,
-}
-
-impl ArcKind {
-    pub fn timing_type(self) -> &'static str {
-        match self {
-            ArcKind::Combinational => "combinational",
-            ArcKind::RisingEdge => "rising_edge",
-        }
-    }
-}
-
-/// A delay arc with the side inputs that let it switch
-#[derive(Debug, Clone, PartialEq)]
-pub struct ArcPlan {
-    pub related: String,
-    pub output: String,
-    pub side: BTreeMap<String, bool>,
-    pub sense: Sense,
-    pub kind: ArcKind,
-    pub grid: Grid,
-}
-
-impl ArcPlan {
-    pub fn timing_type(&self) -> &'static str {
-        self.kind.timing_type()
-    }
-
-    pub fn timing_sense(&self) -> &'static str {
-        match self.sense {
-            Sense::Positive => "positive_unate",
-            Sense::Negative => "negative_unate",
-            Sense::None => "non_unate",
-        }
-    }
-
-    pub fn name(&self) -> String {
-        format!("{}->{}", self.related, self.output)
-    }
-
-    pub fn side_text(&self) -> String {
-        if self.side.is_empty() {
-            return "no side inputs".to_string();
-        }
-        self.side.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect::<Vec<_>>().join(" ")
-    }
-}
-
 #[derive(Debug, Clone)]
 pub struct CellPlan {
     pub kit: kit_liberty::Cell,
     pub subckt: Subckt,
     pub source: Source,
     pub netlist: PathBuf,
+    /// The netlist as the decks name it, so that a build folder at another path hits the same cache entries. A plan
+    /// from `plans` gives its state and file name (tt/NAME.spice), and any other plan the name of the file's folder
+    /// and the file name.
+    pub netlist_label: String,
     pub output: String,
     pub function: Expr,
     pub arcs: Vec<ArcPlan>,
@@ -153,6 +104,7 @@ impl CellPlan {
             subckt,
             source,
             netlist: netlist.to_path_buf(),
+            netlist_label: label(netlist),
             output,
             function,
             arcs,
@@ -205,7 +157,7 @@ impl CellPlan {
             &[
                 ("cell", self.name().to_string()),
                 ("models", kit.include_lines()),
-                ("path", self.netlist.display().to_string()),
+                ("path", self.netlist_label.clone()),
                 ("netlist", self.netlist_text()?),
                 ("supplies", self.supply_lines()),
                 ("inputs", inputs),
@@ -228,7 +180,7 @@ impl CellPlan {
                 ("arc", arc.name()),
                 ("side", arc.side_text()),
                 ("models", kit.include_lines()),
-                ("path", self.netlist.display().to_string()),
+                ("path", self.netlist_label.clone()),
                 ("netlist", self.netlist_text()?),
                 ("supplies", self.supply_lines()),
                 ("input", arc.related.to_lowercase()),
@@ -249,7 +201,7 @@ impl CellPlan {
             &[
                 ("cell", self.name().to_string()),
                 ("models", kit.include_lines()),
-                ("path", self.netlist.display().to_string()),
+                ("path", self.netlist_label.clone()),
                 ("netlist", self.netlist_text()?),
                 ("supplies", self.supply_lines()),
                 ("data", latch.data.to_lowercase()),
@@ -304,6 +256,15 @@ fn arcs(kit: &kit_liberty::Cell, output: &str, function: &Expr) -> Result<Vec<Ar
     Ok(plans)
 }
 
+/// Folder name and file name of a netlist, or the file name alone where the path has no folder
+fn label(path: &Path) -> String {
+    let file = path.file_name().map_or_else(|| path.display().to_string(), |name| name.to_string_lossy().into_owned());
+    match path.parent().and_then(Path::file_name) {
+        Some(folder) => format!("{}/{file}", folder.to_string_lossy()),
+        None => file,
+    }
+}
+
 /// Build every cell's plan and write its netlist file for one state
 pub fn plans(
     kit: &Kit,
@@ -318,7 +279,13 @@ pub fn plans(
         let subckt = crate::charz::netlist::subckt(kit, name, *source).with_context(|| format!("netlist of {name}"))?;
         let path = crate::charz::netlist::write(folder, &subckt, *source, state, shift)
             .with_context(|| format!("netlist of {name} for the {state} state"))?;
-        plans.push(CellPlan::new(library, name, subckt, *source, &path).with_context(|| format!("cell {name}"))?);
+        let mut plan = CellPlan::new(library, name, subckt, *source, &path).with_context(|| format!("cell {name}"))?;
+
+        // Name the netlist by its state, wherever the build folder lies
+        if let Some(file) = path.file_name() {
+            plan.netlist_label = label(&Path::new(state).join(file));
+        }
+        plans.push(plan);
     }
     Ok(plans)
 }

@@ -1,9 +1,11 @@
 // NLDM tables and pin capacitance
 
-use crate::charz::cell::{ArcKind, ArcPlan, CellPlan};
+use crate::charz::arc::{ArcKind, ArcPlan};
+use crate::charz::cell::CellPlan;
 use crate::charz::constraint;
 use crate::charz::function::Sense;
-use crate::charz::latch::{self, LatchTables};
+use crate::charz::latch::LatchTables;
+use crate::charz::opening;
 use crate::charz::refine::{self, Grid, Limits, Refinement};
 use crate::charz::table::Bound;
 use crate::kit::Kit;
@@ -136,7 +138,7 @@ fn arc_job(
     expected: Option<(f64, f64)>,
 ) -> Result<Job> {
     match (arc.kind, &plan.latch) {
-        (ArcKind::RisingEdge, Some(latch)) => latch::opening_job(header, plan, latch, deck, slew, load, expected),
+        (ArcKind::RisingEdge, Some(latch)) => opening::opening_job(header, plan, latch, deck, slew, load, expected),
         _ => {
             let mut job = point_job(header, plan, arc, deck, slew, load, expected)?;
             if (slew, load) == charge_point(arc) {
@@ -157,7 +159,7 @@ pub fn charge_point(arc: &ArcPlan) -> (f64, f64) {
 /// The delays and slews of one point's outcome
 fn arc_result(header: &Header, plan: &CellPlan, arc: &ArcPlan, outcome: &Outcome) -> Result<EdgeResult> {
     match (arc.kind, &plan.latch) {
-        (ArcKind::RisingEdge, Some(_)) => latch::opening_result(header, plan, outcome.runs()?),
+        (ArcKind::RisingEdge, Some(_)) => opening::opening_result(header, plan, outcome.runs()?),
         _ => Ok(outcome.edge()?.clone()),
     }
 }

@@ -1,6 +1,7 @@
 // Made-up cells for unit tests
 
-use crate::charz::cell::{ArcKind, ArcPlan, CellPlan};
+use crate::charz::arc::{ArcKind, ArcPlan};
+use crate::charz::cell::CellPlan;
 use crate::charz::characterise::{ArcTables, CellTables, PinCapacitance};
 use crate::charz::function::{Expr, Sense};
 use crate::charz::latch::{ConstraintKind, ConstraintTable, LatchPlan, LatchTables, PulseWidth};
@@ -100,6 +101,7 @@ pub fn inverter() -> CellTables {
         subckt: Subckt { name: "nokit_inv".into(), ports: vec![], devices: vec![], sources: vec![] },
         source: Source::KitSpice,
         netlist: "nokit_inv.spice".into(),
+        netlist_label: "nokit_inv.spice".into(),
         output: "Y".into(),
         function: Expr::parse("!A").unwrap(),
         arcs: vec![arc.clone()],
@@ -218,6 +220,7 @@ pub fn latch() -> CellTables {
         subckt: Subckt { name: "nokit_latch".into(), ports: vec![], devices: vec![], sources: vec![] },
         source: Source::KitSpice,
         netlist: "nokit_latch.spice".into(),
+        netlist_label: "nokit_latch.spice".into(),
         output: "Q".into(),
         function: Expr::parse("IQ").unwrap(),
         arcs: arcs.clone(),

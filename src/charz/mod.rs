@@ -1,5 +1,6 @@
 // Cell characterisation
 
+pub mod arc;
 pub mod capacitance_check;
 pub mod cell;
 pub mod characterise;
@@ -10,6 +11,7 @@ pub mod logic;
 #[cfg(test)]
 pub mod made_up;
 pub mod netlist;
+pub mod opening;
 pub mod refine;
 pub mod search;
 pub mod table;

@@ -1,10 +1,11 @@
 // Ageing derates
 
-use crate::charz::cell::ArcKind;
+use crate::charz::arc::ArcKind;
 use crate::charz::characterise::CellTables;
 use crate::charz::function::Sense;
 use crate::charz::table::Table;
 use crate::config::AgeingState;
+use crate::liberty::writer;
 use crate::report;
 use anyhow::{Result, anyhow, bail};
 use std::path::{Path, PathBuf};
@@ -31,11 +32,7 @@ const CSV_COLUMNS: [&str; 13] = [
 ];
 
 pub fn csv_path(build: &Path) -> PathBuf {
-    build.join("derates/derates.csv")
-}
-
-pub fn script_path(build: &Path, state: &str) -> PathBuf {
-    build.join("lib/derates").join(format!("derate_{state}.tcl"))
+    build.join("lib/derates/derates.csv")
 }
 
 /// Output edge of an arc, or the input edge that OpenSTA keys a derate on
@@ -106,7 +103,7 @@ pub struct ArcDelays {
 }
 
 impl ArcDelays {
-    fn table(&self, edge: Edge) -> &Table {
+    pub fn table(&self, edge: Edge) -> &Table {
         match edge {
             Edge::Rise => &self.cell_rise,
             Edge::Fall => &self.cell_fall,
@@ -122,13 +119,19 @@ pub fn arc_delays(cells: &[CellTables]) -> Result<Vec<ArcDelays>> {
             let [cell_rise, cell_fall, ..] = arc.refinement.tables.as_slice() else {
                 bail!("{} {} has {} tables, not cell_rise and cell_fall", cell.plan.name(), arc.arc.name(), arc.refinement.tables.len());
             };
+            // Take the values as the file holds them, so that a bound holds for what OpenSTA reads
+            let written = |table: &Table| {
+                let mut rounded = table.clone();
+                rounded.values.iter_mut().for_each(|v| *v = writer::as_written(*v));
+                rounded
+            };
             arcs.push(ArcDelays {
                 cell: cell.plan.name().to_string(),
                 arc: arc.arc.name(),
                 sense: arc.arc.sense,
                 kind: arc.arc.kind,
-                cell_rise: cell_rise.clone(),
-                cell_fall: cell_fall.clone(),
+                cell_rise: written(cell_rise),
+                cell_fall: written(cell_fall),
             });
         }
     }
@@ -159,6 +162,42 @@ pub fn above_floor(slew: f64, fresh: f64) -> bool {
     fresh >= FLOOR_SLEW_SHARE * slew && fresh >= FLOOR_DELAY
 }
 
+/// A fresh table point with its aged value, in ns
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub slew: f64,
+    pub load: f64,
+    pub fresh: f64,
+    pub aged: f64,
+}
+
+impl Point {
+    pub fn above_floor(&self) -> bool {
+        above_floor(self.slew, self.fresh)
+    }
+
+    pub fn ratio(&self) -> f64 {
+        self.aged / self.fresh
+    }
+}
+
+/// Every point of the fresh table with the aged value at the same index values
+pub fn points(fresh: &Table, aged: &Table) -> Result<Vec<Point>> {
+    let mut points = Vec::new();
+    for (i, &slew) in fresh.index_1.iter().enumerate() {
+        for (j, &load) in fresh.index_2.iter().enumerate() {
+            // Match the aged point by exact index values, because the aged grid starts from the fresh one
+            let aged_i = aged.index_1.iter().position(|&x| x == slew);
+            let aged_j = aged.index_2.iter().position(|&y| y == load);
+            let (Some(aged_i), Some(aged_j)) = (aged_i, aged_j) else {
+                bail!("the aged table has no point at the fresh point ({slew} ns, {load} pF)");
+            };
+            points.push(Point { slew, load, fresh: fresh.value(i, j), aged: aged.value(aged_i, aged_j) });
+        }
+    }
+    Ok(points)
+}
+
 struct Ratio {
     derate: f64,
     least: f64,
@@ -171,26 +210,12 @@ fn ratio(fresh: &Table, aged: &Table) -> Result<Ratio> {
     let (mut cross, mut square) = (0.0, 0.0);
     let (mut least, mut greatest) = (f64::INFINITY, f64::NEG_INFINITY);
     let mut points = 0;
-    for (i, &slew) in fresh.index_1.iter().enumerate() {
-        for (j, &load) in fresh.index_2.iter().enumerate() {
-            // Match the aged point by exact index values, because the aged grid starts from the fresh one
-            let aged_i = aged.index_1.iter().position(|&x| x == slew);
-            let aged_j = aged.index_2.iter().position(|&y| y == load);
-            let (Some(aged_i), Some(aged_j)) = (aged_i, aged_j) else {
-                bail!("the aged table has no point at the fresh point ({slew} ns, {load} pF)");
-            };
-
-            let before = fresh.value(i, j);
-            if !above_floor(slew, before) {
-                continue;
-            }
-            let after = aged.value(aged_i, aged_j);
-            cross += after * before;
-            square += before * before;
-            least = least.min(after / before);
-            greatest = greatest.max(after / before);
-            points += 1;
-        }
+    for point in self::points(fresh, aged)?.iter().filter(|p| p.above_floor()) {
+        cross += point.aged * point.fresh;
+        square += point.fresh * point.fresh;
+        least = least.min(point.ratio());
+        greatest = greatest.max(point.ratio());
+        points += 1;
     }
 
     if points == 0 {
@@ -207,7 +232,7 @@ fn ratio(fresh: &Table, aged: &Table) -> Result<Ratio> {
     Ok(Ratio { derate, least, greatest, points })
 }
 
-fn locate(state: &str, cell: &str, arc: &str, edge: Edge) -> String {
+pub fn locate(state: &str, cell: &str, arc: &str, edge: Edge) -> String {
     format!("state {state}, {cell} {arc}, {} edge", edge.word())
 }
 
@@ -372,83 +397,8 @@ pub fn input_edges(sense: Sense, kind: ArcKind, output: Edge) -> Vec<Edge> {
     }
 }
 
-/// A name that get_lib_cells takes literally
-fn check_tcl_name(name: &str) -> Result<()> {
-    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-        bail!("`{name}` is not a plain library or cell name, so the script cannot name it");
-    }
-    Ok(())
-}
-
-/// OpenSTA script that derates the fresh library's cells to one state
-pub fn sta_script(library: &str, state: &AgeingState, run: &str, rows: &[DerateRow]) -> Result<String> {
-    check_tcl_name(library)?;
-    if run.contains('\n') {
-        bail!("the run line holds a line break, which would end the script's comment");
-    }
-    let own: Vec<&DerateRow> = rows.iter().filter(|r| r.state == state.name).collect();
-    if own.is_empty() {
-        bail!("there is no derate row of state {}", state.name);
-    }
-    if let Some(row) = own.iter().find(|r| r.seconds != state.seconds || r.dvtp_mv != state.dvtp * 1e3) {
-        bail!(
-            "a row of state {} has t = {:e} s and dVtp = {:.3} mV, but the state has {:e} s and {:.3} mV",
-            state.name,
-            row.seconds,
-            row.dvtp_mv,
-            state.seconds,
-            state.dvtp * 1e3
-        );
-    }
-    if let Some(row) = own.iter().find(|r| !(r.derate > 0.0)) {
-        bail!("{}: the derate {} is not positive", locate(&state.name, &row.cell, &row.arc, row.edge), row.derate);
-    }
-
-    let mut text = format!(
-        "# Cell delay derates of state {} for the fresh library {library}\n\
-         # t = {:e} s, dVtp = {:.1} mV, dVtn = {:.1} mV\n\
-         # Run: {run}\n",
-        state.name,
-        state.seconds,
-        state.dvtp * 1e3,
-        state.dvtn * 1e3
-    );
-    text.push_str("# OpenSTA keys -rise and -fall on the arc's input edge, so each output edge is placed on its input edge\n");
-
-    let mut cells: Vec<&str> = Vec::new();
-    for row in &own {
-        if !cells.contains(&row.cell.as_str()) {
-            cells.push(&row.cell);
-        }
-    }
-    for cell in cells {
-        check_tcl_name(cell)?;
-        text.push('\n');
-        for edge in [Edge::Rise, Edge::Fall] {
-            let derates: Vec<f64> = own
-                .iter()
-                .filter(|r| r.cell == cell && input_edges(r.sense, r.kind, r.edge).contains(&edge))
-                .map(|r| r.derate)
-                .collect();
-            if derates.is_empty() {
-                text.push_str(&format!("# {cell}: no delay arc starts on a {} input\n", edge.word()));
-                continue;
-            }
-            let late = derates.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-            let early = derates.iter().copied().fold(f64::INFINITY, f64::min);
-            for (which, value) in [("late", late), ("early", early)] {
-                text.push_str(&format!(
-                    "set_timing_derate -cell_delay -{which} -{} {value} [get_lib_cells {library}/{cell}]\n",
-                    edge.word()
-                ));
-            }
-        }
-    }
-    Ok(text)
-}
-
 /// Rows of one state in the order they came, with its name, time and shifts
-fn by_state(rows: &[DerateRow]) -> Vec<(&DerateRow, Vec<&DerateRow>)> {
+pub(crate) fn by_state(rows: &[DerateRow]) -> Vec<(&DerateRow, Vec<&DerateRow>)> {
     let mut states: Vec<(&DerateRow, Vec<&DerateRow>)> = Vec::new();
     for row in rows {
         match states.iter_mut().find(|(first, _)| first.state == row.state) {
@@ -481,7 +431,7 @@ fn by_arc<'a>(rows: &[&'a DerateRow]) -> Result<Vec<(&'a DerateRow, &'a DerateRo
     Ok(arcs)
 }
 
-fn state_text(row: &DerateRow) -> String {
+pub(crate) fn state_text(row: &DerateRow) -> String {
     format!("t = {:e} s, ΔVtp = {:.1} mV, ΔVtn = {:.1} mV", row.seconds, row.dvtp_mv, row.dvtn_mv)
 }
 
@@ -500,12 +450,7 @@ pub fn report_text(rows: &[DerateRow], run: &str) -> Result<String> {
          A point is used only when its fresh delay is at least {:.0} % of its input slew and at least {} ps, \
          because below that the delay is a small difference of two edges. \
          The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. \
-         The derates were computed by the run {run}.\n\n\
-         To time a design at a state with the fresh library, read the fresh library into OpenSTA and source the \
-         state's script `build/lib/derates/derate_STATE.tcl`. \
-         Each library cell gets the greatest derate of its arcs as -late and the least as -early. \
-         Note that OpenSTA keys `-rise` and `-fall` of a cell delay derate on the input edge, \
-         so the script places each output edge's derate on the input edge that causes it.\n",
+         The table goes to `build/lib/derates/derates.csv`, and the derates were computed by the run {run}.\n",
         FLOOR_SLEW_SHARE * 100.0,
         FLOOR_DELAY * 1e3
     );
@@ -551,28 +496,28 @@ pub fn report_text(rows: &[DerateRow], run: &str) -> Result<String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn grid(values: Vec<f64>) -> Table {
+    pub(crate) fn grid(values: Vec<f64>) -> Table {
         Table::new(vec![0.01, 2.0], vec![0.001, 0.01], values).unwrap()
     }
 
-    fn arc(cell: &str, name: &str, sense: Sense, rise: Table, fall: Table) -> ArcDelays {
+    pub(crate) fn arc(cell: &str, name: &str, sense: Sense, rise: Table, fall: Table) -> ArcDelays {
         ArcDelays { cell: cell.into(), arc: name.into(), sense, kind: ArcKind::Combinational, cell_rise: rise, cell_fall: fall }
     }
 
-    fn state(seconds: f64, dvtp: f64) -> AgeingState {
+    pub(crate) fn state(seconds: f64, dvtp: f64) -> AgeingState {
         AgeingState { name: crate::config::state_name(seconds), seconds, dvtp, dvtn: 0.0 }
     }
 
     /// Inverter whose fresh slow-slew row is below the 10 % floor, so two points count per edge
-    fn fresh_inverter() -> ArcDelays {
+    pub(crate) fn fresh_inverter() -> ArcDelays {
         let fresh = grid(vec![0.1, 0.2, 0.15, 0.19]);
         arc("nokit_inv_1", "A->Y", Sense::Negative, fresh.clone(), fresh)
     }
 
-    fn aged_inverter(rise: Vec<f64>, fall: Vec<f64>) -> ArcDelays {
+    pub(crate) fn aged_inverter(rise: Vec<f64>, fall: Vec<f64>) -> ArcDelays {
         arc("nokit_inv_1", "A->Y", Sense::Negative, grid(rise), grid(fall))
     }
 
@@ -586,8 +531,19 @@ mod tests {
         message
     }
 
-    fn assert_near(got: f64, expected: f64) {
+    pub(crate) fn assert_near(got: f64, expected: f64) {
         assert!((got - expected).abs() < 1e-12, "got {got}, expected {expected}");
+    }
+
+    #[test]
+    fn delays_are_taken_as_the_file_holds_them() {
+        eprintln!("derates: each value rounded as the writer prints it, so a bound holds for the written file");
+        let cell = crate::charz::made_up::inverter();
+        let mut cells = vec![cell];
+        cells[0].arcs[0].refinement.tables[0].values[0] = 0.123456789;
+        let arcs = arc_delays(&cells).unwrap();
+        assert_eq!(arcs[0].cell_rise.values[0], 0.1234568);
+        assert_eq!(writer::as_written(-0.00000004), -0.0);
     }
 
     #[test]
@@ -730,7 +686,7 @@ mod tests {
         assert!(message.contains("no point at the fresh point (0.01 ns, 0.001 pF)"), "{message}");
     }
 
-    fn made_up_rows() -> Vec<DerateRow> {
+    pub(crate) fn made_up_rows() -> Vec<DerateRow> {
         let inverter = fresh_inverter();
         let latch_d = arc("nokit_latch_1", "D->Q", Sense::Positive, grid(vec![0.1; 4]), grid(vec![0.1; 4]));
         let mut latch_enable = arc("nokit_latch_1", "SLEEP_B->Q", Sense::None, grid(vec![0.1; 4]), grid(vec![0.1; 4]));
@@ -809,108 +765,6 @@ mod tests {
         refused(&with(9, "0"), "the derate 0, not a positive number");
         refused(&with(9, "-1"), "the derate -1, not a positive number");
         refused(&with(10, "1.5"), "least point ratio 1.5 above its greatest");
-    }
-
-    #[test]
-    fn script_places_output_edges_on_input_edges() {
-        let rows = made_up_rows();
-        let late = state(3.15e8, 0.0522);
-        let script = sta_script("nokit_lib", &late, "`zigringvth flow`, test", &rows).unwrap();
-        eprintln!("{script}");
-
-        eprintln!("derates: header names the state and the run");
-        assert!(script.contains("state age_3p15e8s for the fresh library nokit_lib"), "{script}");
-        assert!(script.contains("# t = 3.15e8 s, dVtp = 52.2 mV, dVtn = 0.0 mV\n# Run: `zigringvth flow`, test\n"), "{script}");
-
-        let derate = |cell: &str, arc: &str, edge: Edge| {
-            rows.iter()
-                .find(|r| r.state == late.name && r.cell == cell && r.arc == arc && r.edge == edge)
-                .map(|r| r.derate)
-                .unwrap()
-        };
-
-        eprintln!("derates: the inverter's output fall goes on its rising input, and its output rise on the falling one");
-        let inverter = "[get_lib_cells nokit_lib/nokit_inv_1]";
-        let (rise, fall) = (derate("nokit_inv_1", "A->Y", Edge::Rise), derate("nokit_inv_1", "A->Y", Edge::Fall));
-        assert!(script.contains(&format!("-cell_delay -late -rise {fall} {inverter}\n")), "{script}");
-        assert!(script.contains(&format!("-cell_delay -early -rise {fall} {inverter}\n")), "{script}");
-        assert!(script.contains(&format!("-cell_delay -late -fall {rise} {inverter}\n")), "{script}");
-        assert!(script.contains(&format!("-cell_delay -early -fall {rise} {inverter}\n")), "{script}");
-
-        eprintln!("derates: the latch's rising input takes D->Q rise and both SLEEP_B->Q edges, its falling input D->Q fall");
-        let latch = "[get_lib_cells nokit_lib/nokit_latch_1]";
-        let on_rise = [
-            derate("nokit_latch_1", "D->Q", Edge::Rise),
-            derate("nokit_latch_1", "SLEEP_B->Q", Edge::Rise),
-            derate("nokit_latch_1", "SLEEP_B->Q", Edge::Fall),
-        ];
-        let greatest = on_rise.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-        let least = on_rise.iter().copied().fold(f64::INFINITY, f64::min);
-        assert!(greatest > 1.5 && least < 1.1, "{on_rise:?}");
-        let d_fall = derate("nokit_latch_1", "D->Q", Edge::Fall);
-        assert!(script.contains(&format!("-late -rise {greatest} {latch}\n")), "{script}");
-        assert!(script.contains(&format!("-early -rise {least} {latch}\n")), "{script}");
-        assert!(script.contains(&format!("-late -fall {d_fall} {latch}\n")), "{script}");
-        assert!(script.contains(&format!("-early -fall {d_fall} {latch}\n")), "{script}");
-        assert!(!script.contains("age_1e5s"), "{script}");
-    }
-
-    #[test]
-    fn script_takes_greatest_and_least_in_both_orders() {
-        let buffer = |name: &str| arc("nokit_buf_1", name, Sense::Positive, grid(vec![0.1; 4]), grid(vec![0.1; 4]));
-        let fresh = [buffer("A->X"), buffer("B->X")];
-        for factors in [[1.05, 1.2], [1.2, 1.05]] {
-            eprintln!("derates: arcs slowed by {factors:?}");
-            let aged: Vec<ArcDelays> = fresh
-                .iter()
-                .zip(factors)
-                .map(|(a, factor)| {
-                    let mut aged = a.clone();
-                    aged.cell_rise.values.iter_mut().for_each(|v| *v *= factor);
-                    aged
-                })
-                .collect();
-            let at = state(1e7, 0.0289);
-            let rows = table(&fresh, &[(at.clone(), aged)]).unwrap();
-            let script = sta_script("nokit_lib", &at, "test", &rows).unwrap();
-            let line = |which: &str| {
-                let start = script.find(&format!("-{which} -rise ")).unwrap() + which.len() + 8;
-                script[start..].split(' ').next().unwrap().parse::<f64>().unwrap()
-            };
-            assert_near(line("late"), 1.2);
-            assert_near(line("early"), 1.05);
-        }
-    }
-
-    #[test]
-    fn script_refuses_bad_rows() {
-        let rows = made_up_rows();
-        let refused = |result: Result<String>, words: &str| {
-            let message = result.unwrap_err().to_string();
-            eprintln!("derates: refused with: {message}");
-            assert!(message.contains(words), "{message}");
-        };
-
-        eprintln!("derates: a state with no rows, a state whose shift differs, a bad name and a zero derate");
-        refused(sta_script("nokit_lib", &state(1e6, 0.02), "test", &rows), "no derate row of state age_1e6s");
-        refused(sta_script("nokit_lib", &state(1e5, 0.02), "test", &rows), "dVtp = 13.600 mV, but the state has 1e5 s and 20.000 mV");
-        refused(sta_script("nokit lib", &state(1e5, 0.0136), "test", &rows), "not a plain library or cell name");
-        refused(sta_script("nokit_lib", &state(1e5, 0.0136), "test\nexit", &rows), "holds a line break");
-        let mut zero = rows.clone();
-        zero[1].derate = 0.0;
-        refused(sta_script("nokit_lib", &state(1e5, 0.0136), "test", &zero), "nokit_inv_1 A->Y, fall edge: the derate 0");
-    }
-
-    #[test]
-    fn edge_without_an_arc_is_noted() {
-        eprintln!("derates: a cell with only a rising_edge arc has nothing on its falling input");
-        let mut enable = arc("nokit_latch_1", "SLEEP_B->Q", Sense::None, grid(vec![0.1; 4]), grid(vec![0.1; 4]));
-        enable.kind = ArcKind::RisingEdge;
-        let at = state(1e7, 0.0289);
-        let rows = table(&[enable.clone()], &[(at.clone(), vec![enable])]).unwrap();
-        let script = sta_script("nokit_lib", &at, "test", &rows).unwrap();
-        assert!(script.contains("# nokit_latch_1: no delay arc starts on a fall input\n"), "{script}");
-        assert_eq!(script.matches("set_timing_derate").count(), 2, "{script}");
     }
 
     #[test]

@@ -7,11 +7,13 @@ use crate::charz::logic::{self, StateResult};
 use crate::charz::netlist::GateShift;
 use crate::charz::table::REFINE_BOUND;
 use crate::config::AgeingState;
-use crate::kit::liberty::KitLibrary;
-use crate::liberty::{derates, writer};
+use crate::kit::liberty::{Header, KitLibrary};
+use crate::liberty::derate_scripts::{self, Script};
+use crate::liberty::derates::{self, ArcDelays, DerateRow};
+use crate::liberty::{sample, writer};
 use crate::report::write_file;
 use crate::setup::Setup;
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
@@ -24,6 +26,8 @@ pub const FRESH_STATE: &str = "tt";
 pub const SIGNOFF_NAME: &str = "lpflow_plain";
 /// Open items, relative to the project's root
 pub const PENDING: &str = "signoff/pending";
+/// Folder under the build folder that a Liberty step writes anew
+pub const LIBRARY_FOLDER: &str = "lib";
 /// Arc name of a left-out entry that stands for the whole cell
 pub const WHOLE_CELL: &str = "every arc";
 
@@ -376,24 +380,26 @@ pub fn record(run: &str, path: &Path, cells: &[CellTables], logic: &[(String, Ve
     }
 }
 
-/// A written library, its record and the tables it holds
-pub struct Written {
+/// A state's library, record and sample as texts, with the delay tables that the derates read
+pub struct StateFiles {
     pub state: LibraryState,
+    pub library: String,
     pub record: LibraryRecord,
-    pub cells: Vec<CellTables>,
+    pub sample: Option<String>,
+    pub delays: Vec<ArcDelays>,
 }
 
-/// Characterise one state and write its library, with its record and a sample of its first cell
-pub fn write_state(setup: &Setup, build: &Path, state: &LibraryState, start: Option<&[CellTables]>) -> Result<Written> {
-    let (cells, logic) = characterise(setup, build, state, start)?;
-    let (cells, left_out) = screen(cells, state.corner());
-    for item in &left_out {
-        eprintln!("liberty: left out {} {} at {}: {}", item.cell, item.arc, item.corner, item.reason);
-    }
-    let header = KitLibrary::read(&setup.kit.liberty_tt())?.header;
-    let path = state.path(build);
+/// Texts of one state's library, record and sample of its first cell
+pub fn state_files(
+    header: &Header,
+    build: &Path,
+    state: &LibraryState,
+    run: &str,
+    cells: &[CellTables],
+    logic: &[(String, Vec<StateResult>)],
+    left_out: &[LeftOut],
+) -> Result<StateFiles> {
     let name = state.library();
-    let run = setup.run_line()?;
     let comment = format!(
         "{name}: {}.\n\
          Written by zigringvth from its own ngspice runs; header values are read from the kit's {}.\n\
@@ -401,19 +407,18 @@ pub fn write_state(setup: &Setup, build: &Path, state: &LibraryState, start: Opt
         state.describe(),
         header.name
     );
-    let text = writer::library(&header, &name, &comment, &cells)?;
-    write_file(&path, &text)?;
-    let record = record(&run, &path, &cells, &logic, &left_out);
-    write_file(&path.with_extension("json"), &serde_json::to_string_pretty(&record)?)?;
-    eprintln!("liberty: wrote {} ({} cells)", path.display(), cells.len());
+    let library = writer::library(header, &name, &comment, cells)?;
+    let record = record(run, &state.path(build), cells, logic, left_out);
 
     // Cut the first cell out as the committed sample's twin
-    if let Some(first) = cells.first() {
-        let sample = sample_path(build, &name);
-        let comment = format!("Excerpt of {name}.lib with the cell {}, written by zigringvth", first.plan.name());
-        write_file(&sample, &crate::liberty::report::sample(&text, first.plan.name(), &comment)?)?;
-    }
-    Ok(Written { state: state.clone(), record, cells })
+    let sample = match cells.first() {
+        Some(first) => {
+            let comment = format!("Excerpt of {name}.lib with the cell {}, written by zigringvth", first.plan.name());
+            Some(sample::sample(&library, first.plan.name(), &comment)?)
+        }
+        None => None,
+    };
+    Ok(StateFiles { state: state.clone(), library, record, sample, delays: derates::arc_delays(cells)? })
 }
 
 /// Sample of a library's first cell, which a committed copy under reports/ is held to
@@ -421,59 +426,138 @@ pub fn sample_path(build: &Path, library: &str) -> PathBuf {
     build.join("lib/samples").join(format!("{library}.sample.lib"))
 }
 
-/// The derate table of every ageing state against the fresh library, its CSV, OpenSTA scripts and report
-pub fn derate(setup: &Setup, build: &Path, written: &[Written]) -> Result<Vec<derates::DerateRow>> {
-    let Some((fresh, aged)) = written.split_first() else {
-        bail!("no library was written, so there is nothing to derate");
-    };
-    if fresh.state.ageing.is_some() {
-        bail!("the first library written is not the fresh one");
-    }
-    let states = aged
-        .iter()
-        .map(|w| {
-            let state = w.state.ageing.clone().expect("every library after the first is aged");
-            Ok((state, derates::arc_delays(&w.cells)?))
-        })
-        .collect::<Result<Vec<_>>>()?;
-    let rows = derates::table(&derates::arc_delays(&fresh.cells)?, &states)?;
-    let csv = derates::csv_path(build);
-    write_file(&csv, &derates::to_csv(&rows)?)?;
-
-    // One script per state for the fresh library
-    let run = setup.run_line()?;
-    for (state, _) in &states {
-        let own: Vec<derates::DerateRow> = rows.iter().filter(|r| r.state == state.name).cloned().collect();
-        let script = derates::script_path(build, &state.name);
-        write_file(&script, &derates::sta_script(FRESH_LIBRARY, state, &run, &own)?)?;
-    }
-    let report = build.join("reports/derates.md");
-    write_file(&report, &derates::report_text(&rows, &run)?)?;
-    eprintln!("liberty: derates of {} states in {}, scripts beside it and the report in {}", states.len(), csv.display(), report.display());
-    Ok(rows)
+/// Every file of a Liberty step under build/lib, and the derates report
+pub struct Outputs {
+    /// Paths relative to the build folder
+    pub files: Vec<(PathBuf, String)>,
+    pub report: String,
+    pub rows: Vec<DerateRow>,
 }
 
-/// Characterise and write the fresh library, then each ageing state's from the fresh grids
-pub fn libraries(setup: &Setup, build: &Path) -> Result<Vec<Written>> {
-    let states = states(&setup.config);
-    let mut written: Vec<Written> = Vec::new();
-    for state in &states {
-        eprintln!("liberty: state {} ({})", state.corner(), state.describe());
-        let start = written.first().map(|fresh| fresh.cells.as_slice());
-        written.push(write_state(setup, build, state, start)?);
+/// Compute the derate table, both scripts of every ageing state and the report, and check the pending list
+pub fn outputs(states: &[StateFiles], run: &str, pending: &Path) -> Result<Outputs> {
+    let Some((fresh, aged)) = states.split_first() else {
+        bail!("no library was characterised, so there is nothing to write");
+    };
+    if fresh.state.ageing.is_some() {
+        bail!("the first library characterised is not the fresh one");
     }
+    let ageing = aged
+        .iter()
+        .map(|files| {
+            let state = files.state.ageing.clone().ok_or_else(|| anyhow!("a second fresh library follows the first"))?;
+            Ok((state, files.delays.clone()))
+        })
+        .collect::<Result<Vec<_>>>()?;
 
-    derate(setup, build, &written)?;
+    // derate table, scripts and their figures
+    let rows = derates::table(&fresh.delays, &ageing)?;
+    let relative = Path::new("");
+    let mut files = Vec::new();
+    let mut figures = Vec::new();
+    for (state, delays) in &ageing {
+        let bound = derate_scripts::values(state, &rows, Script::Bound)?;
+        let fitted = derate_scripts::values(state, &rows, Script::Fitted)?;
+        for script in Script::BOTH {
+            let text = derate_scripts::text(FRESH_LIBRARY, state, run, &rows, script)?;
+            files.push((script.path(relative, &state.name), text));
+        }
+        figures.extend(derate_scripts::figures(state, &fresh.delays, delays, &bound, &fitted)?);
+    }
+    files.push((derates::csv_path(relative), derates::to_csv(&rows)?));
+    let report = derates::report_text(&rows, run)? + &derate_scripts::report_section(&figures)?;
+
+    // libraries, records and samples
+    for files_of in states {
+        let path = files_of.state.path(relative);
+        files.push((path.with_extension("json"), serde_json::to_string_pretty(&files_of.record)?));
+        files.push((path, files_of.library.clone()));
+        if let Some(sample) = &files_of.sample {
+            files.push((sample_path(relative, &files_of.state.library()), sample.clone()));
+        }
+    }
+    if let Some((path, _)) = files.iter().find(|(path, _)| !path.starts_with(LIBRARY_FOLDER)) {
+        bail!("{} lies outside {LIBRARY_FOLDER}/, so it would not be replaced with the rest", path.display());
+    }
 
     // Hold each left-out part to its pending row
-    let left_out: Vec<LeftOut> = written.iter().flat_map(|w| w.record.left_out.clone()).collect();
-    let rows = check_pending(&left_out, Path::new(PENDING))?;
+    let left_out: Vec<LeftOut> = states.iter().flat_map(|files| files.record.left_out.clone()).collect();
+    let listed = check_pending(&left_out, pending)?;
     if left_out.is_empty() {
-        eprintln!("liberty: nothing is left out of {} libraries ({rows} rows read from {PENDING})", written.len());
+        eprintln!("liberty: nothing is left out of {} libraries ({listed} rows read from {})", states.len(), pending.display());
     } else {
-        eprintln!("liberty: each of the {} left-out parts stands in {PENDING} with its measured error", left_out.len());
+        eprintln!("liberty: each of the {} left-out parts stands in {} with its measured error", left_out.len(), pending.display());
     }
-    Ok(written)
+    Ok(Outputs { files, report, rows })
+}
+
+/// Replace build/lib with a folder holding exactly these files, then write the report
+pub fn publish(build: &Path, outputs: &Outputs) -> Result<()> {
+    let staging = build.join(".liberty-new");
+    let old = build.join(".liberty-old");
+    let folder = build.join(LIBRARY_FOLDER);
+
+    // Write the new folder beside the old one
+    for leftover in [&staging, &old] {
+        if leftover.exists() {
+            std::fs::remove_dir_all(leftover).with_context(|| format!("removing {}", leftover.display()))?;
+        }
+    }
+    for (path, text) in &outputs.files {
+        write_file(&staging.join(path), text)?;
+    }
+
+    // Swap the folders, so no state of an earlier run stays beside the new files
+    if folder.exists() {
+        std::fs::rename(&folder, &old).with_context(|| format!("moving {} aside", folder.display()))?;
+    }
+    std::fs::rename(staging.join(LIBRARY_FOLDER), &folder).with_context(|| format!("moving the new {} in", folder.display()))?;
+    for leftover in [&staging, &old] {
+        if leftover.exists() {
+            std::fs::remove_dir_all(leftover).with_context(|| format!("removing {}", leftover.display()))?;
+        }
+    }
+
+    let report = build.join("reports/derates.md");
+    write_file(&report, &outputs.report)?;
+    eprintln!(
+        "liberty: wrote {} files in {} and the derates report {}",
+        outputs.files.len(),
+        folder.display(),
+        report.display()
+    );
+    Ok(())
+}
+
+/// Characterise the fresh state, then each ageing state from the fresh grids, and write them all once every
+/// state has been characterised and its derates computed
+pub fn libraries(setup: &Setup, build: &Path) -> Result<Vec<DerateRow>> {
+    let header = KitLibrary::read(&setup.kit.liberty_tt())?.header;
+    let run = setup.run_line()?;
+    let mut characterised = Vec::new();
+    let mut fresh_cells: Option<Vec<CellTables>> = None;
+    for state in &states(&setup.config) {
+        eprintln!("liberty: state {} ({})", state.corner(), state.describe());
+        let (cells, logic) = characterise(setup, build, state, fresh_cells.as_deref())?;
+        let (cells, left_out) = screen(cells, state.corner());
+        for item in &left_out {
+            eprintln!("liberty: left out {} {} at {}: {}", item.cell, item.arc, item.corner, item.reason);
+        }
+        characterised.push(state_files(&header, build, state, &run, &cells, &logic, &left_out)?);
+        eprintln!("liberty: {} characterised ({} cells)", state.library(), cells.len());
+        if fresh_cells.is_none() {
+            fresh_cells = Some(cells);
+        }
+    }
+
+    write(build, &characterised, &run, Path::new(PENDING))
+}
+
+/// Compute everything a Liberty step writes, then replace the earlier run's files with it
+pub fn write(build: &Path, states: &[StateFiles], run: &str, pending: &Path) -> Result<Vec<DerateRow>> {
+    let outputs = outputs(states, run, pending)?;
+    publish(build, &outputs)?;
+    Ok(outputs.rows)
 }
 
 #[cfg(test)]
@@ -748,5 +832,97 @@ mod tests {
         let error = format!("{:#}", LibraryRecord::read(&path).unwrap_err());
         assert!(error.contains("garbled") && error.contains("latch"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn made_up_state(state: Option<crate::config::AgeingState>, delays: Vec<ArcDelays>) -> StateFiles {
+        let state = LibraryState { ageing: state, a: 2e-3 };
+        let record = LibraryRecord {
+            run: "test".into(),
+            library: state.path(Path::new("build")).display().to_string(),
+            logic: Vec::new(),
+            arcs: Vec::new(),
+            capacitance: Vec::new(),
+            left_out: Vec::new(),
+            latch: Vec::new(),
+        };
+        StateFiles {
+            library: format!("library ({}) {{ }}\n", state.library()),
+            sample: Some(format!("sample of {}\n", state.library())),
+            state,
+            record,
+            delays,
+        }
+    }
+
+    /// A build folder holding the files of an earlier run, one of them of a state no longer named
+    fn earlier_run(name: &str) -> (PathBuf, Vec<(PathBuf, String)>) {
+        let build = std::env::temp_dir().join(format!("zigringvth-lpflow-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        let files: Vec<(PathBuf, String)> = [
+            "lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib",
+            "lib/aged/sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_9e9s.lib",
+            "lib/derates/derate_age_1e7s.tcl",
+            "lib/derates/derates.csv",
+            "reports/derates.md",
+        ]
+        .iter()
+        .map(|path| (build.join(path), format!("earlier run's {path}\n")))
+        .collect();
+        for (path, text) in &files {
+            write_file(path, text).unwrap();
+        }
+        (build, files)
+    }
+
+    #[test]
+    fn a_failed_derate_table_leaves_the_earlier_files() {
+        use crate::liberty::derates::tests::{fresh_inverter, state};
+        eprintln!("lpflow: an aged state without the fresh arc fails in its derate table");
+        let (build, files) = earlier_run("failed");
+        let states = [made_up_state(None, vec![fresh_inverter()]), made_up_state(Some(state(1e7, 0.0289)), Vec::new())];
+        let message = format!("{:#}", write(&build, &states, "test", Path::new(PENDING)).unwrap_err());
+        eprintln!("lpflow: refused with: {message}");
+        assert!(message.contains("the state has no cell_rise table"), "{message}");
+
+        eprintln!("lpflow: every file of the earlier run is as it was, and nothing new is there");
+        for (path, text) in &files {
+            assert_eq!(&std::fs::read_to_string(path).unwrap(), text, "{}", path.display());
+        }
+        assert!(!build.join(".liberty-new").exists());
+        assert!(!build.join("lib/derates/derate_age_1e7s_fitted.tcl").exists());
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn a_liberty_step_writes_its_folder_anew() {
+        use crate::liberty::derates::tests::{fresh_inverter, state};
+        let (build, _) = earlier_run("anew");
+        let aged = state(1e7, 0.0289);
+        let mut slower = fresh_inverter();
+        slower.cell_rise.values.iter_mut().for_each(|v| *v *= 1.1);
+        let states = [made_up_state(None, vec![fresh_inverter()]), made_up_state(Some(aged.clone()), vec![slower])];
+        let rows = write(&build, &states, "test", Path::new(PENDING)).unwrap();
+        assert_eq!(rows.len(), 2);
+
+        eprintln!("lpflow: both scripts, the table, the libraries and their samples are written");
+        for path in [
+            Script::Bound.path(&build, &aged.name),
+            Script::Fitted.path(&build, &aged.name),
+            derates::csv_path(&build),
+            states[1].state.path(&build),
+            states[1].state.path(&build).with_extension("json"),
+            sample_path(&build, &states[0].state.library()),
+        ] {
+            assert!(path.is_file(), "{} is missing", path.display());
+        }
+        let script = std::fs::read_to_string(Script::Bound.path(&build, &aged.name)).unwrap();
+        assert!(script.contains("-cell_delay -late -fall 1.1"), "{script}");
+        let report = std::fs::read_to_string(build.join("reports/derates.md")).unwrap();
+        assert!(report.contains("## Derate scripts"), "{report}");
+
+        eprintln!("lpflow: the state that the configuration no longer names is gone");
+        assert!(!build.join("lib/aged/sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_9e9s.lib").exists());
+        assert!(!build.join(".liberty-new").exists() && !build.join(".liberty-old").exists());
+        std::fs::remove_dir_all(&build).unwrap();
     }
 }

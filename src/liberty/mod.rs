@@ -1,6 +1,7 @@
 // Liberty files
 
 pub mod constraints;
+pub mod derate_scripts;
 pub mod derates;
 pub mod latch_bench;
 pub mod latch_measure;
@@ -8,4 +9,5 @@ pub mod latch_report;
 pub mod lpflow;
 pub mod mapping;
 pub mod report;
+pub mod sample;
 pub mod writer;

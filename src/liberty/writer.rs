@@ -75,11 +75,21 @@ fn template_name(table: &Table) -> String {
     template(Family::Delay, table).name()
 }
 
+/// A table value as the file holds it
+fn value_text(value: f64) -> String {
+    format!("{value:.7}")
+}
+
+/// A table value rounded as it is written, so that a figure computed from it holds for the file
+pub fn as_written(value: f64) -> f64 {
+    value_text(value).parse().expect("a formatted number parses")
+}
+
 /// Rows of a two-axis table, one quoted string per index_1 value
 fn write_rows(text: &mut Text, table: &Table) {
     let rows = table.index_1.len();
     for i in 0..rows {
-        let row: Vec<String> = (0..table.index_2.len()).map(|j| format!("{:.7}", table.value(i, j))).collect();
+        let row: Vec<String> = (0..table.index_2.len()).map(|j| value_text(table.value(i, j))).collect();
         let opening = if i == 0 { "values (" } else { "        " };
         let ending = if i + 1 == rows { ");" } else { ", \\" };
         text.line(&format!("{opening}\"{}\"{ending}", row.join(", ")));

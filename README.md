@@ -26,7 +26,7 @@ The flow prints its progress per step and writes its reports under build/reports
 | command | what it does |
 |---|---|
 | `zigringvth flow` | shift-method study, ring pilots, the calibration check on the whole grid (or with `--calibration-check sample` on nine grid points), acceptance run, then the Liberty of the fresh and every ageing state with the derates, and the Yosys mapping check of the fresh file |
-| `zigringvth liberty` | DC logic check and characterisation of the lpflow cells at the fresh and every ageing state, a Liberty file per state, the derate table and its OpenSTA scripts |
+| `zigringvth liberty` | DC logic check and characterisation of the lpflow cells at the fresh and every ageing state, a Liberty file per state, the derate table and two OpenSTA scripts per state (a bound for sign-off and the fitted derates for estimates) |
 | `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result sequentially equivalent to the source |
 | `zigringvth latch-constraints --netlist FILE --corner STATE` | simulates the latch at every setup, hold and pulse width written in the Liberty file of a state (or of `--liberty FILE`) and prints `failures` and `worst_pushout_pct` |
 | `zigringvth liberty-report` | writes reports/liberty.md from a signoff run of signoff/lpflow_plain.toml, with the latch tables' changes against the last report (`--previous FILE`, by default the report that it replaces) |
@@ -41,9 +41,11 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth geometry` | the ring geometry study over k and m, the reach maps and the choice of k, m and span |
 | `zigringvth geometry-report --results FILE` | writes the geometry report and its figures again from a study record, without simulating |
 
-Every simulating command takes `-j N` (default one worker per core), `--config FILE` (default the built-in flows/default.toml), `--build DIR` (default build) and `--no-cache`.
+Every simulating command takes `-j N` (default one worker per core), `--config FILE` (default the built-in flows/default.toml), `--build DIR` (default build) and `--no-cache`. A command that writes a report puts it in DIR/reports unless you name the file with `--report FILE`, and `zigringvth geometry` keeps its study record in DIR/geometry/study.json unless you give `--results FILE`.
 
 `zigringvth flow` and `zigringvth liberty` also take `--ageing-a VALUE` (in V/s^(1/6)) and `--ageing-times LIST` (seconds, comma-separated, such as `1e5,1e7,3.15e8`), which replace the `a` and `times` of the configuration's `[ageing]` section. A non-positive a, a negative, zero or repeated time, or a value that is not a number is refused with an error that names the option, before anything is simulated.
+
+Every ageing state must also be one that the rings can read. A state is refused when its ΔVtp is not a finite number, when ΔVtp lies outside the domain of the calibration that the configuration names (the calibrated grid widened by the guard band described below, −102 to +102 mV for the built-in calibration), or when its stress time is above 1e10 s. The error names the option or the `[ageing]` section at fault and gives the limit. The section is checked when the configuration is loaded, so a configuration whose calibration file cannot be read is refused with the file named. The built-in configuration reads its calibration from the current folder when the file is there, and otherwise uses the copy built into the binary. `zigringvth calibrate` writes the calibration and reads no ageing state, so a configuration for a new geometry may name a calibration file that does not exist yet.
 
 `zigringvth invert` works from any folder, because the committed calibration of the built-in configuration is built into the binary. `--calibration FILE` reads another file, and `--config FILE` reads the calibration that the configuration names. The answer gives both fits and the half that the split fit used:
 
@@ -199,18 +201,27 @@ For each state, the netlist of each cell is written to build/STATE/CELL.spice. I
 
 Note that the shift is applied to every pMOS of a cell at once. In silicon a pMOS that is under stress for a smaller share of the time ages less, but duty-cycle-dependent ageing is not modelled, so every pMOS of a cell gets the full ΔVtp of its state.
 
-Each state gets a Liberty file of its own, build/lib/aged/sky130_fd_sc_hd_lpflow__tt_025C_1v80__STATE.lib, with the library name sky130_fd_sc_hd_lpflow__tt_025C_1v80__STATE and a comment that gives a, t and both shifts. Its tables start from the fresh file's written grid, not the kit's, and are refined again to 3.5 % or 1.4 ps wherever the aged table misses between points, so an aged file can carry more points than the fresh one. The latch's aged setup and hold searches start from the fresh constraint with a window of ±0.1 ns around it (the pulse-width searches keep their whole window). A narrow window must still bracket the rule's edge, and one that does not is an error that names the point, never a value. Every file is written as its state ends, with its JSON record, and a one-cell excerpt of its first cell goes to build/lib/samples/, which the committed copies under reports/ must equal (signoff's `rebuilt` check).
+Each state gets a Liberty file of its own, build/lib/aged/sky130_fd_sc_hd_lpflow__tt_025C_1v80__STATE.lib, with the library name sky130_fd_sc_hd_lpflow__tt_025C_1v80__STATE and a comment that gives a, t and both shifts. Its tables start from the fresh file's written grid, not the kit's, and are refined again to 3.5 % or 1.4 ps wherever the aged table misses between points, so an aged file can carry more points than the fresh one. The latch's aged setup and hold searches start from the fresh constraint with a window of ±0.1 ns around it (the pulse-width searches keep their whole window). A narrow window must still bracket the rule's edge, and one that does not is an error that names the point, never a value.
 
-The derate of an arc at a state is one number for each output edge, the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of its aged to its fresh delay. It is taken over the fresh table's points whose fresh delay is at least 10 % of the input slew and at least 5 ps, because below that the delay is a small difference of two edges and can turn negative once aged. The aged tables themselves keep every point. The table goes to build/derates/derates.csv with one row per state, cell, arc and edge, giving the derate, the least and greatest per-point ratio above the floor and the number of points used. An arc with no point above the floor, a fresh point that the aged grid lacks, or an arc missing from an aged file is an error that names it. The flow also writes build/reports/derates.md, whose committed copy is reports/derates.md.
+No file is written until every state is characterised and the derate table, both scripts of every state and the check of signoff/pending have been computed. The step then writes build/lib anew and swaps it for the old folder, so a step that fails leaves the earlier run's files as they were, and no library or script of a state that the configuration no longer names is left behind. The folder holds each library with its JSON record, a one-cell excerpt of each library's first cell under build/lib/samples/ (the committed copies under reports/ must equal them, signoff's `rebuilt` check), and the derate table and scripts under build/lib/derates/.
 
-For each state, build/lib/derates/derate_STATE.tcl lets you time a design at that state with the fresh library:
+The derate of an arc at a state is one number for each output edge, the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of its aged to its fresh delay. It is taken over the fresh table's points whose fresh delay is at least 10 % of the input slew and at least 5 ps (the floor), because below that the delay is a small difference of two edges and can turn negative once aged. The aged tables themselves keep every point. The table goes to build/lib/derates/derates.csv with one row per state, cell, arc and edge, giving the derate, the least and greatest per-point ratio above the floor and the number of points used. An arc with no point above the floor, a fresh point that the aged grid lacks, or an arc missing from an aged file is an error that names it. The flow also writes build/reports/derates.md, whose committed copy is reports/derates.md.
+
+Two OpenSTA scripts are written for each state. Each lets you time a design at that state with the fresh library:
 
 ```
 read_liberty build/lib/fresh/sky130_fd_sc_hd_lpflow__tt_025C_1v80.lib
 source build/lib/derates/derate_age_3p15e8s.tcl
 ```
 
-The script holds `set_timing_derate -cell_delay` per library cell and edge, the greatest derate of the cell's arcs as `-late` and the least as `-early`. OpenSTA applies `-rise` and `-fall` of a cell delay derate to the arc's input edge, so each output edge's derate is placed on the input edge that causes it (the same edge for a positive-unate arc, the other for a negative-unate one, both for a non-unate one). tests/sta.rs reads the fresh library with every script in `sta` and fails on any warning. OpenSTA warns about a derate above 2.0, so such a state would fail that test.
+| script | -late and -early of a library cell and input edge | use |
+|---|---|---|
+| derate_STATE.tcl | the greatest and the least aged/fresh ratio of any table point above the floor, over the cell's arcs | sign-off |
+| derate_STATE_fitted.tcl | the greatest and the least least-squares derate of the cell's arcs | estimates only |
+
+A least-squares derate is an average, so the fitted script times some points early for setup and late for hold, and its header says that it is not for sign-off. The bound holds at every table point above the floor. A scalar cannot bound a delay that changes sign, so the points below the floor are not bounded, and the report gives each script's error there in ps. OpenSTA keys `-rise` and `-fall` of a cell delay derate on the arc's input edge, so each output edge's value is placed on the input edge that causes it (the same edge for a positive-unate arc, the other for a negative-unate one, both for a non-unate one). Arcs of one cell that share an input edge therefore share a value, and the bounding script's header lists each arc's own pessimism. Sourcing one script after the other replaces the first one's values. OpenSTA warns about a derate above 2.0, so the step refuses such a value and names the cell.
+
+reports/derates.md gives, per state, the bound's greatest pessimism and the fitted script's greatest optimism against the aged tables above the floor, in percent of the aged delay, and both scripts' largest error below it, with the arc and table point of each. The tests hold the written files to these rules with code of their own. tests/derate_bounds.rs reads the fresh and aged Liberty and both scripts, checks every point above the floor against `-early` and `-late` (and that the check fails with the two swapped), and recomputes each arc's error below the floor against the report. tests/sta.rs reads the fresh library with every script in `sta` and fails on any warning, and times a chain of six clkinvkapwr_1 at a 1.0 ns input slew and 0.05 pF with the fresh library and each script against each aged library. The bound's late arrival must not be earlier than the aged library's, nor its early arrival later, and the test prints the fitted script's difference.
 
 tests/aged.rs checks on lpflow_clkbufkapwr_2 and on the CDL level shifter that the device count is unchanged and that each pMOS gate has exactly one source. It then simulates the output pMOS of the aged lpflow_clkbufkapwr_2 at ΔVtp = 52 mV at DC, and compares its drain current with that of the same device alone at the same terminal voltages, with the gate raised by ΔVtp. The two must agree within 0.1 %. With the gate lowered by ΔVtp instead, the current differs by about 15 %, so a source of the wrong sign fails the test.
 
@@ -243,6 +254,8 @@ After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from 
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
 
+The release profile builds incrementally, so a rebuild in the project's own folder after a small change takes seconds. signoff builds each fault in a copy of the project at a new path, and rustc discards its incremental state when the working folder differs, so each fault copy compiles the crate in full (its dependencies come ready from the copied target folder).
+
 ## Source layout
 
 The source tree has one folder for each part of the method, and a module imports only from parts below its own: sim, kit and report know nothing of rings or cells, and no step imports the flow.
@@ -271,7 +284,7 @@ A new measurement is a request and result type in src/sim/ and a variant of `Mea
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
 | reports/benchmark.md | ring grid wall time with one worker and with every core, cell table points per core-second against fresh ngspice processes, and the latch's constraint searches by bisection over whole runs and by regula falsi over shorter runs |
 | reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, the written setup, hold and pulse width of each latch with their figures and the latch_constraints bench figures, and signoff's items of the ageing corners, from a signoff run |
-| reports/derates.md | the derate of every arc and edge at each ageing state, and how much slower each arc is at the end of life |
+| reports/derates.md | the derate of every arc and edge at each ageing state, how much slower each arc is at the end of life, and both derate scripts' errors against the aged tables |
 | reports/*.sample.lib | the first cell of the fresh and of each aged file, cut by the flow |
 | reports/geometry.md | orthogonality, inversion error and area of the six geometries, reach maps, candidate spans and the choice, with reports/geometry_iso_lines.svg and reports/geometry_angles.svg |
 
