@@ -342,8 +342,11 @@ least-squares derates does not bound the aged delays.
        least-squares derates and says that it is not for sign-off. The per-arc derate table stays least-squares.
      - ``every_point_above_the_floor_lies_within_the_bound`` in tests/derate_bounds.rs (which also fails the script
        with -late and -early swapped), ``bounding_script_times_the_chain_outside_the_aged_library`` in tests/sta.rs
-       (six clkinvkapwr_1 at 1.0 ns and 0.05 pF in OpenSTA at every state), and
-       ``bound_takes_point_ratios_and_fitted_the_least_squares`` in src/liberty/derate_scripts.rs.
+       (six clkinvkapwr_1 at 1.0 ns and 0.05 pF in OpenSTA at every state, with the test's own netlist and
+       commands, against the chain section of reports/derates.md), and
+       ``bound_takes_point_ratios_and_fitted_the_least_squares`` in src/liberty/derate_scripts.rs. In the run that
+       reports/derates.md names, the end-of-life chain with a falling input arrives 3.42 % early with the fitted
+       script, and 5.09 % late (-late) and 8.00 % early (-early) with the bound.
    * - DR31 (scripts)
      - The -early value leaves points below the floor late (optimistic for hold), a bound is pessimistic by design,
        and sourcing both scripts keeps the later one's values without a word.

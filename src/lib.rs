@@ -9,3 +9,4 @@ pub mod monitor;
 pub mod report;
 pub mod setup;
 pub mod sim;
+pub mod sta;

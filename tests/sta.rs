@@ -297,6 +297,7 @@ fn bounding_script_times_the_chain_outside_the_aged_library() {
     );
     assert!((fresh.rise_late - fresh.rise_early).abs() < 1e-6, "one library times min and max alike");
 
+    let report = std::fs::read_to_string(build().join("reports/derates.md")).expect("run `zigringvth flow` first");
     let states = lpflow::states(&zigringvth::config::Config::load(None).unwrap());
     for state in states.iter().filter(|s| s.ageing.is_some()) {
         let name = state.corner();
@@ -325,6 +326,25 @@ fn bounding_script_times_the_chain_outside_the_aged_library() {
             );
             assert!(bound_late >= aged_late, "{name}, {input} input: the bound's late arrival {bound_late} ns is before the aged {aged_late} ns");
             assert!(bound_early <= aged_early, "{name}, {input} input: the bound's early arrival {bound_early} ns is after the aged {aged_early} ns");
+
+            // Hold the report's chain figures to this test's own sta runs
+            let row = report
+                .lines()
+                .find(|line| line.starts_with(&format!("| {name} | {input} | ")))
+                .unwrap_or_else(|| panic!("reports/derates.md of the flow has no chain row of {name}, {input} input"));
+            let cells: Vec<&str> = row.split('|').map(str::trim).collect();
+            let pair = |cell: &str| -> (f64, f64) {
+                let (a, b) = cell.split_once(" / ").unwrap_or_else(|| panic!("`{cell}` is not a pair"));
+                (a.parse().unwrap(), b.parse().unwrap())
+            };
+            let near = |written: f64, own: f64, rounding: f64| (written - own).abs() <= rounding + 1e-9;
+            let (written_late, written_early) = pair(cells[3]);
+            assert!(near(written_late, aged_late * 1e3, 0.05) && near(written_early, aged_early * 1e3, 0.05), "{row}");
+            for (column, late, early) in [(4, bound_late, bound_early), (5, fitted_late, fitted_early)] {
+                let (written_late, written_early) = pair(cells[column]);
+                assert!(near(written_late, pct(late, aged_late), 0.005) && near(written_early, pct(early, aged_early), 0.005), "{row}");
+            }
+            eprintln!("sta: the report's row agrees: {row}");
         }
     }
     std::fs::remove_dir_all(&scratch).unwrap();

@@ -51,6 +51,14 @@ impl Script {
     }
 }
 
+/// An input edge as it reads before "input": rising, falling
+fn participle(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rising",
+        Edge::Fall => "falling",
+    }
+}
+
 /// -late and -early of one library cell and input edge
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellDerate {
@@ -112,7 +120,7 @@ pub fn values(state: &AgeingState, rows: &[DerateRow], script: Script) -> Result
                 bail!(
                     "state {}, {cell} on a {} input: the {} derates run from {early} to {late}, not positive numbers",
                     state.name,
-                    input.word(),
+                    participle(input),
                     script.word()
                 );
             }
@@ -121,7 +129,7 @@ pub fn values(state: &AgeingState, rows: &[DerateRow], script: Script) -> Result
                     "state {}, {cell} on a {} input: the {} script's -late derate {late:.4} is above {MAX_DERATE}, \
                      which OpenSTA warns about, so the script is not written",
                     state.name,
-                    input.word(),
+                    participle(input),
                     script.word()
                 );
             }
@@ -192,7 +200,7 @@ fn pessimism_lines(rows: &[&DerateRow], cell: &str, values: &[CellDerate]) -> St
                 "# {cell} {}, output {} on a {} input: -late {:.1} to {:.1} % above the aged delay, -early {:.1} to {:.1} % below it\n",
                 row.arc,
                 row.edge.word(),
-                input.word(),
+                participle(input),
                 (value.late / row.greatest - 1.0) * 100.0,
                 (value.late / row.least - 1.0) * 100.0,
                 (1.0 - value.early / row.least) * 100.0,
@@ -221,7 +229,7 @@ pub fn text(library: &str, state: &AgeingState, run: &str, rows: &[DerateRow], s
         }
         for input in [Edge::Rise, Edge::Fall] {
             let Some(value) = values.iter().find(|v| v.cell == cell && v.input == input) else {
-                text.push_str(&format!("# {cell}: no delay arc starts on a {} input\n", input.word()));
+                text.push_str(&format!("# {cell}: no delay arc starts on a {} input\n", participle(input)));
                 continue;
             };
             for (which, derate) in [("late", value.late), ("early", value.early)] {
@@ -351,7 +359,7 @@ pub fn figures(
                             .iter()
                             .find(|v| v.cell == arc.cell && v.input == *input)
                             .cloned()
-                            .ok_or_else(|| anyhow!("{at}: the script has no value on a {} input", input.word()))
+                            .ok_or_else(|| anyhow!("{at}: the script has no value on a {} input", participle(*input)))
                     })
                     .collect()
             };
@@ -582,7 +590,7 @@ mod tests {
 
         eprintln!("derate scripts: each arc's pessimism, 1.10 / 1.05 - 1 = 4.76 % and 1 - 1.05 / 1.10 = 4.55 %");
         assert!(
-            bound.contains("# nokit_inv_1 A->Y, output rise on a fall input: -late 0.0 to 4.8 % above the aged delay, -early 0.0 to 4.5 % below it\n"),
+            bound.contains("# nokit_inv_1 A->Y, output rise on a falling input: -late 0.0 to 4.8 % above the aged delay, -early 0.0 to 4.5 % below it\n"),
             "{bound}"
         );
         assert!(!fitted.contains("above the aged delay"), "{fitted}");
@@ -683,7 +691,7 @@ mod tests {
                 } else {
                     let message = result.unwrap_err().to_string();
                     eprintln!("derate scripts: refused with: {message}");
-                    assert!(message.contains("nokit_inv_1 on a fall input"), "{message}");
+                    assert!(message.contains("nokit_inv_1 on a falling input"), "{message}");
                     assert!(message.contains("above 2, which OpenSTA warns about"), "{message}");
                 }
             }
@@ -711,7 +719,7 @@ mod tests {
         zero[1].derate = 0.0;
         zero[1].least = 0.0;
         for script in Script::BOTH {
-            refused(text("nokit_lib", &state(1e5, 0.0136), "test", &zero, script), "nokit_inv_1 on a rise input");
+            refused(text("nokit_lib", &state(1e5, 0.0136), "test", &zero, script), "nokit_inv_1 on a rising input");
         }
     }
 
@@ -723,7 +731,7 @@ mod tests {
         let at = state(1e7, 0.0289);
         let rows = table(&[enable.clone()], &[(at.clone(), vec![enable])]).unwrap();
         let script = text("nokit_lib", &at, "test", &rows, Script::Bound).unwrap();
-        assert!(script.contains("# nokit_latch_1: no delay arc starts on a fall input\n"), "{script}");
+        assert!(script.contains("# nokit_latch_1: no delay arc starts on a falling input\n"), "{script}");
         assert_eq!(script.matches("set_timing_derate").count(), 2, "{script}");
     }
 
@@ -771,7 +779,7 @@ mod tests {
         eprintln!("derate scripts: a script without the value an arc needs");
         let missing: Vec<CellDerate> = fitted.iter().filter(|v| v.input == Edge::Rise).cloned().collect();
         let message = figures(&at, &fresh, &aged, &values(&at, &rows, Script::Bound).unwrap(), &missing).unwrap_err().to_string();
-        assert!(message.contains("no value on a fall input"), "{message}");
+        assert!(message.contains("no value on a falling input"), "{message}");
     }
 
     #[test]

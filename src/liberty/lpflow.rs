@@ -13,6 +13,7 @@ use crate::liberty::derates::{self, ArcDelays, DerateRow};
 use crate::liberty::{sample, writer};
 use crate::report::write_file;
 use crate::setup::Setup;
+use crate::sta::chain;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
@@ -491,42 +492,71 @@ pub fn outputs(states: &[StateFiles], run: &str, pending: &Path) -> Result<Outpu
     Ok(Outputs { files, report, rows })
 }
 
-/// Replace build/lib with a folder holding exactly these files, then write the report
-pub fn publish(build: &Path, outputs: &Outputs) -> Result<()> {
-    let staging = build.join(".liberty-new");
-    let old = build.join(".liberty-old");
-    let folder = build.join(LIBRARY_FOLDER);
+/// Folder beside build/lib that a step writes before it swaps it in
+fn staging(build: &Path) -> PathBuf {
+    build.join(".liberty-new")
+}
 
-    // Write the new folder beside the old one
-    for leftover in [&staging, &old] {
-        if leftover.exists() {
-            std::fs::remove_dir_all(leftover).with_context(|| format!("removing {}", leftover.display()))?;
-        }
+fn remove_folder(folder: &Path) -> Result<()> {
+    if folder.exists() {
+        std::fs::remove_dir_all(folder).with_context(|| format!("removing {}", folder.display()))?;
     }
+    Ok(())
+}
+
+/// Write every file of the step beside build/lib, and return the root that the new folder lies under
+pub fn stage(build: &Path, outputs: &Outputs) -> Result<PathBuf> {
+    let root = staging(build);
+    remove_folder(&root)?;
     for (path, text) in &outputs.files {
-        write_file(&staging.join(path), text)?;
+        write_file(&root.join(path), text)?;
     }
+    Ok(root)
+}
 
-    // Swap the folders, so no state of an earlier run stays beside the new files
+/// Swap the staged folder in for build/lib, so no state of an earlier run stays beside the new files, then write
+/// the report
+pub fn commit(build: &Path, root: &Path, report: &str) -> Result<()> {
+    let folder = build.join(LIBRARY_FOLDER);
+    let old = build.join(".liberty-old");
+    remove_folder(&old)?;
     if folder.exists() {
         std::fs::rename(&folder, &old).with_context(|| format!("moving {} aside", folder.display()))?;
     }
-    std::fs::rename(staging.join(LIBRARY_FOLDER), &folder).with_context(|| format!("moving the new {} in", folder.display()))?;
-    for leftover in [&staging, &old] {
-        if leftover.exists() {
-            std::fs::remove_dir_all(leftover).with_context(|| format!("removing {}", leftover.display()))?;
-        }
-    }
+    std::fs::rename(root.join(LIBRARY_FOLDER), &folder).with_context(|| format!("moving the new {} in", folder.display()))?;
+    remove_folder(root)?;
+    remove_folder(&old)?;
 
-    let report = build.join("reports/derates.md");
-    write_file(&report, &outputs.report)?;
-    eprintln!(
-        "liberty: wrote {} files in {} and the derates report {}",
-        outputs.files.len(),
-        folder.display(),
-        report.display()
-    );
+    let path = build.join("reports/derates.md");
+    write_file(&path, report)?;
+    eprintln!("liberty: wrote {} and the derates report {}", folder.display(), path.display());
     Ok(())
+}
+
+/// Time the inverter chain in OpenSTA on the staged libraries and scripts
+fn chain_section(build: &Path, root: &Path, states: &[StateFiles]) -> Result<String> {
+    let Some((fresh, aged)) = states.split_first() else {
+        bail!("no library was characterised, so there is no chain to time");
+    };
+    if !fresh.delays.iter().any(|arc| arc.cell == chain::CELL) {
+        return Ok(format!("\n## Inverter chain in OpenSTA\n\nThe fresh library holds no {}, so the chain is not timed.\n", chain::CELL));
+    }
+    let folder = build.join("sta/chain");
+    let fresh_library = fresh.state.path(root);
+    let fresh_times = chain::time(&fresh_library, None, &folder, "fresh")?;
+    let mut timed = Vec::new();
+    for files in aged {
+        let name = files.state.corner();
+        eprintln!("liberty: the inverter chain in OpenSTA at {name}");
+        let script = |script: Script| script.path(root, name);
+        timed.push(chain::StateChain {
+            state: name.to_string(),
+            aged: chain::time(&files.state.path(root), None, &folder, name)?,
+            bound: chain::time(&fresh_library, Some(&script(Script::Bound)), &folder, &format!("{name}_bound"))?,
+            fitted: chain::time(&fresh_library, Some(&script(Script::Fitted)), &folder, &format!("{name}_fitted"))?,
+        });
+    }
+    Ok(chain::section(&fresh_times, &timed))
 }
 
 /// Characterise the fresh state, then each ageing state from the fresh grids, and write them all once every
@@ -553,10 +583,12 @@ pub fn libraries(setup: &Setup, build: &Path) -> Result<Vec<DerateRow>> {
     write(build, &characterised, &run, Path::new(PENDING))
 }
 
-/// Compute everything a Liberty step writes, then replace the earlier run's files with it
+/// Compute everything a Liberty step writes, time the chain on it, then replace the earlier run's files with it
 pub fn write(build: &Path, states: &[StateFiles], run: &str, pending: &Path) -> Result<Vec<DerateRow>> {
     let outputs = outputs(states, run, pending)?;
-    publish(build, &outputs)?;
+    let root = stage(build, &outputs)?;
+    let chain = chain_section(build, &root, states)?;
+    commit(build, &root, &(outputs.report.clone() + &chain))?;
     Ok(outputs.rows)
 }
 
@@ -901,8 +933,10 @@ mod tests {
         let mut slower = fresh_inverter();
         slower.cell_rise.values.iter_mut().for_each(|v| *v *= 1.1);
         let states = [made_up_state(None, vec![fresh_inverter()]), made_up_state(Some(aged.clone()), vec![slower])];
-        let rows = write(&build, &states, "test", Path::new(PENDING)).unwrap();
-        assert_eq!(rows.len(), 2);
+        let outputs = outputs(&states, "test", Path::new(PENDING)).unwrap();
+        assert_eq!(outputs.rows.len(), 2);
+        let root = stage(&build, &outputs).unwrap();
+        commit(&build, &root, &outputs.report).unwrap();
 
         eprintln!("lpflow: both scripts, the table, the libraries and their samples are written");
         for path in [

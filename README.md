@@ -6,7 +6,7 @@ The three rings are built from sky130_fd_sc_hd__lpflow_clkinvkapwr_1. Each has 1
 
 ## Set-up
 
-You need Rust (cargo), ngspice 45 with its shared library (libngspice.so in /usr/local/lib, or set NGSPICE_LIB_DIR when you build), Yosys on PATH, and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Sign-off needs the `signoff` command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off.
+You need Rust (cargo), ngspice 45 with its shared library (libngspice.so in /usr/local/lib, or set NGSPICE_LIB_DIR when you build), Yosys and OpenSTA (`sta`) on PATH, and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Sign-off needs the `signoff` command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off.
 
 The kit's Liberty is read with the liberty-db crate, which is on crates.io under that name.
 
@@ -221,7 +221,7 @@ source build/lib/derates/derate_age_3p15e8s.tcl
 
 A least-squares derate is an average, so the fitted script times some points early for setup and late for hold, and its header says that it is not for sign-off. The bound holds at every table point above the floor. A scalar cannot bound a delay that changes sign, so the points below the floor are not bounded, and the report gives each script's error there in ps. OpenSTA keys `-rise` and `-fall` of a cell delay derate on the arc's input edge, so each output edge's value is placed on the input edge that causes it (the same edge for a positive-unate arc, the other for a negative-unate one, both for a non-unate one). Arcs of one cell that share an input edge therefore share a value, and the bounding script's header lists each arc's own pessimism. Sourcing one script after the other replaces the first one's values. OpenSTA warns about a derate above 2.0, so the step refuses such a value and names the cell.
 
-reports/derates.md gives, per state, the bound's greatest pessimism and the fitted script's greatest optimism against the aged tables above the floor, in percent of the aged delay, and both scripts' largest error below it, with the arc and table point of each. The tests hold the written files to these rules with code of their own. tests/derate_bounds.rs reads the fresh and aged Liberty and both scripts, checks every point above the floor against `-early` and `-late` (and that the check fails with the two swapped), and recomputes each arc's error below the floor against the report. tests/sta.rs reads the fresh library with every script in `sta` and fails on any warning, and times a chain of six clkinvkapwr_1 at a 1.0 ns input slew and 0.05 pF with the fresh library and each script against each aged library. The bound's late arrival must not be earlier than the aged library's, nor its early arrival later, and the test prints the fitted script's difference.
+reports/derates.md gives, per state, the bound's greatest pessimism and the fitted script's greatest optimism against the aged tables above the floor, in percent of the aged delay, and both scripts' largest error below it, with the arc and table point of each. Before the new files replace the old ones, the step also times a chain of six clkinvkapwr_1 at a 1.0 ns input slew and 0.05 pF in OpenSTA, with each aged library and with the fresh library and each script, and the report gives each script's latest and earliest arrival against the aged library's. The tests hold the written files to these rules with code of their own. tests/derate_bounds.rs reads the fresh and aged Liberty and both scripts, checks every point above the floor against `-early` and `-late` (and that the check fails with the two swapped), and recomputes each arc's error below the floor against the report. tests/sta.rs reads the fresh library with every script in `sta` and fails on any warning, and times the same chain with a netlist and commands of its own. The bound's late arrival must not be earlier than the aged library's, nor its early arrival later, and the report's chain figures must agree with the test's own to their printed digits.
 
 tests/aged.rs checks on lpflow_clkbufkapwr_2 and on the CDL level shifter that the device count is unchanged and that each pMOS gate has exactly one source. It then simulates the output pMOS of the aged lpflow_clkbufkapwr_2 at ΔVtp = 52 mV at DC, and compares its drain current with that of the same device alone at the same terminal voltages, with the gate raised by ΔVtp. The two must agree within 0.1 %. With the gate lowered by ΔVtp instead, the current differs by about 15 %, so a source of the wrong sign fails the test.
 

@@ -1,8 +1,6 @@
 # Ageing derates
 
-A derate scales a cell delay of the fresh library to an ageing state. It is the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of the aged to the fresh delay of one arc and output edge, taken over the fresh table's points. A point is used only when its fresh delay is at least 10 % of its input slew and at least 5 ps, because below that the delay is a small difference of two edges. The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. The derates were computed by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 01dd771, ngspice-45, 2 workers, 2026-12-21 20:38 UTC.
-
-To time a design at a state with the fresh library, read the fresh library into OpenSTA and source the state's script `build/lib/derates/derate_STATE.tcl`. Each library cell gets the greatest derate of its arcs as -late and the least as -early. Note that OpenSTA keys `-rise` and `-fall` of a cell delay derate on the input edge, so the script places each output edge's derate on the input edge that causes it.
+A derate scales a cell delay of the fresh library to an ageing state. It is the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of the aged to the fresh delay of one arc and output edge, taken over the fresh table's points. A point is used only when its fresh delay is at least 10 % of its input slew and at least 5 ps, because below that the delay is a small difference of two edges. The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. The table goes to `build/lib/derates/derates.csv`, and the derates were computed by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit db45b6c, ngspice-45, 2 workers, 2026-12-21 23:05 UTC.
 
 ## age_1e5s
 
@@ -67,3 +65,118 @@ At the last state, age_3p15e8s (t = 3.15e8 s, ΔVtp = 52.2 mV, ΔVtn = 0.0 mV), 
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 6.24 | 5.91 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 6.31 | 2.80 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 6.02 | 6.19 |
+
+## Derate scripts
+
+Two OpenSTA scripts are written for each state, both for the fresh library.
+
+| script | -late and -early of a library cell and input edge | use |
+|---|---|---|
+| `build/lib/derates/derate_STATE.tcl` | greatest and least aged/fresh ratio of a table point above the floor, over the cell's arcs | sign-off |
+| `build/lib/derates/derate_STATE_fitted.tcl` | greatest and least least-squares derate of the cell's arcs | estimates only |
+
+To time a design at a state, read the fresh library into OpenSTA and source one of the two scripts. Sourcing one after the other replaces the first one's values. OpenSTA keys `-rise` and `-fall` of a cell delay derate on the arc's input edge, so each output edge's value is placed on the input edge that causes it, and arcs of one cell that share an input edge share a value. The bound holds at every table point above the floor (at least 10 % of the input slew and 5 ps), so its figures below are pessimism only. The least-squares derate is an average, so the fitted script times some points on the unsafe side, later than the aged delay with -early or earlier with -late, and its figures are that optimism. Both are given in percent of the aged delay. A scalar cannot bound a delay that changes sign, so below the floor each script's error is given in ps as the derated fresh delay less the aged one, the error of largest magnitude on each side.
+
+| state | bound pessimism, -late / -early (%) | fitted optimism, -late / -early (%) | points above / below the floor | bound below the floor, -late / -early (ps) | fitted below the floor, -late / -early (ps) |
+|---|---|---|---|---|---|
+| age_1e5s | 6.01 / 5.67 | 5.16 / 2.25 | 1324 / 42 | +5.8 / +5.4 | +5.8 / +5.8 |
+| age_1e7s | 12.86 / 11.40 | 10.34 / 4.81 | 1324 / 42 | +12.2 / +11.5 | +12.2 / +12.2 |
+| age_3p15e8s | 22.69 / 18.49 | 16.71 / 8.38 | 1324 / 42 | +21.0 / +19.8 | +21.0 / +21.0 |
+
+Each figure above is found at this arc, output edge and table point (input slew, load):
+
+| state | figure | value | arc and output edge | point (slew, load) |
+|---|---|---|---|---|
+| age_1e5s | bound pessimism, -late (%) | 6.01 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (0.0230506 ns, 0.000923625 pF) |
+| age_1e5s | bound pessimism, -early (%) | 5.67 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (1.5 ns, 0.0005 pF) |
+| age_1e5s | fitted optimism, -late (%) | 5.16 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (1.5 ns, 0.0005 pF) |
+| age_1e5s | fitted optimism, -early (%) | 2.25 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X rise | (1.5 ns, 0.000968595 pF) |
+| age_1e5s | bound below the floor, -late (ps) | +5.8 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_1e5s | bound below the floor, -early (ps) | +5.4 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_1e5s | fitted below the floor, -late (ps) | +5.8 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_1e5s | fitted below the floor, -early (ps) | +5.8 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_1e7s | bound pessimism, -late (%) | 12.86 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (0.0230506 ns, 0.000923625 pF) |
+| age_1e7s | bound pessimism, -early (%) | 11.40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (1.5 ns, 0.0005 pF) |
+| age_1e7s | fitted optimism, -late (%) | 10.34 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (1.5 ns, 0.0005 pF) |
+| age_1e7s | fitted optimism, -early (%) | 4.81 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X rise | (1.5 ns, 0.000968595 pF) |
+| age_1e7s | bound below the floor, -late (ps) | +12.2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_1e7s | bound below the floor, -early (ps) | +11.5 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_1e7s | fitted below the floor, -late (ps) | +12.2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_1e7s | fitted below the floor, -early (ps) | +12.2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_3p15e8s | bound pessimism, -late (%) | 22.69 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (0.0230506 ns, 0.0005 pF) |
+| age_3p15e8s | bound pessimism, -early (%) | 18.49 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (1.5 ns, 0.0005 pF) |
+| age_3p15e8s | fitted optimism, -late (%) | 16.71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y rise | (1.5 ns, 0.0005 pF) |
+| age_3p15e8s | fitted optimism, -early (%) | 8.38 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X rise | (1.5 ns, 0.000968595 pF) |
+| age_3p15e8s | bound below the floor, -late (ps) | +21.0 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_3p15e8s | bound below the floor, -early (ps) | +19.8 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_3p15e8s | fitted below the floor, -late (ps) | +21.0 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+| age_3p15e8s | fitted below the floor, -early (ps) | +21.0 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y fall | (1.5 ns, 0.0005 pF) |
+
+### Scripts of age_1e5s
+
+| cell | arc | output edge | points above / below | bound pessimism, -late / -early (%) | fitted optimism, -late / -early (%) | bound below, -late / -early (ps) | fitted below, -late / -early (ps) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | rise | 143 / 0 | 6.01 / 5.67 | 5.16 / 0.54 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | fall | 131 / 12 | 2.02 / 1.98 | 0.02 / 2.00 | +5.8 / +5.4 | +5.8 / +5.8 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | rise | 79 / 1 | 2.56 / 2.49 | 0.31 / 2.25 | +3.9 / +0.1 | +3.4 / +3.4 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | fall | 80 / 0 | 3.65 / 3.52 | 2.27 / 1.30 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | rise | 49 / 0 | 2.01 / 3.28 | 0.27 / -0.22 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | fall | 49 / 0 | 4.26 / 2.33 | 0.52 / 1.39 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | rise | 143 / 0 | 3.07 / 4.09 | 2.31 / 0.23 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | fall | 120 / 23 | 3.39 / 1.19 | -1.88 / 1.13 | +4.6 / +3.8 | +4.3 / +3.7 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | rise | 70 / 2 | 1.78 / 2.31 | 0.17 / 0.19 | +2.6 / -0.8 | +2.4 / +0.4 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | fall | 72 / 0 | 2.84 / 2.60 | 0.89 / 1.29 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | rise | 49 / 0 | 1.89 / 2.76 | 1.05 / 0.36 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | fall | 45 / 4 | 2.37 / 1.66 | -0.50 / 0.76 | +3.8 / +0.7 | +3.6 / +1.5 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rise | 49 / 0 | 1.71 / 2.05 | 0.21 / 0.63 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | fall | 49 / 0 | 2.36 / 2.30 | 1.42 / 0.90 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | rise | 49 / 0 | 2.09 / 2.03 | 0.19 / 1.00 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | fall | 49 / 0 | 1.53 / 1.75 | -0.09 / 0.44 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | rise | 49 / 0 | 2.10 / 2.06 | 0.27 / 1.83 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | fall | 49 / 0 | 2.88 / 2.80 | 1.74 / 1.09 | none / none | none / none |
+
+### Scripts of age_1e7s
+
+| cell | arc | output edge | points above / below | bound pessimism, -late / -early (%) | fitted optimism, -late / -early (%) | bound below, -late / -early (ps) | fitted below, -late / -early (ps) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | rise | 143 / 0 | 12.86 / 11.40 | 10.34 / 1.19 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | fall | 131 / 12 | 4.26 / 4.09 | 0.04 / 4.22 | +12.2 / +11.5 | +12.2 / +12.2 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | rise | 79 / 1 | 5.45 / 5.17 | 0.61 / 4.81 | +8.1 / +0.3 | +7.2 / +7.2 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | fall | 80 / 0 | 7.92 / 7.34 | 4.73 / 2.81 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | rise | 49 / 0 | 4.34 / 6.94 | 0.61 / -0.57 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | fall | 49 / 0 | 9.35 / 4.89 | 1.05 / 2.98 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | rise | 143 / 0 | 6.67 / 8.55 | 4.85 / 0.46 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | fall | 120 / 23 | 7.45 / 2.49 | -4.13 / 2.40 | +10.0 / +8.1 | +9.2 / +7.9 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | rise | 70 / 2 | 3.80 / 4.86 | 0.37 / 0.29 | +5.6 / -1.8 | +5.1 / +0.6 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | fall | 72 / 0 | 6.17 / 5.47 | 1.86 / 2.79 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | rise | 49 / 0 | 4.06 / 5.82 | 2.22 / 0.75 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | fall | 45 / 4 | 5.11 / 3.47 | -1.08 / 1.55 | +8.1 / +1.4 | +7.6 / +3.0 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rise | 49 / 0 | 3.70 / 4.30 | 0.45 / 1.32 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | fall | 49 / 0 | 5.08 / 4.83 | 2.98 / 1.94 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | rise | 49 / 0 | 4.49 / 4.27 | 0.41 / 2.10 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | fall | 49 / 0 | 3.33 / 3.67 | -0.21 / 0.95 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | rise | 49 / 0 | 4.99 / 4.75 | 0.87 / 4.07 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | fall | 49 / 0 | 6.24 / 5.87 | 3.62 / 2.39 | none / none | none / none |
+
+### Scripts of age_3p15e8s
+
+| cell | arc | output edge | points above / below | bound pessimism, -late / -early (%) | fitted optimism, -late / -early (%) | bound below, -late / -early (ps) | fitted below, -late / -early (ps) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | rise | 143 / 0 | 22.69 / 18.49 | 16.71 / 2.19 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | fall | 131 / 12 | 7.32 / 6.82 | 0.07 / 7.25 | +21.0 / +19.8 | +21.0 / +21.0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | rise | 79 / 1 | 9.53 / 8.70 | 1.05 / 8.38 | +14.1 / +0.4 | +12.5 / +12.5 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | fall | 80 / 0 | 14.24 / 12.46 | 8.03 / 5.06 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | rise | 49 / 0 | 7.74 / 12.05 | 1.06 / -1.25 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | fall | 49 / 0 | 16.98 / 8.34 | 1.66 / 5.25 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | rise | 143 / 0 | 11.91 / 14.51 | 8.28 / 0.69 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | fall | 120 / 23 | 13.70 / 4.29 | -7.67 / 4.21 | +17.9 / +14.0 | +16.4 / +13.7 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | rise | 70 / 2 | 6.63 / 8.32 | 0.66 / 0.22 | +9.8 / -3.2 | +8.8 / +0.6 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | fall | 72 / 0 | 11.12 / 9.38 | 3.02 / 4.97 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | rise | 49 / 0 | 7.19 / 10.01 | 3.69 / 1.25 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | fall | 45 / 4 | 9.07 / 5.89 | -1.97 / 2.52 | +14.2 / +2.2 | +13.2 / +4.9 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rise | 49 / 0 | 6.64 / 7.37 | 0.79 / 2.30 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | fall | 49 / 0 | 9.01 / 8.26 | 5.11 / 3.44 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | rise | 49 / 0 | 7.95 / 7.30 | 0.72 / 3.56 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | fall | 49 / 0 | 6.01 / 6.26 | -0.40 / 1.70 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | rise | 49 / 0 | 8.09 / 7.48 | 0.97 / 7.03 | none / none | none / none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | fall | 49 / 0 | 11.13 / 10.02 | 6.09 / 4.37 | none / none | none / none |
