@@ -358,3 +358,36 @@ least-squares derates does not bound the aged delays.
      - ``every_point_below_the_floor_has_its_error_in_the_report`` in tests/derate_bounds.rs (its own computation
        of each arc's error below the floor against the report), ``derate_above_two_is_refused`` (1.999 written,
        2.001 refused) and ``headers_say_which_script_is_for_sign_off`` in src/liberty/derate_scripts.rs.
+
+Fault rebuilds with incremental builds
+--------------------------------------
+
+The release profile was set to build incrementally so that the planted faults would rebuild in seconds. In the
+project's own folder that holds: with the F4 patch taken out again, the release build took 4.6 s on two cores.
+signoff builds each fault in a copy of the project under a new folder of /var/tmp, and rustc tracks the working
+folder among its options, so a copy discards the incremental state and compiles the crate in full (only the
+dependencies come ready from the copied target folder). The same patched copy took 112 s with incremental builds and
+118 s without on two cores, so the setting neither helps nor hurts there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clean-clone CI under ``taskset -c 0,1``
+     - db45b6c
+     - 419e8bb
+   * - whole run
+     - 1893 s
+     - 1947 s
+   * - build, flow, tests
+     - 225 s, 709 s, 312 s
+     - 146 s, 558 s, 305 s
+   * - signoff of rings (F1, F2, F3 built side by side)
+     - 277 s (builds 134, 131, 100 s)
+     - 422 s (builds 231, 241, 128 s)
+   * - signoff of lpflow_plain (F4, F5, F6, F7 built side by side)
+     - 370 s (builds 134, 134, 113, 154 s)
+     - 516 s (builds 169, 167, 218, 233 s)
+
+A library written by a binary from a clean build without incremental compilation, in another build folder with a
+copy of the cache, equals the one from the incremental build apart from its run line and the record's library path.
+Every point came from the cache in that run, which also shows the cache hit from another build path.

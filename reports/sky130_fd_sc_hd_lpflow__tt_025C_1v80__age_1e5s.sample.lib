@@ -1,7 +1,7 @@
 /* Excerpt of sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_1e5s.lib with the cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1, written by zigringvth */
 /* sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_1e5s: lpflow cells aged by NBTI, dVtp = A * t^(1/6) with A = 2 mV/s^(1/6) and t = 1e5 s: dVtp = +13.63 mV, dVtn = +0.00 mV, on plain netlists. */
 /* Written by zigringvth from its own ngspice runs; header values are read from the kit's sky130_fd_sc_hd__tt_025C_1v80. */
-/* Run: `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit db45b6c, ngspice-45, 2 workers, 2026-12-21 23:05 UTC */
+/* Run: `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 419e8bb, ngspice-45, 2 workers, 2026-12-21 23:47 UTC */
 library ("sky130_fd_sc_hd_lpflow__tt_025C_1v80__age_1e5s") {
     delay_model : table_lookup;
     time_unit : "1ns";

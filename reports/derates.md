@@ -1,6 +1,6 @@
 # Ageing derates
 
-A derate scales a cell delay of the fresh library to an ageing state. It is the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of the aged to the fresh delay of one arc and output edge, taken over the fresh table's points. A point is used only when its fresh delay is at least 10 % of its input slew and at least 5 ps, because below that the delay is a small difference of two edges. The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. The table goes to `build/lib/derates/derates.csv`, and the derates were computed by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit db45b6c, ngspice-45, 2 workers, 2026-12-21 23:05 UTC.
+A derate scales a cell delay of the fresh library to an ageing state. It is the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of the aged to the fresh delay of one arc and output edge, taken over the fresh table's points. A point is used only when its fresh delay is at least 10 % of its input slew and at least 5 ps, because below that the delay is a small difference of two edges. The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. The table goes to `build/lib/derates/derates.csv`, and the derates were computed by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 419e8bb, ngspice-45, 2 workers, 2026-12-21 23:47 UTC.
 
 ## age_1e5s
 
@@ -180,3 +180,16 @@ Each figure above is found at this arc, output edge and table point (input slew,
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | fall | 49 / 0 | 6.01 / 6.26 | -0.40 / 1.70 | none / none | none / none |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | rise | 49 / 0 | 8.09 / 7.48 | 0.97 / 7.03 | none / none | none / none |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | fall | 49 / 0 | 11.13 / 10.02 | 6.09 / 4.37 | none / none | none / none |
+
+## Inverter chain in OpenSTA
+
+A chain of 6 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 with a 1 ns input slew and a 0.05 pF load on its output is timed by OpenSTA with each aged library, and with the fresh library and each script. Each script's arrival is given against the aged library's, as the latest arrival (-late) and the earliest (-early). A positive late figure and a negative early figure are pessimistic. With the fresh library a rising input arrives at 499.6 ps and a falling input at 630.6 ps.
+
+| state | input | aged library, late / early (ps) | bound, late / early (%) | fitted, late / early (%) |
+|---|---|---|---|---|
+| age_1e5s | rising | 503.6 / 503.6 | +4.13 / -0.55 | +0.47 / +0.47 |
+| age_1e5s | falling | 641.6 / 641.6 | +1.36 / -2.28 | -0.94 / -0.94 |
+| age_1e7s | rising | 508.6 / 508.6 | +8.83 / -1.18 | +0.95 / +0.95 |
+| age_1e7s | falling | 654.5 / 654.5 | +2.90 / -4.74 | -1.98 / -1.98 |
+| age_3p15e8s | rising | 516.8 / 516.8 | +15.48 / -2.11 | +1.56 / +1.56 |
+| age_3p15e8s | falling | 673.5 / 673.5 | +5.09 / -8.00 | -3.42 / -3.42 |
