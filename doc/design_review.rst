@@ -366,8 +366,8 @@ The release profile was set to build incrementally so that the planted faults wo
 project's own folder that holds: with the F4 patch taken out again, the release build took 4.6 s on two cores.
 signoff builds each fault in a copy of the project under a new folder of /var/tmp, and rustc tracks the working
 folder among its options, so a copy discards the incremental state and compiles the crate in full (only the
-dependencies come ready from the copied target folder). The same patched copy took 112 s with incremental builds and
-118 s without on two cores, so the setting neither helps nor hurts there.
+dependencies come ready from the copied target folder). Copies at another path with the F4 and the F5 patch took
+112 s with incremental builds and 118 s without on two cores, so the setting neither helps nor hurts there.
 
 .. list-table::
    :header-rows: 1
@@ -388,6 +388,6 @@ dependencies come ready from the copied target folder). The same patched copy to
      - 370 s (builds 134, 134, 113, 154 s)
      - 516 s (builds 169, 167, 218, 233 s)
 
-A library written by a binary from a clean build without incremental compilation, in another build folder with a
-copy of the cache, equals the one from the incremental build apart from its run line and the record's library path.
+With the sources of db45b6c, a library written by a binary from a clean build without incremental compilation, in
+another build folder with a copy of the cache, equals the one from the incremental build apart from its run line and the record's library path.
 Every point came from the cache in that run, which also shows the cache hit from another build path.
