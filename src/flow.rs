@@ -1,6 +1,8 @@
 // Flow steps
 
-use crate::geometry::{record::StudyConfig, study::run_study};
+use crate::geometry::record::{ErrorLimit, RING_LIMITS, StudyConfig};
+use crate::geometry::study::run_study;
+use crate::inferred;
 use crate::liberty::{lpflow, mapping};
 use crate::monitor::calibration::Calibration;
 use crate::monitor::ring::RingPlan;
@@ -61,9 +63,17 @@ pub fn calibrate(setup: &Setup, output: Option<&Path>) -> Result<()> {
 }
 
 /// Run the geometry study, keep its record and write its report
-pub fn geometry(setup: &Setup, study: Option<&Path>, results: &Path, report: &Path) -> Result<()> {
+pub fn geometry(setup: &Setup, study: Option<&Path>, tolerance: &Path, results: &Path, report: &Path) -> Result<()> {
     let study = StudyConfig::load(study)?;
-    let record = run_study(setup, &study)?;
+    let limit = ErrorLimit::read(tolerance, Path::new(RING_LIMITS))?;
+    eprintln!(
+        "geometry: a geometry may err by up to {:.2} mV, the smaller of the {:.0} mV inversion limit and the {:.2} mV \
+         that the derate table tolerates",
+        limit.mv,
+        limit.inversion_mv,
+        limit.tolerated_mv
+    );
+    let record = run_study(setup, &study, &limit)?;
     record.write_json(results)?;
     eprintln!("geometry: record in {}", results.display());
 
@@ -78,6 +88,21 @@ pub fn geometry(setup: &Setup, study: Option<&Path>, results: &Path, report: &Pa
         figures.grid.calibration.write(&path)?;
     }
     eprintln!("geometry: calibrations in {}", folder.display());
+    Ok(())
+}
+
+/// The Liberty step: characterise every state, then the derates from ring-inferred shifts, and write them together
+pub fn liberty(setup: &Setup, build: &Path) -> Result<()> {
+    let run = setup.run_line()?;
+    let states = lpflow::characterise_states(setup, build)?;
+    let direct = lpflow::derate_table(&states)?;
+
+    let started = Instant::now();
+    let inferred = inferred::run(setup, build, &states, &direct, &run)?;
+    eprintln!("liberty: the rings and cells at the inferred shifts took {:.0} s", started.elapsed().as_secs_f64());
+
+    let extra = inferred::extra(&inferred, &direct)?;
+    lpflow::write(build, &states, &run, Path::new(lpflow::PENDING), &extra)?;
     Ok(())
 }
 
@@ -159,10 +184,13 @@ pub fn flow(options: &Options, check: CalibrationCheck) -> Result<()> {
     eprintln!("step 4: acceptance states against the committed calibration");
     accept(&setup, &plan, &committed_path, &reports.join("inversion.md"))?;
 
-    eprintln!("step 5: DC logic check, characterisation and the Liberty of the fresh and every ageing state");
+    eprintln!(
+        "step 5: DC logic check, characterisation and the Liberty of the fresh and every ageing state, and the \
+         derates from ring-inferred shifts"
+    );
     let rings_done = started.elapsed().as_secs_f64();
     eprintln!("flow: the rings took {rings_done:.0} s");
-    lpflow::libraries(&setup, &options.build)?;
+    liberty(&setup, &options.build)?;
     eprintln!("flow: the Liberty step took {:.0} s", started.elapsed().as_secs_f64() - rings_done);
 
     eprintln!("step 6: Yosys mapping of the isolation design onto the fresh Liberty");
@@ -171,8 +199,7 @@ pub fn flow(options: &Options, check: CalibrationCheck) -> Result<()> {
     eprint!("{}", mapped.summary());
 
     eprintln!(
-        "flow: done in {:.0} s. Extraction, the derates from ring-inferred shifts and the OpenSTA path check are not \
-         built yet (see signoff/pending).",
+        "flow: done in {:.0} s. Extraction and the OpenSTA path check are not built yet (see signoff/pending).",
         started.elapsed().as_secs_f64()
     );
     Ok(())

@@ -3,6 +3,7 @@ pub mod charz;
 pub mod config;
 pub mod flow;
 pub mod geometry;
+pub mod inferred;
 pub mod kit;
 pub mod liberty;
 pub mod monitor;

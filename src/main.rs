@@ -77,8 +77,9 @@ enum Commands {
     /// Run the main job: shift study, calibration check, acceptance, the Liberty step and the Yosys mapping check
     ///
     /// The Liberty step checks the lpflow cells' DC logic, characterises them, and writes the Liberty of the fresh
-    /// and every ageing state with the derates and their OpenSTA scripts. The mapping check maps the isolation design
-    /// onto the fresh Liberty with Yosys and proves it equal to its source.
+    /// and every ageing state with the derates and their OpenSTA scripts, and the derates from the shifts that the
+    /// rings read at each state. The mapping check maps the isolation design onto the fresh Liberty with Yosys and
+    /// proves it equal to its source.
     Flow {
         #[command(flatten)]
         common: Common,
@@ -90,6 +91,10 @@ enum Commands {
         calibration_check: flow::CalibrationCheck,
     },
     /// Check and characterise the lpflow cells, and write the Liberty of the fresh and every ageing state
+    ///
+    /// The rings are simulated at each ageing state and read against the committed calibration, and the cells are
+    /// characterised again at the split fit's shifts and at a ΔVtn probe of the last state. The derate table from
+    /// those shifts and the derate slopes are written beside the direct table.
     Liberty {
         #[command(flatten)]
         common: Common,
@@ -181,6 +186,10 @@ enum Commands {
         /// Study settings (default: the built-in one, flows/geometry.toml)
         #[arg(long)]
         study: Option<PathBuf>,
+        /// Inversion error that the derate table tolerates, as the Liberty step writes it
+        /// [default: BUILD/lib/derates/tolerance.json]
+        #[arg(long)]
+        tolerance: Option<PathBuf>,
         /// Record of every simulated period, from which the report can be rebuilt [default: BUILD/geometry/study.json]
         #[arg(long)]
         results: Option<PathBuf>,
@@ -192,6 +201,10 @@ enum Commands {
     GeometryReport {
         #[arg(long, default_value = "build/geometry/study.json")]
         results: PathBuf,
+        /// Derate tolerance file whose error limit replaces the record's, as for a record written before the Liberty
+        /// step wrote one; the choice is then checked again against that limit
+        #[arg(long)]
+        tolerance: Option<PathBuf>,
         #[arg(long, default_value = "reports/geometry.md")]
         output: PathBuf,
     },
@@ -243,6 +256,21 @@ enum Commands {
         /// Earlier report whose latch values are compared with the new ones [default: the output file]
         #[arg(long)]
         previous: Option<PathBuf>,
+    },
+    /// Compare the derates from ring-inferred shifts with the direct ones and print the worst absolute difference
+    CompareDerates {
+        /// Derate table of the direct states
+        #[arg(long, default_value = "build/lib/derates/derates.csv")]
+        direct: PathBuf,
+        /// Derate table of the inferred shifts
+        #[arg(long, default_value = "build/lib/derates/inferred.csv")]
+        inferred: PathBuf,
+        /// Fresh netlist of one cell, whose netlist at every state of both tables must carry that state's shifts
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Build folder that holds each state's netlists
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
     },
     /// Serve jobs on stdin and stdout (started by the other commands)
     #[command(hide = true)]
@@ -329,7 +357,7 @@ fn run(cli: Cli) -> Result<()> {
         }
         Commands::Liberty { common, ageing } => {
             let setup = Setup::new(&common.aged_options(&ageing))?;
-            zigringvth::liberty::lpflow::libraries(&setup, &common.build).map(|_| ())
+            flow::liberty(&setup, &common.build)
         }
         Commands::Calibrate { common, output } => flow::calibrate(&Setup::to_calibrate(&common.options())?, output.as_deref()),
         Commands::Accept { common, calibration, report, netlist, seed } => {
@@ -368,19 +396,32 @@ fn run(cli: Cli) -> Result<()> {
             eprintln!("convergence: report in {}", report.display());
             Ok(())
         }
-        Commands::Geometry { common, study, results, report } => {
+        Commands::Geometry { common, study, tolerance, results, report } => {
             let results = results.unwrap_or_else(|| common.build.join("geometry").join("study.json"));
+            let tolerance = tolerance.unwrap_or_else(|| zigringvth::inferred::tolerance_json(&common.build));
             let report = common.report(report, "geometry.md");
             let setup = Setup::new(&common.options())?;
-            flow::geometry(&setup, study.as_deref(), &results, &report)
+            flow::geometry(&setup, study.as_deref(), &tolerance, &results, &report)
         }
-        Commands::GeometryReport { results, output } => {
-            let record = zigringvth::geometry::record::StudyRun::read_json(&results)?;
+        Commands::GeometryReport { results, tolerance, output } => {
+            let mut record = zigringvth::geometry::record::StudyRun::read_json(&results)?;
+            if let Some(tolerance) = tolerance {
+                let limits = Path::new(zigringvth::geometry::record::RING_LIMITS);
+                record.limit = Some(zigringvth::geometry::record::ErrorLimit::read(&tolerance, limits)?);
+            }
             zigringvth::geometry::report::write(&output, &record)?;
             eprintln!("geometry report: wrote {} from {}", output.display(), results.display());
             Ok(())
         }
         Commands::Mapping { liberty, design, work } => mapping_command(&liberty, &design, &work),
+        Commands::CompareDerates { direct, inferred, netlist, build } => {
+            let comparison = zigringvth::inferred::bench::compare_files(&direct, &inferred)?;
+            let checked = zigringvth::inferred::bench::check_netlists(&netlist, &build, &direct, &inferred)?;
+            eprintln!("compare-derates: {} carries the shifts of both tables at {checked} states", netlist.display());
+            eprintln!("compare-derates: {}", comparison.describe());
+            print!("{}", comparison.figures());
+            Ok(())
+        }
         Commands::LatchConstraints { common, netlist, liberty, corner, cell, report } => {
             let setup = Setup::new(&common.options())?;
             let liberty = match (liberty, corner) {

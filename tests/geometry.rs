@@ -1,7 +1,7 @@
 // Geometry study code on the committed calibration's periods
 
 use zigringvth::config::Config;
-use zigringvth::geometry::record::{GeometryRun, GridRun, SpanRun, StateRun, StudyConfig, StudyRun, Timing};
+use zigringvth::geometry::record::{ErrorLimit, GeometryRun, GridRun, SpanRun, StateRun, StudyConfig, StudyRun, Timing};
 use zigringvth::geometry::{choice, orthogonality, report};
 use zigringvth::kit::{Kit, RING_CELL};
 use zigringvth::monitor::calibration::Calibration;
@@ -49,6 +49,18 @@ fn off_sub_grid_states(calibration: &Calibration) -> Vec<StateRun> {
         .collect()
 }
 
+/// A made-up derate tolerance of 9 mV under the 10 mV inversion limit
+fn limit() -> ErrorLimit {
+    ErrorLimit {
+        mv: 9.0,
+        inversion_mv: 10.0,
+        derate_limit: 0.02,
+        tolerated_mv: 9.0,
+        tolerance_file: "none".into(),
+        tolerance_run: "a made-up tolerance of tests/geometry.rs".into(),
+    }
+}
+
 /// A one-geometry study record built from the stored periods, with the choice and span the study would make
 fn stored_record(calibration: &Calibration) -> StudyRun {
     let kit = Kit::locate().unwrap();
@@ -84,11 +96,12 @@ fn stored_record(calibration: &Calibration) -> StudyRun {
         chosen: None,
         spans: Vec::new(),
         timing: Timing::default(),
+        limit: Some(limit()),
     };
 
     // Choose as the study does, and give the chosen geometry its one span
     let figures = choice::geometry_figures(&record).unwrap();
-    if choice::choose_geometry(&figures).is_some() {
+    if choice::choose_geometry(&figures, &limit()).is_some() {
         record.chosen = Some((geometry.k, geometry.m));
         record.spans.push(SpanRun { span, grid, acceptance });
     }
@@ -245,4 +258,20 @@ fn record_reads_back_exactly() {
     let results = scratch("geometry-record").join("study.json");
     record.write_json(&results).unwrap();
     assert_eq!(StudyRun::read_json(&results).unwrap(), record);
+}
+
+#[test]
+fn a_record_without_an_error_limit_gets_no_report() {
+    eprintln!("geometry: a record that names no error limit is refused, and one whose limit changes the choice too");
+    let mut record = stored_record(&committed());
+    record.limit = None;
+    let error = report::findings(&record).err().expect("no limit, no report").to_string();
+    eprintln!("geometry: refused with: {error}");
+    assert!(error.contains("error limit"), "{error}");
+
+    // A limit under the geometry's own error makes the record's choice disagree with the rule
+    let mut record = stored_record(&committed());
+    assert!(record.chosen.is_some());
+    record.limit = Some(ErrorLimit { mv: 0.001, ..limit() });
+    assert!(report::findings(&record).is_err());
 }

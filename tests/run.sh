@@ -34,7 +34,7 @@ target/release/zigringvth flow --calibration-check sample
 step "unit and ngspice tests"
 cargo test --release --locked -- --test-threads 2
 
-for config in rings lpflow_plain; do
+for config in rings lpflow_plain derates; do
     step "signoff of $config"
     signoff run "signoff/$config.toml" 2>&1 | tee "build/signoff-$config.txt"
     verdict=$(tail -n 1 "build/signoff-$config.txt")

@@ -7,7 +7,7 @@ use crate::charz::function::Sense;
 use crate::charz::latch::LatchTables;
 use crate::charz::opening;
 use crate::charz::refine::{self, Grid, Limits, Refinement};
-use crate::charz::table::Bound;
+use crate::charz::table::{Bound, Table};
 use crate::kit::Kit;
 use crate::kit::liberty::Header;
 use crate::charz::timing::{settle_time, step_limit, thresholds};
@@ -191,6 +191,64 @@ pub fn pilot(
     Ok((pilot, runs))
 }
 
+/// The deck of a combinational arc, or of a latch's opening arc
+fn arc_deck(kit: &Kit, plan: &CellPlan, arc: &ArcPlan) -> Result<String> {
+    match (arc.kind, &plan.latch) {
+        (ArcKind::Combinational, _) => plan.arc_deck(kit, arc),
+        (ArcKind::RisingEdge, Some(latch)) => plan.latch_deck(kit, latch),
+        (ArcKind::RisingEdge, None) => bail!("{} {}: a rising_edge arc needs a latch", plan.name(), arc.name()),
+    }
+}
+
+/// Simulate one arc at every point of a given grid, with no refinement. Each point is stepped by the pilot edges
+/// of the grid that the given one was refined from, as it was when the given grid was written, so that both
+/// tables come from the same time steps.
+#[allow(clippy::too_many_arguments)]
+pub fn grid_tables(
+    kit: &Kit,
+    header: &Header,
+    pool: &Pool,
+    plan: &CellPlan,
+    arc: &ArcPlan,
+    start: &Grid,
+    grid: &Grid,
+) -> Result<Vec<Table>> {
+    let deck = arc_deck(kit, plan, arc)?;
+    let title = format!("{} {}", plan.name(), arc.name());
+    if start.index_1.first() != grid.index_1.first() {
+        bail!("{title}: the grid does not start at the fastest input slew of the grid it was refined from");
+    }
+    let key = |slew: f64, load: f64| (slew.to_bits(), load.to_bits());
+
+    // Pilot at the fastest input slew
+    let (pilot, runs) = pilot(header, pool, plan, arc, &deck, start).with_context(|| title.clone())?;
+    let mut results: HashMap<(u64, u64), EdgeResult> =
+        runs.into_iter().map(|((slew, load), edge)| (key(slew, load), edge)).collect();
+
+    // Simulate the rest of the grid
+    let points: Vec<(f64, f64)> =
+        grid.index_1.iter().flat_map(|&slew| grid.index_2.iter().map(move |&load| (slew, load))).collect();
+    let missing: Vec<(f64, f64)> = points.iter().copied().filter(|&(s, l)| !results.contains_key(&key(s, l))).collect();
+    let jobs = missing
+        .iter()
+        .map(|&(slew, load)| arc_job(header, plan, arc, &deck, slew, load, pilot.expected(load)))
+        .collect::<Result<Vec<_>>>()?;
+    let outcomes = pool.run(&format!("{title} on its written grid"), &jobs)?;
+    for (&(slew, load), outcome) in missing.iter().zip(outcomes) {
+        let edge = arc_result(header, plan, arc, &outcome).with_context(|| format!("{title} at ({slew} ns, {load} pF)"))?;
+        results.insert(key(slew, load), edge);
+    }
+
+    // Build the tables in the refinement's order
+    let values: Vec<Vec<f64>> = points.iter().map(|&(s, l)| values_ns(&results[&key(s, l)])).collect();
+    (0..TABLES.len())
+        .map(|table| {
+            let column = values.iter().map(|point| point[table]).collect();
+            Table::new(grid.index_1.clone(), grid.index_2.clone(), column).with_context(|| format!("{title} {}", TABLES[table]))
+        })
+        .collect()
+}
+
 /// Simulate one arc on a starting grid and add points until interpolation meets the bound
 pub fn arc_tables(
     kit: &Kit,
@@ -202,11 +260,7 @@ pub fn arc_tables(
     bound: Bound,
     limits: &Limits,
 ) -> Result<(ArcTables, HashMap<(u64, u64), EdgeResult>)> {
-    let deck = match (arc.kind, &plan.latch) {
-        (ArcKind::Combinational, _) => plan.arc_deck(kit, arc)?,
-        (ArcKind::RisingEdge, Some(latch)) => plan.latch_deck(kit, latch)?,
-        (ArcKind::RisingEdge, None) => bail!("{} {}: a rising_edge arc needs a latch", plan.name(), arc.name()),
-    };
+    let deck = arc_deck(kit, plan, arc)?;
     let started = std::time::Instant::now();
     let mut results: HashMap<(u64, u64), EdgeResult> = HashMap::new();
     let title = format!("{} {}", plan.name(), arc.name());

@@ -1,7 +1,7 @@
 // Geometry figures and choice
 
 use crate::geometry::orthogonality::{self, Reach};
-use crate::geometry::record::{GridRun, StateRun, StudyRun};
+use crate::geometry::record::{ErrorLimit, GridRun, StateRun, StudyRun};
 use crate::monitor::calibration::Calibration;
 use crate::monitor::grid::t0_t12;
 use crate::monitor::invert;
@@ -10,10 +10,6 @@ use anyhow::{Context, Result};
 
 /// Least contour angle of a readable point, in degrees
 pub const MIN_ANGLE_DEG: f64 = 20.0;
-
-/// Worst inversion error a geometry or span may have, in mV: half of the 10 mV limit, until the derate table
-/// gives the error it tolerates
-pub const ERROR_LIMIT_MV: f64 = 5.0;
 
 /// Relative error of each ring period for the propagated error
 pub const PERIOD_NOISE: f64 = 1e-4;
@@ -228,8 +224,8 @@ pub fn candidates(figures: &[GeometryFigures]) -> Vec<Candidate> {
         .collect()
 }
 
-pub fn choose_geometry(figures: &[GeometryFigures]) -> Option<usize> {
-    choose(&candidates(figures), ERROR_LIMIT_MV)
+pub fn choose_geometry(figures: &[GeometryFigures], limit: &ErrorLimit) -> Option<usize> {
+    choose(&candidates(figures), limit.mv)
 }
 
 /// Figures of one candidate span of the chosen geometry
@@ -241,10 +237,10 @@ pub struct SpanFigures {
 
 impl SpanFigures {
     /// Readable at every point of its own grid, its calibration checked, and both fits within the limit
-    pub fn passes(&self) -> bool {
+    pub fn passes(&self, limit: &ErrorLimit) -> bool {
         self.grid.check.is_ok()
             && self.grid.reach.all_readable()
-            && self.grid.inversion.worst_mv().is_some_and(|w| w < ERROR_LIMIT_MV)
+            && self.grid.inversion.worst_mv().is_some_and(|w| w < limit.mv)
     }
 }
 

@@ -4,6 +4,8 @@ use crate::config::load_toml;
 use crate::monitor::calibration::Geometry;
 use crate::monitor::grid::surfaces;
 use crate::monitor::states::State;
+use crate::inferred::locked_limit;
+use crate::inferred::slopes::Tolerance;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -123,6 +125,51 @@ impl Timing {
     }
 }
 
+/// Locked limits of the rings, relative to the project's root, and their rows on inversion errors
+pub const RING_LIMITS: &str = "signoff/rings.limits.toml";
+pub const INVERSION_ROWS: [&str; 4] =
+    ["inversion_single_dvtp", "inversion_single_dvtn", "inversion_split_dvtp", "inversion_split_dvtn"];
+
+/// Worst inversion error a geometry or span may have: the smaller of the specification's inversion limit and the
+/// error that the derate table tolerates
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct ErrorLimit {
+    pub mv: f64,
+    pub inversion_mv: f64,
+    /// Largest difference between derates from inferred and from applied shifts that the specification allows
+    pub derate_limit: f64,
+    /// Error in both shifts that keeps every derate within its limit, the file it was read from and its run
+    pub tolerated_mv: f64,
+    pub tolerance_file: String,
+    pub tolerance_run: String,
+}
+
+impl ErrorLimit {
+    pub fn new(inversion_mv: f64, tolerance: &Tolerance, file: &str) -> ErrorLimit {
+        ErrorLimit {
+            mv: inversion_mv.min(tolerance.tolerated_mv),
+            inversion_mv,
+            derate_limit: tolerance.limit,
+            tolerated_mv: tolerance.tolerated_mv,
+            tolerance_file: file.to_string(),
+            tolerance_run: tolerance.run.clone(),
+        }
+    }
+
+    /// The limit from the derate tolerance file and the locked ring limits
+    pub fn read(tolerance: &Path, ring_limits: &Path) -> Result<ErrorLimit> {
+        let inversion_mv = INVERSION_ROWS
+            .iter()
+            .map(|row| locked_limit(ring_limits, row))
+            .collect::<Result<Vec<f64>>>()?
+            .into_iter()
+            .fold(f64::INFINITY, f64::min);
+        let read = Tolerance::read(tolerance)
+            .with_context(|| "the Liberty step writes the derate tolerance, so run `zigringvth liberty` first")?;
+        Ok(ErrorLimit::new(inversion_mv, &read, &tolerance.display().to_string()))
+    }
+}
+
 /// Everything the study simulated, kept so that the report can be rebuilt without simulating
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -140,6 +187,9 @@ pub struct StudyRun {
     pub chosen: Option<(usize, usize)>,
     pub spans: Vec<SpanRun>,
     pub timing: Timing,
+    /// Inversion error limit of the choice; a record written before the derate slopes existed has none
+    #[serde(default)]
+    pub limit: Option<ErrorLimit>,
 }
 
 impl StudyRun {
@@ -220,7 +270,55 @@ mod tests {
             chosen: Some((20, 30)),
             spans,
             timing: Timing::default(),
+            limit: None,
         }
+    }
+
+    fn tolerance(tolerated_mv: f64) -> Tolerance {
+        Tolerance {
+            limit: 0.02,
+            tolerated_mv,
+            cell: "nokit_inv_1".into(),
+            arc: "A->Y".into(),
+            edge: "rise".into(),
+            dvtp_per_mv: 0.0015,
+            dvtn_per_mv: 0.0005,
+            dvtp_alone_mv: 13.3,
+            dvtn_alone_mv: 40.0,
+            run: "test".into(),
+        }
+    }
+
+    #[test]
+    fn the_error_limit_is_the_smaller_of_the_two() {
+        eprintln!("geometry: the error limit from the derate tolerance and the inversion limit, either one smaller");
+        assert_eq!(ErrorLimit::new(10.0, &tolerance(9.2), "t").mv, 9.2);
+        assert_eq!(ErrorLimit::new(10.0, &tolerance(12.5), "t").mv, 10.0);
+        assert_eq!(ErrorLimit::new(10.0, &tolerance(12.5), "t").derate_limit, 0.02);
+    }
+
+    #[test]
+    fn the_error_limit_reads_both_files() {
+        eprintln!("geometry: the error limit from the project's locked ring limits and a tolerance file, and refusals");
+        let folder = std::env::temp_dir().join(format!("zigringvth-error-limit-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("tolerance.json");
+        std::fs::write(&path, tolerance(9.2).to_json().unwrap()).unwrap();
+        let limits = Path::new(env!("CARGO_MANIFEST_DIR")).join(RING_LIMITS);
+        let limit = ErrorLimit::read(&path, &limits).unwrap();
+        assert_eq!((limit.mv, limit.inversion_mv, limit.tolerated_mv), (9.2, 10.0, 9.2));
+        assert!(ErrorLimit::read(&folder.join("absent.json"), &limits).is_err());
+        assert!(ErrorLimit::read(&path, &folder.join("absent.toml")).is_err());
+    }
+
+    #[test]
+    fn a_record_without_a_limit_reads() {
+        eprintln!("geometry: a record written before the limit existed reads with none");
+        let mut text = serde_json::to_string(&record()).unwrap();
+        assert!(text.contains("\"limit\":null"), "{text}");
+        text = text.replace(",\"limit\":null", "");
+        let read: StudyRun = serde_json::from_str(&text).unwrap();
+        assert_eq!(read.limit, None);
     }
 
     #[test]

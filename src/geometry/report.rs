@@ -1,13 +1,13 @@
 // Geometry study report
 
-use crate::geometry::record::StudyRun;
+use crate::geometry::record::{ErrorLimit, StudyRun};
 use crate::geometry::choice::{
-    self, ERROR_LIMIT_MV, GeometryFigures, Inversion, MIN_ANGLE_DEG, PERIOD_NOISE, SpanFigures, choose_span,
+    self, GeometryFigures, Inversion, MIN_ANGLE_DEG, PERIOD_NOISE, SpanFigures, choose_span,
 };
 use crate::geometry::orthogonality::Reach;
 use crate::geometry::plot::{self, AngleMap};
 use crate::report::{table, write_file};
-use anyhow::{Result, bail};
+use anyhow::{Result, anyhow, bail};
 use std::fmt::Write as _;
 use std::path::Path;
 
@@ -17,22 +17,26 @@ pub struct Findings {
     pub chosen: Option<usize>,
     pub spans: Vec<SpanFigures>,
     pub span: Option<usize>,
+    pub limit: ErrorLimit,
 }
 
 /// Work out the figures and check that the record's choice follows the rule
 pub fn findings(record: &StudyRun) -> Result<Findings> {
     record.check()?;
+    let limit = record.limit.clone().ok_or_else(|| {
+        anyhow!("the record names no inversion error limit, which the derate slopes set, so give it the derate tolerance file")
+    })?;
     let geometries = choice::geometry_figures(record)?;
-    let chosen = choice::choose_geometry(&geometries);
+    let chosen = choice::choose_geometry(&geometries, &limit);
     let picked = chosen.map(|c| (geometries[c].k, geometries[c].m));
     if picked != record.chosen {
         let name = |pair: Option<(usize, usize)>| pair.map_or("none".to_string(), |(k, m)| format!("k = {k}, m = {m}"));
         bail!("the record chose {}, but the rule picks {}", name(record.chosen), name(picked));
     }
     let spans = choice::span_figures(record)?;
-    let verdicts: Vec<(f64, bool)> = spans.iter().map(|s| (s.span, s.passes())).collect();
+    let verdicts: Vec<(f64, bool)> = spans.iter().map(|s| (s.span, s.passes(&limit))).collect();
     let span = choose_span(&verdicts);
-    Ok(Findings { geometries, chosen, spans, span })
+    Ok(Findings { geometries, chosen, spans, span, limit })
 }
 
 fn mv(value: Option<f64>) -> String {
@@ -166,7 +170,7 @@ fn span_table(findings: &Findings) -> String {
             ];
             row.extend(inversion_cells(&s.grid.inversion));
             row.push(s.grid.inversion.starts_outside.to_string());
-            row.push(if s.passes() { "yes".to_string() } else { "no".to_string() });
+            row.push(if s.passes(&findings.limit) { "yes".to_string() } else { "no".to_string() });
             row
         })
         .collect();
@@ -219,11 +223,19 @@ fn choice_paragraph(record: &StudyRun, findings: &Findings) -> String {
     let mut text = format!(
         "{outcome} The rule takes the smallest ring area among the geometries whose calibration on the ±{:.0} mV \
          grid passes its Jacobian sign check, whose two fits solve all {} acceptance states, and whose worst \
-         split-fit error is below {ERROR_LIMIT_MV} mV. That limit is half of the 10 mV inversion limit, because \
-         the derate table that sets the error the Liberty can tolerate is not built yet. Readability does not \
+         split-fit error is below {:.1} mV. That limit is the smaller of the specification's {:.0} mV inversion \
+         limit and the {:.1} mV in both shifts that the derate table tolerates: an inversion error that large moves \
+         the steepest derate by the {} that the specification allows between derates from inferred and from \
+         applied shifts. The tolerance comes from the derate slopes of the run {} ({}). Readability does not \
          enter the choice of k and m. It decides the calibrated span of the chosen geometry.\n\n",
         record.study.spans[0] * 1e3,
-        record.study.acceptance_states
+        record.study.acceptance_states,
+        findings.limit.mv,
+        findings.limit.inversion_mv,
+        findings.limit.tolerated_mv,
+        findings.limit.derate_limit,
+        findings.limit.tolerance_run,
+        findings.limit.tolerance_file
     );
     let chosen_area = chosen.map_or(f64::NAN, |c| c.area_um2);
     for g in &findings.geometries {
@@ -238,7 +250,7 @@ fn choice_paragraph(record: &StudyRun, findings: &Findings) -> String {
                 reasons.push(format!("{} acceptance states are unsolved", g.grid.inversion.unsolved));
             }
             format!("not eligible, because {}", reasons.join(" and "))
-        } else if g.grid.inversion.split_worst_mv().is_some_and(|e| e >= ERROR_LIMIT_MV) {
+        } else if g.grid.inversion.split_worst_mv().is_some_and(|e| e >= findings.limit.mv) {
             "eligible, but its split-fit error is not below the limit".to_string()
         } else if g.area_um2 > chosen_area {
             format!("eligible, but larger ({:.0} µm² against {chosen_area:.0} µm²)", g.area_um2)
@@ -279,10 +291,11 @@ fn choice_paragraph(record: &StudyRun, findings: &Findings) -> String {
             let _ = writeln!(
                 text,
                 "The calibrated span of k = {}, m = {} is {}, the widest candidate whose own 9×9 grid is readable at \
-                 every point and on which both fits invert every acceptance state within {ERROR_LIMIT_MV} mV.",
+                 every point and on which both fits invert every acceptance state within {:.1} mV.",
                 chosen.k,
                 chosen.m,
-                span_name(findings.spans[index].span)
+                span_name(findings.spans[index].span),
+                findings.limit.mv
             );
         }
         None => {
@@ -292,7 +305,7 @@ fn choice_paragraph(record: &StudyRun, findings: &Findings) -> String {
                  and the miss is listed as an open item.",
                 chosen.k,
                 chosen.m,
-                findings.spans.first().map_or(String::new(), span_misses)
+                findings.spans.first().map_or(String::new(), |span| span_misses(span, &findings.limit))
             );
         }
     }
@@ -300,7 +313,7 @@ fn choice_paragraph(record: &StudyRun, findings: &Findings) -> String {
 }
 
 /// Why a span fails, in one or two sentences
-fn span_misses(span: &SpanFigures) -> String {
+fn span_misses(span: &SpanFigures, limit: &ErrorLimit) -> String {
     let reach = &span.grid.reach;
     let mut reasons = Vec::new();
     if !reach.all_readable() {
@@ -325,7 +338,7 @@ fn span_misses(span: &SpanFigures) -> String {
     }
     match span.grid.inversion.worst_mv() {
         None => reasons.push(format!("{} acceptance states are unsolved", span.grid.inversion.unsolved)),
-        Some(error) if error >= ERROR_LIMIT_MV => reasons.push(format!("its worst inversion error is {error:.2} mV")),
+        Some(error) if error >= limit.mv => reasons.push(format!("its worst inversion error is {error:.2} mV")),
         Some(_) => {}
     }
     format!("The narrowest, {}, fails because {}.", span_name(span.span), reasons.join(" and "))
@@ -400,13 +413,14 @@ fn span_section(record: &StudyRun, findings: &Findings, chosen: &GeometryFigures
         text,
         "Each candidate span has its own {}×{} grid, calibration and {} acceptance states drawn with the flow's \
          seed. A span passes when every point of its grid is readable by the rule above, its calibration passes \
-         its Jacobian sign check, and both fits invert every acceptance state within {ERROR_LIMIT_MV} mV. The \
+         its Jacobian sign check, and both fits invert every acceptance state within {:.1} mV. The \
          column of corner starts counts the solved states for which a Newton start at a corner of either fit \
          left the domain or ended outside it. Such a start does not fail the uniqueness check, and the rule \
          before this study refused every one of those states.\n",
         record.study.grid_points,
         record.study.grid_points,
-        record.study.acceptance_states
+        record.study.acceptance_states,
+        findings.limit.mv
     );
     text.push_str(&span_table(findings));
     for s in &findings.spans {

@@ -1,7 +1,7 @@
 // Ring geometry study
 
 use crate::geometry::choice::{choose_geometry, geometry_figures};
-use crate::geometry::record::{GeometryRun, GridRun, SpanRun, StateRun, StudyConfig, StudyRun, Timing, axis};
+use crate::geometry::record::{ErrorLimit, GeometryRun, GridRun, SpanRun, StateRun, StudyConfig, StudyRun, Timing, axis};
 use crate::monitor::calibration::Geometry;
 use crate::monitor::ring::{KINDS, RingPlan};
 use crate::monitor::states::{self, State};
@@ -108,7 +108,7 @@ fn span_states(study: &StudyConfig, low: f64, high: f64, seed: u64) -> SpanState
 }
 
 /// Simulate every geometry, choose one, then simulate its candidate spans
-pub fn run_study(setup: &Setup, study: &StudyConfig) -> Result<StudyRun> {
+pub fn run_study(setup: &Setup, study: &StudyConfig, limit: &ErrorLimit) -> Result<StudyRun> {
     let started = Instant::now();
     let run = setup.run_line()?;
     let config = &setup.config;
@@ -178,9 +178,10 @@ pub fn run_study(setup: &Setup, study: &StudyConfig) -> Result<StudyRun> {
         chosen: None,
         spans: Vec::new(),
         timing: Timing::default(),
+        limit: Some(limit.clone()),
     };
     let figures = geometry_figures(&record)?;
-    if let Some(chosen) = choose_geometry(&figures) {
+    if let Some(chosen) = choose_geometry(&figures, limit) {
         record.chosen = Some((figures[chosen].k, figures[chosen].m));
         eprintln!("geometry: chose k = {}, m = {}; simulating its candidate spans", figures[chosen].k, figures[chosen].m);
 

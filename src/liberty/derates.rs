@@ -1,6 +1,6 @@
 // Ageing derates
 
-use crate::charz::arc::ArcKind;
+use crate::charz::arc::{ArcKind, ArcPlan};
 use crate::charz::characterise::CellTables;
 use crate::charz::function::Sense;
 use crate::charz::table::Table;
@@ -111,28 +111,33 @@ impl ArcDelays {
     }
 }
 
+/// Delay tables of one arc from its tables in the characteriser's order, with the values as the file holds them, so
+/// that a bound holds for what OpenSTA reads
+pub fn written_delays(cell: &str, arc: &ArcPlan, tables: &[Table]) -> Result<ArcDelays> {
+    let [cell_rise, cell_fall, ..] = tables else {
+        bail!("{cell} {} has {} tables, not cell_rise and cell_fall", arc.name(), tables.len());
+    };
+    let written = |table: &Table| {
+        let mut rounded = table.clone();
+        rounded.values.iter_mut().for_each(|v| *v = writer::as_written(*v));
+        rounded
+    };
+    Ok(ArcDelays {
+        cell: cell.to_string(),
+        arc: arc.name(),
+        sense: arc.sense,
+        kind: arc.kind,
+        cell_rise: written(cell_rise),
+        cell_fall: written(cell_fall),
+    })
+}
+
 /// Delay tables of every written arc, in the order of the cells
 pub fn arc_delays(cells: &[CellTables]) -> Result<Vec<ArcDelays>> {
     let mut arcs = Vec::new();
     for cell in cells {
         for arc in &cell.arcs {
-            let [cell_rise, cell_fall, ..] = arc.refinement.tables.as_slice() else {
-                bail!("{} {} has {} tables, not cell_rise and cell_fall", cell.plan.name(), arc.arc.name(), arc.refinement.tables.len());
-            };
-            // Take the values as the file holds them, so that a bound holds for what OpenSTA reads
-            let written = |table: &Table| {
-                let mut rounded = table.clone();
-                rounded.values.iter_mut().for_each(|v| *v = writer::as_written(*v));
-                rounded
-            };
-            arcs.push(ArcDelays {
-                cell: cell.plan.name().to_string(),
-                arc: arc.arc.name(),
-                sense: arc.arc.sense,
-                kind: arc.arc.kind,
-                cell_rise: written(cell_rise),
-                cell_fall: written(cell_fall),
-            });
+            arcs.push(written_delays(cell.plan.name(), &arc.arc, &arc.refinement.tables)?);
         }
     }
     Ok(arcs)

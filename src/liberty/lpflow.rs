@@ -435,8 +435,17 @@ pub struct Outputs {
     pub rows: Vec<DerateRow>,
 }
 
-/// Compute the derate table, both scripts of every ageing state and the report, and check the pending list
-pub fn outputs(states: &[StateFiles], run: &str, pending: &Path) -> Result<Outputs> {
+/// Files under build/lib and a section of the derates report that a later part of the method adds to a Liberty
+/// step, so that they are written and replaced with the rest
+#[derive(Debug, Clone, Default)]
+pub struct Extra {
+    /// Paths relative to the build folder
+    pub files: Vec<(PathBuf, String)>,
+    pub report: String,
+}
+
+/// The fresh state's files and every ageing state with its delays
+pub fn split_states(states: &[StateFiles]) -> Result<(&StateFiles, Vec<(AgeingState, Vec<ArcDelays>)>)> {
     let Some((fresh, aged)) = states.split_first() else {
         bail!("no library was characterised, so there is nothing to write");
     };
@@ -450,6 +459,18 @@ pub fn outputs(states: &[StateFiles], run: &str, pending: &Path) -> Result<Outpu
             Ok((state, files.delays.clone()))
         })
         .collect::<Result<Vec<_>>>()?;
+    Ok((fresh, ageing))
+}
+
+/// The direct derate table of every ageing state
+pub fn derate_table(states: &[StateFiles]) -> Result<Vec<DerateRow>> {
+    let (fresh, ageing) = split_states(states)?;
+    derates::table(&fresh.delays, &ageing)
+}
+
+/// Compute the derate table, both scripts of every ageing state and the report, and check the pending list
+pub fn outputs(states: &[StateFiles], run: &str, pending: &Path, extra: &Extra) -> Result<Outputs> {
+    let (fresh, ageing) = split_states(states)?;
 
     // derate table, scripts and their figures
     let rows = derates::table(&fresh.delays, &ageing)?;
@@ -476,6 +497,10 @@ pub fn outputs(states: &[StateFiles], run: &str, pending: &Path) -> Result<Outpu
         if let Some(sample) = &files_of.sample {
             files.push((sample_path(relative, &files_of.state.library()), sample.clone()));
         }
+    }
+    files.extend(extra.files.iter().cloned());
+    if let Some((path, _)) = files.iter().enumerate().find_map(|(k, (path, _))| files[..k].iter().find(|(p, _)| p == path)) {
+        bail!("{} would be written twice", path.display());
     }
     if let Some((path, _)) = files.iter().find(|(path, _)| !path.starts_with(LIBRARY_FOLDER)) {
         bail!("{} lies outside {LIBRARY_FOLDER}/, so it would not be replaced with the rest", path.display());
@@ -559,9 +584,8 @@ fn chain_section(build: &Path, root: &Path, states: &[StateFiles]) -> Result<Str
     Ok(chain::section(&fresh_times, &timed))
 }
 
-/// Characterise the fresh state, then each ageing state from the fresh grids, and write them all once every
-/// state has been characterised and its derates computed
-pub fn libraries(setup: &Setup, build: &Path) -> Result<Vec<DerateRow>> {
+/// Characterise the fresh state, then each ageing state from the fresh grids, and keep the texts of their files
+pub fn characterise_states(setup: &Setup, build: &Path) -> Result<Vec<StateFiles>> {
     let header = KitLibrary::read(&setup.kit.liberty_tt())?.header;
     let run = setup.run_line()?;
     let mut characterised = Vec::new();
@@ -580,15 +604,15 @@ pub fn libraries(setup: &Setup, build: &Path) -> Result<Vec<DerateRow>> {
         }
     }
 
-    write(build, &characterised, &run, Path::new(PENDING))
+    Ok(characterised)
 }
 
 /// Compute everything a Liberty step writes, time the chain on it, then replace the earlier run's files with it
-pub fn write(build: &Path, states: &[StateFiles], run: &str, pending: &Path) -> Result<Vec<DerateRow>> {
-    let outputs = outputs(states, run, pending)?;
+pub fn write(build: &Path, states: &[StateFiles], run: &str, pending: &Path, extra: &Extra) -> Result<Vec<DerateRow>> {
+    let outputs = outputs(states, run, pending, extra)?;
     let root = stage(build, &outputs)?;
     let chain = chain_section(build, &root, states)?;
-    commit(build, &root, &(outputs.report.clone() + &chain))?;
+    commit(build, &root, &(outputs.report.clone() + &chain + &extra.report))?;
     Ok(outputs.rows)
 }
 
@@ -912,7 +936,7 @@ mod tests {
         eprintln!("lpflow: an aged state without the fresh arc fails in its derate table");
         let (build, files) = earlier_run("failed");
         let states = [made_up_state(None, vec![fresh_inverter()]), made_up_state(Some(state(1e7, 0.0289)), Vec::new())];
-        let message = format!("{:#}", write(&build, &states, "test", Path::new(PENDING)).unwrap_err());
+        let message = format!("{:#}", write(&build, &states, "test", Path::new(PENDING), &Extra::default()).unwrap_err());
         eprintln!("lpflow: refused with: {message}");
         assert!(message.contains("the state has no cell_rise table"), "{message}");
 
@@ -926,6 +950,20 @@ mod tests {
     }
 
     #[test]
+    fn extra_files_go_under_lib_and_are_written_once() {
+        use crate::liberty::derates::tests::{fresh_inverter, state};
+        eprintln!("lpflow: another part's files are staged with the rest, and a clash or a file outside lib/ is refused");
+        let states = [made_up_state(None, vec![fresh_inverter()]), made_up_state(Some(state(1e7, 0.0289)), vec![fresh_inverter()])];
+        let extra = |path: &str| Extra { files: vec![(PathBuf::from(path), "x".into())], report: String::new() };
+        let written = outputs(&states, "test", Path::new(PENDING), &extra("lib/derates/inferred.csv")).unwrap();
+        assert!(written.files.iter().any(|(path, _)| path == Path::new("lib/derates/inferred.csv")));
+        let clash = outputs(&states, "test", Path::new(PENDING), &extra("lib/derates/derates.csv")).err().unwrap();
+        assert!(clash.to_string().contains("written twice"), "{clash}");
+        let outside = outputs(&states, "test", Path::new(PENDING), &extra("reports/inferred.md")).err().unwrap();
+        assert!(outside.to_string().contains("lies outside lib/"), "{outside}");
+    }
+
+    #[test]
     fn a_liberty_step_writes_its_folder_anew() {
         use crate::liberty::derates::tests::{fresh_inverter, state};
         let (build, _) = earlier_run("anew");
@@ -933,7 +971,7 @@ mod tests {
         let mut slower = fresh_inverter();
         slower.cell_rise.values.iter_mut().for_each(|v| *v *= 1.1);
         let states = [made_up_state(None, vec![fresh_inverter()]), made_up_state(Some(aged.clone()), vec![slower])];
-        let outputs = outputs(&states, "test", Path::new(PENDING)).unwrap();
+        let outputs = outputs(&states, "test", Path::new(PENDING), &Extra::default()).unwrap();
         assert_eq!(outputs.rows.len(), 2);
         let root = stage(&build, &outputs).unwrap();
         commit(&build, &root, &outputs.report).unwrap();

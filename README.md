@@ -25,8 +25,9 @@ The flow prints its progress per step and writes its reports under build/reports
 
 | command | what it does |
 |---|---|
-| `zigringvth flow` | shift-method study, ring pilots, the calibration check on the whole grid (or with `--calibration-check sample` on nine grid points), acceptance run, then the Liberty of the fresh and every ageing state with the derates, and the Yosys mapping check of the fresh file |
-| `zigringvth liberty` | DC logic check and characterisation of the lpflow cells at the fresh and every ageing state, a Liberty file per state, the derate table and two OpenSTA scripts per state (a bound for sign-off and the fitted derates for estimates) |
+| `zigringvth flow` | shift-method study, ring pilots, the calibration check on the whole grid (or with `--calibration-check sample` on nine grid points), acceptance run, then the Liberty of the fresh and every ageing state with the derates and the derates from ring-inferred shifts, and the Yosys mapping check of the fresh file |
+| `zigringvth liberty` | DC logic check and characterisation of the lpflow cells at the fresh and every ageing state, a Liberty file per state, the derate table and two OpenSTA scripts per state (a bound for sign-off and the fitted derates for estimates), and the derate table from the shifts that the rings read at each state, with the derate slopes |
+| `zigringvth compare-derates --netlist FILE` | compares the derates from ring-inferred shifts with the direct ones and prints `worst_abs_error`, after checking that the cell's netlist at every state of both tables carries that state's shifts |
 | `zigringvth mapping --liberty FILE` | maps tests/cases/isolation.v onto a Liberty file with Yosys and proves the result sequentially equivalent to the source |
 | `zigringvth latch-constraints --netlist FILE --corner STATE` | simulates the latch at every setup, hold and pulse width written in the Liberty file of a state (or of `--liberty FILE`) and prints `failures` and `worst_pushout_pct` |
 | `zigringvth liberty-report` | writes reports/liberty.md from a signoff run of signoff/lpflow_plain.toml, with the latch tables' changes against the last report (`--previous FILE`, by default the report that it replaces) |
@@ -38,8 +39,8 @@ The flow prints its progress per step and writes its reports under build/reports
 | `zigringvth shift-study` | Id–Vg study of `delvto` against a gate-series source |
 | `zigringvth convergence` | ring periods at the grid corners for three time steps |
 | `zigringvth benchmark` | wall time of the ring grid with one worker and with every core, cell table points per core-second, and the runs, CPU time and constraint differences of the latch's searches by bisection over whole runs and by regula falsi over shorter runs |
-| `zigringvth geometry` | the ring geometry study over k and m, the reach maps and the choice of k, m and span |
-| `zigringvth geometry-report --results FILE` | writes the geometry report and its figures again from a study record, without simulating |
+| `zigringvth geometry` | the ring geometry study over k and m, the reach maps and the choice of k, m and span, with the inversion error limit that the derate slopes set (`--tolerance FILE`, default build/lib/derates/tolerance.json) |
+| `zigringvth geometry-report --results FILE` | writes the geometry report and its figures again from a study record, without simulating (`--tolerance FILE` replaces the record's error limit, and the choice is checked again against it) |
 
 Every simulating command takes `-j N` (default one worker per core), `--config FILE` (default the built-in flows/default.toml), `--build DIR` (default build) and `--no-cache`. A command that writes a report puts it in DIR/reports unless you name the file with `--report FILE`, and `zigringvth geometry` keeps its study record in DIR/geometry/study.json unless you give `--results FILE`.
 
@@ -77,11 +78,11 @@ split fit: No half of the split fit can be chosen: the single fit, whose root ch
 
 `zigringvth geometry` chooses the ring geometry. It simulates the three rings for every k in {10, 20, 30} and m in {30, 40} (flows/geometry.toml) at the nominal voltage of the kit's tt Liberty header, which it reads from the header and never takes from a configuration. The base ring depends on k only, so the study has 15 ring kinds. Each geometry gets its own 9×9 grid over ±100 mV, its own single and split calibration, and the flow's 20 off-grid acceptance states. Every ring kind is also simulated on a wide 9×9 grid over ±250 mV, the reach map.
 
-The contour angle is the angle between the gradients of T0 and T12, each divided by its own function's value, and a grid point is readable where the Jacobian determinant of (T0, T12) has the sign it has at (0, 0) and the angle is at least 20°. Angles and determinants on the simulated grids come from finite differences, not from a fit. The chosen k and m are those of the smallest ring area whose two fits solve every acceptance state and whose worst split-fit error is below 5 mV, half of the 10 mV inversion limit (the derate slope per millivolt, which sets the error that the Liberty tolerates, is not measured yet). The calibrated span of that geometry is then the widest of ±100, ±150, ±200 and ±250 mV whose own 9×9 grid is readable at every point and on which both fits read every acceptance state of that span within 5 mV, so the study simulates those span grids too.
+The contour angle is the angle between the gradients of T0 and T12, each divided by its own function's value, and a grid point is readable where the Jacobian determinant of (T0, T12) has the sign it has at (0, 0) and the angle is at least 20°. Angles and determinants on the simulated grids come from finite differences, not from a fit. The chosen k and m are those of the smallest ring area whose two fits solve every acceptance state and whose worst split-fit error is below the error limit. The limit is the smaller of the specification's 10 mV inversion limit and the inversion error that the derate table tolerates, which the Liberty step measures (see Derates from ring-inferred shifts below) and writes to build/lib/derates/tolerance.json, so the study needs a Liberty step first. The calibrated span of that geometry is then the widest of ±100, ±150, ±200 and ±250 mV whose own 9×9 grid is readable at every point and on which both fits read every acceptance state of that span within the same limit, so the study simulates those span grids too.
 
 The study writes a record of every simulated period (build/geometry/study.json), the six calibrations under build/geometry/calibration/, and its report with an iso-line figure and the angle maps. `zigringvth geometry-report` rebuilds the report from a record and refuses a garbled record or one that lacks a geometry. The study takes about 3,300 ring runs (45 min on 8 workers in the run that reports/geometry.md names) and runs outside CI. CI tests the study's fit, split and choice code in tests/geometry.rs without simulating, on the 5×5 sub-grid (every other row and column) of the periods stored in the committed calibration, because the split fit needs 5 rows. The 16 stored points that lie off the sub-grid's lines serve as its acceptance states. The reach and angle code runs on the nine points of the flow's calibration sample, read from the stored periods.
 
-reports/geometry.md gives the figures of the committed run. k = 10 and m = 30 have the smallest area, 3,757 µm², and a worst split-fit error of 0.45 mV, so the flow uses them. No candidate span passes, because 8 of the 81 points of the ±100 mV grid fall below 20°, at fast pMOS and slow nMOS (least 14.7° at (−100, +100) mV). The flow keeps the ±100 mV grid, and signoff/pending lists the miss.
+reports/geometry.md gives the figures of the committed run. k = 10 and m = 30 have the smallest area, 3,757 µm², and a worst split-fit error of 0.45 mV, well below the limit, so the flow uses them. No candidate span passes, because 8 of the 81 points of the ±100 mV grid fall below 20°, at fast pMOS and slow nMOS (least 14.7° at (−100, +100) mV). The flow keeps the ±100 mV grid, and signoff/pending lists the miss.
 
 ## Calibration
 
@@ -223,6 +224,16 @@ A least-squares derate is an average, so the fitted script times some points ear
 
 reports/derates.md gives, per state, the bound's greatest pessimism and the fitted script's greatest optimism against the aged tables above the floor, in percent of the aged delay, and both scripts' largest error below it, with the arc and table point of each. Before the new files replace the old ones, the step also times a chain of six clkinvkapwr_1 at a 1.0 ns input slew and 0.05 pF in OpenSTA, with each aged library and with the fresh library and each script, and the report gives each script's latest and earliest arrival against the aged library's. The tests hold the written files to these rules with code of their own. tests/derate_bounds.rs reads the fresh and aged Liberty and both scripts, checks every point above the floor against `-early` and `-late` (and that the check fails with the two swapped), and recomputes each arc's error below the floor against the report. tests/sta.rs reads the fresh library with every script in `sta` and fails on any warning, and times the same chain with a netlist and commands of its own. The bound's late arrival must not be earlier than the aged library's, nor its early arrival later, and the report's chain figures must agree with the test's own to their printed digits.
 
+### Derates from ring-inferred shifts
+
+A user will know a real die's shifts only from its rings, so the Liberty step also builds the derate table from the shifts that the rings report. It simulates the three rings at every ageing state (the acceptance run has already cached them) and reads them with both fits against the committed calibration. The split fit's shifts are the inferred state, and a state that the split fit cannot read is an error. The cells are characterised again at each inferred state, with gate-series sources on the pMOS and, because an inferred ΔVtn is small but not zero, on the nMOS devices (build/STATE_inferred/CELL.spice). Every written arc is simulated on exactly the grid that the state's own file holds, with no refinement and no constraint search, and each point is stepped as the direct state's was. The derate table is then computed from these tables as the direct one is and goes to build/lib/derates/inferred.csv, under the direct states' names and with the inferred shifts in its shift columns.
+
+The step also characterises the last state once more with ΔVtn raised by 10 mV (build/STATE_dvtn/, table build/lib/derates/dvtn_probe.csv). The slope of each arc's derate per mV of ΔVtp is the steepest secant between neighbouring direct states, counted from the fresh library (derate 1 at 0 mV), and the slope per mV of ΔVtn is the probe's step. An inversion error of ε in both shifts moves a derate by about ε·(|slope ΔVtp| + |slope ΔVtn|), so the step writes the error that keeps the steepest arc within the specification's 0.02 to build/lib/derates/tolerance.json, with the slopes in build/lib/derates/slopes.csv. The limit is read from signoff/derates.limits.toml. reports/derates.md gives, per state, the applied shifts and both fits' readings, the inferred derates beside the direct ones with their largest difference, the change of the bound's per-point extremes (reported and not judged), the slopes and the tolerated error.
+
+The three inferred states and the probe add about 110 core-seconds of cell runs to the Liberty step (73 s on three workers in a run at f65023a with uncommitted changes).
+
+tests/inferred.rs works on the written tables with code of its own. It interpolates the inverter's direct derates in ΔVtp by hand at the inferred state of age_1e7s and requires the inferred derate of each edge to agree within 0.002, a tenth of the limit, while the two edges differ by more than that. It recomputes the inverter's two slopes from the direct and probe tables and requires their senses (ΔVtp slows the rising output, ΔVtn the falling one), recomputes the tolerated error from the slope table, and holds the report's largest difference to the bench's figure and the report's bound change to its own.
+
 tests/aged.rs checks on lpflow_clkbufkapwr_2 and on the CDL level shifter that the device count is unchanged and that each pMOS gate has exactly one source. It then simulates the output pMOS of the aged lpflow_clkbufkapwr_2 at ΔVtp = 52 mV at DC, and compares its drain current with that of the same device alone at the same terminal voltages, with the gate raised by ΔVtp. The two must agree within 0.1 %. With the gate lowered by ΔVtp instead, the current differs by about 15 %, so a source of the wrong sign fails the test.
 
 ## Sign-off
@@ -250,6 +261,8 @@ A third fault, F6 (f6_pmos_shift_reversed.patch), reverses the sign of the pMOS 
 
 A fourth fault, F7 (f7_settling_ignored.patch), makes the characteriser judge a setup or pulse-width run by Q's 50 % delay alone. Its own searches would then write setups at which Q crosses in time but settles late or loses the data. Its entry runs `a_found_setup_settles_by_the_benchs_own_measurement` of tests/latch.rs, which searches the setup of falling D at SLEEP_B and D slews of 0.01 ns and judges the found value with the bench's own measurement over a whole run, and which must fail on the patched copy with the message that the bench's own measurement fails the setup.
 
+signoff/derates.toml configures `signoff` for the derates from ring-inferred shifts. It includes signoff/derates.limits.toml from the specification's lock, whose row `derates_inferred` holds `derates.worst_abs_error` to 0.02, and sets `no_liberty`, because the tables are judged here and signoff/lpflow_plain.toml judges the libraries. Its bench `derates` runs `zigringvth compare-derates`, which reads build/lib/derates/derates.csv and inferred.csv with code of its own, pairs every derate by state, cell, arc and edge, and prints the largest |inferred − direct| difference as `worst_abs_error` (where it lies goes to the log). A missing file, a state, arc or edge that one table lacks, or a garbled row is an error. signoff hands the bench the fresh netlist of clkinvkapwr_1 (`netlist = "build/{corner}/{cell}.spice"`), and the bench requires that cell's netlist at every state of both tables to be that circuit with gate sources at exactly the shifts that the table gives the state. A Liberty step that characterised the inferred states at the applied shifts would otherwise pass with an error of 0. Its fault F8 (f8_inferred_edges_exchanged.patch) writes the inferred table with rise and fall exchanged, so that the bench pairs each inferred derate with the direct derate of the other output edge. Its build runs the Liberty step again from the cached runs, and it must fail `derates_inferred`.
+
 After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the fresh library's record. Note that report.json gives a bench figure only as `spec.ROW`, under the name of the [[spec]] row that holds it to its limit. The report therefore finds the rows on `latch_constraints.failures` and `latch_constraints.worst_pushout_pct` in the configuration that the run names (signoff/lpflow_plain.toml and the files it includes, relative to `--project`) and says plainly when no row names a figure or report.json lacks its value.
 
 signoff/pending lists every part of the requirements that is not built yet, one row each. CI prints it and fails if an accuracy check stands in it.
@@ -269,6 +282,8 @@ The source tree has one folder for each part of the method, and a module imports
 | src/charz/ | cell plans and netlists with the gate sources of a state, DC logic check, characterisation, the latch's sequences and constraint searches, the bracket search, grid refinement, tables |
 | src/geometry/ | the geometry study, its record, choice rules, orthogonality and reach, figures and report |
 | src/liberty/ | Liberty writer and reader of written constraints, the flow's Liberty step for every state, derates and their OpenSTA scripts, the latch constraint bench and its own waveform measurement, Yosys mapping check, Liberty report |
+| src/inferred/ | the rings read at each ageing state, the cells characterised at the inferred shifts on the written grids, the inferred derate table, the derate slopes and the error they tolerate, the `derates` bench with its own table and netlist readers, and the report section |
+| src/sta/ | OpenSTA runs and the inverter chain of the derates report |
 | src/benchmark/ | ring grid and cell table benchmarks |
 | src/config.rs, src/setup.rs | the configuration, and the set-up that the commands share |
 | src/flow.rs, src/main.rs | the flow's steps and the command line |
@@ -284,7 +299,7 @@ A new measurement is a request and result type in src/sim/ and a variant of `Mea
 | reports/inversion.md | per-state inversion errors of both fits, error histograms (reports/inversion_single.svg, reports/inversion_split.svg) and the planted faults, from a signoff run |
 | reports/benchmark.md | ring grid wall time with one worker and with every core, cell table points per core-second against fresh ngspice processes, and the latch's constraint searches by bisection over whole runs and by regula falsi over shorter runs |
 | reports/liberty.md | per cell and arc, the kit median error and signoff's grid and between-point errors, the refined grids and the pin capacitances, the written setup, hold and pulse width of each latch with their figures and the latch_constraints bench figures, and signoff's items of the ageing corners, from a signoff run |
-| reports/derates.md | the derate of every arc and edge at each ageing state, how much slower each arc is at the end of life, and both derate scripts' errors against the aged tables |
+| reports/derates.md | the derate of every arc and edge at each ageing state, how much slower each arc is at the end of life, both derate scripts' errors against the aged tables, the inverter chain in OpenSTA, the derates from ring-inferred shifts against the direct ones, and the derate slopes with the inversion error they tolerate |
 | reports/*.sample.lib | the first cell of the fresh and of each aged file, cut by the flow |
 | reports/geometry.md | orthogonality, inversion error and area of the six geometries, reach maps, candidate spans and the choice, with reports/geometry_iso_lines.svg and reports/geometry_angles.svg |
 
