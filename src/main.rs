@@ -407,7 +407,8 @@ fn run(cli: Cli) -> Result<()> {
             let mut record = zigringvth::geometry::record::StudyRun::read_json(&results)?;
             if let Some(tolerance) = tolerance {
                 let limits = Path::new(zigringvth::geometry::record::RING_LIMITS);
-                record.limit = Some(zigringvth::geometry::record::ErrorLimit::read(&tolerance, limits)?);
+                let limit = zigringvth::geometry::record::ErrorLimit::read(&tolerance, limits)?;
+                record.limit = Some(zigringvth::geometry::record::ErrorLimit { applied_after: true, ..limit });
             }
             zigringvth::geometry::report::write(&output, &record)?;
             eprintln!("geometry report: wrote {} from {}", output.display(), results.display());

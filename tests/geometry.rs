@@ -58,6 +58,7 @@ fn limit() -> ErrorLimit {
         tolerated_mv: 9.0,
         tolerance_file: "none".into(),
         tolerance_run: "a made-up tolerance of tests/geometry.rs".into(),
+        applied_after: false,
     }
 }
 

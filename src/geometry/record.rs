@@ -142,6 +142,9 @@ pub struct ErrorLimit {
     pub tolerated_mv: f64,
     pub tolerance_file: String,
     pub tolerance_run: String,
+    /// Set by `geometry-report --tolerance` when the limit replaced the one the study ran with
+    #[serde(default)]
+    pub applied_after: bool,
 }
 
 impl ErrorLimit {
@@ -153,6 +156,7 @@ impl ErrorLimit {
             tolerated_mv: tolerance.tolerated_mv,
             tolerance_file: file.to_string(),
             tolerance_run: tolerance.run.clone(),
+            applied_after: false,
         }
     }
 

@@ -344,8 +344,14 @@ fn span_misses(span: &SpanFigures, limit: &ErrorLimit) -> String {
     format!("The narrowest, {}, fails because {}.", span_name(span.span), reasons.join(" and "))
 }
 
-fn run_paragraph(record: &StudyRun) -> String {
+fn run_paragraph(record: &StudyRun, limit: &ErrorLimit) -> String {
     let timing = &record.timing;
+    let applied = if limit.applied_after {
+        " The study ran with another error limit, and `zigringvth geometry-report --tolerance` applied the one above \
+         to its record afterwards, after checking that the record's choice of k and m follows the rule under it."
+    } else {
+        ""
+    };
     let per_period = timing
         .core_seconds_per_period()
         .map_or("not measured, because every run came from the cache".to_string(), |s| format!("{s:.3} s"));
@@ -354,7 +360,7 @@ fn run_paragraph(record: &StudyRun) -> String {
          ({} periods, discarded ones included) and read {} from the cache. The core time per simulated period \
          (wall time times workers over periods simulated, so start-up and idle tails included) was {per_period}. \
          The study record of that run holds every simulated period, and this file and its figures are generated \
-         from it, by `zigringvth geometry` at the end of the run or by `zigringvth geometry-report` later.\n",
+         from it, by `zigringvth geometry` at the end of the run or by `zigringvth geometry-report` later.{applied}\n",
         record.run,
         timing.wall_seconds,
         timing.workers,
@@ -510,7 +516,7 @@ pub fn markdown(record: &StudyRun, findings: &Findings, iso_lines: &str, angles:
     );
 
     text.push_str("## Run\n\n");
-    text.push_str(&run_paragraph(record));
+    text.push_str(&run_paragraph(record, &findings.limit));
     while text.contains("\n\n\n") {
         text = text.replace("\n\n\n", "\n\n");
     }

@@ -80,7 +80,7 @@ split fit: No half of the split fit can be chosen: the single fit, whose root ch
 
 The contour angle is the angle between the gradients of T0 and T12, each divided by its own function's value, and a grid point is readable where the Jacobian determinant of (T0, T12) has the sign it has at (0, 0) and the angle is at least 20°. Angles and determinants on the simulated grids come from finite differences, not from a fit. The chosen k and m are those of the smallest ring area whose two fits solve every acceptance state and whose worst split-fit error is below the error limit. The limit is the smaller of the specification's 10 mV inversion limit and the inversion error that the derate table tolerates, which the Liberty step measures (see Derates from ring-inferred shifts below) and writes to build/lib/derates/tolerance.json, so the study needs a Liberty step first. The calibrated span of that geometry is then the widest of ±100, ±150, ±200 and ±250 mV whose own 9×9 grid is readable at every point and on which both fits read every acceptance state of that span within the same limit, so the study simulates those span grids too.
 
-The study writes a record of every simulated period (build/geometry/study.json), the six calibrations under build/geometry/calibration/, and its report with an iso-line figure and the angle maps. `zigringvth geometry-report` rebuilds the report from a record and refuses a garbled record or one that lacks a geometry. The study takes about 3,300 ring runs (45 min on 8 workers in the run that reports/geometry.md names) and runs outside CI. CI tests the study's fit, split and choice code in tests/geometry.rs without simulating, on the 5×5 sub-grid (every other row and column) of the periods stored in the committed calibration, because the split fit needs 5 rows. The 16 stored points that lie off the sub-grid's lines serve as its acceptance states. The reach and angle code runs on the nine points of the flow's calibration sample, read from the stored periods.
+The study writes a record of every simulated period (build/geometry/study.json), the six calibrations under build/geometry/calibration/, and its report with an iso-line figure and the angle maps. `zigringvth geometry-report` rebuilds the report from a record and refuses a garbled record, one that lacks a geometry, or one that names no error limit. The study takes about 3,300 ring runs (25 min on 5 workers in the run that reports/geometry.md names) and runs outside CI. `zigringvth geometry-report --tolerance FILE` applies the error limit of a newer derate tolerance file to a record, and refuses it when the record's choice of k and m does not follow the rule under that limit. CI tests the study's fit, split and choice code in tests/geometry.rs without simulating, on the 5×5 sub-grid (every other row and column) of the periods stored in the committed calibration, because the split fit needs 5 rows. The 16 stored points that lie off the sub-grid's lines serve as its acceptance states. The reach and angle code runs on the nine points of the flow's calibration sample, read from the stored periods.
 
 reports/geometry.md gives the figures of the committed run. k = 10 and m = 30 have the smallest area, 3,757 µm², and a worst split-fit error of 0.45 mV, well below the limit, so the flow uses them. No candidate span passes, because 8 of the 81 points of the ±100 mV grid fall below 20°, at fast pMOS and slow nMOS (least 14.7° at (−100, +100) mV). The flow keeps the ±100 mV grid, and signoff/pending lists the miss.
 
@@ -230,7 +230,7 @@ A user will know a real die's shifts only from its rings, so the Liberty step al
 
 The step also characterises the last state once more with ΔVtn raised by 10 mV (build/STATE_dvtn/, table build/lib/derates/dvtn_probe.csv). The slope of each arc's derate per mV of ΔVtp is the steepest secant between neighbouring direct states, counted from the fresh library (derate 1 at 0 mV), and the slope per mV of ΔVtn is the probe's step. An inversion error of ε in both shifts moves a derate by about ε·(|slope ΔVtp| + |slope ΔVtn|), so the step writes the error that keeps the steepest arc within the specification's 0.02 to build/lib/derates/tolerance.json, with the slopes in build/lib/derates/slopes.csv. The limit is read from signoff/derates.limits.toml. reports/derates.md gives, per state, the applied shifts and both fits' readings, the inferred derates beside the direct ones with their largest difference, the change of the bound's per-point extremes (reported and not judged), the slopes and the tolerated error.
 
-The three inferred states and the probe add about 110 core-seconds of cell runs to the Liberty step (73 s on three workers in a run at f65023a with uncommitted changes).
+The three inferred states and the probe took 102 s of the Liberty step on two cores in the clean-clone CI run at c81e59f (25 s for each state and 26 s for the probe), against 5 min in the budget of the architecture document.
 
 tests/inferred.rs works on the written tables with code of its own. It interpolates the inverter's direct derates in ΔVtp by hand at the inferred state of age_1e7s and requires the inferred derate of each edge to agree within 0.002, a tenth of the limit, while the two edges differ by more than that. It recomputes the inverter's two slopes from the direct and probe tables and requires their senses (ΔVtp slows the rising output, ΔVtn the falling one), recomputes the tolerated error from the slope table, and holds the report's largest difference to the bench's figure and the report's bound change to its own.
 
@@ -261,7 +261,7 @@ A third fault, F6 (f6_pmos_shift_reversed.patch), reverses the sign of the pMOS 
 
 A fourth fault, F7 (f7_settling_ignored.patch), makes the characteriser judge a setup or pulse-width run by Q's 50 % delay alone. Its own searches would then write setups at which Q crosses in time but settles late or loses the data. Its entry runs `a_found_setup_settles_by_the_benchs_own_measurement` of tests/latch.rs, which searches the setup of falling D at SLEEP_B and D slews of 0.01 ns and judges the found value with the bench's own measurement over a whole run, and which must fail on the patched copy with the message that the bench's own measurement fails the setup.
 
-signoff/derates.toml configures `signoff` for the derates from ring-inferred shifts. It includes signoff/derates.limits.toml from the specification's lock, whose row `derates_inferred` holds `derates.worst_abs_error` to 0.02, and sets `no_liberty`, because the tables are judged here and signoff/lpflow_plain.toml judges the libraries. Its bench `derates` runs `zigringvth compare-derates`, which reads build/lib/derates/derates.csv and inferred.csv with code of its own, pairs every derate by state, cell, arc and edge, and prints the largest |inferred − direct| difference as `worst_abs_error` (where it lies goes to the log). A missing file, a state, arc or edge that one table lacks, or a garbled row is an error. signoff hands the bench the fresh netlist of clkinvkapwr_1 (`netlist = "build/{corner}/{cell}.spice"`), and the bench requires that cell's netlist at every state of both tables to be that circuit with gate sources at exactly the shifts that the table gives the state. A Liberty step that characterised the inferred states at the applied shifts would otherwise pass with an error of 0. Its fault F8 (f8_inferred_edges_exchanged.patch) writes the inferred table with rise and fall exchanged, so that the bench pairs each inferred derate with the direct derate of the other output edge. Its build runs the Liberty step again from the cached runs, and it must fail `derates_inferred`.
+signoff/derates.toml configures `signoff` for the derates from ring-inferred shifts. It includes signoff/derates.limits.toml from the specification's lock, whose row `derates_inferred` holds `derates.worst_abs_error` to 0.02, and sets `no_liberty`, because the tables are judged here and signoff/lpflow_plain.toml judges the libraries. Its bench `derates` runs `zigringvth compare-derates`, which reads build/lib/derates/derates.csv and inferred.csv with code of its own, pairs every derate by state, cell, arc and edge, and prints the largest |inferred − direct| difference as `worst_abs_error` (where it lies goes to the log). A missing file, a state, arc or edge that one table lacks, or a garbled row is an error. signoff hands the bench the fresh netlist of clkinvkapwr_1 (`netlist = "build/{corner}/{cell}.spice"`), and the bench requires that cell's netlist at every state of both tables to be that circuit with gate sources at exactly the shifts that the table gives the state. A Liberty step that characterised the inferred states at the applied shifts would otherwise pass with an error of 0. Its fault F8 (f8_inferred_edges_exchanged.patch) writes the inferred table with rise and fall exchanged, so that the bench pairs each inferred derate with the direct derate of the other output edge. Its build runs the Liberty step again from the cached runs, and it must fail `derates_inferred` (0.0966 against the limit of 0.02 in the clean-clone CI run at c81e59f, where the clean worst was 0.00025). CI runs this configuration after signoff/lpflow_plain.toml, on the tables of the flow that tests/run.sh has just run.
 
 After a signoff run, `zigringvth liberty-report` writes reports/liberty.md from build/signoff/lpflow_plain and the fresh library's record. Note that report.json gives a bench figure only as `spec.ROW`, under the name of the [[spec]] row that holds it to its limit. The report therefore finds the rows on `latch_constraints.failures` and `latch_constraints.worst_pushout_pct` in the configuration that the run names (signoff/lpflow_plain.toml and the files it includes, relative to `--project`) and says plainly when no row names a figure or report.json lacks its value.
 

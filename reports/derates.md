@@ -1,6 +1,6 @@
 # Ageing derates
 
-A derate scales a cell delay of the fresh library to an ageing state. It is the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of the aged to the fresh delay of one arc and output edge, taken over the fresh table's points. A point is used only when its fresh delay is at least 10 % of its input slew and at least 5 ps, because below that the delay is a small difference of two edges. The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. The table goes to `build/lib/derates/derates.csv`, and the derates were computed by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit 419e8bb, ngspice-45, 2 workers, 2026-12-21 23:47 UTC.
+A derate scales a cell delay of the fresh library to an ageing state. It is the least-squares ratio Σ(aged·fresh)/Σ(fresh²) of the aged to the fresh delay of one arc and output edge, taken over the fresh table's points. A point is used only when its fresh delay is at least 10 % of its input slew and at least 5 ps, because below that the delay is a small difference of two edges. The range beside each derate gives the least and greatest ratio aged/fresh of a single point used. The table goes to `build/lib/derates/derates.csv`, and the derates were computed by the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit c81e59f, ngspice-45, 2 workers, 2026-12-22 02:03 UTC.
 
 ## age_1e5s
 
@@ -193,3 +193,84 @@ A chain of 6 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 with a 1 ns input slew and a 
 | age_1e7s | falling | 654.5 / 654.5 | +2.90 / -4.74 | -1.98 / -1.98 |
 | age_3p15e8s | rising | 516.8 / 516.8 | +15.48 / -2.11 | +1.56 / +1.56 |
 | age_3p15e8s | falling | 673.5 / 673.5 | +5.09 / -8.00 | -3.42 / -3.42 |
+
+## Derates from ring-inferred shifts
+
+The three rings are simulated at every ageing state and read against the committed calibration calibration/sky130_tt_1v80_n11_k10_m30.toml. The cells are characterised again at the split fit's shifts, with gate-series sources on the pMOS and the nMOS devices, on the grids that the state's own library holds, and the derates are computed from those tables as the direct ones are. The inferred table goes to `build/lib/derates/inferred.csv`. The specification holds the largest |inferred − direct| derate to 0.02 (row derates_inferred of signoff/derates.limits.toml), which the bench `derates` of signoff/derates.toml judges from the two files.
+
+| state | applied ΔVtp (mV) | applied ΔVtn (mV) | single ΔVtp (mV) | single ΔVtn (mV) | split half | inferred ΔVtp (mV) | inferred ΔVtn (mV) |
+|---|---|---|---|---|---|---|---|
+| age_1e5s | +13.626 | +0.000 | +13.339 | +0.157 | upper | +13.750 | -0.039 |
+| age_1e7s | +29.356 | +0.000 | +28.785 | +0.286 | upper | +29.492 | -0.042 |
+| age_3p15e8s | +52.169 | +0.000 | +51.470 | +0.339 | upper | +52.152 | +0.028 |
+
+The largest difference is 0.00025, at state age_1e7s, sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP->X, rise edge (inferred 1.05139, direct 1.05114), in the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit c81e59f, ngspice-45, 2 workers, 2026-12-22 02:03 UTC. The bound's greatest and least per-point ratios, which the sign-off scripts use, move by up to 0.00087 (state age_1e7s, sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y, rise edge). That figure is reported and not judged.
+
+### age_1e5s
+
+| cell | arc | rise direct | rise inferred | fall direct | fall inferred | largest difference | bound difference |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | 1.0192 | 1.0194 | 0.9997 | 0.9997 | 0.00018 | 0.00079 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 1.0150 | 1.0151 | 1.0139 | 1.0140 | 0.00011 | 0.00035 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | 1.0187 | 1.0188 | 1.0187 | 1.0188 | 0.00016 | 0.00026 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 1.0233 | 1.0235 | 0.9991 | 0.9990 | 0.00022 | 0.00047 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 1.0164 | 1.0165 | 1.0152 | 1.0153 | 0.00013 | 0.00032 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 1.0199 | 1.0200 | 1.0021 | 1.0021 | 0.00018 | 0.00030 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 1.0152 | 1.0153 | 1.0149 | 1.0151 | 0.00012 | 0.00027 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 1.0154 | 1.0156 | 1.0067 | 1.0067 | 0.00012 | 0.00027 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 1.0146 | 1.0148 | 1.0153 | 1.0154 | 0.00012 | 0.00031 |
+
+### age_1e7s
+
+| cell | arc | rise direct | rise inferred | fall direct | fall inferred | largest difference | bound difference |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | 1.0419 | 1.0421 | 0.9995 | 0.9994 | 0.00020 | 0.00087 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 1.0335 | 1.0337 | 1.0302 | 1.0303 | 0.00014 | 0.00039 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | 1.0409 | 1.0411 | 1.0405 | 1.0406 | 0.00018 | 0.00029 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 1.0511 | 1.0514 | 0.9981 | 0.9980 | 0.00025 | 0.00054 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 1.0361 | 1.0362 | 1.0330 | 1.0331 | 0.00015 | 0.00033 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 1.0433 | 1.0435 | 1.0048 | 1.0047 | 0.00020 | 0.00034 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 1.0338 | 1.0340 | 1.0326 | 1.0328 | 0.00014 | 0.00030 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 1.0342 | 1.0343 | 1.0150 | 1.0150 | 0.00014 | 0.00028 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 1.0337 | 1.0338 | 1.0336 | 1.0337 | 0.00015 | 0.00034 |
+
+### age_3p15e8s
+
+| cell | arc | rise direct | rise inferred | fall direct | fall inferred | largest difference | bound difference |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | 1.0761 | 1.0761 | 0.9992 | 0.9992 | 0.00003 | 0.00023 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 1.0623 | 1.0623 | 1.0544 | 1.0544 | 0.00000 | 0.00022 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | 1.0759 | 1.0759 | 1.0726 | 1.0726 | 0.00002 | 0.00016 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | 1.0934 | 1.0933 | 0.9968 | 0.9968 | 0.00006 | 0.00024 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 1.0665 | 1.0665 | 1.0592 | 1.0592 | 0.00001 | 0.00023 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 1.0800 | 1.0800 | 1.0091 | 1.0091 | 0.00004 | 0.00019 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 1.0624 | 1.0624 | 1.0591 | 1.0591 | 0.00001 | 0.00015 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | 1.0631 | 1.0631 | 1.0280 | 1.0280 | 0.00003 | 0.00018 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | 1.0602 | 1.0602 | 1.0619 | 1.0618 | 0.00001 | 0.00013 |
+
+## Derate slopes
+
+The slope per mV of ΔVtp is the steepest secant of the derate between neighbouring direct states, counted from the fresh library (derate 1 at 0 mV). The slope per mV of ΔVtn comes from one more characterisation of age_3p15e8s on its own grids with ΔVtn = +10.0 mV and ΔVtp = 52.2 mV. An inversion error of ε in both shifts moves a derate by about ε times the sum of the two slopes' magnitudes, so the last column is the error that keeps that arc within 0.02.
+
+| cell | arc | edge | per mV of ΔVtp | ΔVtp interval (mV) | per mV of ΔVtn | tolerated error (mV) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | rise | +0.00150 | 29.4 to 52.2 | -0.00003 | 13.1 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | fall | -0.00002 | 0.0 to 13.6 | +0.00123 | 16.1 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | rise | +0.00126 | 29.4 to 52.2 | +0.00071 | 10.1 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | fall | +0.00106 | 29.4 to 52.2 | +0.00057 | 12.2 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | rise | +0.00153 | 29.4 to 52.2 | +0.00058 | 9.4 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X | fall | +0.00141 | 29.4 to 52.2 | +0.00033 | 11.5 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | rise | +0.00185 | 29.4 to 52.2 | -0.00002 | 10.7 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | fall | -0.00007 | 0.0 to 13.6 | +0.00210 | 9.2 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | rise | +0.00134 | 29.4 to 52.2 | +0.00057 | 10.5 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | fall | +0.00115 | 29.4 to 52.2 | +0.00041 | 12.9 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | rise | +0.00161 | 29.4 to 52.2 | +0.00001 | 12.4 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | fall | +0.00019 | 29.4 to 52.2 | +0.00159 | 11.2 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rise | +0.00125 | 29.4 to 52.2 | +0.00055 | 11.1 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | fall | +0.00116 | 29.4 to 52.2 | +0.00051 | 12.0 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | rise | +0.00127 | 29.4 to 52.2 | +0.00050 | 11.3 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | fall | +0.00057 | 29.4 to 52.2 | +0.00137 | 10.3 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | rise | +0.00121 | 13.6 to 29.4 | +0.00066 | 10.7 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A->X | fall | +0.00124 | 29.4 to 52.2 | +0.00055 | 11.2 |
+
+The derate table tolerates an inversion error of 9.2 mV in both shifts, set by sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP->X (fall edge, -0.00007 per mV of ΔVtp and +0.00210 per mV of ΔVtn), or 10.8 mV in ΔVtp alone and 9.5 mV in ΔVtn alone. `build/lib/derates/tolerance.json` holds the figure for the geometry study.

@@ -4,7 +4,7 @@ The study repeats the ring grid for every k in [10, 20, 30] and every m in [30, 
 
 ## Choice
 
-The study chose k = 10, m = 30. The rule takes the smallest ring area among the geometries whose calibration on the ±100 mV grid passes its Jacobian sign check, whose two fits solve all 20 acceptance states, and whose worst split-fit error is below 5 mV. That limit is half of the 10 mV inversion limit, because the derate table that sets the error the Liberty can tolerate is not built yet. Readability does not enter the choice of k and m. It decides the calibrated span of the chosen geometry.
+The study chose k = 10, m = 30. The rule takes the smallest ring area among the geometries whose calibration on the ±100 mV grid passes its Jacobian sign check, whose two fits solve all 20 acceptance states, and whose worst split-fit error is below 9.2 mV. That limit is the smaller of the specification's 10 mV inversion limit and the 9.2 mV in both shifts that the derate table tolerates: an inversion error that large moves the steepest derate by the 0.02 that the specification allows between derates from inferred and from applied shifts. The tolerance comes from the derate slopes of the run `zigringvth flow --calibration-check sample`, zigringvth 0.1.0 at commit c81e59f, ngspice-45, 2 workers, 2026-12-22 02:03 UTC (build/lib/derates/tolerance.json). Readability does not enter the choice of k and m. It decides the calibrated span of the chosen geometry.
 
 - k = 10, m = 30: 3757 µm², worst split-fit error 0.45 mV, chosen.
 - k = 10, m = 40: 4583 µm², worst split-fit error 0.52 mV, eligible, but larger (4583 µm² against 3757 µm²).
@@ -131,7 +131,7 @@ Along ΔVtn = 0 of the wide map of k = 20, m = 30, the angle is 1.3° at -250.0 
 
 ## Calibrated span of k = 10, m = 30
 
-Each candidate span has its own 9×9 grid, calibration and 20 acceptance states drawn with the flow's seed. A span passes when every point of its grid is readable by the rule above, its calibration passes its Jacobian sign check, and both fits invert every acceptance state within 5 mV. The column of corner starts counts the solved states for which a Newton start at a corner of either fit left the domain or ended outside it. Such a start does not fail the uniqueness check, and the rule before this study refused every one of those states.
+Each candidate span has its own 9×9 grid, calibration and 20 acceptance states drawn with the flow's seed. A span passes when every point of its grid is readable by the rule above, its calibration passes its Jacobian sign check, and both fits invert every acceptance state within 9.2 mV. The column of corner starts counts the solved states for which a Newton start at a corner of either fit left the domain or ended outside it. Such a start does not fail the uniqueness check, and the rule before this study refused every one of those states.
 
 | span | least angle (°) | readable grid points | calibration check | single ΔVtp (mV) | single ΔVtn (mV) | split ΔVtp (mV) | split ΔVtn (mV) | unsolved | solved with a corner start outside | passes |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -208,4 +208,4 @@ Each candidate span has its own 9×9 grid, calibration and 20 acceptance states 
 
 ## Run
 
-The figures come from the run `zigringvth geometry -j 8 --build /tmp/zr/fresh --results /tmp/zr/fresh/geometry/study.json --report /tmp/zr/fresh/reports/geometry.md`, zigringvth 0.1.0 at commit 5d22a61, ngspice-45, 8 workers, 2026-12-20 21:54 UTC. It took 2708 s of wall time on 8 workers. It simulated 3255 ring runs (42315 periods, discarded ones included) and read 0 from the cache. The core time per simulated period (wall time times workers over periods simulated, so start-up and idle tails included) was 0.512 s. The study record of that run holds every simulated period, and this file and its figures are generated from it, by `zigringvth geometry` at the end of the run or by `zigringvth geometry-report` later.
+The figures come from the run `zigringvth geometry -j 5 --build /tmp/zr-geo --results /tmp/zr-geo/geometry/study.json --report /tmp/zr-geo/reports/geometry.md`, zigringvth 0.1.0 at commit f65023a, ngspice-45, 5 workers, 2026-12-22 01:43 UTC. It took 1505 s of wall time on 5 workers. It simulated 3255 ring runs (42315 periods, discarded ones included) and read 0 from the cache. The core time per simulated period (wall time times workers over periods simulated, so start-up and idle tails included) was 0.178 s. The study record of that run holds every simulated period, and this file and its figures are generated from it, by `zigringvth geometry` at the end of the run or by `zigringvth geometry-report` later. The study ran with another error limit, and `zigringvth geometry-report --tolerance` applied the one above to its record afterwards, after checking that the record's choice of k and m follows the rule under it.
