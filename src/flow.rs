@@ -94,15 +94,21 @@ pub fn geometry(setup: &Setup, study: Option<&Path>, tolerance: &Path, results: 
 /// The Liberty step: characterise every state, then the derates from ring-inferred shifts, and write them together
 pub fn liberty(setup: &Setup, build: &Path) -> Result<()> {
     let run = setup.run_line()?;
+
+    // Read the pending list and the derate limit before anything is simulated
+    let pending = Path::new(lpflow::PENDING);
+    lpflow::check_pending(&[], pending)?;
+    let limit = inferred::locked_limit(Path::new(inferred::LIMITS), inferred::SPEC_ROW)?;
+
     let states = lpflow::characterise_states(setup, build)?;
     let direct = lpflow::derate_table(&states)?;
 
     let started = Instant::now();
-    let inferred = inferred::run(setup, build, &states, &direct, &run)?;
+    let inferred = inferred::run(setup, build, &states, &direct, limit, &run)?;
     eprintln!("liberty: the rings and cells at the inferred shifts took {:.0} s", started.elapsed().as_secs_f64());
 
     let extra = inferred::extra(&inferred, &direct)?;
-    lpflow::write(build, &states, &run, Path::new(lpflow::PENDING), &extra)?;
+    lpflow::write(build, &states, &run, pending, &extra)?;
     Ok(())
 }
 

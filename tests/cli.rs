@@ -356,3 +356,26 @@ fn a_report_lands_in_the_named_build_folder() {
     assert!(!folder.join("build").exists(), "a report went to ./build: {stderr}");
     std::fs::remove_dir_all(&folder).unwrap();
 }
+
+#[test]
+fn liberty_refuses_a_missing_pending_list_or_derate_limit_before_any_simulation() {
+    let folder = std::env::temp_dir().join(format!("zigringvth-cli-liberty-files-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(folder.join("signoff")).unwrap();
+    let build = folder.join("build");
+    let args = ["liberty", "-j", "1", "--build", build.to_str().unwrap()];
+
+    eprintln!("liberty files: no signoff/pending in the working folder");
+    let (ok, stdout, stderr) = zigringvth_in(&folder, &args);
+    assert!(!ok, "{stdout}{stderr}");
+    assert!(stderr.contains("signoff/pending"), "{stderr}");
+    assert!(!build.join("tt").exists(), "a netlist was written: {stderr}");
+
+    eprintln!("liberty files: the pending list but no locked derate limits");
+    let pending = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+    std::fs::copy(pending, folder.join("signoff/pending")).unwrap();
+    let (ok, stdout, stderr) = zigringvth_in(&folder, &args);
+    assert!(!ok, "{stdout}{stderr}");
+    assert!(stderr.contains("signoff/derates.limits.toml"), "{stderr}");
+    assert!(!build.join("tt").exists(), "a netlist was written: {stderr}");
+}

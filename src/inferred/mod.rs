@@ -86,8 +86,15 @@ pub fn state_rows(fresh: &[ArcDelays], inferred: &AgeingState, delays: Vec<ArcDe
 }
 
 /// Read the rings at every ageing state, characterise the written arcs at the split fit's shifts and at the ΔVtn
-/// probe, and compute their derates and slopes
-pub fn run(setup: &Setup, build: &Path, states: &[StateFiles], direct: &[DerateRow], run: &str) -> Result<Inferred> {
+/// probe, and compute their derates, their slopes and the inversion error that keeps every derate within the limit
+pub fn run(
+    setup: &Setup,
+    build: &Path,
+    states: &[StateFiles],
+    direct: &[DerateRow],
+    limit: f64,
+    run: &str,
+) -> Result<Inferred> {
     let (fresh, ageing) = lpflow::split_states(states)?;
     let calibration = setup.calibration_path(None).display().to_string();
     eprintln!("inferred: the rings at every ageing state, read against {calibration}");
@@ -130,7 +137,6 @@ pub fn run(setup: &Setup, build: &Path, states: &[StateFiles], direct: &[DerateR
 
     // Slopes and the inversion error they tolerate
     let slopes = slopes::slopes(direct, &probe)?;
-    let limit = locked_limit(Path::new(LIMITS), SPEC_ROW)?;
     let tolerance = slopes::tolerance(&slopes, limit, run)?;
     Ok(Inferred { calibration, readings, rows, probe, slopes, tolerance })
 }
