@@ -184,7 +184,7 @@ An arc that still misses after the last round is left out of the file, and a cel
 
 STATE is the state the file was written for, tt for the fresh one or the state's name (age_1e7s).
 
-The arc key carries no configuration name, because signoff only notes a missing arc in a models library and a row under `lpflow_plain` would have nothing failing under it. When a row is missing or lacks the figure, the error names the key and gives the whole row to add. A missing or garbled signoff/pending fails the step even when nothing is left out.
+The arc key carries no configuration name, because signoff only notes a missing arc in a models library and a row under `lpflow_plain` would have nothing failing under it. When a row is missing or lacks the figure, the error names the key and gives the whole row to add. A missing or garbled signoff/pending fails the step even when nothing is left out. The step reads signoff/pending and signoff/derates.limits.toml before it simulates anything, so run it from the project's root.
 
 The written file carries the kit header's values, pg_pin groups with the kit's pg_types, related_power_pin and related_ground_pin on every signal pin, function, power_down_function, area, cell_footprint, the isolation and level-shifter attributes, pin capacitances and the NLDM tables cell_rise, cell_fall, rise_transition and fall_transition with timing_sense. A JSON record beside it gives the DC states, the grids, the between-point errors, the capacitances and the latch tables with the figure each point was searched to.
 
