@@ -191,6 +191,40 @@ pub fn pilot(
     Ok((pilot, runs))
 }
 
+fn point_key(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+/// What the table points of one arc are simulated with
+struct Runs<'a> {
+    header: &'a Header,
+    pool: &'a Pool,
+    plan: &'a CellPlan,
+    arc: &'a ArcPlan,
+    deck: &'a str,
+    pilot: &'a Pilot,
+}
+
+impl Runs<'_> {
+    /// Simulate the points that no earlier run gave, each stepped by the pilot's edges, and give every point's
+    /// values in the order of TABLES
+    fn values(&self, batch: &str, points: &[(f64, f64)], results: &mut HashMap<(u64, u64), EdgeResult>) -> Result<Vec<Vec<f64>>> {
+        let (header, plan, arc) = (self.header, self.plan, self.arc);
+        let missing: Vec<(f64, f64)> = points.iter().copied().filter(|&(s, l)| !results.contains_key(&point_key(s, l))).collect();
+        let jobs = missing
+            .iter()
+            .map(|&(slew, load)| arc_job(header, plan, arc, self.deck, slew, load, self.pilot.expected(load)))
+            .collect::<Result<Vec<_>>>()?;
+        let outcomes = self.pool.run(batch, &jobs)?;
+        for (&(slew, load), outcome) in missing.iter().zip(outcomes) {
+            let edge = arc_result(header, plan, arc, &outcome)
+                .with_context(|| format!("{} {} at ({slew} ns, {load} pF)", plan.name(), arc.name()))?;
+            results.insert(point_key(slew, load), edge);
+        }
+        Ok(points.iter().map(|&(s, l)| values_ns(&results[&point_key(s, l)])).collect())
+    }
+}
+
 /// The deck of a combinational arc, or of a latch's opening arc
 fn arc_deck(kit: &Kit, plan: &CellPlan, arc: &ArcPlan) -> Result<String> {
     match (arc.kind, &plan.latch) {
@@ -218,29 +252,19 @@ pub fn grid_tables(
     if start.index_1.first() != grid.index_1.first() {
         bail!("{title}: the grid does not start at the fastest input slew of the grid it was refined from");
     }
-    let key = |slew: f64, load: f64| (slew.to_bits(), load.to_bits());
 
     // Pilot at the fastest input slew
     let (pilot, runs) = pilot(header, pool, plan, arc, &deck, start).with_context(|| title.clone())?;
     let mut results: HashMap<(u64, u64), EdgeResult> =
-        runs.into_iter().map(|((slew, load), edge)| (key(slew, load), edge)).collect();
+        runs.into_iter().map(|((slew, load), edge)| (point_key(slew, load), edge)).collect();
 
     // Simulate the rest of the grid
     let points: Vec<(f64, f64)> =
         grid.index_1.iter().flat_map(|&slew| grid.index_2.iter().map(move |&load| (slew, load))).collect();
-    let missing: Vec<(f64, f64)> = points.iter().copied().filter(|&(s, l)| !results.contains_key(&key(s, l))).collect();
-    let jobs = missing
-        .iter()
-        .map(|&(slew, load)| arc_job(header, plan, arc, &deck, slew, load, pilot.expected(load)))
-        .collect::<Result<Vec<_>>>()?;
-    let outcomes = pool.run(&format!("{title} on its written grid"), &jobs)?;
-    for (&(slew, load), outcome) in missing.iter().zip(outcomes) {
-        let edge = arc_result(header, plan, arc, &outcome).with_context(|| format!("{title} at ({slew} ns, {load} pF)"))?;
-        results.insert(key(slew, load), edge);
-    }
+    let runs = Runs { header, pool, plan, arc, deck: &deck, pilot: &pilot };
+    let values = runs.values(&format!("{title} on its written grid"), &points, &mut results)?;
 
     // Build the tables in the refinement's order
-    let values: Vec<Vec<f64>> = points.iter().map(|&(s, l)| values_ns(&results[&key(s, l)])).collect();
     (0..TABLES.len())
         .map(|table| {
             let column = values.iter().map(|point| point[table]).collect();
@@ -264,26 +288,16 @@ pub fn arc_tables(
     let started = std::time::Instant::now();
     let mut results: HashMap<(u64, u64), EdgeResult> = HashMap::new();
     let title = format!("{} {}", plan.name(), arc.name());
-    let key = |slew: f64, load: f64| (slew.to_bits(), load.to_bits());
 
     // Run the fastest input slew first, so that every other point is stepped by its output edge
     let (pilot, runs) = pilot(header, pool, plan, arc, &deck, grid).with_context(|| title.clone())?;
-    results.extend(runs.into_iter().map(|((slew, load), edge)| (key(slew, load), edge)));
+    results.extend(runs.into_iter().map(|((slew, load), edge)| (point_key(slew, load), edge)));
 
+    let runs = Runs { header, pool, plan, arc, deck: &deck, pilot: &pilot };
     let mut round = 0;
     let refinement = refine::refine(grid, TABLES.len(), bound, limits, |points| {
         round += 1;
-        let missing: Vec<(f64, f64)> = points.iter().copied().filter(|&(s, l)| !results.contains_key(&key(s, l))).collect();
-        let jobs = missing
-            .iter()
-            .map(|&(slew, load)| arc_job(header, plan, arc, &deck, slew, load, pilot.expected(load)))
-            .collect::<Result<Vec<_>>>()?;
-        let outcomes = pool.run(&format!("{title}, batch {round}"), &jobs)?;
-        for (&(slew, load), outcome) in missing.iter().zip(outcomes) {
-            let edge = arc_result(header, plan, arc, &outcome).with_context(|| format!("{title} at ({slew} ns, {load} pF)"))?;
-            results.insert(key(slew, load), edge);
-        }
-        Ok(points.iter().map(|&(s, l)| values_ns(&results[&key(s, l)])).collect())
+        runs.values(&format!("{title}, batch {round}"), points, &mut results)
     })
     .with_context(|| title.clone())?;
     eprintln!("{title}: {} points in {:.0} s", results.len(), started.elapsed().as_secs_f64());

@@ -181,9 +181,9 @@ pub fn compare_files(direct: &Path, inferred: &Path) -> Result<Comparison> {
 pub fn check_netlists(netlist: &Path, build: &Path, direct: &Path, inferred: &Path) -> Result<usize> {
     let fresh = provenance::circuit(&provenance::expand(netlist, 0)?, &netlist.display().to_string())?;
     let mut checked = 0;
-    for (table, folder) in [(direct, None), (inferred, Some(crate::inferred::inferred_name as fn(&str) -> String))] {
+    for (table, at_inferred_shifts) in [(direct, false), (inferred, true)] {
         for (state, dvtp_mv, dvtn_mv) in shifts(&read(table, "derate table")?, &table.display().to_string())? {
-            let folder = folder.map_or(state.clone(), |name| name(&state));
+            let folder = if at_inferred_shifts { crate::inferred::inferred_name(&state) } else { state.clone() };
             let path = build.join(folder).join(format!("{}.spice", fresh.name));
             provenance::check_file(&fresh, &path, dvtp_mv, dvtn_mv)?;
             checked += 1;
