@@ -50,7 +50,7 @@ Every simulating command takes `-j N` (default one worker per core), `--config F
 
 Every ageing state must also be one that the rings can read. A state is refused when its ΔVtp is not a finite number, when ΔVtp lies outside the domain of the calibration that the configuration names (the calibrated grid widened by the guard band described below, −102 to +102 mV for the built-in calibration), or when its stress time is above 1e10 s. The error names the option or the `[ageing]` section at fault and gives the limit. The section is checked when the configuration is loaded, so a configuration whose calibration file cannot be read is refused with the file named. The built-in configuration reads its calibration from the current folder when the file is there, and otherwise uses the copy built into the binary. `zigringvth calibrate` writes the calibration and reads no ageing state, so a configuration for a new geometry may name a calibration file that does not exist yet.
 
-`zigringvth invert` gives a die's threshold shifts only under the conditions of a reading stated at the top of this file: thresholds alone differing from tt, rings read at 1.8 V and 25 °C, and no ring mismatch. It works from any folder, because the committed calibration of the built-in configuration is built into the binary. `--calibration FILE` reads another file, and `--config FILE` reads the calibration that the configuration names. The answer gives both fits and the half that the split fit used:
+`zigringvth invert` gives a die's threshold shifts only under the conditions of a reading in the opening section. It works from any folder, because the committed calibration of the built-in configuration is built into the binary. `--calibration FILE` reads another file, and `--config FILE` reads the calibration that the configuration names. The answer gives both fits and the half that the split fit used:
 
 ```
 $ zigringvth invert --f0 1.893763e8 --f1 1.390621e8 --f2 2.753963e8
@@ -228,7 +228,7 @@ reports/derates.md gives, per state, the bound's greatest pessimism and the fitt
 
 ### Derates from ring-inferred shifts
 
-A user will know a die's shifts only from its rings, so the Liberty step also builds the derate table from the shifts that the rings report. The specification's 0.02 between these derates and the direct ones is checked here for rings without mismatch, read at the calibration's tt models, 1.8 V and 25 °C, and holds only for readings made so (see the opening section). It simulates the three rings at every ageing state (the acceptance run has already cached them) and reads them with both fits against the committed calibration. The split fit's shifts are the inferred state, and a state that the split fit cannot read is an error. The cells are characterised again at each inferred state, with gate-series sources on the pMOS and, because an inferred ΔVtn is small but not zero, on the nMOS devices (build/STATE_inferred/CELL.spice). Every written arc is simulated on exactly the grid that the state's own file holds, with no refinement and no constraint search, and each point is stepped as the direct state's was. The derate table is then computed from these tables as the direct one is and goes to build/lib/derates/inferred.csv, under the direct states' names and with the inferred shifts in its shift columns.
+A user will know a die's shifts only from its rings, so the Liberty step also builds the derate table from the shifts that the rings report. The specification's 0.02 between these derates and the direct ones is checked here only for rings without mismatch read at the calibration's conditions (see the opening section). It simulates the three rings at every ageing state (the acceptance run has already cached them) and reads them with both fits against the committed calibration. The split fit's shifts are the inferred state, and a state that the split fit cannot read is an error. The cells are characterised again at each inferred state, with gate-series sources on the pMOS and, because an inferred ΔVtn is small but not zero, on the nMOS devices (build/STATE_inferred/CELL.spice). Every written arc is simulated on exactly the grid that the state's own file holds, with no refinement and no constraint search, and each point is stepped as the direct state's was. The derate table is then computed from these tables as the direct one is and goes to build/lib/derates/inferred.csv, under the direct states' names and with the inferred shifts in its shift columns.
 
 The step also characterises the last state once more with ΔVtn raised by 10 mV (build/STATE_dvtn/, table build/lib/derates/dvtn_probe.csv). The slope of each arc's derate per mV of ΔVtp is the steepest secant between neighbouring direct states, counted from the fresh library (derate 1 at 0 mV), and the slope per mV of ΔVtn is the probe's step. An inversion error of ε in both shifts moves a derate by about ε·(|slope ΔVtp| + |slope ΔVtn|), so the step writes the error that keeps the steepest arc within the specification's 0.02 to build/lib/derates/tolerance.json, with the slopes in build/lib/derates/slopes.csv. The limit is read from signoff/derates.limits.toml. reports/derates.md gives, per state, the applied shifts and both fits' readings, the inferred derates beside the direct ones with their largest difference, the change of the bound's per-point extremes (reported and not judged), the slopes and the tolerated error.
 
